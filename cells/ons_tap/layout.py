@@ -1,0 +1,12 @@
+"""ons_tap: the separate tap cell. ptap under VSS, ntap under VDD, both contacted to the rails."""
+from onslew.layout import CellBuilder
+from onslew.rules import template_choices
+from onslew.template import T
+
+
+def build():
+    c = CellBuilder("ons_tap", template_choices()["tap_sites"])
+    c.frame()
+    c.tap_strip(0, "ptap")
+    c.tap_strip(T.H, "ntap")
+    return c

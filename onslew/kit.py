@@ -1,0 +1,55 @@
+"""Where the kit is. A missing or unknown kit is an error that says `nokit`."""
+import os
+import shutil
+from pathlib import Path
+
+KIT_NAME = "ihp-sg13g2"
+# Files every step leans on; a kit without them is not the kit we know.
+KIT_FILES = [
+    "libs.tech/klayout/tech/drc/run_drc.py",
+    "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
+    "libs.tech/klayout/tech/lvs/run_lvs.py",
+    "libs.tech/klayout/tech/sg13g2.lyp",
+    "libs.tech/ngspice/.spiceinit",
+    "libs.tech/magic/ihp-sg13g2.magicrc",
+    "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
+    "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
+    "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
+]
+
+
+class NoKit(RuntimeError):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NoKit("nokit: PDK_ROOT is not set (the IHP kit is looked for at $PDK_ROOT/ihp-sg13g2)")
+    kit = Path(root) / KIT_NAME
+    if not kit.is_dir():
+        raise NoKit(f"nokit: {kit} does not exist (PDK_ROOT={root})")
+    missing = [f for f in KIT_FILES if not (kit / f).exists()]
+    if missing:
+        raise NoKit(f"nokit: {kit} lacks " + ", ".join(missing))
+    return kit
+
+
+def kit_path(rel):
+    return kit_root() / rel
+
+
+def tool(name):
+    """A program on PATH, or a clear error."""
+    p = shutil.which(name)
+    if not p:
+        raise NoKit(f"nokit: the program `{name}` is not on PATH")
+    return p
+
+
+def env():
+    """Environment for every tool run: the kit, never sky130."""
+    e = dict(os.environ)
+    e["PDK"] = KIT_NAME
+    kit_root()
+    return e

@@ -1,0 +1,88 @@
+"""gdstk drawing helpers on the kit's layers and the Onslew template."""
+import math
+
+import gdstk
+
+from .rules import R, layer, grid, snap
+from .template import T
+
+
+def _on_grid(v):
+    g = grid()
+    return abs(v / g - round(v / g)) < 1e-6
+
+
+class CellBuilder:
+    """One standard cell: a gdstk.Cell plus the template frame and pin bookkeeping."""
+
+    def __init__(self, name, sites):
+        self.name = name
+        self.sites = sites
+        self.w = snap(sites * T.W)
+        self.cell = gdstk.Cell(name)
+        self.pins = {}          # net -> list of (layer, (x0, y0, x1, y1))
+
+    # -- primitives ---------------------------------------------------------
+    def rect(self, lname, x0, y0, x1, y1):
+        for v in (x0, y0, x1, y1):
+            if not _on_grid(v):
+                raise ValueError(f"{self.name}: {lname} edge {v} is off the {grid()} um grid")
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"{self.name}: empty {lname} rectangle {(x0, y0, x1, y1)}")
+        ly, dt = layer(lname)
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=ly, datatype=dt))
+
+    def pin(self, net, x0, y0, x1, y1, metal="Metal1"):
+        """A pin shape: drawing + pin purpose + a label at its centre."""
+        self.rect(f"{metal}.drawing", x0, y0, x1, y1)
+        self.rect(f"{metal}.pin", x0, y0, x1, y1)
+        ly, tt = layer(f"{metal}.text")
+        self.cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=ly, texttype=tt))
+        self.pins.setdefault(net, []).append((metal, (x0, y0, x1, y1)))
+
+    def contacts(self, x0, x1, y0, y1):
+        """As many Cont squares as fit in the box [x0,x1]x[y0,y1] at Cnt.b space, centred."""
+        a, b = R["Cnt_a"], R["Cnt_b"]
+        nx = int(math.floor(round((x1 - x0 - a) / (a + b), 6))) + 1
+        ny = int(math.floor(round((y1 - y0 - a) / (a + b), 6))) + 1
+        if nx < 1 or ny < 1:
+            raise ValueError(f"{self.name}: no room for a contact in {(x0, y0, x1, y1)}")
+        sx = _centre_start(x0, x1, nx, a, b)
+        sy = _centre_start(y0, y1, ny, a, b)
+        out = []
+        for i in range(nx):
+            for j in range(ny):
+                cx, cy = snap(sx + i * (a + b)), snap(sy + j * (a + b))
+                self.rect("Cont.drawing", cx, cy, cx + a, cy + a)
+                out.append((cx, cy, cx + a, cy + a))
+        return out
+
+    # -- the template -------------------------------------------------------
+    def frame(self):
+        """prBoundary, VSS/VDD rails, the NWell and the pSD band shared by every cell."""
+        w, H, hr = self.w, T.H, T.rail_w / 2
+        self.rect("prBoundary.boundary", 0, 0, w, H)
+        self.pin("VSS", 0, -hr, w, hr)
+        self.pin("VDD", 0, H - hr, w, H + hr)
+        self.rect("NWell.drawing", -T.nw_ext, T.y_nw, w + T.nw_ext, T.nw_top)
+        self.rect("pSD.drawing", -T.psd_ext, T.y_nw, w + T.psd_ext, T.psd_top)
+
+    def tap_strip(self, y, kind):
+        """A tap Activ strip centred on a rail line, contacted to the rail. kind: 'ptap' or 'ntap'."""
+        x0, x1 = T.act_in, self.w - T.act_in
+        h = T.tap_act_h
+        self.rect("Activ.drawing", x0, y - h, x1, y + h)
+        self.contacts(x0 + R["Cnt_c"], x1 - R["Cnt_c"], y - h + R["Cnt_c"], y + h - R["Cnt_c"])
+        if kind == "ptap":
+            self.rect("pSD.drawing", 0, y - T.ptap_psd_h, self.w, y + T.ptap_psd_h)
+
+    def library(self):
+        lib = gdstk.Library("onslew", unit=1e-6, precision=1e-9)
+        lib.add(self.cell)
+        return lib
+
+
+def _centre_start(lo, hi, n, a, b):
+    span = n * a + (n - 1) * b
+    g = grid()
+    return math.floor(round(((lo + hi) - span) / 2 / g, 6)) * g

@@ -1,0 +1,32 @@
+"""Hand-written CDL of the cells, and the small wrapper netlists the checks need."""
+import re
+
+from . import ROOT
+
+
+def cdl_path(cell):
+    p = ROOT / "cells" / cell / f"{cell}.cdl"
+    if not p.exists():
+        raise FileNotFoundError(f"no hand-written CDL for {cell}: {p}")
+    return p
+
+
+def pins(cell):
+    """Pin names of the cell's .SUBCKT line, in order."""
+    for line in cdl_path(cell).read_text().splitlines():
+        m = re.match(r"\s*\.SUBCKT\s+(\S+)\s+(.*)", line, re.I)
+        if m and m.group(1) == cell:
+            return m.group(2).split()
+    raise ValueError(f"{cdl_path(cell)} has no .SUBCKT {cell}")
+
+
+def between_taps_cdl(cell, out):
+    """CDL of '<cell>_taps' = ons_tap | cell | ons_tap, with the cells' own CDL included."""
+    p = pins(cell)
+    text = cdl_path(cell).read_text() + "\n" + cdl_path("ons_tap").read_text() + "\n"
+    text += f".SUBCKT {cell}_taps {' '.join(p)}\n"
+    text += "X0 VDD VSS ons_tap\n"
+    text += f"X1 {' '.join(p)} {cell}\n"
+    text += "X2 VDD VSS ons_tap\n.ENDS\n"
+    out.write_text(text)
+    return out
