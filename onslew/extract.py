@@ -1,0 +1,77 @@
+"""Parasitic extraction with Magic (R and C: extresist, ext2spice cthresh 0).
+
+The cell is extracted between two tap cells (a tapless cell alone has floating bulks), from a
+flattened copy whose labels sit at the top, so the extracted subcircuit has the cell's pins.
+The result is wrapped in a subcircuit named after the cell with the pins of its hand CDL, in
+that order: benches instantiate `X... <pins of the CDL> <cell>`.
+"""
+import re
+from pathlib import Path
+
+from .drc import ToolError
+from .kit import kit_path, tool
+from .netlist import pins
+from .runs import run, run_dir
+
+MAGIC_TCL = """\
+gds read {gds}
+load {top}
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice format ngspice
+ext2spice subcircuit top on
+ext2spice -o {top}.spice
+quit -noprompt
+"""
+
+
+def flatten_gds(gds, top, out):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(top):
+        raise ToolError(f"{gds} has no cell {top}")
+    c = ly.cell(top)
+    c.flatten(-1, True)
+    opt = db.SaveLayoutOptions()
+    opt.add_cell(c.cell_index())
+    ly.write(str(out), opt)
+    return out
+
+
+def extract(gds, cell, top=None, name=None):
+    """Extract `top` (default '<cell>_taps') of gds; returns the path of a SPICE file holding
+    `.subckt <cell> <CDL pins>` around the extracted netlist."""
+    top = top or f"{cell}_taps"
+    d = run_dir("ext", name or cell)
+    flat = flatten_gds(gds, top, d / "flat.gds")
+    (d / "ext.tcl").write_text(MAGIC_TCL.format(gds=flat.name, top=top))
+    rc = run([tool("magic"), "-dnull", "-noconsole", "-rcfile",
+              str(kit_path("libs.tech/magic/ihp-sg13g2.magicrc")), "ext.tcl"], d, "magic.log")[0]
+    raw = d / f"{top}.spice"
+    if not raw.exists():
+        raise ToolError(f"Magic left no netlist for {top} (exit {rc}); see {d / 'magic.log'}")
+    text = raw.read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise ToolError(f"{raw} has no .subckt {top}")
+    ports = m.group(1).split()
+    want = pins(cell)
+    missing = [p for p in want if p not in ports]
+    if missing:
+        raise ToolError(f"extracted {top} lacks the pins {missing} (has {ports}); see {raw}")
+    wrapped = d / f"{cell}.spice"
+    wrapped.write_text(
+        f"* {cell}: Magic R+C extraction of {top} from {Path(gds).name}\n"
+        + text + "\n"
+        + f".subckt {cell} {' '.join(want)}\n"
+        + f"Xext {' '.join(ports)} {top}\n"
+        + ".ends\n")
+    return wrapped
