@@ -21,5 +21,7 @@ def lvs(gds, cdl, top, name=None):
     body = "\n".join(p.read_text(errors="replace") for p in logs if p.exists())
     if "LVS Total Run time" not in body and "Status" not in body:
         raise ToolError(f"LVS of {top} did not run to the end (exit {rc}); see {d}")
+    if re.search(r"IGNORE_TOP_PORTS_MISMATCH option: true", body, re.I):
+        raise ToolError(f"LVS of {top} ran with top-port mismatches ignored (the deck enabled it); see {d}")
     ok = MATCH in body and "don't match" not in body.lower() and re.search(r"Status\s*\|\s*PASS", body) is not None
     return ok, d

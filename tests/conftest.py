@@ -44,3 +44,30 @@ def taps_gds(cells):
         lib.write_gds(str(p))
         out[cell] = p
     return out
+
+
+# The central cells and the routed block first; the rest after. Files not named keep their order.
+FIRST = ["test_block.py", "test_drc.py", "test_lvs.py", "test_funcsim.py", "test_views_liberty.py"]
+
+
+def pytest_collection_modifyitems(config, items):
+    def rank(item):
+        name = item.path.name
+        return FIRST.index(name) if name in FIRST else len(FIRST)
+    items.sort(key=rank)   # stable: order within a file is kept
+
+
+_stage_time = {}
+
+
+def pytest_runtest_logreport(report):
+    stage = report.nodeid.split("::")[0]
+    _stage_time[stage] = _stage_time.get(stage, 0.0) + report.duration
+
+
+def pytest_terminal_summary(terminalreporter):
+    if not _stage_time:
+        return
+    terminalreporter.write_sep("=", "time per stage (test file, summed over its tests)")
+    for stage, t in sorted(_stage_time.items(), key=lambda kv: -kv[1]):
+        terminalreporter.write_line(f"{t:8.1f} s  {stage}")

@@ -1,0 +1,28 @@
+# Onslew: `make` builds and signs off the library; `make test` runs the tests (CI calls it).
+PYTHON ?= python3
+JOBS   ?= $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -gt 8 ] && n=8; echo $$n)
+export PDK := ihp-sg13g2
+
+.PHONY: all install test check rules clean
+all: install
+	$(PYTHON) -m onslew.flow
+
+install: build/.installed
+build/.installed: requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p build && touch $@
+
+test: install
+	$(PYTHON) -m pytest -n $(JOBS) --dist load
+
+# One checker for any layout: make check CELL=ons_inv_1 GDS=path/to/any.gds
+check: install
+	@test -n "$(CELL)" -a -n "$(GDS)" || { echo "usage: make check CELL=<cell> GDS=<file.gds>"; exit 2; }
+	$(PYTHON) -m onslew.check "$(CELL)" "$(GDS)"
+
+# Rewrite tech/rules.yaml from the kit (a test fails while it differs).
+rules:
+	$(PYTHON) tech/make_rules.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,298 @@
+"""One checker for any layout of a library cell:  python3 -m onslew.check CELL GDS
+
+The cell CELL of GDS is placed between two of our ons_tap cells (a tapless cell alone fails the
+latch-up rules and has floating bulks), then, step by step:
+  DRC      the kit's full DRC (onslew.drc), zero markers wanted
+  LVS      the kit's LVS (onslew.lvs) against the hand CDL of CELL and ons_tap
+  EXTRACT  Magic R+C extraction (onslew.extract)
+  FUNC     the extracted netlist against cells/CELL/CELL.v at each corner (onslew.funcsim)
+One verdict line per step on stdout; progress on stderr. Later steps still run after a failed
+one where they can. Exit 0 when every step passes, 1 when one fails, 2 for a bad input (before
+any step), 3 when the kit or a tool is missing. The input file is only read.
+"""
+import argparse
+import re
+import sys
+import time
+from pathlib import Path
+
+from . import BUILD, ROOT
+from .kit import NoKit
+from .rules import layer
+from .template import T
+
+TAP = "ons_tap"
+REF_TAP_ALT = "onslew_ref_tap"     # our taps' name when the cell under check is ons_tap itself
+
+
+class InputError(Exception):
+    pass
+
+
+# -- input validation -----------------------------------------------------------------------
+
+def known_cells():
+    return sorted(p.parent.name for p in (ROOT / "cells").glob("*/*.cdl") if p.stem == p.parent.name)
+
+
+def gds_problem(path):
+    """None when path is a complete GDSII stream by its records, else what is wrong with it."""
+    data = Path(path).read_bytes()
+    if len(data) < 4:
+        return f"{len(data)} bytes: too short for a GDS file"
+    if data[:4] != b"\x00\x06\x00\x02":
+        head = data[:16]
+        kind = "a text file" if all(32 <= b < 127 or b in (9, 10, 13) for b in head) else "binary data"
+        return f"not a GDSII stream (it starts like {kind}: {head!r})"
+    pos, n = 0, len(data)
+    while pos < n:
+        if pos + 4 > n:
+            return f"truncated: a record header is cut at byte {pos} of {n}"
+        size, rtype = int.from_bytes(data[pos:pos + 2], "big"), data[pos + 2]
+        if size < 4 or size % 2:
+            return f"corrupt: record of length {size} at byte {pos}"
+        if pos + size > n:
+            return f"truncated: a record at byte {pos} needs {size} bytes, {n - pos} left"
+        pos += size
+        if rtype == 0x04:                         # ENDLIB
+            if data[pos:].strip(b"\x00"):
+                return f"{n - pos} bytes of data after ENDLIB"
+            return None
+    return f"truncated: no ENDLIB record (file ends at byte {n})"
+
+
+def validate(cell, gds):
+    """Check CELL and GDS; returns the klayout Layout. Raises InputError with a clear message."""
+    import klayout.db as db
+    cells = known_cells()
+    if cell not in cells:
+        raise InputError(f"{cell} is not a cell of the library (cells/<cell>/<cell>.cdl); "
+                         f"known: {', '.join(cells)}")
+    gds = Path(gds)
+    if not gds.exists():
+        raise InputError(f"{gds}: no such file")
+    if not gds.is_file():
+        raise InputError(f"{gds}: not a file")
+    bad = gds_problem(gds)
+    if bad:
+        raise InputError(f"{gds}: {bad}")
+    ly = db.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise InputError(f"{gds}: KLayout cannot read it: {e}")
+    if not ly.has_cell(cell):
+        names = sorted(c.name for c in ly.each_cell())
+        raise InputError(f"{gds} has no cell named {cell}; its cells: {', '.join(names) or '(none)'}")
+    c = ly.cell(cell)
+
+    def li(name):
+        return ly.layer(*layer(name))
+
+    bnd = db.Region(c.begin_shapes_rec(li("prBoundary.boundary")))
+    if bnd.is_empty():
+        lp = layer("prBoundary.boundary")
+        raise InputError(f"{cell} in {gds} has no cell outline (prBoundary {lp[0]}/{lp[1]}): "
+                         "it cannot be placed in a row")
+    box = bnd.bbox()
+    w, h = box.width() * ly.dbu, box.height() * ly.dbu
+    if abs(h - T.H) > ly.dbu / 2:
+        raise InputError(f"{cell} in {gds}: outline is {w:.3f} x {h:.3f} um; Onslew rows are {T.H} um tall")
+    if abs(w / T.W - round(w / T.W)) > 1e-6 or round(w / T.W) < 1:
+        raise InputError(f"{cell} in {gds}: outline width {w:.3f} um is not a whole number of "
+                         f"{T.W} um sites")
+
+    from .netlist import pins
+    lt = layer("Metal1.text")
+    metal = db.Region(c.begin_shapes_rec(li("Metal1.drawing")))
+    labels = {}
+    for s in c.shapes(li("Metal1.text")).each():
+        if s.is_text():
+            labels.setdefault(s.text.string, []).append(s.text.trans.disp)
+    for p in pins(cell):
+        if p not in labels:
+            deep = [s.shape().text.string for s in c.begin_shapes_rec(li("Metal1.text"))
+                    if s.shape().is_text() and s.shape().text.string == p]
+            where = " (only inside a subcell; put it in the cell itself)" if deep else ""
+            raise InputError(f"{cell} in {gds} lacks a pin label {p} (text on Metal1 {lt[0]}/{lt[1]}){where}; "
+                             f"labels there: {', '.join(sorted(labels)) or '(none)'}")
+        on = [pt for pt in labels[p]
+              if not metal.interacting(db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))).is_empty()]
+        if not on:
+            pt = labels[p][0]
+            raise InputError(f"{cell} in {gds}: pin label {p} at ({pt.x * ly.dbu:.3f}, {pt.y * ly.dbu:.3f}) "
+                             "does not sit on a Metal1 shape")
+    return ly
+
+
+# -- the wrapper: tap | CELL | tap ------------------------------------------------------------
+
+def wrap(cell, src, d):
+    """Write d/<cell>_taps.gds: CELL (its tree copied from the Layout src) between two of our
+    taps built from source. Cells of src that clash with our names are renamed. Returns (gds, top)."""
+    import klayout.db as db
+    from .build import build
+    top_name = f"{cell}_taps"
+    tap_name = REF_TAP_ALT if cell == TAP else TAP
+    tap_b, tap_gds = build([TAP], out=d / "ref")[TAP]
+
+    # rename every cell under CELL whose name we need (in memory; the input file is never written)
+    c = src.cell(cell)
+    reserved = {top_name, tap_name}
+    taken = {x.name for x in src.each_cell()}
+    for ci in c.called_cells():
+        sub = src.cell(ci)
+        if sub.name in reserved:
+            k = 1
+            while f"{sub.name}_{cell}_{k}" in taken:
+                k += 1
+            sub.name = f"{sub.name}_{cell}_{k}"
+            taken.add(sub.name)
+    if cell in reserved:
+        raise InputError(f"cell name {cell} clashes with the checker's own cells")
+
+    out = db.Layout()
+    out.dbu = src.dbu
+    top = out.create_cell(top_name)
+    tap_src = db.Layout()
+    tap_src.read(str(tap_gds))
+    tap = out.create_cell(tap_name)
+    tap.copy_tree(tap_src.cell(TAP))
+    dut = out.create_cell(cell)
+    dut.copy_tree(c)
+    if dut.name != cell or tap.name != tap_name or top.name != top_name:
+        raise RuntimeError(f"cell names changed in the copy: {dut.name} {tap.name} {top.name}")
+
+    bbox = dut.dbbox_per_layer(out.layer(*layer("prBoundary.boundary")))
+    tw = tap_b.w
+    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(0, 0)))
+    top.insert(db.DCellInstArray(dut.cell_index(), db.DTrans(tw - bbox.left, -bbox.bottom)))
+    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(tw + bbox.width(), 0)))
+    gds = d / f"{top_name}.gds"
+    opt = db.SaveLayoutOptions()
+    opt.add_cell(top.cell_index())
+    out.write(str(gds), opt)
+    return gds, top_name
+
+
+def wrapper_cdl(cell, top, out):
+    """CDL of top = tap | cell | tap. When the cell is ons_tap itself our taps carry another name,
+    have no devices and no schematic: LVS flattens them into the top."""
+    from .netlist import cdl_path, pins
+    p = pins(cell)
+    text = cdl_path(cell).read_text() + "\n"
+    body = f"X1 {' '.join(p)} {cell}\n"
+    if cell != TAP:
+        text += cdl_path(TAP).read_text() + "\n"
+        body = f"X0 VDD VSS {TAP}\n" + body + f"X2 VDD VSS {TAP}\n"
+    text += f".SUBCKT {top} {' '.join(p)}\n" + body + ".ENDS\n"
+    out.write_text(text)
+    return out
+
+
+# -- the steps -------------------------------------------------------------------------------
+
+class Report:
+    def __init__(self, cell):
+        self.cell, self.failed, self.t0 = cell, [], None
+
+    def start(self, step, what):
+        self.t0 = time.time()
+        print(f"check {self.cell} {step:<8} running: {what} ...", file=sys.stderr, flush=True)
+
+    def verdict(self, step, ok, detail):
+        dt = f" [{time.time() - self.t0:.1f} s]" if self.t0 else ""
+        print(f"check {self.cell} {step:<8} {'PASS' if ok else 'FAIL'}  {detail}{dt}", flush=True)
+        if not ok:
+            self.failed.append(step)
+
+
+def run_name(cell, gds):
+    stem = re.sub(r"[^A-Za-z0-9_.-]", "_", Path(gds).stem)
+    return f"check_{cell}_{stem}"
+
+
+def check(cell, gds):
+    """Validate, then run every step. Returns the exit status (0, 1 or 2); prints the verdicts."""
+    from .drc import drc
+    from .extract import extract
+    from .funcsim import funcsim
+    from .lvs import lvs
+    from .runs import run_dir
+    from .spice import CORNERS
+
+    from .kit import kit_root
+    kit_root()                               # NoKit -> 3
+    src = validate(cell, gds)                # InputError -> 2, before any step
+    name = run_name(cell, gds)
+    inp = Path(gds).resolve()
+    for k in (BUILD / "check" / name, BUILD / "check" / f"{name}.old"):
+        if k.resolve() in inp.parents:
+            raise InputError(f"{gds} lies inside the checker's own run folder {k}; copy it elsewhere")
+    d = run_dir("check", name)
+    wgds, top = wrap(cell, src, d)
+    assert wgds.resolve() != inp
+    print(f"check {cell} placed between taps: {wgds}", file=sys.stderr)
+    rep = Report(cell)
+
+    rep.start("DRC", "kit DRC, full rule set (about 20 s)")
+    try:
+        counts = drc(wgds, top, name=name)
+        n = sum(counts.values())
+        rep.verdict("DRC", n == 0, f"{n} markers" + (": " + ", ".join(
+            f"{k} {v}" for k, v in sorted(counts.items())) if n else ""))
+    except (RuntimeError, OSError) as e:
+        rep.verdict("DRC", False, f"error: {e}")
+
+    rep.start("LVS", "kit LVS against the hand CDL (about 7 s)")
+    try:
+        cdl = wrapper_cdl(cell, top, d / f"{top}.cdl")
+        ok, ld = lvs(wgds, cdl, top, name=name)
+        rep.verdict("LVS", ok, ("netlists match" if ok else "netlists differ") + f" (see {ld})")
+    except (RuntimeError, OSError) as e:
+        rep.verdict("LVS", False, f"error: {e}")
+
+    rep.start("EXTRACT", "Magic R+C")
+    spice = None
+    try:
+        spice = extract(wgds, cell, top=top, name=name)
+        rep.verdict("EXTRACT", True, str(spice))
+    except (RuntimeError, OSError) as e:
+        rep.verdict("EXTRACT", False, f"error: {e}")
+
+    for corner in CORNERS:
+        rep.start("FUNC", f"{corner}: ngspice on the extraction vs the Verilog model")
+        if spice is None:
+            rep.verdict("FUNC", False, f"{corner}: not run, no extracted netlist")
+            continue
+        try:
+            r = funcsim(cell, spice, corner, name=f"{name}_{corner}")
+            rep.verdict("FUNC", r.ok, f"{corner}: {r.summary()}")
+        except (RuntimeError, OSError, ValueError) as e:
+            rep.verdict("FUNC", False, f"{corner}: error: {e}")
+
+    status = 1 if rep.failed else 0
+    print(f"check {cell} {'PASS' if not status else 'FAIL'}" +
+          (f"  failed: {', '.join(rep.failed)}" if status else "  every step"), flush=True)
+    return status
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m onslew.check",
+                                 description="DRC, LVS, extraction and functional simulation of one "
+                                             "cell of a GDS file, placed between Onslew tap cells.")
+    ap.add_argument("cell", help="library cell name, e.g. ons_inv_1")
+    ap.add_argument("gds", help="GDS file holding a cell of that name (only read)")
+    a = ap.parse_args(argv)
+    try:
+        return check(a.cell, a.gds)
+    except InputError as e:
+        print(f"check: error: {e}", file=sys.stderr)
+        return 2
+    except NoKit as e:
+        print(f"check: {e}", file=sys.stderr)
+        return 3
+
+
+if __name__ == "__main__":
+    sys.exit(main())
