@@ -1,9 +1,10 @@
 # Onslew test block: place and route a hand netlist on the ons12t site with plain OpenROAD.
 # Everything comes from the environment (onslew/block.py sets it):
-#   ONS_TECH_LEF ONS_LEF ONS_LIB ONS_VERILOG ONS_TOP ONS_OUT
+#   ONS_TECH_LEF ONS_LEF ONS_LIB ONS_VERILOG ONS_TOP ONS_OUT ONS_RCX_RULES
 #   ONS_SITE ONS_CORE (core side, um) ONS_MARGIN (die margin, um)
-#   ONS_TAP_DIST ONS_THREADS ONS_SEED ONS_STRAP_PITCH
-# Writes $ONS_OUT/$ONS_TOP.{def,v,odb} and prints "ONS_DRT_VIOLATIONS <n>".
+#   ONS_TRACKS ONS_RAIL_W ONS_TAP_DIST ONS_THREADS ONS_STRAP_PITCH ONS_SIGNAL_LAYERS ONS_DRT_END_ITER (the last two
+#   only to test that a bad route is reported)
+# Writes $ONS_OUT/$ONS_TOP.routed.{def,v,spef,odb} and prints "ONS_DRT_VIOLATIONS <n>".
 
 proc env_or {name default} {
   if {[info exists ::env($name)]} { return $::env($name) }
@@ -17,8 +18,9 @@ set core     [env_or ONS_CORE 60.48]
 set margin   [env_or ONS_MARGIN 10.08]
 set tapdist  [env_or ONS_TAP_DIST 18]
 set threads  [env_or ONS_THREADS 2]
-set seed     [env_or ONS_SEED 42]
 set spitch   [env_or ONS_STRAP_PITCH 30]
+set layers   [env_or ONS_SIGNAL_LAYERS Metal2-Metal5]
+set enditer  [env_or ONS_DRT_END_ITER 64]
 
 set_thread_count $threads
 
@@ -35,14 +37,22 @@ initialize_floorplan -site $site \
   -core_area [list $margin $margin [expr {$margin + $core}] [expr {$margin + $core}]]
 
 # Tracks: signal metal on the site centres (x) and the Metal1 pitch (y); KIT-FACTS.
-foreach m {Metal1 Metal2 Metal3 Metal4 Metal5} {
-  make_tracks $m -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
+# ONS_TRACKS: "layer x_offset x_pitch y_offset y_pitch ..." from onslew/block.py (template and
+# the kit's tech LEF).
+foreach {m xo xp yo yp} $::env(ONS_TRACKS) {
+  make_tracks $m -x_offset $xo -x_pitch $xp -y_offset $yo -y_pitch $yp
 }
-make_tracks TopMetal1 -x_offset 1.64 -x_pitch 3.28 -y_offset 1.64 -y_pitch 3.28
-make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 
 # ---- taps (latch-up: LU.a / LU.b) ---------------------------------------------
+# ons_tap every tapdist um (KIT-FACTS: 18 or less keeps every point within 20 um). tapcell
+# staggers the rows and puts taps of the top and bottom rows a site off their neighbours';
+# ons_tap has its contacts on the site centres, so such neighbours share contact squares.
 tapcell -distance $tapdist -tapcell_master ons_tap
+set ntap 0
+foreach inst [[ord::get_db_block] getInsts] {
+  if {[[$inst getMaster] getName] eq "ons_tap"} { incr ntap }
+}
+puts "ONS_TAPS $ntap"
 
 # ---- power -------------------------------------------------------------------
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
@@ -50,7 +60,7 @@ add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name grid -voltage_domains CORE -pins {TopMetal2}
-add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins
+add_pdn_stripe -grid grid -layer Metal1 -width $::env(ONS_RAIL_W) -followpins
 add_pdn_stripe -grid grid -layer TopMetal1 -width 2.2 -pitch $spitch -offset [expr {$spitch / 4.0}]
 add_pdn_stripe -grid grid -layer TopMetal2 -width 2.2 -pitch $spitch -offset [expr {$spitch / 4.0}]
 add_pdn_connect -grid grid -layers {Metal1 TopMetal1}
@@ -63,16 +73,25 @@ global_placement -density 0.7
 detailed_placement
 check_placement -verbose
 filler_placement ons_fill_1
+global_connect
 check_placement -verbose
 
 # ---- routing -----------------------------------------------------------------
-set_routing_layers -signal Metal2-Metal5
+set_routing_layers -signal $layers
+set t0 [clock milliseconds]
 global_route
-detailed_route -output_drc $out/$top.drt.rpt -verbose 0
+detailed_route -output_drc $out/$top.drt.rpt -verbose 0 -droute_end_iter $enditer
 set n [detailed_route_num_drvs]
+puts "ONS_ROUTE_SECONDS [expr {([clock milliseconds] - $t0) / 1000.0}]"
 puts "ONS_DRT_VIOLATIONS $n"
 
-write_def $out/$top.def
-write_verilog -include_pwr_gnd $out/$top.v
-write_db $out/$top.odb
+write_def $out/$top.routed.def
+write_verilog -include_pwr_gnd $out/$top.routed.v
+write_db $out/$top.routed.odb
+# Parasitics for timing: OpenRCX on the routed wires with the kit's rules (ONS_RCX_RULES).
+# Only after the layout is written: OpenRCX rewrites the wires in the database, and a DEF
+# written after it lacks the router's Metal2 min-area patches (M2.d markers).
+extract_parasitics -ext_model_file $::env(ONS_RCX_RULES)
+write_spef $out/$top.routed.spef
+
 exit

@@ -1,9 +1,10 @@
 """One checker for any layout of a library cell:  python3 -m onslew.check CELL GDS
 
 The cell CELL of GDS is placed between two of our ons_tap cells (a tapless cell alone fails the
-latch-up rules and has floating bulks), then, step by step:
+latch-up rules and has floating bulks); a cell without devices (tap, filler) goes between two of
+our inverters inside the taps, so that LVS has something to compare. Then, step by step:
   DRC      the kit's full DRC (onslew.drc), zero markers wanted
-  LVS      the kit's LVS (onslew.lvs) against the hand CDL of CELL and ons_tap
+  LVS      the kit's LVS (onslew.lvs) against the hand CDL of CELL and of our cells in the row
   EXTRACT  Magic R+C extraction (onslew.extract)
   FUNC     the extracted netlist against cells/CELL/CELL.v at each corner (onslew.funcsim)
 One verdict line per step on stdout; progress on stderr. Later steps still run after a failed
@@ -21,8 +22,8 @@ from .kit import NoKit
 from .rules import layer
 from .template import T
 
-TAP = "ons_tap"
-REF_TAP_ALT = "onslew_ref_tap"     # our taps' name when the cell under check is ons_tap itself
+TAP, INV = "ons_tap", "ons_inv_1"
+REF_PREFIX = "onslew_ref_"         # our copy's name prefix when the cell under check is that cell
 
 
 class InputError(Exception):
@@ -127,18 +128,46 @@ def validate(cell, gds):
 
 # -- the wrapper: tap | CELL | tap ------------------------------------------------------------
 
+def has_devices(cell):
+    """True when the hand CDL of cell holds a device or instance line."""
+    from .netlist import cdl_path
+    inside = False
+    for line in cdl_path(cell).read_text().splitlines():
+        t = line.strip()
+        if re.match(rf"\.SUBCKT\s+{re.escape(cell)}\b", t, re.I):
+            inside = True
+        elif re.match(r"\.ENDS", t, re.I):
+            inside = False
+        elif inside and t and t[0].upper() in "MXRCDQ":
+            return True
+    return False
+
+
+def row_for(cell):
+    """Names left to right; None stands for the cell under check. A cell without devices gives
+    the kit's LVS nothing to compare (an empty layout netlist never matches), so it sits between
+    two of our inverters: LVS then sees their supplies joined through its rails."""
+    if has_devices(cell):
+        return [TAP, None, TAP]
+    return [TAP, INV, None, INV, TAP]
+
+
 def wrap(cell, src, d):
-    """Write d/<cell>_taps.gds: CELL (its tree copied from the Layout src) between two of our
-    taps built from source. Cells of src that clash with our names are renamed. Returns (gds, top)."""
+    """Write d/<cell>_taps.gds: CELL (its tree copied from the Layout src) in the row of row_for,
+    between our cells built from source. Cells under CELL whose names clash with ours are renamed
+    (in memory). Returns (gds, top)."""
     import klayout.db as db
     from .build import build
     top_name = f"{cell}_taps"
-    tap_name = REF_TAP_ALT if cell == TAP else TAP
-    tap_b, tap_gds = build([TAP], out=d / "ref")[TAP]
+    row = row_for(cell)
+    ours = sorted({n for n in row if n})
+    built = build(ours, out=d / "ref")
+    alias = {n: (f"{REF_PREFIX}{n}" if n == cell else n) for n in ours}
 
-    # rename every cell under CELL whose name we need (in memory; the input file is never written)
     c = src.cell(cell)
-    reserved = {top_name, tap_name}
+    reserved = {top_name} | set(alias.values())
+    if cell in reserved:
+        raise InputError(f"cell name {cell} clashes with the checker's own cells")
     taken = {x.name for x in src.each_cell()}
     for ci in c.called_cells():
         sub = src.cell(ci)
@@ -148,26 +177,31 @@ def wrap(cell, src, d):
                 k += 1
             sub.name = f"{sub.name}_{cell}_{k}"
             taken.add(sub.name)
-    if cell in reserved:
-        raise InputError(f"cell name {cell} clashes with the checker's own cells")
 
     out = db.Layout()
     out.dbu = src.dbu
     top = out.create_cell(top_name)
-    tap_src = db.Layout()
-    tap_src.read(str(tap_gds))
-    tap = out.create_cell(tap_name)
-    tap.copy_tree(tap_src.cell(TAP))
+    refs = {}
+    for n in ours:
+        ly = db.Layout()
+        ly.read(str(built[n][1]))
+        refs[n] = out.create_cell(alias[n])
+        refs[n].copy_tree(ly.cell(n))
     dut = out.create_cell(cell)
     dut.copy_tree(c)
-    if dut.name != cell or tap.name != tap_name or top.name != top_name:
-        raise RuntimeError(f"cell names changed in the copy: {dut.name} {tap.name} {top.name}")
+    names = [dut.name, top.name] + [refs[n].name for n in ours]
+    if names != [cell, top_name] + [alias[n] for n in ours]:
+        raise RuntimeError(f"cell names changed in the copy: {names}")
 
     bbox = dut.dbbox_per_layer(out.layer(*layer("prBoundary.boundary")))
-    tw = tap_b.w
-    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(0, 0)))
-    top.insert(db.DCellInstArray(dut.cell_index(), db.DTrans(tw - bbox.left, -bbox.bottom)))
-    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(tw + bbox.width(), 0)))
+    x = 0.0
+    for n in row:
+        if n is None:
+            top.insert(db.DCellInstArray(dut.cell_index(), db.DTrans(x - bbox.left, -bbox.bottom)))
+            x += bbox.width()
+        else:
+            top.insert(db.DCellInstArray(refs[n].cell_index(), db.DTrans(x, 0)))
+            x += built[n][0].w
     gds = d / f"{top_name}.gds"
     opt = db.SaveLayoutOptions()
     opt.add_cell(top.cell_index())
@@ -176,16 +210,23 @@ def wrap(cell, src, d):
 
 
 def wrapper_cdl(cell, top, out):
-    """CDL of top = tap | cell | tap. When the cell is ons_tap itself our taps carry another name,
-    have no devices and no schematic: LVS flattens them into the top."""
+    """CDL of top, the row of row_for. When the cell under check is one of ours (ons_tap between
+    taps), our copies carry another name and no schematic: LVS flattens them into the top."""
     from .netlist import cdl_path, pins
-    p = pins(cell)
+    row = row_for(cell)
     text = cdl_path(cell).read_text() + "\n"
-    body = f"X1 {' '.join(p)} {cell}\n"
-    if cell != TAP:
-        text += cdl_path(TAP).read_text() + "\n"
-        body = f"X0 VDD VSS {TAP}\n" + body + f"X2 VDD VSS {TAP}\n"
-    text += f".SUBCKT {top} {' '.join(p)}\n" + body + ".ENDS\n"
+    for n in sorted({n for n in row if n and n != cell}):
+        text += cdl_path(n).read_text() + "\n"
+    body = ""
+    for i, n in enumerate(row):
+        if n is None:
+            body += f"X{i} {' '.join(pins(cell))} {cell}\n"
+        elif n == cell:
+            body += f"* {REF_PREFIX}{n}: no devices, no schematic\n"
+        else:
+            conn = [p if p in ("VDD", "VSS") else f"{p.lower()}_{i}" for p in pins(n)]
+            body += f"X{i} {' '.join(conn)} {n}\n"
+    text += f".SUBCKT {top} {' '.join(pins(cell))}\n" + body + ".ENDS\n"
     out.write_text(text)
     return out
 

@@ -21,13 +21,16 @@ def count_markers(lyrdb):
     return counts
 
 
-def drc(gds, top, name=None):
-    """Run the kit DRC on top in gds. Returns {rule: markers} (empty when clean)."""
+def drc(gds, top, name=None, threads=1):
+    """Run the kit DRC on top in gds. Returns {rule: markers} (empty when clean).
+    threads: the deck's thread count (--density_thr sets it for every deck; its default is every
+    core). The maximal deck crashed (signal 11, in a tree insert) at 2 and at 8 threads on the
+    routed block; at 1 thread it never did and took the same 22 s."""
     gds = Path(gds).resolve()
     d = run_dir("drc", name or top)
     script = kit_path("libs.tech/klayout/tech/drc/run_drc.py")
     rc, text = run([sys.executable, str(script), f"--path={gds}", f"--topcell={top}",
-                    f"--run_dir={d}", "--no_density"], d, "drc.log")
+                    f"--run_dir={d}", "--no_density", f"--density_thr={threads}"], d, "drc.log")
     dbs = list(d.glob("*_full.lyrdb"))
     if len(dbs) != 1:
         raise ToolError(f"DRC of {top} left no report in {d} (exit {rc}); see {d / 'drc.log'}")

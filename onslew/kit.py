@@ -12,6 +12,7 @@ KIT_FILES = [
     "libs.tech/klayout/tech/sg13g2.lyp",
     "libs.tech/ngspice/.spiceinit",
     "libs.tech/magic/ihp-sg13g2.magicrc",
+    "libs.tech/librelane/openrcx/ihp-sg13g2.nom.magic.rules",
     "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
     "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
     "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",

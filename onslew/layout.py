@@ -68,13 +68,20 @@ class CellBuilder:
         self.rect("pSD.drawing", -T.psd_ext, T.y_nw, w + T.psd_ext, T.psd_top)
 
     def tap_strip(self, y, kind):
-        """A tap Activ strip centred on a rail line, contacted to the rail. kind: 'ptap' or 'ntap'."""
-        x0, x1 = T.act_in, self.w - T.act_in
-        h = T.tap_act_h
-        self.rect("Activ.drawing", x0, y - h, x1, y + h)
-        self.contacts(x0 + R["Cnt_c"], x1 - R["Cnt_c"], y - h + R["Cnt_c"], y + h - R["Cnt_c"])
+        """A tap Activ strip centred on a rail line, from cell edge to cell edge, with one
+        contact on each site centre, under the rail. kind: 'ptap' (in pSD) or 'ntap'.
+
+        The strip reaches both edges so that taps abut into one strip; the contacts sit on site
+        centres so that taps of neighbouring rows that share this rail, placed a site apart,
+        put their contacts on the same squares instead of merging them into bars (CntB)."""
+        h, a = T.tap_act_h, R["Cnt_a"]
+        self.rect("Activ.drawing", 0, y - h, self.w, y + h)
+        for k in range(self.sites):
+            x = T.x_site(k)
+            self.rect("Cont.drawing", x - a / 2, y - a / 2, x + a / 2, y + a / 2)
         if kind == "ptap":
-            self.rect("pSD.drawing", 0, y - T.ptap_psd_h, self.w, y + T.ptap_psd_h)
+            e = R["pSD_c1"]
+            self.rect("pSD.drawing", -e, y - T.ptap_psd_h, self.w + e, y + T.ptap_psd_h)
 
     def library(self):
         lib = gdstk.Library("onslew", unit=1e-6, precision=1e-9)

@@ -1,18 +1,64 @@
-"""PNG pictures of layouts, drawn by KLayout with the kit's layer colours (sg13g2.lyp)."""
+"""PNG pictures of layouts, drawn by KLayout with the kit's layer colours (sg13g2.lyp).
+
+Annotations (rulers, lines, notes) are KLayout view annotations: they exist only in the
+picture, never in a GDS.
+"""
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from .kit import kit_path
 
 
-def png(gds, out, top=None, width=900, height=900, box=None, hide=()):
+@dataclass
+class Note:
+    """A ruler from (x1, y1) to (x2, y2) in um with a text. kind: 'ruler' (ticks and arrows at
+    both ends), 'arrows' (arrows at both ends), or 'line' (plain line, text at its end)."""
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+    text: str
+    kind: str = "arrows"
+    align: str = "center"   # text placement: 'center' (middle of the ruler), 'left', 'right'
+
+
+def _annotation(n):
+    import klayout.lay as lay
+    import klayout.db as db
+    a = lay.Annotation()
+    a.p1 = db.DPoint(n.x1, n.y1)
+    a.p2 = db.DPoint(n.x2, n.y2)
+    a.fmt = n.text
+    a.fmt_x = ""
+    a.fmt_y = ""
+    a.outline = lay.Annotation.OutlineDiag
+    a.style = {"ruler": lay.Annotation.StyleRuler, "arrows": lay.Annotation.StyleArrowBoth,
+               "line": lay.Annotation.StyleLine}[n.kind]
+    A = lay.Annotation
+    if n.kind == "line":
+        a.main_position = A.PositionP2
+        a.main_xalign = A.AlignLeft
+    else:
+        a.main_position = A.PositionCenter
+        a.main_xalign = {"center": A.AlignCenter, "left": A.AlignRight, "right": A.AlignLeft}[n.align]
+        a.main_yalign = A.AlignBottom if n.align == "center" else A.AlignCenter
+    return a
+
+
+def png(gds, out, top=None, width=900, height=900, box=None, hide=(), notes=(),
+        text_size=0.2):
+    """Draw top (or the layout's top cell) of gds into the PNG out. box: (x0, y0, x1, y1) um to
+    show; hide: layer-name prefixes (as in the .lyp source) to hide; notes: Note annotations."""
     import klayout.lay as lay
     import klayout.db as db
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-font", "3")
-    view.set_config("default-text-size", "0.2")
+    view.set_config("default-text-size", str(text_size))
+    view.set_config("ruler-color", "#000000")
+    view.set_config("ruler-halo", "true")
     view.load_layout(str(gds), True)
     view.load_layer_props(str(kit_path("libs.tech/klayout/tech/sg13g2.lyp")))
     ly = view.active_cellview().layout()
@@ -26,6 +72,8 @@ def png(gds, out, top=None, width=900, height=900, box=None, hide=()):
         if any(name.startswith(h) for h in hide):
             lp.visible = False
         it.next()
+    for n in notes:
+        view.insert_annotation(_annotation(n))
     if box:
         view.zoom_box(db.DBox(*box))
     else:

@@ -24,7 +24,8 @@ class Template:
     y_nw: float         # NWell lower edge = pSD lower edge
     nw_top: float       # NWell upper edge (above H: encloses the ntap, NW.e)
     psd_top: float      # pSD upper edge (clear of the ntap: pSD.d1, Cnt.g1)
-    nw_ext: float       # NWell beyond the cell's left/right edge (NW.c of edge PMOS)
+    nw_ext: float       # NWell beyond the cell's left/right edge (NW.c of edge PMOS, NW.e of
+                        # a tap strip that reaches the edge)
     psd_ext: float      # pSD beyond the cell's left/right edge (pSD.c of edge PMOS)
     n_lo: float         # lowest NMOS Activ edge (pSD.d / pSD.j to the tap pSD)
     n_hi: float         # highest NMOS Activ edge (NW.d / pSD.j)
@@ -60,7 +61,7 @@ def _build():
         act_in=act_in, poly_in=up(R["Gat_b"] / 2), m1_in=up(R["M1_b"] / 2),
         tap_act_h=tap_act_h, ptap_psd_h=ptap_psd_h,
         y_nw=y_nw, nw_top=up(H + tap_act_h + R["NW_e"]), psd_top=psd_top,
-        nw_ext=up(max(0.0, R["NW_c"] - act_in)), psd_ext=up(max(0.0, R["pSD_c"] - act_in)),
+        nw_ext=up(max(R["NW_c"] - act_in, R["NW_e"])), psd_ext=up(max(0.0, R["pSD_c"] - act_in)),
         n_lo=up(ptap_psd_h + max(R["pSD_d"], R["pSD_j"])),
         n_hi=down(y_nw - max(R["NW_d"], R["pSD_j"])),
         p_lo=up(y_nw + max(R["NW_c"], R["pSD_i"], R["pSD_c"])),

@@ -1,0 +1,473 @@
+"""Characterisation of the cells with ngspice on their Magic R+C extracted netlists, and the
+Liberty writer.
+
+Conventions, all read from the kit's Liberty file of the same corner (never typed here):
+  - time ns, capacitance pF, leakage pW, energy pJ (capacitive_load_unit x voltage_unit^2);
+  - delay from the input crossing input_threshold_pct_* (50 %) to the output crossing
+    output_threshold_pct_* (50 %);
+  - transition between slew_lower_threshold_pct_* and slew_upper_threshold_pct_* (20-80 %),
+    divided by slew_derate_from_library (the kit's is 1: the table holds the 20-80 % time);
+  - the 7x7 table indices: index_1 (input transition) and index_2 (output load) of the kit's
+    sg13g2_inv_1 cell_rise table.
+
+Input waveform: a linear ramp whose lower-to-upper threshold time (20-80 %) equals the table's
+input transition times the derate; the full 0-100 % ramp therefore lasts transition x derate /
+((upper - lower) / 100) (= transition / 0.6 with the kit's figures). The same ramp is used for
+every point, both corners, and the tests' re-simulation.
+
+Bench (one ngspice run and one run folder per (corner, cell, slew, load) point): the cell's
+extracted netlist ('<cell>_taps': tap | cell | tap, the taps' bulk ties included) with VSS on
+ground (a 0 V source on VSS made ngspice stop with 'Timestep too small' at an input
+corner), VDD from an ideal source, the input from the ramp source and a capacitor load on the
+output. The input rises (output edge 1), and after a settling window falls (output edge 2).
+Measured per point: cell_rise/cell_fall, rise/fall_transition, internal energy of each output
+edge and the input pin's charge on each input edge. A point whose output has not settled to
+within 0.5 % of the rail at the end of its window is an error.
+
+  - Input capacitance: charge drawn from the input source during the input ramp (0-100 %)
+    divided by the supply (so it holds the part of the Miller charge that flows while the input
+    moves; it varies over the table, as the kit's ranges do). rise_capacitance / fall_capacitance are the mean over the 49 points,
+    *_capacitance_range (min, max); capacitance is the mean of rise and fall.
+  - Internal energy of an output edge (split evenly between the rails): VDD x the mean of the
+    charge entering through VDD and leaving through VSS over that edge's window, minus
+    C_load x VDD^2 / 2 (the switching energy the STA tool adds itself), minus the leakage over
+    the window. VSS is the ground node: its charge follows from charge conservation (VDD charge
+    + input charge - charge kept by the load capacitor). Rise + fall over a cycle then equals the
+    supply's energy minus C_load x VDD^2.
+  - Leakage: power delivered by the sources in DC with the input low and with it high
+    (`when` "!A" / "A"); cell_leakage_power is their mean.
+Cells without signal pins (ons_tap, ons_fill_1) get area, pg_pins and leakage 0 (they hold no
+devices in their CDL).
+
+CLI: python3 -m onslew.charlib [--corner C ...] [--out DIR] [--jobs N]   (N <= 2)
+"""
+import argparse
+import multiprocessing as mp
+import sys
+import time
+from pathlib import Path
+
+from . import ROOT, BUILD
+from . import liberty as L
+from .build import CELLS, build
+from .kit import kit_path
+from .netlist import pins
+from .spice import CORNERS, TSTEP_MAX, header, meas, ngspice
+from .template import T
+
+KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+INDEX_CELL = "sg13g2_inv_1"
+LIB_NAME = "onslew_{corner}"
+MAX_JOBS = 2
+
+# Logic cells: inputs, output, Liberty function, timing sense, footprint.
+LOGIC = {
+    "ons_inv_1": {"inputs": ["A"], "output": "Y", "function": "!A",
+                  "sense": "negative_unate", "footprint": "inv"},
+}
+# Cells with only supply pins.
+PHYSICAL = {
+    "ons_tap": {"attrs": [("dont_touch", "true"), ("dont_use", "true")], "footprint": "tap"},
+    "ons_fill_1": {"attrs": [("dont_touch", "true"), ("dont_use", "true"),
+                             ("is_filler_cell", "true")], "footprint": "fill"},
+}
+SUPPLIES = ("VDD", "VSS")
+
+T_START = 0.1          # ns before the first edge
+SETTLE_NS = 1.0        # settling window after a ramp: SETTLE_NS + SETTLE_NS_PER_PF x load
+SETTLE_NS_PER_PF = 40.0
+SETTLED = 0.005        # output within 0.5 % of the rail at the end of a window
+
+
+# ---------------------------------------------------------------- kit conventions
+_kit_cache = {}
+
+
+def kit_lib(corner):
+    if corner not in _kit_cache:
+        _kit_cache[corner] = L.read(kit_path(KIT_LIB.format(corner=corner)))
+    return _kit_cache[corner]
+
+
+def conventions(corner):
+    """Thresholds, derate, units, operating point and table indices from the kit's Liberty."""
+    k = kit_lib(corner)
+    f = lambda n: float(k.attr(n))  # noqa: E731
+    conv = {n: f(n) for n in (
+        "input_threshold_pct_rise", "input_threshold_pct_fall",
+        "output_threshold_pct_rise", "output_threshold_pct_fall",
+        "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+        "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+        "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage")}
+    for n in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+              "pulling_resistance_unit"):
+        conv[n] = k.attr(n)
+    conv["capacitive_load_unit"] = k.cplx("capacitive_load_unit")
+    if conv["time_unit"] != "1ns" or conv["capacitive_load_unit"] != ["1", "pf"] \
+            or conv["leakage_power_unit"] != "1pW" or conv["voltage_unit"] != "1V":
+        raise ValueError(f"kit units changed: {conv}; the scale factors here assume ns/pF/pW/V")
+    i1, i2, _ = L.table(k.one("cell", INDEX_CELL).one("pin", "Y").one("timing").one("cell_rise"))
+    conv["index_1"], conv["index_2"] = i1, i2
+    c = CORNERS[corner]
+    if abs(conv["nom_voltage"] - c["vdd"]) > 1e-9 or abs(conv["nom_temperature"] - c["temp"]) > 1e-9:
+        raise ValueError(f"{corner}: kit Liberty says {conv['nom_voltage']} V "
+                         f"{conv['nom_temperature']} C, onslew.spice.CORNERS {c}")
+    return conv
+
+
+def ramp_ns(slew, conv, edge):
+    """Full 0-100 % time of a linear ramp whose lower-upper threshold time is slew x derate."""
+    lo = conv[f"slew_lower_threshold_pct_{edge}"]
+    hi = conv[f"slew_upper_threshold_pct_{edge}"]
+    return slew * conv["slew_derate_from_library"] / ((hi - lo) / 100.0)
+
+
+# ---------------------------------------------------------------- benches
+def _inst(cell, net):
+    return f"XDUT {' '.join(net[p] for p in pins(cell))} {cell}"
+
+
+def point_deck(cell, netlist, corner, slew, load, conv):
+    """Deck for one table point; returns (text, meta)."""
+    info = LOGIC[cell]
+    vdd = CORNERS[corner]["vdd"]
+    inp, out = info["inputs"][0], info["output"]
+    tr_r, tr_f = ramp_ns(slew, conv, "rise"), ramp_ns(slew, conv, "fall")
+    settle = SETTLE_NS + SETTLE_NS_PER_PF * load
+    t1 = T_START
+    t1e = t1 + tr_r
+    t2 = t1e + settle
+    t2e = t2 + tr_f
+    t3 = t2e + settle
+    net = {inp: "a", out: "y", "VDD": "vdd", "VSS": "0"}
+    inv = info["sense"] == "negative_unate"
+    # output edge caused by the input rise / fall
+    o1, o2 = ("fall", "rise") if inv else ("rise", "fall")
+    v = lambda pct: f"{vdd * pct / 100.0:.6g}"  # noqa: E731
+    lines = [f"* {cell} {corner} slew={slew} ns load={load} pF",
+             header(corner).rstrip(),
+             f".include {netlist}",
+             f"VDD vdd 0 {vdd}",
+             f"VA a 0 PWL(0 0 {t1:.6f}n 0 {t1e:.6f}n {vdd} {t2:.6f}n {vdd} {t2e:.6f}n 0)",
+             _inst(cell, net),
+             f"CL y 0 {load}p",
+             ".control",
+             f"tran 1p {t3:.6f}n 0 {TSTEP_MAX}"]
+    m = []
+    for k, (ie, oe, ta, tb) in enumerate((("rise", o1, t1, t2), ("fall", o2, t2, t3)), 1):
+        it = v(conv[f"input_threshold_pct_{ie}"])
+        ot = v(conv[f"output_threshold_pct_{oe}"])
+        lo = v(conv[f"slew_lower_threshold_pct_{oe}"])
+        hi = v(conv[f"slew_upper_threshold_pct_{oe}"])
+        a, b = (lo, hi) if oe == "rise" else (hi, lo)
+        m += [f"meas tran delay{k} trig v(a) val={it} {ie}=1 targ v(y) val={ot} {oe}=1",
+              f"meas tran slew{k} trig v(y) val={a} {oe}=1 targ v(y) val={b} {oe}=1",
+              f"meas tran qin{k} integ i(va) from={ta:.6f}n to={tb:.6f}n",
+              f"meas tran qramp{k} integ i(va) from={ta:.6f}n to={ta + (tr_r if k == 1 else tr_f):.6f}n",
+              f"meas tran vy0{k} find v(y) at={ta:.6f}n",
+              f"meas tran qvdd{k} integ i(vdd) from={ta:.6f}n to={tb:.6f}n",
+              f"meas tran vend{k} find v(y) at={tb - 0.001:.6f}n"]
+    lines += m + [".endc", ".end", ""]
+    meta = {"o1": o1, "o2": o2, "w1": (t2 - t1) * 1e-9, "w2": (t3 - t2) * 1e-9, "vdd": vdd,
+            "load": load}
+    return "\n".join(lines), meta
+
+
+def leak_deck(cell, netlist, corner):
+    info = LOGIC[cell]
+    vdd = CORNERS[corner]["vdd"]
+    net = {info["inputs"][0]: "a", info["output"]: "y", "VDD": "vdd", "VSS": "0"}
+    return "\n".join([
+        f"* {cell} {corner} leakage", header(corner).rstrip(), f".include {netlist}",
+        f"VDD vdd 0 {vdd}", "VA a 0 0", _inst(cell, net),
+        ".control", "op",
+        f"let plo = -(i(vdd)*{vdd})",
+        "print plo",
+        f"alter va dc={vdd}", "op",
+        f"let phi = -(i(vdd)*{vdd} + i(va)*{vdd})",
+        "print phi", ".endc", ".end", ""])
+
+
+def _run_point(job):
+    from .runs import run_dir
+    cell, netlist, corner, i, j, slew, load, conv = job
+    d = run_dir("char", f"{cell}_{corner}_s{i}_l{j}")
+    text, meta = point_deck(cell, netlist, corner, slew, load, conv)
+    log = ngspice(text, d, "point")
+    vdd = meta["vdd"]
+    r = {}
+    for k in (1, 2):
+        oe = meta[f"o{k}"]
+        vend = meas(log, f"vend{k}")
+        target = vdd if oe == "rise" else 0.0
+        if abs(vend - target) > SETTLED * vdd:
+            raise RuntimeError(f"{d}: output not settled ({vend} V, want {target}) at the end "
+                               f"of window {k}; raise SETTLE_NS_PER_PF")
+        cell_tab = "cell_rise" if oe == "rise" else "cell_fall"
+        r[cell_tab] = meas(log, f"delay{k}") * 1e9
+        r[f"{oe}_transition"] = meas(log, f"slew{k}") * 1e9 / conv["slew_derate_from_library"]
+        # charges into the cell over the window (ngspice: a source's current flows + to -
+        # through the source, so the charge it delivers is -integ i)
+        q_vdd = -meas(log, f"qvdd{k}")
+        q_in = -meas(log, f"qin{k}")
+        # VSS is the ground node: the charge leaving through VSS is what entered from VDD and
+        # the input minus what the load capacitor kept (its voltage change times its value)
+        dv_load = vend - meas(log, f"vy0{k}")
+        q_vss = q_vdd + q_in - meta["load"] * 1e-12 * dv_load
+        r[f"q_rails_{oe}"] = (q_vdd + q_vss) / 2                     # C
+        r[f"w_{oe}"] = meta[f"w{k}"]
+        # input rises in window 1, falls in window 2: charge drawn over the input ramp
+        r["cap_rise" if k == 1 else "cap_fall"] = abs(meas(log, f"qramp{k}")) / vdd * 1e12  # pF
+    return (i, j), r
+
+
+def _run_leak(job):
+    from .runs import run_dir
+    cell, netlist, corner = job
+    d = run_dir("char", f"{cell}_{corner}_leak")
+    log = ngspice(leak_deck(cell, netlist, corner), d, "leak")
+    return {"!A": meas(log, "plo") * 1e12, "A": meas(log, "phi") * 1e12}   # pW
+
+
+def extract_cells(cells):
+    """Magic R+C netlist of each logic cell between taps. Returns {cell: spice path}."""
+    from .arrays import between_taps
+    from .extract import extract
+    built = build(["ons_tap"] + [c for c in cells if c != "ons_tap"])
+    out = {}
+    for cell in cells:
+        if cell not in LOGIC:
+            continue
+        lib, top = between_taps(cell, built)
+        gds = BUILD / "gds" / f"{top}.gds"
+        lib.write_gds(str(gds))
+        out[cell] = extract(gds, cell, name=f"char_{cell}")
+    return out, built
+
+
+def characterise(corners=tuple(CORNERS), cells=tuple(CELLS), jobs=MAX_JOBS):
+    """Run every bench. Returns {corner: {cell: data}} (data as the writer wants it)."""
+    jobs = max(1, min(jobs, MAX_JOBS))
+    netlists, built = extract_cells(cells)
+    work, leak = [], []
+    convs = {c: conventions(c) for c in corners}
+    for corner in corners:
+        conv = convs[corner]
+        for cell, nl in netlists.items():
+            leak.append((cell, str(nl), corner))
+            for i, s in enumerate(conv["index_1"]):
+                for j, ld in enumerate(conv["index_2"]):
+                    work.append((cell, str(nl), corner, i, j, s, ld, conv))
+    ctx = mp.get_context("fork")
+    if jobs > 1:
+        with ctx.Pool(jobs) as pool:
+            leaks = pool.map(_run_leak, leak, chunksize=1)
+            points = pool.map(_run_point, work, chunksize=1)
+    else:
+        leaks = [_run_leak(x) for x in leak]
+        points = [_run_point(x) for x in work]
+    res = {c: {} for c in corners}
+    for cell in cells:
+        for corner in corners:
+            res[corner][cell] = {"width": built[cell][0].w}
+    for (cell, _, corner), lk in zip(leak, leaks):
+        res[corner][cell]["leakage"] = lk
+    for job, (ij, r) in zip(work, points):
+        cell, corner = job[0], job[2]
+        res[corner][cell].setdefault("points", {})[ij] = r
+    for corner in corners:
+        for cell in netlists:
+            _reduce(res[corner][cell], convs[corner], CORNERS[corner]["vdd"])
+    return res, convs
+
+
+def _reduce(d, conv, vdd):
+    """Points -> 7x7 tables, capacitances, internal energies."""
+    pts = d.pop("points")
+    n1, n2 = len(conv["index_1"]), len(conv["index_2"])
+    plo, phi = d["leakage"]["!A"], d["leakage"]["A"]
+    p_leak = (plo + phi) / 2 * 1e-12        # W, for the internal energy correction
+    tabs = {}
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        tabs[name] = [[pts[i, j][name] for j in range(n2)] for i in range(n1)]
+    for oe in ("rise", "fall"):
+        rows = []
+        for i in range(n1):
+            row = []
+            for j in range(n2):
+                p = pts[i, j]
+                load_e = conv["index_2"][j] * 1e-12 * vdd * vdd / 2
+                e = p[f"q_rails_{oe}"] * vdd - load_e - p_leak * p[f"w_{oe}"]
+                row.append(e * 1e12)    # pJ
+            rows.append(row)
+        tabs[f"{oe}_power"] = rows
+    d["tables"] = tabs
+    for e in ("rise", "fall"):
+        cs = [pts[k][f"cap_{e}"] for k in sorted(pts)]
+        d[f"{e}_capacitance"] = sum(cs) / len(cs)
+        d[f"{e}_capacitance_range"] = (min(cs), max(cs))
+    d["capacitance"] = (d["rise_capacitance"] + d["fall_capacitance"]) / 2
+
+
+# ---------------------------------------------------------------- writer
+def fmt(x):
+    s = f"{x:.6g}"
+    return "0" if s in ("-0", "0") else s
+
+
+def _idx(xs):
+    return ", ".join(fmt(x) for x in xs)
+
+
+def _table(name, tmpl, conv, rows, ind):
+    out = [f"{ind}{name} ({tmpl}) {{",
+           f'{ind}  index_1 ("{_idx(conv["index_1"])}");',
+           f'{ind}  index_2 ("{_idx(conv["index_2"])}");',
+           f"{ind}  values ( \\"]
+    for k, r in enumerate(rows):
+        out.append(f'{ind}    "{_idx(r)}"' + (", \\" if k < len(rows) - 1 else " \\"))
+    out += [f"{ind}  );", f"{ind}}}"]
+    return out
+
+
+def _pg(ind):
+    return [f"{ind}pg_pin (VDD) {{", f"{ind}  pg_type : primary_power;",
+            f"{ind}  voltage_name : VDD;", f"{ind}}}",
+            f"{ind}pg_pin (VSS) {{", f"{ind}  pg_type : primary_ground;",
+            f"{ind}  voltage_name : VSS;", f"{ind}}}"]
+
+
+def write_liberty(corner, data, conv, path):
+    name = LIB_NAME.format(corner=corner)
+    vdd = CORNERS[corner]["vdd"]
+    i1, i2 = conv["index_1"], conv["index_2"]
+    h = [
+        f"/* {name}: Onslew 12-track cells on IHP SG13G2, corner {corner}.",
+        "   Generated by `python3 -m onslew.charlib` from ngspice runs on Magic R+C extracted",
+        "   netlists; conventions (units, thresholds, derate, table indices) read from the",
+        "   kit's Liberty of the same corner. Input: linear ramp, 20-80 % time = transition. */",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        f'  current_unit : "{conv["current_unit"]}";',
+        f'  leakage_power_unit : "{conv["leakage_power_unit"]}";',
+        f'  pulling_resistance_unit : "{conv["pulling_resistance_unit"]}";',
+        f'  time_unit : "{conv["time_unit"]}";',
+        f'  voltage_unit : "{conv["voltage_unit"]}";',
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0.006;",
+        "  default_input_pin_cap : 0.006;",
+        "  default_leakage_power_density : 0;",
+        f"  default_max_capacitance : {fmt(i2[-1])};",
+        "  default_max_fanout : 8;",
+        f"  default_max_transition : {fmt(i1[-1])};",
+        "  default_output_pin_cap : 0;",
+        "  in_place_swap_mode : match_footprint;",
+    ]
+    for k in ("input_threshold_pct_fall", "input_threshold_pct_rise", "nom_process",
+              "nom_temperature", "nom_voltage", "output_threshold_pct_fall",
+              "output_threshold_pct_rise", "slew_derate_from_library",
+              "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+              "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise"):
+        h.append(f"  {k} : {fmt(conv[k])};")
+    h += [f"  voltage_map (VDD, {fmt(vdd)});",
+          "  voltage_map (VSS, 0);",
+          f"  operating_conditions ({name}) {{",
+          f"    process : {fmt(conv['nom_process'])};",
+          f"    temperature : {fmt(conv['nom_temperature'])};",
+          f"    voltage : {fmt(conv['nom_voltage'])};",
+          "  }",
+          f"  default_operating_conditions : {name};",
+          "  lu_table_template (delay_7x7) {",
+          "    variable_1 : input_net_transition;",
+          "    variable_2 : total_output_net_capacitance;",
+          f'    index_1 ("{_idx(i1)}");',
+          f'    index_2 ("{_idx(i2)}");',
+          "  }",
+          "  power_lut_template (power_7x7) {",
+          "    variable_1 : input_transition_time;",
+          "    variable_2 : total_output_net_capacitance;",
+          f'    index_1 ("{_idx(i1)}");',
+          f'    index_2 ("{_idx(i2)}");',
+          "  }"]
+    for cell in sorted(data):
+        d = data[cell]
+        area = d["width"] * T.H
+        c = [f"  cell ({cell}) {{", f"    area : {fmt(area)};"]
+        if cell in LOGIC:
+            info = LOGIC[cell]
+            inp, out = info["inputs"][0], info["output"]
+            lk = d["leakage"]
+            c += [f'    cell_footprint : "{info["footprint"]}";',
+                  f"    cell_leakage_power : {fmt((lk['!A'] + lk['A']) / 2)};"]
+            for when in ("!A", "A"):
+                c += ["    leakage_power () {", f"      value : {fmt(lk[when])};",
+                      f'      when : "{when.replace("A", inp)}";', "    }"]
+            c += _pg("    ")
+            c += [f"    pin ({out}) {{", '      direction : "output";',
+                  f'      function : "{info["function"]}";',
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  f"      min_capacitance : {fmt(i2[0])};",
+                  f"      max_capacitance : {fmt(i2[-1])};",
+                  "      timing () {", f'        related_pin : "{inp}";',
+                  f"        timing_sense : {info['sense']};",
+                  "        timing_type : combinational;"]
+            for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                c += _table(t, "delay_7x7", conv, d["tables"][t], "        ")
+            c += ["      }", "      internal_power () {", f'        related_pin : "{inp}";']
+            for t in ("rise_power", "fall_power"):
+                c += _table(t, "power_7x7", conv, d["tables"][t], "        ")
+            c += ["      }", "    }",
+                  f"    pin ({inp}) {{", '      direction : "input";',
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  f"      max_transition : {fmt(i1[-1])};",
+                  f"      capacitance : {fmt(d['capacitance'])};"]
+            for e in ("rise", "fall"):
+                lo, hi = d[f"{e}_capacitance_range"]
+                c += [f"      {e}_capacitance : {fmt(d[f'{e}_capacitance'])};",
+                      f"      {e}_capacitance_range ({fmt(lo)}, {fmt(hi)});"]
+            c += ["    }"]
+        else:
+            p = PHYSICAL[cell]
+            if sorted(pins(cell)) != sorted(SUPPLIES):
+                raise ValueError(f"{cell}: no characterisation recipe for pins {pins(cell)}")
+            c += [f'    cell_footprint : "{p["footprint"]}";', "    cell_leakage_power : 0;"]
+            c += [f"    {k} : {v};" for k, v in p["attrs"]]
+            c += _pg("    ")
+        c += ["  }"]
+        h += c
+    h += ["}", ""]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(h))
+    return path
+
+
+def lib_path(corner, out=None):
+    return Path(out or ROOT / "lib") / f"{LIB_NAME.format(corner=corner)}.lib"
+
+
+def generate(corners=tuple(CORNERS), out=None, jobs=MAX_JOBS):
+    """Characterise and write the Liberty files. Returns ({corner: path}, seconds)."""
+    t0 = time.time()
+    res, convs = characterise(corners, jobs=jobs)
+    paths = {c: write_liberty(c, res[c], convs[c], lib_path(c, out)) for c in corners}
+    return paths, time.time() - t0
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m onslew.charlib", description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", action="append", choices=list(CORNERS),
+                    help="corner (repeatable; default: all)")
+    ap.add_argument("--out", type=Path, default=None, help="output folder (default lib/)")
+    ap.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"processes (at most {MAX_JOBS})")
+    a = ap.parse_args(argv)
+    paths, dt = generate(tuple(a.corner or CORNERS), a.out, a.jobs)
+    for c, p in paths.items():
+        print(f"charlib {c}: {p}")
+    print(f"charlib: {dt:.1f} s on {min(a.jobs, MAX_JOBS)} processes")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

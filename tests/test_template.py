@@ -1,0 +1,252 @@
+"""The row template: TEMPLATE.md's figures match onslew.template.T, the picture exists, T's
+invariants hold, and every built cell keeps the template (boundary, rails, pin bars, wells).
+Each check is also run on a damaged input to show it fails."""
+import dataclasses
+import importlib.util
+import struct
+
+import klayout.db as db
+import pytest
+
+from onslew.layout import CellBuilder
+from onslew import ROOT
+from onslew.rules import R, layer, pitch, template_choices
+from onslew.runs import run_dir
+from onslew.template import T
+
+
+DBU = 0.001
+
+
+def _doc_module():
+    spec = importlib.util.spec_from_file_location("make_template_doc", ROOT / "tech" / "make_template_doc.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+mk = _doc_module()
+
+
+def _i(v):
+    return int(round(v / DBU))
+
+
+# -- the figures table --------------------------------------------------------------------------
+def test_figures_table_matches_T():
+    text = (ROOT / "tech" / "TEMPLATE.md").read_text()
+    assert mk.read_block(text, mk.BEGIN, mk.END) == mk.figures_block(T), \
+        "tech/TEMPLATE.md is stale: run python3 tech/make_template_doc.py"
+
+
+def test_figures_table_notices_a_changed_template(monkeypatch):
+    """tech/template.yaml moves the NWell edge up one Metal1 pitch: T follows, the doc is stale."""
+    import onslew.template as tm
+    choices = dict(template_choices(), nwell_edge_pitches=template_choices()["nwell_edge_pitches"] + 1)
+    monkeypatch.setattr(tm, "template_choices", lambda: choices)
+    monkeypatch.setattr(mk, "template_choices", lambda: choices)
+    t2 = tm._build()
+    assert t2.y_nw != T.y_nw
+    text = (ROOT / "tech" / "TEMPLATE.md").read_text()
+    assert mk.read_block(text, mk.BEGIN, mk.END) != mk.figures_block(t2)
+
+
+def test_figures_table_refuses_a_figure_its_rule_does_not_give():
+    with pytest.raises(ValueError, match="n_lo"):
+        mk.figures_block(dataclasses.replace(T, n_lo=T.n_lo - 0.05))
+
+
+# -- the picture --------------------------------------------------------------------------------
+def png_problems(path):
+    if not path.exists():
+        return ["missing"]
+    data = path.read_bytes()
+    out = []
+    if data[:8] != b"\x89PNG\r\n\x1a\n" or data[12:16] != b"IHDR":
+        return ["not a PNG"]
+    w, h = struct.unpack(">II", data[16:24])
+    if not (200 <= w <= 4000 and 200 <= h <= 4000):
+        out.append(f"size {w}x{h}")
+    if len(data) > 200_000:
+        out.append(f"{len(data)} bytes (> 200 kB)")
+    return out
+
+
+def test_picture_is_a_png():
+    assert png_problems(ROOT / "tech" / "template.png") == []
+
+
+def test_picture_check_fails_on_a_non_png():
+    d = run_dir("template", "test_template_png")
+    bad = d / "bad.png"
+    bad.write_text("not a picture")
+    assert png_problems(bad) == ["not a PNG"]
+    assert png_problems(d / "none.png") == ["missing"]
+
+
+# -- invariants of T ----------------------------------------------------------------------------
+def template_problems(t):
+    out = []
+    c = template_choices()
+    if t.tracks != 12 or abs(t.H - 12 * pitch("Metal1")) > 1e-9:
+        out.append(f"H {t.H} is not 12 x Metal1 pitch {pitch('Metal1')}")
+    if abs(t.W - pitch("Metal2")) > 1e-9:
+        out.append(f"W {t.W} is not the Metal2 pitch {pitch('Metal2')}")
+    if any(abs(t.x_site(k) - (t.W / 2 + k * t.W)) > 1e-9 for k in range(8)):
+        out.append("site centres are not W/2 + k W")
+    order = [0, t.n_lo, t.n_hi, t.y_nw, t.p_lo, t.p_hi, t.psd_top, t.H, t.nw_top]
+    if order != sorted(order) or len(set(order)) != len(order):
+        out.append(f"bands out of order: {order}")
+    if t.ptap_psd_h + max(R["pSD_d"], R["pSD_j"]) > t.n_lo + 1e-9:
+        out.append("a ptap strip under VSS would crowd the NMOS band")
+    if t.psd_top + max(R["pSD_d1"], R["Cnt_g1"] - R["Cnt_c"]) > t.H - t.tap_act_h + 1e-9:
+        out.append("the pSD band would crowd an ntap strip under VDD")
+    if c["site"] != t.site:
+        out.append("site name")
+    return out
+
+
+def test_T_invariants():
+    assert template_problems(T) == []
+
+
+@pytest.mark.parametrize("damage", [dict(H=5.0), dict(W=0.42), dict(n_hi=T.p_lo + 0.1),
+                                    dict(n_lo=T.n_lo - 0.05), dict(psd_top=T.psd_top + 0.05)])
+def test_T_invariants_fail_on_damage(damage):
+    assert template_problems(dataclasses.replace(T, **damage)) != []
+
+
+# -- invariants of every built cell -------------------------------------------------------------
+def cell_problems(gds, name):
+    """Template problems of cell `name` in gds, each prefixed by its kind."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    assert abs(ly.dbu - DBU) < 1e-12
+    cell = ly.cell(name)
+    if cell is None:
+        return [f"missing: no cell {name}"]
+    out = []
+
+    def region(lname):
+        li = ly.find_layer(*layer(lname))
+        return db.Region() if li is None else db.Region(cell.begin_shapes_rec(li)).merged()
+
+    H, W = _i(T.H), _i(T.W)
+    bnd = region("prBoundary.boundary")
+    w = bnd.bbox().width()
+    if bnd.count() != 1 or not bnd.is_box() or bnd.bbox() != db.Box(0, 0, w, H):
+        out.append(f"boundary: prBoundary {bnd.bbox()} is not one box 0,0 .. w,{H}")
+    if w <= 0 or w % W:
+        out.append(f"width: {w} is not a multiple of W {W}")
+
+    # pin shapes and the nets of their labels
+    pin_li = ly.find_layer(*layer("Metal1.pin"))
+    txt_li = ly.find_layer(*layer("Metal1.text"))
+    texts = [s.text for s in cell.shapes(txt_li).each() if s.is_text()] if txt_li is not None else []
+    m1 = region("Metal1.drawing")
+    pins = {}
+    for s in (cell.shapes(pin_li).each() if pin_li is not None else []):
+        box = s.bbox()
+        nets = {t.string for t in texts if box.contains(t.trans.disp.to_p())}
+        if len(nets) != 1 or not s.is_box():
+            out.append(f"pin: pin shape {box} has labels {sorted(nets)} (wants one, on a box)")
+            continue
+        pins.setdefault(nets.pop(), []).append(box)
+        if not (db.Region(box) - m1).is_empty():
+            out.append(f"pin: pin shape {box} is not covered by Metal1 drawing")
+    hr = _i(T.rail_w / 2)
+    for net, y in (("VSS", 0), ("VDD", H)):
+        want = db.Box(0, y - hr, w, y + hr)
+        if pins.get(net) != [want]:
+            out.append(f"rail: {net} pin {pins.get(net)} is not the rail {want}")
+    for net, boxes in pins.items():
+        if net in ("VSS", "VDD"):
+            continue
+        for b in boxes:
+            cx2 = b.left + b.right              # twice the centre: exact in DBU
+            if (cx2 - W) % (2 * W):
+                out.append(f"pin: {net} bar {b} centre x {cx2 / 2 * DBU} is not a site centre")
+            if b.width() < _i(T.pin_w):
+                out.append(f"pin: {net} bar {b} is narrower than pin_w {T.pin_w}")
+            if b.left < 0 or b.right > w:
+                out.append(f"pin: {net} bar {b} leaves the cell")
+
+    nw = region("NWell.drawing")
+    want = db.Box(-_i(T.nw_ext), _i(T.y_nw), w + _i(T.nw_ext), _i(T.nw_top))
+    if nw.count() != 1 or not nw.is_box() or nw.bbox() != want:
+        out.append(f"nwell: NWell {nw.bbox()} is not {want}")
+    psd = region("pSD.drawing")
+    want = db.Box(-_i(T.psd_ext), _i(T.y_nw), w + _i(T.psd_ext), _i(T.psd_top))
+    if not any(p.is_box() and p.bbox() == want for p in psd.each()):
+        out.append(f"psd: no pSD band {want} (has {[p.bbox() for p in psd.each()]})")
+    return out
+
+
+def test_every_built_cell_keeps_the_template(cells):
+    assert set(cells) >= {"ons_inv_1", "ons_tap", "ons_fill_1"}
+    probs = {n: cell_problems(p, n) for n, (_, p) in cells.items()}
+    assert probs == {n: [] for n in cells}
+
+
+def test_every_built_cell_has_pins_besides_rails_where_expected(cells):
+    """The pin-bar check must have bars to look at: ons_inv_1 has A and Y."""
+    b = cells["ons_inv_1"][0]
+    assert {"A", "Y"} <= set(b.pins)
+
+
+def _damaged(kind):
+    """A small cell (frame + one A bar), drawn by hand so that exactly one thing is wrong."""
+    sites = 1.5 if kind == "width" else 3
+    c = CellBuilder(f"ons_dmg_{kind}", sites)
+    w, H = c.w, T.H
+    hr = T.rail_w / 2 - (0.02 if kind == "rail_narrow" else 0)
+    c.rect("prBoundary.boundary", 0, 0, w, H + (T.H / 12 if kind == "boundary" else 0))
+    c.pin("VSS", 0, -hr, w - (T.W if kind == "rail_short" else 0), hr)
+    dy = 0.01 if kind == "rail_off" else 0
+    c.pin("VDD", 0, H - hr + dy, w, H + hr + dy)
+    c.rect("NWell.drawing", -T.nw_ext, T.y_nw + (0.005 if kind == "nwell" else 0), w + T.nw_ext, T.nw_top)
+    c.rect("pSD.drawing", -T.psd_ext, T.y_nw, w + T.psd_ext, T.psd_top - (0.005 if kind == "psd" else 0))
+    x = T.x_site(0 if kind == "width" else 1) + (0.05 if kind == "pin_off" else 0)
+    half = T.pin_w / 2 - (0.005 if kind == "pin_narrow" else 0)
+    c.pin("A", x - half, T.track_y(2), x + half, T.track_y(8))
+    if kind == "pin_unlabelled":
+        c.rect("Metal1.drawing", T.x_site(2) - T.pin_w / 2, T.track_y(2), T.x_site(2) + T.pin_w / 2, T.track_y(8))
+        c.rect("Metal1.pin", T.x_site(2) - T.pin_w / 2, T.track_y(2), T.x_site(2) + T.pin_w / 2, T.track_y(8))
+    return c
+
+
+DAMAGE = {"none": None, "pin_off": "pin", "pin_narrow": "pin", "pin_unlabelled": "pin",
+          "rail_narrow": "rail", "rail_short": "rail", "rail_off": "rail", "boundary": "boundary",
+          "width": "width", "nwell": "nwell", "psd": "psd"}
+
+
+@pytest.mark.parametrize("kind", sorted(DAMAGE))
+def test_cell_checks_fail_on_damage(kind):
+    d = run_dir("template", f"test_template_dmg_{kind}")
+    c = _damaged(kind)
+    p = d / f"{c.name}.gds"
+    c.library().write_gds(str(p))
+    probs = cell_problems(p, c.name)
+    kinds = {s.split(":")[0] for s in probs}
+    if DAMAGE[kind] is None:
+        assert probs == []
+    else:
+        assert kinds == {DAMAGE[kind]}, probs
+
+
+# -- the tapped variant that TEMPLATE.md describes ----------------------------------------------
+def test_tapped_inverter_fits_the_row_drc(kit):
+    """ons_inv_1 plus a ptap under VSS and an ntap under VDD, nothing moved: kit DRC clean.
+    The same with the ptap's pSD grown by one Metal1 pitch fraction toward the NMOS is not."""
+    from onslew.drc import drc
+    d = run_dir("template", "test_template_tapped")
+    good = mk.tapped_inverter("ons_inv_1_tapped")
+    gp = d / "good.gds"
+    good.library().write_gds(str(gp))
+    bad = mk.tapped_inverter("ons_inv_1_tapped_bad")
+    gap = T.n_lo - T.ptap_psd_h
+    bad.rect("pSD.drawing", 0, 0, bad.w, T.ptap_psd_h + gap / 2)
+    bp = d / "bad.gds"
+    bad.library().write_gds(str(bp))
+    assert drc(gp, "ons_inv_1_tapped", name="test_template_tapped_good") == {}
+    assert drc(bp, "ons_inv_1_tapped_bad", name="test_template_tapped_bad") != {}

@@ -1,0 +1,305 @@
+"""Liberty, Verilog and report views against fresh simulations.
+
+(a) both Liberty files regenerated here agree with the committed ones, figure by figure
+    (1 % or 0.0005 ns, whichever is larger); a committed copy with one delay halved is caught;
+(b) one arc per logic cell, re-simulated with a bench written here (not charlib's) at a point
+    off the table grid, agrees with the bilinear interpolation of the committed tables
+    (5 % or 2 ps); a halved table entry is caught;
+(c) lib/onslew.v's specify delays equal the committed typ Liberty at the stated point, it
+    matches a regeneration, Icarus compiles it and its simulated delays are those figures;
+(d) OpenSTA reads both Liberty files without a warning or an error (and reports a damaged one);
+(e) lib/REPORT.md's figures are those of the committed Liberty files and the kit's.
+"""
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from onslew import BUILD, ROOT
+from onslew import liberty as L
+from onslew.charlib import LOGIC, generate, lib_path
+from onslew.kit import env, tool
+from onslew.runs import run_dir
+from onslew.spice import CORNERS, TSTEP_MAX, header, meas, ngspice
+
+CORNER_NAMES = list(CORNERS)
+DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def committed(corner):
+    return lib_path(corner)
+
+
+def regenerate():
+    out = BUILD / "test_views_liberty" / "lib"
+    if out.exists():
+        shutil.rmtree(out)
+    paths, seconds = generate(out=out)
+    print(f"characterisation of {len(paths)} corners: {seconds:.1f} s")
+    return paths
+
+
+# ---------------------------------------------------------------- (a)
+def liberty_mismatches(committed_path, regenerated_path):
+    """The figures of the committed file that the regenerated one does not reproduce."""
+    return L.compare(committed_path, regenerated_path)
+
+
+def _halve_one_delay(text, cell="ons_inv_1", table="cell_rise", row=3, col=2):
+    """The Liberty text with one entry of one delay table halved; returns (text, old value)."""
+    c0 = text.index(f"cell ({cell})")
+    t0 = text.index(f"{table} (", c0)
+    v0 = text.index("values (", t0)
+    rows = list(re.finditer(r'"([^"]*)"', text[v0:]))
+    m = rows[row]
+    nums = [x.strip() for x in m.group(1).split(",")]
+    old = float(nums[col])
+    nums[col] = f"{old / 2:.6g}"
+    a, b = v0 + m.start(1), v0 + m.end(1)
+    return text[:a] + ", ".join(nums) + text[b:], old
+
+
+def test_committed_liberty_reproduced():
+    """One test (so that one pytest worker characterises, once): both corners regenerated and
+    compared with the committed files; a committed copy with one delay halved is caught;
+    OpenSTA reads the regenerated files quietly."""
+    regenerated = regenerate()
+    for corner in CORNER_NAMES:
+        figs = L.figures(L.read(committed(corner)))
+        tables = [k for k in figs if "/values[" in k]
+        assert len(tables) >= 6 * 49 * len(LOGIC), "committed Liberty lacks its tables"
+        bad = liberty_mismatches(committed(corner), regenerated[corner])
+        assert bad == [], f"{corner}: {len(bad)} figures differ, first: {bad[:5]}"
+
+    # damage: one delay of the committed typ file halved
+    corner = "typ_1p20V_25C"
+    d = run_dir("test_views_liberty", "damaged_lib")
+    text, old = _halve_one_delay(committed(corner).read_text())
+    bad_lib = d / "halved.lib"
+    bad_lib.write_text(text)
+    bad = liberty_mismatches(bad_lib, regenerated[corner])
+    assert len(bad) == 1, bad
+    path, got, ref = bad[0]
+    assert re.fullmatch(r"ons_inv_1/Y/timing\(A\)/cell_rise\(delay_7x7\)/values\[3\]\[2\]", path), path
+    assert got == pytest.approx(old / 2, rel=1e-5) and ref == pytest.approx(old, rel=1e-2)
+
+    msgs, text = sta_messages(*regenerated.values(), name="sta_regen")
+    assert msgs == [], text
+
+
+# ---------------------------------------------------------------- (b)
+OFF_GRID = (0.25, 0.05)      # ns, pF: inside the cell (0.174..0.3294) x (0.039..0.0648)
+TOL_REL, TOL_ABS = 0.05, 0.002
+
+
+def bench(cell, netlist, corner, slew, load, lib):
+    """Independent bench: PULSE input (ramp = slew x derate / (upper - lower threshold)),
+    netlist-level .meas. Returns {table: ns}."""
+    info = LOGIC[cell]
+    vdd = CORNERS[corner]["vdd"]
+    h = {k: float(lib.attr(k)) for k, _ in lib.attrs if "threshold" in k or "derate" in k}
+    ramp = {e: slew * h["slew_derate_from_library"]
+            / ((h[f"slew_upper_threshold_pct_{e}"] - h[f"slew_lower_threshold_pct_{e}"]) / 100)
+            for e in ("rise", "fall")}
+    width = 2.0 + 40 * load
+    period = 2 * width + ramp["rise"] + ramp["fall"]
+    v = lambda k: vdd * h[k] / 100  # noqa: E731
+    inv = info["sense"] == "negative_unate"
+    pins = {info["inputs"][0]: "in", info["output"]: "out", "VDD": "vdd", "VSS": "0"}
+    from onslew.netlist import pins as cdl_pins
+    lines = [f"* independent bench {cell} {corner}", header(corner),
+             f".include {netlist}", f"Vdd vdd 0 {vdd}",
+             f"Vin in 0 PULSE(0 {vdd} 0.5n {ramp['rise']}n {ramp['fall']}n {width}n {period}n)",
+             f"Xc {' '.join(pins[p] for p in cdl_pins(cell))} {cell}",
+             f"Cload out 0 {load}p"]
+    for in_edge in ("rise", "fall"):
+        oe = ("fall" if in_edge == "rise" else "rise") if inv else in_edge
+        lines.append(f".meas tran cell_{oe} trig v(in) val={v(f'input_threshold_pct_{in_edge}')} "
+                     f"{in_edge}=1 targ v(out) val={v(f'output_threshold_pct_{oe}')} {oe}=1")
+        lo, hi = v(f"slew_lower_threshold_pct_{oe}"), v(f"slew_upper_threshold_pct_{oe}")
+        a, b = (lo, hi) if oe == "rise" else (hi, lo)
+        lines.append(f".meas tran {oe}_transition trig v(out) val={a} {oe}=1 "
+                     f"targ v(out) val={b} {oe}=1")
+    lines += [".control", f"tran 1p {0.5 + period}n 0 {TSTEP_MAX}", ".endc", ".end", ""]
+    d = run_dir("test_views_liberty", f"bench_{cell}_{corner}")
+    log = ngspice("\n".join(lines), d, "bench")
+    der = h["slew_derate_from_library"]
+    return {"cell_rise": meas(log, "cell_rise") * 1e9, "cell_fall": meas(log, "cell_fall") * 1e9,
+            "rise_transition": meas(log, "rise_transition") * 1e9 / der,
+            "fall_transition": meas(log, "fall_transition") * 1e9 / der}
+
+
+def arc_mismatches(lib_file, cell, measured, point=OFF_GRID):
+    """[(table, table value, simulated)] where the committed table, interpolated at point,
+    is off the simulation by more than 5 % or 2 ps."""
+    lib = L.read(lib_file)
+    t = lib.one("cell", cell).one("pin", LOGIC[cell]["output"]).one("timing")
+    bad = []
+    for name in DELAYS:
+        i1, i2, rows = L.table(t.one(name))
+        x = L.interp(i1, i2, rows, *point)
+        y = measured[name]
+        if abs(x - y) > max(TOL_REL * abs(y), TOL_ABS):
+            bad.append((name, x, y))
+    return bad
+
+
+@pytest.fixture(scope="module")
+def simulated(taps_gds):
+    from onslew.extract import extract
+    out = {}
+    for cell in LOGIC:
+        nl = extract(taps_gds[cell], cell, name=f"tvl_{cell}")
+        for corner in CORNER_NAMES:
+            lib = L.read(committed(corner))
+            out[cell, corner] = bench(cell, nl, corner, *OFF_GRID, lib)
+    return out
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.parametrize("cell", sorted(LOGIC))
+def test_arc_resimulated_off_grid(simulated, cell, corner):
+    sim = simulated[cell, corner]
+    assert all(v > 0 for v in sim.values()), sim
+    bad = arc_mismatches(committed(corner), cell, sim)
+    assert bad == [], f"{cell} {corner} at {OFF_GRID}: (table, interpolated, simulated) {bad}"
+
+
+def test_arc_check_catches_halved_delay(simulated):
+    corner, cell = "typ_1p20V_25C", "ons_inv_1"
+    d = run_dir("test_views_liberty", "damaged_arc")
+    # (2, 2) is a corner of the table cell that holds OFF_GRID
+    text, _ = _halve_one_delay(committed(corner).read_text(), cell, "cell_fall", 2, 2)
+    (d / "halved.lib").write_text(text)
+    bad = arc_mismatches(d / "halved.lib", cell, simulated[cell, corner])
+    assert [b[0] for b in bad] == ["cell_fall"], bad
+
+
+# ---------------------------------------------------------------- (c)
+def specify_mismatches(verilog_file, lib_file):
+    """[(module, in, out, verilog (rise, fall), liberty (rise, fall))] that differ, plus arcs
+    present in one file only."""
+    from onslew.verilog import arcs, read_specify
+    v = read_specify(verilog_file)
+    lib = L.read(lib_file)
+    want = {}
+    for c in lib.sub("cell"):
+        for a, y, r, f in arcs(lib, c.args[0]):
+            want[(c.args[0], a, y)] = (r, f)
+    bad = []
+    for k in sorted(set(v) | set(want)):
+        if v.get(k) != want.get(k):
+            bad.append((*k, v.get(k), want.get(k)))
+    return bad
+
+
+def test_specify_equals_typ_liberty():
+    vf, lf = ROOT / "lib" / "onslew.v", committed("typ_1p20V_25C")
+    from onslew.verilog import read_specify
+    assert len(read_specify(vf)) == len(LOGIC)
+    assert specify_mismatches(vf, lf) == []
+
+
+def test_specify_check_catches_damage():
+    d = run_dir("test_views_liberty", "damaged_v")
+    text = (ROOT / "lib" / "onslew.v").read_text()
+    m = re.search(r"\(A => Y\) = \(([0-9.]+),", text)
+    bad_v = d / "onslew.v"
+    bad_v.write_text(text[:m.start(1)] + f"{float(m.group(1)) / 2:.6g}" + text[m.end(1):])
+    bad = specify_mismatches(bad_v, committed("typ_1p20V_25C"))
+    assert [b[:3] for b in bad] == [("ons_inv_1", "A", "Y")], bad
+
+
+def test_verilog_regenerates_identically():
+    from onslew.verilog import write
+    d = run_dir("test_views_liberty", "verilog")
+    out = write(committed("typ_1p20V_25C"), d / "onslew.v")
+    assert out.read_text() == (ROOT / "lib" / "onslew.v").read_text()
+
+
+TB = """`timescale 1ns/1ps
+module tb;
+  reg A; wire Y; real t0;
+  ons_inv_1 dut (.A(A), .Y(Y));
+  initial begin
+    A = 0; #5;
+    A = 1; t0 = $realtime; @(negedge Y); $display("FALL %0.4f", $realtime - t0); #5;
+    A = 0; t0 = $realtime; @(posedge Y); $display("RISE %0.4f", $realtime - t0);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_icarus_compiles_and_uses_specify():
+    from onslew.verilog import read_specify
+    d = run_dir("test_views_liberty", "icarus")
+    (d / "tb.v").write_text(TB)
+    vf = ROOT / "lib" / "onslew.v"
+    p = subprocess.run([tool("iverilog"), "-gspecify", "-o", "sim", str(vf), "tb.v"], cwd=d,
+                       env=env(), capture_output=True, text=True)
+    assert p.returncode == 0 and not p.stderr.strip(), p.stderr
+    p = subprocess.run([tool("vvp"), "-n", "sim"], cwd=d, env=env(), capture_output=True, text=True)
+    got = dict(re.findall(r"^(RISE|FALL) ([0-9.]+)", p.stdout, re.M))
+    rise, fall = read_specify(vf)[("ons_inv_1", "A", "Y")]
+    assert float(got["RISE"]) == pytest.approx(rise, abs=0.0005)
+    assert float(got["FALL"]) == pytest.approx(fall, abs=0.0005)
+
+
+# ---------------------------------------------------------------- (d)
+def sta_messages(*libs, name="sta"):
+    """Warnings and errors OpenSTA prints while reading the Liberty files (plus a failed exit)."""
+    d = run_dir("test_views_liberty", name)
+    tcl = "".join(f"read_liberty {p}\n" for p in libs)
+    tcl += 'puts "cells [llength [get_lib_cells */*]]"\nexit\n'
+    (d / "read.tcl").write_text(tcl)
+    p = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", "read.tcl"], cwd=d,
+                       env=env(), capture_output=True, text=True)
+    text = p.stdout + p.stderr
+    msgs = [ln for ln in text.splitlines() if re.search(r"warning|error", ln, re.I)]
+    if p.returncode != 0:
+        msgs.append(f"exit {p.returncode}")
+    return msgs, text
+
+
+def test_sta_reads_liberty_quietly():
+    msgs, text = sta_messages(*[committed(c) for c in CORNER_NAMES])
+    assert msgs == [], text
+    assert "cells 6" in text, text        # 3 cells x 2 libraries
+
+
+def test_sta_check_catches_damage():
+    d = run_dir("test_views_liberty", "damaged_sta")
+    bad = d / "bad.lib"
+    bad.write_text(committed("typ_1p20V_25C").read_text()
+                   .replace("timing_sense : negative_unate;", "timing_sense : negative_unite;"))
+    msgs, _ = sta_messages(bad, name="sta_damaged")
+    assert any("negative_unite" in m for m in msgs), msgs
+
+
+# ---------------------------------------------------------------- (e)
+def report_mismatches(report_file):
+    from onslew.report import ROWS, compare, read_report
+    rep = read_report(report_file)
+    bad = []
+    for corner, (o, k) in compare().items():
+        for label, _, key in ROWS:
+            got = rep.get((corner, label))
+            if got is None or not (L.close(got[0], o[key], 1e-5, 0) and L.close(got[1], k[key], 1e-5, 0)):
+                bad.append((corner, label, got, (o[key], k[key])))
+    return bad
+
+
+def test_report_matches_liberty():
+    assert report_mismatches(ROOT / "lib" / "REPORT.md") == []
+
+
+def test_report_check_catches_damage():
+    d = run_dir("test_views_liberty", "damaged_report")
+    text = (ROOT / "lib" / "REPORT.md").read_text()
+    text = re.sub(r"\| cell_rise \| ns \| ([0-9.]+)",
+                  lambda m: f"| cell_rise | ns | {float(m.group(1)) * 1.1:.6g}", text, count=1)
+    (d / "REPORT.md").write_text(text)
+    bad = report_mismatches(d / "REPORT.md")
+    assert [(b[0], b[1]) for b in bad] == [("typ_1p20V_25C", "cell_rise")], bad
