@@ -19,7 +19,7 @@ from pathlib import Path
 from . import ROOT
 from .drc import ToolError
 from .kit import tool
-from .netlist import cdl_path
+from .netlist import pininfo
 from .runs import run, run_dir
 from .spice import CORNERS, TSTEP_MAX, header, meas, ngspice
 
@@ -35,20 +35,6 @@ class FuncSimFailure(AssertionError):
     pass
 
 
-def pininfo(cell):
-    """{pin: 'I'|'O'|'B'} from the `*.PININFO` line of the cell's hand CDL, in pin order."""
-    text = cdl_path(cell).read_text()
-    m = re.search(r"^\*\.PININFO\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise ValueError(f"{cdl_path(cell)} has no *.PININFO line")
-    out = {}
-    for tok in m.group(1).split():
-        pin, _, d = tok.partition(":")
-        d = d.upper()
-        if d not in ("I", "O", "B"):
-            raise ValueError(f"{cdl_path(cell)}: pin {pin} has direction {d!r} (want I, O or B)")
-        out[pin] = d
-    return out
 
 
 def vectors(n):

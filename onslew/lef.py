@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import ROOT
 from .build import CELLS, build
-from .netlist import cdl_path
+from .netlist import pininfo
 from .rules import layer
 from .template import T
 
@@ -25,18 +25,6 @@ def f(v):
     """Fixed number format: three decimals (the grid is 0.005 um)."""
     s = f"{v:.3f}"
     return "0.000" if s == "-0.000" else s
-
-
-def pininfo(cell):
-    """[(pin, direction letter)] from the '*.PININFO' line of the hand CDL, in its order."""
-    for line in cdl_path(cell).read_text().splitlines():
-        if line.strip().upper().startswith("*.PININFO"):
-            out = []
-            for tok in line.split()[1:]:
-                name, d = tok.split(":")
-                out.append((name, d.upper()))
-            return out
-    raise ValueError(f"{cdl_path(cell)} has no *.PININFO line")
 
 
 def _rects(region, dbu):
@@ -90,7 +78,7 @@ def shapes(gds, cell):
 
 def macro(cell, gds, w):
     sh = shapes(gds, cell)
-    info = pininfo(cell)
+    info = list(pininfo(cell).items())
     if sorted(n for n, _ in info) != sorted(sh["pins"]):
         raise ValueError(f"{cell}: CDL pins {[n for n, _ in info]} but GDS pins {sorted(sh['pins'])}")
     L = [f"MACRO {cell}",

@@ -30,3 +30,19 @@ def between_taps_cdl(cell, out):
     text += "X2 VDD VSS ons_tap\n.ENDS\n"
     out.write_text(text)
     return out
+
+
+def pininfo(cell):
+    """{pin: 'I'|'O'|'B'} from the `*.PININFO` line of the cell's hand CDL, in pin order."""
+    text = cdl_path(cell).read_text()
+    m = re.search(r"^\*\.PININFO\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise ValueError(f"{cdl_path(cell)} has no *.PININFO line")
+    out = {}
+    for tok in m.group(1).split():
+        pin, _, d = tok.partition(":")
+        d = d.upper()
+        if d not in ("I", "O", "B"):
+            raise ValueError(f"{cdl_path(cell)}: pin {pin} has direction {d!r} (want I, O or B)")
+        out[pin] = d
+    return out
