@@ -312,6 +312,10 @@ def block(n=300, name="block", tap_dist=18, lib=LIB, say=print, steps=("lef", "p
     res["gds"] = gds
     if problems:
         verdict("GDS", False, "; ".join(problems))
+    else:
+        from .picture import png
+        pic = png(gds, d / f"{TOP}.png", top=TOP, width=1000, height=1000, hide=("TopMetal", "TopVia"))
+        say(f"PIC  {pic}")
     if "drc" in steps:
         t0 = time.time()
         counts, dd = drc(gds, TOP, f"block_{name}")
