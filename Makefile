@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS   ?= $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -gt 8 ] && n=8; echo $$n)
 export PDK := ihp-sg13g2
 
-.PHONY: all install test check rules clean
+.PHONY: all install test check rules lib lef block xor calibrate doc clean
 all: install
 	$(PYTHON) -m onslew.flow
 
@@ -23,6 +23,22 @@ check: install
 # Rewrite tech/rules.yaml from the kit (a test fails while it differs).
 rules:
 	$(PYTHON) tech/make_rules.py
+
+# Single steps of `make`.
+lib: install
+	$(PYTHON) -m onslew.charlib && $(PYTHON) -m onslew.verilog && $(PYTHON) -m onslew.report
+lef: install
+	$(PYTHON) -m onslew.lef
+block: install
+	$(PYTHON) -m onslew.block
+xor: install
+	$(PYTHON) -m onslew.build && $(PYTHON) -m onslew.xor
+# Our bench on the kit's sg13g2_inv_1 (lib/calibration.yaml, used by lib/REPORT.md).
+calibrate: install
+	$(PYTHON) -m onslew.report --calibrate
+# tech/TEMPLATE.md figures and tech/template.png; --check adds kit DRC/LVS of the demo.
+doc: install
+	$(PYTHON) tech/make_template_doc.py
 
 clean:
 	rm -rf build

@@ -123,13 +123,23 @@ def ramp_ns(slew, conv, edge):
 
 
 # ---------------------------------------------------------------- benches
-def _inst(cell, net):
-    return f"XDUT {' '.join(net[p] for p in pins(cell))} {cell}"
+def _inst(cell, net, dut=None):
+    """The DUT instance line, by pin name. dut (optional) overrides the subcircuit name
+    ('subckt') and its pin order ('pins'); default: the cell's name and the pins of its CDL."""
+    dut = dut or {}
+    order = dut.get("pins") or pins(cell)
+    return f"XDUT {' '.join(net[p] for p in order)} {dut.get('subckt', cell)}"
 
 
-def point_deck(cell, netlist, corner, slew, load, conv):
-    """Deck for one table point; returns (text, meta)."""
-    info = LOGIC[cell]
+def _info(cell, dut=None):
+    """Inputs, output and sense of the DUT: dut['info'] if given, else LOGIC[cell]."""
+    return (dut or {}).get("info") or LOGIC[cell]
+
+
+def point_deck(cell, netlist, corner, slew, load, conv, dut=None):
+    """Deck for one table point; returns (text, meta). dut: see _inst / _info (another
+    subcircuit, e.g. a kit cell, on the same bench)."""
+    info = _info(cell, dut)
     vdd = CORNERS[corner]["vdd"]
     inp, out = info["inputs"][0], info["output"]
     tr_r, tr_f = ramp_ns(slew, conv, "rise"), ramp_ns(slew, conv, "fall")
@@ -149,7 +159,7 @@ def point_deck(cell, netlist, corner, slew, load, conv):
              f".include {netlist}",
              f"VDD vdd 0 {vdd}",
              f"VA a 0 PWL(0 0 {t1:.6f}n 0 {t1e:.6f}n {vdd} {t2:.6f}n {vdd} {t2e:.6f}n 0)",
-             _inst(cell, net),
+             _inst(cell, net, dut),
              f"CL y 0 {load}p",
              ".control",
              f"tran 1p {t3:.6f}n 0 {TSTEP_MAX}"]
@@ -173,13 +183,13 @@ def point_deck(cell, netlist, corner, slew, load, conv):
     return "\n".join(lines), meta
 
 
-def leak_deck(cell, netlist, corner):
-    info = LOGIC[cell]
+def leak_deck(cell, netlist, corner, dut=None):
+    info = _info(cell, dut)
     vdd = CORNERS[corner]["vdd"]
     net = {info["inputs"][0]: "a", info["output"]: "y", "VDD": "vdd", "VSS": "0"}
     return "\n".join([
         f"* {cell} {corner} leakage", header(corner).rstrip(), f".include {netlist}",
-        f"VDD vdd 0 {vdd}", "VA a 0 0", _inst(cell, net),
+        f"VDD vdd 0 {vdd}", "VA a 0 0", _inst(cell, net, dut),
         ".control", "op",
         f"let plo = -(i(vdd)*{vdd})",
         "print plo",
@@ -189,10 +199,14 @@ def leak_deck(cell, netlist, corner):
 
 
 def _run_point(job):
+    """job: (cell, netlist, corner, i, j, slew, load, conv[, dut]); dut may also hold 'tag',
+    the run folder's name prefix (default the cell)."""
     from .runs import run_dir
-    cell, netlist, corner, i, j, slew, load, conv = job
-    d = run_dir("char", f"{cell}_{corner}_s{i}_l{j}")
-    text, meta = point_deck(cell, netlist, corner, slew, load, conv)
+    cell, netlist, corner, i, j, slew, load, conv = job[:8]
+    dut = job[8] if len(job) > 8 else None
+    tag = (dut or {}).get("tag", cell)
+    d = run_dir("char", f"{tag}_{corner}_s{i}_l{j}")
+    text, meta = point_deck(cell, netlist, corner, slew, load, conv, dut)
     log = ngspice(text, d, "point")
     vdd = meta["vdd"]
     r = {}
@@ -223,9 +237,11 @@ def _run_point(job):
 
 def _run_leak(job):
     from .runs import run_dir
-    cell, netlist, corner = job
-    d = run_dir("char", f"{cell}_{corner}_leak")
-    log = ngspice(leak_deck(cell, netlist, corner), d, "leak")
+    cell, netlist, corner = job[:3]
+    dut = job[3] if len(job) > 3 else None
+    tag = (dut or {}).get("tag", cell)
+    d = run_dir("char", f"{tag}_{corner}_leak")
+    log = ngspice(leak_deck(cell, netlist, corner, dut), d, "leak")
     return {"!A": meas(log, "plo") * 1e12, "A": meas(log, "phi") * 1e12}   # pW
 
 

@@ -75,3 +75,39 @@ def extract(gds, cell, top=None, name=None):
         + f"Xext {' '.join(ports)} {top}\n"
         + ".ends\n")
     return wrapped
+
+
+def extract_top(gds, top, want, subckt=None, name=None):
+    """Extract cell `top` of any GDS (e.g. a kit cell, which holds its own bulk ties) alone.
+
+    Same Magic R+C run as extract(), but the pin list is given (`want`, e.g. the .SUBCKT
+    pins of the kit's CDL) instead of read from our hand CDL. Returns the path of a SPICE file
+    holding `.subckt <subckt> <want>` (default name '<top>_rc', so that it does not clash
+    with Magic's own `.subckt <top>`) around the extracted netlist."""
+    subckt = subckt or f"{top}_rc"
+    if subckt == top:
+        raise ValueError(f"the wrapper may not be named {top}: Magic's subcircuit has that name")
+    d = run_dir("ext", name or f"{top}_alone")
+    flat = flatten_gds(gds, top, d / "flat.gds")
+    (d / "ext.tcl").write_text(MAGIC_TCL.format(gds=flat.name, top=top))
+    rc = run([tool("magic"), "-dnull", "-noconsole", "-rcfile",
+              str(kit_path("libs.tech/magic/ihp-sg13g2.magicrc")), "ext.tcl"], d, "magic.log")[0]
+    raw = d / f"{top}.spice"
+    if not raw.exists():
+        raise ToolError(f"Magic left no netlist for {top} (exit {rc}); see {d / 'magic.log'}")
+    text = raw.read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise ToolError(f"{raw} has no .subckt {top}")
+    ports = m.group(1).split()
+    missing = [p for p in want if p not in ports]
+    if missing:
+        raise ToolError(f"extracted {top} lacks the pins {missing} (has {ports}); see {raw}")
+    wrapped = d / f"{subckt}.spice"
+    wrapped.write_text(
+        f"* {subckt}: Magic R+C extraction of {top} from {Path(gds).name}\n"
+        + text + "\n"
+        + f".subckt {subckt} {' '.join(want)}\n"
+        + f"Xext {' '.join(ports)} {top}\n"
+        + ".ends\n")
+    return wrapped

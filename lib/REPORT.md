@@ -46,3 +46,64 @@ Table point: input transition 0.3294 ns, load 0.0648 pF.
 | cell_leakage_power | pW | 304.164 | 306.521 | 0.992 |
 | leakage, A low | pW | 132.959 | 135.288 | 0.983 |
 | leakage, A high | pW | 475.37 | 477.753 | 0.995 |
+
+## Same bench, same extraction
+
+Generated from lib/calibration.yaml (made by `python3 -m onslew.report --calibrate`):
+onslew.charlib's own point and leakage benches (linear input ramp, 20-80 % time = table
+transition) run on four netlists, each instantiated by pin name:
+
+- **ons_inv_1 extracted**: Magic R+C of ons_inv_1 between two ons_tap (our Liberty's netlist).
+- **sg13g2_inv_1 extracted**: Magic R+C of the kit's sg13g2_inv_1 layout, extracted alone.
+- **sg13g2_inv_1 schematic**: the kit's sg13g2_stdcell.spice subcircuit (junction areas, no wiring).
+- **ons_inv_1 schematic**: ons_inv_1's hand CDL (no junction areas, no wiring).
+
+Bench columns give the figures at the table point itself (input capacitance: mean of the
+rise and fall input charge / VDD at that point); the Liberty columns give the files'
+figures (ours: input capacitance is the mean over the 49 points). Ratios are to the kit's Liberty.
+
+### typ_1p20V_25C: table centre (input transition 0.3294 ns, load 0.0648 pF)
+
+| figure | unit | ons_inv_1 Liberty | ons_inv_1 extracted | sg13g2_inv_1 extracted | sg13g2_inv_1 schematic | ons_inv_1 schematic | sg13g2_inv_1 kit Liberty |
+|---|---|---|---|---|---|---|---|
+| cell_rise | ns | 0.335424 | 0.335424 (0.923) | 0.334753 (0.921) | 0.331765 (0.913) | 0.331765 (0.913) | 0.363301 |
+| cell_fall | ns | 0.30449 | 0.30449 (0.903) | 0.303982 (0.901) | 0.301127 (0.893) | 0.301127 (0.893) | 0.33725 |
+| rise_transition | ns | 0.280839 | 0.280839 (0.905) | 0.280304 (0.903) | 0.276708 (0.891) | 0.276708 (0.891) | 0.310425 |
+| fall_transition | ns | 0.215816 | 0.215816 (0.838) | 0.215533 (0.837) | 0.212344 (0.824) | 0.212344 (0.824) | 0.257574 |
+| input capacitance A | pF | 0.00438649 | 0.00424238 (1.479) | 0.00363303 (1.267) | 0.00307 (1.071) | 0.00307 (1.071) | 0.00286745 |
+| cell_leakage_power | pW | 60.0952 | 60.0953 (0.954) | 60.0914 (0.954) | 60.0938 (0.954) | 60.0938 (0.954) | 63.0032 |
+
+Bench on sg13g2_inv_1 extracted / kit's Liberty over the table (typ_1p20V_25C):
+
+| input transition (ns) | load (pF) | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|
+| 0.3294 | 0.0648 | 0.921 | 0.901 | 0.903 | 0.837 |
+| 0.0186 | 0.001 | 1.064 | 1.015 | 1.087 | 0.990 |
+| 0.0186 | 0.3 | 1.001 | 0.999 | 1.002 | 1.002 |
+| 2.5074 | 0.001 | 1.230 | 1.211 | 1.137 | 1.168 |
+| 2.5074 | 0.3 | 0.939 | 0.934 | 0.870 | 0.823 |
+
+### slow_1p08V_125C: table centre (input transition 0.3294 ns, load 0.0648 pF)
+
+| figure | unit | ons_inv_1 Liberty | ons_inv_1 extracted | sg13g2_inv_1 extracted | sg13g2_inv_1 schematic | ons_inv_1 schematic | sg13g2_inv_1 kit Liberty |
+|---|---|---|---|---|---|---|---|
+| cell_rise | ns | 0.451001 | 0.451001 (0.923) | 0.449929 (0.921) | 0.445543 (0.912) | 0.445543 (0.912) | 0.488509 |
+| cell_fall | ns | 0.411081 | 0.411081 (0.893) | 0.410204 (0.891) | 0.405984 (0.882) | 0.405984 (0.882) | 0.460341 |
+| rise_transition | ns | 0.41767 | 0.41767 (0.959) | 0.41673 (0.957) | 0.411139 (0.944) | 0.411139 (0.944) | 0.435304 |
+| fall_transition | ns | 0.334296 | 0.334296 (0.909) | 0.33366 (0.907) | 0.328596 (0.893) | 0.328596 (0.893) | 0.367807 |
+| input capacitance A | pF | 0.00411143 | 0.00390803 (1.446) | 0.00330788 (1.224) | 0.00275298 (1.019) | 0.00275298 (1.019) | 0.0027026 |
+| cell_leakage_power | pW | 304.164 | 304.164 (0.992) | 304.163 (0.992) | 304.164 (0.992) | 304.164 (0.992) | 306.521 |
+
+Bench on sg13g2_inv_1 extracted / kit's Liberty over the table (slow_1p08V_125C):
+
+| input transition (ns) | load (pF) | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|
+| 0.3294 | 0.0648 | 0.921 | 0.891 | 0.957 | 0.907 |
+| 0.0186 | 0.001 | 1.079 | 1.025 | 1.193 | 1.142 |
+| 0.0186 | 0.3 | 1.001 | 1.000 | 1.002 | 1.002 |
+| 2.5074 | 0.001 | 1.192 | 1.164 | 1.087 | 1.101 |
+| 2.5074 | 0.3 | 0.915 | 0.892 | 0.887 | 0.826 |
+
+The device lines of ons_inv_1's hand CDL and of the kit's CDL for sg13g2_inv_1 are identical; the two schematic columns differ by at most 0.00 % at every point (the kit's .spice gives junction areas, the CDL none; the kit's model subcircuit computes them when they are not given).
+
+What the numbers show: through the same bench, ons_inv_1 extracted and sg13g2_inv_1 extracted differ by at most 0.2 % in delay and transition at the table centre (both corners), and the kit's extracted layout is +0.9 % to +1.5 % from its schematic; every netlist is -17.6 % to -4.1 % from the kit's Liberty there. Over the table, the bench on the kit's own extracted layout is within 0.2 % of the kit's Liberty at the fastest input and the largest load, but -17.7 % to +23.0 % at the slowest input. So the delay gap between our Liberty and the kit's grows with the input transition and is the same for the kit's layout as for ours: it lies in how the input is driven (our linear ramp against the kit's characterisation waveform), not in our layout or our extraction. Input capacitance is the exception: ons_inv_1 extracted draws 16.8 % to 18.1 % more input charge than sg13g2_inv_1 extracted through the same bench, a layout difference.
