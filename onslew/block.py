@@ -314,14 +314,14 @@ def block(n=300, name="block", tap_dist=18, lib=LIB, say=print, steps=("lef", "p
         verdict("GDS", False, "; ".join(problems))
     else:
         from .picture import png
-        pic = png(gds, d / f"{TOP}.png", top=TOP, width=1000, height=1000, hide=("TopMetal", "TopVia"))
-        say(f"PIC  {pic}")
+        res["png"] = png(gds, d / f"{TOP}.png", top=TOP, width=1000, height=1000,
+                         hide=("TopMetal", "TopVia"))
     if "drc" in steps:
         t0 = time.time()
         counts, dd = drc(gds, TOP, f"block_{name}")
         res["drc"] = counts
         verdict("DRC", not counts, f"{sum(counts.values())} markers {dict(sorted(counts.items()))} "
-                f"({time.time() - t0:.0f} s); {dd}")
+                f"({time.time() - t0:.0f} s); {dd}; picture {res.get('png')}")
     if "lvs" in steps:
         from .lvs import lvs
         t0 = time.time()

@@ -28,6 +28,7 @@ def test_block_signoff(signed_off):
     assert _verdicts(lines) == [("LEF", "PASS"), ("PNR", "PASS"), ("DRC", "PASS"), ("LVS", "PASS"),
                                 ("STA", "PASS"), ("STA", "PASS")], lines
     assert ok
+    assert res["png"].read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     p = res["pnr"]
     assert p["violations"] == 0 and p["report_violations"] == 0
     assert p["route_seconds"] is not None and p["route_seconds"] < 180, p["route_seconds"]
