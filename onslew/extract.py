@@ -49,32 +49,7 @@ def flatten_gds(gds, top, out):
 def extract(gds, cell, top=None, name=None):
     """Extract `top` (default '<cell>_taps') of gds; returns the path of a SPICE file holding
     `.subckt <cell> <CDL pins>` around the extracted netlist."""
-    top = top or f"{cell}_taps"
-    d = run_dir("ext", name or cell)
-    flat = flatten_gds(gds, top, d / "flat.gds")
-    (d / "ext.tcl").write_text(MAGIC_TCL.format(gds=flat.name, top=top))
-    rc = run([tool("magic"), "-dnull", "-noconsole", "-rcfile",
-              str(kit_path("libs.tech/magic/ihp-sg13g2.magicrc")), "ext.tcl"], d, "magic.log")[0]
-    raw = d / f"{top}.spice"
-    if not raw.exists():
-        raise ToolError(f"Magic left no netlist for {top} (exit {rc}); see {d / 'magic.log'}")
-    text = raw.read_text()
-    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise ToolError(f"{raw} has no .subckt {top}")
-    ports = m.group(1).split()
-    want = pins(cell)
-    missing = [p for p in want if p not in ports]
-    if missing:
-        raise ToolError(f"extracted {top} lacks the pins {missing} (has {ports}); see {raw}")
-    wrapped = d / f"{cell}.spice"
-    wrapped.write_text(
-        f"* {cell}: Magic R+C extraction of {top} from {Path(gds).name}\n"
-        + text + "\n"
-        + f".subckt {cell} {' '.join(want)}\n"
-        + f"Xext {' '.join(ports)} {top}\n"
-        + ".ends\n")
-    return wrapped
+    return extract_top(gds, top or f"{cell}_taps", pins(cell), subckt=cell, name=name or cell)
 
 
 def extract_top(gds, top, want, subckt=None, name=None):
