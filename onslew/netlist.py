@@ -4,11 +4,16 @@ import re
 from . import ROOT
 
 
-def cdl_path(cell):
-    p = ROOT / "cells" / cell / f"{cell}.cdl"
+def cell_file(cell, ext, what):
+    """cells/<cell>/<cell>.<ext>, a hand-written source of the cell, or a clear error."""
+    p = ROOT / "cells" / cell / f"{cell}.{ext}"
     if not p.exists():
-        raise FileNotFoundError(f"no hand-written CDL for {cell}: {p}")
+        raise FileNotFoundError(f"no hand-written {what} for {cell}: {p}")
     return p
+
+
+def cdl_path(cell):
+    return cell_file(cell, "cdl", "CDL")
 
 
 def pins(cell):

@@ -23,10 +23,8 @@ POINT = (3, 3)        # (index_1 row, index_2 column): the table centre
 
 
 def model_path(cell):
-    p = ROOT / "cells" / cell / f"{cell}.v"
-    if not p.exists():
-        raise FileNotFoundError(f"no hand-written Verilog model for {cell}: {p}")
-    return p
+    from .netlist import cell_file
+    return cell_file(cell, "v", "Verilog model")
 
 
 def fmt(x):
