@@ -21,6 +21,7 @@ class CellBuilder:
         self.w = snap(sites * T.W)
         self.cell = gdstk.Cell(name)
         self.pins = {}          # net -> list of (layer, (x0, y0, x1, y1))
+        self.marks = {}         # name -> (layer name, (x0, y0, x1, y1)): places a damage test may hit
 
     # -- primitives ---------------------------------------------------------
     def rect(self, lname, x0, y0, x1, y1):
@@ -39,6 +40,13 @@ class CellBuilder:
         ly, tt = layer(f"{metal}.text")
         self.cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=ly, texttype=tt))
         self.pins.setdefault(net, []).append((metal, (x0, y0, x1, y1)))
+
+    def mark(self, name, lname, box):
+        """Record a named place in the cell (e.g. 'S_contact' on Cont.drawing, 'X_cut' on
+        Metal1.drawing) for onslew.damage: it is bookkeeping only, nothing is drawn."""
+        if name in self.marks:
+            raise ValueError(f"{self.name}: mark {name} recorded twice")
+        self.marks[name] = (lname, tuple(snap(v) for v in box))
 
     def contacts(self, x0, x1, y0, y1):
         """As many Cont squares as fit in the box [x0,x1]x[y0,y1] at Cnt.b space, centred."""

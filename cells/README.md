@@ -1,0 +1,47 @@
+# Cells: one folder per cell, one description per cell
+
+Everything the pipe does to a cell (build, DRC between taps, LVS, extraction, simulation against
+the Verilog model, views, `make check`, XOR, the abutment array) it does from what
+`cells/<cell>/` holds. A folder with a `cell.yaml` is a library cell; nothing in `onslew/`,
+`flow/` or `tests/` names a particular cell.
+
+| file | what |
+|---|---|
+| `layout.py` | `build()` returns an `onslew.layout.CellBuilder`: gdstk polygons from the rule table, on the template |
+| `<cell>.cdl` | the hand-written netlist (`.SUBCKT`, `*.PININFO`, `M` device lines), never derived from the layout |
+| `<cell>.v` | the hand-written Verilog model |
+| `cell.yaml` | the cell's kind and what the steps need beyond the three files above (below) |
+| `README.md` | optional: design notes (sizing and its reasons) |
+
+## `cell.yaml`
+
+```yaml
+kind: combinational | sequential | physical
+summary: one line
+```
+
+**combinational**: `liberty: {footprint, function, sense}` (the Liberty `function` of the one
+output, the `timing_sense` of every arc). Inputs and output come from `*.PININFO`.
+
+**physical** (no signal pins): `role: tap | filler`, `lef_class` (`CORE WELLTAP`, `CORE
+SPACER`), `liberty: {footprint, attrs}`. The cell of role `tap` is the one every tapless cell
+is checked between; fillers fill rows in the block.
+
+**sequential**: a positive-edge register.
+
+```yaml
+clock: CLK          # the clock pin; the register samples at its rising edge
+data: D             # the data pin
+output: Q_N         # the output pin
+inverted: true      # the output is the complement of the sampled data
+nets: [CKD, S, X, Y]  # inner nets a bench may probe (names in the CDL and on the layout)
+```
+
+**compare_with** (optional): `{cell: <kit cell>, ...}`: the kit cell `lib/REPORT.md` sets beside
+this one. For a sequential cell also `output` (the kit cell's pin compared with ours) and
+`ties` (`{pin: VDD|VSS}` for the kit cell's other inputs).
+
+**damage**: the faults planted in copies of this cell and the steps that must catch each one
+(`drc`, `lvs`, `sim`, `check`). Each `what` is a function of `onslew.damage`; the other keys are
+its arguments. Layout faults that need a place in the cell (`remove_contact`, `cut_net`) name a
+mark the cell's `layout.py` records with `CellBuilder.mark(name, layer, box)`.
