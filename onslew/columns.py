@@ -127,6 +127,7 @@ class Columns:
         self.nodes = {}        # (slot index, row) -> Node
         self.gates = {}        # slot index -> {'n': Device|None, 'p': Device|None, x0, x1}
         self.pads = []         # (slot, y, x centre, net)
+        self.keeps = []        # (slot a, slot b, d): centre of b at least d right of centre of a
         self._check_tokens()
 
     # -------------------------------------------------------------- consistency with the CDL
@@ -185,13 +186,18 @@ class Columns:
                         da, db = self.dev[a.dev], self.dev[b.dev]
                         if not ({da.d, da.s} & {db.d, db.s}):
                             raise ValueError(f"{self.cb.name}: {a.dev} and {b.dev} share no node")
-                        if da.w != db.w:
-                            raise ValueError(f"{self.cb.name}: stacked {a.dev} and {b.dev} differ in width")
         missing = set(self.dev) - used
         if missing:
             raise ValueError(f"{self.cb.name}: devices of the CDL not drawn: {sorted(missing)}")
 
     # -------------------------------------------------------------- placement
+    def keep(self, a, b, d):
+        """Ask place() to put the centre of slot b at least d to the right of the centre of slot
+        a (a < b): room that a pad or a pin bar needs beyond the device rules."""
+        if not a < b:
+            raise ValueError(f"{self.cb.name}: keep({a}, {b}): the first slot must lie left")
+        self.keeps.append((a, b, d))
+
     def _w(self, t):
         if isinstance(t, G):
             return self.dev[t.dev].l
@@ -218,6 +224,9 @@ class Columns:
             xi = lo[i]
             if i:
                 xi = max(xi, x[i - 1])      # slots never go backwards
+            for a, b, d in self.keeps:
+                if b == i:
+                    xi = max(xi, x[a] + self.slots[a].w / 2 + d - s.w / 2)
             for row in ("n", "p"):
                 prev = self._prev(row, i)
                 t = getattr(s, row)
@@ -305,7 +314,9 @@ class Columns:
                     for side, kk in ((-1, k - 1), (+1, k + 1)):
                         ni, nt = strip[kk]
                         if isinstance(nt, G):              # shared uncontacted node
-                            xs.append(self.slots[ni].x + self._w(nt) if side < 0 else self.slots[ni].x)
+                            od = self.dev[nt.dev]
+                            e = R["Gat_d"] if od.w < d.w else 0.0   # taller: step clear of its poly
+                            xs.append(self.slots[ni].x + od.l + e if side < 0 else self.slots[ni].x - e)
                         elif kk in (0, last):              # strip end
                             xs.append(self.slots[ni].x - R["Cnt_c"] if side < 0
                                       else self.slots[ni].x + R["Cnt_a"] + R["Cnt_c"])
@@ -351,26 +362,30 @@ class Columns:
         cb.rect("Metal1.drawing", s.x, snap(lo), s.x + a, snap(hi))
 
     def finish(self):
-        """Gate columns: one poly from the NMOS to the PMOS when both gates share a net, else a
-        poly per row; each reaches its pads (added by poly_contact before draw)."""
+        """Gate columns. Each row's gate is its device's length wide, at the slot's left edge. A
+        column whose NMOS and PMOS gates share a net is one poly from the NMOS endcap to the PMOS
+        endcap (each part its own length); otherwise each gate is a poly of its own. Every column
+        runs on to the pads that poly_contact put on it."""
         cb = self.cb
         c = R["Gat_c"]
         for i, g in sorted(self.gates.items()):
             s = self.slots[i]
             nd, pd = g.get("n"), g.get("p")
-            spans = []
+            parts = []                    # (net, length, y0, y1)
             if nd and pd and nd.g == pd.g:
-                spans.append((nd.g, self.band("n", nd.w)[0] - c, self.band("p", pd.w)[1] + c))
+                n0, n1 = self.band("n", nd.w)
+                p0, p1 = self.band("p", pd.w)
+                parts += [(nd.g, nd.l, n0 - c, p0 - c), (pd.g, pd.l, n1 + c, p1 + c)]
             else:
-                if nd:
-                    spans.append((nd.g, self.band("n", nd.w)[0] - c, self.band("n", nd.w)[1] + c))
-                if pd:
-                    spans.append((pd.g, self.band("p", pd.w)[0] - c, self.band("p", pd.w)[1] + c))
-            for net, y0, y1 in spans:
+                for row, d in (("n", nd), ("p", pd)):
+                    if d:
+                        y0, y1 = self.band(row, d.w)
+                        parts.append((d.g, d.l, y0 - c, y1 + c))
+            for net, l, y0, y1 in parts:
                 for (pi, py, px, pnet) in self.pads:
                     if pi == i and pnet == net:
                         y0, y1 = min(y0, py), max(y1, py)
-                cb.rect("GatPoly.drawing", s.x, snap(y0), s.x + s.w, snap(y1))
+                cb.rect("GatPoly.drawing", s.x, snap(y0), s.x + l, snap(y1))
 
     def gate_net(self, i, row=None):
         g = self.gates.get(i) or {}
