@@ -15,7 +15,7 @@ build/.installed: requirements.txt
 test: install
 	$(PYTHON) -m pytest -n $(JOBS) --dist load
 
-# One checker for any layout: make check CELL=ons_inv_1 GDS=path/to/any.gds
+# One checker for any layout of a library cell: make check CELL=<cell> GDS=path/to/any.gds
 check: install
 	@test -n "$(CELL)" -a -n "$(GDS)" || { echo "usage: make check CELL=<cell> GDS=<file.gds>"; exit 2; }
 	$(PYTHON) -m onslew.check "$(CELL)" "$(GDS)"

@@ -4,6 +4,8 @@
 #   ONS_SITE ONS_CORE (core side, um) ONS_MARGIN (die margin, um)
 #   ONS_TRACKS ONS_RAIL_W ONS_TAP_DIST ONS_THREADS ONS_STRAP_PITCH ONS_SIGNAL_LAYERS ONS_DRT_END_ITER (the last two
 #   only to test that a bad route is reported)
+#   ONS_TAP_CELL (the library's tap cell), ONS_FILL_CELLS (its filler cells, a Tcl list): the
+#   cells of cells/*/cell.yaml with role tap and filler; this script names no cell
 # Writes $ONS_OUT/$ONS_TOP.routed.{def,v,spef,odb} and prints "ONS_DRT_VIOLATIONS <n>".
 
 proc env_or {name default} {
@@ -21,6 +23,8 @@ set threads  [env_or ONS_THREADS 2]
 set spitch   [env_or ONS_STRAP_PITCH 30]
 set layers   [env_or ONS_SIGNAL_LAYERS Metal2-Metal5]
 set enditer  [env_or ONS_DRT_END_ITER 64]
+set tapcell  $::env(ONS_TAP_CELL)
+set fillers  $::env(ONS_FILL_CELLS)
 
 set_thread_count $threads
 
@@ -44,13 +48,13 @@ foreach {m xo xp yo yp} $::env(ONS_TRACKS) {
 }
 
 # ---- taps (latch-up: LU.a / LU.b) ---------------------------------------------
-# ons_tap every tapdist um (KIT-FACTS: 18 or less keeps every point within 20 um). tapcell
+# The tap cell every tapdist um (KIT-FACTS: 18 or less keeps every point within 20 um). tapcell
 # staggers the rows and puts taps of the top and bottom rows a site off their neighbours';
-# ons_tap has its contacts on the site centres, so such neighbours share contact squares.
-tapcell -distance $tapdist -tapcell_master ons_tap
+# our tap has its contacts on the site centres, so such neighbours share contact squares.
+tapcell -distance $tapdist -tapcell_master $tapcell
 set ntap 0
 foreach inst [[ord::get_db_block] getInsts] {
-  if {[[$inst getMaster] getName] eq "ons_tap"} { incr ntap }
+  if {[[$inst getMaster] getName] eq $tapcell} { incr ntap }
 }
 puts "ONS_TAPS $ntap"
 
@@ -72,7 +76,7 @@ place_pins -hor_layers Metal3 -ver_layers Metal2
 global_placement -density 0.7
 detailed_placement
 check_placement -verbose
-filler_placement ons_fill_1
+filler_placement $fillers
 global_connect
 check_placement -verbose
 

@@ -110,4 +110,183 @@ MACRO ons_fill_1
   END VSS
 END ons_fill_1
 
+MACRO ons_sdff_1
+  CLASS CORE ;
+  FOREIGN ons_sdff_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 10.080 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE ons12t ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.055 2.520 2.265 3.085 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.975 1.155 4.185 2.000 ;
+    END
+  END D
+  PIN Q_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 9.255 0.500 9.465 4.520 ;
+    END
+  END Q_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 10.080 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 10.080 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 0.500 0.335 4.320 ;
+      RECT 0.335 2.180 2.230 2.340 ;
+      RECT 0.515 1.440 1.415 1.600 ;
+      RECT 0.515 3.040 1.415 3.200 ;
+      RECT 0.715 0.220 0.875 0.760 ;
+      RECT 0.715 4.280 0.875 4.820 ;
+      RECT 0.950 2.520 2.055 2.680 ;
+      RECT 1.255 0.660 1.415 1.440 ;
+      RECT 1.255 3.200 1.415 4.540 ;
+      RECT 1.765 0.660 1.925 2.000 ;
+      RECT 1.765 4.280 1.925 4.820 ;
+      RECT 1.925 1.840 3.310 2.000 ;
+      RECT 2.265 2.520 6.785 2.680 ;
+      RECT 2.275 3.820 2.435 4.540 ;
+      RECT 2.435 3.820 3.310 3.980 ;
+      RECT 2.480 2.180 7.265 2.340 ;
+      RECT 2.815 0.220 2.975 0.760 ;
+      RECT 2.815 4.280 2.975 4.820 ;
+      RECT 3.950 1.840 3.975 2.000 ;
+      RECT 4.185 1.840 4.210 2.000 ;
+      RECT 4.390 0.500 4.550 2.180 ;
+      RECT 4.390 2.860 5.765 3.020 ;
+      RECT 4.390 3.020 4.550 4.540 ;
+      RECT 4.810 1.840 5.970 2.000 ;
+      RECT 4.810 3.820 5.810 3.980 ;
+      RECT 5.300 0.220 5.460 0.760 ;
+      RECT 5.300 4.280 5.460 4.820 ;
+      RECT 5.810 0.500 5.970 1.840 ;
+      RECT 5.810 3.820 5.970 4.540 ;
+      RECT 6.320 0.220 6.480 1.440 ;
+      RECT 6.320 3.260 6.480 4.820 ;
+      RECT 7.445 0.500 7.605 4.540 ;
+      RECT 7.605 2.180 8.880 2.340 ;
+      RECT 7.865 2.660 9.255 2.820 ;
+      RECT 8.385 0.220 8.545 0.760 ;
+      RECT 8.385 4.280 8.545 4.820 ;
+  END
+END ons_sdff_1
+
+MACRO ons_sdff_u_1
+  CLASS CORE ;
+  FOREIGN ons_sdff_u_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 9.600 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE ons12t ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.055 2.520 2.265 3.085 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.495 1.155 3.705 2.000 ;
+    END
+  END D
+  PIN Q_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.775 0.500 8.985 4.520 ;
+    END
+  END Q_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 9.600 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 9.600 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 0.700 0.335 4.340 ;
+      RECT 0.335 2.180 2.230 2.340 ;
+      RECT 0.515 1.140 1.255 1.300 ;
+      RECT 0.515 3.640 1.255 3.800 ;
+      RECT 0.715 0.220 0.875 0.760 ;
+      RECT 0.715 4.280 0.875 4.820 ;
+      RECT 0.950 2.520 2.055 2.680 ;
+      RECT 1.255 0.600 1.415 1.300 ;
+      RECT 1.255 3.640 1.415 4.240 ;
+      RECT 1.765 0.500 1.925 1.840 ;
+      RECT 1.765 1.840 2.800 2.000 ;
+      RECT 1.765 3.740 1.925 4.340 ;
+      RECT 1.925 3.740 2.800 3.900 ;
+      RECT 2.265 2.520 6.305 2.680 ;
+      RECT 2.305 0.220 2.465 0.760 ;
+      RECT 2.305 4.280 2.465 4.820 ;
+      RECT 3.470 1.840 3.495 2.000 ;
+      RECT 3.705 1.840 3.730 2.000 ;
+      RECT 3.910 0.500 4.070 2.340 ;
+      RECT 3.910 2.860 5.285 3.020 ;
+      RECT 3.910 3.020 4.070 4.540 ;
+      RECT 4.070 2.180 6.785 2.340 ;
+      RECT 4.330 1.840 5.490 2.000 ;
+      RECT 4.330 3.740 5.330 3.900 ;
+      RECT 4.820 0.220 4.980 0.760 ;
+      RECT 4.820 4.280 4.980 4.820 ;
+      RECT 5.330 0.500 5.490 1.840 ;
+      RECT 5.330 3.740 5.490 4.540 ;
+      RECT 5.840 0.220 6.000 1.440 ;
+      RECT 5.840 3.260 6.000 4.820 ;
+      RECT 6.965 0.500 7.125 4.540 ;
+      RECT 7.125 2.180 8.400 2.340 ;
+      RECT 7.385 2.660 8.775 2.820 ;
+      RECT 7.905 0.220 8.065 0.760 ;
+      RECT 7.905 4.280 8.065 4.820 ;
+  END
+END ons_sdff_u_1
+
 END LIBRARY

@@ -1,8 +1,37 @@
-"""Test arrangements of built cells: a cell between taps, and a multi-row abutment array."""
+"""Test arrangements of built cells: a cell between taps, the row LVS checks a cell in, and a
+three-row abutment array of every cell of the library.
+
+The abutment array (`abutment_array`, top 'onslew_array'), generated from onslew.cells.names():
+  row 0  normal, origin y = 0. The cells in the order of an Eulerian circuit of the complete
+         directed graph on the library's cells, loops included, from the tap: every ordered pair
+         (X, Y), X = Y too, stands side by side once, X's right edge on Y's left edge. So every
+         cell abuts every cell on both of its sides.
+  row 1  mirrored about its VSS line (MX), sharing the VDD rail (y = 2H) with row 0. Nodes are
+         (cell, flipped left-right) and the walk alternates unflipped and flipped cells: an
+         Eulerian circuit of the graph whose edges are (X, as drawn) -> (Y, flipped) and
+         (X, flipped) -> (Y, as drawn) for every X, Y. Every right edge then faces every right
+         edge (X, then Y flipped) and every left edge every left edge (X flipped, then Y), which
+         row 0 (right against left) does not show.
+  row 2  normal, sharing the VSS rail (y = 2H) with row 1: row 1's walk reversed, so the same
+         edge pairs again, in the other orientations (MY and R0 instead of R180 and MX) and
+         under other neighbours.
+  Together: every cell in all four orientations, beside every cell on both sides, with every
+  pair of edges facing somewhere. The walks start and end on the tap. Where a walk would run
+  more than TAP_DIST um of tapless cells, a tap and a second copy of the last cell are put in
+  (... X tap X Y ...): the pair X Y still abuts and no point lies far from a tap (latch-up
+  rules LU.a/LU.b: 20 um, KIT-FACTS). A row of n cells holds n^2 (row 0) or 2 n^2 (rows 1, 2)
+  pairs.
+"""
+import math
+
 import gdstk
 
 from .build import build
 from .template import T
+
+# Tapless run between two taps in a test row (um): the block's `tapcell -distance` (KIT-FACTS:
+# 18 or less keeps every point within 20 um of a tap).
+TAP_DIST = 18.0
 
 
 def _lib(cells):
@@ -12,47 +41,146 @@ def _lib(cells):
     return lib
 
 
-def place_row(top, cells, names, y, mirror=False, flip_every=0):
+def _tap():
+    from .cells import tap
+    return tap()
+
+
+def place_row(top, cells, names, y, mirror=False, flips=None):
     """Abut cells left to right on one row. mirror: flipped about the row's VSS line (MX)
-    so that its VDD rail lies on y. flip_every: every n-th cell also flipped left-right (MY)."""
+    so that its VDD rail lies on y. flips: one bool per cell, True = flipped left-right (MY)."""
     x = 0.0
-    for i, n in enumerate(names):
+    flips = flips or [False] * len(names)
+    for n, flipx in zip(names, flips):
         b = cells[n][0]
-        flipx = flip_every and (i % flip_every == flip_every - 1)
         if mirror and flipx:
-            top.add(gdstk.Reference(b.cell, (x + b.w, y), rotation=3.141592653589793))
+            top.add(gdstk.Reference(b.cell, (x + b.w, y), rotation=math.pi))
         elif mirror:
             top.add(gdstk.Reference(b.cell, (x, y), x_reflection=True))
         elif flipx:
-            top.add(gdstk.Reference(b.cell, (x + b.w, y), rotation=3.141592653589793, x_reflection=True))
+            top.add(gdstk.Reference(b.cell, (x + b.w, y), rotation=math.pi, x_reflection=True))
         else:
             top.add(gdstk.Reference(b.cell, (x, y)))
         x += b.w
     return x
 
 
-def between_taps(cell, cells=None, out=None):
-    """tap | cell | tap, top cell '<cell>_taps'. Returns (path, topname)."""
-    cells = cells or build(["ons_tap", cell])
-    top = gdstk.Cell(f"{cell}_taps")
-    place_row(top, cells, ["ons_tap", cell, "ons_tap"], 0.0)
-    lib = _lib(cells)
+def row_lib(cells, names, top_name):
+    """One row of `names` (built cells) in a library with top cell top_name."""
+    top = gdstk.Cell(top_name)
+    place_row(top, cells, names, 0.0)
+    lib = _lib({n: cells[n] for n in set(names)})
     lib.add(top)
     return lib, top.name
 
 
-ROW = ["ons_tap", "ons_inv_1", "ons_fill_1", "ons_inv_1", "ons_inv_1", "ons_fill_1", "ons_fill_1",
-       "ons_inv_1", "ons_tap", "ons_inv_1", "ons_fill_1", "ons_tap"]
+def between_taps(cell, cells=None, out=None):
+    """tap | cell | tap, top cell '<cell>_taps'. Returns (library, topname)."""
+    t = _tap()
+    cells = cells or build([t, cell])
+    return row_lib(cells, [t, cell, t], f"{cell}_taps")
+
+
+def lvs_row(cell):
+    """The row LVS checks `cell` in, names left to right, None for the cell: between two taps;
+    a cell without devices between two of the first combinational cell inside the taps (the
+    kit's LVS finds nothing to compare in an empty layout netlist, and never matches it)."""
+    from .cells import of_kind
+    from .netlist import has_devices
+    t = _tap()
+    if has_devices(cell):
+        return [t, None, t]
+    comb = of_kind("combinational")
+    if not comb:
+        raise ValueError(f"{cell} has no devices and the library no combinational cell to place it between")
+    return [t, comb[0], None, comb[0], t]
+
+
+def lvs_lib(cell, cells):
+    """The row of lvs_row(cell) from built cells, top '<cell>_lvs'. Returns (library, topname)."""
+    names = [n or cell for n in lvs_row(cell)]
+    return row_lib(cells, names, f"{cell}_lvs")
+
+
+# -- the abutment array -------------------------------------------------------------------------
+
+def euler_circuit(nodes, succ, start):
+    """Hierholzer: a closed walk from start using every edge of the graph once (succ(n) lists
+    n's successors, in the order they are tried). Deterministic."""
+    left = {n: list(succ(n)) for n in nodes}
+    stack, walk = [start], []
+    while stack:
+        n = stack[-1]
+        if left[n]:
+            stack.append(left[n].pop(0))
+        else:
+            walk.append(stack.pop())
+    walk.reverse()
+    if sum(len(v) for v in left.values()) or walk[-1] != start:
+        raise ValueError("the graph is not Eulerian")
+    return walk
+
+
+def pairs_walk(names, tap):
+    """Row 0: every ordered pair of cells (loops too) side by side; starts and ends on tap."""
+    return [(n, False) for n in euler_circuit(names, lambda n: names, tap)]
+
+
+def flips_walk(names, tap):
+    """Row 1: alternating as drawn / flipped, every (X, Y) both ways; starts and ends on tap."""
+    nodes = [(n, f) for n in names for f in (False, True)]
+    return euler_circuit(nodes, lambda nf: [(m, not nf[1]) for m in names], (tap, False))
+
+
+def with_taps(walk, widths, tap, limit=TAP_DIST):
+    """The walk with a tap (and a second copy of the previous cell) put in wherever more than
+    `limit` um of tapless cells would follow each other. Every pair of neighbours of the walk
+    stays neighbours."""
+    out, run = [], 0.0
+    for n, f in walk:
+        if n == tap:
+            run = 0.0
+        else:
+            if run > 0 and run + widths[n] > limit + 1e-9:
+                prev = out[-1]
+                out += [(tap, False), prev]
+                run = widths[prev[0]]
+            run += widths[n]
+        out.append((n, f))
+    return out
+
+
+def array_rows(names, widths, tap):
+    """[(walk, y, mirror)] of the three rows (see the module's docstring)."""
+    r0 = with_taps(pairs_walk(names, tap), widths, tap)
+    r1 = with_taps(flips_walk(names, tap), widths, tap)
+    r2 = list(reversed(r1))
+    return [(r0, 0.0, False), (r1, 2 * T.H, True), (r2, 2 * T.H, False)]
 
 
 def abutment_array(cells=None):
-    """Three rows: normal, mirrored (shares VDD with the first), normal (shares VSS with the
-    second), each mixing every cell, with some cells flipped left-right. Top 'onslew_array'."""
-    cells = cells or build(["ons_tap", "ons_inv_1", "ons_fill_1"])
+    """The three rows of the module's docstring from every cell of the library (built here
+    when cells is None). Top 'onslew_array'."""
+    from .cells import names
+    lib_names = names()
+    cells = cells or build(lib_names)
+    missing = [n for n in lib_names if n not in cells]
+    if missing:
+        raise ValueError(f"the abutment array holds every cell; not built: {', '.join(missing)}")
+    widths = {n: cells[n][0].w for n in lib_names}
     top = gdstk.Cell("onslew_array")
-    place_row(top, cells, ROW, 0.0)
-    place_row(top, cells, ROW[1:] + ROW[:1], 2 * T.H, mirror=True, flip_every=2)
-    place_row(top, cells, list(reversed(ROW)), 2 * T.H, flip_every=3)
-    lib = _lib(cells)
+    for walk, y, mirror in array_rows(lib_names, widths, _tap()):
+        place_row(top, cells, [n for n, _ in walk], y, mirror=mirror, flips=[f for _, f in walk])
+    lib = _lib({n: cells[n] for n in lib_names})
     lib.add(top)
     return lib, top.name
+
+
+def abutting_pairs(rows):
+    """{(left cell, its edge, right cell, its edge)} of the rows: the edges that touch ('L' or
+    'R' of the cell as drawn). For the tests of the docstring's claim."""
+    out = set()
+    for walk, _, mirror in rows:
+        for (a, fa), (b, fb) in zip(walk, walk[1:]):
+            out.add((a, "L" if fa else "R", b, "R" if fb else "L"))
+    return out

@@ -1,10 +1,13 @@
-"""The routed test block: an inverter chain placed and routed with plain OpenROAD, then signed off.
+"""The routed test block: a chain of the library's "!A" cell placed and routed with plain
+OpenROAD, then signed off. The cells come from cells/*/cell.yaml (onslew.cells): the chain cell
+(chain_cell(): the combinational cell whose Liberty function is "!A", the smallest if several),
+the tap (role tap) and the fillers (role filler); the Tcl script gets their names.
 
     python3 -m onslew.block [--n 300] [--name block] [--tap-dist 18]
 
 Steps, one verdict line each on stdout (exit 1 when any fails, 3 when the kit or a tool is missing):
   LEF     lib/onslew.lef equals the one regenerated from the cells (the flow reads the committed one)
-  PNR     flow/block.tcl: floorplan on ons12t, taps, PDN, placement, fillers, global + detailed
+  PNR     flow/block.tcl: floorplan on our site, taps, PDN, placement, fillers, global + detailed
           route (2 threads); detailed-route violations must be 0
   DRC     the kit's DRC (full rule set, --no_density, 2 threads) on the DEF merged with the
           cells' GDS (flow/def2gds.py); zero markers
@@ -52,6 +55,26 @@ def _flow_module(name):
     return mod
 
 
+def chain():
+    """{'cell', 'inp', 'out', 'w'}: the chain cell, its one input and output pin, its width."""
+    from .build import load
+    from .cells import chain_cell
+    from .netlist import pininfo
+    cell = chain_cell()
+    pi = pininfo(cell)
+    ins = [p for p, k in pi.items() if k == "I"]
+    outs = [p for p, k in pi.items() if k == "O"]
+    if len(ins) != 1 or len(outs) != 1:
+        raise ValueError(f"chain cell {cell}: want one input and one output, CDL has {ins}, {outs}")
+    return {"cell": cell, "inp": ins[0], "out": outs[0], "w": load(cell).w}
+
+
+def block_cells():
+    """The cells the block places: the chain cell, the tap, the fillers."""
+    from .cells import fillers, tap
+    return [chain()["cell"], tap()] + fillers()
+
+
 def core_side(n, cell_w, row_h, site_w):
     """Core side (um): the smallest multiple of both the site width and the row height that
     holds n cells of cell_w x row_h at UTIL."""
@@ -82,11 +105,14 @@ def tracks():
 def pnr(d, n=300, tap_dist=18, lib=LIB, lef=LEF, extra_env=None):
     """Write the netlist and run flow/block.tcl in d. Returns a dict of results.
     extra_env: more ONS_* settings for the script (tests use ONS_DRT_END_ITER)."""
+    from .cells import fillers, tap
     from .template import T
     d = Path(d)
-    (d / f"{TOP}.v").write_text(_flow_module("chain").chain(n, TOP))
-    side = core_side(n, 3 * T.W, T.H, T.W)
+    ch = chain()
+    (d / f"{TOP}.v").write_text(_flow_module("chain").chain(n, ch["cell"], ch["inp"], ch["out"], TOP))
+    side = core_side(n, ch["w"], T.H, T.W)
     env = {
+        "ONS_TAP_CELL": tap(), "ONS_FILL_CELLS": " ".join(fillers()),
         "ONS_TECH_LEF": str(kit_path(TECH_LEF)), "ONS_LEF": str(Path(lef).resolve()),
         "ONS_LIB": str(Path(lib).resolve()), "ONS_VERILOG": str(d / f"{TOP}.v"), "ONS_TOP": TOP,
         "ONS_OUT": str(d), "ONS_RCX_RULES": str(kit_path(RCX_RULES)), "ONS_SITE": T.site,
@@ -131,7 +157,7 @@ def drt_report_count(rpt):
 def merge_gds(d, def_path, gds_dir, lef=LEF):
     """DEF + cells' GDS -> d/chain.gds (problems listed when a cell has no GDS)."""
     out = d / f"{TOP}.gds"
-    gds = [gds_dir / f"{c}.gds" for c in ("ons_inv_1", "ons_tap", "ons_fill_1")]
+    gds = [gds_dir / f"{c}.gds" for c in block_cells()]
     problems = _flow_module("def2gds").merge(def_path, TOP, out,
                                              [kit_path(TECH_LEF), lef], gds)
     return out, problems
@@ -141,7 +167,7 @@ def lvs_layout(gds, out):
     """The block's GDS with the text labels inside the cells removed (the top-level pin labels
     stay). The kit's LVS runs flat: a cell's labels (A, Y, VDD, VSS) would name the block's nets
     and make every labelled net a top-level port, and its strict port check then fails on
-    names such as 'A|in'. Its deep mode keeps the cells but sees our tapless ons_inv_1 with
+    names such as 'A|in'. Its deep mode keeps the cells but sees our tapless cells with
     floating bulk pins. Labels are not mask data; the devices and wires compared are unchanged."""
     import klayout.db as db
     ly = db.Layout()
@@ -188,13 +214,15 @@ exit
 """
 
 
-def inv_tables(lib):
-    """ons_inv_1's tables and A pin capacitance per edge, as OpenSTA uses them on a max path."""
+def chain_tables(lib):
+    """The chain cell's tables and input pin capacitance per edge, as OpenSTA uses them on a
+    max path."""
     from .liberty import read, table
+    ch = chain()
     L = read(lib)
-    cell = L.one("cell", "ons_inv_1")
-    a = cell.one("pin", "A")
-    y = cell.one("pin", "Y")
+    cell = L.one("cell", ch["cell"])
+    a = cell.one("pin", ch["inp"])
+    y = cell.one("pin", ch["out"])
     t = y.one("timing")
     tabs = {k: table(t.one(k)) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     cap = float(a.attr("capacitance"))
@@ -209,7 +237,8 @@ def inv_tables(lib):
 def sta(d, verilog, lib=LIB, spef=None, tag="sta"):
     """OpenSTA from in to out. Returns {'rise': ns, 'fall': ns, 'max': ns, 'stages': [...], 'log': p}
     (rise/fall: the arrival of that edge at out)."""
-    tabs, caps = inv_tables(lib)
+    tabs, caps = chain_tables(lib)
+    ch = chain()
     slew = tabs["cell_rise"][0][0]                       # first slew index: no extrapolation
     load = caps["rise"]                                  # out loaded like one more stage
     script = d / f"{tag}.tcl"
@@ -219,7 +248,8 @@ def sta(d, verilog, lib=LIB, spef=None, tag="sta"):
     rc, text = run([tool("sta"), "-no_init", "-exit", str(script)], d, f"{tag}.log")
     ends = re.findall(r"^out \(output\)\s+\S+\s+(\S+)\s+\S+", text, re.M)
     arr = re.search(r"^\s*(\S+)\s+data arrival time", text, re.M)
-    stages = [float(x) for x in re.findall(r"^\s+(\S+)\s+\S+ [\^v] u\d+/Y \(ons_inv_1\)", text, re.M)]
+    stages = [float(x) for x in re.findall(
+        rf"^\s+(\S+)\s+\S+ [\^v] u\d+/{re.escape(ch['out'])} \({re.escape(ch['cell'])}\)", text, re.M)]
     if rc != 0 or len(ends) != 2 or arr is None:
         return {"ok_run": False, "log": d / f"{tag}.log", "rc": rc}
     rise, fall = float(ends[0]), float(ends[1])
@@ -243,7 +273,7 @@ def chain_model(lib, n, first_edge, input_slew, out_load, wire_caps=None):
     A pin (its capacitance for that edge) plus the net's wire capacitance (lumped). The output
     port carries out_load (what the STA script sets) plus its wire."""
     from .liberty import interp
-    tabs, caps = inv_tables(lib)
+    tabs, caps = chain_tables(lib)
     wire_caps = wire_caps or {}
     edge, slew, t = first_edge, input_slew, 0.0
     for i in range(n):
@@ -280,11 +310,22 @@ def lef_current(cells):
     return LEF.exists() and LEF.read_text() == lef_text(cells)
 
 
+def _lef_verdict(d):
+    """(ok, text): lib/onslew.lef equals the LEF written from every cell of the library."""
+    from .build import build_each
+    cells, errors = build_each(out=d / "gds")
+    if errors:
+        return False, "cannot write the LEF: " + "; ".join(str(e) for e in errors.values())
+    if lef_current(cells):
+        return True, "lib/onslew.lef is current"
+    return False, "lib/onslew.lef differs from the cells: run python3 -m onslew.lef"
+
+
 def block(n=300, name="block", tap_dist=18, lib=LIB, say=print, steps=("lef", "pnr", "drc", "lvs", "sta")):
     """Run every step; say() gets one verdict line per step. Returns (all ok, results dict)."""
     from .build import build
     d = run_dir("block", name)
-    cells = build(out=d / "gds")
+    build(block_cells(), out=d / "gds")
     res = {"dir": d}
     ok = True
 
@@ -294,16 +335,14 @@ def block(n=300, name="block", tap_dist=18, lib=LIB, say=print, steps=("lef", "p
         say(f"{step:4s} {'PASS' if good else 'FAIL'}  {text}")
 
     if "lef" in steps:
-        good = lef_current(cells)
-        verdict("LEF", good, "lib/onslew.lef is current" if good else
-                "lib/onslew.lef differs from the cells: run python3 -m onslew.lef")
+        verdict("LEF", *_lef_verdict(d))
     if not Path(lib).exists():
         verdict("PNR", False, f"no Liberty {lib}")
         return False, res
     p = pnr(d, n, tap_dist, lib)
     res["pnr"] = p
     good = p["ok_run"] and p["violations"] == 0 and p["report_violations"] == 0
-    verdict("PNR", good, f"{n} ons_inv_1, core {p['core']} um, route violations {p['violations']} "
+    verdict("PNR", good, f"{n} {chain()['cell']}, core {p['core']} um, route violations {p['violations']} "
             f"(report lists {p['report_violations']}), route {p['route_seconds']} s, "
             f"OpenROAD {p['seconds']:.1f} s; {p['log']}")
     if not p["ok_run"]:
@@ -344,7 +383,7 @@ def block(n=300, name="block", tap_dist=18, lib=LIB, say=print, steps=("lef", "p
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--n", type=int, default=300, help="inverters in the chain")
+    ap.add_argument("--n", type=int, default=300, help="cells in the chain")
     ap.add_argument("--name", default="block")
     ap.add_argument("--tap-dist", type=float, default=18)
     a = ap.parse_args(argv)

@@ -36,8 +36,9 @@ within 0.5 % of the rail at the end of its window is an error.
     supply's energy minus C_load x VDD^2.
   - Leakage: power delivered by the sources in DC with the input low and with it high
     (`when` "!A" / "A"); cell_leakage_power is their mean.
-Cells without signal pins (ons_tap, ons_fill_1) get area, pg_pins and leakage 0 (they hold no
-devices in their CDL).
+Combinational cells (onslew.cells) are characterised; physical cells (no signal pins) get area,
+pg_pins and leakage 0 (they hold no devices in their CDL); sequential cells are not in the
+Liberty files yet.
 
 CLI: python3 -m onslew.charlib [--corner C ...] [--out DIR] [--jobs N]   (N <= 2)
 """
@@ -49,9 +50,10 @@ from pathlib import Path
 
 from . import ROOT, BUILD
 from . import liberty as L
-from .build import CELLS, build
+from .build import build
 from .kit import kit_path
 from .netlist import pins
+from .cells import kind as kind_of
 from .spice import CORNERS, TSTEP_MAX, header, meas, ngspice
 from .template import T
 
@@ -60,18 +62,42 @@ INDEX_CELL = "sg13g2_inv_1"
 LIB_NAME = "onslew_{corner}"
 MAX_JOBS = 2
 
-# Logic cells: inputs, output, Liberty function, timing sense, footprint.
-LOGIC = {
-    "ons_inv_1": {"inputs": ["A"], "output": "Y", "function": "!A",
-                  "sense": "negative_unate", "footprint": "inv"},
-}
-# Cells with only supply pins.
-PHYSICAL = {
-    "ons_tap": {"attrs": [("dont_touch", "true"), ("dont_use", "true")], "footprint": "tap"},
-    "ons_fill_1": {"attrs": [("dont_touch", "true"), ("dont_use", "true"),
-                             ("is_filler_cell", "true")], "footprint": "fill"},
-}
 SUPPLIES = ("VDD", "VSS")
+
+
+def logic():
+    """{cell: {inputs, output, function, sense, footprint}} of the combinational cells: the
+    Liberty entries of their cell.yaml, the pins from the hand CDL's *.PININFO."""
+    from .cells import desc, of_kind
+    from .netlist import pininfo
+    out = {}
+    for cell in of_kind("combinational"):
+        lib = desc(cell)["liberty"]
+        pi = pininfo(cell)
+        ins = [p for p, k in pi.items() if k == "I"]
+        outs = [p for p, k in pi.items() if k == "O"]
+        if len(ins) != 1 or len(outs) != 1:
+            raise ValueError(f"{cell}: the benches here drive one input and load one output; "
+                             f"its CDL has inputs {ins}, outputs {outs}")
+        out[cell] = {"inputs": ins, "output": outs[0], "function": lib["function"],
+                     "sense": lib["sense"], "footprint": lib["footprint"]}
+    return out
+
+
+def physical():
+    """{cell: {attrs, footprint}} of the physical cells (only supply pins; area, pg_pins and
+    leakage 0 in the Liberty)."""
+    from .cells import desc, of_kind
+    return {c: {"attrs": list(desc(c)["liberty"]["attrs"].items()),
+                "footprint": desc(c)["liberty"]["footprint"]} for c in of_kind("physical")}
+
+
+def characterised():
+    """The cells in the Liberty files: combinational and physical. Sequential cells are not
+    characterised yet (they are in the LEF and lib/onslew.v)."""
+    from .cells import of_kind
+    return of_kind("combinational") + of_kind("physical")
+
 
 T_START = 0.1          # ns before the first edge
 SETTLE_NS = 1.0        # settling window after a ramp: SETTLE_NS + SETTLE_NS_PER_PF x load
@@ -132,8 +158,8 @@ def _inst(cell, net, dut=None):
 
 
 def _info(cell, dut=None):
-    """Inputs, output and sense of the DUT: dut['info'] if given, else LOGIC[cell]."""
-    return (dut or {}).get("info") or LOGIC[cell]
+    """Inputs, output and sense of the DUT: dut['info'] if given, else logic()[cell]."""
+    return (dut or {}).get("info") or logic()[cell]
 
 
 def point_deck(cell, netlist, corner, slew, load, conv, dut=None):
@@ -249,10 +275,12 @@ def extract_cells(cells):
     """Magic R+C netlist of each logic cell between taps. Returns {cell: spice path}."""
     from .arrays import between_taps
     from .extract import extract
-    built = build(["ons_tap"] + [c for c in cells if c != "ons_tap"])
+    from .cells import tap
+    built = build([tap()] + [c for c in cells if c != tap()])
+    logic_cells = logic()
     out = {}
     for cell in cells:
-        if cell not in LOGIC:
+        if cell not in logic_cells:
             continue
         lib, top = between_taps(cell, built)
         gds = BUILD / "gds" / f"{top}.gds"
@@ -261,9 +289,11 @@ def extract_cells(cells):
     return out, built
 
 
-def characterise(corners=tuple(CORNERS), cells=tuple(CELLS), jobs=MAX_JOBS):
-    """Run every bench. Returns {corner: {cell: data}} (data as the writer wants it)."""
+def characterise(corners=tuple(CORNERS), cells=None, jobs=MAX_JOBS):
+    """Run every bench on the cells (default: characterised()). Returns {corner: {cell: data}}
+    (data as the writer wants it)."""
     jobs = max(1, min(jobs, MAX_JOBS))
+    cells = tuple(characterised() if cells is None else cells)
     netlists, built = extract_cells(cells)
     work, leak = [], []
     convs = {c: conventions(c) for c in corners}
@@ -407,12 +437,13 @@ def write_liberty(corner, data, conv, path):
           f'    index_1 ("{_idx(i1)}");',
           f'    index_2 ("{_idx(i2)}");',
           "  }"]
+    logic_cells, physical_cells = logic(), physical()
     for cell in sorted(data):
         d = data[cell]
         area = d["width"] * T.H
         c = [f"  cell ({cell}) {{", f"    area : {fmt(area)};"]
-        if cell in LOGIC:
-            info = LOGIC[cell]
+        if cell in logic_cells:
+            info = logic_cells[cell]
             inp, out = info["inputs"][0], info["output"]
             lk = d["leakage"]
             c += [f'    cell_footprint : "{info["footprint"]}";',
@@ -445,7 +476,9 @@ def write_liberty(corner, data, conv, path):
                       f"      {e}_capacitance_range ({fmt(lo)}, {fmt(hi)});"]
             c += ["    }"]
         else:
-            p = PHYSICAL[cell]
+            if cell not in physical_cells:
+                raise ValueError(f"{cell}: a {kind_of(cell)} cell has no Liberty recipe here")
+            p = physical_cells[cell]
             if sorted(pins(cell)) != sorted(SUPPLIES):
                 raise ValueError(f"{cell}: no characterisation recipe for pins {pins(cell)}")
             c += [f'    cell_footprint : "{p["footprint"]}";', "    cell_leakage_power : 0;"]

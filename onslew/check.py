@@ -1,12 +1,14 @@
 """One checker for any layout of a library cell:  python3 -m onslew.check CELL GDS
 
-The cell CELL of GDS is placed between two of our ons_tap cells (a tapless cell alone fails the
-latch-up rules and has floating bulks); a cell without devices (tap, filler) goes between two of
-our inverters inside the taps, so that LVS has something to compare. Then, step by step:
+CELL is any cell of the library (onslew.cells). The cell CELL of GDS is placed between two of
+our tap cells (a tapless cell alone fails the latch-up rules and has floating bulks); a cell
+without devices (tap, filler) goes between two of our first combinational cell inside the taps,
+so that LVS has something to compare (onslew.arrays.lvs_row). Then, step by step:
   DRC      the kit's full DRC (onslew.drc), zero markers wanted
   LVS      the kit's LVS (onslew.lvs) against the hand CDL of CELL and of our cells in the row
   EXTRACT  Magic R+C extraction (onslew.extract)
-  FUNC     the extracted netlist against cells/CELL/CELL.v at each corner (onslew.funcsim)
+  FUNC     the extracted netlist against cells/CELL/CELL.v at each corner (onslew.sim: by the
+           cell's kind)
 One verdict line per step on stdout; progress on stderr. Later steps still run after a failed
 one where they can. Exit 0 when every step passes, 1 when one fails, 2 for a bad input (before
 any step), 3 when the kit or a tool is missing. The input file is only read.
@@ -17,12 +19,12 @@ import sys
 import time
 from pathlib import Path
 
-from . import BUILD, ROOT
+from . import BUILD
+from .cells import CellError
 from .kit import NoKit
 from .rules import layer
 from .template import T
 
-TAP, INV = "ons_tap", "ons_inv_1"
 REF_PREFIX = "onslew_ref_"         # our copy's name prefix when the cell under check is that cell
 
 
@@ -33,7 +35,8 @@ class InputError(Exception):
 # -- input validation -----------------------------------------------------------------------
 
 def known_cells():
-    return sorted(p.parent.name for p in (ROOT / "cells").glob("*/*.cdl") if p.stem == p.parent.name)
+    from .cells import names
+    return names()
 
 
 def gds_problem(path):
@@ -67,7 +70,7 @@ def validate(cell, gds):
     import klayout.db as db
     cells = known_cells()
     if cell not in cells:
-        raise InputError(f"{cell} is not a cell of the library (cells/<cell>/<cell>.cdl); "
+        raise InputError(f"{cell} is not a cell of the library (cells/<cell>/cell.yaml); "
                          f"known: {', '.join(cells)}")
     gds = Path(gds)
     if not gds.exists():
@@ -128,28 +131,13 @@ def validate(cell, gds):
 
 # -- the wrapper: tap | CELL | tap ------------------------------------------------------------
 
-def has_devices(cell):
-    """True when the hand CDL of cell holds a device or instance line."""
-    from .netlist import cdl_path
-    inside = False
-    for line in cdl_path(cell).read_text().splitlines():
-        t = line.strip()
-        if re.match(rf"\.SUBCKT\s+{re.escape(cell)}\b", t, re.I):
-            inside = True
-        elif re.match(r"\.ENDS", t, re.I):
-            inside = False
-        elif inside and t and t[0].upper() in "MXRCDQ":
-            return True
-    return False
-
-
 def row_for(cell):
-    """Names left to right; None stands for the cell under check. A cell without devices gives
-    the kit's LVS nothing to compare (an empty layout netlist never matches), so it sits between
-    two of our inverters: LVS then sees their supplies joined through its rails."""
-    if has_devices(cell):
-        return [TAP, None, TAP]
-    return [TAP, INV, None, INV, TAP]
+    """Names left to right; None stands for the cell under check (onslew.arrays.lvs_row). A cell
+    without devices gives the kit's LVS nothing to compare (an empty layout netlist never
+    matches), so it sits between two of our combinational cells: LVS then sees their supplies
+    joined through its rails."""
+    from .arrays import lvs_row
+    return lvs_row(cell)
 
 
 def wrap(cell, src, d):
@@ -210,8 +198,9 @@ def wrap(cell, src, d):
 
 
 def wrapper_cdl(cell, top, out):
-    """CDL of top, the row of row_for. When the cell under check is one of ours (ons_tap between
-    taps), our copies carry another name and no schematic: LVS flattens them into the top."""
+    """CDL of top, the row of row_for. When the cell under check is one of ours in that row (the
+    tap between taps), our copies carry another name and no schematic: LVS flattens them into
+    the top."""
     from .netlist import cdl_path, pins
     row = row_for(cell)
     text = cdl_path(cell).read_text() + "\n"
@@ -232,6 +221,20 @@ def wrapper_cdl(cell, top, out):
 
 
 # -- the steps -------------------------------------------------------------------------------
+
+STEPS = ("DRC", "LVS", "EXTRACT", "FUNC")
+STEP_OF = {"drc": "DRC", "lvs": "LVS", "sim": "FUNC"}     # onslew.cells step -> checker step
+
+
+def verdicts(out, cell):
+    """[(step, 'PASS'|'FAIL', detail)] from the checker's verdict lines on stdout."""
+    res = []
+    for line in out.splitlines():
+        w = line.split(None, 4)
+        if len(w) >= 4 and w[0] == "check" and w[1] == cell and w[2] in STEPS:
+            res.append((w[2], w[3], w[4] if len(w) > 4 else ""))
+    return res
+
 
 class Report:
     def __init__(self, cell):
@@ -257,8 +260,8 @@ def check(cell, gds):
     """Validate, then run every step. Returns the exit status (0, 1 or 2); prints the verdicts."""
     from .drc import drc
     from .extract import extract
-    from .funcsim import funcsim
     from .lvs import lvs
+    from .sim import simulate
     from .runs import run_dir
     from .spice import CORNERS
 
@@ -307,7 +310,7 @@ def check(cell, gds):
             rep.verdict("FUNC", False, f"{corner}: not run, no extracted netlist")
             continue
         try:
-            r = funcsim(cell, spice, corner, name=f"{name}_{corner}")
+            r = simulate(cell, spice, corner, name=f"{name}_{corner}")
             rep.verdict("FUNC", r.ok, f"{corner}: {r.summary()}")
         except (RuntimeError, OSError, ValueError) as e:
             rep.verdict("FUNC", False, f"{corner}: error: {e}")
@@ -322,12 +325,12 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m onslew.check",
                                  description="DRC, LVS, extraction and functional simulation of one "
                                              "cell of a GDS file, placed between Onslew tap cells.")
-    ap.add_argument("cell", help="library cell name, e.g. ons_inv_1")
+    ap.add_argument("cell", help="library cell name (a folder cells/<cell>/ with a cell.yaml)")
     ap.add_argument("gds", help="GDS file holding a cell of that name (only read)")
     a = ap.parse_args(argv)
     try:
         return check(a.cell, a.gds)
-    except InputError as e:
+    except (InputError, CellError, FileNotFoundError) as e:   # also: a source of CELL is missing
         print(f"check: error: {e}", file=sys.stderr)
         return 2
     except NoKit as e:

@@ -362,29 +362,31 @@ class Columns:
         cb.rect("Metal1.drawing", s.x, snap(lo), s.x + a, snap(hi))
 
     def finish(self):
-        """Gate columns. Each row's gate is its device's length wide, at the slot's left edge. A
-        column whose NMOS and PMOS gates share a net is one poly from the NMOS endcap to the PMOS
-        endcap (each part its own length); otherwise each gate is a poly of its own. Every column
-        runs on to the pads that poly_contact put on it."""
+        """Gate columns. Each row's gate is its device's length wide, at the slot's left edge,
+        from endcap to endcap (Gat.c). A column whose NMOS and PMOS gates share a net joins them
+        with a connector of the shorter length (a wider connector would lie over the Activ that
+        a taller neighbour steps in beside the narrower gate, and make a device there). Every
+        column runs on to the pads that poly_contact put on it: the connector of a joined
+        column, the gate's own poly otherwise."""
         cb = self.cb
         c = R["Gat_c"]
         for i, g in sorted(self.gates.items()):
             s = self.slots[i]
             nd, pd = g.get("n"), g.get("p")
-            parts = []                    # (net, length, y0, y1)
-            if nd and pd and nd.g == pd.g:
-                n0, n1 = self.band("n", nd.w)
-                p0, p1 = self.band("p", pd.w)
-                parts += [(nd.g, nd.l, n0 - c, p0 - c), (pd.g, pd.l, n1 + c, p1 + c)]
-            else:
-                for row, d in (("n", nd), ("p", pd)):
-                    if d:
-                        y0, y1 = self.band(row, d.w)
-                        parts.append((d.g, d.l, y0 - c, y1 + c))
-            for net, l, y0, y1 in parts:
-                for (pi, py, px, pnet) in self.pads:
-                    if pi == i and pnet == net:
-                        y0, y1 = min(y0, py), max(y1, py)
+            parts = []                    # (net, length, y0, y1, reaches pads)
+            joined = bool(nd and pd and nd.g == pd.g)
+            for row, d in (("n", nd), ("p", pd)):
+                if d:
+                    y0, y1 = self.band(row, d.w)
+                    parts.append((d.g, d.l, y0 - c, y1 + c, not joined))
+            if joined:
+                parts.append((nd.g, min(nd.l, pd.l), self.band("n", nd.w)[1] + c,
+                              self.band("p", pd.w)[0] - c, True))
+            for net, l, y0, y1, to_pads in parts:
+                if to_pads:
+                    for (pi, py, px, pnet) in self.pads:
+                        if pi == i and pnet == net:
+                            y0, y1 = min(y0, py), max(y1, py)
                 cb.rect("GatPoly.drawing", s.x, snap(y0), s.x + l, snap(y1))
 
     def gate_net(self, i, row=None):

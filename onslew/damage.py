@@ -1,67 +1,229 @@
-"""Damaged copies of built cells, for proving that each check catches what it owns."""
+"""Planted faults: damaged copies of a cell's layout or of its hand CDL, for proving that each
+step catches what it owns. Each cell lists its faults in cells/<cell>/cell.yaml (`damage:`):
+`what` is a function here, the other keys its arguments, `caught_by` the steps that must fail.
+
+Layout faults edit the cell `cell` inside any GDS (its own, or a row that places it between
+taps; top is the file's top cell) and write a copy:
+    m1_spacing_cut(pin)        a Metal1 bar beside the pin's bar, one grid step under M1.b
+    remove_poly_contact(pin)   the poly contact(s) under that pin's Metal1 bar removed
+    swap_labels(pins)          the labels of the two pins exchanged
+    remove_contact(mark)       the Cont shape(s) inside the mark's box removed
+    cut_net(mark)              the mark's box cut out of the mark's layer (a gap)
+A mark is a named box the cell's layout.py records with CellBuilder.mark(name, layer, box), in
+the cell's coordinates.
+CDL faults write a copy of the hand CDL:
+    cdl_like(device, like)     `device` takes the W and L of `like`
+
+    apply(cell, entry, src, out, top=None)   one entry of onslew.cells.damage(cell)
+"""
+import re
+from pathlib import Path
+
 import gdstk
 
 from .rules import R, grid, layer, snap
 
+FAULTS = {}          # name -> (function, 'layout' | 'cdl')
+# the steps that read what a fault damages (a CDL fault is invisible to DRC, and the checker
+# reads the hand CDL in cells/, not a copy)
+STEPS_FOR = {"layout": ("drc", "lvs", "sim", "check"), "cdl": ("lvs", "sim")}
+LEADING = {"layout": 4, "cdl": 3}    # positional arguments before the cell.yaml arguments
 
-def _copy(gds, out, top, edit):
+
+def layout_fault(fn):
+    FAULTS[fn.__name__] = (fn, "layout")
+    return fn
+
+
+def cdl_fault(fn):
+    FAULTS[fn.__name__] = (fn, "cdl")
+    return fn
+
+
+def apply(cell, entry, src, out, top=None):
+    """Write the damaged copy of src (a GDS for a layout fault, the hand CDL for a CDL fault)
+    that `entry` (an item of onslew.cells.damage(cell)) describes to out. Returns out."""
+    fn, target = FAULTS[entry["what"]]
+    if target == "layout":
+        return fn(src, out, top or cell, cell, **entry["args"])
+    return fn(src, out, cell, **entry["args"])
+
+
+# -- helpers ---------------------------------------------------------------------------------
+
+def _copy(gds, out, top, cell, edit):
     lib = gdstk.read_gds(str(gds))
-    cell = {c.name: c for c in lib.cells}[top]
-    edit(lib, cell)
+    by_name = {c.name: c for c in lib.cells}
+    if top not in by_name:
+        raise ValueError(f"{gds} has no top cell {top}")
+    if cell not in by_name:
+        raise ValueError(f"{gds} has no cell {cell}")
+    edit(by_name[cell])
     lib.write_gds(str(out))
     return out
 
 
-def _flat_cell(lib, top):
-    return {c.name: c for c in lib.cells}[top]
+def _on(c, lname):
+    ly = layer(lname)
+    return [p for p in c.polygons if (p.layer, p.datatype) == ly]
 
 
-def m1_spacing_cut(gds, out, top, cell, pin="A"):
-    """Add a Metal1 bar beside the pin bar `pin`, one grid step closer than M1.b allows."""
-    def edit(lib, t):
-        c = _flat_cell(lib, cell)
-        ly = layer("Metal1.pin")
-        lab = next(lb for lb in c.labels if lb.text == pin)
-        bars = [p for p in c.polygons if (p.layer, p.datatype) == ly and p.contain(lab.origin)]
-        if not bars:
-            raise ValueError(f"{cell} has no Metal1 pin shape under the label {pin}")
-        (x0, y0), (x1, y1) = bars[0].bounding_box()
-        gap = R["M1_b"] - grid()
+def _pin_bars(c, pin):
+    """The Metal1 pin shapes of `pin` (those holding one of its labels)."""
+    labels = [lb for lb in c.labels if lb.text == pin and (lb.layer, lb.texttype) == layer("Metal1.text")]
+    bars = [p for p in _on(c, "Metal1.pin") if any(p.contain(lb.origin) for lb in labels)]
+    if not bars:
+        raise ValueError(f"{c.name} has no Metal1 pin shape under a label {pin}")
+    return bars
+
+
+def _width(c):
+    bnd = _on(c, "prBoundary.boundary")
+    if not bnd:
+        raise ValueError(f"{c.name} has no prBoundary")
+    (x0, _), (x1, _) = bnd[0].bounding_box()
+    return x0, x1
+
+
+def _marks(cell):
+    from .build import load
+    return load(cell).marks
+
+
+def _mark(cell, mark):
+    marks = _marks(cell)
+    if mark not in marks:
+        raise ValueError(f"{cell}: its layout.py records no mark {mark} "
+                         f"(marks: {', '.join(sorted(marks)) or 'none'}; CellBuilder.mark)")
+    return marks[mark]
+
+
+def _inside(poly, box, eps=1e-6):
+    (x0, y0), (x1, y1) = poly.bounding_box()
+    return x0 >= box[0] - eps and y0 >= box[1] - eps and x1 <= box[2] + eps and y1 <= box[3] + eps
+
+
+def _overlaps(poly, box):
+    return bool(gdstk.boolean(poly, gdstk.rectangle(box[:2], box[2:]), "and"))
+
+
+# -- layout faults -----------------------------------------------------------------------------
+
+@layout_fault
+def m1_spacing_cut(gds, out, top, cell, pin):
+    """A Metal1 bar beside the pin bar `pin`, one grid step closer than M1.b allows: on its left
+    when that stays inside the cell, else on its right."""
+    def edit(c):
+        (x0, y0), (x1, y1) = _pin_bars(c, pin)[0].bounding_box()
+        gap, w = R["M1_b"] - grid(), R["M1_a"]
+        left, right = _width(c)
+        if x0 - gap - w >= left - 1e-9:
+            a, b = x0 - gap - w, x0 - gap
+        elif x1 + gap + w <= right + 1e-9:
+            a, b = x1 + gap, x1 + gap + w
+        else:
+            raise ValueError(f"{c.name}: no room beside the {pin} bar for a spacing cut")
         m1 = layer("Metal1.drawing")
-        c.add(gdstk.rectangle((snap(x0 - gap - R["M1_a"]), snap(y0)), (snap(x0 - gap), snap(y1)),
-                              layer=m1[0], datatype=m1[1]))
-    return _copy(gds, out, top, edit)
+        c.add(gdstk.rectangle((snap(a), snap(y0)), (snap(b), snap(y1)), layer=m1[0], datatype=m1[1]))
+    return _copy(gds, out, top, cell, edit)
 
 
-def remove_poly_contact(gds, out, top, cell):
-    """Remove every Cont that lies on GatPoly and off Activ: the gate loses its input."""
-    def edit(lib, t):
-        c = _flat_cell(lib, cell)
-        cont, poly, act = layer("Cont.drawing"), layer("GatPoly.drawing"), layer("Activ.drawing")
-        polys = [p for p in c.polygons if (p.layer, p.datatype) == poly]
-        acts = [p for p in c.polygons if (p.layer, p.datatype) == act]
-        doomed = []
-        for p in c.polygons:
-            if (p.layer, p.datatype) != cont:
-                continue
-            on_poly = gdstk.boolean(p, polys, "and")
-            on_act = gdstk.boolean(p, acts, "and")
-            if on_poly and not on_act:
-                doomed.append(p)
+@layout_fault
+def remove_poly_contact(gds, out, top, cell, pin):
+    """Remove the Cont shapes that lie on GatPoly, off Activ, under the Metal1 bar of `pin`:
+    the gate(s) that pin drives lose their input. Other poly contacts stay."""
+    def edit(c):
+        bars = _pin_bars(c, pin)
+        polys, acts = _on(c, "GatPoly.drawing"), _on(c, "Activ.drawing")
+        doomed = [p for p in _on(c, "Cont.drawing")
+                  if gdstk.boolean(p, polys, "and") and not gdstk.boolean(p, acts, "and")
+                  and gdstk.boolean(p, bars, "and")]
         if not doomed:
-            raise ValueError(f"{cell} has no poly contact to remove")
+            raise ValueError(f"{c.name} has no poly contact under the {pin} bar")
         for p in doomed:
             c.remove(p)
-    return _copy(gds, out, top, edit)
+    return _copy(gds, out, top, cell, edit)
 
 
-def swap_labels(gds, out, top, cell, a, b):
-    """Exchange the pin labels a and b (text only; the shapes stay)."""
-    def edit(lib, t):
-        c = _flat_cell(lib, cell)
+@layout_fault
+def swap_labels(gds, out, top, cell, pins):
+    """Exchange the labels of the two pins (text only; the shapes stay)."""
+    if len(pins) != 2:
+        raise ValueError(f"swap_labels wants two pins, got {pins}")
+    a, b = pins
+
+    def edit(c):
+        seen = set()
         for lab in c.labels:
-            if lab.text == a:
-                lab.text = b
-            elif lab.text == b:
-                lab.text = a
-    return _copy(gds, out, top, edit)
+            if lab.text in (a, b):
+                seen.add(lab.text)
+                lab.text = b if lab.text == a else a
+        if seen != {a, b}:
+            raise ValueError(f"{c.name} lacks a label of {sorted({a, b} - seen)}")
+    return _copy(gds, out, top, cell, edit)
+
+
+@layout_fault
+def remove_contact(gds, out, top, cell, mark):
+    """Remove the Cont shape(s) that lie inside the box of `mark`."""
+    _, box = _mark(cell, mark)
+
+    def edit(c):
+        doomed = [p for p in _on(c, "Cont.drawing") if _inside(p, box)]
+        if not doomed:
+            raise ValueError(f"{c.name}: no Cont inside mark {mark} {box}")
+        for p in doomed:
+            c.remove(p)
+    return _copy(gds, out, top, cell, edit)
+
+
+@layout_fault
+def cut_net(gds, out, top, cell, mark):
+    """Cut the box of `mark` out of the mark's layer: a gap in the wire that crosses it."""
+    lname, box = _mark(cell, mark)
+
+    def edit(c):
+        hit = [p for p in _on(c, lname) if _overlaps(p, box)]
+        if not hit:
+            raise ValueError(f"{c.name}: nothing on {lname} under mark {mark} {box}")
+        ly = layer(lname)
+        hole = gdstk.rectangle(box[:2], box[2:])
+        for p in hit:
+            c.remove(p)
+            c.add(*gdstk.boolean(p, hole, "not", layer=ly[0], datatype=ly[1]))
+    return _copy(gds, out, top, cell, edit)
+
+
+# -- CDL faults --------------------------------------------------------------------------------
+
+_WL = re.compile(r"(?i)(?<=\s)([wl])=(\S+)")
+
+
+@cdl_fault
+def cdl_like(cdl, out, cell, device, like):
+    """A copy of the CDL in which device line `device` of subcircuit `cell` takes the W and L
+    of device line `like`."""
+    lines = Path(cdl).read_text().splitlines()
+    inside, idx = False, {}
+    for k, line in enumerate(lines):
+        t = line.split()
+        if not t:
+            continue
+        if t[0].upper() == ".SUBCKT":
+            inside = len(t) > 1 and t[1] == cell
+        elif t[0].upper() == ".ENDS":
+            inside = False
+        elif inside and t[0] in (device, like):
+            idx[t[0]] = k
+    for n in (device, like):
+        if n not in idx:
+            raise ValueError(f"{cdl}: subcircuit {cell} has no device line {n}")
+    wl = {m.group(1).lower(): m.group(2) for m in _WL.finditer(lines[idx[like]])}
+    if set(wl) != {"w", "l"}:
+        raise ValueError(f"{cdl}: device {like} states no w= and l=")
+    new = _WL.sub(lambda m: f"{m.group(1)}={wl[m.group(1).lower()]}", lines[idx[device]])
+    if new == lines[idx[device]]:
+        raise ValueError(f"{cdl}: {device} already has the W and L of {like}: no damage")
+    lines[idx[device]] = new
+    Path(out).write_text("\n".join(lines) + "\n")
+    return out

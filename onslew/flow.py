@@ -1,8 +1,24 @@
-"""`make`: build every cell from source, sign it off, characterise, write the views, route the
-block and sign it off. One verdict line per step; exit status 1 if any step failed.
+"""`make`: build every cell of the library from source, sign each off, characterise, write the
+views, route the block and sign it off. One verdict line per step; exit status 1 if any step
+failed.
+
+Every cell is a folder cells/<cell>/ with a cell.yaml (onslew.cells); nothing here names one.
+Per cell, by kind:
+  every cell       build; kit DRC (the tap alone, every other cell between two taps); kit LVS
+                   (onslew.arrays.lvs_row: between taps, or a cell without devices between two
+                   combinational cells inside the taps)
+  non-physical     Magic R+C extraction between taps; simulation against the Verilog model at
+                   every corner (onslew.sim: funcsim or seqsim by kind)
+and for the library: the three-row abutment array through DRC, the views (Liberty of the
+combinational and physical cells, lib/onslew.v, REPORT.md, LEF), the block, the XOR.
+The DRC, LVS and simulation work of different cells runs in parallel, at most `nproc`
+processes, one run folder per job.
 
 Views are written into lib/ (committed): after `make`, `git diff lib/` shows what changed.
 """
+import concurrent.futures as cf
+import multiprocessing as mp
+import os
 import subprocess
 import sys
 import time
@@ -13,6 +29,18 @@ from . import BUILD, ROOT
 RESULTS = []
 
 
+def record(name, ok, detail, dt):
+    RESULTS.append((name, ok))
+    print(f"{'PASS' if ok else 'FAIL'}  {name:<34} {detail}  [{dt:.0f} s]", flush=True)
+    return ok
+
+
+def _said(e):
+    if "ONSLEW_VERBOSE" in os.environ:
+        traceback.print_exc()
+    return f"{type(e).__name__}: {e}"
+
+
 def step(name):
     def wrap(fn):
         def run(*a, **k):
@@ -21,13 +49,8 @@ def step(name):
             try:
                 ok, detail = fn(*a, **k)
             except Exception as e:  # a tool that breaks is a failed step, said plainly
-                ok, detail = False, f"{type(e).__name__}: {e}"
-                if "ONSLEW_VERBOSE" in __import__("os").environ:
-                    traceback.print_exc()
-            dt = time.time() - t0
-            RESULTS.append((name, ok))
-            print(f"{'PASS' if ok else 'FAIL'}  {name:<28} {detail}  [{dt:.0f} s]", flush=True)
-            return ok
+                ok, detail = False, _said(e)
+            return record(name, ok, detail, time.time() - t0)
         return run
     return wrap
 
@@ -41,64 +64,168 @@ def _rules():
     return same, "tech/rules.yaml matches the kit" if same else "tech/rules.yaml differs from the kit: run `make rules`"
 
 
+# -- jobs (run in worker processes; arguments are paths and names) --------------------------
+
+def _markers(m):
+    return "0 markers" if not m else f"{sum(m.values())} markers: " + ", ".join(
+        f"{k} {v}" for k, v in sorted(m.items()))
+
+
+def job_drc(gds, top):
+    from .drc import drc
+    m = drc(gds, top)
+    return [(not m, _markers(m))]
+
+
+def job_lvs(gds, cdl, top):
+    from .lvs import lvs
+    ok, d = lvs(gds, cdl, top)
+    return [(ok, "netlists match" if ok else f"netlists differ, see {d}")]
+
+
+def job_sim(cell, gds, corners):
+    """Extraction of '<cell>_taps' in gds, then the simulation at each corner."""
+    from .extract import extract
+    from .sim import simulate
+    spice = extract(gds, cell)
+    out = [(True, f"Magic R+C: {spice}")]
+    for corner in corners:
+        try:
+            r = simulate(cell, spice, corner, name=f"flow_{cell}_{corner}")
+            out.append((r.ok, r.summary()))
+        except Exception as e:      # noqa: BLE001 - one corner's failure is that step's verdict
+            out.append((False, _said(e)))
+    return out
+
+
+def _run_job(fn, args, n):
+    """Run a job; returns n (ok, detail, seconds) verdicts whatever happens."""
+    t0 = time.time()
+    try:
+        res = fn(*args)
+    except Exception as e:          # noqa: BLE001 - a broken tool is a failed step
+        res = [(False, _said(e))]
+    dt = time.time() - t0
+    res = [(ok, d, dt) for ok, d in res]
+    while len(res) < n:
+        res.append((False, "not run: an earlier step of this cell failed", 0.0))
+    return res
+
+
+def workers():
+    """Processes for the parallel steps: what `nproc` says (the CPUs this process may use)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:          # not on Linux
+        return max(1, os.cpu_count() or 1)
+
+
+def run_parallel(jobs):
+    """jobs: [(step names, fn, args)]. Runs them on at most nproc processes and prints the
+    verdicts in the order of the jobs."""
+    n = min(workers(), len(jobs)) or 1
+    print(f"..... {sum(len(j[0]) for j in jobs)} steps of {len(jobs)} jobs on {n} processes", flush=True)
+    with cf.ProcessPoolExecutor(max_workers=n, mp_context=mp.get_context("fork")) as ex:
+        futs = [ex.submit(_run_job, fn, args, len(names)) for names, fn, args in jobs]
+        for (names, _, _), fut in zip(jobs, futs):
+            try:
+                res = fut.result()
+            except Exception as e:  # noqa: BLE001 - a worker that dies
+                res = [(False, _said(e), 0.0)] * len(names)
+            for name, (ok, detail, dt) in zip(names, res):
+                record(name, ok, detail, dt)
+
+
 def main():
-    from .arrays import abutment_array, between_taps
-    from .build import CELLS, build
+    from .cells import check_library, kind, names, tap
+    from .spice import CORNERS
 
     step("rules = kit")(_rules)()
-    built = {}
-
-    def _build():
-        built.update(build(CELLS))
-        return True, ", ".join(f"{c} {b.w:g} um" for c, (b, _) in built.items())
-    step("build cells")(_build)()
-    if not built:
+    lib_ok = step("cell descriptions")(lambda: (True, ", ".join(
+        f"{c} ({kind(c)})" for c in check_library())))()
+    if not lib_ok:
         return finish()
+    cells, t = names(), tap()
 
-    from .drc import drc
+    from .build import build_each
+    built, errors = {}, {}
+
+    def _build(cell):
+        b, e = build_each([cell])
+        built.update(b)
+        errors.update(e)
+        if e:
+            return False, str(e[cell])
+        return True, f"{b[cell][0].w:g} um, {b[cell][1].relative_to(BUILD.parent)}"
+    for cell in cells:
+        step(f"build {cell}")(_build)(cell)
+
+    from .arrays import abutment_array, between_taps, lvs_lib, lvs_row
+    from .netlist import row_cdl
+    gdsdir = BUILD / "gds"
+    jobs, late = [], []
+
+    def not_built(names_, why):
+        for n in names_:
+            late.append((n, False, f"not run: {why}"))
+
     taps = {}
-    for cell in CELLS:
-        if cell != "ons_tap":
+
+    def taps_gds(cell):
+        if cell not in taps:
             lib, top = between_taps(cell, built)
-            taps[cell] = BUILD / "gds" / f"{top}.gds"
-            lib.write_gds(str(taps[cell]))
-    lib, arr = abutment_array(built)
-    arr_gds = BUILD / "gds" / f"{arr}.gds"
-    lib.write_gds(str(arr_gds))
+            taps[cell] = (gdsdir / f"{top}.gds", top)
+            lib.write_gds(str(taps[cell][0]))
+        return taps[cell]
 
-    def _drc(gds, top):
-        m = drc(gds, top)
-        return not m, "0 markers" if not m else f"{sum(m.values())} markers: " + ", ".join(
-            f"{k} {v}" for k, v in sorted(m.items()))
-    step("DRC ons_tap alone")(_drc)(built["ons_tap"][1], "ons_tap")
-    for cell, g in taps.items():
-        step(f"DRC {cell} between taps")(_drc)(g, f"{cell}_taps")
-    step("DRC 3-row abutment array")(_drc)(arr_gds, arr)
+    # DRC: the tap alone, every other cell between two taps, the abutment array
+    for cell in cells:
+        name = f"DRC {cell} alone" if cell == t else f"DRC {cell} between taps"
+        if cell not in built or t not in built:
+            not_built([name], f"{cell if cell not in built else t} not built")
+        elif cell == t:
+            jobs.append(([name], job_drc, (str(built[t][1]), t)))
+        else:
+            p, top = taps_gds(cell)
+            jobs.append(([name], job_drc, (str(p), top)))
+    missing = [c for c in cells if c not in built]
+    if missing:
+        not_built(["DRC 3-row abutment array"], f"not built: {', '.join(missing)}")
+    else:
+        lib, arr = abutment_array(built)
+        p = gdsdir / f"{arr}.gds"
+        lib.write_gds(str(p))
+        jobs.append((["DRC 3-row abutment array"], job_drc, (str(p), arr)))
 
-    from .lvs import lvs
-    from .netlist import between_taps_cdl
+    # LVS of every cell in its row; extraction and simulation of every cell with signal pins
+    for cell in cells:
+        name = f"LVS {cell}"
+        try:
+            row = lvs_row(cell)
+            need = sorted({n or cell for n in row} - set(built))
+            if need:
+                not_built([name], f"not built: {', '.join(need)}")
+                continue
+            lib, top = lvs_lib(cell, built)
+            p = gdsdir / f"{top}.gds"
+            lib.write_gds(str(p))
+            cdl = row_cdl(cell, row, top, gdsdir / f"{top}.cdl")
+            jobs.append(([name], job_lvs, (str(p), str(cdl), top)))
+        except Exception as e:      # noqa: BLE001 - e.g. no hand-written CDL
+            late.append((name, False, _said(e)))
+    for cell in cells:
+        if kind(cell) == "physical":
+            continue
+        names_ = [f"extract {cell}"] + [f"sim {cell} = model, {c}" for c in CORNERS]
+        if cell not in built or t not in built:
+            not_built(names_, f"{cell if cell not in built else t} not built")
+            continue
+        p, _ = taps_gds(cell)
+        jobs.append((names_, job_sim, (cell, str(p), tuple(CORNERS))))
 
-    def _lvs(cell):
-        cdl = between_taps_cdl(cell, BUILD / "gds" / f"{cell}_taps.cdl")
-        ok, d = lvs(taps[cell], cdl, f"{cell}_taps")
-        return ok, "netlists match" if ok else f"netlists differ, see {d}"
-    step("LVS ons_inv_1 between taps")(_lvs)("ons_inv_1")
-
-    from .extract import extract
-    from .funcsim import funcsim
-    from .spice import CORNERS
-    spice = {}
-
-    def _ext(cell):
-        spice[cell] = extract(taps[cell], cell)
-        return True, f"Magic R+C: {spice[cell].relative_to(BUILD.parent)}"
-    step("extract ons_inv_1")(_ext)("ons_inv_1")
-    for corner in CORNERS:
-        def _sim(corner=corner):
-            r = funcsim("ons_inv_1", spice["ons_inv_1"], corner, name=f"flow_{corner}")
-            return r.ok, r.summary()
-        if "ons_inv_1" in spice:
-            step(f"sim ons_inv_1 = model, {corner}")(_sim)()
+    run_parallel(jobs)
+    for name, ok, detail in late:
+        record(name, ok, detail, 0.0)
 
     def _lib():
         from . import charlib, report, verilog
@@ -130,6 +257,8 @@ def main():
 
     def _xor():
         from .xor import find_copies
+        if missing:
+            return False, f"not built: {', '.join(missing)}"
         found, st = find_copies([g for _, g in built.values()], "full")
         return not found, f"{st['ours']} cells vs {st['kit_cells']} kit cells: " + (
             "no copy" if not found else "; ".join(f"{m} = {k}" for m, _, k, _ in found))

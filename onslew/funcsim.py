@@ -9,14 +9,13 @@ The same fixed list of input vectors goes to
 Then the two are compared vector by vector. Pin directions come from the `*.PININFO` line of the
 hand CDL (I inputs, O outputs, B supplies named VDD/VSS).
 
-    res = funcsim("ons_inv_1", spice, "typ_1p20V_25C")
+    res = funcsim(cell, spice, "typ_1p20V_25C")
     res.ok, res.failures(), res.summary(), res.raise_if_failed()
 """
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ROOT
 from .drc import ToolError
 from .kit import tool
 from .netlist import pininfo
@@ -189,7 +188,10 @@ def funcsim(cell, spice, corner, model=None, name=None):
     pins = pininfo(cell)
     ins = [p for p, k in pins.items() if k == "I"]
     outs = [p for p, k in pins.items() if k == "O"]
-    model = Path(model) if model else ROOT / "cells" / cell / f"{cell}.v"
+    if model is None:
+        from .cells import folder
+        model = folder(cell) / f"{cell}.v"
+    model = Path(model)
     if not model.exists():
         raise FileNotFoundError(f"no Verilog model for {cell}: {model}")
     d = run_dir("func", name or f"{cell}_{corner}")

@@ -1,8 +1,10 @@
 """The LEF view of the library, written from the built cells' GDS.
 
-SITE from onslew.template.T; one MACRO per cell. PIN directions come from the *.PININFO line
-of the hand CDL; PORT rectangles are the cell's Metal1.pin shapes (each carrying its net's
-Metal1.text label); OBS is every other Metal1 shape (merged) and everything on Metal2.
+SITE from onslew.template.T; one MACRO per cell of the library, in onslew.cells.view_order();
+CLASS is the cell.yaml's `lef_class` for a physical cell, CORE for the others. PIN directions
+come from the *.PININFO line of the hand CDL; PORT rectangles are the cell's Metal1.pin shapes
+(each carrying its net's Metal1.text label); OBS is every other Metal1 shape (merged) and
+everything on Metal2.
 Numbers are written with a fixed format so that the text is the same on every run.
 
     python3 -m onslew.lef [OUT]        (default lib/onslew.lef)
@@ -11,12 +13,11 @@ import sys
 from pathlib import Path
 
 from . import ROOT
-from .build import CELLS, build
+from .build import build
 from .netlist import pininfo
 from .rules import layer
 from .template import T
 
-CLASS = {"ons_tap": "CORE WELLTAP", "ons_fill_1": "CORE SPACER"}
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 USE = {"VDD": "POWER", "VSS": "GROUND"}
 
@@ -76,13 +77,19 @@ def shapes(gds, cell):
     return {"pins": pins, "obs": obs}
 
 
+def lef_class(cell):
+    from .cells import desc
+    d = desc(cell)
+    return d["lef_class"] if d["kind"] == "physical" else "CORE"
+
+
 def macro(cell, gds, w):
     sh = shapes(gds, cell)
     info = list(pininfo(cell).items())
     if sorted(n for n, _ in info) != sorted(sh["pins"]):
         raise ValueError(f"{cell}: CDL pins {[n for n, _ in info]} but GDS pins {sorted(sh['pins'])}")
     L = [f"MACRO {cell}",
-         f"  CLASS {CLASS.get(cell, 'CORE')} ;",
+         f"  CLASS {lef_class(cell)} ;",
          f"  FOREIGN {cell} 0 0 ;",
          "  ORIGIN 0 0 ;",
          f"  SIZE {f(w)} BY {f(T.H)} ;",
@@ -110,14 +117,19 @@ def macro(cell, gds, w):
 
 def lef_text(built=None):
     """The whole LEF as text. built: onslew.build.build() output (built here when None)."""
-    built = built or build(CELLS)
+    from .cells import view_order
+    cells = view_order()
+    built = built or build(cells)
+    missing = [c for c in cells if c not in built]
+    if missing:
+        raise ValueError(f"the LEF holds every cell of the library; not built: {', '.join(missing)}")
     L = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
          f"SITE {T.site}",
          "  CLASS CORE ;",
          "  SYMMETRY Y ;",
          f"  SIZE {f(T.W)} BY {f(T.H)} ;",
          f"END {T.site}", ""]
-    for cell in CELLS:
+    for cell in cells:
         b, gds = built[cell]
         L += macro(cell, gds, b.w) + [""]
     L.append("END LIBRARY")

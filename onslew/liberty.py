@@ -7,7 +7,7 @@ attributes `name (v, ...) ;`, in order) and .groups (sub-groups, in order).
 figures(group) flattens a library into {path: float} for every numeric figure that a
 characterisation produces: simple numeric attributes (area, capacitance, leakage, ...) and
 every entry of every table (values, index_1, index_2, ranges), keyed by a readable path such as
-`ons_inv_1/Y/timing(A)/cell_rise[3][2]`.
+`<cell>/Y/timing(A)/cell_rise[3][2]`.
 
 compare(a, b) reports every figure of `a` that `b` lacks or that differs by more than the
 tolerance (relative 1 % or absolute 0.0005 (= 0.5 ps in ns), whichever is larger).

@@ -1,12 +1,12 @@
 """Hand-written CDL of the cells, and the small wrapper netlists the checks need."""
 import re
-
-from . import ROOT
+from pathlib import Path
 
 
 def cell_file(cell, ext, what):
     """cells/<cell>/<cell>.<ext>, a hand-written source of the cell, or a clear error."""
-    p = ROOT / "cells" / cell / f"{cell}.{ext}"
+    from .cells import folder
+    p = folder(cell) / f"{cell}.{ext}"
     if not p.exists():
         raise FileNotFoundError(f"no hand-written {what} for {cell}: {p}")
     return p
@@ -25,15 +25,46 @@ def pins(cell):
     raise ValueError(f"{cdl_path(cell)} has no .SUBCKT {cell}")
 
 
-def between_taps_cdl(cell, out):
-    """CDL of '<cell>_taps' = ons_tap | cell | ons_tap, with the cells' own CDL included."""
-    p = pins(cell)
-    text = cdl_path(cell).read_text() + "\n" + cdl_path("ons_tap").read_text() + "\n"
-    text += f".SUBCKT {cell}_taps {' '.join(p)}\n"
-    text += "X0 VDD VSS ons_tap\n"
-    text += f"X1 {' '.join(p)} {cell}\n"
-    text += "X2 VDD VSS ons_tap\n.ENDS\n"
-    out.write_text(text)
+def row_cdl(cell, row, top, out, cell_cdl=None):
+    """CDL of the row `row` (cell names left to right, None for `cell`), subcircuit `top` with
+    the pins of `cell`, the cells' own CDL included (for `cell`: cell_cdl when given, e.g. a
+    damaged copy). The signal pins of the other cells in the row get nets of their own (they
+    connect to nothing but their supplies)."""
+    text = Path(cell_cdl or cdl_path(cell)).read_text() + "\n"
+    for n in sorted({n for n in row if n and n != cell}):
+        text += cdl_path(n).read_text() + "\n"
+    text += f".SUBCKT {top} {' '.join(pins(cell))}\n"
+    for i, n in enumerate(row):
+        if n is None:
+            text += f"X{i} {' '.join(pins(cell))} {cell}\n"
+        else:
+            conn = [p if p in ("VDD", "VSS") else f"{p.lower()}_{i}" for p in pins(n)]
+            text += f"X{i} {' '.join(conn)} {n}\n"
+    out.write_text(text + ".ENDS\n")
+    return out
+
+
+def has_devices(cell):
+    """True when the subcircuit of the cell's hand CDL holds a device or instance line."""
+    inside = False
+    for line in cdl_path(cell).read_text().splitlines():
+        t = line.strip()
+        if re.match(rf"\.SUBCKT\s+{re.escape(cell)}(\s|$)", t, re.I):
+            inside = True
+        elif re.match(r"\.ENDS", t, re.I):
+            inside = False
+        elif inside and t and t[0].upper() in "MXRCDQ":
+            return True
+    return False
+
+
+def cdl_to_spice(cdl, out):
+    """A CDL whose M device lines are made X lines (the kit's ngspice models are subcircuits):
+    a netlist ngspice can simulate, e.g. a hand CDL as a schematic."""
+    lines = []
+    for line in Path(cdl).read_text().splitlines():
+        lines.append("X" + line[1:] if re.match(r"M\S+\s", line) else line)
+    Path(out).write_text("\n".join(lines) + "\n")
     return out
 
 

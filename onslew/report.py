@@ -1,21 +1,25 @@
-"""lib/REPORT.md: ons_inv_1 beside the kit's sg13g2_inv_1, read from both Liberty files, and
-the calibration section "Same bench, same extraction".
+"""lib/REPORT.md: every combinational cell with a `compare_with` in its cell.yaml beside that
+kit cell, read from both Liberty files, and for each the calibration section "Same bench, same
+extraction". (Today one pair: the library's inverter and the kit's.) A later change adds the
+sequential cells' sections in sequential_sections().
 
 Same table point in both (both libraries share the kit's indices): the table centre,
 index_1[3] / index_2[3] (onslew.verilog.POINT). Corners: typ_1p20V_25C and slow_1p08V_125C.
 
 Calibration (`--calibrate`, the only step that simulates): onslew.charlib's own point and
-leakage benches (same ramp, thresholds, measurements) run on four netlists of the two
-inverters, at the table centre and the four table corners (CAL_POINTS), both corners:
-  ons_ext  ons_inv_1, Magic R+C extraction between two ons_tap (the netlist of our Liberty);
-  kit_ext  sg13g2_inv_1, Magic R+C extraction of the kit's layout (sg13g2_stdcell.gds, cell
+leakage benches (same ramp, thresholds, measurements) run on four netlists of each pair (our
+cell, the kit cell), at the table centre and the four table corners (CAL_POINTS), both corners:
+  ons_ext  our cell, Magic R+C extraction between two taps (the netlist of our Liberty);
+  kit_ext  the kit cell, Magic R+C extraction of the kit's layout (sg13g2_stdcell.gds, cell
            extracted alone: it holds its own bulk ties), pins as in the kit's CDL;
-  kit_sch  sg13g2_inv_1, the kit's schematic netlist (sg13g2_stdcell.spice: devices with their
+  kit_sch  the kit cell, the kit's schematic netlist (sg13g2_stdcell.spice: devices with their
            junction areas, no wiring parasitics);
-  ons_sch  ons_inv_1, its hand CDL (M lines turned into X lines, as the kit's models are
+  ons_sch  our cell, its hand CDL (M lines turned into X lines, as the kit's models are
            subcircuits; no junction areas, no parasitics).
-Every DUT is instantiated by pin name. The results go to lib/calibration.yaml (committed);
-rendering REPORT.md reads only committed files (our Liberty, calibration.yaml) and the kit.
+Every DUT is instantiated by pin name (the kit cell's pins are taken to carry our pins' names).
+The results go to lib/calibration.yaml (committed): one YAML document per pair, in the order of
+compared(); rendering REPORT.md reads only committed files (our Liberty, calibration.yaml) and
+the kit.
 
 CLI: python3 -m onslew.report [--lib DIR] [--out FILE] [--cal FILE]
      python3 -m onslew.report --calibrate [--jobs N]     (simulates, rewrites --cal, then renders)
@@ -25,35 +29,76 @@ import multiprocessing as mp
 import re
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT
 from . import liberty as L
 from .charlib import KIT_LIB, lib_path
 from .kit import kit_path
+from .netlist import cdl_to_spice  # noqa: F401 - moved to onslew.netlist; onslew.clkq imports it from here
 from .spice import CORNERS
 from .verilog import POINT
 
-OURS, KIT = "ons_inv_1", "sg13g2_inv_1"
-ROWS = [  # (label, unit, key)
-    ("area", "um^2", "area"),
-    ("cell_rise", "ns", "cell_rise"),
-    ("cell_fall", "ns", "cell_fall"),
-    ("rise_transition", "ns", "rise_transition"),
-    ("fall_transition", "ns", "fall_transition"),
-    ("input capacitance A", "pF", "capacitance"),
-    ("rise_capacitance A", "pF", "rise_capacitance"),
-    ("fall_capacitance A", "pF", "fall_capacitance"),
-    ("cell_leakage_power", "pW", "cell_leakage_power"),
-    ("leakage, A low", "pW", "leak_lo"),
-    ("leakage, A high", "pW", "leak_hi"),
-]
 
 
-def figures(lib, cell, point=POINT):
-    """The compared figures of an inverter cell (pins A, Y) of a parsed library."""
+@dataclass(frozen=True)
+class Pair:
+    """One of our combinational cells and the kit cell its cell.yaml compares it with."""
+    ours: str
+    kit: str
+    inp: str        # the one input pin (the kit cell's is taken to have the same name)
+    out: str        # the one output pin
+    sense: str
+
+    @property
+    def info(self):
+        """What charlib's benches need to drive either cell."""
+        return {"inputs": [self.inp], "output": self.out, "sense": self.sense}
+
+
+def compared():
+    """[Pair] of every combinational cell with a compare_with, in the library's order."""
+    from .cells import compared as cells_compared, desc
+    from .charlib import logic
+    info = logic()
+    return [Pair(c, desc(c)["compare_with"]["cell"], info[c]["inputs"][0], info[c]["output"],
+                 info[c]["sense"]) for c in cells_compared("combinational")]
+
+
+def pair_of(cell=None):
+    pairs = compared()
+    if not pairs:
+        raise ValueError("no combinational cell has a compare_with in its cell.yaml")
+    if cell is None:
+        return pairs[0]
+    for p in pairs:
+        if p.ours == cell:
+            return p
+    raise ValueError(f"{cell} has no compare_with (compared: {', '.join(p.ours for p in pairs)})")
+
+
+def rows(inp):
+    """(label, unit, key) of the Liberty table, for a cell whose input is `inp`."""
+    return [
+        ("area", "um^2", "area"),
+        ("cell_rise", "ns", "cell_rise"),
+        ("cell_fall", "ns", "cell_fall"),
+        ("rise_transition", "ns", "rise_transition"),
+        ("fall_transition", "ns", "fall_transition"),
+        (f"input capacitance {inp}", "pF", "capacitance"),
+        (f"rise_capacitance {inp}", "pF", "rise_capacitance"),
+        (f"fall_capacitance {inp}", "pF", "fall_capacitance"),
+        ("cell_leakage_power", "pW", "cell_leakage_power"),
+        (f"leakage, {inp} low", "pW", "leak_lo"),
+        (f"leakage, {inp} high", "pW", "leak_hi"),
+    ]
+
+
+def figures(lib, cell, point=POINT, inp="A", out="Y"):
+    """The compared figures of a one-input cell (pins inp, out) of a parsed library."""
     c = lib.one("cell", cell)
-    t = c.one("pin", "Y").one("timing")
+    t = c.one("pin", out).one("timing")
     i, j = point
     f = {"area": float(c.attr("area")),
          "cell_leakage_power": float(c.attr("cell_leakage_power"))}
@@ -61,23 +106,25 @@ def figures(lib, cell, point=POINT):
     f["slew"], f["load"] = i1[i], i2[j]
     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         f[k] = L.table(t.one(k))[2][i][j]
-    a = c.one("pin", "A")
+    a = c.one("pin", inp)
     for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
         f[k] = float(a.attr(k))
     for lp in c.sub("leakage_power"):
         when = lp.attr("when").replace(" ", "")
-        # A low: "!A" (ours) or "!A&Y" (kit); A high: "A" or "A&!Y"
-        key = "leak_lo" if when.startswith("!A") else "leak_hi"
+        # input low: "!A" (ours) or "!A&Y" (kit); input high: "A" or "A&!Y"
+        key = "leak_lo" if when.startswith(f"!{inp}") else "leak_hi"
         f[key] = float(lp.attr("value"))
     return f
 
 
-def compare(lib_dir=None):
-    """{corner: (ours, kit)} figure dictionaries."""
+def compare(lib_dir=None, pair=None):
+    """{corner: (ours, kit)} figure dictionaries of a pair (default: the first)."""
+    pair = pair or pair_of()
     out = {}
     for corner in CORNERS:
-        ours = figures(L.read(lib_path(corner, lib_dir)), OURS)
-        kit = figures(L.read(kit_path(KIT_LIB.format(corner=corner))), KIT)
+        ours = figures(L.read(lib_path(corner, lib_dir)), pair.ours, inp=pair.inp, out=pair.out)
+        kit = figures(L.read(kit_path(KIT_LIB.format(corner=corner))), pair.kit,
+                      inp=pair.inp, out=pair.out)
         if (ours["slew"], ours["load"]) != (kit["slew"], kit["load"]):
             raise ValueError(f"{corner}: table points differ: {ours['slew'], ours['load']} "
                              f"vs {kit['slew'], kit['load']}")
@@ -92,15 +139,21 @@ KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 KIT_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # the table centre first, then the four corners of the 7x7 table
 CAL_POINTS = [POINT, (0, 0), (0, 6), (6, 0), (6, 6)]
-DUTS = {  # key: (column heading, what it is)
-    "ons_ext": ("ons_inv_1 extracted", "Magic R+C of ons_inv_1 between two ons_tap (our Liberty's netlist)"),
-    "kit_ext": ("sg13g2_inv_1 extracted", "Magic R+C of the kit's sg13g2_inv_1 layout, extracted alone"),
-    "kit_sch": ("sg13g2_inv_1 schematic", "the kit's sg13g2_stdcell.spice subcircuit (junction areas, no wiring)"),
-    "ons_sch": ("ons_inv_1 schematic", "ons_inv_1's hand CDL (no junction areas, no wiring)"),
-}
+DUTS = ("ons_ext", "kit_ext", "kit_sch", "ons_sch")
 CAL_FIGS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
             "cap_rise", "cap_fall")
-INV_INFO = {"inputs": ["A"], "output": "Y", "sense": "negative_unate"}   # both inverters
+
+
+def duts(pair):
+    """{key: (column heading, what it is)} of the four netlists of a pair."""
+    from .cells import tap
+    o, k = pair.ours, pair.kit
+    return {
+        "ons_ext": (f"{o} extracted", f"Magic R+C of {o} between two {tap()} (our Liberty's netlist)"),
+        "kit_ext": (f"{k} extracted", f"Magic R+C of the kit's {k} layout, extracted alone"),
+        "kit_sch": (f"{k} schematic", "the kit's sg13g2_stdcell.spice subcircuit (junction areas, no wiring)"),
+        "ons_sch": (f"{o} schematic", f"{o}'s hand CDL (no junction areas, no wiring)"),
+    }
 
 
 def subckt_pins(path, name):
@@ -128,49 +181,43 @@ def device_lines(path, name):
     return sorted(out)
 
 
-def cdl_to_spice(cdl, out):
-    """A CDL whose M device lines are made X lines (the kit's ngspice models are subcircuits)."""
-    lines = []
-    for line in Path(cdl).read_text().splitlines():
-        lines.append("X" + line[1:] if re.match(r"M\S+\s", line) else line)
-    Path(out).write_text("\n".join(lines) + "\n")
-    return out
-
-
-def cal_netlists():
+def cal_netlists(pair):
     """{dut key: (charlib cell key, netlist path, dut dict for charlib's benches)}."""
     from .arrays import between_taps
     from .build import build
+    from .cells import tap
     from .extract import extract, extract_top
     from .netlist import cdl_path
     from .runs import run_dir
     from . import BUILD
-    built = build(["ons_tap", OURS])
-    lib, top = between_taps(OURS, built)
+    o, k, info = pair.ours, pair.kit, pair.info
+    built = build([tap(), o])
+    lib, top = between_taps(o, built)
     gds = BUILD / "gds" / f"{top}.gds"
     lib.write_gds(str(gds))
-    kit_pins = subckt_pins(kit_path(KIT_CDL), KIT)
-    d = run_dir("cal", "ons_inv_1_cdl")
+    kit_pins = subckt_pins(kit_path(KIT_CDL), k)
+    d = run_dir("cal", f"{o}_cdl")
     return {
-        "ons_ext": (OURS, extract(gds, OURS, name="cal_ons_inv_1"),
-                    {"tag": "cal_ons_ext", "info": INV_INFO}),
-        "kit_ext": (OURS, extract_top(kit_path(KIT_GDS), KIT, kit_pins, name="cal_sg13g2_inv_1"),
-                    {"tag": "cal_kit_ext", "info": INV_INFO, "subckt": f"{KIT}_rc",
+        "ons_ext": (o, extract(gds, o, name=f"cal_{o}"),
+                    {"tag": f"cal_{o}_ons_ext", "info": info}),
+        "kit_ext": (o, extract_top(kit_path(KIT_GDS), k, kit_pins, name=f"cal_{k}"),
+                    {"tag": f"cal_{o}_kit_ext", "info": info, "subckt": f"{k}_rc",
                      "pins": kit_pins}),
-        "kit_sch": (OURS, kit_path(KIT_SPICE),
-                    {"tag": "cal_kit_sch", "info": INV_INFO, "subckt": KIT,
-                     "pins": subckt_pins(kit_path(KIT_SPICE), KIT)}),
-        "ons_sch": (OURS, cdl_to_spice(cdl_path(OURS), d / f"{OURS}.spice"),
-                    {"tag": "cal_ons_sch", "info": INV_INFO}),
+        "kit_sch": (o, kit_path(KIT_SPICE),
+                    {"tag": f"cal_{o}_kit_sch", "info": info, "subckt": k,
+                     "pins": subckt_pins(kit_path(KIT_SPICE), k)}),
+        "ons_sch": (o, cdl_to_spice(cdl_path(o), d / f"{o}.spice"),
+                    {"tag": f"cal_{o}_ons_sch", "info": info}),
     }
 
 
-def calibrate(corners=tuple(CORNERS), points=tuple(CAL_POINTS), duts=tuple(DUTS), jobs=2,
+def calibrate(pair=None, corners=tuple(CORNERS), points=tuple(CAL_POINTS), duts=DUTS, jobs=2,
               leakage=True):
-    """Run charlib's benches on the DUTs. Returns ({corner: {dut: {...}}}, seconds)."""
+    """Run charlib's benches on the DUTs of a pair (default: the first compared()). Returns
+    ({corner: {dut: {...}}}, seconds)."""
     from .charlib import MAX_JOBS, _run_leak, _run_point, conventions
     t0 = time.time()
-    nets = cal_netlists()
+    nets = cal_netlists(pair or pair_of())
     work, leak = [], []
     for corner in corners:
         conv = conventions(corner)
@@ -203,25 +250,52 @@ def round6(x):
     return float(f"{x:.6g}")
 
 
-def write_calibration(data, path=None):
-    import yaml
+def calibration_doc(pair, data):
+    """The calibration document of one pair: calibrate()'s data and what it means."""
     from .charlib import conventions
-    path = Path(path or CAL_FILE)
     conv = {c: conventions(c) for c in data}
-    doc = {"generated_by": "python3 -m onslew.report --calibrate",
-           "bench": "onslew.charlib point and leakage decks (linear ramp, 20-80 % = transition)",
-           "units": {"time": "ns", "capacitance": "pF", "leakage": "pW"},
-           "duts": {k: DUTS[k][1] for k in next(iter(data.values()))},
-           "points": {c: {f"{i},{j}": {"slew": conv[c]["index_1"][i], "load": conv[c]["index_2"][j]}
-                          for i, j in CAL_POINTS} for c in data},
-           "results": data}
-    path.write_text(yaml.safe_dump(doc, sort_keys=False, width=100))
+    return {"generated_by": "python3 -m onslew.report --calibrate",
+            "bench": "onslew.charlib point and leakage decks (linear ramp, 20-80 % = transition)",
+            "units": {"time": "ns", "capacitance": "pF", "leakage": "pW"},
+            "duts": {k: duts(pair)[k][1] for k in next(iter(data.values()))},
+            "points": {c: {f"{i},{j}": {"slew": conv[c]["index_1"][i], "load": conv[c]["index_2"][j]}
+                           for i, j in CAL_POINTS} for c in data},
+            "results": data}
+
+
+def write_calibration(data, path=None):
+    """data: {our cell: calibrate() data}, for every pair of compared(). One YAML document per
+    pair, in that order."""
+    import yaml
+    path = Path(path or CAL_FILE)
+    pairs = compared()
+    if sorted(data) != sorted(p.ours for p in pairs):
+        raise ValueError(f"calibration data for {sorted(data)}; compared cells are "
+                         f"{[p.ours for p in pairs]}")
+    docs = [calibration_doc(p, data[p.ours]) for p in pairs]
+    path.write_text(yaml.safe_dump_all(docs, sort_keys=False, width=100))
     return path
 
 
 def read_calibration(path=None):
+    """{our cell: calibration document}. The file holds one document per pair of compared(),
+    in that order; each document's `duts` must describe its pair."""
     import yaml
-    return yaml.safe_load(Path(path or CAL_FILE).read_text())
+    path = Path(path or CAL_FILE)
+    docs = list(yaml.safe_load_all(path.read_text()))
+    pairs = compared()
+    if len(docs) != len(pairs):
+        raise ValueError(f"{path} holds {len(docs)} calibration(s), the library compares "
+                         f"{len(pairs)} cell(s) ({', '.join(p.ours for p in pairs)}): run "
+                         "`python3 -m onslew.report --calibrate`")
+    out = {}
+    for n, (p, doc) in enumerate(zip(pairs, docs), 1):
+        want = {k: v[1] for k, v in duts(p).items()}
+        if any(want.get(k) != v for k, v in doc.get("duts", {}).items()):
+            raise ValueError(f"{path}: document {n} is not the calibration of {p.ours} vs {p.kit}: "
+                             "run `python3 -m onslew.report --calibrate`")
+        out[p.ours] = doc
+    return out
 
 
 def calibration_mismatches(committed, fresh, rel=0.01, abs_ns=0.0005, abs_pf=1e-5, abs_pw=0.5):
@@ -245,33 +319,40 @@ def calibration_mismatches(committed, fresh, rel=0.01, abs_ns=0.0005, abs_pf=1e-
     return bad
 
 
-def kit_point(corner, point):
-    """Kit Liberty figures of sg13g2_inv_1 at a table point."""
+def kit_point(pair, corner, point):
+    """Kit Liberty figures of the pair's kit cell at a table point."""
     from .charlib import kit_lib
-    return figures(kit_lib(corner), KIT, point)
+    return figures(kit_lib(corner), pair.kit, point, inp=pair.inp, out=pair.out)
 
 
 def fmt(x):
     return f"{x:.6g}"
 
 
-CAL_ROWS = [  # (label, unit, Liberty key, bench figure from a calibration point / leakage)
-    ("cell_rise", "ns", "cell_rise", lambda p, lk: p["cell_rise"]),
-    ("cell_fall", "ns", "cell_fall", lambda p, lk: p["cell_fall"]),
-    ("rise_transition", "ns", "rise_transition", lambda p, lk: p["rise_transition"]),
-    ("fall_transition", "ns", "fall_transition", lambda p, lk: p["fall_transition"]),
-    ("input capacitance A", "pF", "capacitance", lambda p, lk: (p["cap_rise"] + p["cap_fall"]) / 2),
-    ("cell_leakage_power", "pW", "cell_leakage_power", lambda p, lk: (lk["!A"] + lk["A"]) / 2),
-]
-TIMES = CAL_ROWS[:4]
-BENCH_COLS = ("ons_ext", "kit_ext", "kit_sch", "ons_sch")
+def cal_rows(inp):
+    """(label, unit, Liberty key, bench figure from a calibration point / leakage)."""
+    return [
+        ("cell_rise", "ns", "cell_rise", lambda p, lk: p["cell_rise"]),
+        ("cell_fall", "ns", "cell_fall", lambda p, lk: p["cell_fall"]),
+        ("rise_transition", "ns", "rise_transition", lambda p, lk: p["rise_transition"]),
+        ("fall_transition", "ns", "fall_transition", lambda p, lk: p["fall_transition"]),
+        (f"input capacitance {inp}", "pF", "capacitance",
+         lambda p, lk: (p["cap_rise"] + p["cap_fall"]) / 2),
+        # charlib's leakage keys: "!A" = the input low, "A" = the input high
+        ("cell_leakage_power", "pW", "cell_leakage_power", lambda p, lk: (lk["!A"] + lk["A"]) / 2),
+    ]
+
+
+TIMES = cal_rows("A")[:4]
+CAP = cal_rows("A")[4]
+BENCH_COLS = DUTS
 
 
 def _pct(x):
     return f"{100 * (x - 1):+.1f} %"
 
 
-def cal_summary(data, cal):
+def cal_summary(pair, data, cal):
     """The figures the section's sentences quote (all from the committed files and the kit)."""
     res = cal["results"]
     pt0 = f"{POINT[0]},{POINT[1]}"
@@ -283,27 +364,29 @@ def cal_summary(data, cal):
             s["layout"].append(v["ons_ext"] / v["kit_ext"])
             s["extraction"].append(v["kit_ext"] / v["kit_sch"])
             s["gap"] += [v[k] / kit[key] for k in BENCH_COLS]
-        cap = {k: CAL_ROWS[4][3](r[k]["points"][pt0], None) for k in BENCH_COLS}
+        cap = {k: CAP[3](r[k]["points"][pt0], None) for k in BENCH_COLS}
         s["cap_layout"].append(cap["ons_ext"] / cap["kit_ext"])
         for pt in r["kit_ext"]["points"]:
             i, j = map(int, pt.split(","))
-            kp = kit_point(corner, (i, j))
+            kp = kit_point(pair, corner, (i, j))
             s["corners"].setdefault(pt, []).extend(
                 r["kit_ext"]["points"][pt][key] / kp[key] for _, _, key, _ in TIMES)
     return s
 
 
-def render_calibration(data, cal):
-    """The section "Same bench, same extraction" from a calibration file's contents."""
+def render_calibration(pair, data, cal):
+    """The section "Same bench, same extraction" of a pair from its calibration document."""
     res = cal["results"]
     pt0 = f"{POINT[0]},{POINT[1]}"
-    heads = [DUTS[k][0] for k in BENCH_COLS]
+    o, kc = pair.ours, pair.kit
+    names = duts(pair)
+    heads = [names[k][0] for k in BENCH_COLS]
     lines = ["## Same bench, same extraction", "",
              "Generated from lib/calibration.yaml (made by `python3 -m onslew.report --calibrate`):",
              "onslew.charlib's own point and leakage benches (linear input ramp, 20-80 % time = table",
              "transition) run on four netlists, each instantiated by pin name:", ""]
     for k in BENCH_COLS:
-        lines.append(f"- **{DUTS[k][0]}**: {cal['duts'][k]}.")
+        lines.append(f"- **{names[k][0]}**: {cal['duts'][k]}.")
     lines += ["",
               "Bench columns give the figures at the table point itself (input capacitance: mean of the",
               "rise and fall input charge / VDD at that point); the Liberty columns give the files'",
@@ -313,26 +396,26 @@ def render_calibration(data, cal):
         r = res[corner]
         lines += [f"### {corner}: table centre (input transition {fmt(ours['slew'])} ns, "
                   f"load {fmt(ours['load'])} pF)", "",
-                  "| figure | unit | ons_inv_1 Liberty | " + " | ".join(heads)
-                  + " | sg13g2_inv_1 kit Liberty |",
+                  f"| figure | unit | {o} Liberty | " + " | ".join(heads)
+                  + f" | {kc} kit Liberty |",
                   "|---|---|---|" + "---|" * len(heads) + "---|"]
-        for label, unit, key, get in CAL_ROWS:
+        for label, unit, key, get in cal_rows(pair.inp):
             row = [fmt(ours[key])]
             for k in BENCH_COLS:
                 v = get(r[k]["points"][pt0], r[k]["leakage"])
                 row.append(f"{fmt(v)} ({v / kit[key]:.3f})")
             row.append(fmt(kit[key]))
             lines.append(f"| {label} | {unit} | " + " | ".join(row) + " |")
-        lines += ["", f"Bench on sg13g2_inv_1 extracted / kit's Liberty over the table ({corner}):", "",
+        lines += ["", f"Bench on {kc} extracted / kit's Liberty over the table ({corner}):", "",
                   "| input transition (ns) | load (pF) | cell_rise | cell_fall | rise_transition | fall_transition |",
                   "|---|---|---|---|---|---|"]
         for pt, figs in r["kit_ext"]["points"].items():
             i, j = map(int, pt.split(","))
-            kp = kit_point(corner, (i, j))
+            kp = kit_point(pair, corner, (i, j))
             lines.append(f"| {fmt(kp['slew'])} | {fmt(kp['load'])} | "
                          + " | ".join(f"{figs[key] / kp[key]:.3f}" for _, _, key, _ in TIMES) + " |")
         lines.append("")
-    s = cal_summary(data, cal)
+    s = cal_summary(pair, data, cal)
     lay = max(abs(x - 1) for x in s["layout"])
     ext = (min(s["extraction"]), max(s["extraction"]))
     gap = (min(s["gap"]), max(s["gap"]))
@@ -341,13 +424,13 @@ def render_calibration(data, cal):
     sch = max(abs(res[c]["ons_sch"]["points"][p][f] / res[c]["kit_sch"]["points"][p][f] - 1)
               for c in res for p in res[c]["kit_sch"]["points"] for f in CAL_FIGS)
     from .netlist import cdl_path
-    same = device_lines(cdl_path(OURS), OURS) == device_lines(kit_path(KIT_CDL), KIT)
-    lines += [f"The device lines of ons_inv_1's hand CDL and of the kit's CDL for sg13g2_inv_1 are "
+    same = device_lines(cdl_path(o), o) == device_lines(kit_path(KIT_CDL), kc)
+    lines += [f"The device lines of {o}'s hand CDL and of the kit's CDL for {kc} are "
               f"{'identical' if same else 'different'}; the two schematic columns differ by at most "
               f"{100 * sch:.2f} % at every point (the kit's .spice gives junction areas, the CDL none; the kit's "
               "model subcircuit computes them when they are not given).", ""]
     bench_bias = lay < 0.02 and max(abs(x - 1) for x in c_fast) < 0.01 and min(gap) < 0.95
-    lines += ["What the numbers show: through the same bench, ons_inv_1 extracted and sg13g2_inv_1 extracted "
+    lines += [f"What the numbers show: through the same bench, {o} extracted and {kc} extracted "
               f"differ by at most {100 * lay:.1f} % in delay and transition at the table centre (both corners), "
               f"and the kit's extracted layout is {_pct(ext[0])} to {_pct(ext[1])} from its schematic; "
               f"every netlist is {_pct(gap[0])} to {_pct(gap[1])} from the kit's Liberty there. "
@@ -360,35 +443,66 @@ def render_calibration(data, cal):
                  "ramp against the kit's characterisation waveform), not in our layout or our extraction. "
                  if bench_bias else
                  "These figures do not single out the bench as the cause of the gap. ")
-              + "Input capacitance is the exception: ons_inv_1 extracted draws "
-              f"{100 * (min(s['cap_layout']) - 1):.1f} % to {100 * (max(s['cap_layout']) - 1):.1f} % more input charge than sg13g2_inv_1 extracted through the same bench, "
+              + f"Input capacitance is the exception: {o} extracted draws "
+              f"{100 * (min(s['cap_layout']) - 1):.1f} % to {100 * (max(s['cap_layout']) - 1):.1f} % more input charge than {kc} extracted through the same bench, "
               "a layout difference.", ""]
     return lines
 
 
-def render(data, cal=None):
-    lines = ["# ons_inv_1 beside the kit's sg13g2_inv_1", "",
+def render_pair(pair, data, cal=None):
+    """The lines of one pair: its Liberty figures beside the kit's, then its calibration."""
+    from .cells import tap
+    from .template import T
+    o, kc = pair.ours, pair.kit
+    first = next(iter(data.values()))[0]
+    sites = round(first["area"] / (T.W * T.H))
+    lines = [f"# {o} beside the kit's {kc}", "",
              "Generated by `python3 -m onslew.report` from lib/onslew_<corner>.lib and the kit's",
              "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_<corner>.lib (figures as the files hold them).",
              "Both tables use the kit's indices; the point is the table centre",
              f"(index_1[{POINT[0]}], index_2[{POINT[1]}]), the point of the specify delays in lib/onslew.v.",
-             "", "How ours were made: ngspice on the Magic R+C extraction of ons_inv_1 between two",
-             "ons_tap cells, linear input ramp whose 20-80 % time is the table transition; input",
+             "", f"How ours were made: ngspice on the Magic R+C extraction of {o} between two",
+             f"{tap()} cells, linear input ramp whose 20-80 % time is the table transition; input",
              "capacitance = input charge over the input ramp / VDD, mean over the 49 points (Magic counts",
              "sidewall capacitance about 40 % higher than klayout-pex, and the extraction includes",
-             "the pin wiring). Area: ours is 3 sites of 0.48 x 5.04 um (12 tracks), the kit's 0.48 x 3.78 um rows.",
+             f"the pin wiring). Area: ours is {sites} sites of {T.W:g} x {T.H:g} um ({T.tracks} tracks), "
+             "the kit's 0.48 x 3.78 um rows.",
              ""]
-    for corner, (o, k) in data.items():
+    for corner, (ov, kv) in data.items():
         lines += [f"## {corner}", "",
-                  f"Table point: input transition {fmt(o['slew'])} ns, load {fmt(o['load'])} pF.", "",
-                  "| figure | unit | ons_inv_1 | sg13g2_inv_1 | ours / kit |",
+                  f"Table point: input transition {fmt(ov['slew'])} ns, load {fmt(ov['load'])} pF.", "",
+                  f"| figure | unit | {o} | {kc} | ours / kit |",
                   "|---|---|---|---|---|"]
-        for label, unit, key in ROWS:
-            r = o[key] / k[key] if k[key] else float("nan")
-            lines.append(f"| {label} | {unit} | {fmt(o[key])} | {fmt(k[key])} | {r:.3f} |")
+        for label, unit, key in rows(pair.inp):
+            r = ov[key] / kv[key] if kv[key] else float("nan")
+            lines.append(f"| {label} | {unit} | {fmt(ov[key])} | {fmt(kv[key])} | {r:.3f} |")
         lines.append("")
     if cal is not None:
-        lines += render_calibration(data, cal)
+        lines += render_calibration(pair, data, cal)
+    return lines
+
+
+def sequential_sections():
+    """HOOK for the next change: the lines of lib/REPORT.md's sections on the sequential cells
+    (each beside its compare_with kit cell, from the Liberty once they are characterised).
+    Nothing yet: the sequential cells are not in our Liberty files."""
+    return []
+
+
+def compare_all(lib_dir=None):
+    """{our cell: compare()} for every pair."""
+    return {p.ours: compare(lib_dir, p) for p in compared()}
+
+
+def render(data=None, cal=None, lib_dir=None):
+    """REPORT.md's text: every pair of compared() (data {cell: compare()}, cal {cell: its
+    calibration document}, or no calibration section when cal is None), then the sequential
+    cells' sections."""
+    data = compare_all(lib_dir) if data is None else data
+    lines = []
+    for p in compared():
+        lines += render_pair(p, data[p.ours], None if cal is None else cal[p.ours])
+    lines += sequential_sections()
     return "\n".join(lines)
 
 
@@ -398,20 +512,25 @@ def write(lib_dir=None, out=None, cal=None):
     cal = Path(cal or CAL_FILE)
     if not cal.exists():
         raise FileNotFoundError(f"{cal} missing: run `python3 -m onslew.report --calibrate`")
-    out.write_text(render(compare(lib_dir), read_calibration(cal)))
+    out.write_text(render(compare_all(lib_dir), read_calibration(cal)))
     return out
 
 
 def read_report(path):
-    """{(corner, figure label): (ours, kit)} from a REPORT.md."""
-    res, corner = {}, None
+    """{(our cell, corner, figure label): (ours, kit)} from a REPORT.md (the Liberty tables
+    under each "# <cell> beside the kit's <kit cell>")."""
+    res, corner, cell, labels = {}, None, None, set()
     for line in Path(path).read_text().splitlines():
+        m = re.match(r"# (\S+) beside the kit's (\S+)$", line)
+        if m:
+            cell, corner = m.group(1), None
+            labels = {r[0] for r in rows(pair_of(cell).inp)}
         if line.startswith("## "):
             corner = line[3:].strip()
             corner = corner if corner in CORNERS else None
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
-        if corner and len(cells) == 5 and cells[0] in {r[0] for r in ROWS}:
-            res[(corner, cells[0])] = (float(cells[2]), float(cells[3]))
+        if cell and corner and len(cells) == 5 and cells[0] in labels:
+            res[(cell, corner, cells[0])] = (float(cells[2]), float(cells[3]))
     return res
 
 
@@ -425,7 +544,10 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=2, help="processes for --calibrate (at most 2)")
     a = ap.parse_args(argv)
     if a.calibrate:
-        data, dt = calibrate(jobs=a.jobs)
+        data, dt = {}, 0.0
+        for p in compared():
+            data[p.ours], t = calibrate(p, jobs=a.jobs)
+            dt += t
         print(f"calibration: {write_calibration(data, a.cal)} ({dt:.1f} s)")
     print(f"report: {write(a.lib, a.out, a.cal)}")
 

@@ -1,5 +1,9 @@
 """Shared fixtures. Each pytest worker builds into its own folder (build/test/<worker>);
-a missing or unknown kit fails every test with `nokit`."""
+a missing or unknown kit fails every test with `nokit`.
+
+The library is onslew.cells.names(): tests parametrize over it (or over a kind of it), never
+over typed cell names. A cell that cannot be built (e.g. its layout.py is not written yet)
+fails the tests that need it, with the build's message, and no other test."""
 import os
 import sys
 from pathlib import Path
@@ -8,7 +12,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 _worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
-os.environ["ONSLEW_BUILD"] = str(ROOT / "build" / "test" / _worker)
+# ONSLEW_TEST_BUILD: another folder for the workers' build folders (two runs at once)
+os.environ["ONSLEW_BUILD"] = str(Path(os.environ.get("ONSLEW_TEST_BUILD") or ROOT / "build" / "test") / _worker)
 os.environ["PDK"] = "ihp-sg13g2"
 sys.path.insert(0, str(ROOT))
 
@@ -23,31 +28,89 @@ def kit():
         pytest.fail(str(e), pytrace=False)
 
 
+class NotBuilt(RuntimeError):
+    pass
+
+
+class Built(dict):
+    """{cell: (CellBuilder, gds path)} of the cells that built; asking for one that did not
+    raises its build error. all() is every cell of the library, or that error."""
+
+    def __init__(self, built, errors):
+        super().__init__(built)
+        self.errors = errors
+
+    def __missing__(self, cell):
+        if cell in self.errors:
+            raise NotBuilt(f"{cell} was not built: {self.errors[cell]}") from None
+        raise KeyError(f"{cell} is not a cell of the library")
+
+    def all(self):
+        for cell in self.errors:
+            self[cell]
+        return self
+
+
 @pytest.fixture(scope="session")
 def cells(kit):
-    """Every cell built from source: {cell: (CellBuilder, gds path)}."""
-    from onslew.build import CELLS, build
-    return build(CELLS)
+    """Every cell of the library built from source (see Built)."""
+    from onslew.build import build_each
+    return Built(*build_each())
+
+
+class Lazy(dict):
+    """A per-cell dictionary filled on first use by make(cell)."""
+
+    def __init__(self, make):
+        super().__init__()
+        self.make = make
+
+    def __missing__(self, cell):
+        self[cell] = self.make(cell)
+        return self[cell]
 
 
 @pytest.fixture(scope="session")
 def taps_gds(cells):
-    """'<cell>_taps' GDS files (cell between two ons_tap), by cell name."""
+    """'<cell>_taps' GDS files (the cell between two taps), by cell name."""
     from onslew import BUILD
     from onslew.arrays import between_taps
-    out = {}
-    for cell in cells:
-        if cell == "ons_tap":
-            continue
-        lib, top = between_taps(cell, cells)
+    from onslew.cells import tap
+
+    def make(cell):
+        lib, top = between_taps(cell, {tap(): cells[tap()], cell: cells[cell]})
         p = BUILD / "gds" / f"{top}.gds"
         lib.write_gds(str(p))
-        out[cell] = p
-    return out
+        return p
+    return Lazy(make)
 
 
-# The central cells and the routed block first; the rest after. Files not named keep their order.
-FIRST = ["test_block.py", "test_drc.py", "test_lvs.py", "test_funcsim.py", "test_views_liberty.py"]
+@pytest.fixture(scope="session")
+def lvs_case(cells):
+    """(gds, cdl, top) of the row LVS checks each cell in (onslew.arrays.lvs_row)."""
+    from onslew import BUILD
+    from onslew.arrays import lvs_lib, lvs_row
+    from onslew.netlist import row_cdl
+
+    def make(cell):
+        row = lvs_row(cell)
+        lib, top = lvs_lib(cell, {n or cell: cells[n or cell] for n in row})
+        p = BUILD / "gds" / f"{top}.gds"
+        lib.write_gds(str(p))
+        return p, row_cdl(cell, row, top, BUILD / "gds" / f"{top}.cdl"), top
+    return Lazy(make)
+
+
+@pytest.fixture(scope="session")
+def spice(taps_gds):
+    """The Magic R+C extraction of each cell between taps."""
+    from onslew.extract import extract
+    return Lazy(lambda cell: extract(taps_gds[cell], cell, name=f"test_{cell}"))
+
+
+# The routed block and the per-cell sign-off first (the longest tests); the rest after.
+FIRST = ["test_block.py", "test_cells.py", "test_drc.py", "test_check.py", "test_funcsim.py",
+         "test_views_liberty.py"]
 
 
 def pytest_collection_modifyitems(config, items):

@@ -166,10 +166,12 @@ def test_pnr_is_deterministic(cells):
 
 
 def test_route_violations_are_reported(cells):
-    """A LEF with ons_inv_1's A bar 0.10 um off its site centre leaves Metal1 spacing faults
-    (KIT-FACTS); both the router's count and its report must show them."""
+    """A LEF with the chain cell's input bar 0.10 um off its site centre leaves Metal1 spacing
+    faults (KIT-FACTS); both the router's count and its report must show them."""
+    ch = B.chain()
     text = B.LEF.read_text()
-    m = re.search(r"(PIN A\n(?:.*\n)*?\s+RECT )(\S+) (\S+) (\S+) (\S+) ;", text)
+    start = text.index(f"MACRO {ch['cell']}\n")
+    m = re.compile(rf"(PIN {ch['inp']}\n(?:.*\n)*?\s+RECT )(\S+) (\S+) (\S+) (\S+) ;").search(text, start)
     x0, y0, x1, y1 = (float(v) for v in m.groups()[1:])
     bad = text[:m.start(2)] + f"{x0 + 0.1:.3f} {y0:.3f} {x1 + 0.1:.3f} {y1:.3f} ;" + text[m.end():]
     d = run_dir("block", "test_block_badlef")

@@ -1,5 +1,6 @@
 """lib/calibration.yaml and the section "Same bench, same extraction" of lib/REPORT.md.
 
+For every compared pair (onslew.report.compared(): each combinational cell with a compare_with):
 (a) the calibration re-run here (charlib's benches on the four netlists of onslew.report.DUTS,
     the table centre, typ) reproduces every committed figure within 1 % or 0.5 ps (0.01 fF for
     capacitances, 0.5 pW for leakage); a committed file with one figure altered by 3 % is caught;
@@ -12,8 +13,8 @@ import copy
 import pytest
 
 from onslew import ROOT
-from onslew.report import (CAL_FILE, DUTS, calibrate, calibration_mismatches, compare,
-                           read_calibration, render)
+from onslew.report import (CAL_FILE, DUTS, calibrate, calibration_mismatches, compare_all,
+                           compared, read_calibration, render)
 from onslew.runs import run_dir
 from onslew.verilog import POINT
 
@@ -21,23 +22,43 @@ CORNER = "typ_1p20V_25C"
 PT = f"{POINT[0]},{POINT[1]}"
 
 
+PAIRS = compared()
+CELLS = [p.ours for p in PAIRS] or [None]      # never empty: pytest would skip
+
+
+def test_there_is_a_pair():
+    assert PAIRS, "no combinational cell has a compare_with: nothing is calibrated"
+
+
 @pytest.fixture(scope="module")
 def fresh(cells):
-    data, seconds = calibrate(corners=(CORNER,), points=(POINT,), jobs=1)
-    print(f"calibration re-run, {len(DUTS)} netlists, 1 point: {seconds:.1f} s")
-    return data
+    out = {}
+
+    def get(cell):
+        if cell not in out:
+            pair = next(p for p in PAIRS if p.ours == cell)
+            out[cell], seconds = calibrate(pair, corners=(CORNER,), points=(POINT,), jobs=1)
+            print(f"calibration of {cell} re-run, {len(DUTS)} netlists, 1 point: {seconds:.1f} s")
+        return out[cell]
+    return get
 
 
-def test_calibration_reproduced(fresh):
-    committed = read_calibration()
+@pytest.mark.parametrize("cell", CELLS)
+def test_calibration_reproduced(fresh, cell):
+    assert cell, "no combinational cell has a compare_with"
+    fresh = fresh(cell)
+    committed = read_calibration()[cell]
     assert set(fresh[CORNER]) == set(DUTS)
     n = sum(len(f) for d in fresh[CORNER].values() for f in d["points"].values())
     assert n == len(DUTS) * 6, fresh
     assert calibration_mismatches(committed, fresh) == []
 
 
-def test_calibration_check_catches_altered_figure(fresh):
-    committed = read_calibration()
+@pytest.mark.parametrize("cell", CELLS)
+def test_calibration_check_catches_altered_figure(fresh, cell):
+    assert cell, "no combinational cell has a compare_with"
+    fresh = fresh(cell)
+    committed = read_calibration()[cell]
     bad = copy.deepcopy(committed)
     fig = bad["results"][CORNER]["kit_ext"]["points"][PT]
     fig["cell_fall"] *= 1.03
@@ -52,7 +73,7 @@ def test_calibration_check_catches_altered_figure(fresh):
 
 def report_differences(report_text, cal):
     """Lines of report_text that differ from the rendering of (our Liberty, cal, the kit)."""
-    want = render(compare(), cal).splitlines()
+    want = render(compare_all(), cal).splitlines()
     got = report_text.splitlines()
     diff = [(k, a, b) for k, (a, b) in enumerate(zip(got, want)) if a != b]
     if len(got) != len(want):
@@ -68,8 +89,9 @@ def test_report_renders_from_committed_files():
 
 def test_report_check_catches_altered_calibration():
     cal = read_calibration(CAL_FILE)
-    old = cal["results"]["slow_1p08V_125C"]["kit_sch"]["points"][PT]["cell_rise"]
-    cal["results"]["slow_1p08V_125C"]["kit_sch"]["points"][PT]["cell_rise"] = old * 1.01
+    res = cal[CELLS[0]]["results"]
+    old = res["slow_1p08V_125C"]["kit_sch"]["points"][PT]["cell_rise"]
+    res["slow_1p08V_125C"]["kit_sch"]["points"][PT]["cell_rise"] = old * 1.01
     text = (ROOT / "lib" / "REPORT.md").read_text()
     diff = report_differences(text, cal)
     assert diff, "a changed calibration figure left the rendering unchanged"

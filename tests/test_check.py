@@ -1,6 +1,8 @@
-"""The checker CLI (python3 -m onslew.check CELL GDS): our own layouts pass every step; bad inputs
-exit 2 with a clear message before any step; damaged layouts fail the step that should see it.
-Damaged copies are written at test time from the built GDS into this worker's build folder."""
+"""The checker CLI (python3 -m onslew.check CELL GDS): bad inputs exit 2 with a clear message
+before any step; an input with clashing names and another database unit still passes; a supply
+short in a filler fails LVS. (Every cell's own layout passing, and the faults each cell.yaml
+plants, are test_cells.) The cells are picked by kind, never by name. Damaged copies are written
+at test time from the built GDS into this worker's build folder."""
 import subprocess
 import sys
 
@@ -8,26 +10,24 @@ import klayout.db as db
 import pytest
 
 from onslew import BUILD, ROOT
+from onslew.cells import fillers, names, of_kind, tap
+from onslew.check import verdicts
+from onslew.netlist import pininfo
 from onslew.rules import layer
+from onslew.spice import CORNERS
 from onslew.template import T
 
-STEPS = ["DRC", "LVS", "EXTRACT", "FUNC"]
+CELL = of_kind("combinational")[0]          # the cell the input checks use
+PINS = pininfo(CELL)
+IN = next(p for p, k in PINS.items() if k == "I")
+OUT = next(p for p, k in PINS.items() if k == "O")
+STEPS = ["DRC", "LVS", "EXTRACT"] + ["FUNC"] * len(CORNERS)
 
 
 def cli(cell, gds):
     p = subprocess.run([sys.executable, "-m", "onslew.check", cell, str(gds)], cwd=ROOT,
                        capture_output=True, text=True)
     return p.returncode, p.stdout, p.stderr
-
-
-def verdicts(out, cell):
-    """[(step, PASS|FAIL, detail)] from the verdict lines."""
-    res = []
-    for line in out.splitlines():
-        w = line.split(None, 4)
-        if len(w) >= 4 and w[0] == "check" and w[1] == cell and w[2] in STEPS:
-            res.append((w[2], w[3], w[4] if len(w) > 4 else ""))
-    return res
 
 
 def case_dir():
@@ -52,98 +52,50 @@ def li(ly, name):
 
 @pytest.fixture(scope="module")
 def gds(cells):
-    return {c: p for c, (_, p) in cells.items()}
+    return {c: cells[c][1] for c in (CELL, fillers()[0])}
 
-
-# -- good layouts --------------------------------------------------------------------------
 
 def _assert_all_pass(rc, out, err, cell):
     v = verdicts(out, cell)
     assert rc == 0, out + err
-    assert [s for s, _, _ in v] == ["DRC", "LVS", "EXTRACT", "FUNC", "FUNC"], out
+    assert [s for s, _, _ in v] == STEPS, out
     assert all(r == "PASS" for _, r, _ in v), out
     assert "0 markers" in v[0][2]
 
 
-def test_own_inverter_passes(gds):
-    before = gds["ons_inv_1"].read_bytes()
-    p = case_dir() / "check_own_inv.gds"        # a private copy, to see that it is only read
-    p.write_bytes(before)
-    mtime = p.stat().st_mtime_ns
-    rc, out, err = cli("ons_inv_1", p)
-    _assert_all_pass(rc, out, err, "ons_inv_1")
-    assert "typ_1p20V_25C: 5 vectors match" in out and "slow_1p08V_125C: 5 vectors match" in out
-    assert p.read_bytes() == before and p.stat().st_mtime_ns == mtime
-
-
 def test_clashing_names_and_other_dbu_pass(gds):
-    """The cell's contacts moved into a subcell named ons_tap; a stray cell named
-    ons_inv_1_taps; database unit 0.5 nm. The checker renames and still passes."""
+    """The cell's contacts moved into a subcell named as our tap; a stray cell named as the
+    checker's row; database unit 0.5 nm. The checker renames and still passes."""
     src = db.Layout()
-    src.read(str(gds["ons_inv_1"]))
+    src.read(str(gds[CELL]))
     ly = db.Layout()
     ly.dbu = src.dbu / 2
-    junk = ly.create_cell("ons_inv_1_taps")
+    junk = ly.create_cell(f"{CELL}_taps")
     junk.shapes(li(ly, "Metal1.drawing")).insert(db.DBox(0, 0, 1, 1))
-    inv = ly.create_cell("ons_inv_1")
-    inv.copy_tree(src.cell("ons_inv_1"))
-    sub = ly.create_cell("ons_tap")
+    c = ly.create_cell(CELL)
+    c.copy_tree(src.cell(CELL))
+    sub = ly.create_cell(tap())
     cont = li(ly, "Cont.drawing")
-    sub.shapes(cont).insert(inv.shapes(cont))
-    inv.shapes(cont).clear()
-    inv.insert(db.DCellInstArray(sub.cell_index(), db.DTrans(0, 0)))
+    sub.shapes(cont).insert(c.shapes(cont))
+    c.shapes(cont).clear()
+    c.insert(db.DCellInstArray(sub.cell_index(), db.DTrans(0, 0)))
     p = case_dir() / "check_clash.gds"
     ly.write(str(p))
-    rc, out, err = cli("ons_inv_1", p)
-    _assert_all_pass(rc, out, err, "ons_inv_1")
+    rc, out, err = cli(CELL, p)
+    _assert_all_pass(rc, out, err, CELL)
 
 
-def test_own_fill_passes_and_supply_short_fails(gds):
-    rc, out, err = cli("ons_fill_1", gds["ons_fill_1"])
-    _assert_all_pass(rc, out, err, "ons_fill_1")
-    assert "no signal pins (physical cell)" in out
+def test_supply_short_in_a_filler_fails_lvs(gds):
+    fill = fillers()[0]
 
     def short(ly):       # a Metal1 bar from the VSS rail to the VDD rail: DRC-clean, LVS must see it
-        c = ly.cell("ons_fill_1")
+        c = ly.cell(fill)
         x = T.W / 2
         c.shapes(li(ly, "Metal1.drawing")).insert(db.DBox(x - T.pin_w / 2, 0, x + T.pin_w / 2, T.H))
-    rc, out, err = cli("ons_fill_1", edited(gds["ons_fill_1"], "check_fill_short.gds", short))
+    rc, out, err = cli(fill, edited(gds[fill], "check_fill_short.gds", short))
     assert rc == 1, out + err
-    v = dict((s, r) for s, r, _ in verdicts(out, "ons_fill_1"))
-    assert v["LVS"] == "FAIL", out
-
-
-# -- damaged layouts -----------------------------------------------------------------------
-
-def test_poly_contact_removed_fails_lvs(gds):
-    def cut(ly):
-        c = ly.cell("ons_inv_1")
-        poly = db.Region(c.shapes(li(ly, "GatPoly.drawing")))
-        act = db.Region(c.shapes(li(ly, "Activ.drawing")))
-        conts = c.shapes(li(ly, "Cont.drawing"))
-        gone = [s for s in conts.each()
-                if not poly.interacting(db.Region(s.polygon)).is_empty()
-                and act.interacting(db.Region(s.polygon)).is_empty()]
-        assert len(gone) == 1          # the contact of A on its poly pad
-        for s in gone:
-            conts.erase(s)
-    rc, out, err = cli("ons_inv_1", edited(gds["ons_inv_1"], "check_nopolycont.gds", cut))
-    assert rc == 1, out + err
-    v = verdicts(out, "ons_inv_1")
-    assert ("LVS", "FAIL") in [(s, r) for s, r, _ in v], out
-    assert [s for s, _, _ in v] == ["DRC", "LVS", "EXTRACT", "FUNC", "FUNC"]   # every step reported
-    assert "check ons_inv_1 FAIL" in out
-
-
-def test_drc_failure_is_itemised(gds):
-    def narrow(ly):       # a Metal1 sliver far below the minimum width, inside the cell
-        c = ly.cell("ons_inv_1")
-        c.shapes(li(ly, "Metal1.drawing")).insert(db.DBox(0.6, 2.0, 0.6 + 0.02, 2.5))
-    rc, out, err = cli("ons_inv_1", edited(gds["ons_inv_1"], "check_sliver.gds", narrow))
-    assert rc == 1
-    drc = [d for s, r, d in verdicts(out, "ons_inv_1") if s == "DRC"]
-    assert drc and "M1.a" in drc[0] and not drc[0].startswith("0 markers"), out
-    assert "check ons_inv_1 DRC      FAIL" in out
+    v = dict((s, r) for s, r, _ in verdicts(out, fill))
+    assert v["LVS"] == "FAIL" and v["DRC"] == "PASS", out
 
 
 # -- bad inputs: exit 2 before any step ------------------------------------------------------
@@ -159,54 +111,54 @@ def _input_error(cell, path, *phrases):
 
 
 def test_missing_file():
-    _input_error("ons_inv_1", case_dir() / "no_such.gds", "no such file")
+    _input_error(CELL, case_dir() / "no_such.gds", "no such file")
 
 
 def test_unknown_cell(gds):
-    _input_error("ons_nand9", gds["ons_inv_1"], "not a cell of the library", "ons_inv_1, ons_tap")
+    _input_error("ons_no_such_cell", gds[CELL], "not a cell of the library", ", ".join(names()))
 
 
 def test_text_file():
     p = case_dir() / "check_text.gds"
     p.write_text("this is not a layout\n")
-    _input_error("ons_inv_1", p, "not a GDSII stream", "text file")
+    _input_error(CELL, p, "not a GDSII stream", "text file")
 
 
 def test_truncated_gds(gds):
-    data = gds["ons_inv_1"].read_bytes()
+    data = gds[CELL].read_bytes()
     for cut in (len(data) // 2, len(data) - 4, len(data) - 1):
         p = case_dir() / f"check_trunc_{cut}.gds"
         p.write_bytes(data[:cut])
-        _input_error("ons_inv_1", p, "truncated")
+        _input_error(CELL, p, "truncated")
 
 
 def test_wrong_top_cell(gds):
-    p = edited(gds["ons_inv_1"], "check_renamed.gds",
-               lambda ly: setattr(ly.cell("ons_inv_1"), "name", "my_inverter"))
-    _input_error("ons_inv_1", p, "no cell named ons_inv_1", "my_inverter")
+    p = edited(gds[CELL], "check_renamed.gds",
+               lambda ly: setattr(ly.cell(CELL), "name", "my_cell"))
+    _input_error(CELL, p, f"no cell named {CELL}", "my_cell")
 
 
 def test_missing_pin_label(gds):
     def drop(ly):
-        sh = ly.cell("ons_inv_1").shapes(li(ly, "Metal1.text"))
-        a = [s for s in sh.each() if s.is_text() and s.text.string == "A"]
+        sh = ly.cell(CELL).shapes(li(ly, "Metal1.text"))
+        a = [s for s in sh.each() if s.is_text() and s.text.string == IN]
         assert len(a) == 1
         sh.erase(a[0])
-    _input_error("ons_inv_1", edited(gds["ons_inv_1"], "check_nolabel.gds", drop),
-                 "lacks a pin label A", "labels there: VDD, VSS, Y")
+    _input_error(CELL, edited(gds[CELL], "check_nolabel.gds", drop),
+                 f"lacks a pin label {IN}", "labels there: " + ", ".join(sorted(set(PINS) - {IN})))
 
 
 def test_label_off_metal(gds):
     def move(ly):
-        sh = ly.cell("ons_inv_1").shapes(li(ly, "Metal1.text"))
+        sh = ly.cell(CELL).shapes(li(ly, "Metal1.text"))
         for s in sh.each():
-            if s.is_text() and s.text.string == "Y":
-                s.text = db.Text("Y", db.Trans(0, -10000))
-    _input_error("ons_inv_1", edited(gds["ons_inv_1"], "check_offlabel.gds", move),
-                 "pin label Y", "does not sit on a Metal1 shape")
+            if s.is_text() and s.text.string == OUT:
+                s.text = db.Text(OUT, db.Trans(0, -10000))
+    _input_error(CELL, edited(gds[CELL], "check_offlabel.gds", move),
+                 f"pin label {OUT}", "does not sit on a Metal1 shape")
 
 
 def test_no_outline(gds):
-    p = edited(gds["ons_inv_1"], "check_nobnd.gds",
-               lambda ly: ly.cell("ons_inv_1").shapes(li(ly, "prBoundary.boundary")).clear())
-    _input_error("ons_inv_1", p, "no cell outline")
+    p = edited(gds[CELL], "check_nobnd.gds",
+               lambda ly: ly.cell(CELL).shapes(li(ly, "prBoundary.boundary")).clear())
+    _input_error(CELL, p, "no cell outline")

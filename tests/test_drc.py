@@ -1,31 +1,95 @@
-"""Kit DRC, full rule set, --no_density: zero markers on the tap alone, each cell between taps,
-and a three-row abutment array (one row mirrored); a spacing cut below M1.b is caught."""
+"""The three-row abutment array of every cell of the library (onslew.arrays): kit DRC, full
+rule set, --no_density, zero markers; and the array holds what its docstring says (every cell,
+in every orientation, beside every cell on both sides, every pair of edges facing), which a
+walk that lost a pair does not. (DRC of each cell, and the DRC faults of cell.yaml: test_cells.)"""
 import pytest
 
 from onslew import BUILD
-from onslew.arrays import abutment_array
-from onslew.damage import m1_spacing_cut
+from onslew.arrays import (TAP_DIST, abutment_array, abutting_pairs, array_rows, euler_circuit,
+                           flips_walk, pairs_walk, with_taps)
+from onslew.cells import names, tap
 from onslew.drc import drc
 
 
-def test_tap_alone(cells):
-    assert drc(cells["ons_tap"][1], "ons_tap", "t_tap") == {}
+def coverage_problems(rows, cells, widths, t):
+    """What the array lacks against the docstring of onslew.arrays."""
+    out = []
+    seen = abutting_pairs(rows)
+    for a in cells:
+        for b in cells:
+            for ea in "LR":
+                for eb in "LR":
+                    if (a, ea, b, eb) not in seen and (b, eb, a, ea) not in seen:
+                        out.append(f"{a}.{ea} never faces {b}.{eb}")
+    orient = {(n, f, m) for walk, _, m in rows for n, f in walk}
+    for c in cells:
+        for f in (False, True):
+            for m in (False, True):
+                if (c, f, m) not in orient:
+                    out.append(f"{c} never {'flipped' if f else 'as drawn'} in a {'mirrored' if m else 'normal'} row")
+    if [m for _, _, m in rows] != [False, True, False]:
+        out.append("rows are not normal, mirrored, normal")
+    for k, (walk, _, _) in enumerate(rows):
+        if walk[0][0] != t or walk[-1][0] != t:
+            out.append(f"row {k} does not start and end on the tap")
+        run, prev = 0.0, None
+        for n, _ in walk:
+            if n == t:
+                run, prev = 0.0, None
+                continue
+            if run and run + widths[n] > TAP_DIST + 1e-9 and prev is not None \
+                    and prev + widths[n] <= TAP_DIST + 1e-9:
+                out.append(f"row {k}: more than {TAP_DIST} um without a tap at {n}")
+            run += widths[n]
+            prev = widths[n]
+    return out
 
 
-@pytest.mark.parametrize("cell", ["ons_inv_1", "ons_fill_1"])
-def test_cell_between_taps(taps_gds, cell):
-    assert drc(taps_gds[cell], f"{cell}_taps", f"t_{cell}_taps") == {}
+@pytest.fixture(scope="module")
+def widths(cells):
+    return {n: cells[n][0].w for n in cells.all()}
 
 
-def test_abutment_array(cells):
-    lib, top = abutment_array(cells)
+def test_array_holds_every_pair(widths):
+    rows = array_rows(names(), widths, tap())
+    assert coverage_problems(rows, names(), widths, tap()) == []
+
+
+def test_coverage_check_fails_on_damage(widths):
+    cells, t = names(), tap()
+    rows = array_rows(cells, widths, t)
+    a = next(c for c in cells if c != t)
+    # a cell left out of every row: it faces nothing
+    lost = [([x for x in w if x[0] != a], y, m) for w, y, m in rows]
+    assert any(p.startswith(f"{a}.") and "never faces" in p for p in coverage_problems(lost, cells, widths, t))
+    # no mirrored row
+    flat = [rows[0], (rows[1][0], rows[1][1], False), rows[2]]
+    assert any("mirrored row" in p for p in coverage_problems(flat, cells, widths, t))
+    # the taps taken out of the middle of row 0: a long tapless run (cells a third of
+    # TAP_DIST wide, so that any four in a row are too many)
+    w0 = rows[0][0]
+    untapped = [([w0[0]] + [x for x in w0[1:-1] if x[0] != t] + [w0[-1]], 0.0, False)] + rows[1:]
+    wide = {n: TAP_DIST / 3 for n in cells}
+    assert any("without a tap" in p for p in coverage_problems(untapped, cells, wide, t))
+
+
+def test_walks():
+    g = ["x", "y", "z"]
+    w = [n for n, _ in pairs_walk(g, "x")]
+    assert w[0] == w[-1] == "x" and len(w) == 10
+    assert {(a, b) for a, b in zip(w, w[1:])} == {(a, b) for a in g for b in g}
+    f = flips_walk(g, "x")
+    assert len(f) == 19 and all(a[1] != b[1] for a, b in zip(f, f[1:]))
+    with pytest.raises(ValueError, match="not Eulerian"):
+        euler_circuit(["a", "b"], lambda n: ["b"], "a")
+    # a tap goes in where the run is long, and the pair it splits still abuts
+    walk = [("t", False), ("w", False), ("w", True), ("t", False)]
+    out = with_taps(walk, {"t": 1, "w": 10}, "t", limit=15)
+    assert out == [("t", False), ("w", False), ("t", False), ("w", False), ("w", True), ("t", False)]
+
+
+def test_abutment_array_drc(cells):
+    lib, top = abutment_array(cells.all())
     p = BUILD / "gds" / f"{top}.gds"
     lib.write_gds(str(p))
     assert drc(p, top, "t_array") == {}
-
-
-def test_spacing_cut_is_caught(taps_gds):
-    bad = m1_spacing_cut(taps_gds["ons_inv_1"], BUILD / "gds" / "damaged_m1b.gds",
-                         "ons_inv_1_taps", "ons_inv_1")
-    markers = drc(bad, "ons_inv_1_taps", "t_damaged_m1b")
-    assert markers.get("M1.b", 0) >= 1, markers

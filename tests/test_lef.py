@@ -8,6 +8,8 @@ import gdstk
 import pytest
 
 from onslew import BUILD, ROOT
+from onslew.cells import desc, names, of_kind, view_order
+from onslew.netlist import pininfo
 from onslew.rules import layer
 from onslew.template import T
 
@@ -115,11 +117,16 @@ def check_lef(lef_text, gds_by_cell):
 @pytest.fixture(scope="module")
 def fresh_lef(cells):
     from onslew.lef import write
-    return write(BUILD / "lef" / "test_lef_onslew.lef", cells)
+    return write(BUILD / "lef" / "test_lef_onslew.lef", cells.all())
 
 
 def _gds(cells):
-    return {c: p for c, (_, p) in cells.items()}
+    return {c: p for c, (_, p) in cells.all().items()}
+
+
+CELL = of_kind("combinational")[0]          # the cell the planted LEF faults hit
+IN = next(p for p, k in pininfo(CELL).items() if k == "I")
+OUT = next(p for p, k in pininfo(CELL).items() if k == "O")
 
 
 def test_committed_lef_is_current(fresh_lef):
@@ -130,20 +137,25 @@ def test_committed_lef_is_current(fresh_lef):
 
 def test_lef_regeneration_is_deterministic(cells, fresh_lef):
     from onslew.lef import lef_text
-    assert lef_text(cells) == fresh_lef.read_text()
+    assert lef_text(cells.all()) == fresh_lef.read_text()
 
 
 def test_lef_site_and_classes(fresh_lef):
     text = fresh_lef.read_text()
     assert re.search(rf"SITE {T.site}\s+CLASS CORE ;\s+SYMMETRY Y ;\s+SIZE {T.W:.3f} BY {T.H:.3f} ;", text)
-    assert re.search(r"MACRO ons_tap\s+CLASS CORE WELLTAP ;", text)
-    assert re.search(r"MACRO ons_fill_1\s+CLASS CORE SPACER ;", text)
-    assert re.search(r"MACRO ons_inv_1\s+CLASS CORE ;", text)
-    inv = text.split("MACRO ons_inv_1")[1].split("END ons_inv_1")[0]
-    assert re.search(r"PIN A\s+DIRECTION INPUT ;\s+USE SIGNAL ;", inv)
-    assert re.search(r"PIN Y\s+DIRECTION OUTPUT ;\s+USE SIGNAL ;", inv)
-    assert re.search(r"PIN VDD\s+DIRECTION INOUT ;\s+USE POWER ;\s+SHAPE ABUTMENT ;", inv)
-    assert re.search(r"PIN VSS\s+DIRECTION INOUT ;\s+USE GROUND ;\s+SHAPE ABUTMENT ;", inv)
+    assert re.findall(r"^MACRO (\S+)$", text, re.M) == view_order()
+    assert sorted(view_order()) == names()
+    direction = {"I": "INPUT", "O": "OUTPUT"}
+    for cell in names():
+        d = desc(cell)
+        cls = d["lef_class"] if d["kind"] == "physical" else "CORE"
+        assert re.search(rf"MACRO {cell}\s+CLASS {cls} ;", text), cell
+        body = text.split(f"MACRO {cell}\n")[1].split(f"END {cell}\n")[0]
+        for pin, k in pininfo(cell).items():
+            if k in direction:
+                assert re.search(rf"PIN {pin}\s+DIRECTION {direction[k]} ;\s+USE SIGNAL ;", body), (cell, pin)
+        assert re.search(r"PIN VDD\s+DIRECTION INOUT ;\s+USE POWER ;\s+SHAPE ABUTMENT ;", body), cell
+        assert re.search(r"PIN VSS\s+DIRECTION INOUT ;\s+USE GROUND ;\s+SHAPE ABUTMENT ;", body), cell
 
 
 def test_lef_pins_match_gds(cells, fresh_lef):
@@ -161,24 +173,32 @@ def _move_first_rect(text, cell, pin, dx):
 
 
 def test_check_catches_moved_pin(cells, fresh_lef):
-    bad_text = _move_first_rect(fresh_lef.read_text(), "ons_inv_1", "A", 0.48)
+    bad_text = _move_first_rect(fresh_lef.read_text(), CELL, IN, T.W)
     bad = check_lef(bad_text, _gds(cells))
-    assert ("ons_inv_1", "A") in {(c, p) for c, p, _ in bad}, bad
-    whats = [w for c, p, w in bad if (c, p) == ("ons_inv_1", "A")]
+    assert (CELL, IN) in {(c, p) for c, p, _ in bad}, bad
+    whats = [w for c, p, w in bad if (c, p) == (CELL, IN)]
     assert any("not on its 8/2 shape" in w for w in whats) and any("not in the LEF" in w for w in whats)
-    assert {p for _, p, _ in bad} == {"A"}, bad
+    assert {p for _, p, _ in bad} == {IN}, bad
+
+
+def _first_rect(text, cell, pin):
+    body = text.split(f"MACRO {cell}\n")[1].split(f"  PIN {pin}\n")[1]
+    return [float(v) for v in re.search(r"RECT (\S+) (\S+) (\S+) (\S+) ;", body).groups()]
 
 
 def test_check_catches_pin_on_other_net(cells, fresh_lef):
-    # Y's bar is on site 0, A's on site 2: move A onto Y's shape (right metal, wrong net)
-    bad_text = _move_first_rect(fresh_lef.read_text(), "ons_inv_1", "A", -0.96)
-    assert ("ons_inv_1", "A") in {(c, p) for c, p, _ in check_lef(bad_text, _gds(cells))}
+    # the input's first rect moved onto the output's bar (right metal, wrong net)
+    text = fresh_lef.read_text()
+    dx = _first_rect(text, CELL, OUT)[0] - _first_rect(text, CELL, IN)[0]
+    assert dx != 0
+    bad_text = _move_first_rect(text, CELL, IN, dx)
+    assert (CELL, IN) in {(c, p) for c, p, _ in check_lef(bad_text, _gds(cells))}
 
 
 def test_check_catches_missing_pin(cells, fresh_lef):
     text = fresh_lef.read_text()
-    inv_head, inv_rest = text.split("MACRO ons_inv_1\n", 1)
-    a0 = inv_rest.index("  PIN Y\n")
-    a1 = inv_rest.index("  END Y\n") + len("  END Y\n")
-    bad_text = inv_head + "MACRO ons_inv_1\n" + inv_rest[:a0] + inv_rest[a1:]
-    assert ("ons_inv_1", "Y") in {(c, p) for c, p, _ in check_lef(bad_text, _gds(cells))}
+    head, rest = text.split(f"MACRO {CELL}\n", 1)
+    a0 = rest.index(f"  PIN {OUT}\n")
+    a1 = rest.index(f"  END {OUT}\n") + len(f"  END {OUT}\n")
+    bad_text = head + f"MACRO {CELL}\n" + rest[:a0] + rest[a1:]
+    assert (CELL, OUT) in {(c, p) for c, p, _ in check_lef(bad_text, _gds(cells))}

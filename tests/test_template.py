@@ -8,6 +8,7 @@ import struct
 import klayout.db as db
 import pytest
 
+from onslew.cells import names
 from onslew.layout import CellBuilder
 from onslew import ROOT
 from onslew.rules import R, layer, pitch, template_choices
@@ -182,16 +183,16 @@ def cell_problems(gds, name):
     return out
 
 
-def test_every_built_cell_keeps_the_template(cells):
-    assert set(cells) >= {"ons_inv_1", "ons_tap", "ons_fill_1"}
-    probs = {n: cell_problems(p, n) for n, (_, p) in cells.items()}
-    assert probs == {n: [] for n in cells}
+@pytest.mark.parametrize("cell", names())
+def test_every_built_cell_keeps_the_template(cells, cell):
+    assert cell_problems(cells[cell][1], cell) == []
 
 
-def test_every_built_cell_has_pins_besides_rails_where_expected(cells):
-    """The pin-bar check must have bars to look at: ons_inv_1 has A and Y."""
-    b = cells["ons_inv_1"][0]
-    assert {"A", "Y"} <= set(b.pins)
+@pytest.mark.parametrize("cell", names())
+def test_every_built_cell_has_a_bar_for_each_pin(cells, cell):
+    """The pin-bar check must have bars to look at: every pin of the hand CDL has one."""
+    from onslew.netlist import pininfo
+    assert set(pininfo(cell)) <= set(cells[cell][0].pins)
 
 
 def _damaged(kind):
@@ -236,17 +237,18 @@ def test_cell_checks_fail_on_damage(kind):
 
 # -- the tapped variant that TEMPLATE.md describes ----------------------------------------------
 def test_tapped_inverter_fits_the_row_drc(kit):
-    """ons_inv_1 plus a ptap under VSS and an ntap under VDD, nothing moved: kit DRC clean.
-    The same with the ptap's pSD grown by one Metal1 pitch fraction toward the NMOS is not."""
+    """The template doc's inverter plus a ptap under VSS and an ntap under VDD, nothing moved
+    (tech/make_template_doc.py): kit DRC clean. The same with the ptap's pSD grown by one
+    Metal1 pitch fraction toward the NMOS is not."""
     from onslew.drc import drc
     d = run_dir("template", "test_template_tapped")
-    good = mk.tapped_inverter("ons_inv_1_tapped")
+    good = mk.tapped_inverter()
     gp = d / "good.gds"
     good.library().write_gds(str(gp))
-    bad = mk.tapped_inverter("ons_inv_1_tapped_bad")
+    bad = mk.tapped_inverter(f"{good.name}_bad")
     gap = T.n_lo - T.ptap_psd_h
     bad.rect("pSD.drawing", 0, 0, bad.w, T.ptap_psd_h + gap / 2)
     bp = d / "bad.gds"
     bad.library().write_gds(str(bp))
-    assert drc(gp, "ons_inv_1_tapped", name="test_template_tapped_good") == {}
-    assert drc(bp, "ons_inv_1_tapped_bad", name="test_template_tapped_bad") != {}
+    assert drc(gp, good.name, name="test_template_tapped_good") == {}
+    assert drc(bp, bad.name, name="test_template_tapped_bad") != {}

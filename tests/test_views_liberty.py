@@ -18,12 +18,14 @@ import pytest
 
 from onslew import BUILD, ROOT
 from onslew import liberty as L
-from onslew.charlib import LOGIC, generate, lib_path
+from onslew.charlib import characterised, generate, lib_path, logic
 from onslew.kit import env, tool
 from onslew.runs import run_dir
 from onslew.spice import CORNERS, TSTEP_MAX, header, meas, ngspice
 
 CORNER_NAMES = list(CORNERS)
+LOGIC = logic()
+FIRST = sorted(LOGIC)[0]        # the cell the planted faults hit
 DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -46,7 +48,7 @@ def liberty_mismatches(committed_path, regenerated_path):
     return L.compare(committed_path, regenerated_path)
 
 
-def _halve_one_delay(text, cell="ons_inv_1", table="cell_rise", row=3, col=2):
+def _halve_one_delay(text, cell=FIRST, table="cell_rise", row=3, col=2):
     """The Liberty text with one entry of one delay table halved; returns (text, old value)."""
     c0 = text.index(f"cell ({cell})")
     t0 = text.index(f"{table} (", c0)
@@ -81,7 +83,8 @@ def test_committed_liberty_reproduced():
     bad = liberty_mismatches(bad_lib, regenerated[corner])
     assert len(bad) == 1, bad
     path, got, ref = bad[0]
-    assert re.fullmatch(r"ons_inv_1/Y/timing\(A\)/cell_rise\(delay_7x7\)/values\[3\]\[2\]", path), path
+    info = LOGIC[FIRST]
+    assert path == f"{FIRST}/{info['output']}/timing({info['inputs'][0]})/cell_rise(delay_7x7)/values[3][2]", path
     assert got == pytest.approx(old / 2, rel=1e-5) and ref == pytest.approx(old, rel=1e-2)
 
     msgs, text = sta_messages(*regenerated.values(), name="sta_regen")
@@ -158,8 +161,9 @@ def simulated(taps_gds):
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-@pytest.mark.parametrize("cell", sorted(LOGIC))
+@pytest.mark.parametrize("cell", sorted(LOGIC) or [None])    # never empty: pytest would skip
 def test_arc_resimulated_off_grid(simulated, cell, corner):
+    assert cell, "no combinational cell in the library"
     sim = simulated[cell, corner]
     assert all(v > 0 for v in sim.values()), sim
     bad = arc_mismatches(committed(corner), cell, sim)
@@ -167,7 +171,7 @@ def test_arc_resimulated_off_grid(simulated, cell, corner):
 
 
 def test_arc_check_catches_halved_delay(simulated):
-    corner, cell = "typ_1p20V_25C", "ons_inv_1"
+    corner, cell = "typ_1p20V_25C", FIRST
     d = run_dir("test_views_liberty", "damaged_arc")
     # (2, 2) is a corner of the table cell that holds OFF_GRID
     text, _ = _halve_one_delay(committed(corner).read_text(), cell, "cell_fall", 2, 2)
@@ -179,10 +183,12 @@ def test_arc_check_catches_halved_delay(simulated):
 # ---------------------------------------------------------------- (c)
 def specify_mismatches(verilog_file, lib_file):
     """[(module, in, out, verilog (rise, fall), liberty (rise, fall))] that differ, plus arcs
-    present in one file only."""
+    present in one file only, for the cells the Liberty holds (sequential cells are not
+    characterised yet: their models keep their own specify blocks)."""
     from onslew.verilog import arcs, read_specify
-    v = read_specify(verilog_file)
     lib = L.read(lib_file)
+    held = {c.args[0] for c in lib.sub("cell")}
+    v = {k: x for k, x in read_specify(verilog_file).items() if k[0] in held}
     want = {}
     for c in lib.sub("cell"):
         for a, y, r, f in arcs(lib, c.args[0]):
@@ -197,18 +203,20 @@ def specify_mismatches(verilog_file, lib_file):
 def test_specify_equals_typ_liberty():
     vf, lf = ROOT / "lib" / "onslew.v", committed("typ_1p20V_25C")
     from onslew.verilog import read_specify
-    assert len(read_specify(vf)) == len(LOGIC)
+    assert len([k for k in read_specify(vf) if k[0] in LOGIC]) == len(LOGIC)
     assert specify_mismatches(vf, lf) == []
 
 
 def test_specify_check_catches_damage():
     d = run_dir("test_views_liberty", "damaged_v")
     text = (ROOT / "lib" / "onslew.v").read_text()
-    m = re.search(r"\(A => Y\) = \(([0-9.]+),", text)
+    a, y = LOGIC[FIRST]["inputs"][0], LOGIC[FIRST]["output"]
+    start = text.index(f"module {FIRST} ")
+    m = re.compile(rf"\({a} => {y}\) = \(([0-9.]+),").search(text, start)
     bad_v = d / "onslew.v"
     bad_v.write_text(text[:m.start(1)] + f"{float(m.group(1)) / 2:.6g}" + text[m.end(1):])
     bad = specify_mismatches(bad_v, committed("typ_1p20V_25C"))
-    assert [b[:3] for b in bad] == [("ons_inv_1", "A", "Y")], bad
+    assert [b[:3] for b in bad] == [(FIRST, a, y)], bad
 
 
 def test_verilog_regenerates_identically():
@@ -221,7 +229,7 @@ def test_verilog_regenerates_identically():
 TB = """`timescale 1ns/1ps
 module tb;
   reg A; wire Y; real t0;
-  ons_inv_1 dut (.A(A), .Y(Y));
+  {cell} dut (.{a}(A), .{y}(Y));
   initial begin
     A = 0; #5;
     A = 1; t0 = $realtime; @(negedge Y); $display("FALL %0.4f", $realtime - t0); #5;
@@ -233,16 +241,21 @@ endmodule
 
 
 def test_icarus_compiles_and_uses_specify():
+    """The whole lib/onslew.v (sequential models too) compiles; the chain cell ("!A") shows
+    its specify delays."""
+    from onslew.cells import chain_cell
     from onslew.verilog import read_specify
+    cell = chain_cell()
+    a, y = LOGIC[cell]["inputs"][0], LOGIC[cell]["output"]
     d = run_dir("test_views_liberty", "icarus")
-    (d / "tb.v").write_text(TB)
+    (d / "tb.v").write_text(TB.format(cell=cell, a=a, y=y))
     vf = ROOT / "lib" / "onslew.v"
     p = subprocess.run([tool("iverilog"), "-gspecify", "-o", "sim", str(vf), "tb.v"], cwd=d,
                        env=env(), capture_output=True, text=True)
     assert p.returncode == 0 and not p.stderr.strip(), p.stderr
     p = subprocess.run([tool("vvp"), "-n", "sim"], cwd=d, env=env(), capture_output=True, text=True)
     got = dict(re.findall(r"^(RISE|FALL) ([0-9.]+)", p.stdout, re.M))
-    rise, fall = read_specify(vf)[("ons_inv_1", "A", "Y")]
+    rise, fall = read_specify(vf)[(cell, a, y)]
     assert float(got["RISE"]) == pytest.approx(rise, abs=0.0005)
     assert float(got["FALL"]) == pytest.approx(fall, abs=0.0005)
 
@@ -266,28 +279,31 @@ def sta_messages(*libs, name="sta"):
 def test_sta_reads_liberty_quietly():
     msgs, text = sta_messages(*[committed(c) for c in CORNER_NAMES])
     assert msgs == [], text
-    assert "cells 6" in text, text        # 3 cells x 2 libraries
+    assert f"cells {2 * len(characterised())}" in text, text        # every cell x 2 libraries
 
 
 def test_sta_check_catches_damage():
     d = run_dir("test_views_liberty", "damaged_sta")
     bad = d / "bad.lib"
-    bad.write_text(committed("typ_1p20V_25C").read_text()
-                   .replace("timing_sense : negative_unate;", "timing_sense : negative_unite;"))
+    text, k = re.subn(r"timing_sense : (\w+);", r"timing_sense : \1_unite;",
+                      committed("typ_1p20V_25C").read_text(), count=1)
+    assert k == 1
+    bad.write_text(text)
     msgs, _ = sta_messages(bad, name="sta_damaged")
-    assert any("negative_unite" in m for m in msgs), msgs
+    assert any("_unite" in m for m in msgs), msgs
 
 
 # ---------------------------------------------------------------- (e)
 def report_mismatches(report_file):
-    from onslew.report import ROWS, compare, read_report
+    from onslew.report import compare, compared, read_report, rows
     rep = read_report(report_file)
     bad = []
-    for corner, (o, k) in compare().items():
-        for label, _, key in ROWS:
-            got = rep.get((corner, label))
-            if got is None or not (L.close(got[0], o[key], 1e-5, 0) and L.close(got[1], k[key], 1e-5, 0)):
-                bad.append((corner, label, got, (o[key], k[key])))
+    for pair in compared():
+        for corner, (o, k) in compare(pair=pair).items():
+            for label, _, key in rows(pair.inp):
+                got = rep.get((pair.ours, corner, label))
+                if got is None or not (L.close(got[0], o[key], 1e-5, 0) and L.close(got[1], k[key], 1e-5, 0)):
+                    bad.append((corner, label, got, (o[key], k[key])))
     return bad
 
 

@@ -19,7 +19,7 @@ def test_kit_files_include_stdcell_and_others():
 
 @pytest.mark.parametrize("mode", sorted(MODES))
 def test_no_cell_of_ours_equals_a_kit_cell(cells, mode):
-    found, st = find_copies([p for _, p in cells.values()], mode)
+    found, st = find_copies([p for _, p in cells.all().values()], mode)
     assert st["ours"] >= 1 and st["kit_cells"] > 80
     assert found == [], f"kit copies ({mode}): {found}"
 

@@ -1,0 +1,240 @@
+"""Every cell of the library (onslew.cells: the folders cells/<cell>/ with a cell.yaml), signed
+off from what its folder holds, and every planted fault of its cell.yaml caught.
+
+Per cell (the steps of `make`):
+  test_sources        layout.py, <cell>.cdl, <cell>.v exist; the CDL's pins fit the kind
+  test_drc            kit DRC: the tap alone, every other cell between two taps; 0 markers
+  test_lvs            kit LVS in onslew.arrays.lvs_row (between taps; a cell without devices
+                      between two combinational cells inside the taps); netlists match
+  test_sim            cells with signal pins: Magic R+C between taps, then the kind's simulation
+                      against cells/<cell>/<cell>.v (onslew.sim) at every corner
+  test_check          `python3 -m onslew.check CELL <a copy of its GDS>`: every step PASS, exit 0,
+                      the file only read
+Per damage entry of a cell.yaml and per step of its `caught_by` (test_damage_is_caught): the
+damaged copy (onslew.damage.apply: of the cell's GDS, or of its hand CDL) fails that step:
+  drc    markers (the damaged cell between taps; the tap alone)
+  lvs    no match (the damaged cell in its LVS row; or the hand layout against the damaged CDL)
+  sim    the damaged cell's extraction (or the damaged CDL made simulatable,
+         onslew.netlist.cdl_to_spice) fails the kind's simulation at typ
+  check  the checker on the damaged cell's GDS exits 1, reports every step, and fails the
+         step of each other entry of caught_by (drc -> DRC, lvs -> LVS, sim -> FUNC)
+The undamaged twin of each entry passes the same step with the same code: test_drc, test_lvs,
+test_sim[typ], test_check of that cell above, and test_sim_cdl (the hand CDL simulated, for
+every cell with signal pins) for a CDL fault caught by sim. That is what shows the fault, not the bench, is what fails.
+"""
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from onslew import BUILD, ROOT
+from onslew.cells import damage, desc, kind, names, tap
+from onslew.check import STEP_OF, verdicts
+from onslew.spice import CORNERS
+
+TYP = "typ_1p20V_25C"
+# Parameter lists are never empty (pytest would skip the test): an empty one is [None], and the
+# test fails saying what the library lacks.
+CELLS = names()
+SIGNAL = [c for c in CELLS if kind(c) != "physical"] or [None]
+DAMAGED = [c for c in CELLS if damage(c)] or [None]
+DAMAGE = [(c, k, s) for c in CELLS for k, e in enumerate(damage(c)) for s in e["caught_by"]] or [None]
+
+
+def case_dir(name):
+    d = BUILD / "test_cells" / name
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
+
+
+def cli(cell, gds):
+    p = subprocess.run([sys.executable, "-m", "onslew.check", cell, str(gds)], cwd=ROOT,
+                       capture_output=True, text=True)
+    return p.returncode, p.stdout, p.stderr
+
+
+# -- the steps, shared by the undamaged cells and their damaged copies ---------------------------
+
+def drc_input(cell, cells, taps_gds):
+    """(gds, top) that the DRC step checks: the tap alone, any other cell between taps."""
+    if cell == tap():
+        return cells[cell][1], cell
+    return taps_gds[cell], f"{cell}_taps"
+
+
+def run_drc(gds, top, name):
+    from onslew.drc import drc
+    return drc(gds, top, name)
+
+
+def run_lvs(gds, cdl, top, name):
+    from onslew.lvs import lvs
+    ok, d = lvs(gds, cdl, top, name)
+    return ok, d
+
+
+def run_sim(cell, spice, corner, name):
+    from onslew.sim import simulate
+    return simulate(cell, spice, corner, name=name)
+
+
+# -- the cell's sources --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_sources(cell):
+    from onslew.netlist import cdl_path, pininfo
+    from onslew.verilog import model_path
+    from onslew.cells import folder
+    assert (folder(cell) / "layout.py").exists(), f"{cell}: no layout.py in {folder(cell)}"
+    cdl_path(cell), model_path(cell)            # clear errors when missing
+    d, pins = desc(cell), pininfo(cell)
+    ins = [p for p, k in pins.items() if k == "I"]
+    outs = [p for p, k in pins.items() if k == "O"]
+    assert {p for p, k in pins.items() if k == "B"} == {"VDD", "VSS"}, pins
+    if d["kind"] == "physical":
+        assert not ins and not outs, f"{cell}: a physical cell has no signal pins: {pins}"
+    elif d["kind"] == "combinational":
+        assert ins and len(outs) == 1, f"{cell}: want inputs and one output: {pins}"
+    else:
+        assert pins.get(d["clock"]) == "I" and pins.get(d["data"]) == "I", pins
+        assert pins.get(d["output"]) == "O", pins
+        words = set(cdl_path(cell).read_text().split())
+        assert set(d["nets"]) <= words, f"{cell}: nets {sorted(set(d['nets']) - words)} not in its CDL"
+
+
+@pytest.mark.parametrize("cell", DAMAGED)
+def test_damage_marks_exist(cells, cell):
+    """Every mark a damage entry names is recorded by the cell's layout.py."""
+    assert cell, "no cell.yaml plants a fault"
+    marks = cells[cell][0].marks
+    want = {e["args"]["mark"] for e in damage(cell) if "mark" in e["args"]}
+    assert want <= set(marks), f"{cell}: marks {sorted(want - set(marks))} not recorded (has {sorted(marks)})"
+
+
+# -- every cell, undamaged (the twins) ------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc(cells, taps_gds, cell):
+    gds, top = drc_input(cell, cells, taps_gds)
+    assert run_drc(gds, top, f"t_{top}") == {}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs(lvs_case, cell):
+    gds, cdl, top = lvs_case[cell]
+    ok, d = run_lvs(gds, cdl, top, f"t_{top}")
+    assert ok, f"LVS mismatch, see {d}"
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("cell", SIGNAL)
+def test_sim(spice, cell, corner):
+    assert cell, "no cell with signal pins in the library"
+    r = run_sim(cell, spice[cell], corner, f"t_sim_{cell}_{corner}")
+    assert r.ok, r.summary()
+    r.raise_if_failed()
+
+
+@pytest.mark.parametrize("cell", SIGNAL)
+def test_sim_cdl(cell):
+    """The hand CDL, made simulatable (onslew.netlist.cdl_to_spice), passes the model at typ:
+    the schematic is the model (and the twin of a CDL fault caught by sim)."""
+    assert cell, "no cell with signal pins in the library"
+    from onslew.netlist import cdl_path, cdl_to_spice
+    d = case_dir(f"sim_cdl_{cell}")
+    r = run_sim(cell, cdl_to_spice(cdl_path(cell), d / f"{cell}.spice"), TYP, f"t_simcdl_{cell}")
+    assert r.ok, r.summary()
+
+
+def _all_pass(rc, out, err, cell):
+    v = verdicts(out, cell)
+    assert rc == 0, out + err
+    assert [s for s, _, _ in v] == ["DRC", "LVS", "EXTRACT"] + ["FUNC"] * len(CORNERS), out
+    assert all(r == "PASS" for _, r, _ in v), out
+    assert v[0][2].startswith("0 markers"), out
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_check(cells, cell):
+    before = cells[cell][1].read_bytes()
+    p = case_dir(f"check_{cell}") / f"own_{cell}.gds"    # a private copy, to see that it is only read
+    p.write_bytes(before)
+    mtime = p.stat().st_mtime_ns
+    rc, out, err = cli(cell, p)
+    _all_pass(rc, out, err, cell)
+    if kind(cell) == "physical":
+        assert "no signal pins (physical cell)" in out
+    assert p.read_bytes() == before and p.stat().st_mtime_ns == mtime
+
+
+# -- every planted fault --------------------------------------------------------------------------
+
+def _id(case):
+    if case is None:
+        return "none"
+    c, k, s = case
+    return f"{c}-{k}-{damage(c)[k]['what']}-{s}"
+
+
+@pytest.mark.parametrize("case", DAMAGE, ids=[_id(x) for x in DAMAGE])
+def test_damage_is_caught(cells, taps_gds, lvs_case, case):
+    from onslew.damage import apply
+    from onslew.netlist import cdl_path, cdl_to_spice, row_cdl
+    assert case, "no cell.yaml plants a fault"
+    cell, k, step = case
+    e = damage(cell)[k]
+    d = case_dir(_id(case))
+    tag = f"t_dmg_{_id(case)}"
+
+    if e["target"] == "cdl":
+        bad_cdl = apply(cell, e, cdl_path(cell), d / f"{cell}.cdl")
+        assert bad_cdl.read_text() != cdl_path(cell).read_text()
+        if step == "lvs":
+            from onslew.arrays import lvs_row
+            gds, _, top = lvs_case[cell]
+            cdl = row_cdl(cell, lvs_row(cell), top, d / f"{top}.cdl", cell_cdl=bad_cdl)
+            ok, rd = run_lvs(gds, cdl, top, tag)
+            assert not ok, f"LVS matched the layout with a damaged CDL ({e}): {rd}"
+        elif step == "sim":
+            r = run_sim(cell, cdl_to_spice(bad_cdl, d / f"{cell}.spice"), TYP, tag)
+            assert not r.ok, f"the simulation passed a damaged CDL ({e}): {r.summary()}"
+        return
+
+    if step == "drc":
+        gds, top = drc_input(cell, cells, taps_gds)
+        bad = apply(cell, e, gds, d / "damaged.gds", top)
+        markers = run_drc(bad, top, tag)
+        assert markers, f"DRC passed a layout with {e}"
+    elif step == "lvs":
+        gds, cdl, top = lvs_case[cell]
+        bad = apply(cell, e, gds, d / "damaged.gds", top)
+        ok, rd = run_lvs(bad, cdl, top, tag)
+        assert not ok, f"LVS passed a layout with {e}: {rd}"
+    elif step == "sim":
+        from onslew.extract import extract
+        bad = apply(cell, e, taps_gds[cell], d / "damaged.gds", f"{cell}_taps")
+        r = run_sim(cell, extract(bad, cell, name=tag), TYP, tag)
+        assert not r.ok, f"the simulation passed a layout with {e}: {r.summary()}"
+    elif step == "check":
+        bad = apply(cell, e, cells[cell][1], d / f"damaged_{cell}.gds", cell)
+        rc, out, err = cli(cell, bad)
+        v = verdicts(out, cell)
+        assert rc == 1, out + err
+        assert [s for s, _, _ in v] == ["DRC", "LVS", "EXTRACT"] + ["FUNC"] * len(CORNERS), out
+        assert f"check {cell} FAIL" in out
+        failed = {s for s, r, _ in v if r == "FAIL"}
+        want = {STEP_OF[s] for s in e["caught_by"] if s in STEP_OF}
+        assert failed and want <= failed, f"want {sorted(want)} to FAIL: {out}"
+        if "DRC" in want:      # the DRC verdict lists the rules it broke
+            det = next(x for s, _, x in v if s == "DRC")
+            assert not det.startswith("0 markers") and ":" in det, det
+    else:
+        raise AssertionError(f"unknown step {step}")
+
+
+def test_damage_list_is_not_empty():
+    """The library plants faults for every step (a list that lost them would test nothing)."""
+    assert {x[2] for x in DAMAGE if x} == {"drc", "lvs", "sim", "check"}, DAMAGE

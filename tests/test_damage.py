@@ -1,0 +1,131 @@
+"""onslew.damage on a small cell drawn here (no kit tool runs): each fault changes what it says
+and nothing else, and a fault that finds nothing to damage is an error, never a silent copy.
+(That each cell.yaml fault is caught by its steps: test_cells.)"""
+import gdstk
+import pytest
+
+from onslew import damage as D
+from onslew.layout import CellBuilder
+from onslew.rules import R, layer
+from onslew.runs import run_dir
+from onslew.template import T
+
+NAME = "dmg_two_gates"
+
+
+def two_gates():
+    """Two poly pads with a contact each, under the pin bars A (site 1) and B (site 3), a Metal1
+    wire W, a diffusion contact; marks on the contact and on the wire."""
+    c = CellBuilder(NAME, 5)
+    c.frame()
+    a, h = R["Cnt_a"], T.pin_w / 2
+    pad = a / 2 + R["Cnt_d"]
+    ya = T.track_y(5)
+    for k, pin in ((1, "A"), (3, "B")):
+        x = T.x_site(k)
+        c.rect("GatPoly.drawing", x - pad, ya - pad, x + pad, ya + pad)
+        c.contacts(x - a / 2, x + a / 2, ya - a / 2, ya + a / 2)
+        c.pin(pin, x - h, T.track_y(3) - h, x + h, T.track_y(7) + h)
+    x0 = T.x_site(0) - a / 2
+    c.rect("Activ.drawing", x0 - R["Cnt_c"], T.n_lo, x0 + a + R["Cnt_c"], T.n_lo + 0.74)
+    box = c.contacts(x0, x0 + a, T.n_lo + R["Cnt_c"], T.n_lo + R["Cnt_c"] + a)[0]
+    c.mark("D_contact", "Cont.drawing", box)
+    yw = T.track_y(9)
+    c.rect("Metal1.drawing", T.x_site(0), yw - h, T.x_site(4), yw + h)
+    c.mark("W_cut", "Metal1.drawing", (T.x_site(2) - h, yw - h, T.x_site(2) + h, yw + h))
+    return c
+
+
+@pytest.fixture
+def cell(monkeypatch):
+    b = two_gates()
+    monkeypatch.setattr(D, "_marks", lambda name: b.marks)
+    d = run_dir("test_damage", "cell")
+    p = d / f"{NAME}.gds"
+    b.library().write_gds(str(p))
+    return b, p, d
+
+
+def shapes(gds, lname):
+    c = {x.name: x for x in gdstk.read_gds(str(gds)).cells}[NAME]
+    ly = layer(lname)
+    return [p for p in c.polygons if (p.layer, p.datatype) == ly]
+
+
+def centres(polys):
+    return sorted((round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3),
+                   round((p.bounding_box()[0][1] + p.bounding_box()[1][1]) / 2, 3)) for p in polys)
+
+
+def entry(what, **args):
+    return {"what": what, "args": args, "caught_by": [], "target": D.FAULTS[what][1]}
+
+
+def test_remove_poly_contact_only_under_the_pin(cell):
+    _, p, d = cell
+    before = centres(shapes(p, "Cont.drawing"))
+    out = D.apply(NAME, entry("remove_poly_contact", pin="A"), p, d / "a.gds")
+    after = centres(shapes(out, "Cont.drawing"))
+    gone = sorted(set(before) - set(after))
+    assert len(gone) == 1 and len(after) == len(before) - 1
+    assert abs(gone[0][0] - T.x_site(1)) < 1e-6          # A's, not B's nor the diffusion contact
+
+
+def test_remove_contact_in_the_mark(cell):
+    b, p, d = cell
+    out = D.apply(NAME, entry("remove_contact", mark="D_contact"), p, d / "c.gds")
+    before, after = centres(shapes(p, "Cont.drawing")), centres(shapes(out, "Cont.drawing"))
+    box = b.marks["D_contact"][1]
+    assert sorted(set(before) - set(after)) == [(round((box[0] + box[2]) / 2, 3), round((box[1] + box[3]) / 2, 3))]
+
+
+def test_cut_net_leaves_a_gap(cell):
+    b, p, d = cell
+    out = D.apply(NAME, entry("cut_net", mark="W_cut"), p, d / "w.gds")
+    _, box = b.marks["W_cut"]
+    area = lambda ps: sum(x.area() for x in ps)  # noqa: E731
+    m_before, m_after = shapes(p, "Metal1.drawing"), shapes(out, "Metal1.drawing")
+    assert area(m_before) - area(m_after) == pytest.approx((box[2] - box[0]) * (box[3] - box[1]))
+    assert len(m_after) == len(m_before) + 1                # the wire is two pieces now
+
+
+def test_m1_spacing_cut_and_swap_labels(cell):
+    _, p, d = cell
+    out = D.apply(NAME, entry("m1_spacing_cut", pin="B"), p, d / "s.gds")
+    assert len(shapes(out, "Metal1.drawing")) == len(shapes(p, "Metal1.drawing")) + 1
+    out = D.apply(NAME, entry("swap_labels", pins=["A", "B"]), p, d / "l.gds")
+    c = {x.name: x for x in gdstk.read_gds(str(out)).cells}[NAME]
+    lab = {lb.text: lb.origin[0] for lb in c.labels}
+    assert abs(lab["B"] - T.x_site(1)) < 1e-6 and abs(lab["A"] - T.x_site(3)) < 1e-6
+
+
+def test_cdl_like(tmp_path):
+    cdl = tmp_path / "x.cdl"
+    cdl.write_text(".SUBCKT x A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1\n"
+                   "MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=200.00n ng=1\n.ENDS\n")
+    out = D.apply("x", entry("cdl_like", device="MN0", like="MP0"), cdl, tmp_path / "y.cdl")
+    assert "MN0 Y A VSS VSS sg13_lv_nmos m=1 w=1.12u l=200.00n ng=1" in out.read_text()
+    assert "MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=200.00n ng=1" in out.read_text()
+
+
+@pytest.mark.parametrize("what, args, says", [
+    ("remove_poly_contact", {"pin": "VDD"}, "no poly contact under the VDD bar"),
+    ("remove_poly_contact", {"pin": "Q"}, "no Metal1 pin shape under a label Q"),
+    ("remove_contact", {"mark": "W_cut"}, "no Cont inside mark W_cut"),
+    ("cut_net", {"mark": "nowhere"}, "records no mark nowhere"),
+    ("swap_labels", {"pins": ["A", "Q"]}, "lacks a label of ['Q']"),
+])
+def test_nothing_to_damage_is_an_error(cell, what, args, says):
+    _, p, d = cell
+    with pytest.raises(ValueError) as e:
+        D.apply(NAME, entry(what, **args), p, d / "x.gds")
+    assert says in str(e.value)
+
+
+def test_cdl_like_errors(tmp_path):
+    cdl = tmp_path / "x.cdl"
+    cdl.write_text(".SUBCKT x A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1\n.ENDS\n")
+    with pytest.raises(ValueError, match="no device line MP9"):
+        D.apply("x", entry("cdl_like", device="MN0", like="MP9"), cdl, tmp_path / "y.cdl")
+    with pytest.raises(ValueError, match="no damage"):
+        D.apply("x", entry("cdl_like", device="MN0", like="MN0"), cdl, tmp_path / "y.cdl")

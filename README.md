@@ -21,12 +21,14 @@ kit it does not know fails with `nokit` and says what is missing.
 Check any layout of a library cell (the seed of every lab checker):
 
 ```sh
-make check CELL=ons_inv_1 GDS=path/to/any.gds
+make check CELL=<cell> GDS=path/to/any.gds      # e.g. CELL=ons_inv_1
 ```
 
-It runs DRC (between two `ons_tap`), LVS against the cell's hand-written CDL, extraction and a
-functional simulation at the typical and slow corners, prints a verdict per step, and exits
-non-zero on any failure (2 for bad input: not a GDS, no such top cell, missing pin labels).
+It runs DRC (between two tap cells), LVS against the cell's hand-written CDL, extraction and a
+simulation against the cell's Verilog model at the typical and slow corners (by the cell's kind:
+every input vector for a combinational cell, the register bench for a sequential one, nothing
+for a physical cell), prints a verdict per step, and exits non-zero on any failure (2 for bad
+input: not a GDS, no such top cell, missing pin labels, not a library cell).
 
 **Figures not yet met** are kept in one list, [`UNMET.md`](UNMET.md); CI prints it on every run.
 
@@ -36,8 +38,8 @@ non-zero on any failure (2 for bad input: not a GDS, no such top cell, missing p
 |---|---|
 | `tech/rules.yaml` | the kit's DRC values, routing pitches and layers, written by `tech/make_rules.py` (`make rules`) from the kit; layout code names rules, never numbers |
 | `tech/template.yaml`, `tech/TEMPLATE.md` | the row template: the few choices that are ours, and every figure derived from them |
-| `cells/<cell>/` | `layout.py` (gdstk, from the rule table), the hand-written `<cell>.cdl`, the hand-written Verilog model `<cell>.v` |
-| `onslew/` | the pipeline: build, DRC, LVS, extraction, simulation, characterisation, views, block, checks |
+| `cells/<cell>/` | one folder per cell, the whole description of it: `layout.py` (gdstk, from the rule table), the hand-written `<cell>.cdl`, the hand-written Verilog model `<cell>.v`, and `cell.yaml` (kind, Liberty entries, kit peer, planted faults; [`cells/README.md`](cells/README.md)) |
+| `onslew/` | the pipeline: the library (`cells.py`), build, DRC, LVS, extraction, simulation, characterisation, views, block, checks; it names no cell |
 | `lib/` | committed views: LEF, Liberty (`typ_1p20V_25C`, `slow_1p08V_125C`), Verilog, `REPORT.md` |
 | `flow/` | the routed test block (plain OpenROAD Tcl) |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` files from elsewhere |
@@ -45,25 +47,45 @@ non-zero on any failure (2 for bad input: not a GDS, no such top cell, missing p
 
 ## What `make` does (about 2 minutes)
 
-One line per step, each PASS or FAIL:
+The library is every folder `cells/<cell>/` that holds a `cell.yaml` (`onslew/cells.py`); nothing
+in `onslew/`, `flow/` or `tests/` names a cell, so adding a cell is adding a folder. Every step
+runs for every cell, by its kind (`combinational`, `sequential`, `physical`). One line per step,
+each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its steps, saying so):
 
-1. `tech/rules.yaml` regenerated from the kit and compared with the committed one.
-2. Build every cell (`cells/<cell>/layout.py`) into `build/gds/<cell>.gds`.
-3. Kit DRC: `ons_tap` alone, each other cell between two taps, a three-row abutment array
-   (middle row mirrored, sharing both rails, some cells flipped) - zero markers.
-4. Kit LVS of `ons_inv_1` between taps against its hand CDL.
-5. Magic R+C extraction; ngspice on it against the hand-written Verilog model, typ and slow.
-6. Characterisation (`onslew/charlib.py`) into `lib/onslew_typ_1p20V_25C.lib` and
-   `lib/onslew_slow_1p08V_125C.lib`; `lib/onslew.v` (specify delays from the typ Liberty);
-   `lib/REPORT.md`; `lib/onslew.lef`. These are committed: `git diff lib/` after `make` shows
-   what changed. OpenSTA reads both Liberty files.
-7. The block (`onslew/block.py`, `flow/block.tcl`): 300 `ons_inv_1` in a chain with `ons_tap`
-   (`tapcell -distance 18`) and `ons_fill_1`, placed and routed by plain OpenROAD on the kit's
-   tech LEF and our site, zero detailed-route violations; the merged GDS through kit DRC and kit
-   LVS (against a CDL made from the routed Verilog and the cells' hand CDL); OpenSTA on the
-   routed block with OpenRCX parasitics, checked against a stage-by-stage model from the
-   Liberty tables.
-8. No kit copies: a KLayout XOR on Activ, GatPoly and Metal1 (as drawn, mirrored, rotated)
+1. `tech/rules.yaml` regenerated from the kit and compared with the committed one; every
+   `cell.yaml` validated (kind, keys, damage entries; exactly one tap cell).
+2. Build every cell (`cells/<cell>/layout.py`) into `build/gds/<cell>.gds`, one step per cell.
+3. In parallel (at most `nproc` processes, one run folder per job, each KLayout DRC on one
+   thread):
+   - kit DRC of the tap cell alone and of every other cell between two taps;
+   - kit DRC of the three-row abutment array (`onslew/arrays.py`, generated from the cell
+     list): every cell in all four orientations, a normal row, a mirrored row sharing its VDD
+     rail and a third row sharing the VSS rail, cells flipped left-right, every cell beside
+     every cell (itself too) on both sides and every pair of cell edges facing somewhere, taps
+     put in so that no tapless run is longer than 18 um - zero markers;
+   - kit LVS of every cell against its hand CDL, between two taps (a cell without devices
+     between two combinational cells inside the taps, as the checker does);
+   - for every combinational and sequential cell: Magic R+C extraction between taps, then
+     ngspice on it against the hand-written Verilog model at typ and slow (`onslew/sim.py`:
+     `onslew.funcsim` for combinational cells, `onslew.seqsim` for sequential ones).
+4. Characterisation (`onslew/charlib.py`) of the combinational cells, and the physical cells
+   (area, pg pins, leakage 0), into `lib/onslew_typ_1p20V_25C.lib` and
+   `lib/onslew_slow_1p08V_125C.lib` (sequential cells are not characterised yet);
+   `lib/onslew.v` (specify delays from the typ Liberty; a sequential cell's hand model, with
+   its own specify block, copied as it is); `lib/REPORT.md` (every combinational cell with a
+   `compare_with` beside that kit cell, with its calibration from `lib/calibration.yaml`; a
+   later change adds the sequential cells' sections); `lib/onslew.lef` (every cell; CLASS from
+   `lef_class` for physical cells). Views list the cells combinational, tap, fillers, then
+   sequential. These are committed: `git diff lib/` after `make` shows what changed. OpenSTA
+   reads both Liberty files.
+5. The block (`onslew/block.py`, `flow/block.tcl`): 300 of the chain cell (the combinational
+   cell whose Liberty function is `!A`, the smallest if several) in a chain with the tap cell
+   (`tapcell -distance 18`) and the fillers (the Tcl script gets their names from Python),
+   placed and routed by plain OpenROAD on the kit's tech LEF and our site, zero detailed-route
+   violations; the merged GDS through kit DRC and kit LVS (against a CDL made from the routed
+   Verilog and the cells' hand CDL); OpenSTA on the routed block with OpenRCX parasitics,
+   checked against a stage-by-stage model from the Liberty tables.
+6. No kit copies: a KLayout XOR on Activ, GatPoly and Metal1 (as drawn, mirrored, rotated)
    of every cell against every cell of the kit's GDS libraries.
 
 Steps can be run alone: `python3 -m onslew.build | onslew.charlib | onslew.lef | onslew.block |
@@ -90,8 +112,30 @@ extraction -> ngspice -> Liberty, LEF, Verilog -> OpenSTA -> routed block -> blo
 ## Tests
 
 `make test` runs pytest on `nproc` workers (at most 8), each in its own `build/test/<worker>`;
-the block and the central cell come first, and a table of time per test file ends the run.
-Every check has a test that damages a copy and expects the check to catch it: a spacing cut
-below M1.b (DRC), the poly contact of A removed and A/Y swapped (LVS), a LEF pin moved off its
-shape, a Liberty delay halved, a kit cell renamed and flipped (XOR). CI (`.ci/run`) prints
-`UNMET.md` and the time of each stage.
+the block and the per-cell sign-off come first, and a table of time per test file ends the run.
+Tests parametrize over the library (`onslew.cells`), never over typed cell names;
+`tests/test_library.py` scans `onslew/`, `flow/` and `tests/` for any cell folder's name and
+fails if it finds one (and shows on a planted file that the scan does fail).
+
+- `tests/test_cells.py`, for every cell: its sources fit its kind, kit DRC (tap alone, others
+  between taps), kit LVS, extraction and simulation at both corners, the hand CDL simulated
+  against the model, and `python3 -m onslew.check` on a copy of its GDS (every step PASS, the
+  file only read). Then every fault its `cell.yaml` plants (`damage:`, functions of
+  `onslew/damage.py`: a Metal1 spacing cut, the poly contact under a pin removed, two labels
+  swapped, a marked contact removed, a marked wire cut, a device given another's W/L in a CDL
+  copy) fails each step of its `caught_by`: DRC markers, no LVS match, the kind's simulation
+  failing at typ (on the damaged extraction, or on the damaged CDL), the checker exiting 1
+  with that step FAIL. The undamaged twin of each fault is the same step on the cell itself in
+  the same module, and passes: the fault, not the bench, is what fails.
+- `tests/test_damage.py`: each fault of `onslew/damage.py` on a small cell drawn in the test
+  changes what it says and nothing else (the poly contact under one pin, not the other's), and
+  finding nothing to damage is an error.
+- `tests/test_library.py`: every `cell.yaml` is valid; planted bad ones (unknown kind, missing
+  key, a kind's key missing, two taps, no tap, bad damage entries) fail with the file named.
+- `tests/test_drc.py`: the abutment array is DRC clean and holds what its docstring says; a
+  cell left out, a row not mirrored, or a long tapless run is caught.
+- Also: a LEF pin moved off its shape, a Liberty delay halved, a kit cell renamed and flipped
+  (XOR), the routed block's swapped ports, miswired netlist, cut Via1 and sparse taps, a damaged
+  model or netlist in the combinational simulation, bad inputs to the checker.
+
+CI (`.ci/run`) prints `UNMET.md` and the time of each stage.
