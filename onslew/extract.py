@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .drc import ToolError
 from .kit import kit_path, tool
-from .netlist import pins
+from .netlist import cdl_path, pins
 from .runs import run, run_dir
 
 MAGIC_TCL = """\
@@ -48,8 +48,31 @@ def flatten_gds(gds, top, out):
 
 def extract(gds, cell, top=None, name=None):
     """Extract `top` (default '<cell>_taps') of gds; returns the path of a SPICE file holding
-    `.subckt <cell> <CDL pins>` around the extracted netlist."""
-    return extract_top(gds, top or f"{cell}_taps", pins(cell), subckt=cell, name=name or cell)
+    `.subckt <cell> <CDL pins>` around the extracted netlist.
+
+    The extraction must hold as many devices of each model as the cell's hand CDL (the taps
+    around it hold none): a poly that runs into an Activ without crossing it makes a sliver
+    transistor (l of a few nm) that the kit's LVS lets through, and that ngspice cannot run."""
+    out = extract_top(gds, top or f"{cell}_taps", pins(cell), subckt=cell, name=name or cell)
+    want, got = device_counts(cdl_path(cell), r"^M"), device_counts(out, r"^X")
+    if want != got:
+        raise ToolError(f"extracted {cell} holds the devices {got}, its hand CDL {want}: a device "
+                        f"the schematic does not have (a poly running into an Activ?), or one "
+                        f"missing; see {out}")
+    return out
+
+
+def device_counts(path, first):
+    """{model: count} of the sg13 device lines (starting with `first`) of a netlist."""
+    out = {}
+    for line in Path(path).read_text().splitlines():
+        f = line.split()
+        if re.match(first, line, re.I):
+            for tok in f[1:]:
+                if re.fullmatch(r"sg13_\w+", tok):
+                    out[tok] = out.get(tok, 0) + 1
+                    break
+    return out
 
 
 def extract_top(gds, top, want, subckt=None, name=None):

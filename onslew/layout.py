@@ -41,6 +41,14 @@ class CellBuilder:
         self.cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=ly, texttype=tt))
         self.pins.setdefault(net, []).append((metal, (x0, y0, x1, y1)))
 
+    def name_net(self, net, x, y):
+        """Name an inner net for extraction: a label on Metal1 drawing (8/0) at (x, y), which
+        must lie on the net's Metal1. Magic takes it as the net's name, so benches reach the net
+        in an extracted netlist; the kit's LVS reads labels from the pin-text layer only, so the
+        cell keeps its ports."""
+        ly, dt = layer("Metal1.drawing")
+        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=ly, texttype=dt))
+
     def mark(self, name, lname, box):
         """Record a named place in the cell (e.g. 'S_contact' on Cont.drawing, 'X_cut' on
         Metal1.drawing) for onslew.damage: it is bookkeeping only, nothing is drawn."""

@@ -13,9 +13,9 @@ Left to right (N row / P row; [gate] between nodes):
 
 Routing channel between the rows, five Metal1 rows from the NMOS up:
   rn   local NMOS-side wires (drain to gate)
-  rx   the X bus (NAND, keeper, second stage gates and the stack's drain)
+  rx   the X bus (the stack's drain, keeper and second stage gates)
   rc   the CLK bus (INV1, MNEVC/MPPRE, MNYC) with the CLK pin bar
-  rp2  local PMOS-side wires (a second row where two cross)
+  rp2  X on the PMOS side: precharge drain, NAND and keeper gates
   rp   local PMOS-side wires
 A net whose NMOS and PMOS drains must meet across the buses meets through the poly column of
 a gate it drives (CKB, S, X, XB, Y), so that no Metal1 crosses a bus. Only CKD (left of every
@@ -194,6 +194,7 @@ def route(col, cond):
     col.wire([(xc(0), top(0, "n")), (xc(0), bot(0, "p"))])
     col.poly_contact(i_ckd_gate, rx)
     col.wire([(xc(0), rx), (xc(i_ckd_gate), rx)])
+    cb.name_net("CKD", xc(0), rx)
 
     # CKB: drains -> INV2's column on rn1 and rp1 (pads shifted off the CKD strap)
     i, dk = idx["MN2"], ckb_shift(col)
@@ -218,19 +219,24 @@ def route(col, cond):
     col.poly_contact(i_s, rn3, mark="S_contact")
     col.poly_contact(i_s, rp3)
     col.wire([(xc(sn), top(sn, "n")), (xc(sn), rn3), (xc(i_s), rn3)])
+    cb.name_net("S", xc(sn), rn3)
     col.wire([(xc(sp), bot(sp, "p")), (xc(sp), rp3), (xc(i_s), rp3)])
 
-    # X: the bus on rx from the NAND's X gate (or the stack's drain) to MNYX/MPY; the PMOS
-    # drain reaches it on rp2 through the keeper's X column
+    # X: the bus on rx from the stack's drain to MNYX/MPY; the PMOS drain reaches it on rp2
+    # through the keeper's X column, and on the same wire the NAND's X gate (so that the X bus
+    # does not run beside the CLK bus over the NAND: less coupling into X as CLK rises)
     ix_n, ix_p = node_at("X", "n"), node_at("X", "p")
     i_k3, i_y = idx["MNK3"], idx["MNYX"]
-    xs = ([idx["MN3B"]] if cond else []) + [i_k3, i_y]
-    for i in xs:
+    for i in (i_k3, i_y):
         col.poly_contact(i, rx)
-    col.wire([(xc(xs[0]) if cond else xc(ix_n), rx), (xc(i_y), rx)])
+    col.wire([(xc(ix_n), rx), (xc(i_y), rx)])
     col.wire([(xc(ix_n), top(ix_n, "n")), (xc(ix_n), rx)])
-    col.poly_contact(i_k3, rp2)
-    col.wire([(xc(ix_p), bot(ix_p, "p")), (xc(ix_p), rp2), (xc(i_k3), rp2)])
+    cb.name_net("X", xc(ix_n), rx)
+    xp = ([idx["MN3B"]] if cond else []) + [i_k3]
+    for i in xp:
+        col.poly_contact(i, rp2)
+    col.wire([(xc(ix_p), bot(ix_p, "p")), (xc(ix_p), rp2)])
+    col.wire([(xc(xp[0]), rp2), (xc(xp[-1]), rp2)])
     cut = snap((xc(i_k3) + xc(i_y)) / 2)
     cb.mark("X_cut", "Metal1.drawing", (cut - R["M1_b"] / 2, rx - R["M1_a"], cut + R["M1_b"] / 2, rx + R["M1_a"]))
 
@@ -250,6 +256,7 @@ def route(col, cond):
     iy, iq = node_at("Y", "n", g4[0]), g4[1]
     i_o, i_fb = idx["MNO"], idx["MNFB"]
     col.wire([(xc(iy), top(iy, "n")), (xc(iy), bot(iy, "p"))])
+    cb.name_net("Y", xc(iy), rx)
     yq = up(rx + PAD + R["Gat_b"])
     if yq > clear(col, "p", i_fb, iq):
         raise ValueError(f"{cb.name}: no room for the Q_N row at {yq}")

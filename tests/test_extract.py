@@ -1,0 +1,39 @@
+"""Magic extraction holds exactly the devices of the hand CDL: a poly that runs into an Activ
+without crossing it (a sliver transistor the kit's LVS lets through and ngspice cannot run) is
+caught, and the undamaged cell extracts."""
+import gdstk
+import pytest
+
+from onslew import BUILD
+from onslew.cells import of_kind
+from onslew.drc import ToolError
+from onslew.extract import device_counts, extract
+from onslew.netlist import cdl_path
+from onslew.rules import R, layer
+
+
+def _stub(src, out, cell):
+    """A copy of src with a poly bar reaching Gat.c into the top of the cell's lowest Activ."""
+    lib = gdstk.read_gds(str(src))
+    c = {x.name: x for x in lib.cells}[cell]
+    act = [p for p in c.polygons if (p.layer, p.datatype) == layer("Activ.drawing")]
+    (x0, _), (_, y1) = min(act, key=lambda p: p.bounding_box()[0][1]).bounding_box()
+    ly, dt = layer("GatPoly.drawing")
+    c.add(gdstk.rectangle((x0 + R["Cnt_c"], y1 - R["Gat_c"]), (x0 + R["Cnt_c"] + R["Gat_a"], y1 + R["Gat_c"]),
+                          layer=ly, datatype=dt))
+    lib.write_gds(str(out))
+    return out
+
+
+CELL = of_kind("combinational")[0]
+
+
+def test_extraction_has_the_cdl_devices(spice):
+    got = device_counts(spice[CELL], r"^X")
+    assert got == device_counts(cdl_path(CELL), r"^M") and sum(got.values()) >= 2
+
+
+def test_sliver_device_is_caught(taps_gds):
+    bad = _stub(taps_gds[CELL], BUILD / "gds" / "damaged_poly_stub.gds", CELL)
+    with pytest.raises(ToolError, match="holds the devices"):
+        extract(bad, CELL, name="test_poly_stub")
