@@ -9,6 +9,8 @@ so that LVS has something to compare (onslew.arrays.lvs_row). Then, step by step
   EXTRACT  Magic R+C extraction (onslew.extract)
   FUNC     the extracted netlist against cells/CELL/CELL.v at each corner (onslew.sim: by the
            cell's kind)
+  CLK2Q    sequential cells: clock to output of the extraction at each corner (onslew.clkq),
+           printed beside the library's own layout's (lib/sequential.yaml)
 One verdict line per step on stdout; progress on stderr. Later steps still run after a failed
 one where they can. Exit 0 when every step passes, 1 when one fails, 2 for a bad input (before
 any step), 3 when the kit or a tool is missing. The input file is only read.
@@ -20,7 +22,7 @@ import time
 from pathlib import Path
 
 from . import BUILD
-from .cells import CellError
+from .cells import CellError, kind as cell_kind
 from .kit import NoKit
 from .rules import layer
 from .template import T
@@ -222,7 +224,16 @@ def wrapper_cdl(cell, top, out):
 
 # -- the steps -------------------------------------------------------------------------------
 
-STEPS = ("DRC", "LVS", "EXTRACT", "FUNC")
+STEPS = ("DRC", "LVS", "EXTRACT", "FUNC", "CLK2Q")
+
+
+def steps_for(cell):
+    """The verdict lines the checker prints for cell, in order: CLK2Q (clock to output at each
+    corner, beside the library's own layout of the cell) for a sequential cell only."""
+    from .cells import kind
+    from .spice import CORNERS
+    return (["DRC", "LVS", "EXTRACT"] + ["FUNC"] * len(CORNERS)
+            + (["CLK2Q"] * len(CORNERS) if kind(cell) == "sequential" else []))
 STEP_OF = {"drc": "DRC", "lvs": "LVS", "sim": "FUNC"}     # onslew.cells step -> checker step
 
 
@@ -315,10 +326,43 @@ def check(cell, gds):
         except (RuntimeError, OSError, ValueError) as e:
             rep.verdict("FUNC", False, f"{corner}: error: {e}")
 
+    if cell_kind(cell) == "sequential":
+        clk2q(rep, cell, spice, name)
+
     status = 1 if rep.failed else 0
     print(f"check {cell} {'PASS' if not status else 'FAIL'}" +
           (f"  failed: {', '.join(rep.failed)}" if status else "  every step"), flush=True)
     return status
+
+
+def clk2q(rep, cell, spice, name):
+    """Clock to output of the extracted layout at each corner (onslew.clkq, the bench of
+    lib/REPORT.md), beside the library's own layout of the cell (lib/sequential.yaml)."""
+    from .cells import desc
+    from .clkq import clk_to_q
+    from .netlist import pins
+    from .seqcmp import LOAD_F, read
+    from .spice import CORNERS
+    d = desc(cell)
+    try:
+        ref = read().get(cell)
+    except (OSError, ValueError):
+        ref = None
+    for corner in CORNERS:
+        rep.start("CLK2Q", f"{corner}: clk->{d['output']}, {LOAD_F * 1e15:g} fF")
+        if spice is None:
+            rep.verdict("CLK2Q", False, f"{corner}: not run, no extracted netlist")
+            continue
+        try:
+            r = clk_to_q(spice, cell, pins(cell), corner, d["clock"], d["data"], d["output"],
+                         load_f=LOAD_F, name=f"{name}_clkq_{corner}")
+            txt = f"{corner}: clk->{d['output']} rise {r['rise']:.4f} ns, fall {r['fall']:.4f} ns"
+            if ref and corner in ref["corners"]:
+                o = ref["corners"][corner]["ours"]
+                txt += f"  (reference layout: rise {o['rise']:.4f}, fall {o['fall']:.4f})"
+            rep.verdict("CLK2Q", True, txt)
+        except (RuntimeError, OSError, ValueError) as e:
+            rep.verdict("CLK2Q", False, f"{corner}: error: {e}")
 
 
 def main(argv=None):

@@ -483,10 +483,14 @@ def render_pair(pair, data, cal=None):
 
 
 def sequential_sections():
-    """HOOK for the next change: the lines of lib/REPORT.md's sections on the sequential cells
-    (each beside its compare_with kit cell, from the Liberty once they are characterised).
-    Nothing yet: the sequential cells are not in our Liberty files."""
-    return []
+    """The lines of lib/REPORT.md's sections on the sequential cells, each beside its
+    compare_with kit flip-flop: clock to output after extraction of both, area, device count,
+    from the committed lib/sequential.yaml (onslew.seqcmp). The Liberty figures of these cells
+    join them once the cells are characterised."""
+    from . import seqcmp
+    if not seqcmp.cells():
+        return []
+    return seqcmp.render(seqcmp.read())
 
 
 def compare_all(lib_dir=None):

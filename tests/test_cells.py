@@ -30,7 +30,7 @@ import pytest
 
 from onslew import BUILD, ROOT
 from onslew.cells import damage, desc, kind, names, tap
-from onslew.check import STEP_OF, verdicts
+from onslew.check import STEP_OF, steps_for, verdicts
 from onslew.spice import CORNERS
 
 TYP = "typ_1p20V_25C"
@@ -152,7 +152,7 @@ def test_sim_cdl(cell):
 def _all_pass(rc, out, err, cell):
     v = verdicts(out, cell)
     assert rc == 0, out + err
-    assert [s for s, _, _ in v] == ["DRC", "LVS", "EXTRACT"] + ["FUNC"] * len(CORNERS), out
+    assert [s for s, _, _ in v] == steps_for(cell), out
     assert all(r == "PASS" for _, r, _ in v), out
     assert v[0][2].startswith("0 markers"), out
 
@@ -223,7 +223,7 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, case):
         rc, out, err = cli(cell, bad)
         v = verdicts(out, cell)
         assert rc == 1, out + err
-        assert [s for s, _, _ in v] == ["DRC", "LVS", "EXTRACT"] + ["FUNC"] * len(CORNERS), out
+        assert [s for s, _, _ in v] == steps_for(cell), out
         assert f"check {cell} FAIL" in out
         failed = {s for s, r, _ in v if r == "FAIL"}
         want = {STEP_OF[s] for s in e["caught_by"] if s in STEP_OF}

@@ -236,7 +236,8 @@ def route(col, cond):
     for i in xp:
         col.poly_contact(i, rp2)
     col.wire([(xc(ix_p), bot(ix_p, "p")), (xc(ix_p), rp2)])
-    col.wire([(xc(xp[0]), rp2), (xc(xp[-1]), rp2)])
+    ends = [xc(i) for i in xp + [ix_p]]
+    col.wire([(min(ends), rp2), (max(ends), rp2)])
     cut = snap((xc(i_k3) + xc(i_y)) / 2)
     cb.mark("X_cut", "Metal1.drawing", (cut - R["M1_b"] / 2, rx - R["M1_a"], cut + R["M1_b"] / 2, rx + R["M1_a"]))
 

@@ -1,0 +1,29 @@
+* ons_sdff_u_1: semidynamic flip-flop (Klass et al. 1999, Fig. 3) with unconditional shutoff: the
+* NAND of ons_sdff_1 replaced by an inverter, S = !CKD. Q_N = !D sampled at the rising CLK edge.
+* Hand-written; sg13_lv devices, 1.2 V, 21 devices. Same devices and sizes as ons_sdff_1 except the
+* pulse generator (MN1/MP1, MN2/MP2, MN3/MP3), sized for a window about one gate delay longer
+* (README.md in ../ons_sdff_1).
+.SUBCKT ons_sdff_u_1 CLK D Q_N VDD VSS
+*.PININFO CLK:I D:I Q_N:O VDD:B VSS:B
+MN1 CKB CLK VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
+MP1 CKB CLK VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
+MN2 CKD CKB VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP2 CKD CKB VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MN3 S CKD VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MP3 S CKD VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MPPRE X CLK VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
+MNEVD X D n1 VSS sg13_lv_nmos m=1 w=1.20u l=130.00n ng=1
+MNEVC n1 CLK n2 VSS sg13_lv_nmos m=1 w=1.20u l=130.00n ng=1
+MNEVS n2 S VSS VSS sg13_lv_nmos m=1 w=1.20u l=130.00n ng=1
+MNK3 XB X VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MPK3 XB X VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MNK4 X XB VSS VSS sg13_lv_nmos m=1 w=300.00n l=500.00n ng=1
+MPK4 X XB VDD VDD sg13_lv_pmos m=1 w=300.00n l=500.00n ng=1
+MPY Y X VDD VDD sg13_lv_pmos m=1 w=1.50u l=130.00n ng=1
+MNYX Y X n3 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MNYC n3 CLK VSS VSS sg13_lv_nmos m=1 w=1.20u l=130.00n ng=1
+MNO Q_N Y VSS VSS sg13_lv_nmos m=1 w=1.20u l=130.00n ng=1
+MPO Q_N Y VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MNFB Y Q_N VSS VSS sg13_lv_nmos m=1 w=300.00n l=500.00n ng=1
+MPFB Y Q_N VDD VDD sg13_lv_pmos m=1 w=300.00n l=300.00n ng=1
+.ENDS

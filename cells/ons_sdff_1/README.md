@@ -1,0 +1,133 @@
+# ons_sdff_1 and ons_sdff_u_1: the semidynamic flip-flop
+
+Design notes for both cells (this folder and `../ons_sdff_u_1/`). The circuit is the
+semidynamic flip-flop (SDFF) of Klass et al., JSSC 1999 (`../../../shared/seeds/000_2e6e8f43c29e0d78.txt`,
+Fig. 3 and section III), positive-edge, output Q_N = !D. The hold-time view is that of the
+handbook excerpt `../../../shared/seeds/004_78696a736b4d2ac3.txt` (for SDFF the hold time is set by
+the timing of the shutoff device). Read them there; nothing is restated here beyond what a
+sizing choice needs.
+
+| cell | shutoff node S | devices |
+|---|---|---|
+| `ons_sdff_1` | NAND(CKD, X): MN3A, MN3B, MP3A, MP3B (conditional shutoff, the paper's Fig. 3) | 23 |
+| `ons_sdff_u_1` | !CKD: MN3, MP3 (unconditional shutoff, the comparison of the paper's Fig. 4(c)/(d)) | 21 |
+
+Topology, device names and nets are fixed (the layout is drawn to them): see the header of
+`ons_sdff_1.cdl`. Everything is sg13_lv, 1.2 V, one finger; W 0.30-1.20 um (NMOS) and
+0.30-1.50 um (PMOS); L 0.13 um except the four weak devices (L at most 0.50 um).
+`tests/test_seqsim.py` checks all of this on the CDL, with planted CDLs just past each limit.
+
+## Sizing (ons_sdff_1)
+
+Sized on the schematic (the hand CDL, M lines as X lines), ngspice 45, the kit's models.
+Criteria, in this order: correct at typ and slow (and fast, informally); the precharge beats the
+keeper and the second stage beats the latch's feedback; the pulse path skewed as the paper
+says; clk->Q_N as short as the limits allow; Q_N never glitches.
+
+| device | W (um) | L (um) | why |
+|---|---|---|---|
+| MN1 / MP1 (INV1, CLK->CKB) | 0.80 / 0.30 | 0.13 | skewed for CKB falling (the CLK rising edge that opens the window must close it soon); the rising reset edge has the whole low phase |
+| MN2 / MP2 (INV2, CKB->CKD) | 0.30 / 1.20 | 0.13 | skewed for CKD rising, same reason |
+| MN3A / MN3B (NAND pull-down) | 0.80 / 0.50 | 0.13 | skewed for S falling, the shutoff edge. MN3A (gate CKD) is wide at no cost; MN3B's gate is on X, so it is held to 0.50: the paper's "small speed penalty for increased loading on node X" (section III). 0.30 would buy 3.5 ps clk->Q_N for a 14 ps longer window (below) |
+| MP3A / MP3B (NAND pull-up) | 0.30 / 0.30 | 0.13 | minimum: the S-rising reset edge is slow on purpose, and MP3B loads X |
+| MPPRE | 0.42 | 0.13 | precharges X in the low phase against MNK4 (static fight: X reaches 0.65 VDD typ, 0.73 slow, 0.66 fast with MNK4 fully on, INV3 trips at 0.48 VDD); larger only loads X and couples more of the clock edge into it |
+| MNEVD / MNEVC / MNEVS | 1.20 each | 0.13 | the evaluation stack sets the first third of clk->Q_N: widest allowed. Their gates are on D, CLK and S, not on X |
+| MNK3 / MPK3 (INV3, X->XB) | 0.30 / 0.30 | 0.13 | minimum: every gate on X slows X. Wider (MPK3 0.5-1.0, to switch the keeper sooner) cost 2.6-9 ps |
+| MNK4 / MPK4 (INV4, weak keeper) | 0.30 / 0.30 | 0.50 / 0.50 | as weak as the limits allow: MPK4 fights the stack (the stack still pulls X to 0.03 VDD against it), MNK4 fights MPPRE (above). The keeper costs 11 ps of clk->Q_N fall (without INV4: 129.7 ps) |
+| MPY | 1.50 | 0.13 | the widest PMOS: Y rising is the middle of the slower (D=1) path, "the second stage is heavily skewed" (section VI) |
+| MNYX / MNYC | 0.50 / 1.20 | 0.13 | Y falling (D=0 path); MNYX's gate is on X, so it stays narrow; MNYC (gate CLK) is wide at no cost to X. Both pull Y down against MPFB to 0.05 VDD (static) |
+| MNO / MPO (INV5, drives Q_N) | 1.20 / 1.00 | 0.13 | the output inverter into 10 fF; MNO widest (Q_N falling ends the slower path), MPO 1.0 balances the two edges (1.5: rise 122.8 ps, fall 146.4 ps; 0.8: rise 144.5, fall 138.9) |
+| MNFB / MPFB (INV6, weak feedback) | 0.30 / 0.30 | 0.50 / 0.30 | as weak as useful: MPY holds Y at 0.92 VDD against MNFB, the second stage at 0.05 VDD against MPFB (INV5 trips at 0.475 VDD). Every shorter L was slower (the fight costs more than the gate area on Q_N); MPFB at L 0.3 is the best of 0.13-0.5 for the worse edge. INV6 still costs 24-33 ps (without it: fall 117.6, rise 101.5 ps) |
+
+Total width: NMOS 9.8 um, PMOS 5.9 um (ons_sdff_u_1: 8.9 / 5.7). Clock pin load: the gates of
+MN1, MP1, MPPRE, MNEVC, MNYC (3.9 um), about twice the kit's sg13g2_dfrbp_1 clock inverter
+(1.86 um): MNEVC and MNYC are wide for speed. D drives MNEVD alone (1.2 um).
+
+The search: coordinate descent and seeded random steps over the widths on clk->Q_N (typ,
+10 fF, worse edge), scripts in `build/sdff_design/` (scratch, not committed). A last pass of
+single moves from the table (MPPRE 0.35/0.5, MPY 1.3, MNYX 0.4/0.6, MNYC 1.0, MNO 1.0, MPO
+0.8/1.2/1.5, each of the stack 1.0, MN3A 0.6/1.0, MN3B 0.3/0.7, MP2 1.0/1.5, MN1 0.6/1.0) made
+the worse edge at best 0.4 % shorter (MPPRE 0.35, less precharge margin), except MN3B 0.3
+(2.5 %, traded above for the window).
+
+## The pulse path: skew and window (ons_sdff_1 against ons_sdff_u_1)
+
+The window is the time from CLK rising to S falling (the shutoff transistor MNEVS turning off);
+for SDFF it sets the hold time (seed 004). Measured on the schematic from CLK 50 % to S 50 %
+with D = 0 (S falls):
+
+| | typ | slow | fast |
+|---|---|---|---|
+| ons_sdff_1 (NAND, strongly skewed) | 67 ps | 106 ps | 47 ps |
+| ons_sdff_u_1 (inverter, balanced) | 84 ps | 132 ps | 58 ps |
+
+INV1, INV2 and the NAND each favour the edge that closes the window (CKB falling, CKD rising, S
+falling): small devices on the other side, so the closing edges see little load. With D = 1 the
+NAND holds S high once X falls (conditional shutoff): S dips to no less than 0.94 VDD (typ),
+0.95 (slow), 0.91 (fast) while X discharges, so the short window does not slow the capture of a 1.
+
+`ons_sdff_u_1` has no such hold: S falls in every cycle, so the window must outlast the
+discharge of X. With the skewed pulse path of `ons_sdff_1` it still captured, but X was cut off
+half-way (clk->Q_N fall 213 ps typ, 351 ps slow: the degradation of the paper's Fig. 4(d)). Its
+pulse path is therefore balanced: MN1/MP1 0.40/0.60, MN2/MP2 0.50/0.50, MN3/MP3 0.30/0.50. X is
+below 0.17 VDD when S crosses 50 % at every corner (0.13 typ, 0.12 slow, 0.17 fast). The window
+is 17 ps (typ) longer, about one gate delay: the paper's claim for conditional shutoff (section
+III). All other devices are sized as in `ons_sdff_1`. Without the NAND's gate on X the
+unconditional cell is a little faster on Q_N falling (133.6 against 141.1 ps typ).
+
+A strongly skewed INV1 switches early on a slow clock: the window closes before the clock has
+turned MNEVC on. `ons_sdff_1` captured correctly for clock transitions (20-80 %) up to 0.6 ns
+(typ), 1.0 ns (slow), 0.4 ns (fast), and failed to capture a 1 beyond; `ons_sdff_u_1` up to 1.2
+ns at every corner (the largest tried). **The Liberty of ons_sdff_1 must limit the CLK
+transition** (0.4 ns covers all three corners; the block's clock transition is 0.15 ns).
+
+## Results (schematic; the layout adds parasitics)
+
+clk->Q_N, bench `onslew/clkq.py` (10 fF, the kit's first delay-table transition on CLK and D,
+50 % to 50 %). The kit's sg13g2_dfrbp_1 clk->Q on the same bench, Magic R+C extracted alone
+(`onslew.extract.extract_top`, RESET_B tied to VDD), and on its schematic:
+
+| corner | ons_sdff_1 rise / fall | ons_sdff_u_1 rise / fall | dfrbp_1 extracted rise / fall | dfrbp_1 schematic rise / fall |
+|---|---|---|---|---|
+| typ_1p20V_25C | 134.2 / 141.1 ps | 137.6 / 133.6 ps | 235.5 / 224.0 ps | 209.3 / 184.8 ps |
+| slow_1p08V_125C | 213.7 / 217.0 ps | 219.0 / 205.6 ps | 368.8 / 358.3 ps | 326.0 / 293.1 ps |
+| fast_1p32V_m40C (informal) | 91.3 / 99.4 ps | 93.6 / 94.0 ps | 155.6 / 151.3 ps | |
+
+Ratio to the kit (ours on schematic, kit extracted), typ: ons_sdff_1 0.570 (rise) / 0.630
+(fall), worse edge against the kit's worse edge 0.599. The target (SPEC `sdff_targets`, 0.65,
+both extracted) leaves the layout 3 % on the fall edge (0.65 / 0.630). The kit's own layout adds
+12.5 % (rise) and 21 % (fall) to its schematic on this bench; as much on ours would put the fall
+edge of ons_sdff_1 at 0.71-0.76 of the kit's. **The target is likely missed after extraction**
+unless the layout keeps X, Y and Q_N short; the measured ratio of the extracted cells is what
+`onslew.seqcmp` reports.
+
+Q_N never glitches: in every cycle where the model holds Q_N, Q_N stayed within 1.5 % of VDD of
+its rail (seqsim margin 0.485-0.495 VDD, all corners, both cells). The one place the circuit
+pulls the wrong way is Y at the edge of a 1 after a 1 (MNYX-MNYC until X falls): Y dips to 0.69
+VDD typ, 0.85 slow, 0.67 fast (ons_sdff_u_1: 0.72, 0.78, 0.70) against INV5's trip at 0.475 VDD,
+and for about 50 ps, which 10 fF on Q_N rides out. D rising while the clock is high after a 0
+was taken (after the window) shares X's charge with n1/n2: X dips to 0.71 VDD at worst (slow),
+the keeper restores it. The bench's glitch check was proved on a clock-to-Q_N coupling
+capacitor: 20 fF kept a margin of 0.06 VDD at typ, 30 fF glitched on every edge and still
+sampled right.
+
+## The benches
+
+- `onslew/seqsim.py`: 14 clock cycles (0->1, 1->0, 1 after 1, 0 after 0, D changing at the
+  falling edge, in the low phase, and while the clock is high after the window), Q_N sampled
+  before each next edge against the Verilog model in Icarus, and the 50 % crossings of Q_N over
+  the whole run counted against the model's changes (an extra one is a glitch, reported with
+  its time). About 3.5 s per run.
+- `onslew/clkq.py`: clk->output, rise and fall, on any netlist (our CDL, our extraction, a kit
+  cell extracted alone), pins by name.
+- Both add `.option chgtol=1e-16` and end the transient with `stop when` before ngspice's final
+  step: with 2 ps maximum step, ngspice 45 aborted with "Timestep too small" on a quiet stretch
+  of the SDFF schematic (at a clock corner, 8 of 8 time-shifted copies) and at tstop on the
+  kit's extracted flip-flop (the step history decides). 1 ps maximum step also cured the first,
+  at twice the run time.
+
+## The Verilog models
+
+`ons_sdff_1.v`, `../ons_sdff_u_1/ons_sdff_u_1.v`: a reg set to ~D at posedge CLK, x until the
+first edge, a zero-delay `specify` path (posedge CLK => (Q_N -: D)) that the next issue fills
+from our Liberty. No reset, no notifier. Icarus -g2005 and -g2012.
