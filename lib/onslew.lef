@@ -174,22 +174,22 @@ MACRO ons_sdff_1
       RECT 1.765 4.280 1.925 4.820 ;
       RECT 1.925 1.840 3.310 2.000 ;
       RECT 2.265 2.520 6.785 2.680 ;
-      RECT 2.275 3.820 2.435 4.540 ;
-      RECT 2.435 3.820 3.310 3.980 ;
-      RECT 2.480 2.180 7.265 2.340 ;
+      RECT 2.275 3.440 3.310 3.600 ;
+      RECT 2.275 3.600 2.435 4.540 ;
+      RECT 2.480 2.860 5.765 3.020 ;
       RECT 2.815 0.220 2.975 0.760 ;
       RECT 2.815 4.280 2.975 4.820 ;
       RECT 3.950 1.840 3.975 2.000 ;
       RECT 4.185 1.840 4.210 2.000 ;
-      RECT 4.390 0.500 4.550 2.180 ;
-      RECT 4.390 2.860 5.765 3.020 ;
+      RECT 4.390 0.500 4.550 2.340 ;
       RECT 4.390 3.020 4.550 4.540 ;
+      RECT 4.550 2.180 7.265 2.340 ;
       RECT 4.810 1.840 5.970 2.000 ;
-      RECT 4.810 3.820 5.810 3.980 ;
+      RECT 4.810 3.440 5.810 3.600 ;
       RECT 5.300 0.220 5.460 0.760 ;
       RECT 5.300 4.280 5.460 4.820 ;
       RECT 5.810 0.500 5.970 1.840 ;
-      RECT 5.810 3.820 5.970 4.540 ;
+      RECT 5.810 3.440 5.970 4.540 ;
       RECT 6.320 0.220 6.480 1.440 ;
       RECT 6.320 3.260 6.480 4.820 ;
       RECT 7.445 0.500 7.605 4.540 ;
@@ -262,8 +262,8 @@ MACRO ons_sdff_u_1
       RECT 1.255 3.640 1.415 4.240 ;
       RECT 1.765 0.500 1.925 1.840 ;
       RECT 1.765 1.840 2.800 2.000 ;
-      RECT 1.765 3.740 1.925 4.340 ;
-      RECT 1.925 3.740 2.800 3.900 ;
+      RECT 1.765 3.440 1.925 4.340 ;
+      RECT 1.925 3.440 2.800 3.600 ;
       RECT 2.265 2.520 6.305 2.680 ;
       RECT 2.305 0.220 2.465 0.760 ;
       RECT 2.305 4.280 2.465 4.820 ;
@@ -274,11 +274,11 @@ MACRO ons_sdff_u_1
       RECT 3.910 3.020 4.070 4.540 ;
       RECT 4.070 2.180 6.785 2.340 ;
       RECT 4.330 1.840 5.490 2.000 ;
-      RECT 4.330 3.740 5.330 3.900 ;
+      RECT 4.330 3.440 5.330 3.600 ;
       RECT 4.820 0.220 4.980 0.760 ;
       RECT 4.820 4.280 4.980 4.820 ;
       RECT 5.330 0.500 5.490 1.840 ;
-      RECT 5.330 3.740 5.490 4.540 ;
+      RECT 5.330 3.440 5.490 4.540 ;
       RECT 5.840 0.220 6.000 1.440 ;
       RECT 5.840 3.260 6.000 4.820 ;
       RECT 6.965 0.500 7.125 4.540 ;

@@ -310,7 +310,7 @@ def check(cell, gds):
     rep.start("EXTRACT", "Magic R+C")
     spice = None
     try:
-        spice = extract(wgds, cell, top=top, name=name)
+        spice = extract(wgds, cell, top=top, name=name, row=[n or cell for n in row_for(cell)])
         rep.verdict("EXTRACT", True, str(spice))
     except (RuntimeError, OSError) as e:
         rep.verdict("EXTRACT", False, f"error: {e}")

@@ -46,15 +46,21 @@ def flatten_gds(gds, top, out):
     return out
 
 
-def extract(gds, cell, top=None, name=None):
+def extract(gds, cell, top=None, name=None, row=None):
     """Extract `top` (default '<cell>_taps') of gds; returns the path of a SPICE file holding
     `.subckt <cell> <CDL pins>` around the extracted netlist.
 
     The extraction must hold as many devices of each model as the cell's hand CDL (the taps
     around it hold none): a poly that runs into an Activ without crossing it makes a sliver
-    transistor (l of a few nm) that the kit's LVS lets through, and that ngspice cannot run."""
+    transistor (l of a few nm) that the kit's LVS lets through, and that ngspice cannot run.
+    row: the cells of the extracted row when it holds more than taps and the cell (the
+    checker's row for a cell without devices); their devices are counted too."""
     out = extract_top(gds, top or f"{cell}_taps", pins(cell), subckt=cell, name=name or cell)
-    want, got = device_counts(cdl_path(cell), r"^M"), device_counts(out, r"^X")
+    want = {}
+    for c in row or [cell]:
+        for k, v in device_counts(cdl_path(c), r"^M").items():
+            want[k] = want.get(k, 0) + v
+    got = device_counts(out, r"^X")
     if want != got:
         raise ToolError(f"extracted {cell} holds the devices {got}, its hand CDL {want}: a device "
                         f"the schematic does not have (a poly running into an Activ?), or one "

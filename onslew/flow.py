@@ -235,6 +235,16 @@ def main():
         return True, "lib/: " + ", ".join(p.name for p in paths.values()) + ", onslew.v, REPORT.md"
     step("characterise, Liberty, Verilog")(_lib)()
 
+    def _seqcmp():
+        from . import report, seqcmp
+        docs = [seqcmp.measure(c) for c in seqcmp.cells()]
+        seqcmp.write(docs)
+        report.write()
+        return True, "lib/sequential.yaml, REPORT.md: " + "; ".join(
+            f"{d['cell']} clk->out {max(seqcmp.ratios(d, next(iter(CORNERS))).values()):.3f} of {d['kit']}"
+            for d in docs)
+    step("sequential cells vs the kit")(_seqcmp)()
+
     def _lef():
         from . import lef
         p = lef.write(built=built)

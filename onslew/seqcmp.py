@@ -11,6 +11,7 @@ on the output, our Q_N against the kit cell's `compare_with.output` with its oth
 as `compare_with.ties` say. Ours is extracted between two tap cells (onslew.extract.extract),
 the kit cell alone (it holds its own ties; onslew.extract.extract_top), pins of the kit's CDL.
 """
+import re
 import sys
 from pathlib import Path
 
@@ -106,6 +107,28 @@ def verdicts(doc):
              doc["area_um2"]["ours"] <= t["area_um2_max"])]
 
 
+UNMET = ROOT / "UNMET.md"
+FIGURE_KEY = {0: "clk->", 1: "area"}      # the word an UNMET.md row names each verdict by
+
+
+def unmet_problems(docs, text):
+    """What UNMET.md (text) gets wrong about the verdicts of docs: a missed target with no row
+    (a row names the cell in backquotes and the figure's key word, and holds the measured value
+    as committed), or a row for a target that is met."""
+    rows = [l for l in text.splitlines() if l.startswith("|")]
+    out = []
+    for cell, d in docs.items():
+        for k, (fig, target, got, met) in enumerate(verdicts(d)):
+            mine = [r for r in rows if f"`{cell}`" in r and FIGURE_KEY[k] in r]
+            if not met and not mine:
+                out.append(f"{cell}: {fig} misses {target} ({got}) and UNMET.md has no row for it")
+            elif not met and not any(re.search(rf"(?<![\d.]){re.escape(str(got))}(?!\d)", r) for r in mine):
+                out.append(f"{cell}: {fig}: the UNMET.md row does not give the measured {got}")
+            elif met and mine:
+                out.append(f"{cell}: {fig} is met ({got} against {target}) but UNMET.md still lists it")
+    return out
+
+
 def write(docs, path=None):
     path = Path(path or SEQ_FILE)
     head = ("# Written by `python3 -m onslew.seqcmp` (simulates): our sequential cells and their\n"
@@ -148,7 +171,7 @@ def render(docs):
     lines = []
     for cell, d in docs.items():
         out = desc(cell)["output"]
-        lines += [f"# {cell} beside the kit's {d['kit']}", "",
+        lines += [f"# {cell} and the kit's {d['kit']}: clock to output after extraction", "",
                   f"Both extracted by the same Magic R+C flow ({cell} between two tap cells, "
                   f"{d['kit']} alone), the same bench (`onslew/clkq.py`): the kit's first "
                   f"delay-table input transition on CLK and D, {d['load_pf'] * 1000:g} fF on the "

@@ -43,7 +43,7 @@ PERIOD_NS = 1.0     # clock period, high for half of it. The SDFF's clk->Q_N is 
                     # settled well before the next edge, and a run of 14 cycles stays short.
 EDGE_NS = 0.05      # 0-100 % ramp of clock and data (as funcsim's inputs): a sharp clock, about
                     # 0.03 ns 20-80 %, near the kit's first table transition. Pulsed registers need
-                    # sharp clock edges (cells/ons_sdff_1/README.md gives the limit).
+                    # sharp clock edges (the design notes of the SDFF cells give the limit).
 SAMPLE_NS = 0.05    # the output is sampled this long before the next rising edge
 LATE_NS = 0.25      # a "high" data change comes this long after a rising edge: after the
                     # register's hold window (the SDFF shuts its input off < 0.15 ns after the

@@ -1,13 +1,14 @@
-"""The SDFF cells on their hand CDL (schematic; the extraction comes with the layout):
+"""The sequential cells on their hand CDL (schematic; their extractions are simulated by
+tests/test_cells.py, their planted faults declared in cell.yaml are tested there too):
 
-  - the CDL has the fixed topology and the row's device limits (planted CDLs just past each);
   - the Verilog models compile under Icarus (-g2005, -g2012) and are x until the first edge;
-  - onslew.seqsim: both cells pass at every corner of onslew.spice.CORNERS; planted faults fail:
-    a damaged model (Q_N = D), the keeper MNK4 with the W and L of MPPRE, D and CLK swapped, and
-    a netlist whose Q_N glitches but ends right (caught by the glitch check, not by sampling);
+  - onslew.seqsim: every sequential cell passes at every corner of onslew.spice.CORNERS; planted
+    faults fail: a damaged model (the output not inverted), clock and data swapped, and a
+    netlist whose output glitches but ends right (caught by the glitch check, not by sampling);
     the glitch check itself on waveforms just inside and just past 50 %;
-  - onslew.clkq.clk_to_q against a deck of its own (no shared code) on the kit's sg13g2_dfrbp_1
-    schematic, and against the kit's Liberty; planted: a factor 2, swapped edges, 1 % past.
+  - onslew.clkq.clk_to_q against a deck of its own (no shared code) on the schematic of the kit
+    flip-flop the cells are compared with, and against the kit's Liberty; planted: a factor 2,
+    swapped edges, 1 % past.
 """
 import re
 import subprocess
@@ -15,21 +16,27 @@ import subprocess
 import pytest
 
 from onslew import BUILD
-from onslew.cells import desc
+from onslew.cells import desc, of_kind
 from onslew.clkq import clk_to_q
-from onslew.damage import cdl_like
 from onslew.drc import ToolError
 from onslew.funcsim import FuncSimFailure
 from onslew.kit import kit_path, tool
-from onslew.netlist import cdl_path, cdl_to_spice, pininfo
+from onslew.netlist import cdl_path, cdl_to_spice
 from onslew.report import KIT_SPICE, subckt_pins
 from onslew.seqsim import (LATE_NS, PATTERN, PERIOD_NS, data_events, edges, glitch_check,
                            sample_times, seqsim)
 from onslew.spice import CORNERS, meas, ngspice
 
-CELLS = ["ons_sdff_1", "ons_sdff_u_1"]
-TYP = "typ_1p20V_25C"
-KIT_FF = "sg13g2_dfrbp_1"
+CELLS = of_kind("sequential")
+TYP = next(iter(CORNERS))
+ONE = CELLS[0]                          # the cell the single-cell cases use
+KIT = desc(ONE)["compare_with"]         # the kit flip-flop it is compared with
+KIT_FF = KIT["cell"]
+
+
+def roles(cell):
+    d = desc(cell)
+    return d["clock"], d["data"], d["output"]
 
 
 def work(name):
@@ -44,122 +51,15 @@ def schematic():
     return {c: cdl_to_spice(cdl_path(c), work("sch") / f"{c}.spice") for c in CELLS}
 
 
-# ---------------------------------------------------------------- the hand CDL
-NETS = {"CLK", "D", "Q_N", "VDD", "VSS", "CKB", "CKD", "S", "X", "XB", "Y", "n1", "n2", "n3", "ns"}
-COMMON = {  # device: (drain, gate, source, type), both cells
-    "MN1": ("CKB", "CLK", "VSS", "n"), "MP1": ("CKB", "CLK", "VDD", "p"),
-    "MN2": ("CKD", "CKB", "VSS", "n"), "MP2": ("CKD", "CKB", "VDD", "p"),
-    "MPPRE": ("X", "CLK", "VDD", "p"),
-    "MNEVD": ("X", "D", "n1", "n"), "MNEVC": ("n1", "CLK", "n2", "n"), "MNEVS": ("n2", "S", "VSS", "n"),
-    "MNK3": ("XB", "X", "VSS", "n"), "MPK3": ("XB", "X", "VDD", "p"),
-    "MNK4": ("X", "XB", "VSS", "n"), "MPK4": ("X", "XB", "VDD", "p"),
-    "MPY": ("Y", "X", "VDD", "p"), "MNYX": ("Y", "X", "n3", "n"), "MNYC": ("n3", "CLK", "VSS", "n"),
-    "MNO": ("Q_N", "Y", "VSS", "n"), "MPO": ("Q_N", "Y", "VDD", "p"),
-    "MNFB": ("Y", "Q_N", "VSS", "n"), "MPFB": ("Y", "Q_N", "VDD", "p"),
-}
-SHUTOFF = {
-    "ons_sdff_1": {"MN3A": ("S", "CKD", "ns", "n"), "MN3B": ("ns", "X", "VSS", "n"),
-                   "MP3A": ("S", "CKD", "VDD", "p"), "MP3B": ("S", "X", "VDD", "p")},
-    "ons_sdff_u_1": {"MN3": ("S", "CKD", "VSS", "n"), "MP3": ("S", "CKD", "VDD", "p")},
-}
-WEAK = {"MNK4", "MPK4", "MNFB", "MPFB"}      # the only devices that may have a longer L
-W_RANGE = {"n": (0.30, 1.20), "p": (0.30, 1.50)}
-L_MIN, L_WEAK_MAX = 0.13, 0.50
-
-
-def _um(v):
-    m = re.fullmatch(r"([0-9.]+)([nu]?)", v)
-    if not m:
-        raise ValueError(f"not a length: {v}")
-    return float(m.group(1)) * {"n": 1e-3, "u": 1.0, "": 1e6}[m.group(2)]
-
-
-def cdl_errors(text, cell):
-    """What in a CDL text breaks the fixed topology of `cell` or the row's device limits."""
-    err = []
-    if f".SUBCKT {cell} CLK D Q_N VDD VSS" not in text:
-        err.append("pins: want .SUBCKT <cell> CLK D Q_N VDD VSS")
-    if "*.PININFO CLK:I D:I Q_N:O VDD:B VSS:B" not in text:
-        err.append("*.PININFO")
-    want = dict(COMMON, **SHUTOFF[cell])
-    seen = {}
-    for line in text.splitlines():
-        t = line.split()
-        if not t or not t[0].startswith("M"):
-            continue
-        name, (dr, g, s, b), model = t[0], t[1:5], t[5]
-        kv = dict(x.split("=", 1) for x in t[6:])
-        seen[name] = (dr, g, s)
-        if name not in want:
-            err.append(f"{name}: not a device of {cell}")
-            continue
-        wd, wg, ws, typ = want[name]
-        if (dr, g, s) != (wd, wg, ws):
-            err.append(f"{name}: connects {dr} {g} {s}, want {wd} {wg} {ws}")
-        if model != f"sg13_lv_{typ}mos" or b != ("VSS" if typ == "n" else "VDD"):
-            err.append(f"{name}: model {model} bulk {b}")
-        if kv.get("m") != "1" or kv.get("ng") != "1":
-            err.append(f"{name}: m={kv.get('m')} ng={kv.get('ng')} (one finger)")
-        w, l = _um(kv["w"]), _um(kv["l"])
-        lo, hi = W_RANGE[typ]
-        if not lo - 1e-9 <= w <= hi + 1e-9:
-            err.append(f"{name}: W {w} um outside {lo}-{hi}")
-        lmax = L_WEAK_MAX if name in WEAK else L_MIN
-        if not L_MIN - 1e-9 <= l <= lmax + 1e-9:
-            err.append(f"{name}: L {l} um outside {L_MIN}-{lmax}")
-    for n in want:
-        if n not in seen:
-            err.append(f"{n}: missing")
-    nets = {x for v in seen.values() for x in v}
-    if nets - NETS:
-        err.append(f"nets not in the fixed list: {sorted(nets - NETS)}")
-    return err
-
-
-@pytest.mark.parametrize("cell", CELLS)
-def test_cdl_topology_and_limits(cell):
-    text = cdl_path(cell).read_text()
-    assert cdl_errors(text, cell) == []
-    assert len([l for l in text.splitlines() if l.startswith("M")]) == {"ons_sdff_1": 23, "ons_sdff_u_1": 21}[cell]
-    assert pininfo(cell) == {"CLK": "I", "D": "I", "Q_N": "O", "VDD": "B", "VSS": "B"}
-    d = desc(cell)
-    assert (d["clock"], d["data"], d["output"], d["inverted"]) == ("CLK", "D", "Q_N", True)
-
-
-PLANTED_CDL = [  # (old, new, what the check must say): each just past a limit
-    ("MNEVD X D n1 VSS sg13_lv_nmos m=1 w=1.20u", "MNEVD X D n1 VSS sg13_lv_nmos m=1 w=1.21u", "MNEVD: W"),
-    ("MPY Y X VDD VDD sg13_lv_pmos m=1 w=1.50u", "MPY Y X VDD VDD sg13_lv_pmos m=1 w=1.51u", "MPY: W"),
-    ("MNK3 XB X VSS VSS sg13_lv_nmos m=1 w=300.00n", "MNK3 XB X VSS VSS sg13_lv_nmos m=1 w=290.00n", "MNK3: W"),
-    ("MNK4 X XB VSS VSS sg13_lv_nmos m=1 w=300.00n l=500.00n", "MNK4 X XB VSS VSS sg13_lv_nmos m=1 w=300.00n l=510.00n", "MNK4: L"),
-    ("MPPRE X CLK VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n", "MPPRE X CLK VDD VDD sg13_lv_pmos m=1 w=420.00n l=140.00n", "MPPRE: L"),
-    ("MNO Q_N Y VSS VSS sg13_lv_nmos m=1 w=1.20u l=130.00n ng=1", "MNO Q_N Y VSS VSS sg13_lv_nmos m=1 w=1.20u l=130.00n ng=2", "MNO: m=1 ng=2"),
-    ("MNYX Y X n3 VSS", "MNYX Y CLK n3 VSS", "MNYX: connects"),
-    ("MNYC n3 CLK VSS VSS", "MNYC n4 CLK VSS VSS", "MNYC: connects"),
-]
-
-
-@pytest.mark.parametrize("old,new,what", PLANTED_CDL)
-def test_cdl_check_catches_planted(old, new, what):
-    text = cdl_path("ons_sdff_1").read_text()
-    assert old in text
-    err = cdl_errors(text.replace(old, new), "ons_sdff_1")
-    assert any(e.startswith(what) for e in err), err
-
-
-def test_cdl_check_catches_a_missing_device():
-    text = cdl_path("ons_sdff_u_1").read_text()
-    line = next(l for l in text.splitlines() if l.startswith("MP3 "))
-    assert "MP3: missing" in cdl_errors(text.replace(line + "\n", ""), "ons_sdff_u_1")
-
-
 # ---------------------------------------------------------------- the Verilog models
-def _icarus(model, gen, d):
+def _icarus(model, gen, d, cell):
+    c, dp, q = roles(cell)
     tb = d / "tb.v"
-    tb.write_text("`timescale 1ns/1ps\nmodule tb; reg CLK, D; wire Q_N;\n"
-                  f"  {model.stem} dut (.CLK(CLK), .D(D), .Q_N(Q_N));\n"
-                  "  initial begin CLK = 0; D = 1; #1 $display(\"A %b\", Q_N);\n"
-                  "    #1 CLK = 1; #1 $display(\"B %b\", Q_N); D = 0; #1 $display(\"C %b\", Q_N);\n"
-                  "    CLK = 0; #1 CLK = 1; #1 $display(\"E %b\", Q_N); $finish; end\nendmodule\n")
+    tb.write_text("`timescale 1ns/1ps\nmodule tb; reg CLK, D; wire Q;\n"
+                  f"  {model.stem} dut (.{c}(CLK), .{dp}(D), .{q}(Q));\n"
+                  "  initial begin CLK = 0; D = 1; #1 $display(\"A %b\", Q);\n"
+                  "    #1 CLK = 1; #1 $display(\"B %b\", Q); D = 0; #1 $display(\"C %b\", Q);\n"
+                  "    CLK = 0; #1 CLK = 1; #1 $display(\"E %b\", Q); $finish; end\nendmodule\n")
     out = d / f"tb{gen}.vvp"
     p = subprocess.run([tool("iverilog"), f"-g{gen}", "-o", str(out), str(tb), str(model)],
                        capture_output=True, text=True)
@@ -168,9 +68,10 @@ def _icarus(model, gen, d):
     return dict(re.findall(r"^([ABCE]) (\S+)$", p.stdout, re.M))
 
 
-def model_errors(seen):
-    """x before the first edge, !D after each edge, held between edges."""
-    want = {"A": "x", "B": "0", "C": "0", "E": "1"}
+def model_errors(seen, cell):
+    """x before the first edge, D (or !D for an inverted output) after each edge, held between."""
+    inv = desc(cell)["inverted"]
+    want = {"A": "x", "B": "01"[not inv], "C": "01"[not inv], "E": "01"[inv]}
     return [f"{k}: {seen.get(k)} want {v}" for k, v in want.items() if seen.get(k) != v]
 
 
@@ -178,16 +79,17 @@ def model_errors(seen):
 @pytest.mark.parametrize("gen", ["2005", "2012"])
 def test_verilog_model(cell, gen):
     model = cdl_path(cell).with_suffix(".v")
-    assert f"module {cell} (CLK, D, Q_N);" in model.read_text()
-    assert model_errors(_icarus(model, gen, work(f"v_{cell}_{gen}"))) == []
+    assert re.search(rf"module {cell}\s*\(", model.read_text())
+    assert model_errors(_icarus(model, gen, work(f"v_{cell}_{gen}"), cell), cell) == []
 
 
 def test_model_check_catches_a_known_start():
     d = work("v_init0")
-    text = cdl_path("ons_sdff_1").with_suffix(".v").read_text()
-    bad = d / "ons_sdff_1.v"
+    text = cdl_path(ONE).with_suffix(".v").read_text()
+    assert "initial iqn = 1'bx;" in text
+    bad = d / f"{ONE}.v"
     bad.write_text(text.replace("initial iqn = 1'bx;", "initial iqn = 1'b0;"))
-    assert model_errors(_icarus(bad, "2005", d)) == ["A: 0 want x"]
+    assert model_errors(_icarus(bad, "2005", d, ONE), ONE) == ["A: 0 want x"]
 
 
 # ---------------------------------------------------------------- the bench
@@ -219,13 +121,14 @@ def test_sdff_passes(schematic, cell, corner):
     assert r.crossings == r.expected_crossings >= sum(a != b for a, b in zip(vals, vals[1:]))
     assert r.margin > 0.4, r.margin          # Q_N never strays far from its rail while it holds
     vdd = CORNERS[corner]["vdd"]
+    out, inv = roles(cell)[2], desc(cell)["inverted"]
     for v, (d, _) in zip(r.vectors, PATTERN):
-        assert abs(v.volts["Q_N"] - vdd * (1 - d)) < 0.02 * vdd
+        assert abs(v.volts[out] - vdd * (1 - d if inv else d)) < 0.02 * vdd
     r.raise_if_failed()
 
 
 def test_damaged_model_fails(schematic):
-    cell = "ons_sdff_1"
+    cell = ONE
     bad = work("model") / f"{cell}.v"
     text = cdl_path(cell).with_suffix(".v").read_text()
     assert "iqn <= ~D;" in text
@@ -238,27 +141,14 @@ def test_damaged_model_fails(schematic):
         r.raise_if_failed()
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_keeper_like_precharge_fails(cell):
-    """MNK4 with MPPRE's W and L: the keeper holds X low against the precharge, so every 0 is
-    read as a 1 after the first 1 (Q_N stuck low)."""
-    d = work(f"keeper_{cell}")
-    bad = cdl_to_spice(cdl_like(cdl_path(cell), d / f"{cell}.cdl", cell, "MNK4", "MPPRE"),
-                       d / f"{cell}.spice")
-    r = seqsim(cell, bad, TYP, name=f"t_keeper_{cell}")
-    assert not r.ok
-    bad_edges = {v.index for v in r.failures() if hasattr(v, "index")}
-    zeros_after_one = {k for k, (v, _) in enumerate(PATTERN) if v == 0 and 1 in [p for p, _ in PATTERN[:k]]}
-    assert bad_edges == zeros_after_one, r.summary()
-
-
 def test_swapped_clock_and_data_fails(schematic):
-    cell = "ons_sdff_1"
+    cell = ONE
+    c, dp, _ = roles(cell)
     text = schematic[cell].read_text()
     lines = []
-    for line in text.splitlines():     # inside the cell: every CLK net is D and every D net CLK
+    for line in text.splitlines():     # inside the cell: every clock net is data and back
         if line.startswith("X"):
-            line = " ".join({"CLK": "D", "D": "CLK"}.get(t, t) for t in line.split())
+            line = " ".join({c: dp, dp: c}.get(t, t) for t in line.split())
         lines.append(line)
     bad = work("swap") / f"{cell}.spice"
     bad.write_text("\n".join(lines) + "\n")
@@ -282,7 +172,8 @@ def test_glitch_caught_by_glitch_check_not_by_sampling(cell):
     text = cdl_path(cell).read_text()
     assert text.count(".ENDS") == 1
     cdl = d / f"{cell}.cdl"
-    cdl.write_text(text.replace(".ENDS", f"CGLITCH CLK Q_N {GLITCH_CAP}\n.ENDS"))
+    c, _, q = roles(cell)
+    cdl.write_text(text.replace(".ENDS", f"CGLITCH {c} {q} {GLITCH_CAP}\n.ENDS"))
     r = seqsim(cell, cdl_to_spice(cdl, d / f"{cell}.spice"), TYP, name=f"t_glitch_{cell}")
     assert all(v.ok for v in r.vectors), r.summary()          # sampling sees nothing
     assert not r.ok and r.glitches and r.crossings > r.expected_crossings
@@ -336,7 +227,10 @@ def own_deck(corner, edge_out):
           f"{4 + ramp}n 0 5n 0 {5 + ramp}n {vdd})"
     dat = f"PWL(0 0 2.5n 0 {2.5 + ramp}n {vdd} 4n {vdd} {4 + ramp}n 0)"
     pins = subckt_pins(kit_path(KIT_SPICE), KIT_FF)
-    net = {"CLK": "c", "D": "d", "Q": "q", "RESET_B": "vdd", "VDD": "vdd", "VSS": "0", "Q_N": "qn"}
+    c, dp, _ = roles(ONE)
+    net = {c: "c", dp: "d", KIT["output"]: "q", "VDD": "vdd", "VSS": "0"}
+    net.update({p: {"VDD": "vdd", "VSS": "0"}[v] for p, v in KIT.get("ties", {}).items()})
+    net.update({p: f"open_{p}" for p in pins if p not in net})
     which = "targ v(q) val={h} rise=1 td=2.9n" if edge_out == "rise" else "targ v(q) val={h} fall=1 td=4.9n"
     trig = "trig v(c) val={h} rise=2" if edge_out == "rise" else "trig v(c) val={h} rise=3"
     h = vdd / 2
@@ -361,8 +255,9 @@ LIB_REL = 0.06      # against the kit's Liberty (its own characterisation wavefo
 @pytest.fixture(scope="module")
 def kit_clkq():
     pins = subckt_pins(kit_path(KIT_SPICE), KIT_FF)
-    return {c: clk_to_q(kit_path(KIT_SPICE), KIT_FF, pins, c, "CLK", "D", "Q",
-                        ties={"RESET_B": "VDD"}, name=f"t_kit_{c}") for c in CORNERS}
+    c, dp, _ = roles(ONE)
+    return {k: clk_to_q(kit_path(KIT_SPICE), KIT_FF, pins, k, c, dp, KIT["output"],
+                        ties=KIT.get("ties"), name=f"t_kit_{k}") for k in CORNERS}
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
@@ -381,8 +276,8 @@ def test_clk_to_q_against_kit_liberty(kit_clkq):
     from onslew import liberty as L
     from onslew.charlib import kit_lib
     for corner, got in kit_clkq.items():
-        timing = [t for t in kit_lib(corner).one("cell", KIT_FF).one("pin", "Q").sub("timing")
-                  if t.attr("related_pin").strip('"') == "CLK"][0]
+        timing = [t for t in kit_lib(corner).one("cell", KIT_FF).one("pin", KIT["output"]).sub("timing")
+                  if t.attr("related_pin").strip('"') == roles(ONE)[0]][0]
         lib = {}
         for e in ("rise", "fall"):
             i1, i2, v = L.table(timing.one(f"cell_{e}"))
@@ -402,17 +297,18 @@ def grows(a, b, factor=1.05):
 def test_clk_to_q_grows_with_load(schematic):
     """Twice the load: both edges slower by more than 5 % (measured at typ: fall 11 %, rise 26 %;
     the fall runs through two inner stages before the output inverter)."""
-    cell = "ons_sdff_1"
+    cell = ONE
     pins = subckt_pins(schematic[cell], cell)
-    a = clk_to_q(schematic[cell], cell, pins, TYP, "CLK", "D", "Q_N", name="t_load10")
-    b = clk_to_q(schematic[cell], cell, pins, TYP, "CLK", "D", "Q_N", load_f=20e-15, name="t_load20")
+    a = clk_to_q(schematic[cell], cell, pins, TYP, *roles(cell), name="t_load10")
+    b = clk_to_q(schematic[cell], cell, pins, TYP, *roles(cell), load_f=20e-15, name="t_load20")
     assert grows(a, b), (a, b)
     assert not grows(a, {"rise": b["rise"], "fall": a["fall"] * 1.049})
 
 
 def test_clk_to_q_refuses_a_register_that_does_not_toggle(schematic):
-    cell = "ons_sdff_1"
+    cell = ONE
     pins = subckt_pins(schematic[cell], cell)
-    # D tied to the clock's place and the clock to D's: nothing is captured at the edges
+    c, dp, q = roles(cell)
+    # the data pin driven as the clock and the clock as the data: nothing is captured
     with pytest.raises(ToolError, match="did not toggle|not at a rail"):
-        clk_to_q(schematic[cell], cell, pins, TYP, "D", "CLK", "Q_N", name="t_notoggle")
+        clk_to_q(schematic[cell], cell, pins, TYP, dp, c, q, name="t_notoggle")

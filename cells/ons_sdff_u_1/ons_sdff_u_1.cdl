@@ -11,7 +11,7 @@ MN2 CKD CKB VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MP2 CKD CKB VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MN3 S CKD VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP3 S CKD VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MPPRE X CLK VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
+MPPRE X CLK VDD VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
 MNEVD X D n1 VSS sg13_lv_nmos m=1 w=1.20u l=130.00n ng=1
 MNEVC n1 CLK n2 VSS sg13_lv_nmos m=1 w=1.20u l=130.00n ng=1
 MNEVS n2 S VSS VSS sg13_lv_nmos m=1 w=1.20u l=130.00n ng=1

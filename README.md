@@ -2,7 +2,10 @@
 
 A standard-cell library and layout labs on the IHP SG13G2 open kit, with a taller row of its own:
 site `ons12t`, 0.48 x 5.04 um (12 Metal1 tracks of 0.42 um). Cells are tapless; `ons_tap` ties
-the wells.
+the wells. The central cells are `ons_sdff_1` and `ons_sdff_u_1`, the semidynamic flip-flop of
+Klass et al. 1999 with conditional and unconditional shutoff (design notes:
+[`cells/ons_sdff_1/README.md`](cells/ons_sdff_1/README.md); beside the kit's `sg13g2_dfrbp_1` in
+[`lib/REPORT.md`](lib/REPORT.md)).
 
 ## Quick start
 
@@ -28,7 +31,9 @@ It runs DRC (between two tap cells), LVS against the cell's hand-written CDL, ex
 simulation against the cell's Verilog model at the typical and slow corners (by the cell's kind:
 every input vector for a combinational cell, the register bench for a sequential one, nothing
 for a physical cell), prints a verdict per step, and exits non-zero on any failure (2 for bad
-input: not a GDS, no such top cell, missing pin labels, not a library cell).
+input: not a GDS, no such top cell, missing pin labels, not a library cell). For a sequential
+cell it also prints clock to output of the layout at each corner (`CLK2Q`, the bench of
+`lib/REPORT.md`) beside the library's own layout's figures.
 
 **Figures not yet met** are kept in one list, [`UNMET.md`](UNMET.md); CI prints it on every run.
 
@@ -39,8 +44,9 @@ input: not a GDS, no such top cell, missing pin labels, not a library cell).
 | `tech/rules.yaml` | the kit's DRC values, routing pitches and layers, written by `tech/make_rules.py` (`make rules`) from the kit; layout code names rules, never numbers |
 | `tech/template.yaml`, `tech/TEMPLATE.md` | the row template: the few choices that are ours, and every figure derived from them |
 | `cells/<cell>/` | one folder per cell, the whole description of it: `layout.py` (gdstk, from the rule table), the hand-written `<cell>.cdl`, the hand-written Verilog model `<cell>.v`, and `cell.yaml` (kind, Liberty entries, kit peer, planted faults; [`cells/README.md`](cells/README.md)) |
+| `onslew/columns.py` | larger cells drawn as columns: slots of gates and contacted nodes over an NMOS and a PMOS row (devices and sizes read from the hand CDL and checked against it), a routing channel between them; the SDFFs use it |
 | `onslew/` | the pipeline: the library (`cells.py`), build, DRC, LVS, extraction, simulation, characterisation, views, block, checks; it names no cell |
-| `lib/` | committed views: LEF, Liberty (`typ_1p20V_25C`, `slow_1p08V_125C`), Verilog, `REPORT.md` |
+| `lib/` | committed views: LEF, Liberty (`typ_1p20V_25C`, `slow_1p08V_125C`), Verilog, `REPORT.md`, and the figures it renders (`calibration.yaml`, `sequential.yaml`) |
 | `flow/` | the routed test block (plain OpenROAD Tcl) |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` files from elsewhere |
 | `build/` | every output (GDS, run folders, logs); never committed |
@@ -73,19 +79,24 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
    `lib/onslew_slow_1p08V_125C.lib` (sequential cells are not characterised yet);
    `lib/onslew.v` (specify delays from the typ Liberty; a sequential cell's hand model, with
    its own specify block, copied as it is); `lib/REPORT.md` (every combinational cell with a
-   `compare_with` beside that kit cell, with its calibration from `lib/calibration.yaml`; a
-   later change adds the sequential cells' sections); `lib/onslew.lef` (every cell; CLASS from
+   `compare_with` beside that kit cell, with its calibration from `lib/calibration.yaml`, then
+   the sequential cells from `lib/sequential.yaml`); `lib/onslew.lef` (every cell; CLASS from
    `lef_class` for physical cells). Views list the cells combinational, tap, fillers, then
    sequential. These are committed: `git diff lib/` after `make` shows what changed. OpenSTA
    reads both Liberty files.
-5. The block (`onslew/block.py`, `flow/block.tcl`): 300 of the chain cell (the combinational
+5. The sequential cells beside their kit flip-flop (`onslew/seqcmp.py`, also `make seqcmp`):
+   each SDFF extracted between taps and `sg13g2_dfrbp_1` extracted alone by the same Magic
+   flow, clock to output on the same bench (`onslew/clkq.py`: the kit's first delay-table
+   transition, 10 fF) at every corner, area, transistor count, against the targets of
+   `../shared/spec/SPEC.yaml` (`sdff_targets`), into `lib/sequential.yaml` and `lib/REPORT.md`.
+6. The block (`onslew/block.py`, `flow/block.tcl`): 300 of the chain cell (the combinational
    cell whose Liberty function is `!A`, the smallest if several) in a chain with the tap cell
    (`tapcell -distance 18`) and the fillers (the Tcl script gets their names from Python),
    placed and routed by plain OpenROAD on the kit's tech LEF and our site, zero detailed-route
    violations; the merged GDS through kit DRC and kit LVS (against a CDL made from the routed
    Verilog and the cells' hand CDL); OpenSTA on the routed block with OpenRCX parasitics,
    checked against a stage-by-stage model from the Liberty tables.
-6. No kit copies: a KLayout XOR on Activ, GatPoly and Metal1 (as drawn, mirrored, rotated)
+7. No kit copies: a KLayout XOR on Activ, GatPoly and Metal1 (as drawn, mirrored, rotated)
    of every cell against every cell of the kit's GDS libraries.
 
 Steps can be run alone: `python3 -m onslew.build | onslew.charlib | onslew.lef | onslew.block |
@@ -99,7 +110,11 @@ extraction -> ngspice -> Liberty, LEF, Verilog -> OpenSTA -> routed block -> blo
 
 - **Extraction**: Magic (R and C: `extresist`, `ext2spice cthresh 0`) of the cell placed between
   two tap cells. Magic counts sidewall capacitance higher than klayout-pex (KIT-FACTS), so
-  figures are on the conservative side.
+  figures are on the conservative side. The extraction must hold exactly the devices of the
+  hand CDL: a poly running into an Activ without crossing it made a sliver transistor (l 20 nm)
+  that the kit's LVS let through and that crashed ngspice (`tests/test_extract.py`). Inner nets
+  a bench needs (the SDFF's `CKD`, `S`, `X`, `Y`) carry a label on Metal1 drawing (8/0), which
+  Magic takes as the net's name and the kit's LVS (pin text 8/25 only) ignores.
 - **Simulation**: ngspice 45 with the kit's `.spiceinit`, one thread per run, 2 ps maximum step;
   typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C.
 - **DRC** runs the kit deck on one thread (`--density_thr=1`): on the routed block the
@@ -132,6 +147,17 @@ fails if it finds one (and shows on a planted file that the scan does fail).
   finding nothing to damage is an error.
 - `tests/test_library.py`: every `cell.yaml` is valid; planted bad ones (unknown kind, missing
   key, a kind's key missing, two taps, no tap, bad damage entries) fail with the file named.
+- `tests/test_seqsim.py`: the sequential cells on their hand CDL at every corner (14 clock
+  cycles: 0->1, 1->0, 1 after 1, 0 after 0, data changing at the falling edge, in the low
+  phase and while the clock is high; the output sampled before each next edge against the
+  Verilog model; no extra 50 % crossing of the output), a damaged model, clock and data swapped,
+  a glitch that only the crossing count sees; `clk_to_q` against a deck of its own on the kit
+  flip-flop's schematic and against the kit's Liberty, each check shown failing on a factor 2,
+  swapped edges and 1 % past its limit.
+- `tests/test_seqcmp.py`: `lib/sequential.yaml` is what the bench gives now (tolerance of
+  SPEC.yaml `gates.committed_liberty_vs_regenerated`, an altered figure 1 % past it either way
+  caught), `lib/REPORT.md` holds it, and `UNMET.md` lists exactly the missed `sdff_targets`
+  with the measured value (a dropped row, a stale value and a row for a met target each fail).
 - `tests/test_drc.py`: the abutment array is DRC clean and holds what its docstring says; a
   cell left out, a row not mirrored, or a long tapless run is caught.
 - Also: a LEF pin moved off its shape, a Liberty delay halved, a kit cell renamed and flipped

@@ -7,7 +7,7 @@ the Verilog model, views, `make check`, XOR, the abutment array) it does from wh
 
 | file | what |
 |---|---|
-| `layout.py` | `build()` returns an `onslew.layout.CellBuilder`: gdstk polygons from the rule table, on the template |
+| `layout.py` | `build()` returns an `onslew.layout.CellBuilder`: gdstk polygons from the rule table, on the template (small cells drawn directly, larger ones with `onslew.columns`, which reads devices and sizes from the hand CDL) |
 | `<cell>.cdl` | the hand-written netlist (`.SUBCKT`, `*.PININFO`, `M` device lines), never derived from the layout |
 | `<cell>.v` | the hand-written Verilog model |
 | `cell.yaml` | the cell's kind and what the steps need beyond the three files above (below) |
@@ -34,7 +34,8 @@ clock: CLK          # the clock pin; the register samples at its rising edge
 data: D             # the data pin
 output: Q_N         # the output pin
 inverted: true      # the output is the complement of the sampled data
-nets: [CKD, S, X, Y]  # inner nets a bench may probe (names in the CDL and on the layout)
+nets: [CKD, S, X, Y]  # inner nets a bench may probe (names in the CDL; on the layout a label on
+                      # Metal1 drawing, CellBuilder.name_net, names them in Magic's extraction)
 ```
 
 **compare_with** (optional): `{cell: <kit cell>, ...}`: the kit cell `lib/REPORT.md` sets beside

@@ -107,3 +107,45 @@ Bench on sg13g2_inv_1 extracted / kit's Liberty over the table (slow_1p08V_125C)
 The device lines of ons_inv_1's hand CDL and of the kit's CDL for sg13g2_inv_1 are identical; the two schematic columns differ by at most 0.00 % at every point (the kit's .spice gives junction areas, the CDL none; the kit's model subcircuit computes them when they are not given).
 
 What the numbers show: through the same bench, ons_inv_1 extracted and sg13g2_inv_1 extracted differ by at most 0.2 % in delay and transition at the table centre (both corners), and the kit's extracted layout is +0.9 % to +1.5 % from its schematic; every netlist is -17.6 % to -4.1 % from the kit's Liberty there. Over the table, the bench on the kit's own extracted layout is within 0.2 % of the kit's Liberty at the fastest input and the largest load, but -17.7 % to +23.0 % at the slowest input. So the delay gap between our Liberty and the kit's grows with the input transition and is the same for the kit's layout as for ours: it lies in how the input is driven (our linear ramp against the kit's characterisation waveform), not in our layout or our extraction. Input capacitance is the exception: ons_inv_1 extracted draws 16.8 % to 18.1 % more input charge than sg13g2_inv_1 extracted through the same bench, a layout difference.
+
+# ons_sdff_1 and the kit's sg13g2_dfrbp_1: clock to output after extraction
+
+Both extracted by the same Magic R+C flow (ons_sdff_1 between two tap cells, sg13g2_dfrbp_1 alone), the same bench (`onslew/clkq.py`): the kit's first delay-table input transition on CLK and D, 10 fF on the output; clock at 50 % to output at 50 %. Ours is Q_N, the kit's Q. Figures from `lib/sequential.yaml` (`python3 -m onslew.seqcmp`).
+
+| corner | edge | ons_sdff_1 clk->Q_N (ns) | sg13g2_dfrbp_1 clk->Q (ns) | ratio |
+|---|---|---|---|---|
+| typ_1p20V_25C | Q_N rise | 0.1376 | 0.2355 | 0.584 |
+| typ_1p20V_25C | Q_N fall | 0.1963 | 0.2240 | 0.876 |
+| slow_1p08V_125C | Q_N rise | 0.2150 | 0.3688 | 0.583 |
+| slow_1p08V_125C | Q_N fall | 0.3076 | 0.3583 | 0.859 |
+
+| | ons_sdff_1 | sg13g2_dfrbp_1 |
+|---|---|---|
+| area (um2) | 50.8032 | 52.6176 |
+| transistors | 23 | 34 |
+
+Targets (`../shared/spec/SPEC.yaml`, `sdff_targets`):
+
+- clk->Q_N / kit clk->Q, typ_1p20V_25C, worse edge: at most 0.65, measured 0.876: **not met** (a row in UNMET.md)
+- area um2: at most 52.6176, measured 50.8032: met
+
+# ons_sdff_u_1 and the kit's sg13g2_dfrbp_1: clock to output after extraction
+
+Both extracted by the same Magic R+C flow (ons_sdff_u_1 between two tap cells, sg13g2_dfrbp_1 alone), the same bench (`onslew/clkq.py`): the kit's first delay-table input transition on CLK and D, 10 fF on the output; clock at 50 % to output at 50 %. Ours is Q_N, the kit's Q. Figures from `lib/sequential.yaml` (`python3 -m onslew.seqcmp`).
+
+| corner | edge | ons_sdff_u_1 clk->Q_N (ns) | sg13g2_dfrbp_1 clk->Q (ns) | ratio |
+|---|---|---|---|---|
+| typ_1p20V_25C | Q_N rise | 0.1419 | 0.2355 | 0.602 |
+| typ_1p20V_25C | Q_N fall | 0.1779 | 0.2240 | 0.794 |
+| slow_1p08V_125C | Q_N rise | 0.2226 | 0.3688 | 0.604 |
+| slow_1p08V_125C | Q_N fall | 0.2777 | 0.3583 | 0.775 |
+
+| | ons_sdff_u_1 | sg13g2_dfrbp_1 |
+|---|---|---|
+| area (um2) | 48.384 | 52.6176 |
+| transistors | 21 | 34 |
+
+Targets (`../shared/spec/SPEC.yaml`, `sdff_targets`):
+
+- clk->Q_N / kit clk->Q, typ_1p20V_25C, worse edge: at most 0.65, measured 0.794: **not met** (a row in UNMET.md)
+- area um2: at most 52.6176, measured 48.384: met

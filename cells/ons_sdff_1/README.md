@@ -30,7 +30,7 @@ says; clk->Q_N as short as the limits allow; Q_N never glitches.
 | MN2 / MP2 (INV2, CKB->CKD) | 0.30 / 1.20 | 0.13 | skewed for CKD rising, same reason |
 | MN3A / MN3B (NAND pull-down) | 0.80 / 0.50 | 0.13 | skewed for S falling, the shutoff edge. MN3A (gate CKD) is wide at no cost; MN3B's gate is on X, so it is held to 0.50: the paper's "small speed penalty for increased loading on node X" (section III). 0.30 would buy 3.5 ps clk->Q_N for a 14 ps longer window (below) |
 | MP3A / MP3B (NAND pull-up) | 0.30 / 0.30 | 0.13 | minimum: the S-rising reset edge is slow on purpose, and MP3B loads X |
-| MPPRE | 0.42 | 0.13 | precharges X in the low phase against MNK4 (static fight: X reaches 0.65 VDD typ, 0.73 slow, 0.66 fast with MNK4 fully on, INV3 trips at 0.48 VDD); larger only loads X and couples more of the clock edge into it |
+| MPPRE | 0.80 | 0.13 | precharges X in the low phase against MNK4 until INV3 flips the keeper. Sized first at 0.42 on the schematic (static fight: X reaches 0.65 VDD typ, 0.73 slow with MNK4 fully on; INV3 trips at 0.48 VDD); but the fight is slow, and on the layout's extraction at the slow corner X was still at 0.57 VDD at the end of a 0.5 ns low phase, so a 0 after a 1 was taken as a 1 (`seqsim`, 5 of 14 cycles wrong). At 0.80 X is back at 0.98 VDD by then; clk->Q_N fall costs 6 ps (0.190 to 0.196 ns, extracted, typ) |
 | MNEVD / MNEVC / MNEVS | 1.20 each | 0.13 | the evaluation stack sets the first third of clk->Q_N: widest allowed. Their gates are on D, CLK and S, not on X |
 | MNK3 / MPK3 (INV3, X->XB) | 0.30 / 0.30 | 0.13 | minimum: every gate on X slows X. Wider (MPK3 0.5-1.0, to switch the keeper sooner) cost 2.6-9 ps |
 | MNK4 / MPK4 (INV4, weak keeper) | 0.30 / 0.30 | 0.50 / 0.50 | as weak as the limits allow: MPK4 fights the stack (the stack still pulls X to 0.03 VDD against it), MNK4 fights MPPRE (above). The keeper costs 11 ps of clk->Q_N fall (without INV4: 129.7 ps) |
@@ -39,7 +39,7 @@ says; clk->Q_N as short as the limits allow; Q_N never glitches.
 | MNO / MPO (INV5, drives Q_N) | 1.20 / 1.00 | 0.13 | the output inverter into 10 fF; MNO widest (Q_N falling ends the slower path), MPO 1.0 balances the two edges (1.5: rise 122.8 ps, fall 146.4 ps; 0.8: rise 144.5, fall 138.9) |
 | MNFB / MPFB (INV6, weak feedback) | 0.30 / 0.30 | 0.50 / 0.30 | as weak as useful: MPY holds Y at 0.92 VDD against MNFB, the second stage at 0.05 VDD against MPFB (INV5 trips at 0.475 VDD). Every shorter L was slower (the fight costs more than the gate area on Q_N); MPFB at L 0.3 is the best of 0.13-0.5 for the worse edge. INV6 still costs 24-33 ps (without it: fall 117.6, rise 101.5 ps) |
 
-Total width: NMOS 9.8 um, PMOS 5.9 um (ons_sdff_u_1: 8.9 / 5.7). Clock pin load: the gates of
+Total width: NMOS 9.8 um, PMOS 6.3 um (ons_sdff_u_1: 8.9 / 6.1). Clock pin load: the gates of
 MN1, MP1, MPPRE, MNEVC, MNYC (3.9 um), about twice the kit's sg13g2_dfrbp_1 clock inverter
 (1.86 um): MNEVC and MNYC are wide for speed. D drives MNEVD alone (1.2 um).
 
@@ -82,6 +82,10 @@ ns at every corner (the largest tried). **The Liberty of ons_sdff_1 must limit t
 transition** (0.4 ns covers all three corners; the block's clock transition is 0.15 ns).
 
 ## Results (schematic; the layout adds parasitics)
+
+Measured with MPPRE at 0.42 um (before the change above). The extracted figures of both cells,
+beside the kit's, are in `../../lib/REPORT.md` (`python3 -m onslew.seqcmp`), and the missed
+ratio target is a row of `../../UNMET.md`.
 
 clk->Q_N, bench `onslew/clkq.py` (10 fF, the kit's first delay-table transition on CLK and D,
 50 % to 50 %). The kit's sg13g2_dfrbp_1 clk->Q on the same bench, Magic R+C extracted alone
