@@ -201,7 +201,7 @@ def schematic_spice(cdl, subckt, out_dir):
     """A SPICE copy of a hand CDL (M lines made X lines, onslew.netlist.cdl_to_spice) in
     out_dir; returns (path, pins of `.SUBCKT subckt`)."""
     from .netlist import cdl_to_spice
-    from .report import subckt_pins
+    from .netlist import subckt_pins
     out = Path(out_dir) / f"{subckt}.spice"
     cdl_to_spice(cdl, out)
     return out, subckt_pins(out, subckt)

@@ -17,12 +17,17 @@ def cdl_path(cell):
 
 
 def pins(cell):
-    """Pin names of the cell's .SUBCKT line, in order."""
-    for line in cdl_path(cell).read_text().splitlines():
+    """Pin names of the cell's .SUBCKT line in its hand CDL, in order."""
+    return subckt_pins(cdl_path(cell), cell)
+
+
+def subckt_pins(path, name):
+    """Pins of `.SUBCKT name ...` in a CDL / SPICE file, in order."""
+    for line in Path(path).read_text().splitlines():
         m = re.match(r"\s*\.SUBCKT\s+(\S+)\s+(.*)", line, re.I)
-        if m and m.group(1) == cell:
+        if m and m.group(1) == name:
             return m.group(2).split()
-    raise ValueError(f"{cdl_path(cell)} has no .SUBCKT {cell}")
+    raise ValueError(f"{path} has no .SUBCKT {name}")
 
 
 def row_cdl(cell, row, top, out, cell_cdl=None):

@@ -36,7 +36,7 @@ from . import ROOT
 from . import liberty as L
 from .charlib import KIT_LIB, lib_path
 from .kit import kit_path
-from .netlist import cdl_to_spice  # noqa: F401 - moved to onslew.netlist; onslew.clkq imports it from here
+from .netlist import cdl_to_spice, subckt_pins
 from .spice import CORNERS
 from .verilog import POINT
 
@@ -154,15 +154,6 @@ def duts(pair):
         "kit_sch": (f"{k} schematic", "the kit's sg13g2_stdcell.spice subcircuit (junction areas, no wiring)"),
         "ons_sch": (f"{o} schematic", f"{o}'s hand CDL (no junction areas, no wiring)"),
     }
-
-
-def subckt_pins(path, name):
-    """Pins of `.SUBCKT name ...` in a CDL / SPICE file, in order."""
-    for line in Path(path).read_text().splitlines():
-        m = re.match(r"\s*\.SUBCKT\s+(\S+)\s+(.*)", line, re.I)
-        if m and m.group(1) == name:
-            return m.group(2).split()
-    raise ValueError(f"{path} has no .SUBCKT {name}")
 
 
 def device_lines(path, name):

@@ -62,7 +62,7 @@ def measure(cell, corners=tuple(CORNERS)):
     from .build import build
     from .cells import tap
     from .extract import extract, extract_top
-    from .report import subckt_pins
+    from .netlist import subckt_pins
     cw = desc(cell)["compare_with"]
     kit = cw["cell"]
     built = build([tap(), cell])

@@ -31,7 +31,7 @@ from .clkq import OPTIONS, crossings, read_wrdata, tran_lines
 from .drc import ToolError
 from .funcsim import GROUND, POWER, FuncResult, FuncSimFailure, Vector, _level
 from .kit import tool
-from .netlist import pininfo
+from .netlist import pininfo, subckt_pins
 from .runs import run, run_dir
 from .spice import CORNERS, header, ngspice
 
@@ -201,19 +201,11 @@ def roles(cell):
     return pins, clock, data, output, bool(d["inverted"])
 
 
-def _netlist_pins(spice, cell):
-    for line in Path(spice).read_text().splitlines():
-        m = re.match(r"\s*\.subckt\s+(\S+)\s+(.*)", line, re.I)
-        if m and m.group(1) == cell:
-            return m.group(2).split()
-    raise ValueError(f"{spice} has no .subckt {cell}")
-
-
 def spice_run(cell, spice, corner, pins, clock, data, output, pattern, d):
     """Simulate; returns (times ns, output volts, [sampled volts per edge], q before edge 0)."""
     vdd = CORNERS[corner]["vdd"]
     node = {}
-    for p in _netlist_pins(spice, cell):
+    for p in subckt_pins(spice, cell):
         if p == clock:
             node[p] = "clk"
         elif p == data:
@@ -236,7 +228,7 @@ def spice_run(cell, spice, corner, pins, clock, data, output, pattern, d):
              f"Vvdd vdd_net 0 {vdd}",
              f"Vclk clk 0 PWL({_pwl(_pwl_clock(vdd, pattern))})",
              f"Vd d 0 PWL({_pwl(_pwl_data(vdd, pattern))})",
-             f"Xdut {' '.join(node[p] for p in _netlist_pins(spice, cell))} {cell}",
+             f"Xdut {' '.join(node[p] for p in subckt_pins(spice, cell))} {cell}",
              f"Cload q 0 {LOAD_F:g}",
              ".control", "set wr_singlescale", "set wr_vecnames",
              *tran_lines(stop),

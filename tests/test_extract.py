@@ -37,3 +37,37 @@ def test_sliver_device_is_caught(taps_gds):
     bad = _stub(taps_gds[CELL], BUILD / "gds" / "damaged_poly_stub.gds", CELL)
     with pytest.raises(ToolError, match="holds the devices"):
         extract(bad, CELL, name="test_poly_stub")
+
+
+SEQ = [c for c in of_kind("sequential")]
+
+
+def _named(spice):
+    """Net names of an extracted netlist: the node tokens of its device and R/C lines, with
+    Magic's fragment suffixes (.t0, .n1) cut."""
+    names = set()
+    for line in spice.read_text().splitlines():
+        if line[:1] in "XRC" and not line.startswith("Xext"):
+            names |= {t.split(".")[0] for t in line.split()[1:5]}
+    return names
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_inner_nets_are_named_in_the_extraction(spice, cell):
+    from onslew.cells import desc
+    assert set(desc(cell)["nets"]) <= _named(spice[cell]), desc(cell)["nets"]
+
+
+def test_unnamed_inner_net_is_seen(taps_gds):
+    from onslew.cells import desc
+    cell = SEQ[0]
+    lib = gdstk.read_gds(str(taps_gds[cell]))
+    c = {x.name: x for x in lib.cells}[cell]
+    net = desc(cell)["nets"][0]
+    gone = [lb for lb in c.labels if lb.text == net]
+    assert gone
+    for lb in gone:
+        c.remove(lb)
+    bad = BUILD / "gds" / "damaged_unnamed.gds"
+    lib.write_gds(str(bad))
+    assert net not in _named(extract(bad, cell, name="test_unnamed"))

@@ -22,7 +22,8 @@ from onslew.drc import ToolError
 from onslew.funcsim import FuncSimFailure
 from onslew.kit import kit_path, tool
 from onslew.netlist import cdl_path, cdl_to_spice
-from onslew.report import KIT_SPICE, subckt_pins
+from onslew.netlist import subckt_pins
+from onslew.report import KIT_SPICE
 from onslew.seqsim import (LATE_NS, PATTERN, PERIOD_NS, data_events, edges, glitch_check,
                            sample_times, seqsim)
 from onslew.spice import CORNERS, meas, ngspice
