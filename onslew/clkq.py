@@ -27,10 +27,10 @@ so inverting (Q_N) and non-inverting (Q) outputs take the same bench.
 from pathlib import Path
 
 from .drc import ToolError
+from .funcsim import GROUND, POWER
 from .runs import run_dir
 from .spice import CORNERS, TSTEP_MAX, header, ngspice
 
-POWER, GROUND = ("VDD", "VPWR"), ("VSS", "VGND")
 T0_NS = 0.5          # first rising clock edge (the DC operating point settles before it)
 PERIOD_NS = 2.0      # clock period; high for half of it. A flip-flop with clk->Q of a few
                      # hundred ps at the slow corner is settled long before the next edge.
@@ -110,28 +110,7 @@ def clk_to_q(netlist, subckt, pin_order, corner, clock, data, output, ties=None,
     ramp = ramp_ns(slew, conv, "rise")
     if abs(ramp - ramp_ns(slew, conv, "fall")) > 1e-12:
         raise ValueError("rise and fall ramps differ in the kit's conventions; the bench assumes one")
-    ties = dict(ties or {})
-    net = {}
-    for p in pin_order:
-        if p == clock:
-            net[p] = "clk"
-        elif p == data:
-            net[p] = "d"
-        elif p == output:
-            net[p] = "q"
-        elif p in POWER:
-            net[p] = "vdd"
-        elif p in GROUND:
-            net[p] = "0"
-        elif p in ties:
-            if ties[p] not in ("VDD", "VSS"):
-                raise ValueError(f"tie {p} to VDD or VSS, not {ties[p]}")
-            net[p] = "vdd" if ties[p] == "VDD" else "0"
-        else:
-            net[p] = f"open_{p}"
-    for p in (clock, data, output, *ties):
-        if p not in pin_order:
-            raise ValueError(f"{subckt} has no pin {p} (pins {pin_order})")
+    net = register_nodes(pin_order, clock, data, output, "vdd", ties, where=subckt)
     clk, d, edges = stimulus(vdd, ramp)
     stop = edges[-1] + PERIOD_NS - 0.01
     lines = [f"* clk_to_q {subckt} {corner} load={load_f:g} F slew={slew} ns",
@@ -175,6 +154,33 @@ def clk_to_q(netlist, subckt, pin_order, corner, clock, data, output, ties=None,
             raise ToolError(f"{rd}: no {edge} crossing of the output after clock edge {k + 1}")
         res[edge] = xs[0] - ck[k]
     return res
+
+
+def register_nodes(pin_order, clock, data, output, vdd_node, ties=None, open_ok=True, where=""):
+    """{pin: bench node} for a register bench: clock 'clk', data 'd', output 'q', power pins on
+    vdd_node, ground pins on '0', `ties` {pin: 'VDD'|'VSS'} held there; any other pin is left
+    open ('open_<pin>') when open_ok, else an error. Every named pin must exist."""
+    ties = dict(ties or {})
+    for p in (clock, data, output, *ties):
+        if p not in pin_order:
+            raise ValueError(f"{where} has no pin {p} (pins {list(pin_order)})")
+    net = {}
+    for p in pin_order:
+        if p in ties:
+            if ties[p] not in ("VDD", "VSS"):
+                raise ValueError(f"tie {p} to VDD or VSS, not {ties[p]}")
+            net[p] = vdd_node if ties[p] == "VDD" else "0"
+        elif p in (clock, data, output):
+            net[p] = {clock: "clk", data: "d", output: "q"}[p]
+        elif p in POWER:
+            net[p] = vdd_node
+        elif p in GROUND:
+            net[p] = "0"
+        elif open_ok:
+            net[p] = f"open_{p}"
+        else:
+            raise ValueError(f"{where}: pin {p} is not in the bench; it drives no other pin")
+    return net
 
 
 def tran_lines(stop_ns):

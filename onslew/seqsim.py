@@ -27,9 +27,9 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .clkq import OPTIONS, crossings, read_wrdata, tran_lines
+from .clkq import OPTIONS, crossings, read_wrdata, register_nodes, tran_lines
 from .drc import ToolError
-from .funcsim import GROUND, POWER, FuncResult, FuncSimFailure, Vector, _level
+from .funcsim import FuncResult, FuncSimFailure, Vector, _level
 from .kit import tool
 from .netlist import pininfo, subckt_pins
 from .runs import run, run_dir
@@ -204,21 +204,8 @@ def roles(cell):
 def spice_run(cell, spice, corner, pins, clock, data, output, pattern, d):
     """Simulate; returns (times ns, output volts, [sampled volts per edge], q before edge 0)."""
     vdd = CORNERS[corner]["vdd"]
-    node = {}
-    for p in subckt_pins(spice, cell):
-        if p == clock:
-            node[p] = "clk"
-        elif p == data:
-            node[p] = "d"
-        elif p == output:
-            node[p] = "q"
-        elif p in POWER:
-            node[p] = "vdd_net"
-        elif p in GROUND:
-            node[p] = "0"
-        else:
-            raise ValueError(f"{spice}: pin {p} of .subckt {cell} is not in the bench "
-                             f"(CDL pins {list(pins)})")
+    node = register_nodes(subckt_pins(spice, cell), clock, data, output, "vdd_net",
+                          open_ok=False, where=f"{spice}: .subckt {cell}")
     missing = [p for p in pins if p not in node]
     if missing:
         raise ValueError(f"{spice}: .subckt {cell} lacks the CDL pins {missing}")

@@ -33,6 +33,13 @@ def test_extraction_has_the_cdl_devices(spice):
     assert got == device_counts(cdl_path(CELL), r"^M") and sum(got.values()) >= 2
 
 
+def test_missing_device_is_caught(taps_gds):
+    """The other side: the extraction holds fewer devices than asked (the row said to hold the
+    cell twice)."""
+    with pytest.raises(ToolError, match="holds the devices"):
+        extract(taps_gds[CELL], CELL, name="test_too_few", row=[CELL, CELL])
+
+
 def test_sliver_device_is_caught(taps_gds):
     bad = _stub(taps_gds[CELL], BUILD / "gds" / "damaged_poly_stub.gds", CELL)
     with pytest.raises(ToolError, match="holds the devices"):
