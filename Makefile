@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS   ?= $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -gt 8 ] && n=8; echo $$n)
 export PDK := ihp-sg13g2
 
-.PHONY: all install test check rules lib lef block xor calibrate seqcmp doc clean
+.PHONY: all install test check rules lib lef block xor calibrate seqcmp bench wave doc clean
 all: install
 	$(PYTHON) -m onslew.flow
 
@@ -36,6 +36,13 @@ xor: install
 # Our bench on the kit's sg13g2_inv_1 (lib/calibration.yaml, used by lib/REPORT.md).
 calibrate: install
 	$(PYTHON) -m onslew.report --calibrate
+# Characterise the whole library at every corner on nproc processes (build/bench/lib); prints
+# simulations per cell and corner and the wall time. Not a test.
+bench: install
+	$(PYTHON) -m onslew.bench
+# The bench input waveform (lib/driver_waveform.yaml) from tech/bench_driver.cdl.
+wave: install
+	$(PYTHON) -m onslew.wave
 # Our sequential cells beside their kit flip-flop, both extracted (lib/sequential.yaml, REPORT.md).
 seqcmp: install
 	$(PYTHON) -m onslew.seqcmp

@@ -31,10 +31,16 @@ from .kit import NoKit, kit_path, tool
 from .runs import run, run_dir
 
 TOP = "chain"
-LIB = ROOT / "lib" / "onslew_typ_1p20V_25C.lib"
+CORNER = "typ_1p20V_25C"           # the block is timed at typ, with typ's RC corner (SPEC.yaml)
+LIB = ROOT / "lib" / f"onslew_{CORNER}.lib"
 LEF = ROOT / "lib" / "onslew.lef"
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
-RCX_RULES = "libs.tech/librelane/openrcx/ihp-sg13g2.nom.magic.rules"
+def _rcx_rules():
+    from .spice import CORNERS
+    return CORNERS[CORNER]["rcx_rules"]
+
+
+RCX_RULES = _rcx_rules()
 THREADS = 2
 UTIL = 0.6           # cell area / core area, for the core side
 # STA against the Liberty model:

@@ -33,10 +33,12 @@ OPTIONAL = {"compare_with": dict, "damage": list}
 KIND_KEYS = {
     "combinational": {"liberty": dict},
     "physical": {"role": str, "lef_class": str, "liberty": dict},
-    "sequential": {"clock": str, "data": str, "output": str, "inverted": bool, "nets": list},
+    "sequential": {"clock": str, "data": str, "output": str, "inverted": bool, "nets": list,
+                   "liberty": dict},
 }
 LIBERTY_KEYS = {"combinational": ("footprint", "function", "sense"),
-                "physical": ("footprint", "attrs")}
+                "physical": ("footprint", "attrs"),
+                "sequential": ("footprint",)}
 COMPARE_KEYS = {"sequential": ("output", "ties")}
 CHAIN_FUNCTION = "!A"
 

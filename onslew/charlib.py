@@ -9,24 +9,26 @@ Conventions, all read from the kit's Liberty file of the same corner (never type
     divided by slew_derate_from_library (the kit's is 1: the table holds the 20-80 % time);
   - the 7x7 table indices: index_1 (input transition) and index_2 (output load) of the kit's
     sg13g2_inv_1 cell_rise table.
+Limits (default_max_transition, max/min_capacitance) come from SPEC.yaml `liberty:`.
 
-Input waveform: a linear ramp whose lower-to-upper threshold time (20-80 %) equals the table's
-input transition times the derate; the full 0-100 % ramp therefore lasts transition x derate /
-((upper - lower) / 100) (= transition / 0.6 with the kit's figures). The same ramp is used for
-every point, both corners, and the tests' re-simulation.
+Input waveform: onslew.wave's driver waveform (lib/driver_waveform.yaml), time-scaled so that
+its lower-to-upper threshold time is the table transition times the derate; the same for every
+point, every corner (its own shape per corner and edge) and every register bench.
 
 Bench (one ngspice run and one run folder per (corner, cell, slew, load) point): the cell's
 extracted netlist ('<cell>_taps': tap | cell | tap, the taps' bulk ties included) with VSS on
 ground (a 0 V source on VSS made ngspice stop with 'Timestep too small' at an input
-corner), VDD from an ideal source, the input from the ramp source and a capacitor load on the
-output. The input rises (output edge 1), and after a settling window falls (output edge 2).
+corner), VDD from an ideal source, the input from the waveform source and a capacitor load on
+the output. The input rises (output edge 1), and after a settling window falls (output edge 2).
 Measured per point: cell_rise/cell_fall, rise/fall_transition, internal energy of each output
 edge and the input pin's charge on each input edge. A point whose output has not settled to
 within 0.5 % of the rail at the end of its window is an error.
 
-  - Input capacitance: charge drawn from the input source during the input ramp (0-100 %)
-    divided by the supply (so it holds the part of the Miller charge that flows while the input
-    moves; it varies over the table, as the kit's ranges do). rise_capacitance / fall_capacitance are the mean over the 49 points,
+  - Input capacitance: the charge drawn from the input source from the start of its edge to
+    the edge's delay-threshold (50 %) crossing, divided by the voltage the input has moved by
+    then (50 % of VDD): the charge a driver must deliver by its own delay point. On the kit's
+    inverter schematic this method reads the kit's figures within 5 % (a full-ramp window read
+    them 15-30 % high). rise_capacitance / fall_capacitance are the mean over the 49 points,
     *_capacitance_range (min, max); capacitance is the mean of rise and fall.
   - Internal energy of an output edge (split evenly between the rails): VDD x the mean of the
     charge entering through VDD and leaving through VSS over that edge's window, minus
@@ -36,11 +38,12 @@ within 0.5 % of the rail at the end of its window is an error.
     supply's energy minus C_load x VDD^2.
   - Leakage: power delivered by the sources in DC with the input low and with it high
     (`when` "!A" / "A"); cell_leakage_power is their mean.
-Combinational cells (onslew.cells) are characterised; physical cells (no signal pins) get area,
-pg_pins and leakage 0 (they hold no devices in their CDL); sequential cells are not in the
-Liberty files yet.
+Combinational and sequential cells (onslew.seqchar: registers) are characterised; physical
+cells (no signal pins) get area, pg_pins and leakage 0 (they hold no devices in their CDL).
+Every point of every cell and corner is one work item of one process pool (run_items, nproc
+processes, progress on stderr); the registers' long bisections are queued first.
 
-CLI: python3 -m onslew.charlib [--corner C ...] [--out DIR] [--jobs N]   (N <= 2)
+CLI: python3 -m onslew.charlib [--corner C ...] [--out DIR] [--jobs N]   (default nproc)
 """
 import argparse
 import multiprocessing as mp
@@ -60,7 +63,6 @@ from .template import T
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 INDEX_CELL = "sg13g2_inv_1"
 LIB_NAME = "onslew_{corner}"
-MAX_JOBS = 2
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -93,10 +95,9 @@ def physical():
 
 
 def characterised():
-    """The cells in the Liberty files: combinational and physical. Sequential cells are not
-    characterised yet (they are in the LEF and lib/onslew.v)."""
+    """The cells in the Liberty files: every cell (combinational, physical, sequential)."""
     from .cells import of_kind
-    return of_kind("combinational") + of_kind("physical")
+    return of_kind("combinational") + of_kind("physical") + of_kind("sequential")
 
 
 T_START = 0.1          # ns before the first edge
@@ -142,7 +143,8 @@ def conventions(corner):
 
 
 def ramp_ns(slew, conv, edge):
-    """Full 0-100 % time of a linear ramp whose lower-upper threshold time is slew x derate."""
+    """Full 0-100 % time of a linear ramp whose lower-upper threshold time is slew x derate
+    (the register benches' sharp reference edges; characterisation inputs use onslew.wave)."""
     lo = conv[f"slew_lower_threshold_pct_{edge}"]
     hi = conv[f"slew_upper_threshold_pct_{edge}"]
     return slew * conv["slew_derate_from_library"] / ((hi - lo) / 100.0)
@@ -162,35 +164,51 @@ def _info(cell, dut=None):
     return (dut or {}).get("info") or logic()[cell]
 
 
+def input_edges(corner, slew, load):
+    """Times (ns) of the two input edges of a point: {edge: (start, mid, end)} and the end of
+    the run. The input rises first, then falls; each edge is onslew.wave's waveform crossing
+    the delay threshold at `mid`; each window (edge start to the next edge's start, or to the
+    end) gives the output SETTLE_NS + SETTLE_NS_PER_PF x load after the edge has ended."""
+    from .wave import extent
+    settle = SETTLE_NS + SETTLE_NS_PER_PF * load
+    out, t = {}, T_START
+    for edge in ("rise", "fall"):
+        before, after = extent(corner, edge, slew)
+        out[edge] = (t, t + before, t + before + after)
+        t = out[edge][2] + settle
+    return out, t
+
+
 def point_deck(cell, netlist, corner, slew, load, conv, dut=None):
     """Deck for one table point; returns (text, meta). dut: see _inst / _info (another
     subcircuit, e.g. a kit cell, on the same bench)."""
+    from .clkq import OPTIONS
+    from .wave import pwl
     info = _info(cell, dut)
     vdd = CORNERS[corner]["vdd"]
     inp, out = info["inputs"][0], info["output"]
-    tr_r, tr_f = ramp_ns(slew, conv, "rise"), ramp_ns(slew, conv, "fall")
-    settle = SETTLE_NS + SETTLE_NS_PER_PF * load
-    t1 = T_START
-    t1e = t1 + tr_r
-    t2 = t1e + settle
-    t2e = t2 + tr_f
-    t3 = t2e + settle
+    edges, t3 = input_edges(corner, slew, load)
+    pts = [(0.0, 0.0)] + pwl(corner, "rise", slew, edges["rise"][1]) \
+        + pwl(corner, "fall", slew, edges["fall"][1])
+    src = " ".join(f"{t:.6f}n {v:.6g}" for t, v in pts)
     net = {inp: "a", out: "y", "VDD": "vdd", "VSS": "0"}
     inv = info["sense"] == "negative_unate"
     # output edge caused by the input rise / fall
     o1, o2 = ("fall", "rise") if inv else ("rise", "fall")
     v = lambda pct: f"{vdd * pct / 100.0:.6g}"  # noqa: E731
     lines = [f"* {cell} {corner} slew={slew} ns load={load} pF",
-             header(corner).rstrip(),
+             header(corner).rstrip(), OPTIONS,
              f".include {netlist}",
              f"VDD vdd 0 {vdd}",
-             f"VA a 0 PWL(0 0 {t1:.6f}n 0 {t1e:.6f}n {vdd} {t2:.6f}n {vdd} {t2e:.6f}n 0)",
+             f"VA a 0 PWL({src})",
              _inst(cell, net, dut),
              f"CL y 0 {load}p",
              ".control",
              f"tran 1p {t3:.6f}n 0 {TSTEP_MAX}"]
     m = []
-    for k, (ie, oe, ta, tb) in enumerate((("rise", o1, t1, t2), ("fall", o2, t2, t3)), 1):
+    windows = (("rise", o1, edges["rise"][0], edges["fall"][0]),
+               ("fall", o2, edges["fall"][0], t3))
+    for k, (ie, oe, ta, tb) in enumerate(windows, 1):
         it = v(conv[f"input_threshold_pct_{ie}"])
         ot = v(conv[f"output_threshold_pct_{oe}"])
         lo = v(conv[f"slew_lower_threshold_pct_{oe}"])
@@ -199,13 +217,14 @@ def point_deck(cell, netlist, corner, slew, load, conv, dut=None):
         m += [f"meas tran delay{k} trig v(a) val={it} {ie}=1 targ v(y) val={ot} {oe}=1",
               f"meas tran slew{k} trig v(y) val={a} {oe}=1 targ v(y) val={b} {oe}=1",
               f"meas tran qin{k} integ i(va) from={ta:.6f}n to={tb:.6f}n",
-              f"meas tran qramp{k} integ i(va) from={ta:.6f}n to={ta + (tr_r if k == 1 else tr_f):.6f}n",
+              f"meas tran qmid{k} integ i(va) from={ta:.6f}n to={edges[ie][1]:.6f}n",
               f"meas tran vy0{k} find v(y) at={ta:.6f}n",
               f"meas tran qvdd{k} integ i(vdd) from={ta:.6f}n to={tb:.6f}n",
               f"meas tran vend{k} find v(y) at={tb - 0.001:.6f}n"]
     lines += m + [".endc", ".end", ""]
-    meta = {"o1": o1, "o2": o2, "w1": (t2 - t1) * 1e-9, "w2": (t3 - t2) * 1e-9, "vdd": vdd,
-            "load": load}
+    meta = {"o1": o1, "o2": o2, "w1": (edges["fall"][0] - edges["rise"][0]) * 1e-9,
+            "w2": (t3 - edges["fall"][0]) * 1e-9, "vdd": vdd, "load": load,
+            "mid_v": {e: vdd * conv[f"input_threshold_pct_{e}"] / 100.0 for e in ("rise", "fall")}}
     return "\n".join(lines), meta
 
 
@@ -256,8 +275,11 @@ def _run_point(job):
         q_vss = q_vdd + q_in - meta["load"] * 1e-12 * dv_load
         r[f"q_rails_{oe}"] = (q_vdd + q_vss) / 2                     # C
         r[f"w_{oe}"] = meta[f"w{k}"]
-        # input rises in window 1, falls in window 2: charge drawn over the input ramp
-        r["cap_rise" if k == 1 else "cap_fall"] = abs(meas(log, f"qramp{k}")) / vdd * 1e12  # pF
+        # input rises in window 1, falls in window 2: the charge the input draws from the
+        # start of its edge to its delay-threshold crossing, over the voltage it has moved by then
+        ie = "rise" if k == 1 else "fall"
+        moved = meta["mid_v"][ie] if ie == "rise" else vdd - meta["mid_v"][ie]
+        r[f"cap_{ie}"] = abs(meas(log, f"qmid{k}")) / moved * 1e12  # pF
     return (i, j), r
 
 
@@ -272,15 +294,15 @@ def _run_leak(job):
 
 
 def extract_cells(cells):
-    """Magic R+C netlist of each logic cell between taps. Returns {cell: spice path}."""
+    """Magic R+C netlist of each combinational and sequential cell between taps. Returns
+    ({cell: spice path}, built)."""
     from .arrays import between_taps
     from .extract import extract
     from .cells import tap
     built = build([tap()] + [c for c in cells if c != tap()])
-    logic_cells = logic()
     out = {}
     for cell in cells:
-        if cell not in logic_cells:
+        if kind_of(cell) not in ("combinational", "sequential"):
             continue
         lib, top = between_taps(cell, built)
         gds = BUILD / "gds" / f"{top}.gds"
@@ -289,42 +311,96 @@ def extract_cells(cells):
     return out, built
 
 
-def characterise(corners=tuple(CORNERS), cells=None, jobs=MAX_JOBS):
-    """Run every bench on the cells (default: characterised()). Returns {corner: {cell: data}}
-    (data as the writer wants it)."""
-    jobs = max(1, min(jobs, MAX_JOBS))
+def workers():
+    """Processes for characterisation: what `nproc` says."""
+    from .flow import workers as w
+    return w()
+
+
+def _call(item):
+    """Run one work item (fn, args) in a worker; returns (result, simulations it ran)."""
+    from . import spice
+    fn, args = item
+    n0 = spice.RUNS
+    return fn(*args), spice.RUNS - n0
+
+
+def run_items(items, jobs=None, label="charlib"):
+    """Run [(key, fn, args)] on a pool of `jobs` processes (default nproc), printing progress
+    to stderr at every tenth of the work. Returns ({key: result}, {key: simulations})."""
+    jobs = max(1, jobs or workers())
+    out, sims = {}, {}
+    t0 = time.time()
+    n = len(items)
+    step = max(1, n // 10)
+
+    def note(k):
+        if k % step == 0 or k == n:
+            print(f"{label}: {k}/{n} work items, {sum(sims.values())} simulations, "
+                  f"{time.time() - t0:.0f} s", file=sys.stderr, flush=True)
+    if jobs > 1 and n > 1:
+        with mp.get_context("fork").Pool(min(jobs, n)) as pool:
+            it = pool.imap(_call, [(fn, args) for _, fn, args in items], chunksize=1)
+            for k, ((key, _, _), (r, c)) in enumerate(zip(items, it), 1):
+                out[key], sims[key] = r, c
+                note(k)
+    else:
+        for k, (key, fn, args) in enumerate(items, 1):
+            out[key], sims[key] = _call((fn, args))
+            note(k)
+    return out, sims
+
+
+def characterise(corners=tuple(CORNERS), cells=None, jobs=None):
+    """Run every bench on the cells (default: characterised()). Returns ({corner: {cell:
+    data}}, convs, {(corner, cell): simulations}) (data as the writer wants it)."""
     cells = tuple(characterised() if cells is None else cells)
     netlists, built = extract_cells(cells)
-    work, leak = [], []
     convs = {c: conventions(c) for c in corners}
+    items, duts = [], {}
+    # sequential items first: seqchar.jobs() lists its longest first, and the long bisections
+    # then run while the short combinational points fill the other processes
+    order = sorted(netlists, key=lambda c: (kind_of(c) != "sequential", c))
     for corner in corners:
         conv = convs[corner]
-        for cell, nl in netlists.items():
-            leak.append((cell, str(nl), corner))
-            for i, s in enumerate(conv["index_1"]):
-                for j, ld in enumerate(conv["index_2"]):
-                    work.append((cell, str(nl), corner, i, j, s, ld, conv))
-    ctx = mp.get_context("fork")
-    if jobs > 1:
-        with ctx.Pool(jobs) as pool:
-            leaks = pool.map(_run_leak, leak, chunksize=1)
-            points = pool.map(_run_point, work, chunksize=1)
-    else:
-        leaks = [_run_leak(x) for x in leak]
-        points = [_run_point(x) for x in work]
+        for cell in order:
+            nl = netlists[cell]
+            if kind_of(cell) == "combinational":
+                items.append(((corner, cell, "leak"), _run_leak, ((cell, str(nl), corner),)))
+                for i, s_ in enumerate(conv["index_1"]):
+                    for j, ld in enumerate(conv["index_2"]):
+                        items.append(((corner, cell, "pt", i, j), _run_point,
+                                      ((cell, str(nl), corner, i, j, s_, ld, conv),)))
+            else:
+                from . import seqchar
+                duts[cell] = duts.get(cell) or seqchar.dut_of(cell, nl)
+                for k, (fn, args) in enumerate(seqchar.jobs(duts[cell], corner, conv,
+                                                            f"{cell}_{corner}")):
+                    items.append(((corner, cell, "seq", k), fn, args))
+    # every sequential item before any combinational one, and the k-th item of each
+    # (corner, cell)'s list together: the long bisections of all corners start first
+    items.sort(key=lambda it: (it[0][2] != "seq", it[0][3] if it[0][2] == "seq" else 0))
+    got, sims = run_items(items, jobs)
     res = {c: {} for c in corners}
-    for cell in cells:
-        for corner in corners:
-            res[corner][cell] = {"width": built[cell][0].w}
-    for (cell, _, corner), lk in zip(leak, leaks):
-        res[corner][cell]["leakage"] = lk
-    for job, (ij, r) in zip(work, points):
-        cell, corner = job[0], job[2]
-        res[corner][cell].setdefault("points", {})[ij] = r
+    count = {}
+    for key, n in sims.items():
+        count[key[:2]] = count.get(key[:2], 0) + n
     for corner in corners:
+        for cell in cells:
+            res[corner][cell] = {"width": built[cell][0].w}
         for cell in netlists:
-            _reduce(res[corner][cell], convs[corner], CORNERS[corner]["vdd"])
-    return res, convs
+            d = res[corner][cell]
+            if kind_of(cell) == "combinational":
+                d["leakage"] = got[(corner, cell, "leak")]
+                d["points"] = {k[3:]: got[k][1] for k in got
+                               if k[:3] == (corner, cell, "pt")}
+                _reduce(d, convs[corner], CORNERS[corner]["vdd"])
+            else:
+                from . import seqchar
+                n = sum(1 for k in got if k[:3] == (corner, cell, "seq"))
+                d.update(seqchar.reduce(duts[cell], corner, convs[corner],
+                                        [got[(corner, cell, "seq", k)] for k in range(n)]))
+    return res, convs, count
 
 
 def _reduce(d, conv, vdd):
@@ -376,6 +452,17 @@ def _table(name, tmpl, conv, rows, ind):
     return out
 
 
+def pin_caps(cc, ind):
+    """Liberty lines of an input pin's capacitance: cc {capacitance, rise, fall, rise_range,
+    fall_range} (pF)."""
+    out = [f"{ind}capacitance : {fmt(cc['capacitance'])};"]
+    for e in ("rise", "fall"):
+        lo, hi = cc[f"{e}_range"]
+        out += [f"{ind}{e}_capacitance : {fmt(cc[e])};",
+                f"{ind}{e}_capacitance_range ({fmt(lo)}, {fmt(hi)});"]
+    return out
+
+
 def _pg(ind):
     return [f"{ind}pg_pin (VDD) {{", f"{ind}  pg_type : primary_power;",
             f"{ind}  voltage_name : VDD;", f"{ind}}}",
@@ -383,15 +470,38 @@ def _pg(ind):
             f"{ind}  voltage_name : VSS;", f"{ind}}}"]
 
 
+def _seq_notes():
+    from . import seqchar
+    return seqchar.notes()
+
+
+def limits():
+    """The library's design limits (SPEC.yaml `liberty:`): max_transition (ns),
+    max_capacitance and min_capacitance (pF)."""
+    from .spec import liberty_limits
+    s = liberty_limits()
+    return {"max_transition": float(s["max_transition_ns"]),
+            "max_capacitance": float(s["max_capacitance_pf"]),
+            "min_capacitance": float(s["min_capacitance_pf"])}
+
+
 def write_liberty(corner, data, conv, path):
     name = LIB_NAME.format(corner=corner)
     vdd = CORNERS[corner]["vdd"]
     i1, i2 = conv["index_1"], conv["index_2"]
+    lim = limits()
     h = [
         f"/* {name}: Onslew 12-track cells on IHP SG13G2, corner {corner}.",
         "   Generated by `python3 -m onslew.charlib` from ngspice runs on Magic R+C extracted",
         "   netlists; conventions (units, thresholds, derate, table indices) read from the",
-        "   kit's Liberty of the same corner. Input: linear ramp, 20-80 % time = transition. */",
+        "   kit's Liberty of the same corner, limits from ../shared/spec/SPEC.yaml.",
+        "   Inputs: the output waveform of a driver stage (tech/bench_driver.cdl under a step),",
+        "   time-scaled so that its 20-80 % time is the table transition (lib/driver_waveform.yaml).",
+        "   Pin capacitance: the charge the pin draws from the start of its input edge to the",
+        "   edge's 50 % crossing, over 50 % of VDD; mean over the table as the value, (min, max)",
+        "   as the range.",
+        *(f"   {line}" for line in _seq_notes()),
+        "*/",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
         "  capacitive_load_unit (1,pf);",
@@ -405,9 +515,9 @@ def write_liberty(corner, data, conv, path):
         "  default_inout_pin_cap : 0.006;",
         "  default_input_pin_cap : 0.006;",
         "  default_leakage_power_density : 0;",
-        f"  default_max_capacitance : {fmt(i2[-1])};",
+        f"  default_max_capacitance : {fmt(lim['max_capacitance'])};",
         "  default_max_fanout : 8;",
-        f"  default_max_transition : {fmt(i1[-1])};",
+        f"  default_max_transition : {fmt(lim['max_transition'])};",
         "  default_output_pin_cap : 0;",
         "  in_place_swap_mode : match_footprint;",
     ]
@@ -437,6 +547,10 @@ def write_liberty(corner, data, conv, path):
           f'    index_1 ("{_idx(i1)}");',
           f'    index_2 ("{_idx(i2)}");',
           "  }"]
+    seq_cells = [c for c in sorted(data) if kind_of(c) == "sequential"]
+    if seq_cells:
+        from . import seqchar
+        h += seqchar.templates(conv)
     logic_cells, physical_cells = logic(), physical()
     for cell in sorted(data):
         d = data[cell]
@@ -455,8 +569,8 @@ def write_liberty(corner, data, conv, path):
             c += [f"    pin ({out}) {{", '      direction : "output";',
                   f'      function : "{info["function"]}";',
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-                  f"      min_capacitance : {fmt(i2[0])};",
-                  f"      max_capacitance : {fmt(i2[-1])};",
+                  f"      min_capacitance : {fmt(lim['min_capacitance'])};",
+                  f"      max_capacitance : {fmt(lim['max_capacitance'])};",
                   "      timing () {", f'        related_pin : "{inp}";',
                   f"        timing_sense : {info['sense']};",
                   "        timing_type : combinational;"]
@@ -468,13 +582,16 @@ def write_liberty(corner, data, conv, path):
             c += ["      }", "    }",
                   f"    pin ({inp}) {{", '      direction : "input";',
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-                  f"      max_transition : {fmt(i1[-1])};",
-                  f"      capacitance : {fmt(d['capacitance'])};"]
-            for e in ("rise", "fall"):
-                lo, hi = d[f"{e}_capacitance_range"]
-                c += [f"      {e}_capacitance : {fmt(d[f'{e}_capacitance'])};",
-                      f"      {e}_capacitance_range ({fmt(lo)}, {fmt(hi)});"]
+                  f"      max_transition : {fmt(lim['max_transition'])};"]
+            c += pin_caps({"capacitance": d["capacitance"],
+                           **{e: d[f"{e}_capacitance"] for e in ("rise", "fall")},
+                           **{f"{e}_range": d[f"{e}_capacitance_range"] for e in ("rise", "fall")}},
+                          "      ")
             c += ["    }"]
+        elif cell in seq_cells:
+            from . import seqchar
+            h += seqchar.liberty_cell(cell, d, conv)
+            continue
         else:
             if cell not in physical_cells:
                 raise ValueError(f"{cell}: a {kind_of(cell)} cell has no Liberty recipe here")
@@ -497,10 +614,13 @@ def lib_path(corner, out=None):
     return Path(out or ROOT / "lib") / f"{LIB_NAME.format(corner=corner)}.lib"
 
 
-def generate(corners=tuple(CORNERS), out=None, jobs=MAX_JOBS):
-    """Characterise and write the Liberty files. Returns ({corner: path}, seconds)."""
+def generate(corners=tuple(CORNERS), out=None, jobs=None, counts=None):
+    """Characterise and write the Liberty files. Returns ({corner: path}, seconds); `counts`
+    (a dict, optional) receives {(corner, cell): simulations}."""
     t0 = time.time()
-    res, convs = characterise(corners, jobs=jobs)
+    res, convs, n = characterise(corners, jobs=jobs)
+    if counts is not None:
+        counts.update(n)
     paths = {c: write_liberty(c, res[c], convs[c], lib_path(c, out)) for c in corners}
     return paths, time.time() - t0
 
@@ -510,12 +630,13 @@ def main(argv=None):
     ap.add_argument("--corner", action="append", choices=list(CORNERS),
                     help="corner (repeatable; default: all)")
     ap.add_argument("--out", type=Path, default=None, help="output folder (default lib/)")
-    ap.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"processes (at most {MAX_JOBS})")
+    ap.add_argument("--jobs", type=int, default=None, help="processes (default: nproc)")
     a = ap.parse_args(argv)
-    paths, dt = generate(tuple(a.corner or CORNERS), a.out, a.jobs)
+    counts = {}
+    paths, dt = generate(tuple(a.corner or CORNERS), a.out, a.jobs, counts)
     for c, p in paths.items():
         print(f"charlib {c}: {p}")
-    print(f"charlib: {dt:.1f} s on {min(a.jobs, MAX_JOBS)} processes")
+    print(f"charlib: {sum(counts.values())} simulations, {dt:.1f} s on {a.jobs or workers()} processes")
 
 
 if __name__ == "__main__":

@@ -227,6 +227,12 @@ def main():
     for name, ok, detail in late:
         record(name, ok, detail, 0.0)
 
+    def _wave():
+        from . import wave
+        p = wave.write(wave.make())
+        return True, f"{p.relative_to(ROOT)} from tech/bench_driver.cdl"
+    step("bench input waveform")(_wave)()
+
     def _lib():
         from . import charlib, report, verilog
         paths, dt = charlib.generate()
@@ -253,11 +259,9 @@ def main():
 
     def _sta_libs():
         from .charlib import lib_path
-        tcl = "".join(f"read_liberty {lib_path(c)}\n" for c in CORNERS) + "exit\n"
-        p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit"], input=tcl, text=True,
-                           capture_output=True)
-        bad = [l for l in (p.stdout + p.stderr).splitlines() if "Warning" in l or "Error" in l]
-        return p.returncode == 0 and not bad, "OpenSTA reads both Liberty files" if not bad else bad[0]
+        from .sta import read_messages
+        msgs, _ = read_messages([lib_path(c) for c in CORNERS], name="flow_read")
+        return not msgs, ("OpenSTA reads the Liberty of every corner" if not msgs else msgs[0])
     step("OpenSTA reads Liberty")(_sta_libs)()
 
     def _block():

@@ -202,38 +202,57 @@ def cal_netlists(pair):
     }
 
 
-def calibrate(pair=None, corners=tuple(CORNERS), points=tuple(CAL_POINTS), duts=DUTS, jobs=2,
+FULL_CORNER = "typ_1p20V_25C"     # the corner whose whole table the kit cell is run over
+FULL_DUTS = ("kit_ext", "kit_sch")
+
+
+def cal_plan(corners=tuple(CORNERS), duts=DUTS):
+    """{corner: {dut: [(i, j)]}}: the kit cell's two netlists over the whole 7x7 table at the
+    typ corner (the table the bench must reproduce), every other (corner, netlist) at the
+    table centre and the four table corners (CAL_POINTS)."""
+    from .charlib import conventions
+    out = {}
+    for c in corners:
+        n1, n2 = (len(conventions(c)[k]) for k in ("index_1", "index_2"))
+        full = [(i, j) for i in range(n1) for j in range(n2)]
+        out[c] = {k: (full if c == FULL_CORNER and k in FULL_DUTS else list(CAL_POINTS))
+                  for k in duts}
+    return out
+
+
+def calibrate(pair=None, corners=tuple(CORNERS), points=None, duts=DUTS, jobs=None,
               leakage=True):
-    """Run charlib's benches on the DUTs of a pair (default: the first compared()). Returns
-    ({corner: {dut: {...}}}, seconds)."""
-    from .charlib import MAX_JOBS, _run_leak, _run_point, conventions
+    """Run charlib's benches on the DUTs of a pair (default: the first compared()); points:
+    the same points for every (corner, dut), or cal_plan()'s. Returns ({corner: {dut: {...}}},
+    seconds)."""
+    from .charlib import _run_leak, _run_point, conventions, run_items
     t0 = time.time()
     nets = cal_netlists(pair or pair_of())
-    work, leak = [], []
+    plan = cal_plan(corners, duts)
+    items = []
     for corner in corners:
         conv = conventions(corner)
         for k in duts:
             cell, nl, dut = nets[k]
             if leakage:
-                leak.append((cell, str(nl), corner, dut))
-            for i, j in points:
-                work.append((cell, str(nl), corner, i, j, conv["index_1"][i],
-                             conv["index_2"][j], conv, dut))
-    jobs = max(1, min(jobs, MAX_JOBS))
-    if jobs > 1:
-        with mp.get_context("fork").Pool(jobs) as pool:
-            leaks = pool.map(_run_leak, leak, chunksize=1)
-            res_pts = pool.map(_run_point, work, chunksize=1)
-    else:
-        leaks = [_run_leak(x) for x in leak]
-        res_pts = [_run_point(x) for x in work]
-    key = {v[2]["tag"]: k for k, v in nets.items()}
+                items.append(((corner, k, "leak"), _run_leak, ((cell, str(nl), corner, dut),)))
+            for i, j in (points or plan[corner][k]):
+                items.append(((corner, k, i, j), _run_point,
+                              ((cell, str(nl), corner, i, j, conv["index_1"][i],
+                                conv["index_2"][j], conv, dut),)))
+    got, _ = run_items(items, jobs, label="calibration")
     out = {c: {k: {"points": {}} for k in duts} for c in corners}
-    for job, lk in zip(leak, leaks):
-        out[job[2]][key[job[3]["tag"]]]["leakage"] = {w: round6(v) for w, v in lk.items()}
-    for job, ((i, j), r) in zip(work, res_pts):
-        fig = {f: round6(r[f]) for f in CAL_FIGS}
-        out[job[2]][key[job[8]["tag"]]]["points"][f"{i},{j}"] = fig
+    for key, r in got.items():
+        corner, k = key[:2]
+        if key[2] == "leak":
+            out[corner][k]["leakage"] = {w: round6(v) for w, v in r.items()}
+        else:
+            (i, j), fig = r
+            out[corner][k]["points"][f"{i},{j}"] = {f: round6(fig[f]) for f in CAL_FIGS}
+    for c in out:
+        for k in out[c]:
+            out[c][k]["points"] = dict(sorted(out[c][k]["points"].items(),
+                                              key=lambda kv: tuple(map(int, kv[0].split(",")))))
     return out, time.time() - t0
 
 
@@ -246,11 +265,11 @@ def calibration_doc(pair, data):
     from .charlib import conventions
     conv = {c: conventions(c) for c in data}
     return {"generated_by": "python3 -m onslew.report --calibrate",
-            "bench": "onslew.charlib point and leakage decks (linear ramp, 20-80 % = transition)",
+            "bench": "onslew.charlib point and leakage decks (driver waveform, lib/driver_waveform.yaml)",
             "units": {"time": "ns", "capacitance": "pF", "leakage": "pW"},
             "duts": {k: duts(pair)[k][1] for k in next(iter(data.values()))},
-            "points": {c: {f"{i},{j}": {"slew": conv[c]["index_1"][i], "load": conv[c]["index_2"][j]}
-                           for i, j in CAL_POINTS} for c in data},
+            "index_1": {c: conv[c]["index_1"] for c in data},
+            "index_2": {c: conv[c]["index_2"] for c in data},
             "results": data}
 
 
@@ -334,35 +353,132 @@ def cal_rows(inp):
     ]
 
 
-TIMES = cal_rows("A")[:4]
-CAP = cal_rows("A")[4]
 BENCH_COLS = DUTS
 
 
-def _pct(x):
-    return f"{100 * (x - 1):+.1f} %"
+# Calibration targets of issue 6 (the bench against the kit's typ Liberty, on the kit's cells):
+# delays and transitions within 3 % over the table, pin capacitance within 5 %.
+CAL_TARGET = {"table_rel": 0.03, "cap_rel": 0.05}
+# Table regions the residue is reported by: index positions of the 7x7 tables.
+SLEW_REGIONS = (("fast", (0, 1, 2)), ("medium", (3, 4)), ("slow", (5, 6)))
+LOAD_REGIONS = (("smallest", (0,)), ("light", (1, 2)), ("medium", (3, 4)), ("heavy", (5, 6)))
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def cal_summary(pair, data, cal):
-    """The figures the section's sentences quote (all from the committed files and the kit)."""
-    res = cal["results"]
-    pt0 = f"{POINT[0]},{POINT[1]}"
-    s = {"layout": [], "extraction": [], "gap": [], "cap_layout": [], "corners": {}}
-    for corner, (ours, kit) in data.items():
-        r = res[corner]
-        for _, _, key, get in TIMES:
-            v = {k: get(r[k]["points"][pt0], None) for k in BENCH_COLS}
-            s["layout"].append(v["ons_ext"] / v["kit_ext"])
-            s["extraction"].append(v["kit_ext"] / v["kit_sch"])
-            s["gap"] += [v[k] / kit[key] for k in BENCH_COLS]
-        cap = {k: CAP[3](r[k]["points"][pt0], None) for k in BENCH_COLS}
-        s["cap_layout"].append(cap["ons_ext"] / cap["kit_ext"])
-        for pt in r["kit_ext"]["points"]:
-            i, j = map(int, pt.split(","))
-            kp = kit_point(pair, corner, (i, j))
-            s["corners"].setdefault(pt, []).extend(
-                r["kit_ext"]["points"][pt][key] / kp[key] for _, _, key, _ in TIMES)
-    return s
+def kit_tables(pair, corner):
+    """{table: rows} of the kit cell's one arc, and its input pin's capacitance figures."""
+    from .charlib import kit_lib
+    c = kit_lib(corner).one("cell", pair.kit)
+    t = c.one("pin", pair.out).one("timing")
+    tabs = {k: L.table(t.one(k))[2] for k in TABLES}
+    a = c.one("pin", pair.inp)
+    cap = {k: float(a.attr(k)) for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
+    for e in ("rise", "fall"):
+        cap[f"{e}_capacitance_range"] = tuple(L.numbers(" ".join(a.cplx(f"{e}_capacitance_range"))))
+    return tabs, cap
+
+
+def residues(pair, cal, dut, corner=FULL_CORNER):
+    """{(i, j, table): bench / kit - 1} of a netlist over the points it was run at."""
+    res = cal["results"][corner][dut]["points"]
+    tabs, _ = kit_tables(pair, corner)
+    out = {}
+    for pt, figs in res.items():
+        i, j = map(int, pt.split(","))
+        for t in TABLES:
+            out[(i, j, t)] = figs[t] / tabs[t][i][j] - 1
+    return out
+
+
+def bench_caps(cal, dut, corner=FULL_CORNER):
+    """Capacitance figures of a netlist as charlib reduces them (mean and range over the points)."""
+    pts = cal["results"][corner][dut]["points"].values()
+    out = {}
+    for e in ("rise", "fall"):
+        cs = [p[f"cap_{e}"] for p in pts]
+        out[f"{e}_capacitance"] = sum(cs) / len(cs)
+        out[f"{e}_capacitance_range"] = (min(cs), max(cs))
+    out["capacitance"] = (out["rise_capacitance"] + out["fall_capacitance"]) / 2
+    return out
+
+
+def cap_residues(pair, cal, dut, corner=FULL_CORNER):
+    """{figure: bench / kit - 1} of the input capacitance figures (ranges: min and max)."""
+    _, kit = kit_tables(pair, corner)
+    b = bench_caps(cal, dut, corner)
+    out = {}
+    for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        out[k] = b[k] / kit[k] - 1
+    for e in ("rise", "fall"):
+        for n, w in enumerate(("min", "max")):
+            out[f"{e}_capacitance_range {w}"] = (b[f"{e}_capacitance_range"][n]
+                                                 / kit[f"{e}_capacitance_range"][n] - 1)
+    return out
+
+
+def cal_verdicts(pair, cal):
+    """[(figure, target, measured, met)] of the calibration targets, per netlist of the kit
+    cell. measured: the worst |bench / kit - 1| over the typ table (tables) or the capacitance
+    figures."""
+    out = []
+    for dut in FULL_DUTS:
+        r = residues(pair, cal, dut)
+        worst = max(abs(v) for v in r.values())
+        out.append((f"{pair.kit} {dut}: delay and transition tables", CAL_TARGET["table_rel"],
+                    round(worst, 3), worst <= CAL_TARGET["table_rel"]))
+        c = cap_residues(pair, cal, dut)
+        worst = max(abs(v) for v in c.values())
+        out.append((f"{pair.kit} {dut}: input capacitance", CAL_TARGET["cap_rel"],
+                    round(worst, 3), worst <= CAL_TARGET["cap_rel"]))
+    return out
+
+
+def unmet_row_problems(text, verdicts):
+    """What is wrong with UNMET.md (its text) against verdicts [(figure, measured text, met)]:
+    a missed figure without a row (a row naming the figure as worded), a row that does not
+    give the measured value as worded, or a row for a met figure."""
+    rows = [l for l in text.splitlines() if l.startswith("|")]
+    out = []
+    for fig, val, met in verdicts:
+        mine = [r for r in rows if fig in r]
+        if not met and not mine:
+            out.append(f"{fig} misses its target ({val}) and UNMET.md has no row for it")
+        elif not met and not any(val in r for r in mine):
+            out.append(f"{fig}: the UNMET.md row does not give the measured {val}")
+        elif met and mine:
+            out.append(f"{fig} is met ({val}) but UNMET.md still lists it")
+    return out
+
+
+def cal_unmet_problems(text, cal_docs=None):
+    """UNMET.md (its text) against the committed calibration of the combinational bench
+    (measured as "<x.x> %")."""
+    cal_docs = read_calibration() if cal_docs is None else cal_docs
+    return unmet_row_problems(text, [(fig, f"{100 * got:.1f} %", met) for p in compared()
+                                     for fig, _, got, met in cal_verdicts(p, cal_docs[p.ours])])
+
+
+def _signed_worst(xs):
+    return max(xs, key=abs)
+
+
+def region_table(pair, cal, dut, corner=FULL_CORNER):
+    """Markdown lines: the worst residue (signed, %) of the four tables per table region."""
+    from .charlib import conventions
+    conv = conventions(corner)
+    r = residues(pair, cal, dut, corner)
+    rng = lambda idx, ks: (f"{fmt(idx[ks[0]])}" if len(ks) == 1  # noqa: E731
+                           else f"{fmt(idx[ks[0]])}-{fmt(idx[ks[-1]])}")
+    head = [f"{n} ({rng(conv['index_2'], ks)} pF)" for n, ks in LOAD_REGIONS]
+    lines = ["| input transition | " + " | ".join(head) + " |",
+             "|---|" + "---|" * len(head)]
+    for sn, si in SLEW_REGIONS:
+        row = []
+        for _, lj in LOAD_REGIONS:
+            xs = [v for (i, j, _), v in r.items() if i in si and j in lj]
+            row.append(f"{100 * _signed_worst(xs):+.1f} %" if xs else "")
+        lines.append(f"| {sn} ({rng(conv['index_1'], si)} ns) | " + " | ".join(row) + " |")
+    return lines
 
 
 def render_calibration(pair, data, cal):
@@ -374,14 +490,16 @@ def render_calibration(pair, data, cal):
     heads = [names[k][0] for k in BENCH_COLS]
     lines = ["## Same bench, same extraction", "",
              "Generated from lib/calibration.yaml (made by `python3 -m onslew.report --calibrate`):",
-             "onslew.charlib's own point and leakage benches (linear input ramp, 20-80 % time = table",
-             "transition) run on four netlists, each instantiated by pin name:", ""]
+             "onslew.charlib's own point and leakage benches (inputs: the driver waveform of",
+             "lib/driver_waveform.yaml, 20-80 % time = table transition; input capacitance: charge",
+             "to the input's 50 % crossing over 50 % of VDD) run on four netlists, each instantiated",
+             "by pin name:", ""]
     for k in BENCH_COLS:
         lines.append(f"- **{names[k][0]}**: {cal['duts'][k]}.")
     lines += ["",
               "Bench columns give the figures at the table point itself (input capacitance: mean of the",
-              "rise and fall input charge / VDD at that point); the Liberty columns give the files'",
-              "figures (ours: input capacitance is the mean over the 49 points). Ratios are to the kit's Liberty.",
+              "rise and fall figures at that point); the Liberty columns give the files' figures (ours:",
+              "input capacitance is the mean over the 49 points). Ratios are to the kit's Liberty.",
               ""]
     for corner, (ours, kit) in data.items():
         r = res[corner]
@@ -397,46 +515,63 @@ def render_calibration(pair, data, cal):
                 row.append(f"{fmt(v)} ({v / kit[key]:.3f})")
             row.append(fmt(kit[key]))
             lines.append(f"| {label} | {unit} | " + " | ".join(row) + " |")
-        lines += ["", f"Bench on {kc} extracted / kit's Liberty over the table ({corner}):", "",
-                  "| input transition (ns) | load (pF) | cell_rise | cell_fall | rise_transition | fall_transition |",
-                  "|---|---|---|---|---|---|"]
-        for pt, figs in r["kit_ext"]["points"].items():
-            i, j = map(int, pt.split(","))
-            kp = kit_point(pair, corner, (i, j))
-            lines.append(f"| {fmt(kp['slew'])} | {fmt(kp['load'])} | "
-                         + " | ".join(f"{figs[key] / kp[key]:.3f}" for _, _, key, _ in TIMES) + " |")
         lines.append("")
-    s = cal_summary(pair, data, cal)
-    lay = max(abs(x - 1) for x in s["layout"])
-    ext = (min(s["extraction"]), max(s["extraction"]))
-    gap = (min(s["gap"]), max(s["gap"]))
-    c_fast = [x for pt, xs in s["corners"].items() if pt == "0,6" for x in xs]
-    c_slow = [x for pt, xs in s["corners"].items() if pt.startswith("6,") for x in xs]
-    sch = max(abs(res[c]["ons_sch"]["points"][p][f] / res[c]["kit_sch"]["points"][p][f] - 1)
-              for c in res for p in res[c]["kit_sch"]["points"] for f in CAL_FIGS)
+    # the whole typ table, by region
+    tgt = CAL_TARGET
+    lines += [f"### The bench on {kc} over the kit's whole {FULL_CORNER} table", "",
+              f"Worst residue (bench / kit's Liberty - 1, signed) of cell_rise, cell_fall, rise_transition "
+              f"and fall_transition in each region of the 7x7 table. Target: within "
+              f"{100 * tgt['table_rel']:g} % everywhere.", ""]
+    worst = {}
+    for dut in FULL_DUTS:
+        rr = residues(pair, cal, dut)
+        worst[dut] = max(rr.items(), key=lambda kv: abs(kv[1]))
+        per = {t: max(abs(v) for (_, _, tt), v in rr.items() if tt == t) for t in TABLES}
+        lines += [f"**{names[dut][0]}** (worst {100 * worst[dut][1]:+.1f} % at index "
+                  f"({worst[dut][0][0]}, {worst[dut][0][1]}) of {worst[dut][0][2]}; per table: "
+                  + ", ".join(f"{t} {100 * v:.1f} %" for t, v in per.items()) + "):", ""]
+        lines += region_table(pair, cal, dut) + [""]
+    _, kitcap = kit_tables(pair, FULL_CORNER)
+    lines += [f"Input capacitance of {kc} (pF; the bench's mean and range over the 49 points, as our "
+              f"Liberty reduces them; target within {100 * tgt['cap_rel']:g} %):", "",
+              "| figure | " + " | ".join(names[d][0] for d in FULL_DUTS) + " | kit Liberty |",
+              "|---|" + "---|" * len(FULL_DUTS) + "---|"]
+    bc = {d: bench_caps(cal, d) for d in FULL_DUTS}
+    for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        lines.append(f"| {k} | " + " | ".join(f"{fmt(bc[d][k])} ({bc[d][k] / kitcap[k]:.3f})"
+                                              for d in FULL_DUTS) + f" | {fmt(kitcap[k])} |")
+    for e in ("rise", "fall"):
+        k = f"{e}_capacitance_range"
+        lines.append(f"| {k} | " + " | ".join(
+            f"{fmt(bc[d][k][0])}, {fmt(bc[d][k][1])}" for d in FULL_DUTS)
+            + f" | {fmt(kitcap[k][0])}, {fmt(kitcap[k][1])} |")
+    lines.append("")
     from .netlist import cdl_path
+    sch = max(abs(res[c]["ons_sch"]["points"][p][f] / res[c]["kit_sch"]["points"][p][f] - 1)
+              for c in res for p in res[c]["ons_sch"]["points"] for f in CAL_FIGS)
     same = device_lines(cdl_path(o), o) == device_lines(kit_path(KIT_CDL), kc)
     lines += [f"The device lines of {o}'s hand CDL and of the kit's CDL for {kc} are "
               f"{'identical' if same else 'different'}; the two schematic columns differ by at most "
               f"{100 * sch:.2f} % at every point (the kit's .spice gives junction areas, the CDL none; the kit's "
               "model subcircuit computes them when they are not given).", ""]
-    bench_bias = lay < 0.02 and max(abs(x - 1) for x in c_fast) < 0.01 and min(gap) < 0.95
-    lines += [f"What the numbers show: through the same bench, {o} extracted and {kc} extracted "
-              f"differ by at most {100 * lay:.1f} % in delay and transition at the table centre (both corners), "
-              f"and the kit's extracted layout is {_pct(ext[0])} to {_pct(ext[1])} from its schematic; "
-              f"every netlist is {_pct(gap[0])} to {_pct(gap[1])} from the kit's Liberty there. "
-              "Over the table, the bench on the kit's own extracted layout is within "
-              f"{100 * max(abs(x - 1) for x in c_fast):.1f} % of the kit's Liberty at the fastest input "
-              "and the largest load, but "
-              f"{_pct(min(c_slow))} to {_pct(max(c_slow))} at the slowest input. "
-              + ("So the delay gap between our Liberty and the kit's grows with the input transition and is "
-                 "the same for the kit's layout as for ours: it lies in how the input is driven (our linear "
-                 "ramp against the kit's characterisation waveform), not in our layout or our extraction. "
-                 if bench_bias else
-                 "These figures do not single out the bench as the cause of the gap. ")
-              + f"Input capacitance is the exception: {o} extracted draws "
-              f"{100 * (min(s['cap_layout']) - 1):.1f} % to {100 * (max(s['cap_layout']) - 1):.1f} % more input charge than {kc} extracted through the same bench, "
-              "a layout difference.", ""]
+    cs = {d: max(abs(v) for v in cap_residues(pair, cal, d).values()) for d in FULL_DUTS}
+    sm = {d: max(abs(v) for (_, j, _), v in residues(pair, cal, d).items() if j == 0) for d in FULL_DUTS}
+    rest = {d: max(abs(v) for (_, j, _), v in residues(pair, cal, d).items() if j > 0) for d in FULL_DUTS}
+    lines += ["What the numbers show: "
+              f"on the kit's schematic netlist the bench reproduces the kit's {FULL_CORNER} tables within "
+              f"{100 * abs(worst['kit_sch'][1]):.1f} % and its input capacitance within {100 * cs['kit_sch']:.1f} %; "
+              f"on the kit's layout extracted by our Magic flow it is within {100 * rest['kit_ext']:.1f} % at every "
+              f"load but the smallest, and {100 * sm['kit_ext']:.1f} % off at the smallest load "
+              f"({fmt(kit_point(pair, FULL_CORNER, (0, 0))['load'])} pF), "
+              f"with its input capacitance {100 * cs['kit_ext']:.1f} % off. "
+              "The kit's Liberty follows the schematic: where the extraction's own wiring capacitance is "
+              "comparable with the load (the smallest load, the input pin) the extracted layout reads slower "
+              "and heavier than the kit's tables. Our Liberty is made from our extracted layouts, so it "
+              "carries that wiring; the kit's does not.", ""]
+    for fig, target, got, met in cal_verdicts(pair, cal):
+        lines.append(f"- {fig}: within {100 * target:g} %, measured {100 * got:.1f} %: "
+                     + ("met" if met else "**not met** (a row in UNMET.md)"))
+    lines.append("")
     return lines
 
 
@@ -498,6 +633,12 @@ def render(data=None, cal=None, lib_dir=None):
     for p in compared():
         lines += render_pair(p, data[p.ours], None if cal is None else cal[p.ours])
     lines += sequential_sections()
+    from . import seqreport
+    from .cells import compared as cells_compared
+    if cells_compared("sequential"):
+        from . import seqcal
+        lines += seqreport.render(lib_dir)
+        lines += seqcal.render()
     return "\n".join(lines)
 
 
@@ -536,7 +677,7 @@ def main(argv=None):
     ap.add_argument("--cal", type=Path, default=None, help="calibration file (lib/calibration.yaml)")
     ap.add_argument("--calibrate", action="store_true",
                     help="simulate the calibration benches and rewrite the calibration file first")
-    ap.add_argument("--jobs", type=int, default=2, help="processes for --calibrate (at most 2)")
+    ap.add_argument("--jobs", type=int, default=None, help="processes for --calibrate (default nproc)")
     a = ap.parse_args(argv)
     if a.calibrate:
         data, dt = {}, 0.0

@@ -1,7 +1,14 @@
 """ngspice runs: one folder per run, the kit's .spiceinit beside the deck, one thread.
 
-Corners are named as the kit's Liberty files name them. Model section, supply and
-temperature for each (the kit's corner section sets neither voltage nor temperature).
+Corners are named as the kit's Liberty files name them and come from ../shared/spec/SPEC.yaml
+(onslew.spec): model section, supply, temperature and RC corner for each (the kit's corner
+section sets neither voltage nor temperature). CORNERS keeps SPEC.yaml's order (typ first).
+
+"Timestep too small" at a quiet stretch of a run is decided by the step history alone (the
+same deck aborts every time, a copy whose stop time differs by a few ps does not; seen on the
+kit's inverter schematic at 0.3 pF and on the Magic R+C netlists). ngspice() therefore retries
+such a run a fixed number of times (RETRIES), each time with the stop time of its `tran` line
+moved RETRY_SHIFT_NS later; measurements never read past the original stop time.
 """
 import re
 import shutil
@@ -11,34 +18,60 @@ from .drc import ToolError
 from .kit import kit_path, tool
 from .runs import run
 
-CORNERS = {
-    "typ_1p20V_25C": {"lib": "mos_tt", "vdd": 1.20, "temp": 25},
-    "slow_1p08V_125C": {"lib": "mos_ss", "vdd": 1.08, "temp": 125},
-}
+def _corners():
+    from .spec import corners
+    return {name: {"lib": c["models"], "vdd": float(c["vdd"]), "temp": float(c["temp_c"]),
+                   "rc": c["rc"], "rcx_rules": c["rcx_rules"]}
+            for name, c in corners().items()}
+
+
+CORNERS = _corners()
+RUNS = 0             # ngspice runs started by this process (onslew.charlib counts simulations)
+RETRIES = 4
+RETRY_SHIFT_NS = 0.0371
 TSTEP_MAX = "2p"     # 2 ps maximum step (KIT-FACTS: as accurate as 0.2 ps, no 'timestep too small')
 
 
 def header(corner):
     c = CORNERS[corner]
     return (f".lib cornerMOSlv.lib {c['lib']}\n"
-            f".temp {c['temp']}\n"
+            f".temp {c['temp']:g}\n"
             f".param vdd={c['vdd']}\n")
 
 
-def ngspice(deck_text, d, name="deck"):
+def ngspice(deck_text, d, name="deck", retries=None):
     """Write deck_text to d/name.sp, run ngspice -b there. Returns the log text.
     The deck must hold its own .control block; `set num_threads=1` is added to it."""
+    global RUNS
+    RUNS += 1
     d = Path(d)
     d.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_path("libs.tech/ngspice/.spiceinit"), d / ".spiceinit")
     if ".control" not in deck_text:
         raise ValueError("deck has no .control block")
     deck_text = deck_text.replace(".control", ".control\nset num_threads=1", 1)
-    (d / f"{name}.sp").write_text(deck_text)
-    rc, text = run([tool("ngspice"), "-b", f"{name}.sp"], d, f"{name}.log")
-    if rc != 0 or re.search(r"^(Error|.*fatal)", text, re.M | re.I):
+    for k in range((RETRIES if retries is None else retries) + 1):
+        text_k = deck_text if k == 0 else _shift_stop(deck_text, k * RETRY_SHIFT_NS)
+        (d / f"{name}.sp").write_text(text_k)
+        rc, text = run([tool("ngspice"), "-b", f"{name}.sp"], d, f"{name}.log")
+        if "Timestep too small" not in text or text_k == deck_text and k:
+            break
+    if rc != 0 or re.search(r"^(Error|.*fatal)", text, re.M | re.I) or "Timestep too small" in text:
         raise ToolError(f"ngspice failed on {d / name}.sp (exit {rc}); see {d / name}.log")
     return text
+
+
+_TRAN = re.compile(r"^(\s*tran\s+\S+\s+)([0-9.eE+-]+)(n?)(\b.*)$", re.M)
+_STOP = re.compile(r"^(\s*stop\s+when\s+time\s*>\s*)([0-9.eE+-]+)(n?)(.*)$", re.M)
+
+
+def _shift_stop(text, dt_ns):
+    """The deck with the stop time of its tran line (and of a `stop when time >` line) dt_ns
+    later."""
+    def sub(m):
+        v = float(m.group(2)) * (1.0 if m.group(3) else 1e9) + dt_ns
+        return f"{m.group(1)}{v:.6f}n{m.group(4)}"
+    return _STOP.sub(sub, _TRAN.sub(sub, text))
 
 
 def meas(text, name):

@@ -30,7 +30,7 @@ GOOD = {
               "liberty": {"footprint": "inv", "function": "!A", "sense": "negative_unate"},
               "damage": [{"what": "swap_labels", "pins": ["A", "Y"], "caught_by": ["lvs"]}]},
     "t_reg": {"kind": "sequential", "summary": "reg", "clock": "CLK", "data": "D", "output": "Q",
-              "inverted": False, "nets": ["X"]},
+              "inverted": False, "nets": ["X"], "liberty": {"footprint": "dff"}},
 }
 
 
@@ -74,6 +74,7 @@ BAD = {
     "unknown kind": ("t_inv", _set("t_inv", "kind", "gate"), "unknown kind `gate`"),
     "missing key": ("t_inv", _set("t_inv", "summary", None), "missing key `summary`"),
     "kind key missing": ("t_reg", _set("t_reg", "clock", None), "a sequential cell needs the key `clock`"),
+    "footprint missing": ("t_reg", _set("t_reg", "liberty", {}), "a sequential cell needs `liberty: {footprint: ...}`"),
     "liberty key missing": ("t_inv", _set("t_inv", "liberty", {"footprint": "inv", "sense": "x"}),
                             "needs `liberty: {function: ...}`"),
     "unknown key": ("t_tap", _set("t_tap", "lef_clas", "CORE"), "unknown key(s) lef_clas"),

@@ -132,8 +132,8 @@ def test_damaged_model_fails(schematic):
     cell = ONE
     bad = work("model") / f"{cell}.v"
     text = cdl_path(cell).with_suffix(".v").read_text()
-    assert "iqn <= ~D;" in text
-    bad.write_text(text.replace("iqn <= ~D;", "iqn <= D;"))
+    assert "iqn <= ~D_d;" in text
+    bad.write_text(text.replace("iqn <= ~D_d;", "iqn <= D_d;"))
     r = seqsim(cell, schematic[cell], TYP, model=bad, name="t_badmodel")
     assert not r.ok
     assert all(not v.ok for v in r.vectors)

@@ -2,9 +2,10 @@
 
 (a) both Liberty files regenerated here agree with the committed ones, figure by figure
     (1 % or 0.0005 ns, whichever is larger); a committed copy with one delay halved is caught;
-(b) one arc per logic cell, re-simulated with a bench written here (not charlib's) at a point
+(b) one arc per logic cell, re-simulated with a bench written here (not charlib's; its input
+    built here from lib/driver_waveform.yaml, the library's stated input waveform) at a point
     off the table grid, agrees with the bilinear interpolation of the committed tables
-    (5 % or 2 ps); a halved table entry is caught;
+    (SPEC.yaml gates.arc_resim_vs_table); a halved table entry is caught;
 (c) lib/onslew.v's specify delays equal the committed typ Liberty at the stated point, it
     matches a regeneration, Icarus compiles it and its simulated delays are those figures;
 (d) OpenSTA reads both Liberty files without a warning or an error (and reports a damaged one);
@@ -93,27 +94,39 @@ def test_committed_liberty_reproduced():
 
 # ---------------------------------------------------------------- (b)
 OFF_GRID = (0.25, 0.05)      # ns, pF: inside the cell (0.174..0.3294) x (0.039..0.0648)
-TOL_REL, TOL_ABS = 0.05, 0.002
+from onslew.spec import gate  # noqa: E402
+TOL_REL, TOL_ABS = gate("arc_resim_vs_table")["rel"], gate("arc_resim_vs_table")["abs_ns"]
+
+
+def driver_edge(corner, edge, slew, t_mid, vdd):
+    """PWL points of one input edge, built here from lib/driver_waveform.yaml (the waveform
+    the library states as its input convention): u in units of the 20-80 % time, x the
+    fraction of the swing of a rising edge."""
+    import yaml
+    doc = yaml.safe_load((ROOT / "lib" / "driver_waveform.yaml").read_text())
+    pts = doc["corners"][corner][edge]
+    return [(t_mid + u * slew, (x if edge == "rise" else 1 - x) * vdd) for u, x in pts]
 
 
 def bench(cell, netlist, corner, slew, load, lib):
-    """Independent bench: PULSE input (ramp = slew x derate / (upper - lower threshold)),
-    netlist-level .meas. Returns {table: ns}."""
+    """Independent bench: the input built here from the driver waveform file, one rising and
+    one falling edge, netlist-level .meas (no control-block integrals). Returns {table: ns}."""
     info = LOGIC[cell]
     vdd = CORNERS[corner]["vdd"]
     h = {k: float(lib.attr(k)) for k, _ in lib.attrs if "threshold" in k or "derate" in k}
-    ramp = {e: slew * h["slew_derate_from_library"]
-            / ((h[f"slew_upper_threshold_pct_{e}"] - h[f"slew_lower_threshold_pct_{e}"]) / 100)
-            for e in ("rise", "fall")}
-    width = 2.0 + 40 * load
-    period = 2 * width + ramp["rise"] + ramp["fall"]
+    assert h["slew_derate_from_library"] == 1.0, "this bench assumes the kit's derate of 1"
+    width = 2.0 + 40 * load + 4 * slew
+    rise = driver_edge(corner, "rise", slew, 0.5 + 4 * slew, vdd)
+    fall = driver_edge(corner, "fall", slew, rise[-1][0] + width, vdd)
+    stop = fall[-1][0] + width
+    src = " ".join(f"{t:.6f}n {v:.6g}" for t, v in [(0, 0)] + rise + fall)
     v = lambda k: vdd * h[k] / 100  # noqa: E731
     inv = info["sense"] == "negative_unate"
     pins = {info["inputs"][0]: "in", info["output"]: "out", "VDD": "vdd", "VSS": "0"}
     from onslew.netlist import pins as cdl_pins
-    lines = [f"* independent bench {cell} {corner}", header(corner),
+    lines = [f"* independent bench {cell} {corner}", header(corner), ".option chgtol=1e-16",
              f".include {netlist}", f"Vdd vdd 0 {vdd}",
-             f"Vin in 0 PULSE(0 {vdd} 0.5n {ramp['rise']}n {ramp['fall']}n {width}n {period}n)",
+             f"Vin in 0 PWL({src})",
              f"Xc {' '.join(pins[p] for p in cdl_pins(cell))} {cell}",
              f"Cload out 0 {load}p"]
     for in_edge in ("rise", "fall"):
@@ -124,13 +137,12 @@ def bench(cell, netlist, corner, slew, load, lib):
         a, b = (lo, hi) if oe == "rise" else (hi, lo)
         lines.append(f".meas tran {oe}_transition trig v(out) val={a} {oe}=1 "
                      f"targ v(out) val={b} {oe}=1")
-    lines += [".control", f"tran 1p {0.5 + period}n 0 {TSTEP_MAX}", ".endc", ".end", ""]
+    lines += [".control", f"tran 1p {stop:.4f}n 0 {TSTEP_MAX}", ".endc", ".end", ""]
     d = run_dir("test_views_liberty", f"bench_{cell}_{corner}")
     log = ngspice("\n".join(lines), d, "bench")
-    der = h["slew_derate_from_library"]
     return {"cell_rise": meas(log, "cell_rise") * 1e9, "cell_fall": meas(log, "cell_fall") * 1e9,
-            "rise_transition": meas(log, "rise_transition") * 1e9 / der,
-            "fall_transition": meas(log, "fall_transition") * 1e9 / der}
+            "rise_transition": meas(log, "rise_transition") * 1e9,
+            "fall_transition": meas(log, "fall_transition") * 1e9}
 
 
 def arc_mismatches(lib_file, cell, measured, point=OFF_GRID):
@@ -279,7 +291,7 @@ def sta_messages(*libs, name="sta"):
 def test_sta_reads_liberty_quietly():
     msgs, text = sta_messages(*[committed(c) for c in CORNER_NAMES])
     assert msgs == [], text
-    assert f"cells {2 * len(characterised())}" in text, text        # every cell x 2 libraries
+    assert f"cells {len(CORNER_NAMES) * len(characterised())}" in text, text   # every cell x every library
 
 
 def test_sta_check_catches_damage():

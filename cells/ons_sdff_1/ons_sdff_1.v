@@ -1,20 +1,31 @@
 // ons_sdff_1: semidynamic flip-flop (conditional shutoff, S = NAND(CKD, X)), Q_N = !D at the rising CLK edge.
 // Hand-written functional model: a positive-edge register on a reg, as the kit's models keep their
-// state; Q_N is unknown (x) until the first rising edge of CLK. No reset, no notifier.
+// state; Q_N is unknown (x) until the first rising edge of CLK. No reset.
+// Timing checks in the kit's form: the register samples CLK_d and D_d, the copies of CLK and D that
+// $setuphold delays where the window lies off the clock edge (negative setup or hold); a toggle of
+// `notifier` (a timing check failed) makes the stored value unknown (x). The figures here are
+// zeros; lib/onslew.v carries this model with the figures of the typ Liberty, and with a
+// behavioural stand-in for the checks that Icarus runs (python3 -m onslew.verilog).
 `timescale 1ns/1ps
 module ons_sdff_1 (CLK, D, Q_N);
   input CLK, D;
   output Q_N;
   reg iqn;
+  reg notifier;
+  wire CLK_d, D_d;
 
   initial iqn = 1'bx;
-  always @(posedge CLK)
-    iqn <= ~D;
+  always @(posedge CLK_d)
+    iqn <= ~D_d;
+  always @(notifier)
+    iqn <= 1'bx;
   buf (Q_N, iqn);
 
-  // Timing skeleton, zero delays: the next issue fills the delays (and the setup/hold checks)
-  // from our Liberty (cell_rise / cell_fall of Q_N from CLK, rising_edge, negative sense to D).
   specify
     (posedge CLK => (Q_N -: D)) = (0, 0);
+    $setuphold(posedge CLK, posedge D, 0, 0, notifier,,, CLK_d, D_d);
+    $setuphold(posedge CLK, negedge D, 0, 0, notifier,,, CLK_d, D_d);
+    $width(posedge CLK, 0, 0, notifier);
+    $width(negedge CLK, 0, 0, notifier);
   endspecify
 endmodule

@@ -28,7 +28,7 @@ make check CELL=<cell> GDS=path/to/any.gds      # e.g. CELL=ons_inv_1
 ```
 
 It runs DRC (between two tap cells), LVS against the cell's hand-written CDL, extraction and a
-simulation against the cell's Verilog model at the typical and slow corners (by the cell's kind:
+simulation against the cell's Verilog model at every corner (by the cell's kind:
 every input vector for a combinational cell, the register bench for a sequential one, nothing
 for a physical cell), prints a verdict per step, and exits non-zero on any failure (2 for bad
 input: not a GDS, no such top cell, missing pin labels, not a library cell). For a sequential
@@ -46,7 +46,9 @@ cell it also prints clock to output of the layout at each corner (`CLK2Q`, the b
 | `cells/<cell>/` | one folder per cell, the whole description of it: `layout.py` (gdstk, from the rule table), the hand-written `<cell>.cdl`, the hand-written Verilog model `<cell>.v`, and `cell.yaml` (kind, Liberty entries, kit peer, planted faults; [`cells/README.md`](cells/README.md)) |
 | `onslew/columns.py` | larger cells drawn as columns: slots of gates and contacted nodes over an NMOS and a PMOS row (devices and sizes read from the hand CDL and checked against it), a routing channel between them; the SDFFs use it |
 | `onslew/` | the pipeline: the library (`cells.py`), build, DRC, LVS, extraction, simulation, characterisation, views, block, checks; it names no cell |
-| `lib/` | committed views: LEF, Liberty (`typ_1p20V_25C`, `slow_1p08V_125C`), Verilog, `REPORT.md`, and the figures it renders (`calibration.yaml`, `sequential.yaml`) |
+| `lib/` | committed views: LEF, Liberty (`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m40C`), Verilog, `REPORT.md`, the figures it renders (`calibration.yaml`, `seqcal.yaml`, `sequential.yaml`) and the benches' input waveform (`driver_waveform.yaml`) |
+| `tech/bench_driver.cdl` | the hand-written driver stage whose output waveform drives every characterisation input (`onslew/wave.py`) |
+| `onslew/spec.py` | reads `../shared/spec/SPEC.yaml` (corners, Liberty limits, gates, targets; `ONSLEW_SPEC` names another copy) |
 | `flow/` | the routed test block (plain OpenROAD Tcl) |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` files from elsewhere |
 | `build/` | every output (GDS, run folders, logs); never committed |
@@ -72,18 +74,21 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
    - kit LVS of every cell against its hand CDL, between two taps (a cell without devices
      between two combinational cells inside the taps, as the checker does);
    - for every combinational and sequential cell: Magic R+C extraction between taps, then
-     ngspice on it against the hand-written Verilog model at typ and slow (`onslew/sim.py`:
+     ngspice on it against the hand-written Verilog model at every corner (`onslew/sim.py`:
      `onslew.funcsim` for combinational cells, `onslew.seqsim` for sequential ones).
-4. Characterisation (`onslew/charlib.py`) of the combinational cells, and the physical cells
-   (area, pg pins, leakage 0), into `lib/onslew_typ_1p20V_25C.lib` and
-   `lib/onslew_slow_1p08V_125C.lib` (sequential cells are not characterised yet);
-   `lib/onslew.v` (specify delays from the typ Liberty; a sequential cell's hand model, with
-   its own specify block, copied as it is); `lib/REPORT.md` (every combinational cell with a
+4. The benches' input waveform (`onslew/wave.py`: `lib/driver_waveform.yaml` from
+   `tech/bench_driver.cdl`), then characterisation (`onslew/charlib.py`, on `nproc`
+   processes, progress on stderr) of the combinational cells, the sequential cells
+   (`onslew/seqchar.py`) and the physical cells (area, pg pins, leakage 0), into
+   `lib/onslew_<corner>.lib` for the three corners of SPEC.yaml;
+   `lib/onslew.v` (specify delays from the typ Liberty; a sequential cell's hand model with
+   its clk->Q delay, $setuphold/$width under `ONSLEW_SPECIFY_CHECKS` and a behavioural
+   check that Icarus runs in their place); `lib/REPORT.md` (every combinational cell with a
    `compare_with` beside that kit cell, with its calibration from `lib/calibration.yaml`, then
    the sequential cells from `lib/sequential.yaml`); `lib/onslew.lef` (every cell; CLASS from
    `lef_class` for physical cells). Views list the cells combinational, tap, fillers, then
    sequential. These are committed: `git diff lib/` after `make` shows what changed. OpenSTA
-   reads both Liberty files.
+   reads every Liberty file (`onslew/sta.py`).
 5. The sequential cells beside their kit flip-flop (`onslew/seqcmp.py`, also `make seqcmp`):
    each SDFF extracted between taps and `sg13g2_dfrbp_1` extracted alone by the same Magic
    flow, clock to output on the same bench (`onslew/clkq.py`: the kit's first delay-table
@@ -102,6 +107,12 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
 Steps can be run alone: `python3 -m onslew.build | onslew.charlib | onslew.lef | onslew.block |
 onslew.xor`, `python3 tech/make_template_doc.py` (TEMPLATE.md figures and picture).
 
+Not in `make` (they simulate for minutes and rewrite committed figures): `make calibrate`
+(our bench on the kit's `sg13g2_inv_1`, `lib/calibration.yaml`), `python3 -m onslew.seqcal`
+(the register bench on the kit's flip-flop, `lib/seqcal.yaml`), `make seqcmp`, and
+`make bench` (characterises the whole library at every corner into `build/bench/lib` and prints
+the simulations per cell and corner and the wall time; target: under 10 minutes on 8 cores).
+
 ## The sign-off pipeline
 
 template -> layout (gdstk) -> kit DRC (`run_drc.py --no_density`, full rule set, markers counted
@@ -116,7 +127,30 @@ extraction -> ngspice -> Liberty, LEF, Verilog -> OpenSTA -> routed block -> blo
   a bench needs (the SDFF's `CKD`, `S`, `X`, `Y`) carry a label on Metal1 drawing (8/0), which
   Magic takes as the net's name and the kit's LVS (pin text 8/25 only) ignores.
 - **Simulation**: ngspice 45 with the kit's `.spiceinit`, one thread per run, 2 ps maximum step;
-  typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C.
+  corners from SPEC.yaml: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C, fast = mos_ff
+  1.32 V -40 C (RC corners nom, max, min). A run that stops with "Timestep too small" (decided
+  by ngspice's step history alone) is run again with its stop time moved 37 ps later, at most
+  four times.
+- **Characterisation bench**: every input is the output of a driver stage
+  (`tech/bench_driver.cdl`, one inverter under a step), normalised and time-scaled so that its
+  20-80 % time is the table transition (`lib/driver_waveform.yaml`, per corner and edge). A
+  linear ramp read the kit's own inverter 8-23 % off the kit's Liberty at slow inputs; the driver
+  waveform reproduces it (`lib/REPORT.md`, "Same bench"). Delay 50 % to 50 %, transition 20-80 %,
+  all read from the kit's Liberty of the corner. **Pin capacitance**: the charge a pin draws from
+  the start of its input edge to the edge's 50 % crossing, over 50 % of VDD (the charge a
+  driver must deliver by its own delay point); the mean over the table is the value, (min,
+  max) the range. Internal energy: the supplies' energy of an edge minus C_load VDD^2/2 and the
+  leakage over the window.
+- **Registers** (`onslew/seqchar.py`): clk->Q_N 7x7 (CLK transition x load); **setup** = the
+  smallest D-to-CLK offset (D 50 % before CLK 50 %) at which the new value is taken with
+  clk->Q_N at most 10 % later than with D settled long before; **hold** = the smallest
+  CLK-to-D offset (D 50 % after CLK 50 %) at which the old value is kept, its output edge at
+  most 10 % late and with no extra 50 % crossing; **min_pulse_width** = the shortest CLK high /
+  low width after which both values are still taken with clk->Q_N at most 10 % late. Each is
+  found by bisection with a fixed number of steps (never a time limit), on the kit's
+  CONSTRAINT_4x4 indices (D transition x CLK transition). The CLK pin's max_transition is the
+  largest clock transition at which the register still takes both values; table entries above
+  it repeat the last characterised column (the pulsed SDFFs need sharp clock edges).
 - **DRC** runs the kit deck on one thread (`--density_thr=1`): on the routed block the
   maximal deck crashed (signal 11) at 2 and 8 threads, never at 1, and took the same time.
 - **Block LVS** runs on a copy of the block GDS whose cell-level text labels are removed (the
@@ -160,6 +194,28 @@ fails if it finds one (and shows on a planted file that the scan does fail).
   with the measured value (a dropped row, a stale value and a row for a met target each fail).
 - `tests/test_drc.py`: the abutment array is DRC clean and holds what its docstring says; a
   cell left out, a row not mirrored, or a long tapless run is caught.
+- `tests/test_views_liberty.py`: every Liberty file regenerated and compared with the committed
+  one, figure by figure (SPEC.yaml `committed_liberty_vs_regenerated`; the whole library at
+  every corner, the longest test); a combinational arc re-simulated off the table grid.
+- `tests/test_liberty_independent.py`: every other Liberty entry type against benches of its
+  own (no code shared with the characteriser; inputs built from `lib/driver_waveform.yaml`):
+  input capacitance and ranges, leakage per state, internal power, area; the registers'
+  clk->Q_N off the grid, setup and hold by direct transients just inside and outside the
+  tabulated value, min_pulse_width, the CLK max_transition, CLK and D capacitance, CLK passive
+  power. Every check fails on copies off by a factor of 2, 1 % past its tolerance either way,
+  with rise and fall, setup and hold, or a range's min and max swapped.
+- `tests/test_seqchar.py`: the register characteriser's own parts (bisection, pass/fail
+  criteria, the Liberty text) and one short real run against `onslew.clkq`.
+- `tests/test_seqverilog.py`: `lib/onslew.v`'s register timing equals the typ Liberty; in
+  Icarus a D change just inside the setup or hold window, or a too-short CLK pulse, makes Q_N
+  x and one just outside does not; damaged models fail.
+- `tests/test_sta.py`, `tests/test_spec.py`: OpenSTA reads every Liberty file quietly; on two
+  registers with an inverter between them it reports the tabulated setup and hold (damaged
+  copies: x2, setup/hold swapped, rise/fall swapped); the corner table, Liberty thresholds and
+  limits, and the SDC, derate, limits and RC rules OpenSTA really used equal SPEC.yaml.
+- `tests/test_wave.py`, `tests/test_calibration.py`, `tests/test_seqcal.py`: the input
+  waveform is what the driver gives and has the stated crossings; the calibrations reproduce
+  and `UNMET.md` lists exactly the missed calibration targets.
 - Also: a LEF pin moved off its shape, a Liberty delay halved, a kit cell renamed and flipped
   (XOR), the routed block's swapped ports, miswired netlist, cut Via1 and sparse taps, a damaged
   model or netlist in the combinational simulation, bad inputs to the checker.

@@ -6,6 +6,12 @@ row stands here. Add a row when a figure is found short; delete it in the change
 
 | figure | target | measured | where it is checked | since |
 |---|---|---|---|---|
-| our bench reproduces the kit's Liberty for `sg13g2_inv_1` (bench run on the kit cell's Magic extraction) | each table figure within 2 % | 0.82-1.23 of the kit's figure over the table corners (within 0.2 % only at 0.0186 ns / 0.3 pF); our linear input ramp is not the kit's waveform | `lib/calibration.yaml`, `lib/REPORT.md` (`make calibrate`) | 2026-12-16 |
+| sg13g2_inv_1 kit_ext: delay and transition tables (our bench, driver waveform, on the kit's inverter extracted by our Magic flow, against the kit's typ Liberty) | within 3 % over the table | 22.5 % (cell_rise at 2.5074 ns / 0.001 pF: at the smallest load the extraction's own output wiring, about 0.7 fF, is comparable with the load; 3.5 % at every other load). The kit's tables follow its schematic (next rows) | `lib/calibration.yaml`, `lib/REPORT.md` (`make calibrate`), `tests/test_calibration.py` | 2026-12-16 |
+| sg13g2_inv_1 kit_ext: input capacitance (same bench and netlist) | within 5 % | 15.9 % (the extraction adds the input pin's wiring, about 0.5 fF on 2.9 fF) | `lib/calibration.yaml`, `lib/REPORT.md`, `tests/test_calibration.py` | 2026-12-16 |
+| sg13g2_inv_1 kit_sch: delay and transition tables (same bench on the kit's schematic netlist) | within 3 % over the table | 3.5 % (fall_transition at 2.5074 ns / 0.001 pF; 2.9 % at every other point) | `lib/calibration.yaml`, `lib/REPORT.md`, `tests/test_calibration.py` | 2026-12-16 |
+| sg13g2_dfrbp_1 kit_ext: clk->out tables (onslew.seqchar's register bench on the kit flip-flop extracted by our Magic flow, against the kit's typ Liberty) | within 3 % over the table | 22.6 % (fall_transition; cell_rise +10-11 %, cell_fall +14-18 %: the extraction's wiring makes the kit's layout slower than its own tables) | `lib/seqcal.yaml`, `lib/REPORT.md` (`python3 -m onslew.seqcal`), `tests/test_seqcal.py` | 2026-12-16 |
+| sg13g2_dfrbp_1 kit_ext: setup and hold tables (same bench and netlist) | within 10 ps | 183.9 ps (setup, D rising at 2.5074 ns; setup reads 25-184 ps above the kit everywhere, hold 0-78 ps below) | `lib/seqcal.yaml`, `lib/REPORT.md`, `tests/test_seqcal.py` | 2026-12-16 |
+| sg13g2_dfrbp_1 kit_sch: clk->out tables (same bench on the kit's schematic netlist) | within 3 % over the table | 8.6 % (rise_transition; cell_rise -2.7 to -3.1 %, cell_fall -3.7 to -5.0 %: the schematic is faster than the kit's tables, the extraction slower; the kit's flip-flop tables carry some wiring the schematic lacks) | `lib/seqcal.yaml`, `lib/REPORT.md`, `tests/test_seqcal.py` | 2026-12-16 |
+| sg13g2_dfrbp_1 kit_sch: setup and hold tables (same bench on the schematic) | within 10 ps | 46.0 ps (hold, D falling at 2.5074 ns, CLK 0.0186 ns; within 17 ps wherever the D transition is 1.263 ns or less, except hold at the fastest clock) | `lib/seqcal.yaml`, `lib/REPORT.md`, `tests/test_seqcal.py` | 2026-12-16 |
 | `ons_sdff_1` clk->Q_N against `sg13g2_dfrbp_1` clk->Q, both Magic R+C extracted, typ, 10 fF, worse edge (`sdff_targets.clk_to_out_ratio_max`) | at most 0.65 | 0.876 (Q_N fall 0.196 ns against Q fall 0.224 ns; Q_N rise 0.584); the schematic alone gave 0.63 on that edge | `lib/sequential.yaml`, `lib/REPORT.md` (`python3 -m onslew.seqcmp`), `tests/test_seqcmp.py` | 2026-12-16 |
 | `ons_sdff_u_1` clk->Q_N against `sg13g2_dfrbp_1` clk->Q, same bench (`sdff_targets.clk_to_out_ratio_max`) | at most 0.65 | 0.794 (Q_N fall 0.178 ns against 0.224 ns; rise 0.602) | `lib/sequential.yaml`, `lib/REPORT.md`, `tests/test_seqcmp.py` | 2026-12-16 |

@@ -27,7 +27,8 @@ output, the `timing_sense` of every arc). Inputs and output come from `*.PININFO
 SPACER`), `liberty: {footprint, attrs}`. The cell of role `tap` is the one every tapless cell
 is checked between; fillers fill rows in the block.
 
-**sequential**: a positive-edge register.
+**sequential**: a positive-edge register; `liberty: {footprint}` (its Liberty function, timing
+and power come from the characterisation, `onslew/seqchar.py`).
 
 ```yaml
 clock: CLK          # the clock pin; the register samples at its rising edge

@@ -18,13 +18,13 @@ Table point: input transition 0.3294 ns, load 0.0648 pF.
 | figure | unit | ons_inv_1 | sg13g2_inv_1 | ours / kit |
 |---|---|---|---|---|
 | area | um^2 | 7.2576 | 5.4432 | 1.333 |
-| cell_rise | ns | 0.335424 | 0.363301 | 0.923 |
-| cell_fall | ns | 0.30449 | 0.33725 | 0.903 |
-| rise_transition | ns | 0.280839 | 0.310425 | 0.905 |
-| fall_transition | ns | 0.215816 | 0.257574 | 0.838 |
-| input capacitance A | pF | 0.00438649 | 0.00286745 | 1.530 |
-| rise_capacitance A | pF | 0.00442328 | 0.0029192 | 1.515 |
-| fall_capacitance A | pF | 0.0043497 | 0.00281571 | 1.545 |
+| cell_rise | ns | 0.365929 | 0.363301 | 1.007 |
+| cell_fall | ns | 0.341074 | 0.33725 | 1.011 |
+| rise_transition | ns | 0.312654 | 0.310425 | 1.007 |
+| fall_transition | ns | 0.259997 | 0.257574 | 1.009 |
+| input capacitance A | pF | 0.00387931 | 0.00286745 | 1.353 |
+| rise_capacitance A | pF | 0.00392754 | 0.0029192 | 1.345 |
+| fall_capacitance A | pF | 0.00383109 | 0.00281571 | 1.361 |
 | cell_leakage_power | pW | 60.0952 | 63.0032 | 0.954 |
 | leakage, A low | pW | 40.6578 | 43.5374 | 0.934 |
 | leakage, A high | pW | 79.5327 | 82.469 | 0.964 |
@@ -36,22 +36,42 @@ Table point: input transition 0.3294 ns, load 0.0648 pF.
 | figure | unit | ons_inv_1 | sg13g2_inv_1 | ours / kit |
 |---|---|---|---|---|
 | area | um^2 | 7.2576 | 5.4432 | 1.333 |
-| cell_rise | ns | 0.451001 | 0.488509 | 0.923 |
-| cell_fall | ns | 0.411081 | 0.460341 | 0.893 |
-| rise_transition | ns | 0.41767 | 0.435304 | 0.959 |
-| fall_transition | ns | 0.334296 | 0.367807 | 0.909 |
-| input capacitance A | pF | 0.00411143 | 0.0027026 | 1.521 |
-| rise_capacitance A | pF | 0.00414348 | 0.00275916 | 1.502 |
-| fall_capacitance A | pF | 0.00407938 | 0.00264605 | 1.542 |
+| cell_rise | ns | 0.490815 | 0.488509 | 1.005 |
+| cell_fall | ns | 0.465151 | 0.460341 | 1.010 |
+| rise_transition | ns | 0.441902 | 0.435304 | 1.015 |
+| fall_transition | ns | 0.375006 | 0.367807 | 1.020 |
+| input capacitance A | pF | 0.00371157 | 0.0027026 | 1.373 |
+| rise_capacitance A | pF | 0.00376634 | 0.00275916 | 1.365 |
+| fall_capacitance A | pF | 0.0036568 | 0.00264605 | 1.382 |
 | cell_leakage_power | pW | 304.164 | 306.521 | 0.992 |
 | leakage, A low | pW | 132.959 | 135.288 | 0.983 |
 | leakage, A high | pW | 475.37 | 477.753 | 0.995 |
 
+## fast_1p32V_m40C
+
+Table point: input transition 0.3294 ns, load 0.0648 pF.
+
+| figure | unit | ons_inv_1 | sg13g2_inv_1 | ours / kit |
+|---|---|---|---|---|
+| area | um^2 | 7.2576 | 5.4432 | 1.333 |
+| cell_rise | ns | 0.27137 | 0.269472 | 1.007 |
+| cell_fall | ns | 0.260044 | 0.258738 | 1.005 |
+| rise_transition | ns | 0.233428 | 0.233076 | 1.002 |
+| fall_transition | ns | 0.204424 | 0.203604 | 1.004 |
+| input capacitance A | pF | 0.00407662 | 0.00305794 | 1.333 |
+| rise_capacitance A | pF | 0.00411322 | 0.0031009 | 1.326 |
+| fall_capacitance A | pF | 0.00404001 | 0.00301498 | 1.340 |
+| cell_leakage_power | pW | 114.959 | 118.481 | 0.970 |
+| leakage, A low | pW | 75.55 | 79.0379 | 0.956 |
+| leakage, A high | pW | 154.367 | 157.925 | 0.977 |
+
 ## Same bench, same extraction
 
 Generated from lib/calibration.yaml (made by `python3 -m onslew.report --calibrate`):
-onslew.charlib's own point and leakage benches (linear input ramp, 20-80 % time = table
-transition) run on four netlists, each instantiated by pin name:
+onslew.charlib's own point and leakage benches (inputs: the driver waveform of
+lib/driver_waveform.yaml, 20-80 % time = table transition; input capacitance: charge
+to the input's 50 % crossing over 50 % of VDD) run on four netlists, each instantiated
+by pin name:
 
 - **ons_inv_1 extracted**: Magic R+C of ons_inv_1 between two ons_tap (our Liberty's netlist).
 - **sg13g2_inv_1 extracted**: Magic R+C of the kit's sg13g2_inv_1 layout, extracted alone.
@@ -59,54 +79,80 @@ transition) run on four netlists, each instantiated by pin name:
 - **ons_inv_1 schematic**: ons_inv_1's hand CDL (no junction areas, no wiring).
 
 Bench columns give the figures at the table point itself (input capacitance: mean of the
-rise and fall input charge / VDD at that point); the Liberty columns give the files'
-figures (ours: input capacitance is the mean over the 49 points). Ratios are to the kit's Liberty.
+rise and fall figures at that point); the Liberty columns give the files' figures (ours:
+input capacitance is the mean over the 49 points). Ratios are to the kit's Liberty.
 
 ### typ_1p20V_25C: table centre (input transition 0.3294 ns, load 0.0648 pF)
 
 | figure | unit | ons_inv_1 Liberty | ons_inv_1 extracted | sg13g2_inv_1 extracted | sg13g2_inv_1 schematic | ons_inv_1 schematic | sg13g2_inv_1 kit Liberty |
 |---|---|---|---|---|---|---|---|
-| cell_rise | ns | 0.335424 | 0.335424 (0.923) | 0.334753 (0.921) | 0.331765 (0.913) | 0.331765 (0.913) | 0.363301 |
-| cell_fall | ns | 0.30449 | 0.30449 (0.903) | 0.303982 (0.901) | 0.301127 (0.893) | 0.301127 (0.893) | 0.33725 |
-| rise_transition | ns | 0.280839 | 0.280839 (0.905) | 0.280304 (0.903) | 0.276708 (0.891) | 0.276708 (0.891) | 0.310425 |
-| fall_transition | ns | 0.215816 | 0.215816 (0.838) | 0.215533 (0.837) | 0.212344 (0.824) | 0.212344 (0.824) | 0.257574 |
-| input capacitance A | pF | 0.00438649 | 0.00424238 (1.479) | 0.00363303 (1.267) | 0.00307 (1.071) | 0.00307 (1.071) | 0.00286745 |
+| cell_rise | ns | 0.365929 | 0.365929 (1.007) | 0.365183 (1.005) | 0.361862 (0.996) | 0.361862 (0.996) | 0.363301 |
+| cell_fall | ns | 0.341074 | 0.341074 (1.011) | 0.340454 (1.010) | 0.336973 (0.999) | 0.336973 (0.999) | 0.33725 |
+| rise_transition | ns | 0.312654 | 0.312654 (1.007) | 0.312137 (1.006) | 0.308609 (0.994) | 0.308609 (0.994) | 0.310425 |
+| fall_transition | ns | 0.259997 | 0.259997 (1.009) | 0.25971 (1.008) | 0.256435 (0.996) | 0.256435 (0.996) | 0.257574 |
+| input capacitance A | pF | 0.00387931 | 0.00385803 (1.345) | 0.00327197 (1.141) | 0.00273104 (0.952) | 0.00273104 (0.952) | 0.00286745 |
 | cell_leakage_power | pW | 60.0952 | 60.0953 (0.954) | 60.0914 (0.954) | 60.0938 (0.954) | 60.0938 (0.954) | 63.0032 |
-
-Bench on sg13g2_inv_1 extracted / kit's Liberty over the table (typ_1p20V_25C):
-
-| input transition (ns) | load (pF) | cell_rise | cell_fall | rise_transition | fall_transition |
-|---|---|---|---|---|---|
-| 0.3294 | 0.0648 | 0.921 | 0.901 | 0.903 | 0.837 |
-| 0.0186 | 0.001 | 1.064 | 1.015 | 1.087 | 0.990 |
-| 0.0186 | 0.3 | 1.001 | 0.999 | 1.002 | 1.002 |
-| 2.5074 | 0.001 | 1.230 | 1.211 | 1.137 | 1.168 |
-| 2.5074 | 0.3 | 0.939 | 0.934 | 0.870 | 0.823 |
 
 ### slow_1p08V_125C: table centre (input transition 0.3294 ns, load 0.0648 pF)
 
 | figure | unit | ons_inv_1 Liberty | ons_inv_1 extracted | sg13g2_inv_1 extracted | sg13g2_inv_1 schematic | ons_inv_1 schematic | sg13g2_inv_1 kit Liberty |
 |---|---|---|---|---|---|---|---|
-| cell_rise | ns | 0.451001 | 0.451001 (0.923) | 0.449929 (0.921) | 0.445543 (0.912) | 0.445543 (0.912) | 0.488509 |
-| cell_fall | ns | 0.411081 | 0.411081 (0.893) | 0.410204 (0.891) | 0.405984 (0.882) | 0.405984 (0.882) | 0.460341 |
-| rise_transition | ns | 0.41767 | 0.41767 (0.959) | 0.41673 (0.957) | 0.411139 (0.944) | 0.411139 (0.944) | 0.435304 |
-| fall_transition | ns | 0.334296 | 0.334296 (0.909) | 0.33366 (0.907) | 0.328596 (0.893) | 0.328596 (0.893) | 0.367807 |
-| input capacitance A | pF | 0.00411143 | 0.00390803 (1.446) | 0.00330788 (1.224) | 0.00275298 (1.019) | 0.00275298 (1.019) | 0.0027026 |
+| cell_rise | ns | 0.490815 | 0.490815 (1.005) | 0.489704 (1.002) | 0.485194 (0.993) | 0.485194 (0.993) | 0.488509 |
+| cell_fall | ns | 0.465151 | 0.465151 (1.010) | 0.464196 (1.008) | 0.459651 (0.999) | 0.459651 (0.999) | 0.460341 |
+| rise_transition | ns | 0.441902 | 0.441902 (1.015) | 0.44107 (1.013) | 0.4359 (1.001) | 0.4359 (1.001) | 0.435304 |
+| fall_transition | ns | 0.375006 | 0.375006 (1.020) | 0.374475 (1.018) | 0.369844 (1.006) | 0.369844 (1.006) | 0.367807 |
+| input capacitance A | pF | 0.00371157 | 0.00370328 (1.370) | 0.00311761 (1.154) | 0.00257703 (0.954) | 0.00257703 (0.954) | 0.0027026 |
 | cell_leakage_power | pW | 304.164 | 304.164 (0.992) | 304.163 (0.992) | 304.164 (0.992) | 304.164 (0.992) | 306.521 |
 
-Bench on sg13g2_inv_1 extracted / kit's Liberty over the table (slow_1p08V_125C):
+### fast_1p32V_m40C: table centre (input transition 0.3294 ns, load 0.0648 pF)
 
-| input transition (ns) | load (pF) | cell_rise | cell_fall | rise_transition | fall_transition |
-|---|---|---|---|---|---|
-| 0.3294 | 0.0648 | 0.921 | 0.891 | 0.957 | 0.907 |
-| 0.0186 | 0.001 | 1.079 | 1.025 | 1.193 | 1.142 |
-| 0.0186 | 0.3 | 1.001 | 1.000 | 1.002 | 1.002 |
-| 2.5074 | 0.001 | 1.192 | 1.164 | 1.087 | 1.101 |
-| 2.5074 | 0.3 | 0.915 | 0.892 | 0.887 | 0.826 |
+| figure | unit | ons_inv_1 Liberty | ons_inv_1 extracted | sg13g2_inv_1 extracted | sg13g2_inv_1 schematic | ons_inv_1 schematic | sg13g2_inv_1 kit Liberty |
+|---|---|---|---|---|---|---|---|
+| cell_rise | ns | 0.27137 | 0.27137 (1.007) | 0.270839 (1.005) | 0.268193 (0.995) | 0.268193 (0.995) | 0.269472 |
+| cell_fall | ns | 0.260044 | 0.260044 (1.005) | 0.2596 (1.003) | 0.256646 (0.992) | 0.256646 (0.992) | 0.258738 |
+| rise_transition | ns | 0.233428 | 0.233428 (1.002) | 0.233074 (1.000) | 0.230491 (0.989) | 0.230491 (0.989) | 0.233076 |
+| fall_transition | ns | 0.204424 | 0.204424 (1.004) | 0.204216 (1.003) | 0.201488 (0.990) | 0.201488 (0.990) | 0.203604 |
+| input capacitance A | pF | 0.00407662 | 0.00403412 (1.319) | 0.00344664 (1.127) | 0.00290472 (0.950) | 0.00290472 (0.950) | 0.00305794 |
+| cell_leakage_power | pW | 114.959 | 114.958 (0.970) | 114.958 (0.970) | 114.961 (0.970) | 114.961 (0.970) | 118.481 |
+
+### The bench on sg13g2_inv_1 over the kit's whole typ_1p20V_25C table
+
+Worst residue (bench / kit's Liberty - 1, signed) of cell_rise, cell_fall, rise_transition and fall_transition in each region of the 7x7 table. Target: within 3 % everywhere.
+
+**sg13g2_inv_1 extracted** (worst +22.5 % at index (6, 0) of cell_rise; per table: cell_rise 22.5 %, cell_fall 17.7 %, rise_transition 22.1 %, fall_transition 20.3 %):
+
+| input transition | smallest (0.001 pF) | light (0.0234-0.039 pF) | medium (0.0648-0.108 pF) | heavy (0.18-0.3 pF) |
+|---|---|---|---|---|
+| fast (0.0186-0.174 ns) | +22.1 % | +3.5 % | +1.8 % | +1.0 % |
+| medium (0.3294-0.6408 ns) | +18.3 % | +2.0 % | +1.5 % | +1.4 % |
+| slow (1.263-2.5074 ns) | +22.5 % | -2.1 % | -1.2 % | +0.9 % |
+
+**sg13g2_inv_1 schematic** (worst +3.5 % at index (6, 0) of fall_transition; per table: cell_rise 2.0 %, cell_fall 1.9 %, rise_transition 2.9 %, fall_transition 3.5 %):
+
+| input transition | smallest (0.001 pF) | light (0.0234-0.039 pF) | medium (0.0648-0.108 pF) | heavy (0.18-0.3 pF) |
+|---|---|---|---|---|
+| fast (0.0186-0.174 ns) | -2.2 % | -1.0 % | -0.8 % | -0.9 % |
+| medium (0.3294-0.6408 ns) | +2.0 % | -2.0 % | -1.3 % | -0.7 % |
+| slow (1.263-2.5074 ns) | +3.5 % | -2.9 % | -1.8 % | -1.2 % |
+
+Input capacitance of sg13g2_inv_1 (pF; the bench's mean and range over the 49 points, as our Liberty reduces them; target within 5 %):
+
+| figure | sg13g2_inv_1 extracted | sg13g2_inv_1 schematic | kit Liberty |
+|---|---|---|---|
+| capacitance | 0.00329306 (1.148) | 0.0027546 (0.961) | 0.00286745 |
+| rise_capacitance | 0.00334206 (1.145) | 0.00280384 (0.960) | 0.0029192 |
+| fall_capacitance | 0.00324406 (1.152) | 0.00270535 (0.961) | 0.00281571 |
+| rise_capacitance_range | 0.00298525, 0.0036887 | 0.0024563, 0.00315492 | 0.00257641, 0.00326597 |
+| fall_capacitance_range | 0.00297417, 0.00366862 | 0.00245108, 0.00314702 | 0.00257013, 0.00324525 |
 
 The device lines of ons_inv_1's hand CDL and of the kit's CDL for sg13g2_inv_1 are identical; the two schematic columns differ by at most 0.00 % at every point (the kit's .spice gives junction areas, the CDL none; the kit's model subcircuit computes them when they are not given).
 
-What the numbers show: through the same bench, ons_inv_1 extracted and sg13g2_inv_1 extracted differ by at most 0.2 % in delay and transition at the table centre (both corners), and the kit's extracted layout is +0.9 % to +1.5 % from its schematic; every netlist is -17.6 % to -4.1 % from the kit's Liberty there. Over the table, the bench on the kit's own extracted layout is within 0.2 % of the kit's Liberty at the fastest input and the largest load, but -17.7 % to +23.0 % at the slowest input. So the delay gap between our Liberty and the kit's grows with the input transition and is the same for the kit's layout as for ours: it lies in how the input is driven (our linear ramp against the kit's characterisation waveform), not in our layout or our extraction. Input capacitance is the exception: ons_inv_1 extracted draws 16.8 % to 18.1 % more input charge than sg13g2_inv_1 extracted through the same bench, a layout difference.
+What the numbers show: on the kit's schematic netlist the bench reproduces the kit's typ_1p20V_25C tables within 3.5 % and its input capacitance within 4.7 %; on the kit's layout extracted by our Magic flow it is within 3.5 % at every load but the smallest, and 22.5 % off at the smallest load (0.001 pF), with its input capacitance 15.9 % off. The kit's Liberty follows the schematic: where the extraction's own wiring capacitance is comparable with the load (the smallest load, the input pin) the extracted layout reads slower and heavier than the kit's tables. Our Liberty is made from our extracted layouts, so it carries that wiring; the kit's does not.
+
+- sg13g2_inv_1 kit_ext: delay and transition tables: within 3 %, measured 22.5 %: **not met** (a row in UNMET.md)
+- sg13g2_inv_1 kit_ext: input capacitance: within 5 %, measured 15.9 %: **not met** (a row in UNMET.md)
+- sg13g2_inv_1 kit_sch: delay and transition tables: within 3 %, measured 3.5 %: **not met** (a row in UNMET.md)
+- sg13g2_inv_1 kit_sch: input capacitance: within 5 %, measured 4.7 %: met
 
 # ons_sdff_1 and the kit's sg13g2_dfrbp_1: clock to output after extraction
 
@@ -118,6 +164,8 @@ Both extracted by the same Magic R+C flow (ons_sdff_1 between two tap cells, sg1
 | typ_1p20V_25C | Q_N fall | 0.1963 | 0.2240 | 0.876 |
 | slow_1p08V_125C | Q_N rise | 0.2150 | 0.3688 | 0.583 |
 | slow_1p08V_125C | Q_N fall | 0.3076 | 0.3583 | 0.859 |
+| fast_1p32V_m40C | Q_N rise | 0.0951 | 0.1556 | 0.611 |
+| fast_1p32V_m40C | Q_N fall | 0.1372 | 0.1513 | 0.907 |
 
 | | ons_sdff_1 | sg13g2_dfrbp_1 |
 |---|---|---|
@@ -139,6 +187,8 @@ Both extracted by the same Magic R+C flow (ons_sdff_u_1 between two tap cells, s
 | typ_1p20V_25C | Q_N fall | 0.1779 | 0.2240 | 0.794 |
 | slow_1p08V_125C | Q_N rise | 0.2226 | 0.3688 | 0.604 |
 | slow_1p08V_125C | Q_N fall | 0.2777 | 0.3583 | 0.775 |
+| fast_1p32V_m40C | Q_N rise | 0.0978 | 0.1556 | 0.629 |
+| fast_1p32V_m40C | Q_N fall | 0.1243 | 0.1513 | 0.822 |
 
 | | ons_sdff_u_1 | sg13g2_dfrbp_1 |
 |---|---|---|
@@ -149,3 +199,198 @@ Targets (`../shared/spec/SPEC.yaml`, `sdff_targets`):
 
 - clk->Q_N / kit clk->Q, typ_1p20V_25C, worse edge: at most 0.65, measured 0.794: **not met** (a row in UNMET.md)
 - area um2: at most 52.6176, measured 48.384: met
+
+# ons_sdff_1 and the kit's sg13g2_dfrbp_1 from the Liberty files
+
+Generated by `python3 -m onslew.report` from lib/onslew_<corner>.lib and the kit's sg13g2_stdcell_<corner>.lib (no simulation): ours Q_N, the kit's Q; CLK and D transition 0.15 ns and 6 fF on the output (SPEC.yaml `block_sdc`: clock_transition_ns, output_load_ff), tables interpolated. How each figure is made: `onslew/seqreport.py`. **we lose**: ours is worse. Ours are characterised on our extracted layout; the kit's Liberty follows its schematic (the register bench on the kit flip-flop, below: its extracted layout reads slower than its own tables), so the comparison leans the kit's way.
+
+## ons_sdff_1 at typ_1p20V_25C
+
+| figure | unit | ons_sdff_1 | sg13g2_dfrbp_1 | ours / kit | |
+|---|---|---|---|---|---|
+| clk->out rise | ns | 0.1685 | 0.2587 | 0.651 |  |
+| clk->out fall | ns | 0.2421 | 0.2391 | 1.013 | **we lose** |
+| setup, D rise | ns | 0.1018 | 0.1345 | 0.757 |  |
+| setup, D fall | ns | -0.06419 | 0.1289 | - |  |
+| hold, D rise | ns | 0.05206 | -0.07739 | - | **we lose** |
+| hold, D fall | ns | 0.2419 | -0.04706 | - | **we lose** |
+| D-to-out (worse setup + worse clk->out) | ns | 0.3439 | 0.3932 | 0.875 |  |
+| CLK capacitance | fF | 12.03 | 2.796 | 4.302 | **we lose** |
+| D capacitance | fF | 1.753 | 1.55 | 1.131 | **we lose** |
+| leakage | pW | 570 | 567 | 1.005 | **we lose** |
+| energy per cycle at 500 MHz, D toggling | fJ | 86.09 | 99.76 | 0.863 |  |
+| energy per cycle at 500 MHz, D held | fJ | 65.72 | 30.01 | 2.190 | **we lose** |
+| area | um2 | 50.8 | 52.62 | 0.966 |  |
+
+## ons_sdff_1 at slow_1p08V_125C
+
+| figure | unit | ons_sdff_1 | sg13g2_dfrbp_1 | ours / kit | |
+|---|---|---|---|---|---|
+| clk->out rise | ns | 0.2502 | 0.3815 | 0.656 |  |
+| clk->out fall | ns | 0.3537 | 0.3562 | 0.993 |  |
+| setup, D rise | ns | 0.06615 | 0.2164 | 0.306 |  |
+| setup, D fall | ns | -0.07775 | 0.1968 | - |  |
+| hold, D rise | ns | 0.09488 | -0.1199 | - | **we lose** |
+| hold, D fall | ns | 0.3125 | -0.06136 | - | **we lose** |
+| D-to-out (worse setup + worse clk->out) | ns | 0.4199 | 0.598 | 0.702 |  |
+| CLK capacitance | fF | 11.56 | 2.614 | 4.421 | **we lose** |
+| D capacitance | fF | 1.751 | 1.463 | 1.197 | **we lose** |
+| leakage | pW | 2525 | 2634 | 0.959 |  |
+| energy per cycle at 500 MHz, D toggling | fJ | 66.39 | 79.72 | 0.833 |  |
+| energy per cycle at 500 MHz, D held | fJ | 50.34 | 24.29 | 2.073 | **we lose** |
+| area | um2 | 50.8 | 52.62 | 0.966 |  |
+
+## ons_sdff_1 at fast_1p32V_m40C
+
+| figure | unit | ons_sdff_1 | sg13g2_dfrbp_1 | ours / kit | |
+|---|---|---|---|---|---|
+| clk->out rise | ns | 0.1173 | 0.179 | 0.655 |  |
+| clk->out fall | ns | 0.1778 | 0.1688 | 1.054 | **we lose** |
+| setup, D rise | ns | 0.1124 | 0.09098 | 1.235 | **we lose** |
+| setup, D fall | ns | -0.04809 | 0.07933 | - |  |
+| hold, D rise | ns | 0.01554 | -0.05527 | - | **we lose** |
+| hold, D fall | ns | 0.1639 | -0.03139 | - | **we lose** |
+| D-to-out (worse setup + worse clk->out) | ns | 0.2902 | 0.27 | 1.075 | **we lose** |
+| CLK capacitance | fF | 12.55 | 3.02 | 4.155 | **we lose** |
+| D capacitance | fF | 1.767 | 1.652 | 1.070 | **we lose** |
+| leakage | pW | 1347 | 1161 | 1.160 | **we lose** |
+| energy per cycle at 500 MHz, D toggling | fJ | 109.8 | 126.5 | 0.868 |  |
+| energy per cycle at 500 MHz, D held | fJ | 84.68 | 37.93 | 2.233 | **we lose** |
+| area | um2 | 50.8 | 52.62 | 0.966 |  |
+
+# ons_sdff_u_1 and the kit's sg13g2_dfrbp_1 from the Liberty files
+
+Generated by `python3 -m onslew.report` from lib/onslew_<corner>.lib and the kit's sg13g2_stdcell_<corner>.lib (no simulation): ours Q_N, the kit's Q; CLK and D transition 0.15 ns and 6 fF on the output (SPEC.yaml `block_sdc`: clock_transition_ns, output_load_ff), tables interpolated. How each figure is made: `onslew/seqreport.py`. **we lose**: ours is worse. Ours are characterised on our extracted layout; the kit's Liberty follows its schematic (the register bench on the kit flip-flop, below: its extracted layout reads slower than its own tables), so the comparison leans the kit's way.
+
+## ons_sdff_u_1 at typ_1p20V_25C
+
+| figure | unit | ons_sdff_u_1 | sg13g2_dfrbp_1 | ours / kit | |
+|---|---|---|---|---|---|
+| clk->out rise | ns | 0.1722 | 0.2587 | 0.666 |  |
+| clk->out fall | ns | 0.2204 | 0.2391 | 0.922 |  |
+| setup, D rise | ns | 0.09194 | 0.1345 | 0.684 |  |
+| setup, D fall | ns | -0.05053 | 0.1289 | - |  |
+| hold, D rise | ns | 0.09734 | -0.07739 | - | **we lose** |
+| hold, D fall | ns | 0.2102 | -0.04706 | - | **we lose** |
+| D-to-out (worse setup + worse clk->out) | ns | 0.3123 | 0.3932 | 0.794 |  |
+| CLK capacitance | fF | 10.97 | 2.796 | 3.923 | **we lose** |
+| D capacitance | fF | 1.764 | 1.55 | 1.138 | **we lose** |
+| leakage | pW | 520.4 | 567 | 0.918 |  |
+| energy per cycle at 500 MHz, D toggling | fJ | 80.91 | 99.76 | 0.811 |  |
+| energy per cycle at 500 MHz, D held | fJ | 60.02 | 30.01 | 2.000 | **we lose** |
+| area | um2 | 48.38 | 52.62 | 0.920 |  |
+
+## ons_sdff_u_1 at slow_1p08V_125C
+
+| figure | unit | ons_sdff_u_1 | sg13g2_dfrbp_1 | ours / kit | |
+|---|---|---|---|---|---|
+| clk->out rise | ns | 0.2574 | 0.3815 | 0.675 |  |
+| clk->out fall | ns | 0.3214 | 0.3562 | 0.902 |  |
+| setup, D rise | ns | 0.06634 | 0.2164 | 0.307 |  |
+| setup, D fall | ns | -0.06456 | 0.1968 | - |  |
+| hold, D rise | ns | 0.1617 | -0.1199 | - | **we lose** |
+| hold, D fall | ns | 0.2745 | -0.06136 | - | **we lose** |
+| D-to-out (worse setup + worse clk->out) | ns | 0.3877 | 0.598 | 0.648 |  |
+| CLK capacitance | fF | 10.53 | 2.614 | 4.029 | **we lose** |
+| D capacitance | fF | 1.757 | 1.463 | 1.201 | **we lose** |
+| leakage | pW | 2396 | 2634 | 0.910 |  |
+| energy per cycle at 500 MHz, D toggling | fJ | 62.56 | 79.72 | 0.785 |  |
+| energy per cycle at 500 MHz, D held | fJ | 46.15 | 24.29 | 1.900 | **we lose** |
+| area | um2 | 48.38 | 52.62 | 0.920 |  |
+
+## ons_sdff_u_1 at fast_1p32V_m40C
+
+| figure | unit | ons_sdff_u_1 | sg13g2_dfrbp_1 | ours / kit | |
+|---|---|---|---|---|---|
+| clk->out rise | ns | 0.1191 | 0.179 | 0.666 |  |
+| clk->out fall | ns | 0.1595 | 0.1688 | 0.945 |  |
+| setup, D rise | ns | 0.1118 | 0.09098 | 1.229 | **we lose** |
+| setup, D fall | ns | -0.0356 | 0.07933 | - |  |
+| hold, D rise | ns | 0.06377 | -0.05527 | - | **we lose** |
+| hold, D fall | ns | 0.1701 | -0.03139 | - | **we lose** |
+| D-to-out (worse setup + worse clk->out) | ns | 0.2713 | 0.27 | 1.005 | **we lose** |
+| CLK capacitance | fF | 11.58 | 3.02 | 3.833 | **we lose** |
+| D capacitance | fF | 1.778 | 1.652 | 1.076 | **we lose** |
+| leakage | pW | 1156 | 1161 | 0.996 |  |
+| energy per cycle at 500 MHz, D toggling | fJ | 102.8 | 126.5 | 0.813 |  |
+| energy per cycle at 500 MHz, D held | fJ | 77.06 | 37.93 | 2.032 | **we lose** |
+| area | um2 | 48.38 | 52.62 | 0.920 |  |
+
+# The register bench on the kit's sg13g2_dfrbp_1
+
+Generated from lib/seqcal.yaml (`python3 -m onslew.seqcal`): onslew.seqchar's clk->out, setup and hold benches (the same code that characterises our registers; inputs the driver waveform) on sg13g2_dfrbp_1 at typ_1p20V_25C, on its layout extracted by our Magic flow (kit_ext) and on its schematic netlist (kit_sch), against the kit's Liberty. Targets: clk->out within 3 %, setup and hold within 10 ps.
+
+## sg13g2_dfrbp_1 kit_ext
+
+clk->out: worst residue (bench / kit - 1) per table and CLK transition (worst over the loads):
+
+| CLK transition (ns) | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| 0.0186 | +11.4 % | +17.7 % | +20.0 % | +22.6 % |
+| 0.0966 | +10.0 % | +14.9 % | +20.0 % | +22.6 % |
+| 0.174 | +9.7 % | +14.1 % | +19.8 % | +22.3 % |
+| 0.3294 | +9.7 % | +13.9 % | +20.1 % | +22.3 % |
+| 0.6408 | +9.9 % | +14.0 % | +19.3 % | +22.4 % |
+| 1.263 | +10.1 % | +13.9 % | +18.8 % | +22.2 % |
+| 2.5074 | +10.6 % | +15.0 % | +17.5 % | +22.0 % |
+
+Setup and hold: bench - kit (ps) at each (D transition, CLK transition):
+
+| constraint | D edge | D transition (ns) | CLK 0.0186 | CLK 0.51636 | CLK 1.263 | CLK 2.5074 |
+|---|---|---|---|---|---|---|
+| setup | rise | 0.0186 | +67.2 | +48.8 | +44.9 | +35.6 |
+| setup | rise | 0.51636 | +95.0 | +81.2 | +76.5 | +61.8 |
+| setup | rise | 1.263 | +136.8 | +113.8 | +109.9 | +95.1 |
+| setup | rise | 2.5074 | +183.9 | +164.8 | +150.2 | +148.8 |
+| setup | fall | 0.0186 | +56.0 | +44.6 | +35.5 | +24.8 |
+| setup | fall | 0.51636 | +83.5 | +69.3 | +62.6 | +53.7 |
+| setup | fall | 1.263 | +119.5 | +95.5 | +86.0 | +76.0 |
+| setup | fall | 2.5074 | +160.6 | +141.0 | +127.5 | +119.5 |
+| hold | rise | 0.0186 | -9.3 | -14.3 | -5.3 | -0.4 |
+| hold | rise | 0.51636 | -1.0 | -29.9 | -31.7 | -20.6 |
+| hold | rise | 1.263 | -13.6 | -41.9 | -48.4 | -44.9 |
+| hold | rise | 2.5074 | -35.7 | -36.4 | -61.5 | -78.3 |
+| hold | fall | 0.0186 | -11.5 | -8.0 | +0.2 | +5.9 |
+| hold | fall | 0.51636 | -16.9 | -30.0 | -21.4 | -17.4 |
+| hold | fall | 1.263 | -17.8 | -43.2 | -45.4 | -43.8 |
+| hold | fall | 2.5074 | -17.1 | -58.4 | -57.8 | -74.4 |
+
+## sg13g2_dfrbp_1 kit_sch
+
+clk->out: worst residue (bench / kit - 1) per table and CLK transition (worst over the loads):
+
+| CLK transition (ns) | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| 0.0186 | -2.7 % | -4.9 % | -7.4 % | -5.8 % |
+| 0.0966 | -3.1 % | -5.0 % | -7.3 % | -5.8 % |
+| 0.174 | -3.1 % | -4.9 % | -7.3 % | -5.8 % |
+| 0.3294 | -3.0 % | -4.5 % | -7.2 % | -5.8 % |
+| 0.6408 | -2.9 % | -4.1 % | -7.8 % | -5.8 % |
+| 1.263 | -2.9 % | -4.3 % | -7.9 % | -5.8 % |
+| 2.5074 | -2.8 % | -3.7 % | -8.6 % | -6.0 % |
+
+Setup and hold: bench - kit (ps) at each (D transition, CLK transition):
+
+| constraint | D edge | D transition (ns) | CLK 0.0186 | CLK 0.51636 | CLK 1.263 | CLK 2.5074 |
+|---|---|---|---|---|---|---|
+| setup | rise | 0.0186 | +1.1 | +7.5 | +8.4 | +6.7 |
+| setup | rise | 0.51636 | +7.4 | +11.7 | +13.6 | +16.2 |
+| setup | rise | 1.263 | +16.7 | +9.0 | +13.6 | +10.9 |
+| setup | rise | 2.5074 | +29.8 | +28.1 | +23.9 | +19.7 |
+| setup | fall | 0.0186 | -1.3 | +6.1 | +9.5 | +15.2 |
+| setup | fall | 0.51636 | +2.2 | +8.1 | +8.7 | +9.2 |
+| setup | fall | 1.263 | +0.1 | +6.6 | +5.0 | +8.9 |
+| setup | fall | 2.5074 | +9.8 | +9.1 | +12.4 | +16.4 |
+| hold | rise | 0.0186 | +3.8 | -4.6 | -5.3 | -0.4 |
+| hold | rise | 0.51636 | +11.8 | -0.1 | -1.2 | -8.5 |
+| hold | rise | 1.263 | +21.5 | +3.8 | +3.0 | -0.9 |
+| hold | rise | 2.5074 | +36.2 | +11.7 | -2.8 | -1.9 |
+| hold | fall | 0.0186 | +4.4 | -1.6 | +0.2 | -4.4 |
+| hold | fall | 0.51636 | +12.7 | +3.0 | +0.7 | -5.7 |
+| hold | fall | 1.263 | +29.3 | +12.7 | +2.8 | -1.6 |
+| hold | fall | 2.5074 | +46.0 | +17.0 | +9.3 | -3.0 |
+
+- sg13g2_dfrbp_1 kit_ext: clk->out tables: within 3 %, measured 22.6 %: **not met** (a row in UNMET.md)
+- sg13g2_dfrbp_1 kit_ext: setup and hold tables: within 10 ps, measured 183.9 ps: **not met** (a row in UNMET.md)
+- sg13g2_dfrbp_1 kit_sch: clk->out tables: within 3 %, measured 8.6 %: **not met** (a row in UNMET.md)
+- sg13g2_dfrbp_1 kit_sch: setup and hold tables: within 10 ps, measured 46.0 ps: **not met** (a row in UNMET.md)

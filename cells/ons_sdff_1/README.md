@@ -133,5 +133,8 @@ sampled right.
 ## The Verilog models
 
 `ons_sdff_1.v`, `../ons_sdff_u_1/ons_sdff_u_1.v`: a reg set to ~D at posedge CLK, x until the
-first edge, a zero-delay `specify` path (posedge CLK => (Q_N -: D)) that the next issue fills
-from our Liberty. No reset, no notifier. Icarus -g2005 and -g2012.
+first edge, and the kit's timing form with zero figures (the path (posedge CLK => (Q_N -: D)),
+two `$setuphold` with delayed `CLK_d`/`D_d`, two `$width`) and a `notifier` whose change makes
+the state x; `lib/onslew.v` fills the figures from the typ Liberty (`onslew/verilog.py`). No
+reset. Icarus -g2005 and -g2012 (Icarus ignores timing checks; lib/onslew.v carries a
+behavioural check that it runs instead).
