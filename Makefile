@@ -33,9 +33,10 @@ block: install
 	$(PYTHON) -m onslew.block
 xor: install
 	$(PYTHON) -m onslew.build && $(PYTHON) -m onslew.xor
-# Our bench on the kit's sg13g2_inv_1 (lib/calibration.yaml, used by lib/REPORT.md).
+# Our benches on the kit's cells: the inverter (lib/calibration.yaml) and the flip-flop
+# (lib/seqcal.yaml), then lib/REPORT.md. Simulates for several minutes.
 calibrate: install
-	$(PYTHON) -m onslew.report --calibrate
+	$(PYTHON) -m onslew.report --calibrate && $(PYTHON) -m onslew.seqcal && $(PYTHON) -m onslew.report
 # Characterise the whole library at every corner on nproc processes (build/bench/lib); prints
 # simulations per cell and corner and the wall time. Not a test.
 bench: install

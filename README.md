@@ -108,8 +108,10 @@ Steps can be run alone: `python3 -m onslew.build | onslew.charlib | onslew.lef |
 onslew.xor`, `python3 tech/make_template_doc.py` (TEMPLATE.md figures and picture).
 
 Not in `make` (they simulate for minutes and rewrite committed figures): `make calibrate`
-(our bench on the kit's `sg13g2_inv_1`, `lib/calibration.yaml`), `python3 -m onslew.seqcal`
-(the register bench on the kit's flip-flop, `lib/seqcal.yaml`), `make seqcmp`, and
+(our benches on the kit's cells: `sg13g2_inv_1` into `lib/calibration.yaml`, the register bench
+on `sg13g2_dfrbp_1` into `lib/seqcal.yaml` (`python3 -m onslew.seqcal` alone), each on the
+kit cell's schematic and on its layout extracted by our flow, then `lib/REPORT.md`),
+`make seqcmp`, and
 `make bench` (characterises the whole library at every corner into `build/bench/lib` and prints
 the simulations per cell and corner and the wall time; target: under 10 minutes on 8 cores).
 
