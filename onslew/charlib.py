@@ -54,13 +54,12 @@ from pathlib import Path
 from . import ROOT, BUILD
 from . import liberty as L
 from .build import build
-from .kit import kit_path
+from .kit import KIT_LIB, kit_path
 from .netlist import pins
 from .cells import kind as kind_of
 from .spice import CORNERS, TSTEP_MAX, header, meas, ngspice
 from .template import T
 
-KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 INDEX_CELL = "sg13g2_inv_1"
 LIB_NAME = "onslew_{corner}"
 

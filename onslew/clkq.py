@@ -138,8 +138,8 @@ def clk_to_q(netlist, subckt, pin_order, corner, clock, data, output, ties=None,
     res.run_dir = rd
     for k in (1, 2):
         nxt = edges[k] + PERIOD_NS
-        before = _value(t, w["q"], edges[k] - 0.01)
-        after = _value(t, w["q"], min(nxt, stop) - 0.01)
+        before = value_at(t, w["q"], edges[k] - 0.01)
+        after = value_at(t, w["q"], min(nxt, stop) - 0.01)
         if min(abs(before), abs(before - vdd)) > SETTLED * vdd or \
                 min(abs(after), abs(after - vdd)) > SETTLED * vdd:
             raise ToolError(f"{rd}: output not at a rail around edge {k + 1} "
@@ -195,7 +195,10 @@ def tran_lines(stop_ns):
 
 
 
-def _value(t, v, at):
+def value_at(t, v, at):
+    """v (sampled at times t) at time `at`, linearly interpolated; held at the ends."""
+    if at <= t[0]:
+        return v[0]
     for i in range(1, len(t)):
         if t[i] >= at:
             t0, t1 = t[i - 1], t[i]

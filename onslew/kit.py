@@ -19,6 +19,13 @@ KIT_FILES = [
 ]
 
 
+# The kit's standard-cell views the pipe reads (relative to the kit root).
+KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+KIT_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
 class NoKit(RuntimeError):
     pass
 

@@ -10,7 +10,8 @@ every entry of every table (values, index_1, index_2, ranges), keyed by a readab
 `<cell>/Y/timing(A)/cell_rise[3][2]`.
 
 compare(a, b) reports every figure of `a` that `b` lacks or that differs by more than the
-tolerance (relative 1 % or absolute 0.0005 (= 0.5 ps in ns), whichever is larger).
+tolerance (relative to the regenerated figure, 1 % by default, or absolute 0.0005 (= 0.5 ps
+in ns), whichever is larger; callers pass SPEC.yaml's gate).
 """
 import re
 from pathlib import Path
@@ -210,7 +211,8 @@ REL, ABS = 0.01, 0.0005
 
 
 def close(a, b, rel=REL, abs_=ABS):
-    return abs(a - b) <= max(rel * max(abs(a), abs(b)), abs_)
+    """a within rel of b (the reference), or within abs_."""
+    return abs(a - b) <= max(rel * abs(b), abs_)
 
 
 def compare(committed, regenerated, rel=REL, abs_=ABS):

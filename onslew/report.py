@@ -25,7 +25,6 @@ CLI: python3 -m onslew.report [--lib DIR] [--out FILE] [--cal FILE]
      python3 -m onslew.report --calibrate [--jobs N]     (simulates, rewrites --cal, then renders)
 """
 import argparse
-import multiprocessing as mp
 import re
 import sys
 import time
@@ -34,8 +33,8 @@ from pathlib import Path
 
 from . import ROOT
 from . import liberty as L
-from .charlib import KIT_LIB, lib_path
-from .kit import kit_path
+from .charlib import lib_path
+from .kit import KIT_CDL, KIT_GDS, KIT_LIB, KIT_SPICE, kit_path
 from .netlist import cdl_to_spice, subckt_pins
 from .spice import CORNERS
 from .verilog import POINT
@@ -134,9 +133,6 @@ def compare(lib_dir=None, pair=None):
 
 # ---------------------------------------------------------------- calibration (simulates)
 CAL_FILE = ROOT / "lib" / "calibration.yaml"
-KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
-KIT_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # the table centre first, then the four corners of the 7x7 table
 CAL_POINTS = [POINT, (0, 0), (0, 6), (6, 0), (6, 6)]
 DUTS = ("ons_ext", "kit_ext", "kit_sch", "ons_sch")

@@ -23,6 +23,7 @@ import yaml
 
 from . import ROOT
 from . import liberty as L
+from .kit import KIT_CDL, KIT_GDS, KIT_SPICE
 
 FULL_CORNER = "typ_1p20V_25C"
 KINDS = ("clkq", "constraints")
@@ -30,9 +31,6 @@ SEQCAL_FILE = ROOT / "lib" / "seqcal.yaml"
 DUTS = ("kit_ext", "kit_sch")
 TARGET = {"clkq_rel": 0.03, "constraint_abs_ns": 0.010}     # issue 6
 CLKQ_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
-KIT_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def kit_register():

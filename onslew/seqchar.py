@@ -116,14 +116,13 @@ CLI: python3 -m onslew.seqchar --cell C [--corner X] [--points KIND[:a[:b[:c]]] 
 """
 import argparse
 import math
-import multiprocessing as mp
 import sys
 import time
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from .clkq import OPTIONS, crossings, read_wrdata, register_nodes, tran_lines
+from .clkq import OPTIONS, crossings, read_wrdata, register_nodes, tran_lines, value_at
 from .drc import ToolError
 from .spice import CORNERS, TSTEP_MAX, header, ngspice
 
@@ -287,14 +286,8 @@ def compose(corner, v0, edges):
 
 
 def _interp(p, t):
-    if t <= p[0][0]:
-        return p[0][1]
-    if t >= p[-1][0]:
-        return p[-1][1]
-    for (t0, v0), (t1, v1) in zip(p, p[1:]):
-        if t0 <= t <= t1:
-            return v0 + (v1 - v0) * (t - t0) / (t1 - t0) if t1 > t0 else v1
-    return p[-1][1]
+    """A PWL [(t, v)] at time t (onslew.clkq.value_at on its columns)."""
+    return value_at([x for x, _ in p], [v for _, v in p], t)
 
 
 def _pwl_text(pts):
@@ -368,16 +361,6 @@ def nodesets(state, prefix="xdut.", to="xdut.", suffix=""):
     return out
 
 
-def value_at(t, v, at):
-    if at <= t[0]:
-        return v[0]
-    for i in range(1, len(t)):
-        if t[i] >= at:
-            t0, t1 = t[i - 1], t[i]
-            return v[i - 1] + (v[i] - v[i - 1]) * (at - t0) / (t1 - t0) if t1 > t0 else v[i]
-    return v[-1]
-
-
 def integrate(t, y, a, b):
     """Trapezoidal integral of y over [a, b] (t ns; result in y x ns)."""
     if b <= a:
@@ -447,7 +430,7 @@ def simulate(dut, corner, name, clk, d, load_pf, stop, currents=False, keep=True
                  f"wrdata wave.txt {vecs}", *extra,
                  ".endc", ".end", ""]
         try:
-            ngspice("\n".join(lines), rd, "bench")
+            ngspice("\n".join(lines), rd, "bench", retries=0)
             break
         except ToolError:
             log = rd / "bench.log"
@@ -1064,15 +1047,6 @@ def _item(kind, key, value, sims=1):
     return {"kind": kind, "key": key, "value": value, "sims": sims}
 
 
-def call(job):
-    """Run one work item of jobs(): (function, args) -> its result(s)."""
-    fn, args = job
-    return fn(*args)
-
-
-_call = call
-
-
 def flat(results):
     """Item results (an item returns one result or a list of them) as one list."""
     out = []
@@ -1103,14 +1077,6 @@ def jobs(dut, corner, conv, tag=None, kinds=KINDS):
     if "leak" in kinds:
         out += [(run_leak, base + (v,)) for v in (0, 1)]
     return out
-
-
-def run_all(items, processes):
-    """Run work items on a pool of `processes` (fork). Returns their results in order."""
-    if processes <= 1:
-        return [call(x) for x in items]
-    with mp.get_context("fork").Pool(processes) as pool:
-        return pool.map(call, items, chunksize=1)
 
 
 # ---------------------------------------------------------------- reduce
@@ -1408,7 +1374,7 @@ def _cpu():
 
 
 def main(argv=None):
-    from .charlib import conventions
+    from .charlib import conventions, run_items
     from .cells import of_kind
     ap = argparse.ArgumentParser(prog="python3 -m onslew.seqchar", description=__doc__.split("\n")[0])
     ap.add_argument("--cell", required=True, choices=of_kind("sequential"))
@@ -1424,7 +1390,9 @@ def main(argv=None):
         conv = conventions(corner)
         items = _select(jobs(dut, corner, conv), a.points)
         t0, c0 = time.time(), _cpu()
-        res = flat(run_all(items, a.jobs))
+        got, _ = run_items([(k, fn, args) for k, (fn, args) in enumerate(items)], a.jobs,
+                           label=f"seqchar {a.cell} {corner}")
+        res = flat(got[k] for k in range(len(items)))
         dt, cpu = time.time() - t0, _cpu() - c0
         counts = {}
         for r in res:

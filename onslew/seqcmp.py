@@ -20,16 +20,13 @@ import yaml
 from . import BUILD, ROOT
 from .cells import desc, of_kind
 from .clkq import clk_to_q
-from .kit import kit_path
+from .kit import KIT_CDL, KIT_GDS, KIT_LIB, kit_path
 from .netlist import cdl_path, pins
 from .spice import CORNERS
 from .template import T
 
 SEQ_FILE = ROOT / "lib" / "sequential.yaml"
 LOAD_F = 10e-15        # the issue's comparison load (issue 5: 10 fF, the kit table's first slew)
-KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
-KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 SPEC = ROOT.parent / "shared" / "spec" / "SPEC.yaml"
 
 

@@ -218,7 +218,10 @@ def render(lib_dir=None):
                   "How each figure is made: `onslew/seqreport.py`. **we lose**: ours is worse. "
                   "Ours are characterised on our extracted layout; the kit's Liberty follows its "
                   "schematic (the register bench on the kit flip-flop, below: its extracted layout "
-                  "reads slower than its own tables), so the comparison leans the kit's way.", ""]
+                  "reads slower than its own tables), so the comparison leans the kit's way. "
+                  "The energy figures are what a power tool makes of the Liberty; "
+                  "`tests/test_seqreport.py` sets ours beside a transient of the extracted "
+                  "register (UNMET.md lists those more than 5 % off).", ""]
         for corner, (o, k) in by_corner.items():
             lines += [f"## {cell} at {corner}", "",
                       f"| figure | unit | {cell} | {kc} | ours / kit | |", "|---|---|---|---|---|---|"]

@@ -27,7 +27,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .clkq import OPTIONS, crossings, read_wrdata, register_nodes, tran_lines
+from .clkq import OPTIONS, crossings, read_wrdata, register_nodes, tran_lines, value_at
 from .drc import ToolError
 from .funcsim import FuncResult, FuncSimFailure, Vector, _level
 from .kit import tool
@@ -227,17 +227,9 @@ def spice_run(cell, spice, corner, pins, clock, data, output, pattern, d):
     if not t or t[-1] < stop - 1e-6:
         raise ToolError(f"{d}: the run ended at {t[-1] if t else 0:.3f} ns, before {stop} ns")
     q = w["q"]
-    samples = [_at(t, q, ts) for ts in sample_times(pattern)]
-    q0 = _at(t, q, edges(pattern)[0] - SAMPLE_NS)
+    samples = [value_at(t, q, ts) for ts in sample_times(pattern)]
+    q0 = value_at(t, q, edges(pattern)[0] - SAMPLE_NS)
     return t, q, samples, q0
-
-
-def _at(t, v, at):
-    for i in range(1, len(t)):
-        if t[i] >= at:
-            t0, t1 = t[i - 1], t[i]
-            return v[i - 1] + (v[i] - v[i - 1]) * (at - t0) / (t1 - t0) if t1 > t0 else v[i]
-    return v[-1]
 
 
 def verilog_run(cell, model, clock, data, output, pattern, d):

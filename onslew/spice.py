@@ -50,11 +50,11 @@ def ngspice(deck_text, d, name="deck", retries=None):
     if ".control" not in deck_text:
         raise ValueError("deck has no .control block")
     deck_text = deck_text.replace(".control", ".control\nset num_threads=1", 1)
+    shiftable = _shift_stop(deck_text, RETRY_SHIFT_NS) != deck_text     # it has a tran line
     for k in range((RETRIES if retries is None else retries) + 1):
-        text_k = deck_text if k == 0 else _shift_stop(deck_text, k * RETRY_SHIFT_NS)
-        (d / f"{name}.sp").write_text(text_k)
+        (d / f"{name}.sp").write_text(_shift_stop(deck_text, k * RETRY_SHIFT_NS) if k else deck_text)
         rc, text = run([tool("ngspice"), "-b", f"{name}.sp"], d, f"{name}.log")
-        if "Timestep too small" not in text or text_k == deck_text and k:
+        if "Timestep too small" not in text or not shiftable:
             break
     if rc != 0 or re.search(r"^(Error|.*fatal)", text, re.M | re.I) or "Timestep too small" in text:
         raise ToolError(f"ngspice failed on {d / name}.sp (exit {rc}); see {d / name}.log")

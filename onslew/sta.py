@@ -120,14 +120,10 @@ def _pins(cell):
 
 
 def _inv_pins(inv):
-    from .netlist import pininfo
-    pi = pininfo(inv)
-    ins = [p for p, k in pi.items() if k == "I"]
-    outs = [p for p, k in pi.items() if k == "O"]
-    if len(ins) != 1 or len(outs) != 1:
-        raise StaError(f"{inv}: the chain inverter should have one input and one output, "
-                       f"its CDL has {ins} / {outs}")
-    return ins[0], outs[0]
+    """(input, output) of the chain inverter, as onslew.charlib.logic() reads them."""
+    from .charlib import logic
+    info = logic()[inv]
+    return info["inputs"][0], info["output"]
 
 
 def pair_netlist(cell, inverter):

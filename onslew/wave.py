@@ -196,13 +196,8 @@ def mismatches(a, b, tol=2 * THIN):
 
 
 def _interp(pts, u):
-    if u <= pts[0][0]:
-        return pts[0][1]
-    for k in range(1, len(pts)):
-        if pts[k][0] >= u:
-            (u0, x0), (u1, x1) = pts[k - 1], pts[k]
-            return x0 + (x1 - x0) * (u - u0) / ((u1 - u0) or 1e-30)
-    return pts[-1][1]
+    from .clkq import value_at
+    return value_at([p[0] for p in pts], [p[1] for p in pts], u)
 
 
 def main(argv=None):

@@ -19,7 +19,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .kit import kit_path
+from .kit import KIT_GDS as STDCELL, kit_path
 from .rules import layer
 
 MODES = {
@@ -27,7 +27,6 @@ MODES = {
     "devices": ("Activ.drawing", "GatPoly.drawing"),
 }
 DBU = 0.001     # common database unit (um) for every comparison
-STDCELL = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
 
 def _db():

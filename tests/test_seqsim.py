@@ -23,7 +23,7 @@ from onslew.funcsim import FuncSimFailure
 from onslew.kit import kit_path, tool
 from onslew.netlist import cdl_path, cdl_to_spice
 from onslew.netlist import subckt_pins
-from onslew.report import KIT_SPICE
+from onslew.kit import KIT_SPICE
 from onslew.seqsim import (LATE_NS, PATTERN, PERIOD_NS, data_events, edges, glitch_check,
                            sample_times, seqsim)
 from onslew.spice import CORNERS, meas, ngspice

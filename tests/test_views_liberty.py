@@ -1,14 +1,15 @@
 """Liberty, Verilog and report views against fresh simulations.
 
-(a) both Liberty files regenerated here agree with the committed ones, figure by figure
-    (1 % or 0.0005 ns, whichever is larger); a committed copy with one delay halved is caught;
+(a) every corner's Liberty file regenerated here agrees with the committed one, figure by figure
+    (SPEC.yaml gates.committed_liberty_vs_regenerated); a committed copy with one delay halved,
+    or 1.01 x that tolerance off either way, is caught;
 (b) one arc per logic cell, re-simulated with a bench written here (not charlib's; its input
     built here from lib/driver_waveform.yaml, the library's stated input waveform) at a point
     off the table grid, agrees with the bilinear interpolation of the committed tables
     (SPEC.yaml gates.arc_resim_vs_table); a halved table entry is caught;
 (c) lib/onslew.v's specify delays equal the committed typ Liberty at the stated point, it
     matches a regeneration, Icarus compiles it and its simulated delays are those figures;
-(d) OpenSTA reads both Liberty files without a warning or an error (and reports a damaged one);
+(d) OpenSTA reads every Liberty file without a warning or an error (and reports a damaged one);
 (e) lib/REPORT.md's figures are those of the committed Liberty files and the kit's.
 """
 import re
@@ -22,6 +23,7 @@ from onslew import liberty as L
 from onslew.charlib import characterised, generate, lib_path, logic
 from onslew.kit import env, tool
 from onslew.runs import run_dir
+from onslew.spec import gate
 from onslew.spice import CORNERS, TSTEP_MAX, header, meas, ngspice
 
 CORNER_NAMES = list(CORNERS)
@@ -44,13 +46,18 @@ def regenerate():
 
 
 # ---------------------------------------------------------------- (a)
+REGEN = gate("committed_liberty_vs_regenerated")
+
+
 def liberty_mismatches(committed_path, regenerated_path):
-    """The figures of the committed file that the regenerated one does not reproduce."""
-    return L.compare(committed_path, regenerated_path)
+    """The figures of the committed file that the regenerated one does not reproduce, within
+    SPEC.yaml gates.committed_liberty_vs_regenerated."""
+    return L.compare(committed_path, regenerated_path, REGEN["rel"], REGEN["abs_ns"])
 
 
-def _halve_one_delay(text, cell=FIRST, table="cell_rise", row=3, col=2):
-    """The Liberty text with one entry of one delay table halved; returns (text, old value)."""
+def _halve_one_delay(text, cell=FIRST, table="cell_rise", row=3, col=2, to=None):
+    """The Liberty text with one entry of one delay table halved (or set to to(old));
+    returns (text, old value)."""
     c0 = text.index(f"cell ({cell})")
     t0 = text.index(f"{table} (", c0)
     v0 = text.index("values (", t0)
@@ -58,13 +65,13 @@ def _halve_one_delay(text, cell=FIRST, table="cell_rise", row=3, col=2):
     m = rows[row]
     nums = [x.strip() for x in m.group(1).split(",")]
     old = float(nums[col])
-    nums[col] = f"{old / 2:.6g}"
+    nums[col] = f"{(to or (lambda x: x / 2))(old):.6g}"
     a, b = v0 + m.start(1), v0 + m.end(1)
     return text[:a] + ", ".join(nums) + text[b:], old
 
 
 def test_committed_liberty_reproduced():
-    """One test (so that one pytest worker characterises, once): both corners regenerated and
+    """One test (so that one pytest worker characterises, once): every corner regenerated and
     compared with the committed files; a committed copy with one delay halved is caught;
     OpenSTA reads the regenerated files quietly."""
     regenerated = regenerate()
@@ -87,6 +94,15 @@ def test_committed_liberty_reproduced():
     info = LOGIC[FIRST]
     assert path == f"{FIRST}/{info['output']}/timing({info['inputs'][0]})/cell_rise(delay_7x7)/values[3][2]", path
     assert got == pytest.approx(old / 2, rel=1e-5) and ref == pytest.approx(old, rel=1e-2)
+    # damage: that entry 1.01 x the gate's tolerance off the regenerated value, either way
+    _, _, rows = L.table(L.read(regenerated[corner]).one("cell", FIRST).one("pin", info["output"])
+                         .one("timing").one("cell_rise"))
+    new = rows[3][2]
+    tol = max(REGEN["rel"] * abs(new), REGEN["abs_ns"])
+    for sign in (1, -1):
+        text, _ = _halve_one_delay(committed(corner).read_text(), to=lambda x: new + sign * 1.01 * tol)
+        bad_lib.write_text(text)
+        assert [b[0] for b in liberty_mismatches(bad_lib, regenerated[corner])] == [path], sign
 
     msgs, text = sta_messages(*regenerated.values(), name="sta_regen")
     assert msgs == [], text
@@ -94,7 +110,6 @@ def test_committed_liberty_reproduced():
 
 # ---------------------------------------------------------------- (b)
 OFF_GRID = (0.25, 0.05)      # ns, pF: inside the cell (0.174..0.3294) x (0.039..0.0648)
-from onslew.spec import gate  # noqa: E402
 TOL_REL, TOL_ABS = gate("arc_resim_vs_table")["rel"], gate("arc_resim_vs_table")["abs_ns"]
 
 

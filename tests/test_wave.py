@@ -1,11 +1,11 @@
 """The bench input waveform (onslew/wave.py, lib/driver_waveform.yaml) and the ngspice retry.
 
 (a) the committed waveform is what the driver gives now (within twice the thinning tolerance);
-    a copy with one point moved by 1 % of the swing, or a corner missing, is caught;
+    a copy with one point moved just past that, or a corner missing, is caught;
 (b) onslew.wave.pwl's edges, read here by linear interpolation, cross the delay threshold at
     the time asked and take the table transition from the lower to the upper threshold, at
     every corner, both edges, the smallest and largest table transitions (0.3 % of the
-    transition); an edge stretched by 1 % fails that check, high and low;
+    transition); an edge stretched just past that, either way, fails the check;
 (c) the waveform runs from one rail to the other, monotonically;
 (d) onslew.spice moves the stop time of a deck's tran and `stop when` lines for its retries.
 """
@@ -33,7 +33,7 @@ def test_committed_waveform_is_the_driver(fresh):
     c = next(iter(bad))
     pts = bad[c]["rise"]
     k = len(pts) // 2
-    pts[k] = (pts[k][0], pts[k][1] + 0.01)
+    pts[k] = (pts[k][0], pts[k][1] + 1.01 * 2 * wave.THIN)      # just past mismatches' tolerance
     assert [m[:2] for m in wave.mismatches(bad, fresh)] == [(c, "rise")]
     del bad[c]
     assert (c, "rise", "missing") in wave.mismatches(bad, fresh)
@@ -76,8 +76,9 @@ def test_pwl_crossings(corner, edge):
         assert vs[0] == pytest.approx(0 if edge == "rise" else vdd)
         assert vs[-1] == pytest.approx(vdd if edge == "rise" else 0)
         assert all((b >= a) if edge == "rise" else (b <= a) for a, b in zip(vs, vs[1:]))
-        # an edge stretched or squeezed by 1 % about t_mid fails the transition check
-        for f in (1.01, 0.99):
+        # an edge stretched or squeezed about t_mid so that its transition is 1.01 x TOL off,
+        # either way, fails the transition check
+        for f in ((1 + 1.01 * TOL) / (1 + dtr), (1 - 1.01 * TOL) / (1 + dtr)):
             bad = [(t_mid + (t - t_mid) * f, v) for t, v in pts]
             assert abs(edge_errors(bad, corner, edge, slew, t_mid)[1]) > TOL
 

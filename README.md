@@ -215,6 +215,9 @@ fails if it finds one (and shows on a planted file that the scan does fail).
   registers with an inverter between them it reports the tabulated setup and hold (damaged
   copies: x2, setup/hold swapped, rise/fall swapped); the corner table, Liberty thresholds and
   limits, and the SDC, derate, limits and RC rules OpenSTA really used equal SPEC.yaml.
+- `tests/test_seqreport.py`: the energy per cycle that `lib/REPORT.md` derives from our Liberty
+  for each SDFF, against a transient of the extracted register at 500 MHz written in the test
+  (within 5 %, or a row of UNMET.md with the measured deviation).
 - `tests/test_wave.py`, `tests/test_calibration.py`, `tests/test_seqcal.py`: the input
   waveform is what the driver gives and has the stated crossings; the calibrations reproduce
   and `UNMET.md` lists exactly the missed calibration targets.
