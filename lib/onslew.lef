@@ -8,6 +8,70 @@ SITE ons12t
   SIZE 0.480 BY 5.040 ;
 END ons12t
 
+MACRO ons_buf_8
+  CLASS CORE ;
+  FOREIGN ons_buf_8 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 4.320 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE ons12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 1.620 0.345 2.740 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.975 0.500 4.185 4.260 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 4.320 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 4.320 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 0.220 0.335 1.440 ;
+      RECT 0.175 2.920 0.335 4.820 ;
+      RECT 0.685 0.500 0.845 2.320 ;
+      RECT 0.685 2.320 1.335 2.480 ;
+      RECT 0.685 2.480 0.845 4.260 ;
+      RECT 1.225 0.220 1.385 1.440 ;
+      RECT 1.225 2.920 1.385 4.820 ;
+      RECT 1.335 2.270 1.495 2.530 ;
+      RECT 1.765 0.500 1.925 2.020 ;
+      RECT 1.765 2.020 3.805 2.180 ;
+      RECT 1.765 2.180 1.925 4.260 ;
+      RECT 2.275 0.220 2.435 1.440 ;
+      RECT 2.275 2.920 2.435 4.820 ;
+      RECT 2.785 0.500 2.945 2.020 ;
+      RECT 2.785 2.180 2.945 4.260 ;
+      RECT 3.295 0.220 3.455 1.440 ;
+      RECT 3.295 2.920 3.455 4.820 ;
+      RECT 3.805 0.500 3.975 4.260 ;
+  END
+END ons_buf_8
+
 MACRO ons_inv_1
   CLASS CORE ;
   FOREIGN ons_inv_1 0 0 ;
@@ -55,6 +119,59 @@ MACRO ons_inv_1
       RECT 0.685 3.530 0.845 4.820 ;
   END
 END ons_inv_1
+
+MACRO ons_inv_4
+  CLASS CORE ;
+  FOREIGN ons_inv_4 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 2.400 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE ons12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 1.620 0.345 3.080 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.575 0.500 1.785 4.365 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 2.400 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 2.400 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 0.220 0.335 1.440 ;
+      RECT 0.175 3.260 0.335 4.820 ;
+      RECT 0.685 0.500 0.845 4.365 ;
+      RECT 0.845 2.440 1.575 2.600 ;
+      RECT 1.195 0.220 1.355 1.440 ;
+      RECT 1.195 3.260 1.355 4.820 ;
+      RECT 1.785 0.500 1.865 4.365 ;
+  END
+END ons_inv_4
 
 MACRO ons_tap
   CLASS CORE WELLTAP ;
@@ -109,6 +226,60 @@ MACRO ons_fill_1
     END
   END VSS
 END ons_fill_1
+
+MACRO ons_fill_2
+  CLASS CORE SPACER ;
+  FOREIGN ons_fill_2 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 0.960 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE ons12t ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 0.960 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 0.960 0.220 ;
+    END
+  END VSS
+END ons_fill_2
+
+MACRO ons_fill_4
+  CLASS CORE SPACER ;
+  FOREIGN ons_fill_4 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.920 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE ons12t ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 1.920 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+    END
+  END VSS
+END ons_fill_4
 
 MACRO ons_sdff_1
   CLASS CORE ;
@@ -288,5 +459,57 @@ MACRO ons_sdff_u_1
       RECT 7.905 4.280 8.065 4.820 ;
   END
 END ons_sdff_u_1
+
+MACRO ons_tie
+  CLASS CORE ;
+  FOREIGN ons_tie 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.920 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE ons12t ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 2.920 0.345 4.540 ;
+    END
+  END HI
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.575 0.500 1.785 1.440 ;
+    END
+  END LO
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 1.920 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 0.740 0.335 2.320 ;
+      RECT 0.175 2.320 0.735 2.480 ;
+      RECT 0.875 0.220 1.035 1.440 ;
+      RECT 0.875 2.920 1.035 4.820 ;
+      RECT 1.175 1.840 1.745 2.000 ;
+      RECT 1.585 2.000 1.745 4.260 ;
+  END
+END ons_tie
 
 END LIBRARY

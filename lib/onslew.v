@@ -21,6 +21,19 @@
 // notifier, which makes the register's state x.
 
 `celldefine
+// ons_buf_8: buffer, X = A (8x drive, two stages). Hand-written functional model (no timing).
+`timescale 1ns/1ps
+module ons_buf_8 (A, X);
+  input A;
+  output X;
+  assign X = A;
+  specify
+    (A => X) = (0.190756, 0.192959);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 // ons_inv_1: inverter, Y = !A. Hand-written functional model (no timing).
 `timescale 1ns/1ps
 module ons_inv_1 (A, Y);
@@ -29,6 +42,19 @@ module ons_inv_1 (A, Y);
   assign Y = ~A;
   specify
     (A => Y) = (0.365929, 0.341074);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// ons_inv_4: inverter, Y = !A (4x drive). Hand-written functional model (no timing).
+`timescale 1ns/1ps
+module ons_inv_4 (A, Y);
+  input A;
+  output Y;
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.180782, 0.171254);
   endspecify
 endmodule
 `endcelldefine
@@ -46,6 +72,24 @@ endmodule
 // ons_fill_1: filler. Physical only: no logic, no ports.
 `timescale 1ns/1ps
 module ons_fill_1 ();
+  specify
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// ons_fill_2: filler. Physical only: no logic, no ports.
+`timescale 1ns/1ps
+module ons_fill_2 ();
+  specify
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// ons_fill_4: filler. Physical only: no logic, no ports.
+`timescale 1ns/1ps
+module ons_fill_4 ();
   specify
   endspecify
 endmodule
@@ -179,7 +223,7 @@ module ons_sdff_u_1 (CLK, D, Q_N);
   // nearest the clk->Q_N point: setup/hold at [0][0] (D transition 0.0186 ns, CLK transition
   // 0.0186 ns), mpw at [0] (CLK transition 0.0186 ns).
   specparam setup_rise = -0.0144118, hold_rise = 0.0825062,
-            setup_fall = -0.0274017, hold_fall = 0.10526,
+            setup_fall = -0.0274017, hold_fall = 0.106702,
             mpw_high = 0.12313, mpw_low = 0.215271;
   specify
     (posedge CLK => (Q_N -: D)) = (0.328985, 0.269423);
@@ -242,5 +286,17 @@ module ons_sdff_u_1 (CLK, D, Q_N);
     chk_data_fall = $realtime;
   end
 `endif
+endmodule
+`endcelldefine
+
+`celldefine
+// ons_tie: tie-high and tie-low, HI = 1, LO = 0. Hand-written functional model (no timing).
+`timescale 1ns/1ps
+module ons_tie (HI, LO);
+  output HI, LO;
+  assign HI = 1'b1;
+  assign LO = 1'b0;
+  specify
+  endspecify
 endmodule
 `endcelldefine

@@ -81,19 +81,48 @@ def between_taps(cell, cells=None, out=None):
     return row_lib(cells, [t, cell, t], f"{cell}_taps")
 
 
+GALLERY_PITCH_ROWS = 4   # gallery rows this many row heights apart: far beyond every spacing
+                         # rule, so that no row's DRC sees another's shapes
+
+
+def gallery(cells):
+    """Every cell's DRC arrangement in one layout, top 'onslew_gallery': the tap alone and each
+    other cell between two taps (between_taps), one per row, rows GALLERY_PITCH_ROWS x H apart
+    (built cells {name: (CellBuilder, gds)}, the whole library). Returns (library, top, {cell:
+    (x0, y0, x1, y1) of its row, um}): a DRC marker in a row's box belongs to that cell."""
+    from .cells import names
+    t = _tap()
+    lib_names = names()
+    missing = [n for n in lib_names if n not in cells]
+    if missing:
+        raise ValueError(f"the gallery holds every cell; not built: {', '.join(missing)}")
+    top = gdstk.Cell("onslew_gallery")
+    rows, pitch = {}, GALLERY_PITCH_ROWS * T.H
+    for k, cell in enumerate(lib_names):
+        y = k * pitch
+        names_ = [t] if cell == t else [t, cell, t]
+        w = place_row(top, cells, names_, y)
+        rows[cell] = (-pitch / 2, y - pitch / 2, w + pitch / 2, y + pitch / 2)
+    lib = _lib({n: cells[n] for n in lib_names})
+    lib.add(top)
+    return lib, top.name, rows
+
+
 def lvs_row(cell):
     """The row LVS checks `cell` in, names left to right, None for the cell: between two taps;
-    a cell without devices between two of the first combinational cell inside the taps (the
-    kit's LVS finds nothing to compare in an empty layout netlist, and never matches it)."""
-    from .cells import of_kind
+    a cell without devices between two of the library's smallest inverter (onslew.cells.
+    chain_cell) inside the taps (the kit's LVS finds nothing to compare in an empty layout
+    netlist, and never matches it)."""
+    from .cells import CellError, chain_cell
     from .netlist import has_devices
     t = _tap()
     if has_devices(cell):
         return [t, None, t]
-    comb = of_kind("combinational")
-    if not comb:
-        raise ValueError(f"{cell} has no devices and the library no combinational cell to place it between")
-    return [t, comb[0], None, comb[0], t]
+    try:
+        inv = chain_cell()
+    except CellError:
+        raise ValueError(f"{cell} has no devices and the library no inverter to place it between") from None
+    return [t, inv, None, inv, t]
 
 
 def lvs_lib(cell, cells):

@@ -4,7 +4,7 @@ Nothing else in the pipe names a cell: it asks this module (schema: cells/README
 
     names()              every library cell, sorted
     desc(cell)           the validated cell.yaml as a dict (a clear error naming the file if not)
-    kind(cell)           'combinational' | 'sequential' | 'physical'
+    kind(cell)           'combinational' | 'sequential' | 'tie' | 'physical'
     of_kind(kind)        the cells of that kind, sorted
     tap()                the one physical cell of role tap (every tapless cell is checked between two)
     fillers()            the physical cells of role filler
@@ -25,9 +25,9 @@ import yaml
 
 from . import ROOT
 
-KINDS = ("combinational", "sequential", "physical")
+KINDS = ("combinational", "sequential", "tie", "physical")
 ROLES = ("tap", "filler")
-STEPS = ("drc", "lvs", "sim", "check")
+STEPS = ("drc", "lvs", "sim", "check", "lef")
 COMMON = {"kind": str, "summary": str}
 OPTIONAL = {"compare_with": dict, "damage": list}
 KIND_KEYS = {
@@ -35,11 +35,15 @@ KIND_KEYS = {
     "physical": {"role": str, "lef_class": str, "liberty": dict},
     "sequential": {"clock": str, "data": str, "output": str, "inverted": bool, "nets": list,
                    "liberty": dict},
+    "tie": {"outputs": dict, "dc": dict, "liberty": dict},
 }
 LIBERTY_KEYS = {"combinational": ("footprint", "function", "sense"),
                 "physical": ("footprint", "attrs"),
-                "sequential": ("footprint",)}
+                "sequential": ("footprint",),
+                "tie": ("footprint",)}
+DC_KEYS = ("current_ua", "tolerance_pct")      # a tie cell's stated DC test (cells/README.md)
 COMPARE_KEYS = {"sequential": ("output", "ties")}
+KIND_OPTIONAL = {"combinational": {"balance": dict}}   # balance: {within_pct} (cells/README.md)
 CHAIN_FUNCTION = "!A"
 
 
@@ -88,7 +92,7 @@ class Library:
                 raise CellError(f"{p}: a {kind} cell needs the key `{k}`")
             if not isinstance(d[k], t):
                 raise CellError(f"{p}: `{k}` must be a {t.__name__}")
-        allowed = set(COMMON) | set(OPTIONAL) | set(KIND_KEYS[kind])
+        allowed = set(COMMON) | set(OPTIONAL) | set(KIND_KEYS[kind]) | set(KIND_OPTIONAL.get(kind, {}))
         extra = sorted(set(d) - allowed)
         if extra:
             raise CellError(f"{p}: unknown key(s) {', '.join(extra)} for a {kind} cell "
@@ -101,8 +105,27 @@ class Library:
                 raise CellError(f"{p}: unknown role `{d['role']}` (known: {', '.join(ROLES)})")
             if not isinstance(d["liberty"]["attrs"], dict):
                 raise CellError(f"{p}: `liberty: attrs` must be a mapping")
+        if kind == "tie":
+            outs = d["outputs"]
+            if not outs or any(v not in (0, 1) or isinstance(v, bool) for v in outs.values()):
+                raise CellError(f"{p}: `outputs` maps each output pin to its constant, 0 or 1 "
+                                f"(got {outs})")
+            for k in DC_KEYS:
+                v = d["dc"].get(k)
+                if isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0:
+                    raise CellError(f"{p}: a tie cell needs `dc: {{{k}: <a positive number>}}` "
+                                    f"(got {v!r})")
+            extra_dc = sorted(set(d["dc"]) - set(DC_KEYS))
+            if extra_dc:
+                raise CellError(f"{p}: unknown key(s) {', '.join(extra_dc)} in `dc` "
+                                f"(allowed: {', '.join(DC_KEYS)})")
         if kind == "sequential" and not all(isinstance(n, str) for n in d["nets"]):
             raise CellError(f"{p}: `nets` must be a list of net names")
+        if "balance" in d:
+            v = d["balance"].get("within_pct")
+            if set(d["balance"]) != {"within_pct"} or isinstance(v, bool) \
+                    or not isinstance(v, (int, float)) or v <= 0:
+                raise CellError(f"{p}: `balance` is {{within_pct: <a positive number>}}, got {d['balance']}")
         for k, t in OPTIONAL.items():
             if k in d and not isinstance(d[k], t):
                 raise CellError(f"{p}: `{k}` must be a {'mapping' if t is dict else 'list'}")
@@ -178,10 +201,11 @@ class Library:
         return [c for c in self.names() if self.kind(c) != "physical"]
 
     def view_order(self):
-        """Combinational cells, the tap, the fillers, then sequential cells (each group by name):
-        a cell of a new kind joins the end of the views, the others keep their text."""
+        """Combinational cells, the tap, the fillers, sequential cells, then tie cells (each
+        group by name): a cell of a new kind joins the end of the views, the others keep their
+        text."""
         return (self.of_kind("combinational") + [self.tap()] + self.fillers()
-                + self.of_kind("sequential"))
+                + self.of_kind("sequential") + self.of_kind("tie"))
 
     def damage(self, cell):
         return self.desc(cell)["damage"]

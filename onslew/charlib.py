@@ -19,7 +19,9 @@ Bench (one ngspice run and one run folder per (corner, cell, slew, load) point):
 extracted netlist ('<cell>_taps': tap | cell | tap, the taps' bulk ties included) with VSS on
 ground (a 0 V source on VSS made ngspice stop with 'Timestep too small' at an input
 corner), VDD from an ideal source, the input from the waveform source and a capacitor load on
-the output. The input rises (output edge 1), and after a settling window falls (output edge 2).
+the output. The input rises (output edge 1), and after a settling window falls (output edge 2). Each window lasts
+SETTLE_NS + SETTLE_NS_PER_PF x load / output_drive(cell) after its input edge (output_drive:
+how much stronger the output stage is than the smallest inverter's, from the hand CDLs).
 Measured per point: cell_rise/cell_fall, rise/fall_transition, internal energy of each output
 edge and the input pin's charge on each input edge. A point whose output has not settled to
 within 0.5 % of the rail at the end of its window is an error.
@@ -38,14 +40,17 @@ within 0.5 % of the rail at the end of its window is an error.
     supply's energy minus C_load x VDD^2.
   - Leakage: power delivered by the sources in DC with the input low and with it high
     (`when` "!A" / "A"); cell_leakage_power is their mean.
-Combinational and sequential cells (onslew.seqchar: registers) are characterised; physical
-cells (no signal pins) get area, pg_pins and leakage 0 (they hold no devices in their CDL).
+Combinational and sequential cells (onslew.seqchar: registers) are characterised; tie cells get
+their outputs' constant functions and the leakage of the unloaded operating point
+(onslew.tiesim.operating_point), no arcs; physical cells (no signal pins) get area, pg_pins and
+leakage 0 (they hold no devices in their CDL).
 Every point of every cell and corner is one work item of one process pool (run_items, nproc
 processes, progress on stderr); the registers' long bisections are queued first.
 
 CLI: python3 -m onslew.charlib [--corner C ...] [--out DIR] [--jobs N]   (default nproc)
 """
 import argparse
+import functools
 import multiprocessing as mp
 import sys
 import time
@@ -93,15 +98,22 @@ def physical():
                 "footprint": desc(c)["liberty"]["footprint"]} for c in of_kind("physical")}
 
 
+def ties():
+    """{cell: {outputs {pin: 0|1}, footprint}} of the tie cells (cell.yaml)."""
+    from .cells import desc, of_kind
+    return {c: {"outputs": dict(desc(c)["outputs"]), "footprint": desc(c)["liberty"]["footprint"]}
+            for c in of_kind("tie")}
+
+
 def characterised():
-    """The cells in the Liberty files: every cell (combinational, physical, sequential)."""
+    """The cells in the Liberty files: every cell (combinational, physical, sequential, tie)."""
     from .cells import of_kind
-    return of_kind("combinational") + of_kind("physical") + of_kind("sequential")
+    return of_kind("combinational") + of_kind("physical") + of_kind("sequential") + of_kind("tie")
 
 
 T_START = 0.1          # ns before the first edge
 SETTLE_NS = 1.0        # settling window after a ramp: SETTLE_NS + SETTLE_NS_PER_PF x load
-SETTLE_NS_PER_PF = 40.0
+SETTLE_NS_PER_PF = 40.0   # ... / the cell's output drive (output_drive: 1 for the inverter)
 SETTLED = 0.005        # output within 0.5 % of the rail at the end of a window
 
 
@@ -163,13 +175,38 @@ def _info(cell, dut=None):
     return (dut or {}).get("info") or logic()[cell]
 
 
-def input_edges(corner, slew, load):
+@functools.lru_cache(maxsize=None)
+def output_drive(cell):
+    """How much stronger the cell's output stage is than the library's smallest inverter
+    (onslew.cells.chain_cell), from the hand CDLs: the smaller of the NMOS and the PMOS ratio of
+    the summed widths of the devices on the output net. The settling windows shrink by it (the
+    output's time constant does); a window too short for a point is still an error
+    (_run_point), never a figure."""
+    from .cells import chain_cell
+    from .columns import devices
+    from .netlist import cdl_path
+
+    def widths(c):
+        out = logic()[c]["output"]
+        w = {True: 0.0, False: 0.0}
+        for d in devices(cdl_path(c), c).values():
+            if out in (d.d, d.s):
+                w[d.nmos] += d.w
+        return w
+    ref, own = widths(chain_cell()), widths(cell)
+    if not all(ref.values()) or not all(own.values()):
+        return 1.0
+    return max(1.0, min(own[k] / ref[k] for k in (True, False)))
+
+
+def input_edges(corner, slew, load, drive=1.0):
     """Times (ns) of the two input edges of a point: {edge: (start, mid, end)} and the end of
     the run. The input rises first, then falls; each edge is onslew.wave's waveform crossing
     the delay threshold at `mid`; each window (edge start to the next edge's start, or to the
-    end) gives the output SETTLE_NS + SETTLE_NS_PER_PF x load after the edge has ended."""
+    end) gives the output SETTLE_NS + SETTLE_NS_PER_PF x load / drive after the edge has
+    ended (drive: output_drive of the cell; 1 for another subcircuit)."""
     from .wave import extent
-    settle = SETTLE_NS + SETTLE_NS_PER_PF * load
+    settle = SETTLE_NS + SETTLE_NS_PER_PF * load / drive
     out, t = {}, T_START
     for edge in ("rise", "fall"):
         before, after = extent(corner, edge, slew)
@@ -186,7 +223,7 @@ def point_deck(cell, netlist, corner, slew, load, conv, dut=None):
     info = _info(cell, dut)
     vdd = CORNERS[corner]["vdd"]
     inp, out = info["inputs"][0], info["output"]
-    edges, t3 = input_edges(corner, slew, load)
+    edges, t3 = input_edges(corner, slew, load, 1.0 if dut else output_drive(cell))
     pts = [(0.0, 0.0)] + pwl(corner, "rise", slew, edges["rise"][1]) \
         + pwl(corner, "fall", slew, edges["fall"][1])
     src = " ".join(f"{t:.6f}n {v:.6g}" for t, v in pts)
@@ -292,8 +329,17 @@ def _run_leak(job):
     return {"!A": meas(log, "plo") * 1e12, "A": meas(log, "phi") * 1e12}   # pW
 
 
+def _run_tie_leak(job):
+    """Supply power (pW) of a tie cell's unloaded operating point."""
+    from .runs import run_dir
+    from .tiesim import operating_point
+    cell, netlist, corner = job
+    _, p = operating_point(cell, netlist, corner, {}, run_dir("char", f"{cell}_{corner}_tieleak"))
+    return p * 1e12
+
+
 def extract_cells(cells):
-    """Magic R+C netlist of each combinational and sequential cell between taps. Returns
+    """Magic R+C netlist of each cell with devices and signal pins between taps. Returns
     ({cell: spice path}, built)."""
     from .arrays import between_taps
     from .extract import extract
@@ -301,7 +347,7 @@ def extract_cells(cells):
     built = build([tap()] + [c for c in cells if c != tap()])
     out = {}
     for cell in cells:
-        if kind_of(cell) not in ("combinational", "sequential"):
+        if kind_of(cell) not in ("combinational", "sequential", "tie"):
             continue
         lib, top = between_taps(cell, built)
         gds = BUILD / "gds" / f"{top}.gds"
@@ -370,6 +416,8 @@ def characterise(corners=tuple(CORNERS), cells=None, jobs=None):
                     for j, ld in enumerate(conv["index_2"]):
                         items.append(((corner, cell, "pt", i, j), _run_point,
                                       ((cell, str(nl), corner, i, j, s_, ld, conv),)))
+            elif kind_of(cell) == "tie":
+                items.append(((corner, cell, "tieleak"), _run_tie_leak, ((cell, str(nl), corner),)))
             else:
                 from . import seqchar
                 duts[cell] = duts.get(cell) or seqchar.dut_of(cell, nl)
@@ -394,6 +442,8 @@ def characterise(corners=tuple(CORNERS), cells=None, jobs=None):
                 d["points"] = {k[3:]: got[k][1] for k in got
                                if k[:3] == (corner, cell, "pt")}
                 _reduce(d, convs[corner], CORNERS[corner]["vdd"])
+            elif kind_of(cell) == "tie":
+                d["leakage"] = got[(corner, cell, "tieleak")]
             else:
                 from . import seqchar
                 n = sum(1 for k in got if k[:3] == (corner, cell, "seq"))
@@ -550,7 +600,7 @@ def write_liberty(corner, data, conv, path):
     if seq_cells:
         from . import seqchar
         h += seqchar.templates(conv)
-    logic_cells, physical_cells = logic(), physical()
+    logic_cells, physical_cells, tie_cells = logic(), physical(), ties()
     for cell in sorted(data):
         d = data[cell]
         area = d["width"] * T.H
@@ -587,6 +637,19 @@ def write_liberty(corner, data, conv, path):
                            **{f"{e}_range": d[f"{e}_capacitance_range"] for e in ("rise", "fall")}},
                           "      ")
             c += ["    }"]
+        elif cell in tie_cells:
+            t = tie_cells[cell]
+            if sorted(pins(cell)) != sorted(list(t["outputs"]) + list(SUPPLIES)):
+                raise ValueError(f"{cell}: CDL pins {pins(cell)}, cell.yaml outputs {sorted(t['outputs'])}")
+            c += [f'    cell_footprint : "{t["footprint"]}";',
+                  f"    cell_leakage_power : {fmt(d['leakage'])};"]
+            c += _pg("    ")
+            for pin in sorted(t["outputs"]):
+                c += [f"    pin ({pin}) {{", '      direction : "output";',
+                      f'      function : "{t["outputs"][pin]}";',
+                      "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                      f"      min_capacitance : {fmt(lim['min_capacitance'])};",
+                      f"      max_capacitance : {fmt(lim['max_capacitance'])};", "    }"]
         elif cell in seq_cells:
             from . import seqchar
             h += seqchar.liberty_cell(cell, d, conv)

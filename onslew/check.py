@@ -2,7 +2,7 @@
 
 CELL is any cell of the library (onslew.cells). The cell CELL of GDS is placed between two of
 our tap cells (a tapless cell alone fails the latch-up rules and has floating bulks); a cell
-without devices (tap, filler) goes between two of our first combinational cell inside the taps,
+without devices (tap, filler) goes between two of our smallest inverter (onslew.cells.chain_cell) inside the taps,
 so that LVS has something to compare (onslew.arrays.lvs_row). Then, step by step:
   DRC      the kit's full DRC (onslew.drc), zero markers wanted
   LVS      the kit's LVS (onslew.lvs) against the hand CDL of CELL and of our cells in the row

@@ -9,6 +9,8 @@ taps; top is the file's top cell) and write a copy:
     swap_labels(pins)          the labels of the two pins exchanged
     remove_contact(mark)       the Cont shape(s) inside the mark's box removed
     cut_net(mark)              the mark's box cut out of the mark's layer (a gap)
+    rail_gap(rail, wide)       a gap across the VDD or VSS rail (drawing and pin shapes): one
+                               grid step under M1.b, or exactly M1.b with wide (DRC-clean)
 A mark is a named box the cell's layout.py records with CellBuilder.mark(name, layer, box), in
 the cell's coordinates.
 CDL faults write a copy of the hand CDL:
@@ -26,7 +28,7 @@ from .rules import R, grid, layer, snap
 FAULTS = {}          # name -> (function, 'layout' | 'cdl')
 # the steps that read what a fault damages (a CDL fault is invisible to DRC, and the checker
 # reads the hand CDL in cells/, not a copy)
-STEPS_FOR = {"layout": ("drc", "lvs", "sim", "check"), "cdl": ("lvs", "sim")}
+STEPS_FOR = {"layout": ("drc", "lvs", "sim", "check", "lef"), "cdl": ("lvs", "sim")}
 LEADING = {"layout": 4, "cdl": 3}    # positional arguments before the cell.yaml arguments
 
 
@@ -191,6 +193,34 @@ def cut_net(gds, out, top, cell, mark):
         for p in hit:
             c.remove(p)
             c.add(*gdstk.boolean(p, hole, "not", layer=ly[0], datatype=ly[1]))
+    return _copy(gds, out, top, cell, edit)
+
+
+@layout_fault
+def rail_gap(gds, out, top, cell, rail, wide=False):
+    """Cut a gap across the rail `rail` (VDD or VSS), in its Metal1 drawing and pin shapes, a
+    quarter of the cell's width from its left edge (the rail's label, at its centre, stays on a
+    pin shape). The gap is one grid step narrower than M1.b (the kit DRC's Metal1 spacing sees
+    it) or, with wide, exactly M1.b: DRC-clean, so only a check that the rail runs the cell's
+    full width (onslew.lef) catches it."""
+    if rail not in ("VDD", "VSS"):
+        raise ValueError(f"rail_gap cuts VDD or VSS, not {rail}")
+    gap = R["M1_b"] if wide else R["M1_b"] - grid()
+
+    def edit(c):
+        (x0, y0), (x1, y1) = _pin_bars(c, rail)[0].bounding_box()
+        left, right = _width(c)
+        xm = snap(left + (right - left) / 4)
+        a, b = snap(xm - gap / 2), snap(xm - gap / 2) + gap
+        if a <= x0 or b >= x1:
+            raise ValueError(f"{c.name}: the {rail} rail {x0:g}..{x1:g} has no room for a gap at {xm:g}")
+        box = (a, y0 - 1, b, y1 + 1)
+        hole = gdstk.rectangle(box[:2], box[2:])
+        for lname in ("Metal1.drawing", "Metal1.pin"):
+            ly = layer(lname)
+            for p in [p for p in _on(c, lname) if _overlaps(p, box)]:
+                c.remove(p)
+                c.add(*gdstk.boolean(p, hole, "not", layer=ly[0], datatype=ly[1]))
     return _copy(gds, out, top, cell, edit)
 
 

@@ -8,7 +8,7 @@ Per cell, by kind:
                    (onslew.arrays.lvs_row: between taps, or a cell without devices between two
                    combinational cells inside the taps)
   non-physical     Magic R+C extraction between taps; simulation against the Verilog model at
-                   every corner (onslew.sim: funcsim or seqsim by kind)
+                   every corner (onslew.sim: funcsim, seqsim or tiesim by kind)
 and for the library: the three-row abutment array through DRC, the views (Liberty of the
 combinational and physical cells, lib/onslew.v, REPORT.md, LEF), the block, the XOR.
 The DRC, LVS and simulation work of different cells runs in parallel, at most `nproc`

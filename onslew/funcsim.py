@@ -180,6 +180,18 @@ def verilog_levels(cell, model, ins, outs, seq, d):
     return [dict(zip(outs, [s.lower() for s in got[k]])) for k in range(len(seq))]
 
 
+def model_file(cell, model=None):
+    """The Verilog model to simulate against: `model`, or cells/<cell>/<cell>.v; a clear error
+    when it is missing."""
+    if model is None:
+        from .cells import folder
+        model = folder(cell) / f"{cell}.v"
+    model = Path(model)
+    if not model.exists():
+        raise FileNotFoundError(f"no Verilog model for {cell}: {model}")
+    return model
+
+
 def funcsim(cell, spice, corner, model=None, name=None):
     """Compare the extracted netlist `spice` (holding `.subckt <cell> <CDL pins>`) with the Verilog
     model (default cells/<cell>/<cell>.v) at `corner`. Returns a FuncResult; check .ok."""
@@ -188,12 +200,7 @@ def funcsim(cell, spice, corner, model=None, name=None):
     pins = pininfo(cell)
     ins = [p for p, k in pins.items() if k == "I"]
     outs = [p for p, k in pins.items() if k == "O"]
-    if model is None:
-        from .cells import folder
-        model = folder(cell) / f"{cell}.v"
-    model = Path(model)
-    if not model.exists():
-        raise FileNotFoundError(f"no Verilog model for {cell}: {model}")
+    model = model_file(cell, model)
     d = run_dir("func", name or f"{cell}_{corner}")
     res = FuncResult(cell, corner, ins, outs, run_dir=d)
     if not outs:

@@ -3,7 +3,8 @@
 SITE from onslew.template.T; one MACRO per cell of the library, in onslew.cells.view_order();
 CLASS is the cell.yaml's `lef_class` for a physical cell, CORE for the others. PIN directions
 come from the *.PININFO line of the hand CDL; PORT rectangles are the cell's Metal1.pin shapes
-(each carrying its net's Metal1.text label); OBS is every other Metal1 shape (merged) and
+(each carrying its net's Metal1.text label); the VDD and VSS rails must each be one rectangle
+across the cell (check_rails: SHAPE ABUTMENT), else the cell gets no LEF; OBS is every other Metal1 shape (merged) and
 everything on Metal2.
 Numbers are written with a fixed format so that the text is the same on every run.
 
@@ -41,7 +42,8 @@ def _rects(region, dbu):
 
 
 def shapes(gds, cell):
-    """{'pins': {net: [rect]}, 'obs': {metal: [rect]}} read from the cell's GDS."""
+    """{'pins': {net: [rect]}, 'obs': {metal: [rect]}} read from the cell's GDS (pin shapes
+    without a label under net None: macro() refuses them)."""
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(gds))
@@ -68,13 +70,26 @@ def shapes(gds, cell):
     pins = {}
     for poly in pin_reg.merged().each():
         nets = sorted({n for n, p in labels if poly.inside(p)})
-        if len(nets) != 1:
+        if len(nets) > 1:
             raise ValueError(f"{cell}: pin shape {poly.bbox()} carries labels {nets}, want exactly one")
-        pins.setdefault(nets[0], db.Region()).insert(poly)
+        pins.setdefault(nets[0] if nets else None, db.Region()).insert(poly)
     pins = {n: _rects(r, dbu) for n, r in pins.items()}
     obs = {"Metal1": _rects(reg("Metal1.drawing") - pin_reg, dbu),
            "Metal2": _rects(reg("Metal2.drawing") + reg("Metal2.pin"), dbu)}
     return {"pins": pins, "obs": obs}
+
+
+def check_rails(cell, pins, w):
+    """The VDD and VSS pins claim SHAPE ABUTMENT: each must hold one rectangle that runs the
+    cell's full width, T.rail_w high, centred on its rail line (VSS y = 0, VDD y = T.H), so that
+    abutted cells join their rails. A rail with a gap, short or off its line raises."""
+    eps = 1e-6
+    for net, y in (("VSS", 0.0), ("VDD", T.H)):
+        want = (0.0, y - T.rail_w / 2, w, y + T.rail_w / 2)
+        if not any(all(abs(a - b) < eps for a, b in zip(r, want)) for r in pins.get(net, [])):
+            raise ValueError(f"{cell}: the {net} rail is not one shape {f(want[0])} {f(want[1])} "
+                             f"{f(want[2])} {f(want[3])} across the cell (its pin rectangles: "
+                             f"{pins.get(net, [])}); a gap or a short rail breaks abutment")
 
 
 def lef_class(cell):
@@ -85,6 +100,9 @@ def lef_class(cell):
 
 def macro(cell, gds, w):
     sh = shapes(gds, cell)
+    check_rails(cell, sh["pins"], w)
+    if None in sh["pins"]:
+        raise ValueError(f"{cell}: Metal1 pin shape(s) {sh['pins'][None]} carry no label")
     info = list(pininfo(cell).items())
     if sorted(n for n, _ in info) != sorted(sh["pins"]):
         raise ValueError(f"{cell}: CDL pins {[n for n, _ in info]} but GDS pins {sorted(sh['pins'])}")

@@ -1,13 +1,15 @@
 """lib/REPORT.md: every combinational cell with a `compare_with` in its cell.yaml beside that
-kit cell, read from both Liberty files, and for each the calibration section "Same bench, same
-extraction". (Today one pair: the library's inverter and the kit's.) A later change adds the
-sequential cells' sections in sequential_sections().
+kit cell, read from both Liberty files; for the pairs whose compare_with says `calibrate: true`
+(calibrated(): the library's inverter and the kit's) the calibration section "Same bench, same
+extraction"; then the row cells' summary (row_cells_section: every combinational, tie and
+filler cell with a compare_with, at typ and slow, and what the taller row does to each), and
+the sequential cells' sections (sequential_sections()).
 
 Same table point in both (both libraries share the kit's indices): the table centre,
 index_1[3] / index_2[3] (onslew.verilog.POINT). Corners: typ_1p20V_25C and slow_1p08V_125C.
 
 Calibration (`--calibrate`, the only step that simulates): onslew.charlib's own point and
-leakage benches (same ramp, thresholds, measurements) run on four netlists of each pair (our
+leakage benches (same ramp, thresholds, measurements) run on four netlists of each calibrated pair (our
 cell, the kit cell), at the table centre and the four table corners (CAL_POINTS), both corners:
   ons_ext  our cell, Magic R+C extraction between two taps (the netlist of our Liberty);
   kit_ext  the kit cell, Magic R+C extraction of the kit's layout (sg13g2_stdcell.gds, cell
@@ -18,7 +20,7 @@ cell, the kit cell), at the table centre and the four table corners (CAL_POINTS)
            subcircuits; no junction areas, no parasitics).
 Every DUT is instantiated by pin name (the kit cell's pins are taken to carry our pins' names).
 The results go to lib/calibration.yaml (committed): one YAML document per pair, in the order of
-compared(); rendering REPORT.md reads only committed files (our Liberty, calibration.yaml) and
+calibrated(); rendering REPORT.md reads only committed files (our Liberty, calibration.yaml) and
 the kit.
 
 CLI: python3 -m onslew.report [--lib DIR] [--out FILE] [--cal FILE]
@@ -65,6 +67,13 @@ def compared():
                  info[c]["sense"]) for c in cells_compared("combinational")]
 
 
+def calibrated():
+    """[Pair] of the pairs whose compare_with says `calibrate: true`: the bench's calibration
+    runs on them (lib/calibration.yaml, the section "Same bench, same extraction")."""
+    from .cells import desc
+    return [p for p in compared() if desc(p.ours)["compare_with"].get("calibrate") is True]
+
+
 def pair_of(cell=None):
     pairs = compared()
     if not pairs:
@@ -94,17 +103,22 @@ def rows(inp):
     ]
 
 
-def figures(lib, cell, point=POINT, inp="A", out="Y"):
-    """The compared figures of a one-input cell (pins inp, out) of a parsed library."""
+def figures(lib, cell, point=POINT, inp="A", out="Y", at=None):
+    """The compared figures of a one-input cell (pins inp, out) of a parsed library: the delay
+    tables at index point `point`, or at=(transition, load) interpolated bilinearly (a kit cell
+    of another drive strength has other load indices)."""
     c = lib.one("cell", cell)
     t = c.one("pin", out).one("timing")
     i, j = point
     f = {"area": float(c.attr("area")),
          "cell_leakage_power": float(c.attr("cell_leakage_power"))}
     i1, i2, _ = L.table(t.one("cell_rise"))
-    f["slew"], f["load"] = i1[i], i2[j]
+    f["slew"], f["load"] = at or (i1[i], i2[j])
+    f["on_grid"] = f["slew"] in i1 and f["load"] in i2
+    f["index_2"] = list(i2)
     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        f[k] = L.table(t.one(k))[2][i][j]
+        a1, a2, rows = L.table(t.one(k))
+        f[k] = L.interp(a1, a2, rows, f["slew"], f["load"]) if at else rows[i][j]
     a = c.one("pin", inp)
     for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
         f[k] = float(a.attr(k))
@@ -116,14 +130,40 @@ def figures(lib, cell, point=POINT, inp="A", out="Y"):
     return f
 
 
+def compare_load(ours_i2, kit_i2, load):
+    """The load at which a cell and its kit cell are compared: our table centre's `load` if the
+    kit cell's load indices hold it; else the kit's smallest index above it inside our indices'
+    range (a larger drive's tables start their loads higher: its lightest load is no fair
+    point). Ours, on the denser indices, are interpolated there; the kit's delay-against-load
+    curve between its sparser indices is never read (its bend made a straight-line reading
+    of the kit's sg13g2_inv_4 at 0.0648 pF 10 % fast)."""
+    if any(abs(x - load) < 1e-12 for x in kit_i2):
+        return load
+    above = [x for x in kit_i2 if load < x <= ours_i2[-1]]
+    if not above:
+        raise ValueError(f"no load index of the kit cell {kit_i2} lies in ({load}, {ours_i2[-1]}]")
+    return min(above)
+
+
+def compare_pair(ours_lib, kit_lib, ours_cell, kit_cell, inp, out):
+    """(ours, kit) figures of one pair at the table centre's transition and compare_load()."""
+    ours = figures(ours_lib, ours_cell, inp=inp, out=out)
+    kit = figures(kit_lib, kit_cell, inp=inp, out=out)
+    load = compare_load(ours["index_2"], kit["index_2"], ours["load"])
+    if load != ours["load"]:
+        ours = figures(ours_lib, ours_cell, inp=inp, out=out, at=(ours["slew"], load))
+    kit = figures(kit_lib, kit_cell, inp=inp, out=out, at=(ours["slew"], load))
+    return ours, kit
+
+
 def compare(lib_dir=None, pair=None):
     """{corner: (ours, kit)} figure dictionaries of a pair (default: the first)."""
     pair = pair or pair_of()
     out = {}
     for corner in CORNERS:
-        ours = figures(L.read(lib_path(corner, lib_dir)), pair.ours, inp=pair.inp, out=pair.out)
-        kit = figures(L.read(kit_path(KIT_LIB.format(corner=corner))), pair.kit,
-                      inp=pair.inp, out=pair.out)
+        ours, kit = compare_pair(L.read(lib_path(corner, lib_dir)),
+                                 L.read(kit_path(KIT_LIB.format(corner=corner))),
+                                 pair.ours, pair.kit, pair.inp, pair.out)
         if (ours["slew"], ours["load"]) != (kit["slew"], kit["load"]):
             raise ValueError(f"{corner}: table points differ: {ours['slew'], ours['load']} "
                              f"vs {kit['slew'], kit['load']}")
@@ -223,7 +263,7 @@ def calibrate(pair=None, corners=tuple(CORNERS), points=None, duts=DUTS, jobs=No
     seconds)."""
     from .charlib import _run_leak, _run_point, conventions, run_items
     t0 = time.time()
-    nets = cal_netlists(pair or pair_of())
+    nets = cal_netlists(pair or calibrated()[0])
     plan = cal_plan(corners, duts)
     items = []
     for corner in corners:
@@ -270,11 +310,11 @@ def calibration_doc(pair, data):
 
 
 def write_calibration(data, path=None):
-    """data: {our cell: calibrate() data}, for every pair of compared(). One YAML document per
+    """data: {our cell: calibrate() data}, for every pair of calibrated(). One YAML document per
     pair, in that order."""
     import yaml
     path = Path(path or CAL_FILE)
-    pairs = compared()
+    pairs = calibrated()
     if sorted(data) != sorted(p.ours for p in pairs):
         raise ValueError(f"calibration data for {sorted(data)}; compared cells are "
                          f"{[p.ours for p in pairs]}")
@@ -284,12 +324,12 @@ def write_calibration(data, path=None):
 
 
 def read_calibration(path=None):
-    """{our cell: calibration document}. The file holds one document per pair of compared(),
+    """{our cell: calibration document}. The file holds one document per pair of calibrated(),
     in that order; each document's `duts` must describe its pair."""
     import yaml
     path = Path(path or CAL_FILE)
     docs = list(yaml.safe_load_all(path.read_text()))
-    pairs = compared()
+    pairs = calibrated()
     if len(docs) != len(pairs):
         raise ValueError(f"{path} holds {len(docs)} calibration(s), the library compares "
                          f"{len(pairs)} cell(s) ({', '.join(p.ours for p in pairs)}): run "
@@ -450,7 +490,7 @@ def cal_unmet_problems(text, cal_docs=None):
     """UNMET.md (its text) against the committed calibration of the combinational bench
     (measured as "<x.x> %")."""
     cal_docs = read_calibration() if cal_docs is None else cal_docs
-    return unmet_row_problems(text, [(fig, f"{100 * got:.1f} %", met) for p in compared()
+    return unmet_row_problems(text, [(fig, f"{100 * got:.1f} %", met) for p in calibrated()
                                      for fig, _, got, met in cal_verdicts(p, cal_docs[p.ours])])
 
 
@@ -584,15 +624,18 @@ def render_pair(pair, data, cal=None):
              "Both tables use the kit's indices; the point is the table centre",
              f"(index_1[{POINT[0]}], index_2[{POINT[1]}]), the point of the specify delays in lib/onslew.v.",
              "", f"How ours were made: ngspice on the Magic R+C extraction of {o} between two",
-             f"{tap()} cells, linear input ramp whose 20-80 % time is the table transition; input",
-             "capacitance = input charge over the input ramp / VDD, mean over the 49 points (Magic counts",
-             "sidewall capacitance about 40 % higher than klayout-pex, and the extraction includes",
+             f"{tap()} cells, input driven by the driver waveform (lib/driver_waveform.yaml) whose",
+             "20-80 % time is the table transition; input capacitance = the charge the input draws",
+             "to its 50 % crossing over 50 % of VDD, mean over the 49 points (the extraction includes",
              f"the pin wiring). Area: ours is {sites} sites of {T.W:g} x {T.H:g} um ({T.tracks} tracks), "
              "the kit's 0.48 x 3.78 um rows.",
              ""]
     for corner, (ov, kv) in data.items():
         lines += [f"## {corner}", "",
-                  f"Table point: input transition {fmt(ov['slew'])} ns, load {fmt(ov['load'])} pF.", "",
+                  f"Table point: input transition {fmt(ov['slew'])} ns, load {fmt(ov['load'])} pF"
+                  + ("." if ov["on_grid"] else f" ({kc}'s load indices, made for its drive, do not "
+                     "hold our table centre's load: compared at its next index above it, ours "
+                     "interpolated bilinearly there)."), "",
                   f"| figure | unit | {o} | {kc} | ours / kit |",
                   "|---|---|---|---|---|"]
         for label, unit, key in rows(pair.inp):
@@ -602,6 +645,156 @@ def render_pair(pair, data, cal=None):
     if cal is not None:
         lines += render_calibration(pair, data, cal)
     return lines
+
+
+# ---------------------------------------------------------------- the row cells' summary
+ROW_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+ROW_KINDS = ("combinational", "tie", "physical")
+KIT_ROW_H = 3.78        # the kit's row height (um), for the sites of its cells
+SPEED_SAME = 0.03       # a delay ratio within 3 % of 1 counts as the kit's speed
+
+
+def _kit_cells(cell):
+    from .cells import desc
+    k = desc(cell)["compare_with"]["cell"]
+    return list(k) if isinstance(k, list) else [k]
+
+
+def row_pairs():
+    """[(our cell, kind, [kit cells])]: every combinational, tie and filler cell with a
+    compare_with (a tie cell may name several kit cells: its outputs are theirs together)."""
+    from .cells import compared as cells_compared, desc
+    out = []
+    for kind in ROW_KINDS:
+        for c in cells_compared(kind):
+            if kind == "physical" and desc(c)["role"] != "filler":
+                continue
+            out.append((c, kind, _kit_cells(c)))
+    return out
+
+
+def row_figures(lib_dir=None):
+    """{(cell, corner): {ours: {...}, kit: {...}}}: area (the kit cells' sum), sites, delay and
+    transition (mean of rise and fall) and input capacitance at the table centre for a
+    combinational cell, leakage (the kit cells' sum) for every cell."""
+    from .template import T
+    res = {}
+    for corner in ROW_CORNERS:
+        ol = L.read(lib_path(corner, lib_dir))
+        kl = L.read(kit_path(KIT_LIB.format(corner=corner)))
+        for cell, kind, kits in row_pairs():
+            figs = {}
+            if kind == "combinational":
+                pr = next(p for p in compared() if p.ours == cell)
+                pair_figs = dict(zip(("ours", "kit"), compare_pair(ol, kl, cell, kits[0], pr.inp, pr.out)))
+            for side, lib, names in (("ours", ol, [cell]), ("kit", kl, kits)):
+                f = {"area": sum(float(lib.one("cell", n).attr("area")) for n in names),
+                     "leakage": sum(float(lib.one("cell", n).attr("cell_leakage_power")) for n in names)}
+                f["sites"] = round(f["area"] / (T.W * (T.H if side == "ours" else KIT_ROW_H)), 3)
+                if kind == "combinational":
+                    g = pair_figs[side]
+                    f["load"] = g["load"]
+                    f["delay"] = (g["cell_rise"] + g["cell_fall"]) / 2
+                    f["transition"] = (g["rise_transition"] + g["fall_transition"]) / 2
+                    f["capacitance"] = g["capacitance"]
+                figs[side] = f
+            res[(cell, corner)] = figs
+    return res
+
+
+ROW_COLS = (("sites", "sites"), ("area", "area um^2"), ("load", "load pF"), ("delay", "delay ns"),
+            ("transition", "transition ns"), ("capacitance", "input cap pF"),
+            ("leakage", "leakage pW"))
+
+
+def _ratio(o, k):
+    return o / k if k else float("nan")
+
+
+def row_cells_section(lib_dir=None, figs=None):
+    """The lines of the section "Row cells beside the kit's"."""
+    from .template import T
+    figs = row_figures(lib_dir) if figs is None else figs
+    if not figs:
+        return []
+    tall = T.H / KIT_ROW_H
+    lines = ["# Row cells beside the kit's", "",
+             "Generated by `python3 -m onslew.report` from lib/onslew_<corner>.lib and the kit's Liberty",
+             "files. Delay and transition: the mean of the rise and fall figures at the table centre",
+             f"(index_1[{POINT[0]}], index_2[{POINT[1]}]); where the kit cell's load indices, made for its",
+             "drive, do not hold that load, at its next index above it (column `load`), ours interpolated",
+             "there. Input capacitance: the Liberty `capacitance`;",
+             "area and leakage of a tie cell against the sum of the kit cells it stands for (ours has",
+             f"both outputs in one cell). Our row is {T.H:g} um, the kit's {KIT_ROW_H:g} um: the same",
+             f"number of sites costs {tall:.3f} x the kit's area.", ""]
+    for corner in ROW_CORNERS:
+        lines += [f"## {corner} (row cells)", "",
+                  "| cell | kit | " + " | ".join(f"{h} (ours / kit)" for _, h in ROW_COLS) + " |",
+                  "|---|---|" + "---|" * len(ROW_COLS)]
+        for cell, kind, kits in row_pairs():
+            o, k = figs[(cell, corner)]["ours"], figs[(cell, corner)]["kit"]
+            cols = []
+            for key, _ in ROW_COLS:
+                if key in o:
+                    cols.append(f"{fmt(o[key])} / {fmt(k[key])} ({_ratio(o[key], k[key]):.3f})")
+                else:
+                    cols.append("-")
+            lines.append(f"| {cell} | {' + '.join(kits)} | " + " | ".join(cols) + " |")
+        lines.append("")
+    lines += ["## What the taller row does", ""]
+    for cell, kind, kits in row_pairs():
+        t, sl = figs[(cell, ROW_CORNERS[0])], figs[(cell, ROW_CORNERS[1])]
+        o, k = t["ours"], t["kit"]
+        a = _ratio(o["area"], k["area"])
+        words = [f"- **{cell}** ({fmt(o['sites'])} sites against {fmt(k['sites'])} of "
+                 f"{' + '.join(kits)}): area {a:.2f} x the kit's"
+                 + (" (the taller row costs area)" if a > 1 + 1e-9 else
+                    " (fewer sites pay for the taller row)" if a < tall - 1e-9 else "")]
+        if "delay" in o:
+            dt = _ratio(o["delay"], k["delay"])
+            ds = _ratio(sl["ours"]["delay"], sl["kit"]["delay"])
+            cap = _ratio(o["capacitance"], k["capacitance"])
+            speed = ("faster than the kit's" if dt < 1 - SPEED_SAME else
+                     "slower than the kit's" if dt > 1 + SPEED_SAME else "the kit's speed")
+            words.append(f"delay {dt:.2f} x at typ and {ds:.2f} x at slow ({speed}), "
+                         f"transition {_ratio(o['transition'], k['transition']):.2f} x, "
+                         f"input capacitance {cap:.2f} x")
+        lk = _ratio(o["leakage"], k["leakage"])
+        if k["leakage"]:
+            words.append(f"leakage {lk:.2f} x at typ")
+        lines.append("; ".join(words) + ".")
+    buys = [c for c, kind, _ in row_pairs() if "delay" in figs[(c, ROW_CORNERS[0])]["ours"]
+            and _ratio(figs[(c, ROW_CORNERS[0])]["ours"]["delay"],
+                       figs[(c, ROW_CORNERS[0])]["kit"]["delay"]) < 1 - SPEED_SAME]
+    costs = [c for c, kind, _ in row_pairs()
+             if _ratio(figs[(c, ROW_CORNERS[0])]["ours"]["area"], figs[(c, ROW_CORNERS[0])]["kit"]["area"]) > 1 + 1e-9]
+    saves = [c for c, kind, _ in row_pairs()
+             if _ratio(figs[(c, ROW_CORNERS[0])]["ours"]["area"], figs[(c, ROW_CORNERS[0])]["kit"]["area"]) < 1 - 1e-9]
+    lines += ["", f"The height buys speed (delay at typ more than {100 * SPEED_SAME:g} % under the kit's) in: "
+              + (", ".join(buys) or "none") + ".",
+              "It costs area (more than the kit's) in: " + (", ".join(costs) or "none") + ".",
+              "It saves area (wide devices in one finger, or two cells in one) in: "
+              + (", ".join(saves) or "none") + ".", ""]
+    return lines
+
+
+def read_row_section(text):
+    """{(cell, corner, column key): (ours, kit)} from a REPORT.md's row-cells tables."""
+    res, corner = {}, None
+    for line in text.splitlines():
+        m = re.match(r"## (\S+) \(row cells\)$", line)
+        if m:
+            corner = m.group(1)
+            continue
+        if line.startswith("#"):
+            corner = None
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if corner and len(cells) == 2 + len(ROW_COLS) and not cells[0].startswith(("cell", "---")):
+            for (key, _), col in zip(ROW_COLS, cells[2:]):
+                m = re.match(r"(\S+) / (\S+) \(", col)
+                if m:
+                    res[(cells[0], corner, key)] = (float(m.group(1)), float(m.group(2)))
+    return res
 
 
 def sequential_sections():
@@ -627,7 +820,8 @@ def render(data=None, cal=None, lib_dir=None):
     data = compare_all(lib_dir) if data is None else data
     lines = []
     for p in compared():
-        lines += render_pair(p, data[p.ours], None if cal is None else cal[p.ours])
+        lines += render_pair(p, data[p.ours], None if cal is None else cal.get(p.ours))
+    lines += row_cells_section(lib_dir)
     lines += sequential_sections()
     from . import seqreport
     from .cells import compared as cells_compared
@@ -677,7 +871,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     if a.calibrate:
         data, dt = {}, 0.0
-        for p in compared():
+        for p in calibrated():
             data[p.ours], t = calibrate(p, jobs=a.jobs)
             dt += t
         print(f"calibration: {write_calibration(data, a.cal)} ({dt:.1f} s)")

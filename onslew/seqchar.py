@@ -152,6 +152,11 @@ CONSTRAINT = "CONSTRAINT_4x4"   # the kit's constraint template (index_1 D, inde
 JITTER_NS = 3e-6      # a run that stops with "Timestep too small" is repeated with its edges
                       # moved a few fs (simulate()), ...
 RETRY_TSTEP_MAX = "1p"  # ... then with this maximum step
+JUDGE_TSTEP_MAX = "10p"  # maximum step of the runs that are only judged (bisections of setup,
+                         # hold, min_pulse_width, max_transition): the ones at TSTEP_MAX took
+                         # twice the CPU and made the same pass/fail decisions (the SDFF at typ,
+                         # constraints at CLK index 0, 97 runs: every bisection value identical,
+                         # the reference clk->out 0.1 ps longer of 220 ps)
 END_FRAC = 0.99       # an edge has ended when it has made this much of its swing (a_end)
 STATE_TOL = 0.25      # clk->out: the init's output within this of its rail before capture 1
 RUN_KIND = "seqchar"  # run folders build/seqchar/<tag>_<corner>_<item>...
@@ -379,7 +384,7 @@ def integrate(t, y, a, b):
 
 
 def simulate(dut, corner, name, clk, d, load_pf, stop, currents=False, keep=True, extra=(),
-             state=None, check=None):
+             state=None, check=None, tmax=TSTEP_MAX):
     """One transient of the DUT: clk and d are (v0, [(edge, slew, tn)]), the output loaded
     with load_pf; stops at `stop` ns (extra: more .control lines after it). state: {node:
     V} recorded by record_state(), `.nodeset` for the DC start (which picks the register's
@@ -395,7 +400,8 @@ def simulate(dut, corner, name, clk, d, load_pf, stop, currents=False, keep=True
     12-37 ps later, minbreak, method=gear, trtol=1 or other tstep values. Moving that one
     edge 3-30 fs did, and so did half the maximum step. Such a run is repeated with every
     edge moved k x JITTER_NS x (1 + its index mod 3) later (k = 1, 2: neighbouring edges
-    move apart, the picture changes by at most 0.02 ps), then once with RETRY_TSTEP_MAX."""
+    move apart, the picture changes by at most 0.02 ps), then once with RETRY_TSTEP_MAX.
+    tmax: the maximum step of the first attempts (JUDGE_TSTEP_MAX for runs only judged)."""
     from .runs import run_dir
     vdd = CORNERS[corner]["vdd"]
     net = register_nodes(dut.pins, dut.clock, dut.data, dut.output, "vdd", dut.ties,
@@ -403,7 +409,7 @@ def simulate(dut, corner, name, clk, d, load_pf, stop, currents=False, keep=True
     names = ["clk", "d", "q"] + (["ivdd", "iclk", "id"] if currents else [])
     vecs = "v(clk) v(d) v(q)" + (" i(vvdd) i(vclk) i(vd)" if currents else "")
     rd = run_dir(RUN_KIND, name)
-    attempts = [(TSTEP_MAX, 0), (TSTEP_MAX, 1), (TSTEP_MAX, 2), (RETRY_TSTEP_MAX, 0)]
+    attempts = [(tmax, 0), (tmax, 1), (tmax, 2), (RETRY_TSTEP_MAX, 0)]
     for k, (tmax, jit) in enumerate(attempts):
         tran = tran_lines(stop)
         tran[-1] = f"{tran[-1].rsplit(' ', 1)[0]} {tmax}"
@@ -553,7 +559,7 @@ def ref_load(conv):
 
 
 # ---------------------------------------------------------------- clk->out and max_transition
-def _two_captures(dut, corner, conv, s, load, name, currents, full=True):
+def _two_captures(dut, corner, conv, s, load, name, currents, full=True, tmax=TSTEP_MAX):
     """init stores 0; capture 1 (CLK rise s), CLK falls (index_1[0]); capture 0 (CLK rise s).
     A capture's window lasts until its clock edge has ended (full: a_end, else 95 % of its
     swing), and at least t_out(load). Returns (wave, [(value, tn, window start, window end)],
@@ -574,7 +580,7 @@ def _two_captures(dut, corner, conv, s, load, name, currents, full=True):
     clk += [("rise", s, tc1), ("fall", s0, tf1), ("rise", s, tc2)]
     d = [("rise", s0, td1), ("fall", s0, td2)]
     w = simulate(dut, corner, name, (0, clk), (0, d), load, stop, currents=currents,
-                 check=(we1, expected_edge(1, dut.inverted)))
+                 check=(we1, expected_edge(1, dut.inverted)), tmax=tmax)
     m = mid_shift(corner, "rise", s)
     caps = [(1, tc1 + m, tc1 - b, we1), (0, tc2 + m, tc2 - b, stop)]
     return w, caps, t_from
@@ -640,7 +646,8 @@ def _captures_both(dut, corner, conv, tag, s, step):
     """True when the register takes a 1 and then a 0 at CLK transition s (reference load)."""
     vdd = CORNERS[corner]["vdd"]
     w, caps, t_from = _two_captures(dut, corner, conv, s, ref_load(conv),
-                                    _name(tag, corner, "maxtran", step), currents=False, full=False)
+                                    _name(tag, corner, "maxtran", step), currents=False, full=False,
+                                    tmax=JUDGE_TSTEP_MAX)
     check_state(w, vdd, 0, dut.inverted, caps[0][2], "before the first capture")
     prev = t_from
     for value, tc, ws, we in caps:
@@ -723,7 +730,7 @@ def _constraint_run(dut, corner, conv, kind, s_d, s_clk, d_edge, x, ref, state, 
     if kind == "hold":
         stop = max(stop, min(td + after_frac(corner, d_edge, s_d, 0.95) + T_AFTER, quiet))
     w = simulate(dut, corner, name, (0, [("rise", s_clk, tc)]), (d0, [(d_edge, s_d, td)]), load,
-                 stop, keep=keep, state=state)
+                 stop, keep=keep, state=state, tmax=JUDGE_TSTEP_MAX)
     check_state(w, CORNERS[corner]["vdd"], 1 - v, dut.inverted, T_DC, "at the start (the recorded state)")
     return w, (expected_edge(v, dut.inverted), tc + mid_shift(corner, "rise", s_clk), 0.0, stop)
 
@@ -856,7 +863,7 @@ def _mpw_run(dut, corner, conv, s, high, width, name, keep, refs=None):
         first = tf1 - bf
     d = [("rise", s0, td1), ("fall", s0, td2)]
     w = simulate(dut, corner, name, (0, clk), (0, d), load, stop, keep=keep,
-                 check=(done1, expected_edge(1, dut.inverted)))
+                 check=(done1, expected_edge(1, dut.inverted)), tmax=JUDGE_TSTEP_MAX)
     check_state(w, CORNERS[corner]["vdd"], 0, dut.inverted, first, "before the first pulse")
     return w, caps
 

@@ -2,6 +2,7 @@
 
   combinational  onslew.funcsim.funcsim: every input vector, outputs sampled as logic levels
   sequential     onslew.seqsim.seqsim: the register's bench (imported when first needed)
+  tie            onslew.tiesim.tiesim: the stated DC test, outputs loaded, against the model
   physical       nothing to simulate: "no signal pins"
 
     r = simulate(cell, spice, corner, model=None, name=None)
@@ -40,4 +41,7 @@ def simulate(cell, spice, corner, model=None, name=None):
     if k == "sequential":
         from .seqsim import seqsim
         return seqsim(cell, spice, corner, model=model, name=name)
+    if k == "tie":
+        from .tiesim import tiesim
+        return tiesim(cell, spice, corner, model=model, name=name)
     return NoSignal(cell, corner)

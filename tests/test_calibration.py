@@ -1,6 +1,7 @@
 """lib/calibration.yaml and the section "Same bench, same extraction" of lib/REPORT.md.
 
-For every compared pair (onslew.report.compared(): each combinational cell with a compare_with):
+For every calibrated pair (onslew.report.calibrated(): a combinational cell whose compare_with says
+`calibrate: true`):
 (a) the calibration re-run here (charlib's benches on the four netlists of onslew.report.DUTS,
     the table centre, typ) reproduces every committed figure within 1 % or 0.5 ps (0.01 fF for
     capacitances, 0.5 pW for leakage); a committed file with one figure altered by 3 % is caught;
@@ -14,7 +15,7 @@ import pytest
 
 from onslew import ROOT
 from onslew.report import (CAL_FILE, DUTS, calibrate, calibration_mismatches, compare_all,
-                           compared, read_calibration, render)
+                           calibrated, read_calibration, render)
 from onslew.runs import run_dir
 from onslew.verilog import POINT
 
@@ -22,12 +23,12 @@ CORNER = "typ_1p20V_25C"
 PT = f"{POINT[0]},{POINT[1]}"
 
 
-PAIRS = compared()
+PAIRS = calibrated()
 CELLS = [p.ours for p in PAIRS] or [None]      # never empty: pytest would skip
 
 
 def test_there_is_a_pair():
-    assert PAIRS, "no combinational cell has a compare_with: nothing is calibrated"
+    assert PAIRS, "no compare_with says calibrate: true: nothing is calibrated"
 
 
 @pytest.fixture(scope="module")

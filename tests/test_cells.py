@@ -3,7 +3,8 @@ off from what its folder holds, and every planted fault of its cell.yaml caught.
 
 Per cell (the steps of `make`):
   test_sources        layout.py, <cell>.cdl, <cell>.v exist; the CDL's pins fit the kind
-  test_drc            kit DRC: the tap alone, every other cell between two taps; 0 markers
+  test_drc            kit DRC, one run over the gallery: the tap alone, every other cell between
+                      two taps; 0 markers in each cell's row, M1.b markers in a planted row
   test_lvs            kit LVS in onslew.arrays.lvs_row (between taps; a cell without devices
                       between two combinational cells inside the taps); netlists match
   test_sim            cells with signal pins: Magic R+C between taps, then the kind's simulation
@@ -18,6 +19,7 @@ damaged copy (onslew.damage.apply: of the cell's GDS, or of its hand CDL) fails 
          onslew.netlist.cdl_to_spice) fails the kind's simulation at typ
   check  the checker on the damaged cell's GDS exits 1, reports every step, and fails the
          step of each other entry of caught_by (drc -> DRC, lvs -> LVS, sim -> FUNC)
+  lef    onslew.lef refuses to write the damaged cell's MACRO (the undamaged twin: test_lef)
 The undamaged twin of each entry passes the same step with the same code: test_drc, test_lvs,
 test_sim[typ], test_check of that cell above, and test_sim_cdl (the hand CDL simulated, for
 every cell with signal pins) for a CDL fault caught by sim. That is what shows the fault, not the bench, is what fails.
@@ -98,6 +100,9 @@ def test_sources(cell):
         assert not ins and not outs, f"{cell}: a physical cell has no signal pins: {pins}"
     elif d["kind"] == "combinational":
         assert ins and len(outs) == 1, f"{cell}: want inputs and one output: {pins}"
+    elif d["kind"] == "tie":
+        assert not ins and sorted(outs) == sorted(d["outputs"]), \
+            f"{cell}: a tie cell has no inputs and the outputs cell.yaml names: {pins}"
     else:
         assert pins.get(d["clock"]) == "I" and pins.get(d["data"]) == "I", pins
         assert pins.get(d["output"]) == "O", pins
@@ -116,10 +121,36 @@ def test_damage_marks_exist(cells, cell):
 
 # -- every cell, undamaged (the twins) ------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_drc(cells, taps_gds, cell):
-    gds, top = drc_input(cell, cells, taps_gds)
-    assert run_drc(gds, top, f"t_{top}") == {}
+def test_drc(cells):
+    """One kit DRC run over every cell's arrangement (onslew.arrays.gallery: the tap alone,
+    every other cell between two taps, a row each, far apart) and one planted row: two Metal1
+    bars one grid step closer than M1.b. Every marker lies in a row's box; the cells' rows hold
+    none, the planted row holds M1.b markers. (One run instead of one per cell: the deck's
+    start-up is most of a small run.)"""
+    import gdstk
+    from onslew import BUILD
+    from onslew.arrays import gallery
+    from onslew.drc import drc
+    from onslew.rules import R, grid, layer
+    from onslew.template import T
+    lib, top, rows = gallery(cells.all())
+    g = next(c for c in lib.cells if c.name == top)
+    y = max(b[3] for b in rows.values()) + T.H
+    ly, dt = layer("Metal1.drawing")
+    w, gap = R["M1_a"] * 4, R["M1_b"] - grid()
+    g.add(gdstk.rectangle((0, y), (w, y + w), layer=ly, datatype=dt),
+          gdstk.rectangle((w + gap, y), (2 * w + gap, y + w), layer=ly, datatype=dt))
+    rows["planted"] = (-T.H, y - T.H, 2 * w + gap + T.H, y + w + T.H)
+    p = BUILD / "gds" / f"{top}.gds"
+    lib.write_gds(str(p))
+    found = drc(p, top, "t_gallery", boxes=True)
+    per = {r: {} for r in rows}
+    for rule, (x0, y0, x1, y1) in found:
+        inside = [r for r, b in rows.items() if b[0] <= x0 and b[1] <= y0 and x1 <= b[2] and y1 <= b[3]]
+        assert len(inside) == 1, f"a {rule} marker at {(x0, y0, x1, y1)} lies in rows {inside}"
+        per[inside[0]][rule] = per[inside[0]].get(rule, 0) + 1
+    assert per.pop("planted") and all("M1" in r for r in {rule for rule, _ in found}), found
+    assert per == {c: {} for c in CELLS}, {c: m for c, m in per.items() if m}
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -231,10 +262,18 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, case):
         if "DRC" in want:      # the DRC verdict lists the rules it broke
             det = next(x for s, _, x in v if s == "DRC")
             assert not det.startswith("0 markers") and ":" in det, det
+    elif step == "lef":
+        from onslew.lef import macro
+        b = cells[cell][0]
+        macro(cell, cells[cell][1], b.w)              # the twin is written
+        bad = apply(cell, e, cells[cell][1], d / f"damaged_{cell}.gds", cell)
+        with pytest.raises(ValueError, match="rail") as err:
+            macro(cell, bad, b.w)
+        assert "breaks abutment" in str(err.value)
     else:
         raise AssertionError(f"unknown step {step}")
 
 
 def test_damage_list_is_not_empty():
     """The library plants faults for every step (a list that lost them would test nothing)."""
-    assert {x[2] for x in DAMAGE if x} == {"drc", "lvs", "sim", "check"}, DAMAGE
+    assert {x[2] for x in DAMAGE if x} == {"drc", "lvs", "sim", "check", "lef"}, DAMAGE

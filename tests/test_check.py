@@ -10,14 +10,14 @@ import klayout.db as db
 import pytest
 
 from onslew import BUILD, ROOT
-from onslew.cells import fillers, names, of_kind, tap
+from onslew.cells import chain_cell, fillers, names, tap
 from onslew.check import verdicts
 from onslew.netlist import pininfo
 from onslew.rules import layer
 from onslew.spice import CORNERS
 from onslew.template import T
 
-CELL = of_kind("combinational")[0]          # the cell the input checks use
+CELL = chain_cell()          # the cell the input checks use (the smallest inverter)
 PINS = pininfo(CELL)
 IN = next(p for p, k in PINS.items() if k == "I")
 OUT = next(p for p, k in PINS.items() if k == "O")

@@ -99,6 +99,39 @@ def test_m1_spacing_cut_and_swap_labels(cell):
     assert abs(lab["B"] - T.x_site(1)) < 1e-6 and abs(lab["A"] - T.x_site(3)) < 1e-6
 
 
+@pytest.mark.parametrize("rail, wide", [("VDD", False), ("VSS", True)])
+def test_rail_gap(cell, rail, wide):
+    """The rail is cut across, in its drawing and its pin shapes, by one grid step under M1.b
+    (or exactly M1.b with wide); the label stays on a pin shape; the LEF writer then refuses
+    the rail, and takes the undamaged cell."""
+    from onslew.lef import check_rails
+    from onslew.rules import grid
+    b, p, d = cell
+    out = D.apply(NAME, entry("rail_gap", rail=rail, wide=wide), p, d / f"rail_{rail}.gds")
+    want = R["M1_b"] if wide else R["M1_b"] - grid()
+    for lname in ("Metal1.drawing", "Metal1.pin"):
+        yc = T.H if rail == "VDD" else 0.0
+        pieces = sorted(q.bounding_box() for q in shapes(out, lname)
+                        if abs((q.bounding_box()[0][1] + q.bounding_box()[1][1]) / 2 - yc) < 1e-6
+                        and q.bounding_box()[1][1] - q.bounding_box()[0][1] > T.rail_w - 1e-6)
+        assert len(pieces) == 2, (lname, pieces)
+        assert pieces[1][0][0] - pieces[0][1][0] == pytest.approx(want), (lname, pieces)
+    check_rails(NAME, shapes_of(p), b.w)
+    with pytest.raises(ValueError, match=f"the {rail} rail .* breaks abutment"):
+        check_rails(NAME, shapes_of(out), b.w)
+
+
+def shapes_of(gds):
+    from onslew.lef import shapes
+    return shapes(gds, NAME)["pins"]
+
+
+def test_rail_gap_wants_a_rail(cell):
+    _, p, d = cell
+    with pytest.raises(ValueError, match="cuts VDD or VSS"):
+        D.apply(NAME, entry("rail_gap", rail="A"), p, d / "x.gds")
+
+
 def test_cdl_like(tmp_path):
     cdl = tmp_path / "x.cdl"
     cdl.write_text(".SUBCKT x A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1\n"

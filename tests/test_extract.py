@@ -5,7 +5,7 @@ import gdstk
 import pytest
 
 from onslew import BUILD
-from onslew.cells import of_kind
+from onslew.cells import chain_cell, of_kind
 from onslew.drc import ToolError
 from onslew.extract import device_counts, extract
 from onslew.netlist import cdl_path
@@ -25,7 +25,7 @@ def _stub(src, out, cell):
     return out
 
 
-CELL = of_kind("combinational")[0]
+CELL = chain_cell()           # the smallest inverter
 
 
 def test_extraction_has_the_cdl_devices(spice):

@@ -32,8 +32,11 @@ What is checked, where, and at which point (every cell of a kind, from onslew.ce
   - area of every cell = GDS outline width x SPEC.yaml row height, at every corner;
   - physical cells: leakage 0, no pin, no timing, no internal power (their CDL holds no
     device);
+  - tie cells, every corner: cell_leakage_power and each output pin's constant function from
+    one operating point of the unloaded cell (the output's level), no timing, no internal
+    power, no input pin;
   - combinational cells, typical corner: input pin capacitance (rise, fall, ranges, mean)
-    at every table point (one deck, an instance per point and edge: the scalar is the mean
+    at every table point (a deck per edge and transition, an instance per load: the scalar is the mean
     over the table, so a single point cannot check it); leakage per `when` state and
     cell_leakage_power (operating points); internal power at one table point (POWER_POINT;
     both rails measured, VSS through a 0 V source). The combinational arc itself is
@@ -89,6 +92,7 @@ GATE = gate("arc_resim_vs_table")
 REL, ABS_NS = float(GATE["rel"]), float(GATE["abs_ns"])
 AREA_REL = 1e-5
 COMB, SEQ, PHYS = of_kind("combinational"), of_kind("sequential"), of_kind("physical")
+TIE = of_kind("tie")
 
 
 def cells_or_none(cells):
@@ -299,35 +303,32 @@ def comb_nodes(cell, inp, out, vdd_node="vdd", vss_node="0"):
 
 @functools.lru_cache(maxsize=None)
 def comb_capacitance(cell, netlist, corner):
-    """Our pin capacitance of the cell's input at every point of the delay table (one deck:
-    an instance per point and input edge, each from its DC state): the charge the input source
-    delivers from the start of its edge to its delay-threshold crossing, over the voltage it
-    has moved by then. Returns {(edge, i, j): pF}."""
+    """Our pin capacitance of the cell's input at every point of the delay table (one deck per
+    input edge and transition: an instance per load, each from its DC state, the deck as long
+    as its own transition needs): the charge the input source delivers from the start of its
+    edge to its delay-threshold crossing, over the voltage it has moved by then. Returns
+    {(edge, i, j): pF}."""
     i1, i2 = template_index(corner, "delay_7x7", 1), template_index(corner, "delay_7x7", 2)
     vdd, c = CORNERS[corner]["vdd"], conv(corner)
     t0 = 0.05
-    body, vecs, meta = [f".include {netlist}", f"Vdd vdd 0 {vdd}"], [], []
-    stop = 0.0
+    out = {}
     for edge in ("rise", "fall"):
         for i, s in enumerate(i1):
+            body, vecs, meta = [f".include {netlist}", f"Vdd vdd 0 {vdd}"], [], []
+            before, _ = edge_extent(corner, edge, s)
+            tm = t0 + before
+            pts = edge_pts(corner, edge, s, tm)
             for j, ld in enumerate(i2):
-                k = len(meta)
-                before, _ = edge_extent(corner, edge, s)
-                tm = t0 + before
-                pts = edge_pts(corner, edge, s, tm)
-                body += [f"Vin{k} in{k} 0 {pwl([(0.0, pts[0][1])] + pts)}",
-                         f"X{k} {comb_nodes(cell, f'in{k}', f'out{k}')} {cell}",
-                         f"C{k} out{k} 0 {ld}p"]
-                vecs.append(f"i(vin{k})")
-                meta.append((edge, i, j, tm))
-                stop = max(stop, tm + 0.02)
-    t, cols = run_tran(corner, "cap", f"{cell}_{corner}", body, stop, vecs)
-    out = {}
-    for k, (edge, i, j, tm) in enumerate(meta):
-        q = -integral(t, cols[f"i(vin{k})"], 0.0, tm) * 1e-9      # C delivered into the pin
-        frac = c[f"input_threshold_pct_{edge}"]
-        moved = vdd * (frac if edge == "rise" else 1.0 - frac)
-        out[edge, i, j] = (q if edge == "rise" else -q) / moved * 1e12
+                body += [f"Vin{j} in{j} 0 {pwl([(0.0, pts[0][1])] + pts)}",
+                         f"X{j} {comb_nodes(cell, f'in{j}', f'out{j}')} {cell}",
+                         f"C{j} out{j} 0 {ld}p"]
+                vecs.append(f"i(vin{j})")
+            t, cols = run_tran(corner, "cap", f"{cell}_{corner}_{edge}_{i}", body, tm + 0.02, vecs)
+            frac = c[f"input_threshold_pct_{edge}"]
+            moved = vdd * (frac if edge == "rise" else 1.0 - frac)
+            for j in range(len(i2)):
+                q = -integral(t, cols[f"i(vin{j})"], 0.0, tm) * 1e-9      # C delivered into the pin
+                out[edge, i, j] = (q if edge == "rise" else -q) / moved * 1e12
     return out
 
 
@@ -1551,3 +1552,71 @@ def test_sequential_clock_max_transition(spice, cell):
         loose.append(label)
     print(f"{cell} {TYP}: CLK max_transition {v}; works at {t_work}, fails at {t_fail}; "
           f"not caught: {loose}")
+
+
+# ---------------------------------------------------------------- tie cells
+@functools.lru_cache(maxsize=None)
+def tie_op(cell, netlist, corner):
+    """Our unloaded operating point of a tie cell: ({output: volts}, leakage pW)."""
+    vdd = CORNERS[corner]["vdd"]
+    pi = pininfo(cell)
+    outs = [p for p, k in pi.items() if k == "O"]
+    node = {p: {"VDD": "sup", "VSS": "0"}.get(p, f"o_{p.lower()}") for p in pi}
+    body = [f".include {netlist}", f"Vsup sup 0 {vdd}", f"Xtie {' '.join(node[p] for p in pi)} {cell}"]
+    r = run_op(corner, "tie", f"{cell}_{corner}", body,
+               ["i(vsup)"] + [f"v({node[p]})" for p in outs])
+    return {p: r[f"v({node[p]})"] for p in outs}, -r["i(vsup)"] * vdd * 1e12
+
+
+def tie_entries(corner, cell):
+    """{'leak': cell_leakage_power, 'fn': {pin: function}, 'extra': [groups that must not be]}."""
+    g = cell_group(corner, cell)
+    out = {"leak": float(g.attr("cell_leakage_power", "nan")), "fn": {}, "extra": []}
+    out["extra"] += [f"leakage_power {lp.attr('when')}" for lp in g.sub("leakage_power")]
+    out["extra"] += [s.kind for s in g.groups if s.kind in ("timing", "internal_power", "ff", "latch")]
+    for p in g.sub("pin"):
+        name = p.args[0]
+        if p.attr("direction", "").strip('"') != "output":
+            out["extra"].append(f"pin {name} ({p.attr('direction')})")
+        out["fn"][name] = p.attr("function", "").strip('"')
+        out["extra"] += [f"pin {name}: {s.kind}" for s in p.groups if s.kind in ("timing", "internal_power")]
+    return out
+
+
+def tie_problems(vals, ours):
+    bad = list(vals["extra"])
+    if off(vals["leak"], ours["leak"]):
+        bad.append(f"cell_leakage_power {vals['leak']:.6g} pW against ours {ours['leak']:.6g}")
+    if sorted(vals["fn"]) != sorted(ours["fn"]):
+        bad.append(f"output pins {sorted(vals['fn'])}, ours {sorted(ours['fn'])}")
+    bad += [f"pin {p}: function {vals['fn'][p]!r}, ours {f!r}" for p, f in ours["fn"].items()
+            if vals["fn"].get(p) != f]
+    return bad
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.parametrize("cell", cells_or_none(TIE))
+def test_tie_cell_leakage_and_functions(spice, cell, corner):
+    """Our figures: the outputs' levels (function "1" above VDD / 2, "0" below) and the supply's
+    power of the unloaded cell. Damaged copies: the leakage x2, x0.5, ours +- 1.01 tol; the two
+    outputs' functions swapped; a timing group on an output."""
+    assert cell, "no tie cell in the library"
+    volts, leak = tie_op(cell, str(spice[cell]), corner)
+    vdd = CORNERS[corner]["vdd"]
+    ours = {"leak": leak, "fn": {p: "1" if v > vdd / 2 else "0" for p, v in volts.items()}}
+    vals = tie_entries(corner, cell)
+    assert tie_problems(vals, ours) == [], tie_problems(vals, ours)
+    copies = []
+    t = tol_of(ours["leak"])
+    for label, v in (("x2", vals["leak"] * 2), ("x0.5", vals["leak"] / 2),
+                     ("+1.01tol", ours["leak"] + 1.01 * t), ("-1.01tol", ours["leak"] - 1.01 * t)):
+        copies.append((f"leakage {label}", {**vals, "leak": v}))
+    pins_ = sorted(vals["fn"])
+    copies.append(("functions swapped",
+                   {**vals, "fn": {p: vals["fn"][q] for p, q in zip(pins_, reversed(pins_))}}))
+    copies.append(("a timing group", {**vals, "extra": vals["extra"] + ["pin X: timing"]}))
+    for label, d in copies:
+        bad = tie_problems(d, ours)
+        assert bad, f"damage not caught: {label}"
+        print(f"  damaged {label}: caught: {bad[0]}")
+    print(f"{cell} {corner}: ours {ours} (levels {volts}), committed leakage {vals['leak']}")

@@ -1,0 +1,4 @@
+// ons_fill_4: filler. Physical only: no logic, no ports.
+`timescale 1ns/1ps
+module ons_fill_4 ();
+endmodule

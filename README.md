@@ -7,6 +7,19 @@ Klass et al. 1999 with conditional and unconditional shutoff (design notes:
 [`cells/ons_sdff_1/README.md`](cells/ons_sdff_1/README.md); beside the kit's `sg13g2_dfrbp_1` in
 [`lib/REPORT.md`](lib/REPORT.md)).
 
+The cells (each folder `cells/<cell>/` says its sizing and width; `lib/REPORT.md` sets each
+beside the kit's nearest cell):
+
+| cell | kind | what | sites |
+|---|---|---|---|
+| `ons_inv_1` | combinational | inverter | 3 |
+| `ons_inv_4` | combinational | inverter, 4x drive, three wide fingers | 5 |
+| `ons_buf_8` | combinational | clock-tree buffer, 8x drive class, rise and fall balanced | 9 |
+| `ons_tie` | tie | tie-high `HI` and tie-low `LO` in one cell, no gate on a supply | 4 |
+| `ons_tap` | physical (tap) | substrate and NWell ties | 2 |
+| `ons_fill_1`, `ons_fill_2`, `ons_fill_4` | physical (filler) | rails and wells | 1, 2, 4 |
+| `ons_sdff_1`, `ons_sdff_u_1` | sequential | semidynamic flip-flops (Klass 1999), conditional / unconditional shutoff | see REPORT.md |
+
 ## Quick start
 
 On a machine with the kit at `$PDK_ROOT/ihp-sg13g2` and the open tools on PATH (KLayout,
@@ -33,7 +46,9 @@ every input vector for a combinational cell, the register bench for a sequential
 for a physical cell), prints a verdict per step, and exits non-zero on any failure (2 for bad
 input: not a GDS, no such top cell, missing pin labels, not a library cell). For a sequential
 cell it also prints clock to output of the layout at each corner (`CLK2Q`, the bench of
-`lib/REPORT.md`) beside the library's own layout's figures.
+`lib/REPORT.md`) beside the library's own layout's figures. For a tie cell FUNC is its stated
+DC test (`onslew/tiesim.py`: each output within `dc.tolerance_pct` % of VDD of its rail while
+sourcing or sinking `dc.current_ua`, against the Verilog model's constants).
 
 **Figures not yet met** are kept in one list, [`UNMET.md`](UNMET.md); CI prints it on every run.
 
@@ -79,15 +94,19 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
 4. The benches' input waveform (`onslew/wave.py`: `lib/driver_waveform.yaml` from
    `tech/bench_driver.cdl`), then characterisation (`onslew/charlib.py`, on `nproc`
    processes, progress on stderr) of the combinational cells, the sequential cells
-   (`onslew/seqchar.py`) and the physical cells (area, pg pins, leakage 0), into
+   (`onslew/seqchar.py`), the tie cells (constant functions and leakage, no arcs) and the
+   physical cells (area, pg pins, leakage 0), into
    `lib/onslew_<corner>.lib` for the three corners of SPEC.yaml;
    `lib/onslew.v` (specify delays from the typ Liberty; a sequential cell's hand model with
    its clk->Q delay, $setuphold/$width under `ONSLEW_SPECIFY_CHECKS` and a behavioural
    check that Icarus runs in their place); `lib/REPORT.md` (every combinational cell with a
-   `compare_with` beside that kit cell, with its calibration from `lib/calibration.yaml`, then
-   the sequential cells from `lib/sequential.yaml`); `lib/onslew.lef` (every cell; CLASS from
-   `lef_class` for physical cells). Views list the cells combinational, tap, fillers, then
-   sequential. These are committed: `git diff lib/` after `make` shows what changed. OpenSTA
+   `compare_with` beside that kit cell, the calibrated pair with its calibration from
+   `lib/calibration.yaml`, the row cells' summary at typ and slow (area, delay, transition,
+   input capacitance, leakage, and where the taller row buys speed or costs area), then the
+   sequential cells from `lib/sequential.yaml`); `lib/onslew.lef` (every cell; CLASS from
+   `lef_class` for physical cells; the LEF writer refuses a cell whose VDD or VSS rail is not
+   one shape across it). Views list the cells combinational, tap, fillers, sequential, then
+   tie. These are committed: `git diff lib/` after `make` shows what changed. OpenSTA
    reads every Liberty file (`onslew/sta.py`).
 5. The sequential cells beside their kit flip-flop (`onslew/seqcmp.py`, also `make seqcmp`):
    each SDFF extracted between taps and `sg13g2_dfrbp_1` extracted alone by the same Magic
@@ -132,7 +151,9 @@ extraction -> ngspice -> Liberty, LEF, Verilog -> OpenSTA -> routed block -> blo
   corners from SPEC.yaml: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C, fast = mos_ff
   1.32 V -40 C (RC corners nom, max, min). A run that stops with "Timestep too small" (decided
   by ngspice's step history alone) is run again with its stop time moved 37 ps later, at most
-  four times.
+  four times. The runs of the register benches that are only judged pass or fail (the
+  bisections of setup, hold, min_pulse_width and the clock's max_transition) use a 10 ps
+  maximum step: half the CPU, the same decisions (`onslew/seqchar.py`, JUDGE_TSTEP_MAX).
 - **Characterisation bench**: every input is the output of a driver stage
   (`tech/bench_driver.cdl`, one inverter under a step), normalised and time-scaled so that its
   20-80 % time is the table transition (`lib/driver_waveform.yaml`, per corner and edge). A
@@ -154,7 +175,9 @@ extraction -> ngspice -> Liberty, LEF, Verilog -> OpenSTA -> routed block -> blo
   largest clock transition at which the register still takes both values; table entries above
   it repeat the last characterised column (the pulsed SDFFs need sharp clock edges).
 - **DRC** runs the kit deck on one thread (`--density_thr=1`): on the routed block the
-  maximal deck crashed (signal 11) at 2 and 8 threads, never at 1, and took the same time.
+  maximal deck crashed (signal 11) at 2 and 8 threads, never at 1, and took the same time. Layouts up to 2 MB (cells between
+  taps, the abutment array, the routed test block) run in KLayout's flat mode (`--run_mode=flat`):
+  the same rules, 12 s instead of 19 s on a cell between taps, 11 s instead of 17 s on the block.
 - **Block LVS** runs on a copy of the block GDS whose cell-level text labels are removed (the
   top-level pin labels stay): the kit's flat LVS otherwise turns every labelled cell pin into a
   top port. Devices and wires are unchanged. A swapped top label, a deleted Via1 and a miswired
@@ -169,15 +192,30 @@ Tests parametrize over the library (`onslew.cells`), never over typed cell names
 fails if it finds one (and shows on a planted file that the scan does fail).
 
 - `tests/test_cells.py`, for every cell: its sources fit its kind, kit DRC (tap alone, others
-  between taps), kit LVS, extraction and simulation at both corners, the hand CDL simulated
+  between taps: one run over a gallery of them, a row each, every marker attributed to its
+  row, with a planted row that must and does fail), kit LVS, extraction and simulation at every
+  corner, the hand CDL simulated
   against the model, and `python3 -m onslew.check` on a copy of its GDS (every step PASS, the
   file only read). Then every fault its `cell.yaml` plants (`damage:`, functions of
   `onslew/damage.py`: a Metal1 spacing cut, the poly contact under a pin removed, two labels
-  swapped, a marked contact removed, a marked wire cut, a device given another's W/L in a CDL
-  copy) fails each step of its `caught_by`: DRC markers, no LVS match, the kind's simulation
-  failing at typ (on the damaged extraction, or on the damaged CDL), the checker exiting 1
-  with that step FAIL. The undamaged twin of each fault is the same step on the cell itself in
+  swapped, a marked contact removed, a marked wire cut, a gap in a rail, a device given
+  another's W/L in a CDL copy) fails each step of its `caught_by`: DRC markers, no LVS match,
+  the kind's simulation failing at typ (on the damaged extraction, or on the damaged CDL), the
+  checker exiting 1 with that step FAIL, the LEF writer refusing the cell. The row cells'
+  faults: `ons_buf_8` with either stage's poly contact removed (LVS, simulation), `ons_tie`
+  with HI and LO swapped (LVS, the DC test), `ons_fill_2` with a VDD rail gap one
+  grid step under M1.b (DRC, the checker) and a VSS rail gap of exactly M1.b, DRC-clean (the
+  LEF writer), `ons_inv_4` with one finger's source contacts removed (LVS: two NMOS where the
+  CDL has one). The undamaged twin of each fault is the same step on the cell itself in
   the same module, and passes: the fault, not the bench, is what fails.
+- `tests/test_tie.py`: tie cells have no gate on a supply (a CDL copy with one is caught), the
+  DC gate passes 0.99 and fails 1.01 x its tolerance on each side of each rail, the bench's load
+  is real (twice the current, twice the drop; 1.5 x the current that reaches the tolerance
+  fails), a model with the constants swapped fails, and the hand CDL passes at every corner.
+- `tests/test_balance.py`: the clock-tree buffer's rise and fall (delay and transition) at the
+  typ table centre within its `balance`, with cases 1 % past the gate on each side.
+- `tests/test_rowcells.py`: REPORT.md's row-cells tables hold the Liberty figures (ours and the
+  kit's, read by the test's own code); a figure altered by 2 % either way is caught.
 - `tests/test_damage.py`: each fault of `onslew/damage.py` on a small cell drawn in the test
   changes what it says and nothing else (the poly contact under one pin, not the other's), and
   finding nothing to damage is an error.

@@ -16,12 +16,16 @@ the Verilog model, views, `make check`, XOR, the abutment array) it does from wh
 ## `cell.yaml`
 
 ```yaml
-kind: combinational | sequential | physical
+kind: combinational | sequential | tie | physical
 summary: one line
 ```
 
 **combinational**: `liberty: {footprint, function, sense}` (the Liberty `function` of the one
 output, the `timing_sense` of every arc). Inputs and output come from `*.PININFO`.
+Optional `balance: {within_pct: 10}`: a cell sized for equal edges (a clock-tree buffer): at the
+table centre of its typ Liberty (onslew.verilog.POINT) cell_rise and cell_fall, and
+rise_transition and fall_transition, differ by at most this much of their mean
+(tests/test_balance.py).
 
 **physical** (no signal pins): `role: tap | filler`, `lef_class` (`CORE WELLTAP`, `CORE
 SPACER`), `liberty: {footprint, attrs}`. The cell of role `tap` is the one every tapless cell
@@ -39,11 +43,28 @@ nets: [CKD, S, X, Y]  # inner nets a bench may probe (names in the CDL; on the l
                       # Metal1 drawing, CellBuilder.name_net, names them in Magic's extraction)
 ```
 
+**tie**: constant outputs and no inputs; no gate of the cell sits on a supply net (each
+output comes through a device whose gate is driven by the cell's other node). Instead of a delay
+arc it has a stated DC test, run at every corner on the extracted cell: each output within
+`tolerance_pct` % of VDD of its rail while it sources (a 1) or sinks (a 0) `current_ua` uA, the
+other outputs loaded the same way at the same time.
+
+```yaml
+outputs: {HI: 1, LO: 0}     # every output pin of the CDL and its constant
+dc: {current_ua: 10, tolerance_pct: 1}
+liberty: {footprint: tie}
+```
+
 **compare_with** (optional): `{cell: <kit cell>, ...}`: the kit cell `lib/REPORT.md` sets beside
 this one. For a sequential cell also `output` (the kit cell's pin compared with ours) and
-`ties` (`{pin: VDD|VSS}` for the kit cell's other inputs).
+`ties` (`{pin: VDD|VSS}` for the kit cell's other inputs). A tie cell may name a list of kit
+cells (`cell: [sg13g2_tiehi, sg13g2_tielo]`: its outputs stand for theirs together). A
+combinational cell with `calibrate: true` is the pair the bench is calibrated on
+(lib/calibration.yaml). Combinational, tie and filler cells with a compare_with are in
+REPORT.md's "Row cells beside the kit's" (typ and slow).
 
 **damage**: the faults planted in copies of this cell and the steps that must catch each one
-(`drc`, `lvs`, `sim`, `check`). Each `what` is a function of `onslew.damage`; the other keys are
+(`drc`, `lvs`, `sim`, `check`, and `lef`: onslew.lef refuses to write the damaged cell's
+MACRO). Each `what` is a function of `onslew.damage`; the other keys are
 its arguments. Layout faults that need a place in the cell (`remove_contact`, `cut_net`) name a
 mark the cell's `layout.py` records with `CellBuilder.mark(name, layer, box)`.
