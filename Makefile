@@ -26,7 +26,7 @@ rules:
 
 # Single steps of `make`.
 lib: install
-	$(PYTHON) -m onslew.charlib && $(PYTHON) -m onslew.verilog && $(PYTHON) -m onslew.report
+	$(PYTHON) -m onslew.charlib && $(PYTHON) -m onslew.verilog && $(PYTHON) -m onslew.report && $(PYTHON) -m onslew.dlyreport
 lef: install
 	$(PYTHON) -m onslew.lef
 block: install

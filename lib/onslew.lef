@@ -72,6 +72,196 @@ MACRO ons_buf_8
   END
 END ons_buf_8
 
+MACRO ons_dly2_1
+  CLASS CORE ;
+  FOREIGN ons_dly2_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 3.840 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE ons12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 1.995 0.345 3.045 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.495 0.500 3.705 4.400 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 3.840 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 3.840 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 0.500 0.335 1.100 ;
+      RECT 0.175 3.660 0.335 4.540 ;
+      RECT 0.335 0.940 1.350 1.100 ;
+      RECT 0.335 3.660 1.350 3.820 ;
+      RECT 0.345 2.440 0.640 2.600 ;
+      RECT 0.715 0.220 0.875 0.760 ;
+      RECT 0.715 4.280 0.875 4.820 ;
+      RECT 1.535 0.500 1.695 4.240 ;
+      RECT 1.695 2.180 1.835 2.440 ;
+      RECT 2.045 0.500 2.205 2.230 ;
+      RECT 2.045 2.230 2.975 2.390 ;
+      RECT 2.045 2.390 2.205 4.260 ;
+      RECT 2.865 0.220 3.025 1.100 ;
+      RECT 2.865 3.600 3.025 4.820 ;
+      RECT 2.975 2.180 3.135 2.440 ;
+      RECT 3.405 0.500 3.495 4.400 ;
+  END
+END ons_dly2_1
+
+MACRO ons_dly4_1
+  CLASS CORE ;
+  FOREIGN ons_dly4_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 4.800 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE ons12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 1.575 0.345 2.625 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.455 0.500 4.665 4.400 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 4.800 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 4.800 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 0.500 0.335 1.100 ;
+      RECT 0.175 3.460 0.335 4.540 ;
+      RECT 0.335 0.940 1.595 1.100 ;
+      RECT 0.335 3.460 1.595 3.620 ;
+      RECT 0.345 2.020 0.640 2.180 ;
+      RECT 0.715 0.220 0.875 0.760 ;
+      RECT 0.715 4.280 0.875 4.820 ;
+      RECT 2.025 0.500 2.185 4.380 ;
+      RECT 2.185 2.180 2.325 2.440 ;
+      RECT 2.535 0.500 2.695 2.230 ;
+      RECT 2.535 2.230 3.875 2.390 ;
+      RECT 2.535 2.390 2.695 4.260 ;
+      RECT 3.765 0.220 3.925 1.100 ;
+      RECT 3.765 3.600 3.925 4.820 ;
+      RECT 3.875 2.180 4.035 2.440 ;
+      RECT 4.305 0.500 4.455 4.400 ;
+  END
+END ons_dly4_1
+
+MACRO ons_dly4_2
+  CLASS CORE ;
+  FOREIGN ons_dly4_2 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 5.280 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE ons12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 1.575 0.345 2.625 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.455 1.280 4.665 3.420 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 5.280 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 5.280 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 0.500 0.335 1.100 ;
+      RECT 0.175 3.460 0.335 4.540 ;
+      RECT 0.335 0.940 1.595 1.100 ;
+      RECT 0.335 3.460 1.595 3.620 ;
+      RECT 0.345 2.020 0.640 2.180 ;
+      RECT 0.715 0.220 0.875 0.760 ;
+      RECT 0.715 4.280 0.875 4.820 ;
+      RECT 2.025 0.500 2.185 4.380 ;
+      RECT 2.185 2.180 2.325 2.440 ;
+      RECT 2.535 0.500 2.695 2.230 ;
+      RECT 2.535 2.230 3.875 2.390 ;
+      RECT 2.535 2.390 2.695 4.260 ;
+      RECT 3.765 0.220 3.925 1.100 ;
+      RECT 3.765 3.600 3.925 4.820 ;
+      RECT 3.875 2.180 4.035 2.440 ;
+      RECT 4.305 0.500 4.465 1.280 ;
+      RECT 4.305 1.280 4.455 3.420 ;
+      RECT 4.305 3.420 4.465 4.400 ;
+      RECT 4.815 0.220 4.975 1.100 ;
+      RECT 4.815 3.600 4.975 4.820 ;
+  END
+END ons_dly4_2
+
 MACRO ons_inv_1
   CLASS CORE ;
   FOREIGN ons_inv_1 0 0 ;

@@ -34,6 +34,45 @@ endmodule
 `endcelldefine
 
 `celldefine
+// ons_dly2_1: delay cell, X = A. Hand-written functional model (no timing; the delay is in the Liberty).
+`timescale 1ns/1ps
+module ons_dly2_1 (A, X);
+  input A;
+  output X;
+  assign X = A;
+  specify
+    (A => X) = (0.771292, 0.767597);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// ons_dly4_1: delay cell, X = A. Hand-written functional model (no timing; the delay is in the Liberty).
+`timescale 1ns/1ps
+module ons_dly4_1 (A, X);
+  input A;
+  output X;
+  assign X = A;
+  specify
+    (A => X) = (1.47894, 1.55465);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// ons_dly4_2: delay cell, X = A. Hand-written functional model (no timing; the delay is in the Liberty).
+`timescale 1ns/1ps
+module ons_dly4_2 (A, X);
+  input A;
+  output X;
+  assign X = A;
+  specify
+    (A => X) = (1.4273, 1.53464);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 // ons_inv_1: inverter, Y = !A. Hand-written functional model (no timing).
 `timescale 1ns/1ps
 module ons_inv_1 (A, Y);

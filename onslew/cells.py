@@ -27,7 +27,7 @@ from . import ROOT
 
 KINDS = ("combinational", "sequential", "tie", "physical")
 ROLES = ("tap", "filler")
-STEPS = ("drc", "lvs", "sim", "check", "lef")
+STEPS = ("drc", "lvs", "sim", "check", "lef", "delay")
 COMMON = {"kind": str, "summary": str}
 OPTIONAL = {"compare_with": dict, "damage": list}
 KIND_KEYS = {
@@ -43,7 +43,8 @@ LIBERTY_KEYS = {"combinational": ("footprint", "function", "sense"),
                 "tie": ("footprint",)}
 DC_KEYS = ("current_ua", "tolerance_pct")      # a tie cell's stated DC test (cells/README.md)
 COMPARE_KEYS = {"sequential": ("output", "ties")}
-KIND_OPTIONAL = {"combinational": {"balance": dict}}   # balance: {within_pct} (cells/README.md)
+KIND_OPTIONAL = {"combinational": {"balance": dict,       # {within_pct} (cells/README.md)
+                                   "delay_cell": bool}}   # the delay cells' acceptance test
 CHAIN_FUNCTION = "!A"
 
 
@@ -121,6 +122,12 @@ class Library:
                                 f"(allowed: {', '.join(DC_KEYS)})")
         if kind == "sequential" and not all(isinstance(n, str) for n in d["nets"]):
             raise CellError(f"{p}: `nets` must be a list of net names")
+        if kind == "combinational" and "window_ns" in d["liberty"]:
+            v = d["liberty"]["window_ns"]
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0:
+                raise CellError(f"{p}: `liberty: window_ns` must be a positive number (ns), got {v!r}")
+        if "delay_cell" in d and not isinstance(d["delay_cell"], bool):
+            raise CellError(f"{p}: `delay_cell` is true or false")
         if "balance" in d:
             v = d["balance"].get("within_pct")
             if set(d["balance"]) != {"within_pct"} or isinstance(v, bool) \

@@ -199,14 +199,21 @@ def output_drive(cell):
     return max(1.0, min(own[k] / ref[k] for k in (True, False)))
 
 
-def input_edges(corner, slew, load, drive=1.0):
+def window_ns(cell):
+    """The cell's extra settling window (cell.yaml `liberty: window_ns`, default 0)."""
+    from .cells import desc
+    return float(desc(cell)["liberty"].get("window_ns", 0.0))
+
+
+def input_edges(corner, slew, load, drive=1.0, extra=0.0):
     """Times (ns) of the two input edges of a point: {edge: (start, mid, end)} and the end of
     the run. The input rises first, then falls; each edge is onslew.wave's waveform crossing
     the delay threshold at `mid`; each window (edge start to the next edge's start, or to the
     end) gives the output SETTLE_NS + SETTLE_NS_PER_PF x load / drive after the edge has
-    ended (drive: output_drive of the cell; 1 for another subcircuit)."""
+    ended (drive: output_drive of the cell; 1 for another subcircuit), plus extra (ns: a
+    delay cell's own delay, its cell.yaml `liberty: window_ns`)."""
     from .wave import extent
-    settle = SETTLE_NS + SETTLE_NS_PER_PF * load / drive
+    settle = SETTLE_NS + SETTLE_NS_PER_PF * load / drive + extra
     out, t = {}, T_START
     for edge in ("rise", "fall"):
         before, after = extent(corner, edge, slew)
@@ -223,7 +230,8 @@ def point_deck(cell, netlist, corner, slew, load, conv, dut=None):
     info = _info(cell, dut)
     vdd = CORNERS[corner]["vdd"]
     inp, out = info["inputs"][0], info["output"]
-    edges, t3 = input_edges(corner, slew, load, 1.0 if dut else output_drive(cell))
+    edges, t3 = input_edges(corner, slew, load, 1.0 if dut else output_drive(cell),
+                            0.0 if dut else window_ns(cell))
     pts = [(0.0, 0.0)] + pwl(corner, "rise", slew, edges["rise"][1]) \
         + pwl(corner, "fall", slew, edges["fall"][1])
     src = " ".join(f"{t:.6f}n {v:.6g}" for t, v in pts)

@@ -11,6 +11,8 @@ taps; top is the file's top cell) and write a copy:
     cut_net(mark)              the mark's box cut out of the mark's layer (a gap)
     rail_gap(rail, wide)       a gap across the VDD or VSS rail (drawing and pin shapes): one
                                grid step under M1.b, or exactly M1.b with wide (DRC-clean)
+    gate_at_min_length(mark)   the channel in the mark's box redrawn at the minimum length
+    bridge(mark)               the mark's box filled on the mark's layer (joins what it touches)
 A mark is a named box the cell's layout.py records with CellBuilder.mark(name, layer, box), in
 the cell's coordinates.
 CDL faults write a copy of the hand CDL:
@@ -28,7 +30,7 @@ from .rules import R, grid, layer, snap
 FAULTS = {}          # name -> (function, 'layout' | 'cdl')
 # the steps that read what a fault damages (a CDL fault is invisible to DRC, and the checker
 # reads the hand CDL in cells/, not a copy)
-STEPS_FOR = {"layout": ("drc", "lvs", "sim", "check", "lef"), "cdl": ("lvs", "sim")}
+STEPS_FOR = {"layout": ("drc", "lvs", "sim", "check", "lef", "delay"), "cdl": ("lvs", "sim")}
 LEADING = {"layout": 4, "cdl": 3}    # positional arguments before the cell.yaml arguments
 
 
@@ -221,6 +223,50 @@ def rail_gap(gds, out, top, cell, rail, wide=False):
             for p in [p for p in _on(c, lname) if _overlaps(p, box)]:
                 c.remove(p)
                 c.add(*gdstk.boolean(p, hole, "not", layer=ly[0], datatype=ly[1]))
+    return _copy(gds, out, top, cell, edit)
+
+
+@layout_fault
+def gate_at_min_length(gds, out, top, cell, mark):
+    """Redraw one long-L device at the minimum length: the mark (on GatPoly.drawing) is the
+    device's channel, the gate's full length across and its Activ's height; the poly inside it
+    is removed and a strip of length Gat.a1 put back at its centre, the full height. The poly
+    outside the box (end caps, the connection) stays, so the gate keeps its net."""
+    lname, box = _mark(cell, mark)
+    if lname != "GatPoly.drawing":
+        raise ValueError(f"{cell}: mark {mark} is on {lname}, not GatPoly.drawing")
+    lmin = R["Gat_a1"]
+    if box[2] - box[0] <= lmin + 1e-9:
+        raise ValueError(f"{cell}: mark {mark} is {box[2] - box[0]:g} um long, not longer than "
+                         f"Gat.a1 {lmin:g}: no damage")
+
+    def edit(c):
+        hit = [p for p in _on(c, lname) if _overlaps(p, box)]
+        if not hit:
+            raise ValueError(f"{c.name}: no GatPoly under mark {mark} {box}")
+        ly = layer(lname)
+        hole = gdstk.rectangle(box[:2], box[2:])
+        for p in hit:
+            c.remove(p)
+            c.add(*gdstk.boolean(p, hole, "not", layer=ly[0], datatype=ly[1]))
+        xc = snap((box[0] + box[2]) / 2 - lmin / 2)
+        c.add(gdstk.rectangle((xc, box[1]), (snap(xc + lmin), box[3]), layer=ly[0], datatype=ly[1]))
+    return _copy(gds, out, top, cell, edit)
+
+
+@layout_fault
+def bridge(gds, out, top, cell, mark):
+    """Fill the mark's box on the mark's layer: a bridge between the shapes it touches (e.g. a
+    stage's input joined to a later node: the stage is bypassed)."""
+    lname, box = _mark(cell, mark)
+
+    def edit(c):
+        g = grid()
+        near = (box[0] - g, box[1] - g, box[2] + g, box[3] + g)      # touching counts
+        if not [p for p in _on(c, lname) if _overlaps(p, near)]:
+            raise ValueError(f"{c.name}: mark {mark} {box} touches nothing on {lname}: it bridges nothing")
+        ly = layer(lname)
+        c.add(gdstk.rectangle(box[:2], box[2:], layer=ly[0], datatype=ly[1]))
     return _copy(gds, out, top, cell, edit)
 
 

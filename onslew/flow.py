@@ -234,11 +234,12 @@ def main():
     step("bench input waveform")(_wave)()
 
     def _lib():
-        from . import charlib, report, verilog
+        from . import charlib, dlyreport, report, verilog
         paths, dt = charlib.generate()
         verilog.write()
         report.write()
-        return True, "lib/: " + ", ".join(p.name for p in paths.values()) + ", onslew.v, REPORT.md"
+        pics = [dlyreport.plot().name] if dlyreport.cells() else []
+        return True, "lib/: " + ", ".join([p.name for p in paths.values()] + ["onslew.v", "REPORT.md"] + pics)
     step("characterise, Liberty, Verilog")(_lib)()
 
     def _seqcmp():

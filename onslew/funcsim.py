@@ -22,7 +22,8 @@ from .netlist import pininfo
 from .runs import run, run_dir
 from .spice import CORNERS, TSTEP_MAX, header, meas, ngspice
 
-PERIOD_NS = 2.0      # each vector is held this long (an inverter settles in < 0.1 ns)
+PERIOD_NS = 2.0      # each vector is held this long (an inverter settles in < 0.1 ns), plus the
+                     # cell's own stated delay window (cell.yaml liberty: window_ns; period())
 EDGE_NS = 0.05       # input rise/fall time
 SAMPLE_NS = 0.05     # outputs sampled this long before the end of the period
 LOAD_F = 10e-15      # load on every output
@@ -108,11 +109,19 @@ def _level(v, vdd):
     return "X"
 
 
-def _pwl(bits, vdd):
+def period(cell):
+    """How long each vector is held for `cell`: PERIOD_NS plus its stated window_ns (a delay
+    cell takes nanoseconds to follow its input)."""
+    from .cells import desc
+    lib = desc(cell).get("liberty") or {}
+    return PERIOD_NS + float(lib.get("window_ns", 0.0))
+
+
+def _pwl(bits, vdd, per=PERIOD_NS):
     pts = [(0.0, bits[0] * vdd)]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
-            t = k * PERIOD_NS
+            t = k * per
             pts += [(t, bits[k - 1] * vdd), (t + EDGE_NS, bits[k] * vdd)]
     return " ".join(f"{t:.4f}n {v:.4f}" for t, v in pts)
 
@@ -132,17 +141,18 @@ def spice_levels(cell, spice, corner, pins, ins, outs, seq, d):
             node[p] = "0"
         else:
             raise ValueError(f"{cell}: supply pin {p} is neither power {POWER} nor ground {GROUND}")
+    per = period(cell)
     lines = [f"* funcsim {cell} {corner}", f".include {Path(spice).resolve()}", header(corner).rstrip(),
              f"Vvdd vdd_net 0 {vdd}"]
     for i, p in enumerate(ins):
-        lines.append(f"V{p} {node[p]} 0 PWL({_pwl([v[i] for v in seq], vdd)})")
+        lines.append(f"V{p} {node[p]} 0 PWL({_pwl([v[i] for v in seq], vdd, per)})")
     lines.append(f"Xdut {' '.join(node[p] for p in pins)} {cell}")
     for p in outs:
         lines.append(f"Cload_{p} {node[p]} 0 {LOAD_F:g}")
-    stop = len(seq) * PERIOD_NS
+    stop = len(seq) * per
     lines += [".control", f"tran {TSTEP_MAX} {stop:.4f}n"]
     for k in range(len(seq)):
-        t = (k + 1) * PERIOD_NS - SAMPLE_NS
+        t = (k + 1) * per - SAMPLE_NS
         for p in outs:
             lines.append(f"meas tran s{k}_{p.lower()} find v({node[p]}) at={t:.4f}n")
     lines += [".endc", ".end", ""]
@@ -164,7 +174,7 @@ def verilog_levels(cell, model, ins, outs, seq, d):
     fmt = " ".join("%b" for _ in outs)
     for k, v in enumerate(seq):
         tb += [f"    {p} = 1'b{b};" for p, b in zip(ins, v)]
-        tb.append(f"    #{PERIOD_NS - SAMPLE_NS}; $display(\"V {k} {fmt}\", {', '.join(outs)}); #{SAMPLE_NS};")
+        tb.append(f"    #{period(cell) - SAMPLE_NS}; $display(\"V {k} {fmt}\", {', '.join(outs)}); #{SAMPLE_NS};")
     tb += ["    $finish;", "  end", "endmodule", ""]
     (d / "tb.v").write_text("\n".join(tb))
     rc, text = run([tool("iverilog"), "-g2005", "-o", "tb.vvp", "tb.v", str(Path(model).resolve())],

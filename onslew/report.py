@@ -661,13 +661,16 @@ def _kit_cells(cell):
 
 
 def row_pairs():
-    """[(our cell, kind, [kit cells])]: every combinational, tie and filler cell with a
-    compare_with (a tie cell may name several kit cells: its outputs are theirs together)."""
+    """[(our cell, kind, [kit cells])]: every combinational (but the delay cells), tie and
+    filler cell with a compare_with (a tie cell may name several kit cells: its outputs are
+    theirs together)."""
     from .cells import compared as cells_compared, desc
     out = []
     for kind in ROW_KINDS:
         for c in cells_compared(kind):
             if kind == "physical" and desc(c)["role"] != "filler":
+                continue
+            if desc(c).get("delay_cell"):          # their own section (onslew.dlyreport)
                 continue
             out.append((c, kind, _kit_cells(c)))
     return out
@@ -822,6 +825,8 @@ def render(data=None, cal=None, lib_dir=None):
     for p in compared():
         lines += render_pair(p, data[p.ours], None if cal is None else cal.get(p.ours))
     lines += row_cells_section(lib_dir)
+    from . import dlyreport
+    lines += dlyreport.render(lib_dir)
     lines += sequential_sections()
     from . import seqreport
     from .cells import compared as cells_compared

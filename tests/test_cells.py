@@ -20,6 +20,9 @@ damaged copy (onslew.damage.apply: of the cell's GDS, or of its hand CDL) fails 
   check  the checker on the damaged cell's GDS exits 1, reports every step, and fails the
          step of each other entry of caught_by (drc -> DRC, lvs -> LVS, sim -> FUNC)
   lef    onslew.lef refuses to write the damaged cell's MACRO (the undamaged twin: test_lef)
+  delay  the damaged cell's extraction, on the independent arc bench (tests/arcbench.py) at the
+         table centre, typ, is off the committed Liberty by more than SPEC.yaml's
+         arc_resim_vs_table (the undamaged twin: test_delaycells.py)
 The undamaged twin of each entry passes the same step with the same code: test_drc, test_lvs,
 test_sim[typ], test_check of that cell above, and test_sim_cdl (the hand CDL simulated, for
 every cell with signal pins) for a CDL fault caught by sim. That is what shows the fault, not the bench, is what fails.
@@ -270,10 +273,27 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, case):
         with pytest.raises(ValueError, match="rail") as err:
             macro(cell, bad, b.w)
         assert "breaks abutment" in str(err.value)
+    elif step == "delay":
+        from arcbench import bench, points, problems, table_values
+        from onslew import liberty as L
+        from onslew.charlib import lib_path
+        from onslew.extract import extract
+        bad = apply(cell, e, taps_gds[cell], d / "damaged.gds", f"{cell}_taps")
+        lib = L.read(lib_path(TYP))
+        pt = {"centre": points(lib)["centre"]}
+        from onslew.drc import ToolError
+        try:
+            sim = bench(cell, extract(bad, cell, name=tag), TYP, *pt["centre"], lib, tag="dmg")
+        except ToolError as err:      # the arc is not there to measure (e.g. X follows !A)
+            assert "measurement" in str(err), err
+            return
+        ours = {("centre", n): v for n, v in sim.items()}
+        assert problems(table_values(lib, cell, pt), ours), \
+            f"the delay of a layout with {e} matches the Liberty: {sim}"
     else:
         raise AssertionError(f"unknown step {step}")
 
 
 def test_damage_list_is_not_empty():
     """The library plants faults for every step (a list that lost them would test nothing)."""
-    assert {x[2] for x in DAMAGE if x} == {"drc", "lvs", "sim", "check", "lef"}, DAMAGE
+    assert {x[2] for x in DAMAGE if x} == {"drc", "lvs", "sim", "check", "lef", "delay"}, DAMAGE

@@ -132,6 +132,82 @@ def test_rail_gap_wants_a_rail(cell):
         D.apply(NAME, entry("rail_gap", rail="A"), p, d / "x.gds")
 
 
+LONG = "dmg_long_gate"
+
+
+def long_gate():
+    """A poly strip four times Gat.a1 long across an NMOS Activ, with end caps; two Metal1 bars
+    a gap apart. Marks: the channel (GatPoly) and the gap (Metal1)."""
+    c = CellBuilder(LONG, 5)
+    c.frame()
+    L = 4 * R["Gat_a1"]
+    x0, y0, y1 = T.x_site(2) - L / 2, T.n_lo, T.n_lo + 1.0
+    c.rect("Activ.drawing", x0 - 0.5, y0, x0 + L + 0.5, y1)
+    c.rect("GatPoly.drawing", x0, y0 - R["Gat_c"], x0 + L, y1 + R["Gat_c"])
+    c.mark("long_gate", "GatPoly.drawing", (x0, y0, x0 + L, y1))
+    yw, h = T.track_y(9), T.pin_w / 2
+    c.rect("Metal1.drawing", T.x_site(0), yw - h, T.x_site(1), yw + h)
+    c.rect("Metal1.drawing", T.x_site(3), yw - h, T.x_site(4), yw + h)
+    c.mark("gap", "Metal1.drawing", (T.x_site(1), yw - h, T.x_site(3), yw + h))
+    return c
+
+
+@pytest.fixture
+def longcell(monkeypatch):
+    b = long_gate()
+    monkeypatch.setattr(D, "_marks", lambda name: b.marks)
+    d = run_dir("test_damage", "long")
+    p = d / f"{LONG}.gds"
+    b.library().write_gds(str(p))
+    return b, p, d
+
+
+def _cell_shapes(gds, name, lname):
+    c = {x.name: x for x in gdstk.read_gds(str(gds)).cells}[name]
+    ly = layer(lname)
+    return [p for p in c.polygons if (p.layer, p.datatype) == ly]
+
+
+def test_gate_at_min_length(longcell):
+    """Inside the channel only a Gat.a1 strip is left, centred; the end caps stay."""
+    b, p, d = longcell
+    out = D.apply(LONG, entry("gate_at_min_length", mark="long_gate"), p, d / "short.gds")
+    _, box = b.marks["long_gate"]
+    chan = gdstk.rectangle(box[:2], box[2:])
+    poly = _cell_shapes(out, LONG, "GatPoly.drawing")
+    inside = gdstk.boolean(poly, chan, "and")
+    assert len(inside) == 1
+    (x0, y0), (x1, y1) = inside[0].bounding_box()
+    assert x1 - x0 == pytest.approx(R["Gat_a1"]) and (y0, y1) == pytest.approx((box[1], box[3]))
+    assert (x0 + x1) / 2 == pytest.approx((box[0] + box[2]) / 2, abs=grid_step())
+    outside = gdstk.boolean(_cell_shapes(p, LONG, "GatPoly.drawing"), chan, "not")
+    after = gdstk.boolean(poly, chan, "not")
+    assert sum(q.area() for q in after) == pytest.approx(sum(q.area() for q in outside))
+
+
+def test_gate_at_min_length_refuses_a_short_gate(longcell, monkeypatch):
+    b, p, d = longcell
+    lname, box = b.marks["long_gate"]
+    monkeypatch.setattr(D, "_marks", lambda name: {"g": (lname, (box[0], box[1], box[0] + R["Gat_a1"], box[3]))})
+    with pytest.raises(ValueError, match="no damage"):
+        D.apply(LONG, entry("gate_at_min_length", mark="g"), p, d / "x.gds")
+
+
+def test_bridge_joins_the_two_bars(longcell):
+    b, p, d = longcell
+    out = D.apply(LONG, entry("bridge", mark="gap"), p, d / "bridge.gds")
+    yw = T.track_y(9)
+    bars = [q for q in gdstk.boolean(_cell_shapes(out, LONG, "Metal1.drawing"), [], "or")
+            if abs((q.bounding_box()[0][1] + q.bounding_box()[1][1]) / 2 - yw) < 1e-6]
+    assert len(bars) == 1 and bars[0].bounding_box()[0][0] == pytest.approx(T.x_site(0))
+    assert bars[0].bounding_box()[1][0] == pytest.approx(T.x_site(4))
+
+
+def grid_step():
+    from onslew.rules import grid
+    return grid()
+
+
 def test_cdl_like(tmp_path):
     cdl = tmp_path / "x.cdl"
     cdl.write_text(".SUBCKT x A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1\n"

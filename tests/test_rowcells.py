@@ -15,7 +15,7 @@ from onslew.report import ROW_COLS, ROW_CORNERS, read_row_section
 from onslew.verilog import POINT
 
 REPORT = ROOT / "lib" / "REPORT.md"
-ROW = [c for k in ("combinational", "tie") for c in compared(k)] + \
+ROW = [c for k in ("combinational", "tie") for c in compared(k) if not desc(c).get("delay_cell")] + \
       [c for c in compared("physical") if desc(c)["role"] == "filler"]
 
 

@@ -109,55 +109,7 @@ def test_committed_liberty_reproduced():
 
 
 # ---------------------------------------------------------------- (b)
-OFF_GRID = (0.25, 0.05)      # ns, pF: inside the cell (0.174..0.3294) x (0.039..0.0648)
-TOL_REL, TOL_ABS = gate("arc_resim_vs_table")["rel"], gate("arc_resim_vs_table")["abs_ns"]
-
-
-def driver_edge(corner, edge, slew, t_mid, vdd):
-    """PWL points of one input edge, built here from lib/driver_waveform.yaml (the waveform
-    the library states as its input convention): u in units of the 20-80 % time, x the
-    fraction of the swing of a rising edge."""
-    import yaml
-    doc = yaml.safe_load((ROOT / "lib" / "driver_waveform.yaml").read_text())
-    pts = doc["corners"][corner][edge]
-    return [(t_mid + u * slew, (x if edge == "rise" else 1 - x) * vdd) for u, x in pts]
-
-
-def bench(cell, netlist, corner, slew, load, lib):
-    """Independent bench: the input built here from the driver waveform file, one rising and
-    one falling edge, netlist-level .meas (no control-block integrals). Returns {table: ns}."""
-    info = LOGIC[cell]
-    vdd = CORNERS[corner]["vdd"]
-    h = {k: float(lib.attr(k)) for k, _ in lib.attrs if "threshold" in k or "derate" in k}
-    assert h["slew_derate_from_library"] == 1.0, "this bench assumes the kit's derate of 1"
-    width = 2.0 + 40 * load + 4 * slew
-    rise = driver_edge(corner, "rise", slew, 0.5 + 4 * slew, vdd)
-    fall = driver_edge(corner, "fall", slew, rise[-1][0] + width, vdd)
-    stop = fall[-1][0] + width
-    src = " ".join(f"{t:.6f}n {v:.6g}" for t, v in [(0, 0)] + rise + fall)
-    v = lambda k: vdd * h[k] / 100  # noqa: E731
-    inv = info["sense"] == "negative_unate"
-    pins = {info["inputs"][0]: "in", info["output"]: "out", "VDD": "vdd", "VSS": "0"}
-    from onslew.netlist import pins as cdl_pins
-    lines = [f"* independent bench {cell} {corner}", header(corner), ".option chgtol=1e-16",
-             f".include {netlist}", f"Vdd vdd 0 {vdd}",
-             f"Vin in 0 PWL({src})",
-             f"Xc {' '.join(pins[p] for p in cdl_pins(cell))} {cell}",
-             f"Cload out 0 {load}p"]
-    for in_edge in ("rise", "fall"):
-        oe = ("fall" if in_edge == "rise" else "rise") if inv else in_edge
-        lines.append(f".meas tran cell_{oe} trig v(in) val={v(f'input_threshold_pct_{in_edge}')} "
-                     f"{in_edge}=1 targ v(out) val={v(f'output_threshold_pct_{oe}')} {oe}=1")
-        lo, hi = v(f"slew_lower_threshold_pct_{oe}"), v(f"slew_upper_threshold_pct_{oe}")
-        a, b = (lo, hi) if oe == "rise" else (hi, lo)
-        lines.append(f".meas tran {oe}_transition trig v(out) val={a} {oe}=1 "
-                     f"targ v(out) val={b} {oe}=1")
-    lines += [".control", f"tran 1p {stop:.4f}n 0 {TSTEP_MAX}", ".endc", ".end", ""]
-    d = run_dir("test_views_liberty", f"bench_{cell}_{corner}")
-    log = ngspice("\n".join(lines), d, "bench")
-    return {"cell_rise": meas(log, "cell_rise") * 1e9, "cell_fall": meas(log, "cell_fall") * 1e9,
-            "rise_transition": meas(log, "rise_transition") * 1e9,
-            "fall_transition": meas(log, "fall_transition") * 1e9}
+from arcbench import OFF_GRID, TOL_ABS, TOL_REL, bench  # noqa: E402 (the independent arc bench)
 
 
 def arc_mismatches(lib_file, cell, measured, point=OFF_GRID):
@@ -176,15 +128,15 @@ def arc_mismatches(lib_file, cell, measured, point=OFF_GRID):
 
 
 @pytest.fixture(scope="module")
-def simulated(taps_gds):
-    from onslew.extract import extract
-    out = {}
-    for cell in LOGIC:
-        nl = extract(taps_gds[cell], cell, name=f"tvl_{cell}")
-        for corner in CORNER_NAMES:
-            lib = L.read(committed(corner))
-            out[cell, corner] = bench(cell, nl, corner, *OFF_GRID, lib)
-    return out
+def simulated(spice):
+    """{(cell, corner): the bench at OFF_GRID}, each simulated when first asked for (pytest
+    workers each run a few of the cases: none simulates every cell)."""
+    class Sims(dict):
+        def __missing__(self, key):
+            cell, corner = key
+            self[key] = bench(cell, spice[cell], corner, *OFF_GRID, L.read(committed(corner)))
+            return self[key]
+    return Sims()
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)

@@ -15,6 +15,7 @@ beside the kit's nearest cell):
 | `ons_inv_1` | combinational | inverter | 3 |
 | `ons_inv_4` | combinational | inverter, 4x drive, three wide fingers | 5 |
 | `ons_buf_8` | combinational | clock-tree buffer, 8x drive class, rise and fall balanced | 9 |
+| `ons_dly2_1`, `ons_dly4_1`, `ons_dly4_2` | combinational (delay cells) | non-inverting delay cells from long-L stacked inverters: about 2x and 4x the kit's `sg13g2_dlygate4sd1_1`, and 4x with twice the drive | see their READMEs |
 | `ons_tie` | tie | tie-high `HI` and tie-low `LO` in one cell, no gate on a supply | 4 |
 | `ons_tap` | physical (tap) | substrate and NWell ties | 2 |
 | `ons_fill_1`, `ons_fill_2`, `ons_fill_4` | physical (filler) | rails and wells | 1, 2, 4 |
@@ -31,7 +32,8 @@ make test     # the tests (CI runs this through .ci/run)
 ```
 
 `make` prints one verdict line per step and exits non-zero if any step fails. Both commands
-install `requirements.txt` first (gdstk, PyYAML, pytest, pytest-xdist, klayout). A run against a
+install `requirements.txt` first (gdstk, PyYAML, pytest, pytest-xdist, klayout, matplotlib for
+the delay cells' picture). A run against a
 kit it does not know fails with `nokit` and says what is missing.
 
 Check any layout of a library cell (the seed of every lab checker):
@@ -42,8 +44,9 @@ make check CELL=<cell> GDS=path/to/any.gds      # e.g. CELL=ons_inv_1
 
 It runs DRC (between two tap cells), LVS against the cell's hand-written CDL, extraction and a
 simulation against the cell's Verilog model at every corner (by the cell's kind:
-every input vector for a combinational cell, the register bench for a sequential one, nothing
-for a physical cell), prints a verdict per step, and exits non-zero on any failure (2 for bad
+every input vector for a combinational cell, each held 2 ns plus the cell's stated
+`liberty: window_ns` (a delay cell's own delay), the register bench for a sequential one, the
+DC test for a tie cell, nothing for a physical cell), prints a verdict per step, and exits non-zero on any failure (2 for bad
 input: not a GDS, no such top cell, missing pin labels, not a library cell). For a sequential
 cell it also prints clock to output of the layout at each corner (`CLK2Q`, the bench of
 `lib/REPORT.md`) beside the library's own layout's figures. For a tie cell FUNC is its stated
@@ -103,7 +106,10 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
    `compare_with` beside that kit cell, the calibrated pair with its calibration from
    `lib/calibration.yaml`, the row cells' summary at typ and slow (area, delay, transition,
    input capacitance, leakage, and where the taller row buys speed or costs area), then the
-   sequential cells from `lib/sequential.yaml`); `lib/onslew.lef` (every cell; CLASS from
+   sequential cells from `lib/sequential.yaml`, the delay cells beside the kit's dlygate cells
+   with delay per um^2 against the goal, `onslew/dlyreport.py`); `lib/delay_cells.png` (delay
+   against load of our delay cells and the kit's at typ, from the Liberty files);
+   `lib/onslew.lef` (every cell; CLASS from
    `lef_class` for physical cells; the LEF writer refuses a cell whose VDD or VSS rail is not
    one shape across it). Views list the cells combinational, tap, fillers, sequential, then
    tie. These are committed: `git diff lib/` after `make` shows what changed. OpenSTA
@@ -206,12 +212,22 @@ fails if it finds one (and shows on a planted file that the scan does fail).
   with HI and LO swapped (LVS, the DC test), `ons_fill_2` with a VDD rail gap one
   grid step under M1.b (DRC, the checker) and a VSS rail gap of exactly M1.b, DRC-clean (the
   LEF writer), `ons_inv_4` with one finger's source contacts removed (LVS: two NMOS where the
-  CDL has one). The undamaged twin of each fault is the same step on the cell itself in
+  CDL has one). The delay cells' (`ons_dly4_1`): an inner stage's wire cut (LVS, simulation),
+  a long-L device redrawn at the minimum length (`gate_at_min_length`: LVS sees L differ, and
+  the delay check), a stage bypassed by a Metal1 bridge (`bridge`: LVS and the delay check: the
+  damaged extraction on the independent arc bench no longer matches the Liberty). The undamaged twin of each fault is the same step on the cell itself in
   the same module, and passes: the fault, not the bench, is what fails.
 - `tests/test_tie.py`: tie cells have no gate on a supply (a CDL copy with one is caught), the
   DC gate passes 0.99 and fails 1.01 x its tolerance on each side of each rail, the bench's load
   is real (twice the current, twice the drop; 1.5 x the current that reaches the tolerance
   fails), a model with the constants swapped fails, and the hand CDL passes at every corner.
+- `tests/test_delaycells.py`: the delay cells' acceptance: each extracted cell at typ and slow,
+  re-simulated by the independent arc bench (`tests/arcbench.py`) at a table corner, the centre
+  and an off-grid point, matches the committed Liberty within 5 % or 2 ps; copies with one entry
+  1.01 x the tolerance off either way, with rise and fall swapped or a delay doubled or halved
+  fail. REPORT.md's delay-cell tables hold the Liberty figures; UNMET.md lists exactly the
+  delay-per-um^2 goals missed (the gate checked at 0.99 and 1.01 x the kit's best);
+  `lib/delay_cells.png` is what `onslew.dlyreport` draws now, from the Liberty's curves.
 - `tests/test_balance.py`: the clock-tree buffer's rise and fall (delay and transition) at the
   typ table centre within its `balance`, with cases 1 % past the gate on each side.
 - `tests/test_rowcells.py`: REPORT.md's row-cells tables hold the Liberty figures (ours and the

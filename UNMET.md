@@ -16,3 +16,4 @@ row stands here. Add a row when a figure is found short; delete it in the change
 | `ons_sdff_1` clk->Q_N against `sg13g2_dfrbp_1` clk->Q, both Magic R+C extracted, typ, 10 fF, worse edge (`sdff_targets.clk_to_out_ratio_max`) | at most 0.65 | 0.876 (Q_N fall 0.196 ns against Q fall 0.224 ns; Q_N rise 0.584); the schematic alone gave 0.63 on that edge | `lib/sequential.yaml`, `lib/REPORT.md` (`python3 -m onslew.seqcmp`), `tests/test_seqcmp.py` | 2026-12-16 |
 | `ons_sdff_u_1` clk->Q_N against `sg13g2_dfrbp_1` clk->Q, same bench (`sdff_targets.clk_to_out_ratio_max`) | at most 0.65 | 0.794 (Q_N fall 0.178 ns against 0.224 ns; rise 0.602) | `lib/sequential.yaml`, `lib/REPORT.md`, `tests/test_seqcmp.py` | 2026-12-16 |
 | ons_sdff_1 energy per cycle from the Liberty (D held) against a transient (lib/REPORT.md's figure, `onslew/seqreport.py`, typ, 500 MHz, 0.15 ns edges, 6 fF) | within 5 % (SPEC.yaml gates.arc_resim_vs_table) | 5.1 % (65.7 fJ from the Liberty against 69.3 fJ simulated; D toggling 4.7 %, ons_sdff_u_1 5.0 % and 4.5 %). The clock driver's charge over the full swing is 13-16 fF x VDD; the Liberty's CLK capacitance, the charge to the 50 % point, is 12.0 fF, and C_CLK V^2 is what a power tool counts | `tests/test_seqreport.py` | 2026-12-16 |
+| ons_dly2_1 delay per um2 at typ (table centre) against the kit's best (sg13g2_dlygate4sd3_1) | at least the kit's best delay per um2 (issue 8) | 0.03976 ns/um2 against 0.04084 (2.6 % short: 0.769 ns in 8 sites; four inverters need 7 sites at minimum length and a 7-site cell reached 0.53-0.67 ns in schematic sweeps; ons_dly4_1 and ons_dly4_2 meet it at 0.0627 and 0.05565) | `lib/REPORT.md` ("Delay cells beside the kit's", `onslew/dlyreport.py`), `tests/test_delaycells.py` | 2026-12-17 |

@@ -26,6 +26,12 @@ Optional `balance: {within_pct: 10}`: a cell sized for equal edges (a clock-tree
 table centre of its typ Liberty (onslew.verilog.POINT) cell_rise and cell_fall, and
 rise_transition and fall_transition, differ by at most this much of their mean
 (tests/test_balance.py).
+Optional `liberty: {window_ns: 6}`: the characterisation waits this much longer after each
+input edge (a delay cell's own delay; a window too short is an error, never a figure).
+Optional `delay_cell: true`: a delay cell. Its extracted delay is re-simulated at three points
+of its table at typ and slow against the committed Liberty (tests/test_delaycells.py), and
+REPORT.md sets it beside the kit cells of its compare_with `cell` and `family` (a list of kit
+cells; onslew/dlyreport.py, lib/delay_cells.png).
 
 **physical** (no signal pins): `role: tap | filler`, `lef_class` (`CORE WELLTAP`, `CORE
 SPACER`), `liberty: {footprint, attrs}`. The cell of role `tap` is the one every tapless cell
