@@ -71,7 +71,7 @@ sourcing or sinking `dc.current_ua`, against the Verilog model's constants).
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` files from elsewhere |
 | `build/` | every output (GDS, run folders, logs); never committed |
 
-## What `make` does (about 5 minutes on 8 cores: 64 steps)
+## What `make` does (about 7 minutes on 8 cores: 85 steps)
 
 The library is every folder `cells/<cell>/` that holds a `cell.yaml` (`onslew/cells.py`); nothing
 in `onslew/`, `flow/` or `tests/` names a cell, so adding a cell is adding a folder. Every step
