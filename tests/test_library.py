@@ -89,6 +89,17 @@ BAD = {
                                            "caught_by": ["lvs"]}), "unknown ['net']"),
     "cdl fault in drc": ("t_inv", _damage({"what": "cdl_like", "device": "M0", "like": "M1",
                                            "caught_by": ["drc"]}), "a cdl fault cannot be caught by ['drc']"),
+    "cdl fault in delay": ("t_inv", _damage({"what": "cdl_like", "device": "M0", "like": "M1",
+                                             "caught_by": ["delay"]}), "a cdl fault cannot be caught by ['delay']"),
+    "balance not a mapping of within_pct": ("t_inv", _set("t_inv", "balance", {"within": 10}),
+                                            "`balance` is {within_pct: <a positive number>}"),
+    "balance not positive": ("t_inv", _set("t_inv", "balance", {"within_pct": 0}),
+                             "`balance` is {within_pct: <a positive number>}"),
+    "balance on a register": ("t_reg", _set("t_reg", "balance", {"within_pct": 10}), "unknown key(s) balance"),
+    "delay_cell not a bool": ("t_inv", _set("t_inv", "delay_cell", "yes"), "`delay_cell` is true or false"),
+    "window_ns negative": ("t_inv", _set("t_inv", "liberty", {"footprint": "inv", "function": "!A",
+                                                               "sense": "negative_unate", "window_ns": -1}),
+                           "`liberty: window_ns` must be a positive number"),
 }
 
 
