@@ -11,6 +11,7 @@ Nothing else in the pipe names a cell: it asks this module (schema: cells/README
     signal_cells()       the cells with signal pins (combinational and sequential)
     view_order()         the order of the cells in lib/ views (LEF, Verilog)
     damage(cell)         the cell's planted faults (cell.yaml `damage:`), each a dict
+    window_ns(cell)      the cell's stated extra wait after an input edge (liberty: window_ns)
     chain_cell(widths)   the block's chain cell: the combinational cell whose Liberty function is
                          "!A", the smallest if several
     check_library()      every cell.yaml validated, and exactly one tap
@@ -290,6 +291,12 @@ def compared(k="combinational"):
 
 def chain_cell(widths=None):
     return LIB.chain_cell(widths)
+
+
+def window_ns(cell):
+    """The cell's stated extra wait after an input edge (cell.yaml `liberty: window_ns`, a delay
+    cell's own delay; 0 when not stated): the characterisation and FUNC benches add it."""
+    return float((desc(cell).get("liberty") or {}).get("window_ns", 0.0))
 
 
 def check_library():

@@ -61,7 +61,7 @@ from . import liberty as L
 from .build import build
 from .kit import KIT_LIB, kit_path
 from .netlist import pins
-from .cells import kind as kind_of
+from .cells import kind as kind_of, window_ns
 from .spice import CORNERS, TSTEP_MAX, header, meas, ngspice
 from .template import T
 
@@ -197,12 +197,6 @@ def output_drive(cell):
     if not all(ref.values()) or not all(own.values()):
         return 1.0
     return max(1.0, min(own[k] / ref[k] for k in (True, False)))
-
-
-def window_ns(cell):
-    """The cell's extra settling window (cell.yaml `liberty: window_ns`, default 0)."""
-    from .cells import desc
-    return float(desc(cell)["liberty"].get("window_ns", 0.0))
 
 
 def input_edges(corner, slew, load, drive=1.0, extra=0.0):

@@ -111,6 +111,17 @@ def _overlaps(poly, box):
     return bool(gdstk.boolean(poly, gdstk.rectangle(box[:2], box[2:]), "and"))
 
 
+def _cut(c, lname, box):
+    """Cut box out of every shape of layer lname of cell c it overlaps; returns how many."""
+    hit = [p for p in _on(c, lname) if _overlaps(p, box)]
+    ly = layer(lname)
+    hole = gdstk.rectangle(box[:2], box[2:])
+    for p in hit:
+        c.remove(p)
+        c.add(*gdstk.boolean(p, hole, "not", layer=ly[0], datatype=ly[1]))
+    return len(hit)
+
+
 # -- layout faults -----------------------------------------------------------------------------
 
 @layout_fault
@@ -187,14 +198,8 @@ def cut_net(gds, out, top, cell, mark):
     lname, box = _mark(cell, mark)
 
     def edit(c):
-        hit = [p for p in _on(c, lname) if _overlaps(p, box)]
-        if not hit:
+        if not _cut(c, lname, box):
             raise ValueError(f"{c.name}: nothing on {lname} under mark {mark} {box}")
-        ly = layer(lname)
-        hole = gdstk.rectangle(box[:2], box[2:])
-        for p in hit:
-            c.remove(p)
-            c.add(*gdstk.boolean(p, hole, "not", layer=ly[0], datatype=ly[1]))
     return _copy(gds, out, top, cell, edit)
 
 
@@ -216,13 +221,8 @@ def rail_gap(gds, out, top, cell, rail, wide=False):
         a, b = snap(xm - gap / 2), snap(xm - gap / 2) + gap
         if a <= x0 or b >= x1:
             raise ValueError(f"{c.name}: the {rail} rail {x0:g}..{x1:g} has no room for a gap at {xm:g}")
-        box = (a, y0 - 1, b, y1 + 1)
-        hole = gdstk.rectangle(box[:2], box[2:])
         for lname in ("Metal1.drawing", "Metal1.pin"):
-            ly = layer(lname)
-            for p in [p for p in _on(c, lname) if _overlaps(p, box)]:
-                c.remove(p)
-                c.add(*gdstk.boolean(p, hole, "not", layer=ly[0], datatype=ly[1]))
+            _cut(c, lname, (a, y0 - 1, b, y1 + 1))
     return _copy(gds, out, top, cell, edit)
 
 
@@ -241,14 +241,9 @@ def gate_at_min_length(gds, out, top, cell, mark):
                          f"Gat.a1 {lmin:g}: no damage")
 
     def edit(c):
-        hit = [p for p in _on(c, lname) if _overlaps(p, box)]
-        if not hit:
+        if not _cut(c, lname, box):
             raise ValueError(f"{c.name}: no GatPoly under mark {mark} {box}")
         ly = layer(lname)
-        hole = gdstk.rectangle(box[:2], box[2:])
-        for p in hit:
-            c.remove(p)
-            c.add(*gdstk.boolean(p, hole, "not", layer=ly[0], datatype=ly[1]))
         xc = snap((box[0] + box[2]) / 2 - lmin / 2)
         c.add(gdstk.rectangle((xc, box[1]), (snap(xc + lmin), box[3]), layer=ly[0], datatype=ly[1]))
     return _copy(gds, out, top, cell, edit)

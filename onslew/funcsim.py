@@ -112,9 +112,8 @@ def _level(v, vdd):
 def period(cell):
     """How long each vector is held for `cell`: PERIOD_NS plus its stated window_ns (a delay
     cell takes nanoseconds to follow its input)."""
-    from .cells import desc
-    lib = desc(cell).get("liberty") or {}
-    return PERIOD_NS + float(lib.get("window_ns", 0.0))
+    from .cells import window_ns
+    return PERIOD_NS + window_ns(cell)
 
 
 def _pwl(bits, vdd, per=PERIOD_NS):

@@ -766,13 +766,13 @@ def row_cells_section(lib_dir=None, figs=None):
         if k["leakage"]:
             words.append(f"leakage {lk:.2f} x at typ")
         lines.append("; ".join(words) + ".")
-    buys = [c for c, kind, _ in row_pairs() if "delay" in figs[(c, ROW_CORNERS[0])]["ours"]
-            and _ratio(figs[(c, ROW_CORNERS[0])]["ours"]["delay"],
-                       figs[(c, ROW_CORNERS[0])]["kit"]["delay"]) < 1 - SPEED_SAME]
-    costs = [c for c, kind, _ in row_pairs()
-             if _ratio(figs[(c, ROW_CORNERS[0])]["ours"]["area"], figs[(c, ROW_CORNERS[0])]["kit"]["area"]) > 1 + 1e-9]
-    saves = [c for c, kind, _ in row_pairs()
-             if _ratio(figs[(c, ROW_CORNERS[0])]["ours"]["area"], figs[(c, ROW_CORNERS[0])]["kit"]["area"]) < 1 - 1e-9]
+    def at_typ(c, key):
+        f = figs[(c, ROW_CORNERS[0])]
+        return _ratio(f["ours"][key], f["kit"][key]) if key in f["ours"] else None
+    cs = [c for c, _, _ in row_pairs()]
+    buys = [c for c in cs if at_typ(c, "delay") is not None and at_typ(c, "delay") < 1 - SPEED_SAME]
+    costs = [c for c in cs if at_typ(c, "area") > 1 + 1e-9]
+    saves = [c for c in cs if at_typ(c, "area") < 1 - 1e-9]
     lines += ["", f"The height buys speed (delay at typ more than {100 * SPEED_SAME:g} % under the kit's) in: "
               + (", ".join(buys) or "none") + ".",
               "It costs area (more than the kit's) in: " + (", ".join(costs) or "none") + ".",

@@ -108,20 +108,15 @@ def dc_deck(cell, spice, corner, loads):
         lines.append(f"Iload_{p} {node[p]} 0 DC {i:.6e}")
     lines += [".control", "op"]
     for p in loads:
-        lines.append(f"let v_{p.lower()} = v({node[p]})")
-        lines.append(f"echo MEAS v_{p.lower()} = $&v_{p.lower()}")
-    lines += ["let p_vdd = -i(Vvdd) * " + f"{vdd}", "echo MEAS p_vdd = $&p_vdd", ".endc", ".end", ""]
+        lines += [f"let v_{p.lower()} = v({node[p]})", f"print v_{p.lower()}"]
+    lines += [f"let p_vdd = -i(Vvdd) * {vdd}", "print p_vdd", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def _read(text, name):
-    return meas(text.replace("MEAS ", ""), name)
 
 
 def operating_point(cell, spice, corner, loads, d):
     """({pin: volts}, supply power W) of dc_deck in run folder d."""
     text = ngspice(dc_deck(cell, spice, corner, loads), d, "dc")
-    return {p: _read(text, f"v_{p.lower()}") for p in loads}, _read(text, "p_vdd")
+    return {p: meas(text, f"v_{p.lower()}") for p in loads}, meas(text, "p_vdd")
 
 
 def tiesim(cell, spice, corner, model=None, name=None):

@@ -36,14 +36,18 @@ def two_gates():
     return c
 
 
-@pytest.fixture
-def cell(monkeypatch):
-    b = two_gates()
+def _drawn(monkeypatch, b, folder):
+    """(builder, its GDS, a run folder): the cell b written, its marks what onslew.damage sees."""
     monkeypatch.setattr(D, "_marks", lambda name: b.marks)
-    d = run_dir("test_damage", "cell")
-    p = d / f"{NAME}.gds"
+    d = run_dir("test_damage", folder)
+    p = d / f"{b.name}.gds"
     b.library().write_gds(str(p))
     return b, p, d
+
+
+@pytest.fixture
+def cell(monkeypatch):
+    return _drawn(monkeypatch, two_gates(), "cell")
 
 
 def shapes(gds, lname):
@@ -154,12 +158,7 @@ def long_gate():
 
 @pytest.fixture
 def longcell(monkeypatch):
-    b = long_gate()
-    monkeypatch.setattr(D, "_marks", lambda name: b.marks)
-    d = run_dir("test_damage", "long")
-    p = d / f"{LONG}.gds"
-    b.library().write_gds(str(p))
-    return b, p, d
+    return _drawn(monkeypatch, long_gate(), "long")
 
 
 def _cell_shapes(gds, name, lname):

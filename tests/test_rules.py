@@ -41,7 +41,7 @@ def _numbers(path):
 
 
 def _layout_sources():
-    return sorted([ROOT / "onslew" / "template.py", ROOT / "onslew" / "layout.py"]
+    return sorted([ROOT / "onslew" / n for n in ("template.py", "layout.py", "delaychain.py")]
                   + list((ROOT / "cells").glob("*/layout.py")))
 
 

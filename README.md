@@ -63,6 +63,7 @@ sourcing or sinking `dc.current_ua`, against the Verilog model's constants).
 | `tech/template.yaml`, `tech/TEMPLATE.md` | the row template: the few choices that are ours, and every figure derived from them |
 | `cells/<cell>/` | one folder per cell, the whole description of it: `layout.py` (gdstk, from the rule table), the hand-written `<cell>.cdl`, the hand-written Verilog model `<cell>.v`, and `cell.yaml` (kind, Liberty entries, kit peer, planted faults; [`cells/README.md`](cells/README.md)) |
 | `onslew/columns.py` | larger cells drawn as columns: slots of gates and contacted nodes over an NMOS and a PMOS row (devices and sizes read from the hand CDL and checked against it), a routing channel between them; the SDFFs use it |
+| `onslew/delaychain.py` | the layout of the four-inverter delay cells (sizes from each cell's hand CDL; their `layout.py` calls it) |
 | `onslew/` | the pipeline: the library (`cells.py`), build, DRC, LVS, extraction, simulation, characterisation, views, block, checks; it names no cell |
 | `lib/` | committed views: LEF, Liberty (`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m40C`), Verilog, `REPORT.md`, the figures it renders (`calibration.yaml`, `seqcal.yaml`, `sequential.yaml`) and the benches' input waveform (`driver_waveform.yaml`) |
 | `tech/bench_driver.cdl` | the hand-written driver stage whose output waveform drives every characterisation input (`onslew/wave.py`) |

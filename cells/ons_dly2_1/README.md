@@ -46,5 +46,5 @@ of S2 and S3 and come out equal (+0.5 %).
 
 ## Layout
 
-As ons_dly4_1 (layout.py, the same code): `n1 [S1] VSS [S2] n2 | n3 [S3] VSS [S4] X` in both
+As ons_dly4_1 (`onslew/delaychain.py`, the same code): `n1 [S1] VSS [S2] n2 | n3 [S3] VSS [S4] X` in both
 rows; A pin bar on site 0, X pin bar on site 7. No damage marks here (ons_dly4_1 holds them).

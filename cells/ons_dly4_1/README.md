@@ -76,7 +76,7 @@ so the two paths balance when S2's PMOS is 2.7x as wide as its NMOS at the same 
   a 0.30 um Activ landing at its contacts would cost 0.06 um; `onslew.columns` sizes a contacted
   node by its narrower neighbour, so it cannot draw one.)
 
-## Layout (layout.py)
+## Layout (onslew/delaychain.py)
 
 `n1 [S1] VSS [S2] n2 | n3 [S3] VSS [S4] X` in both rows. n1's NMOS contacts strap up to a wire
 low in the channel and its PMOS contacts down to one high in it, each ending on a contact on S2's
@@ -84,7 +84,7 @@ gate: the two halves meet through S2's poly, so no Metal1 runs beside S1's poly 
 channel, and the A pad sits between the two wires with the A pin bar (site 0, two track
 pitches long). n2 (a contact Gat.b right of S2's poly, a poly bar under the n3 strap to S3) and
 n3 (a wire to a pad Gat.b right of S3's poly) run at the middle of S3's channel. The X pin bar
-(site 9) is joined to the X strap. The same layout code draws ons_dly2_1 and ons_dly4_2.
+(site 9) is joined to the X strap. The code is `onslew/delaychain.py`; it draws ons_dly2_1 and ons_dly4_2 too.
 
 ## Marks (CellBuilder.mark) and what they damage
 

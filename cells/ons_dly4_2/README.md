@@ -42,7 +42,7 @@ S3 is 0.05 ns slower on each edge (twice the gates to charge) and S4 0.07-0.09 n
 
 ## Layout
 
-As ons_dly4_1 (layout.py, the same code) with two output fingers: `... n3 [S3] VSS [S4a] X
+As ons_dly4_1 (`onslew/delaychain.py`, the same code) with two output fingers: `... n3 [S3] VSS [S4a] X
 [S4b] VSS` in both rows. The S4 pad (Gat.b right of S3's poly) reaches S4a's column and a poly
 bar at the middle of the channel runs under the X strap to S4b's. The X pin bar (site 9, right
 of the X strap) would come closer than M1.b to the supply strap right of it over the rows, so it
