@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS   ?= $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -gt 8 ] && n=8; echo $$n)
 export PDK := ihp-sg13g2
 
-.PHONY: all install test check rules lib lef block xor calibrate seqcmp bench wave doc clean
+.PHONY: all install test check rules spec unmet lib lef block xor calibrate seqcmp bench wave energy doc clean
 all: install
 	$(PYTHON) -m onslew.flow
 
@@ -23,6 +23,15 @@ check: install
 # Rewrite tech/rules.yaml from the kit (a test fails while it differs).
 rules:
 	$(PYTHON) tech/make_rules.py
+
+# spec/SPEC.yaml and spec/BRIEF.yaml copied from ../shared/spec/ (never edited by hand; a test
+# fails while they differ from ../shared/spec/ where that folder exists).
+spec:
+	$(PYTHON) -m onslew.spec
+
+# The one list: what UNMET.md gets wrong; `make unmet WRITE=1` rewrites its "Not built yet" table.
+unmet: install
+	$(PYTHON) -m onslew.unmet $(if $(WRITE),--write,)
 
 # Single steps of `make`.
 lib: install
@@ -44,6 +53,9 @@ bench: install
 # The bench input waveform (lib/driver_waveform.yaml) from tech/bench_driver.cdl.
 wave: install
 	$(PYTHON) -m onslew.wave
+# The energy per cycle of REPORT.md's registers against a transient (lib/energy.yaml).
+energy: install
+	$(PYTHON) -m onslew.energy
 # Our sequential cells beside their kit flip-flop, both extracted (lib/sequential.yaml, REPORT.md).
 seqcmp: install
 	$(PYTHON) -m onslew.seqcmp

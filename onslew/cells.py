@@ -11,6 +11,8 @@ Nothing else in the pipe names a cell: it asks this module (schema: cells/README
     signal_cells()       the cells with signal pins (combinational and sequential)
     view_order()         the order of the cells in lib/ views (LEF, Verilog)
     damage(cell)         the cell's planted faults (cell.yaml `damage:`), each a dict
+                         {what, caught_by, args, target, brief}: brief the id of the fault of
+                         spec/BRIEF.yaml the entry builds, None when it names none
     window_ns(cell)      the cell's stated extra wait after an input edge (liberty: window_ns)
     chain_cell(widths)   the block's chain cell: the combinational cell whose Liberty function is
                          "!A", the smallest if several
@@ -28,7 +30,8 @@ from . import ROOT
 
 KINDS = ("combinational", "sequential", "tie", "physical")
 ROLES = ("tap", "filler")
-STEPS = ("drc", "lvs", "sim", "check", "lef", "delay")
+STEPS = ("drc", "lvs", "sim", "check", "lef", "delay", "pins", "arc")
+BRIEF_KIND = "fault"        # a damage entry's `brief:` names an item of this kind of spec/BRIEF.yaml
 COMMON = {"kind": str, "summary": str}
 OPTIONAL = {"compare_with": dict, "damage": list}
 KIND_KEYS = {
@@ -167,7 +170,16 @@ class Library:
         if wrong:
             raise CellError(f"{where}: a {target} fault cannot be caught by {wrong} "
                             f"(steps that read the {target}: {', '.join(can)})")
-        args = {k: v for k, v in e.items() if k not in ("what", "caught_by")}
+        brief = e.get("brief")
+        if "brief" in e:
+            from .spec import brief_items, brief_path
+            ids = [it["id"] for it in brief_items(BRIEF_KIND)]
+            if brief not in ids:
+                other = [it["kind"] for it in brief_items() if it["id"] == brief]
+                raise CellError(f"{where}: `brief: {brief}` is not a {BRIEF_KIND} of {brief_path()}"
+                                + (f" (it is a {other[0]})" if other else "")
+                                + f"; its {BRIEF_KIND} ids: {', '.join(ids) or 'none'}")
+        args = {k: v for k, v in e.items() if k not in ("what", "caught_by", "brief")}
         params = list(inspect.signature(fn).parameters.values())[D.LEADING[target]:]
         need = [q.name for q in params if q.default is inspect.Parameter.empty]
         known = [q.name for q in params]
@@ -178,7 +190,8 @@ class Library:
                             + (f"missing {missing}" if missing else "")
                             + ("; " if missing and unknown else "")
                             + (f"unknown {unknown}" if unknown else ""))
-        return {"what": what, "caught_by": list(steps), "args": args, "target": target}
+        return {"what": what, "caught_by": list(steps), "args": args, "target": target,
+                "brief": brief}
 
     # -- by kind and role ------------------------------------------------------------------
     def kind(self, cell):

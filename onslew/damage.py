@@ -1,6 +1,8 @@
-"""Planted faults: damaged copies of a cell's layout or of its hand CDL, for proving that each
-step catches what it owns. Each cell lists its faults in cells/<cell>/cell.yaml (`damage:`):
-`what` is a function here, the other keys its arguments, `caught_by` the steps that must fail.
+"""Planted faults: damaged copies of a cell's layout, of its hand CDL or of a committed view
+(lib/onslew.lef, the typ Liberty), for proving that each step catches what it owns. Each cell
+lists its faults in cells/<cell>/cell.yaml (`damage:`): `what` is a function here, the other keys
+its arguments (but `brief`, the id of the brief's fault the entry builds), `caught_by` the steps
+that must fail.
 
 Layout faults edit the cell `cell` inside any GDS (its own, or a row that places it between
 taps; top is the file's top cell) and write a copy:
@@ -17,8 +19,16 @@ A mark is a named box the cell's layout.py records with CellBuilder.mark(name, l
 the cell's coordinates.
 CDL faults write a copy of the hand CDL:
     cdl_like(device, like)     `device` takes the W and L of `like`
+View faults write a copy of a committed view, lib/onslew.lef or the Liberty of the first corner
+of onslew.spice.CORNERS (onslew.charlib.lib_path), the cell's part of it damaged:
+    lef_pin_moved(pin)         (lef) the first RECT of PIN `pin` of MACRO `cell` moved right by
+                               one site width (onslew.template.T.W): off its Metal1 pin shape
+    liberty_delay_halved(table)  (liberty) every entry of the cell's first `table` group (e.g.
+                               cell_fall) halved
 
-    apply(cell, entry, src, out, top=None)   one entry of onslew.cells.damage(cell)
+    apply(cell, entry, src, out, top=None)   one entry of onslew.cells.damage(cell); src is a GDS
+                                             (layout), the hand CDL (cdl) or the committed view
+                                             file (lef, liberty)
 """
 import re
 from pathlib import Path
@@ -26,30 +36,41 @@ from pathlib import Path
 import gdstk
 
 from .rules import R, grid, layer, snap
+from .template import T
 
-FAULTS = {}          # name -> (function, 'layout' | 'cdl')
+FAULTS = {}          # name -> (function, 'layout' | 'cdl' | 'lef' | 'liberty')
 # the steps that read what a fault damages (a CDL fault is invisible to DRC, and the checker
-# reads the hand CDL in cells/, not a copy)
-STEPS_FOR = {"layout": ("drc", "lvs", "sim", "check", "lef", "delay"), "cdl": ("lvs", "sim")}
-LEADING = {"layout": 4, "cdl": 3}    # positional arguments before the cell.yaml arguments
+# reads the hand CDL in cells/, not a copy; a damaged view is read by its independent check
+# only: pins, tests/lefcheck.py's LEF against the GDS; arc, tests/arcbench.py's re-simulation
+# against the Liberty)
+STEPS_FOR = {"layout": ("drc", "lvs", "sim", "check", "lef", "delay"), "cdl": ("lvs", "sim"),
+             "lef": ("pins",), "liberty": ("arc",)}
+# positional arguments before the cell.yaml arguments: (gds, out, top, cell) for a layout
+# fault, (file, out, cell) for the others
+LEADING = {"layout": 4, "cdl": 3, "lef": 3, "liberty": 3}
 
 
-def layout_fault(fn):
-    FAULTS[fn.__name__] = (fn, "layout")
-    return fn
+def _fault(target):
+    def register(fn):
+        FAULTS[fn.__name__] = (fn, target)
+        return fn
+    return register
 
 
-def cdl_fault(fn):
-    FAULTS[fn.__name__] = (fn, "cdl")
-    return fn
+layout_fault, cdl_fault = _fault("layout"), _fault("cdl")
+lef_fault, liberty_fault = _fault("lef"), _fault("liberty")
 
 
 def apply(cell, entry, src, out, top=None):
-    """Write the damaged copy of src (a GDS for a layout fault, the hand CDL for a CDL fault)
-    that `entry` (an item of onslew.cells.damage(cell)) describes to out. Returns out."""
+    """Write the damaged copy of src that `entry` (an item of onslew.cells.damage(cell))
+    describes to out: src is a GDS for a layout fault (top its top cell, the cell itself when
+    not given), the hand CDL for a CDL fault, the committed view file (lib/onslew.lef, the
+    Liberty) for a lef or liberty fault. Returns out."""
     fn, target = FAULTS[entry["what"]]
     if target == "layout":
         return fn(src, out, top or cell, cell, **entry["args"])
+    if top is not None:
+        raise ValueError(f"{entry['what']} damages a {target} file, which has no top cell (got top={top})")
     return fn(src, out, cell, **entry["args"])
 
 
@@ -297,4 +318,92 @@ def cdl_like(cdl, out, cell, device, like):
         raise ValueError(f"{cdl}: {device} already has the W and L of {like}: no damage")
     lines[idx[device]] = new
     Path(out).write_text("\n".join(lines) + "\n")
+    return out
+
+
+# -- view faults -------------------------------------------------------------------------------
+
+@lef_fault
+def lef_pin_moved(lef, out, cell, pin):
+    """A copy of the LEF in which the first RECT of PIN `pin` of MACRO `cell` lies one site width
+    (T.W) to the right: off the pin's Metal1 shape. The other lines are kept as they are."""
+    lines = Path(lef).read_text().splitlines(keepends=True)
+    macro = in_macro = in_pin = False
+    pins = []
+    for k, line in enumerate(lines):
+        t = line.split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            in_macro = t[1:2] == [cell]
+            macro = macro or in_macro
+        elif not in_macro:
+            continue
+        elif t[:2] == ["END", cell]:
+            in_macro = False
+        elif t[0] == "PIN" and len(t) > 1:
+            in_pin = t[1] == pin
+            pins.append(t[1])
+        elif in_pin and t[:2] == ["END", pin]:
+            in_pin = False
+        elif in_pin and t[0] == "RECT":
+            try:
+                x0, y0, x1, y1 = (float(v) for v in t[1:5])
+            except ValueError:
+                raise ValueError(f"{lef}: MACRO {cell} PIN {pin}: not a plain RECT: {line.strip()}") from None
+            indent = line[:len(line) - len(line.lstrip())]
+            lines[k] = f"{indent}RECT {x0 + T.W:.3f} {t[2]} {x1 + T.W:.3f} {t[4]} ;\n"
+            Path(out).write_text("".join(lines))
+            return out
+    if not macro:
+        raise ValueError(f"{lef}: no MACRO {cell}")
+    if pin not in pins:
+        raise ValueError(f"{lef}: MACRO {cell} has no PIN {pin} (pins: {', '.join(pins) or 'none'})")
+    raise ValueError(f"{lef}: MACRO {cell} PIN {pin} has no RECT: nothing to move")
+
+
+def _braces(text, start, path, what):
+    """(i, j): the { and its matching } of the group whose header starts at start."""
+    i = text.index("{", start)
+    depth = 0
+    for k in range(i, len(text)):
+        if text[k] == "{":
+            depth += 1
+        elif text[k] == "}":
+            depth -= 1
+            if depth == 0:
+                return i, k
+    raise ValueError(f"{path}: {what} is not closed")
+
+
+@liberty_fault
+def liberty_delay_halved(lib, out, cell, table):
+    """A copy of the Liberty in which every entry of the first `table` group (e.g. cell_fall) of
+    cell `cell` is halved (index_1 and index_2 stay); the rest of the text is kept as it is."""
+    text = Path(lib).read_text()
+    m = re.compile(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', re.M).search(text)
+    if not m:
+        raise ValueError(f"{lib}: no cell ({cell})")
+    c0, c1 = _braces(text, m.start(), lib, f"cell ({cell})")
+    t = re.compile(rf"(?<![\w]){re.escape(table)}\s*\([^)]*\)\s*\{{").search(text, c0, c1)
+    if not t:
+        raise ValueError(f"{lib}: cell ({cell}) has no {table} group")
+    t0, t1 = _braces(text, t.start(), lib, f"{cell} {table}")
+    if "{" in text[t0 + 1:t1]:
+        raise ValueError(f"{lib}: {cell} {table} holds groups: not a table")
+    v = re.compile(r"(?<![\w])values\s*\(").search(text, t0, t1)
+    if not v:
+        raise ValueError(f"{lib}: {cell} {table} has no values")
+    v1 = text.index(")", v.end())
+    rows = list(re.finditer(r'"([^"]*)"', text[v.end():v1]))
+    if not rows:
+        raise ValueError(f"{lib}: {cell} {table} has empty values")
+
+    def half(row):
+        nums = [float(x) for x in row.group(1).replace(",", " ").split()]
+        return '"' + ", ".join(f"{x / 2:.6g}" for x in nums) + '"'
+    if all(float(x) == 0 for r in rows for x in r.group(1).replace(",", " ").split()):
+        raise ValueError(f"{lib}: every entry of {cell} {table} is 0: halving it is no damage")
+    body = re.sub(r'"([^"]*)"', half, text[v.end():v1])
+    Path(out).write_text(text[:v.end()] + body + text[v1:])
     return out

@@ -13,7 +13,7 @@ order first named. Figures at the table centre (onslew.verilog.POINT) of each co
   leakage        cell_leakage_power
   spread         delay at slow over delay at fast (how much the delay moves across corners)
 The goal (issue 8): each of our delay cells at least the best delay per um2 of the kit's family
-at typ; a miss is a row in UNMET.md (verdicts(), checked by tests/test_delaycells.py).
+at typ; a miss is a row in UNMET.md (verdicts(), gathered by onslew/unmet.py, held by tests/test_unmet.py).
 
     python3 -m onslew.dlyreport [--png FILE]     rewrites the picture (REPORT.md: onslew.report)
 """

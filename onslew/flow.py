@@ -1,6 +1,6 @@
 """`make`: build every cell of the library from source, sign each off, characterise, write the
 views, route the block and sign it off. One verdict line per step; exit status 1 if any step
-failed.
+failed, 3 (before any step) when the kit is missing or PDK names another kit (onslew.kit).
 
 Every cell is a folder cells/<cell>/ with a cell.yaml (onslew.cells); nothing here names one.
 Per cell, by kind:
@@ -138,7 +138,14 @@ def run_parallel(jobs):
 
 def main():
     from .cells import check_library, kind, names, tap
+    from .kit import NoKit, kit_root
     from .spice import CORNERS
+
+    try:
+        kit_root()                           # a wrong PDK or a missing kit: before any step
+    except NoKit as e:
+        print(f"make: {e}", file=sys.stderr)
+        return 3
 
     step("rules = kit")(_rules)()
     lib_ok = step("cell descriptions")(lambda: (True, ", ".join(

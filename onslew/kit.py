@@ -1,4 +1,5 @@
-"""Where the kit is. A missing or unknown kit is an error that says `nokit`."""
+"""Where the kit is. A missing or unknown kit is an error that says `nokit`, and so is a PDK
+variable that names any kit but KIT_NAME (unset or empty PDK is KIT_NAME)."""
 import os
 import shutil
 from pathlib import Path
@@ -30,7 +31,17 @@ class NoKit(RuntimeError):
     pass
 
 
+def kit_name():
+    """The kit the PDK variable names: unset or empty is ours; anything but KIT_NAME is an error."""
+    given = os.environ.get("PDK")
+    if given and given != KIT_NAME:
+        raise NoKit(f"nokit: PDK={given} is not a kit this project runs on; it runs on {KIT_NAME} "
+                    f"alone: unset PDK or set PDK={KIT_NAME}")
+    return KIT_NAME
+
+
 def kit_root():
+    kit_name()                               # a wrong PDK fails before anything looks for files
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise NoKit("nokit: PDK_ROOT is not set (the IHP kit is looked for at $PDK_ROOT/ihp-sg13g2)")
@@ -56,7 +67,7 @@ def tool(name):
 
 
 def env():
-    """Environment for every tool run: the kit, never sky130."""
+    """Environment for every tool run: PDK names this project's one kit (KIT_NAME)."""
     e = dict(os.environ)
     e["PDK"] = KIT_NAME
     kit_root()

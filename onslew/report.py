@@ -469,31 +469,6 @@ def cal_verdicts(pair, cal):
     return out
 
 
-def unmet_row_problems(text, verdicts):
-    """What is wrong with UNMET.md (its text) against verdicts [(figure, measured text, met)]:
-    a missed figure without a row (a row naming the figure as worded), a row that does not
-    give the measured value as worded, or a row for a met figure."""
-    rows = [l for l in text.splitlines() if l.startswith("|")]
-    out = []
-    for fig, val, met in verdicts:
-        mine = [r for r in rows if fig in r]
-        if not met and not mine:
-            out.append(f"{fig} misses its target ({val}) and UNMET.md has no row for it")
-        elif not met and not any(val in r for r in mine):
-            out.append(f"{fig}: the UNMET.md row does not give the measured {val}")
-        elif met and mine:
-            out.append(f"{fig} is met ({val}) but UNMET.md still lists it")
-    return out
-
-
-def cal_unmet_problems(text, cal_docs=None):
-    """UNMET.md (its text) against the committed calibration of the combinational bench
-    (measured as "<x.x> %")."""
-    cal_docs = read_calibration() if cal_docs is None else cal_docs
-    return unmet_row_problems(text, [(fig, f"{100 * got:.1f} %", met) for p in calibrated()
-                                     for fig, _, got, met in cal_verdicts(p, cal_docs[p.ours])])
-
-
 def _signed_worst(xs):
     return max(xs, key=abs)
 

@@ -204,14 +204,6 @@ def measured_text(fig, got):
     return f"{100 * got:.1f} %" if "clk->out" in fig else f"{1000 * got:.1f} ps"
 
 
-def unmet_problems(text, doc=None):
-    """UNMET.md (its text) against the committed calibration of the register bench."""
-    from .report import unmet_row_problems
-    doc = read() if doc is None else doc
-    return unmet_row_problems(text, [(fig, measured_text(fig, got), met)
-                                     for fig, _, got, met in verdicts(doc)])
-
-
 def render(doc=None):
     """lib/REPORT.md lines: the register bench on the kit flip-flop against its Liberty."""
     from .charlib import conventions

@@ -2,7 +2,7 @@
 of both by the same Magic R+C flow, on the same bench (onslew.clkq): clock to output, output
 rising and falling, every corner; area; device count. The figures go to lib/sequential.yaml
 (committed); lib/REPORT.md renders them (onslew.report) and the target of
-../shared/spec/SPEC.yaml `sdff_targets` is read there, never typed.
+spec/SPEC.yaml `sdff_targets` is read there (onslew.spec), never typed.
 
     python3 -m onslew.seqcmp          simulate, rewrite lib/sequential.yaml and lib/REPORT.md
 
@@ -11,7 +11,6 @@ on the output, our Q_N against the kit cell's `compare_with.output` with its oth
 as `compare_with.ties` say. Ours is extracted between two tap cells (onslew.extract.extract),
 the kit cell alone (it holds its own ties; onslew.extract.extract_top), pins of the kit's CDL.
 """
-import re
 import sys
 from pathlib import Path
 
@@ -22,23 +21,17 @@ from .cells import desc, of_kind
 from .clkq import clk_to_q
 from .kit import KIT_CDL, KIT_GDS, KIT_LIB, kit_path
 from .netlist import cdl_path, pins
+from .spec import spec
 from .spice import CORNERS
 from .template import T
 
 SEQ_FILE = ROOT / "lib" / "sequential.yaml"
 LOAD_F = 10e-15        # the issue's comparison load (issue 5: 10 fF, the kit table's first slew)
-SPEC = ROOT.parent / "shared" / "spec" / "SPEC.yaml"
 
 
 def cells():
     """Sequential cells with a kit cell to compare with."""
     return [c for c in of_kind("sequential") if desc(c).get("compare_with")]
-
-
-def spec():
-    if not SPEC.exists():
-        raise FileNotFoundError(f"{SPEC} missing (../shared beside the repository)")
-    return yaml.safe_load(SPEC.read_text())
 
 
 def device_count(cdl, cell):
@@ -104,28 +97,6 @@ def verdicts(doc):
              doc["area_um2"]["ours"] <= t["area_um2_max"])]
 
 
-UNMET = ROOT / "UNMET.md"
-FIGURE_KEY = {0: "clk->", 1: "area"}      # the word an UNMET.md row names each verdict by
-
-
-def unmet_problems(docs, text):
-    """What UNMET.md (text) gets wrong about the verdicts of docs: a missed target with no row
-    (a row names the cell in backquotes and the figure's key word, and holds the measured value
-    as committed), or a row for a target that is met."""
-    rows = [l for l in text.splitlines() if l.startswith("|")]
-    out = []
-    for cell, d in docs.items():
-        for k, (fig, target, got, met) in enumerate(verdicts(d)):
-            mine = [r for r in rows if f"`{cell}`" in r and FIGURE_KEY[k] in r]
-            if not met and not mine:
-                out.append(f"{cell}: {fig} misses {target} ({got}) and UNMET.md has no row for it")
-            elif not met and not any(re.search(rf"(?<![\d.]){re.escape(str(got))}(?!\d)", r) for r in mine):
-                out.append(f"{cell}: {fig}: the UNMET.md row does not give the measured {got}")
-            elif met and mine:
-                out.append(f"{cell}: {fig} is met ({got} against {target}) but UNMET.md still lists it")
-    return out
-
-
 def write(docs, path=None):
     path = Path(path or SEQ_FILE)
     head = ("# Written by `python3 -m onslew.seqcmp` (simulates): our sequential cells and their\n"
@@ -185,7 +156,7 @@ def render(docs):
         lines += ["", f"| | {cell} | {d['kit']} |", "|---|---|---|",
                   f"| area (um2) | {d['area_um2']['ours']:g} | {d['area_um2']['kit']:g} |",
                   f"| transistors | {d['devices']['ours']} | {d['devices']['kit']} |", "",
-                  "Targets (`../shared/spec/SPEC.yaml`, `sdff_targets`):", ""]
+                  "Targets (`spec/SPEC.yaml`, `sdff_targets`):", ""]
         for fig, target, got, met in verdicts(d):
             lines.append(f"- {fig}: at most {target}, measured {got}: "
                          + ("met" if met else "**not met** (a row in UNMET.md)"))

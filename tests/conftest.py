@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 _worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
 # ONSLEW_TEST_BUILD: another folder for the workers' build folders (two runs at once)
 os.environ["ONSLEW_BUILD"] = str(Path(os.environ.get("ONSLEW_TEST_BUILD") or ROOT / "build" / "test") / _worker)
-os.environ["PDK"] = "ihp-sg13g2"
+# PDK unset is the kit; a PDK naming another is left as given: the kit fixture fails every test
+os.environ.setdefault("PDK", "ihp-sg13g2")
 sys.path.insert(0, str(ROOT))
 
 from onslew.kit import NoKit, kit_root  # noqa: E402

@@ -111,25 +111,3 @@ def test_report_check_catches_altered_report():
     (d / "REPORT.md").write_text(damaged)
     diff = report_differences((d / "REPORT.md").read_text(), read_calibration(CAL_FILE))
     assert len(diff) == 1 and "| cell_fall |" in diff[0][1], diff
-
-
-# ---------------------------------------------------------------- UNMET.md and the calibration
-def test_unmet_lists_exactly_the_missed_calibration_targets():
-    from onslew.report import cal_unmet_problems, cal_verdicts
-    text = (ROOT / "UNMET.md").read_text()
-    assert cal_unmet_problems(text) == []
-    cal = read_calibration()
-    verdicts = [v for p in PAIRS for v in cal_verdicts(p, cal[p.ours])]
-    missed = [v for v in verdicts if not v[3]]
-    met = [v for v in verdicts if v[3]]
-    # a dropped row and a stale value are caught
-    for fig, _, got, _ in missed:
-        row = next(l for l in text.splitlines() if l.startswith("|") and fig in l)
-        assert cal_unmet_problems(text.replace(row + "\n", "")), fig
-        stale = row.replace(f"{100 * got:.1f} %", f"{100 * got + 0.2:.1f} %")
-        assert cal_unmet_problems(text.replace(row, stale)), fig
-    # a row for a met target is caught
-    for fig, target, got, _ in met:
-        extra = f"| {fig} | within {100 * target:g} % | {100 * got:.1f} % | planted | today |\n"
-        assert cal_unmet_problems(text + extra), fig
-    assert missed or met

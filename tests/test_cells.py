@@ -12,7 +12,8 @@ Per cell (the steps of `make`):
   test_check          `python3 -m onslew.check CELL <a copy of its GDS>`: every step PASS, exit 0,
                       the file only read
 Per damage entry of a cell.yaml and per step of its `caught_by` (test_damage_is_caught): the
-damaged copy (onslew.damage.apply: of the cell's GDS, or of its hand CDL) fails that step:
+damaged copy (onslew.damage.apply: of the cell's GDS, of its hand CDL, or of a committed view:
+lib/onslew.lef, the Liberty of the first corner) fails that step:
   drc    markers (the damaged cell between taps; the tap alone)
   lvs    no match (the damaged cell in its LVS row; or the hand layout against the damaged CDL)
   sim    the damaged cell's extraction (or the damaged CDL made simulatable,
@@ -23,6 +24,14 @@ damaged copy (onslew.damage.apply: of the cell's GDS, or of its hand CDL) fails 
   delay  the damaged cell's extraction, on the independent arc bench (tests/arcbench.py) at the
          table centre, typ, is off the committed Liberty by more than SPEC.yaml's
          arc_resim_vs_table (the undamaged twin: test_delaycells.py)
+  pins   (a damaged lib/onslew.lef) the independent LEF-vs-GDS check (tests/lefcheck.py)
+         reports the damaged pin of the cell against its GDS; the committed LEF passes the same
+         check in the same case (and test_lef's test_lef_pins_match_gds for every cell)
+  arc    (a damaged Liberty of the first corner) the cell's Magic extraction on the independent
+         arc bench (tests/arcbench.py) at arcbench.OFF_GRID is off the damaged Liberty, in the
+         damaged table only, by more than SPEC.yaml's arc_resim_vs_table (the undamaged twin:
+         test_views_liberty's test_arc_resimulated_off_grid, the same bench on the committed
+         Liberty)
 The undamaged twin of each entry passes the same step with the same code: test_drc, test_lvs,
 test_sim[typ], test_check of that cell above, and test_sim_cdl (the hand CDL simulated, for
 every cell with signal pins) for a CDL fault caught by sim. That is what shows the fault, not the bench, is what fails.
@@ -214,7 +223,7 @@ def _id(case):
 
 
 @pytest.mark.parametrize("case", DAMAGE, ids=[_id(x) for x in DAMAGE])
-def test_damage_is_caught(cells, taps_gds, lvs_case, case):
+def test_damage_is_caught(cells, taps_gds, lvs_case, spice, case):
     from onslew.damage import apply
     from onslew.netlist import cdl_path, cdl_to_spice, row_cdl
     assert case, "no cell.yaml plants a fault"
@@ -235,6 +244,37 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, case):
         elif step == "sim":
             r = run_sim(cell, cdl_to_spice(bad_cdl, d / f"{cell}.spice"), TYP, tag)
             assert not r.ok, f"the simulation passed a damaged CDL ({e}): {r.summary()}"
+        return
+
+    if e["target"] == "lef":
+        assert step == "pins", step
+        from lefcheck import check_lef
+        lef, gds = ROOT / "lib" / "onslew.lef", {cell: cells[cell][1]}
+        assert check_lef(lef.read_text(), gds) == [], "the committed LEF fails the check undamaged"
+        bad = apply(cell, e, lef, d / lef.name).read_text()
+        assert bad != lef.read_text()
+        found = check_lef(bad, gds)
+        assert (cell, e["args"]["pin"]) in {(c, p) for c, p, _ in found}, \
+            f"the LEF check passed a LEF with {e}: {found}"
+        return
+
+    if e["target"] == "liberty":
+        assert step == "arc", step
+        from arcbench import LOGIC, OFF_GRID, bench, problems, table_values
+        from onslew import liberty as L
+        from onslew.charlib import lib_path
+        assert cell in LOGIC, f"{cell}: the arc bench drives combinational cells only ({e})"
+        corner = next(iter(CORNERS))
+        src = lib_path(corner)
+        bad = apply(cell, e, src, d / src.name)
+        assert bad.read_text() != src.read_text()
+        lib = L.read(bad)
+        sim = bench(cell, spice[cell], corner, *OFF_GRID, lib, tag=f"dmg_{k}")
+        found = problems(table_values(lib, cell, {"off-grid": OFF_GRID}),
+                         {("off-grid", n): v for n, v in sim.items()})
+        table = e["args"]["table"]
+        assert found, f"the arc bench {sim} agrees with a Liberty with {e}"
+        assert all(x.startswith(f"off-grid {table}:") for x in found), found
         return
 
     if step == "drc":
@@ -296,4 +336,6 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, case):
 
 def test_damage_list_is_not_empty():
     """The library plants faults for every step (a list that lost them would test nothing)."""
-    assert {x[2] for x in DAMAGE if x} == {"drc", "lvs", "sim", "check", "lef", "delay"}, DAMAGE
+    from onslew.cells import STEPS
+    assert {x[2] for x in DAMAGE if x} == set(STEPS) == {"drc", "lvs", "sim", "check", "lef",
+                                                         "delay", "pins", "arc"}, DAMAGE

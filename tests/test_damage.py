@@ -1,6 +1,7 @@
-"""onslew.damage on a small cell drawn here (no kit tool runs): each fault changes what it says
-and nothing else, and a fault that finds nothing to damage is an error, never a silent copy.
-(That each cell.yaml fault is caught by its steps: test_cells.)"""
+"""onslew.damage on a small cell drawn here, and on small LEF and Liberty texts written here (no
+kit tool runs): each fault changes what it says and nothing else, and a fault that finds nothing
+to damage is an error, never a silent copy. (That each cell.yaml fault is caught by its steps:
+test_cells.)"""
 import gdstk
 import pytest
 
@@ -237,3 +238,145 @@ def test_cdl_like_errors(tmp_path):
         D.apply("x", entry("cdl_like", device="MN0", like="MP9"), cdl, tmp_path / "y.cdl")
     with pytest.raises(ValueError, match="no damage"):
         D.apply("x", entry("cdl_like", device="MN0", like="MN0"), cdl, tmp_path / "y.cdl")
+
+
+# -- view faults: a copy of a LEF or Liberty text written here ------------------------------------
+
+LEF_TEXT = """MACRO {name}
+  SIZE 1.440 BY 5.040 ;
+  PIN A
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.095 0.735 1.305 3.465 ;
+        RECT 1.095 4.000 1.305 4.400 ;
+    END
+  END A
+  PIN Y
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 0.550 0.345 4.470 ;
+    END
+  END Y
+  PIN Z
+  END Z
+END {name}
+"""
+
+
+def test_lef_pin_moved(tmp_path):
+    """Only the first RECT of the pin moves, by one site width to the right; the same pin of
+    another MACRO stays."""
+    src = tmp_path / "a.lef"
+    src.write_text(LEF_TEXT.format(name="other") + LEF_TEXT.format(name=NAME))
+    out = D.apply(NAME, entry("lef_pin_moved", pin="A"), src, tmp_path / "b.lef")
+    before, after = src.read_text().splitlines(), out.read_text().splitlines()
+    changed = [(k, b) for k, (a, b) in enumerate(zip(before, after)) if a != b]
+    assert len(before) == len(after) and len(changed) == 1, changed
+    (k, b), = changed
+    assert k == len(LEF_TEXT.splitlines()) + 6, changed          # MACRO NAME's A, first RECT
+    x0, y0, x1, y1 = (float(v) for v in b.split()[1:5])
+    assert (x0, x1) == pytest.approx((1.095 + T.W, 1.305 + T.W)) and (y0, y1) == (0.735, 3.465)
+    assert b.startswith("        RECT ") and b.endswith(" ;")
+
+
+@pytest.mark.parametrize("cell, pin, says", [
+    ("nocell", "A", "no MACRO nocell"),
+    (NAME, "Q", f"MACRO {NAME} has no PIN Q (pins: A, Y, Z)"),
+    (NAME, "Z", f"MACRO {NAME} PIN Z has no RECT"),
+])
+def test_lef_pin_moved_finds_nothing(tmp_path, cell, pin, says):
+    src = tmp_path / "a.lef"
+    src.write_text(LEF_TEXT.format(name=NAME))
+    with pytest.raises(ValueError) as e:
+        D.apply(cell, entry("lef_pin_moved", pin=pin), src, tmp_path / "b.lef")
+    assert says in str(e.value) and not (tmp_path / "b.lef").exists()
+
+
+CELL_TEXT = """
+  cell (%s) {
+    pin (Y) {
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_2x2) {
+          index_1 ("0.1, 0.2");
+          index_2 ("0.01, 0.02");
+          values ( \\
+            "1.0, 2.0", \\
+            "3.0, 4.0" \\
+          );
+        }
+        cell_fall (delay_2x2) {
+          index_1 ("0.1, 0.2");
+          index_2 ("0.01, 0.02");
+          values ( \\
+            "%s", \\
+            "%s" \\
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        cell_fall (delay_2x2) {
+          index_1 ("0.1, 0.2");
+          index_2 ("0.01, 0.02");
+          values ("7.0, 8.0", "9.0, 10.0");
+        }
+      }
+    }
+  }
+"""
+
+
+FALL = ("0.5, 0.25", "1.0, 2.5")         # the rows of the cells' first cell_fall
+
+
+def liberty(*cells):
+    """A Liberty text of the cells [(name, rows of its first cell_fall)]."""
+    return "library (t) {" + "".join(CELL_TEXT % (n, *rows) for n, rows in cells) + "}\n"
+
+
+def _tables(path, cell):
+    from onslew import liberty as L
+    pin = L.read(path).one("cell", cell).one("pin", "Y")
+    return [(t.attr("related_pin"), g.kind, L.table(g)) for t in pin.sub("timing") for g in t.groups]
+
+
+def test_liberty_delay_halved(tmp_path):
+    """Every entry of the cell's first cell_fall group is halved; its indices, the other tables
+    and the same table of the cell's other arc stay."""
+    src = tmp_path / "a.lib"
+    src.write_text(liberty(("other", FALL), (NAME, FALL)))
+    out = D.apply(NAME, entry("liberty_delay_halved", table="cell_fall"), src, tmp_path / "b.lib")
+    before, after = _tables(src, NAME), _tables(out, NAME)
+    assert _tables(out, "other") == _tables(src, "other")
+    assert [x for x in zip(before, after) if x[0] != x[1]] == [(
+        ("A", "cell_fall", ([0.1, 0.2], [0.01, 0.02], [[0.5, 0.25], [1.0, 2.5]])),
+        ("A", "cell_fall", ([0.1, 0.2], [0.01, 0.02], [[0.25, 0.125], [0.5, 1.25]])))]
+
+
+@pytest.mark.parametrize("cell, table, says", [
+    ("nocell", "cell_fall", "no cell (nocell)"),
+    (NAME, "fall_transition", f"cell ({NAME}) has no fall_transition group"),
+    (NAME, "timing", f"{NAME} timing holds groups: not a table"),
+])
+def test_liberty_delay_halved_finds_nothing(tmp_path, cell, table, says):
+    src = tmp_path / "a.lib"
+    src.write_text(liberty((NAME, FALL)))
+    with pytest.raises(ValueError) as e:
+        D.apply(cell, entry("liberty_delay_halved", table=table), src, tmp_path / "b.lib")
+    assert says in str(e.value) and not (tmp_path / "b.lib").exists()
+
+
+def test_liberty_delay_halved_of_zeros_is_no_damage(tmp_path):
+    src = tmp_path / "a.lib"
+    src.write_text(liberty((NAME, ("0, 0.0", "0.000, 0"))))
+    with pytest.raises(ValueError, match="halving it is no damage"):
+        D.apply(NAME, entry("liberty_delay_halved", table="cell_fall"), src, tmp_path / "b.lib")
+
+
+def test_view_fault_takes_no_top(tmp_path):
+    src = tmp_path / "a.lef"
+    src.write_text(LEF_TEXT.format(name=NAME))
+    with pytest.raises(ValueError, match="has no top cell"):
+        D.apply(NAME, entry("lef_pin_moved", pin="A"), src, tmp_path / "b.lef", top="x")

@@ -143,22 +143,6 @@ def test_goal_gate_just_past():
         assert all(v[2] == met for v in D.verdicts(fake)), (f, D.verdicts(fake))
 
 
-def test_unmet_lists_exactly_the_missed_goals():
-    from onslew import ROOT
-    from onslew.dlyreport import verdicts
-    from onslew.report import unmet_row_problems
-    text = (ROOT / "UNMET.md").read_text()
-    v = verdicts()
-    assert unmet_row_problems(text, v) == []
-    for fig, val, met in v:
-        if met:
-            assert unmet_row_problems(text + f"| {fig} | planted | {val} | x | x |\n", v)
-        else:
-            row = next(r for r in text.splitlines() if fig in r)
-            assert unmet_row_problems(text.replace(row + "\n", ""), v)
-            assert unmet_row_problems(text.replace(val, "0.0001 ns/um2"), v)
-
-
 def test_picture_is_current(tmp_path):
     """lib/delay_cells.png is what onslew.dlyreport draws now (the same bytes), its curves are
     the Liberty's (read here), and a picture of altered data differs."""

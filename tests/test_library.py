@@ -7,6 +7,7 @@ import yaml
 
 from onslew import ROOT
 from onslew.cells import CellError, Library, chain_cell, check_library, desc, names, tap
+from onslew.spec import brief_items
 
 SCANNED = ("onslew", "flow", "tests")
 
@@ -53,6 +54,28 @@ def test_good_planted_library(tmp_path):
     assert lib.of_kind("sequential") == ["t_reg"] and lib.signal_cells() == ["t_inv", "t_reg"]
     assert lib.view_order() == ["t_inv", "t_tap", "t_reg"]
     assert lib.damage("t_inv")[0]["args"] == {"pins": ["A", "Y"]}
+    assert lib.damage("t_inv")[0]["brief"] is None
+
+
+FAULT_IDS = [it["id"] for it in brief_items("fault")]
+OTHER_ID = brief_items("cell")[0]["id"]          # an item of the brief that is not a fault
+
+
+def test_damage_entry_names_a_fault_of_the_brief(tmp_path):
+    """`brief: <id>` of a fault of spec/BRIEF.yaml is kept as the entry's "brief", and it is no
+    argument of the fault function."""
+    assert FAULT_IDS, "spec/BRIEF.yaml lists no fault"
+
+    def edit(d):
+        d["t_inv"]["damage"][0]["brief"] = FAULT_IDS[-1]
+    lib = library(tmp_path, edit)
+    lib.check_library()
+    e = lib.damage("t_inv")[0]
+    assert e["brief"] == FAULT_IDS[-1] and e["args"] == {"pins": ["A", "Y"]}, e
+
+
+def _brief(value):
+    return _damage({"what": "swap_labels", "pins": ["A", "Y"], "caught_by": ["lvs"], "brief": value})
 
 
 def _set(cell, key, value):
@@ -97,6 +120,12 @@ BAD = {
                              "`balance` is {within_pct: <a positive number>}"),
     "balance on a register": ("t_reg", _set("t_reg", "balance", {"within_pct": 10}), "unknown key(s) balance"),
     "delay_cell not a bool": ("t_inv", _set("t_inv", "delay_cell", "yes"), "`delay_cell` is true or false"),
+    "brief of no item": ("t_inv", _brief("no_such_fault"),
+                         "damage entry 1: `brief: no_such_fault` is not a fault of"),
+    "brief of another kind": ("t_inv", _brief(OTHER_ID),
+                              f"`brief: {OTHER_ID}` is not a fault of"),
+    "brief outside the damage list": ("t_inv", _set("t_inv", "brief", FAULT_IDS[0]),
+                                      "unknown key(s) brief"),
     "window_ns negative": ("t_inv", _set("t_inv", "liberty", {"footprint": "inv", "function": "!A",
                                                                "sense": "negative_unate", "window_ns": -1}),
                            "`liberty: window_ns` must be a positive number"),
@@ -111,6 +140,8 @@ def test_bad_description_names_its_file(tmp_path, case):
         lib.check_library()
     assert str(tmp_path / cell / "cell.yaml") in str(e.value), e.value
     assert says in str(e.value), e.value
+    if case.startswith("brief of"):      # the message lists the ids it would take
+        assert all(i in str(e.value) for i in FAULT_IDS), e.value
 
 
 def test_two_taps_and_no_tap(tmp_path):

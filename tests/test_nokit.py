@@ -1,22 +1,41 @@
-"""A run against a kit it does not know fails and says `nokit`, with what is missing."""
+"""A run against a kit it does not know fails and says `nokit`, with what is missing; so does a
+PDK variable that names any kit but ours (onslew.kit.KIT_NAME), before any step: pytest (through
+the kit fixture of conftest.py), `python3 -m onslew.check` (exit 3, no verdict line) and
+`make check PDK=nokit` on the command line. A shell's own PDK does not reach `make`: the Makefile
+exports its own. Unset PDK is our kit.
+
+Cost: each subprocess case takes about a second (a pytest or python start); the `make` cases also
+run `make install` (pip, once, until build/.installed is newer than requirements.txt).
+"""
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from onslew.cells import names
+from onslew.kit import KIT_NAME, NoKit, kit_root
+
 ROOT = Path(__file__).resolve().parents[1]
+WRONG = "nokit"
+REMEDY = f"unset PDK or set PDK={KIT_NAME}"
 
 
-def _pytest_with(env_change, tmp_path):
+def _env(change):
     env = dict(os.environ)
     env.pop("PYTEST_XDIST_WORKER", None)
-    for k, v in env_change.items():
+    for k, v in change.items():
         if v is None:
             env.pop(k, None)
         else:
             env[k] = v
+    return env
+
+
+def _pytest_with(env_change, tmp_path):
+    env = _env(env_change)
     return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:xdist", "-p", "no:cacheprovider",
                            str(ROOT / "tests" / "test_rules.py")],
                           cwd=tmp_path, env=env, capture_output=True, text=True)
@@ -40,3 +59,77 @@ def test_incomplete_kit_names_what_is_missing(tmp_path):
     p = _pytest_with({"PDK_ROOT": str(tmp_path / "pdk")}, tmp_path)
     out = p.stdout + p.stderr
     assert p.returncode != 0 and "nokit" in out and "run_drc.py" in out, out
+
+
+# -- PDK naming another kit ------------------------------------------------------------------
+
+def _says_wrong_kit(out):
+    return "nokit" in out and f"PDK={WRONG}" in out and REMEDY in out
+
+
+@pytest.mark.parametrize("given", [WRONG, KIT_NAME.upper(), f"{KIT_NAME} ", f"{KIT_NAME}A"])
+def test_kit_root_refuses_another_pdk(monkeypatch, given):
+    monkeypatch.setenv("PDK", given)
+    with pytest.raises(NoKit) as e:
+        kit_root()
+    msg = str(e.value)
+    assert msg.startswith("nokit: ") and f"PDK={given} " in msg and REMEDY in msg, msg
+
+
+@pytest.mark.parametrize("given", [None, "", KIT_NAME])
+def test_unset_or_our_pdk_is_the_kit(kit, given):
+    """In a fresh process, so that nothing this run set (conftest.py) stands in for it."""
+    p = subprocess.run([sys.executable, "-c", "from onslew.kit import kit_root; print(kit_root())"],
+                       cwd=ROOT, env=_env({"PDK": given}), capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert p.stdout.strip() == str(kit), p.stdout + p.stderr
+
+
+def test_pytest_with_another_pdk_fails_and_says_nokit(tmp_path):
+    p = _pytest_with({"PDK": WRONG}, tmp_path)
+    out = p.stdout + p.stderr
+    assert p.returncode != 0, out
+    assert _says_wrong_kit(out), out
+    assert " passed" not in out.splitlines()[-1], out
+
+
+def _not_a_gds(tmp_path):
+    """Any file: the kit check comes before the input's (which would say 'not a GDSII stream')."""
+    f = tmp_path / "not_a_layout.gds"
+    f.write_text("plain text\n")
+    return f
+
+
+def test_check_with_another_pdk_exits_3_before_any_step(tmp_path):
+    cell = names()[0]
+    p = subprocess.run([sys.executable, "-m", "onslew.check", cell, str(_not_a_gds(tmp_path))],
+                       cwd=ROOT, env=_env({"PDK": WRONG}), capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    assert p.returncode == 3, out
+    assert _says_wrong_kit(p.stderr), out
+    assert "PASS" not in p.stdout and "not a GDSII stream" not in out, out
+
+
+def _make_check(cell, gds, *args, env_change=None):
+    make = shutil.which("make")
+    assert make, "make is not on PATH"
+    env = _env({"MAKEFLAGS": None, "MAKELEVEL": None, "MFLAGS": None, **(env_change or {})})
+    return subprocess.run([make, "--no-print-directory", "check", f"CELL={cell}", f"GDS={gds}", *args],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def test_make_check_with_pdk_on_the_command_line_fails_and_says_nokit(tmp_path):
+    p = _make_check(names()[0], _not_a_gds(tmp_path), f"PDK={WRONG}")
+    out = p.stdout + p.stderr
+    assert p.returncode != 0, out
+    assert _says_wrong_kit(out), out
+    assert "PASS" not in p.stdout and "not a GDSII stream" not in out, out
+
+
+def test_make_check_ignores_the_shells_pdk(tmp_path):
+    """The shell's PDK=nokit does not reach the checker: it gets past the kit check and stops at
+    the input (exit 2, not a GDS), which it could not with PDK=nokit."""
+    p = _make_check(names()[0], _not_a_gds(tmp_path), env_change={"PDK": WRONG})
+    out = p.stdout + p.stderr
+    assert p.returncode != 0 and "not a GDSII stream" in out, out
+    assert "nokit:" not in out and REMEDY not in out, out

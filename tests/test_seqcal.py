@@ -5,8 +5,7 @@
     gates.committed_liberty_vs_regenerated); a committed copy with one figure moved 1 % past
     that tolerance, either way, is caught;
 (b) lib/REPORT.md holds the section as onslew.seqcal renders it from the committed file;
-(c) UNMET.md lists exactly the calibration targets the committed file misses, with the
-    measured value; a dropped row, a stale value and a row for a met target are caught.
+(UNMET.md against seqcal.verdicts: tests/test_unmet.py.)
 """
 import copy
 
@@ -66,17 +65,3 @@ def test_report_holds_the_section():
     assert "\n".join(seqcal.render(bad)) not in text
 
 
-def test_unmet_lists_exactly_the_missed_targets():
-    text = (ROOT / "UNMET.md").read_text()
-    doc = seqcal.read()
-    assert seqcal.unmet_problems(text, doc) == []
-    vs = seqcal.verdicts(doc)
-    for fig, target, got, met in vs:
-        val = f"{100 * got:.1f} %" if "clk->out" in fig else f"{1000 * got:.1f} ps"
-        if met:
-            extra = f"| {fig} | planted | {val} | x | today |\n"
-            assert seqcal.unmet_problems(text + extra, doc)
-        else:
-            row = next(l for l in text.splitlines() if l.startswith("|") and fig in l)
-            assert seqcal.unmet_problems(text.replace(row + "\n", ""), doc)
-            assert seqcal.unmet_problems(text.replace(row, row.replace(val, "0.0 x")), doc)

@@ -1,17 +1,16 @@
 """Our sequential cells beside the kit's flip-flop (onslew.seqcmp): the committed
 lib/sequential.yaml is what the bench gives now, the checks on it catch an altered figure just
-past the tolerance either way, REPORT.md renders it, and UNMET.md lists exactly the targets of
-SPEC.yaml that are missed."""
+past the tolerance either way, and REPORT.md renders it. (UNMET.md against the verdicts:
+tests/test_unmet.py.)"""
 import copy
 
 import pytest
-import yaml
 
 from onslew import ROOT, seqcmp
 from onslew.cells import of_kind
+from onslew.spec import gate
 
-SPEC = yaml.safe_load((ROOT.parent / "shared" / "spec" / "SPEC.yaml").read_text())
-GATE = SPEC["gates"]["committed_liberty_vs_regenerated"]
+GATE = gate("committed_liberty_vs_regenerated")
 CELLS = seqcmp.cells()
 
 
@@ -58,24 +57,3 @@ def test_report_holds_the_comparison():
         assert line in text.splitlines(), f"lib/REPORT.md lacks: {line}"
 
 
-def test_unmet_lists_exactly_the_missed_targets():
-    docs = seqcmp.read()
-    assert seqcmp.unmet_problems(docs, seqcmp.UNMET.read_text()) == []
-
-
-def test_unmet_check_bites():
-    docs = seqcmp.read()
-    text = seqcmp.UNMET.read_text()
-    missed = [(c, k) for c, d in docs.items() for k, v in enumerate(seqcmp.verdicts(d)) if not v[3]]
-    met = [(c, k) for c, d in docs.items() for k, v in enumerate(seqcmp.verdicts(d)) if v[3]]
-    assert missed and met, "the planted cases need a missed and a met target"
-    c, k = missed[0]
-    key = seqcmp.FIGURE_KEY[k]
-    dropped = "\n".join(l for l in text.splitlines() if not (f"`{c}`" in l and key in l))
-    assert any("has no row" in p for p in seqcmp.unmet_problems(docs, dropped))
-    got = seqcmp.verdicts(docs[c])[k][2]
-    stale = text.replace(f"{got}", f"{got}9", 1)
-    assert any("does not give" in p for p in seqcmp.unmet_problems(docs, stale))
-    c, k = met[0]
-    extra = text + f"\n| `{c}` {seqcmp.FIGURE_KEY[k]} | x | y | z | w |\n"
-    assert any("still lists it" in p for p in seqcmp.unmet_problems(docs, extra))

@@ -33,8 +33,18 @@ make test     # the tests (CI runs this through .ci/run)
 
 `make` prints one verdict line per step and exits non-zero if any step fails. Both commands
 install `requirements.txt` first (gdstk, PyYAML, pytest, pytest-xdist, klayout, matplotlib for
-the delay cells' picture). A run against a
-kit it does not know fails with `nokit` and says what is missing.
+the delay cells' picture). The project runs on `ihp-sg13g2` alone: with `PDK` unset or
+`PDK=ihp-sg13g2` it finds the kit at `$PDK_ROOT/ihp-sg13g2`; any other `PDK` (e.g.
+`make check PDK=nokit ...` or `PDK=nokit python3 -m onslew.check ...`) is an error before any
+step that says `nokit`, the name given and the remedy, as is a kit that is missing or lacks a
+file the steps need. `make` sets `PDK=ihp-sg13g2` itself, so a shell's own `PDK` does not
+break it; a plain `pytest` or `python3 -m onslew...` from a shell with another `PDK` stops.
+
+**The spec.** The corners, Liberty limits, gates and targets (`spec/SPEC.yaml`) and the list of
+every deliverable of the brief (`spec/BRIEF.yaml`) are the project's own copies of
+`../shared/spec/`, copied by `make spec` and never edited by hand; a test fails while a copy
+differs from `../shared/spec/` where that folder exists, and a clone without `../shared` beside
+it runs on the copies alone (`ONSLEW_SPEC`, `ONSLEW_BRIEF` name other files).
 
 Check any layout of a library cell (the seed of every lab checker):
 
@@ -53,7 +63,16 @@ cell it also prints clock to output of the layout at each corner (`CLK2Q`, the b
 DC test (`onslew/tiesim.py`: each output within `dc.tolerance_pct` % of VDD of its rail while
 sourcing or sinking `dc.current_ua`, against the Verilog model's constants).
 
-**Figures not yet met** are kept in one list, [`UNMET.md`](UNMET.md); CI prints it on every run.
+**What is not met or not built yet** is kept in one list, [`UNMET.md`](UNMET.md): the figures
+short of their targets, and every item of `spec/BRIEF.yaml` (cells, labs, planted faults,
+pieces) that the project does not hold yet. `onslew/unmet.py` owns it: it gathers every verdict
+from the committed files and decides from the project what is built (a cell: a library folder
+`cells/<id>/`; a lab: `labs/<id>/` with `HANDOUT.md`, a `lab.yaml` naming its starter,
+reference and a pytest grader that CI collects; a fault: a running planted fault, a
+`cell.yaml` damage entry or a built lab's fault, that says `brief: <id>`; a piece: by the rule
+for its id). `python3 -m onslew.unmet` says what UNMET.md gets wrong, `--write` rewrites its
+"Not built yet" table, `--print` is what CI prints: both tables and
+`=== N unmet figures, M items not built`.
 
 ## What is here
 
@@ -67,7 +86,9 @@ sourcing or sinking `dc.current_ua`, against the Verilog model's constants).
 | `onslew/` | the pipeline: the library (`cells.py`), build, DRC, LVS, extraction, simulation, characterisation, views, block, checks; it names no cell |
 | `lib/` | committed views: LEF, Liberty (`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m40C`), Verilog, `REPORT.md`, the figures it renders (`calibration.yaml`, `seqcal.yaml`, `sequential.yaml`) and the benches' input waveform (`driver_waveform.yaml`) |
 | `tech/bench_driver.cdl` | the hand-written driver stage whose output waveform drives every characterisation input (`onslew/wave.py`) |
-| `onslew/spec.py` | reads `../shared/spec/SPEC.yaml` (corners, Liberty limits, gates, targets; `ONSLEW_SPEC` names another copy) |
+| `spec/` | `SPEC.yaml` and `BRIEF.yaml`, copies of `../shared/spec/` (`make spec`) |
+| `onslew/spec.py` | reads `spec/SPEC.yaml` (corners, Liberty limits, gates, targets) and `spec/BRIEF.yaml` (the brief's items); `ONSLEW_SPEC` / `ONSLEW_BRIEF` name other copies |
+| `onslew/unmet.py` | the one owner of `UNMET.md`: every figure's verdict and every unbuilt item of the brief |
 | `flow/` | the routed test block (plain OpenROAD Tcl) |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` files from elsewhere |
 | `build/` | every output (GDS, run folders, logs); never committed |
@@ -119,7 +140,7 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
    each SDFF extracted between taps and `sg13g2_dfrbp_1` extracted alone by the same Magic
    flow, clock to output on the same bench (`onslew/clkq.py`: the kit's first delay-table
    transition, 10 fF) at every corner, area, transistor count, against the targets of
-   `../shared/spec/SPEC.yaml` (`sdff_targets`), into `lib/sequential.yaml` and `lib/REPORT.md`.
+   `spec/SPEC.yaml` (`sdff_targets`), into `lib/sequential.yaml` and `lib/REPORT.md`.
 6. The block (`onslew/block.py`, `flow/block.tcl`): 300 of the chain cell (the combinational
    cell whose Liberty function is `!A`, the smallest if several) in a chain with the tap cell
    (`tapcell -distance 18`) and the fillers (the Tcl script gets their names from Python),
@@ -206,9 +227,13 @@ fails if it finds one (and shows on a planted file that the scan does fail).
   file only read). Then every fault its `cell.yaml` plants (`damage:`, functions of
   `onslew/damage.py`: a Metal1 spacing cut, the poly contact under a pin removed, two labels
   swapped, a marked contact removed, a marked wire cut, a gap in a rail, a device given
-  another's W/L in a CDL copy) fails each step of its `caught_by`: DRC markers, no LVS match,
-  the kind's simulation failing at typ (on the damaged extraction, or on the damaged CDL), the
-  checker exiting 1 with that step FAIL, the LEF writer refusing the cell. The row cells'
+  another's W/L in a CDL copy, a LEF pin moved one site off its shape in a copy of
+  `lib/onslew.lef`, a delay table halved in a copy of the typ Liberty) fails each step of its
+  `caught_by`: DRC markers, no LVS match, the kind's simulation failing at typ (on the damaged
+  extraction, or on the damaged CDL), the checker exiting 1 with that step FAIL, the LEF writer
+  refusing the cell, the independent LEF-against-GDS check (`tests/lefcheck.py`) naming the
+  pin, the independent arc bench (`tests/arcbench.py`) off the damaged table. An entry that
+  stands for a fault of the brief says so (`brief: ci_spacing_cut` ...). The row cells'
   faults: `ons_buf_8` with either stage's poly contact removed (LVS, simulation), `ons_tie`
   with HI and LO swapped (LVS, the DC test), `ons_fill_2` with a VDD rail gap one
   grid step under M1.b (DRC, the checker) and a VSS rail gap of exactly M1.b, DRC-clean (the
@@ -226,8 +251,8 @@ fails if it finds one (and shows on a planted file that the scan does fail).
   re-simulated by the independent arc bench (`tests/arcbench.py`) at a table corner, the centre
   and an off-grid point, matches the committed Liberty within 5 % or 2 ps; copies with one entry
   1.01 x the tolerance off either way, with rise and fall swapped or a delay doubled or halved
-  fail. REPORT.md's delay-cell tables hold the Liberty figures; UNMET.md lists exactly the
-  delay-per-um^2 goals missed (the gate checked at 0.99 and 1.01 x the kit's best);
+  fail. REPORT.md's delay-cell tables hold the Liberty figures; the delay-per-um^2 goal's
+  gate is checked at 0.99 and 1.01 x the kit's best;
   `lib/delay_cells.png` is what `onslew.dlyreport` draws now, from the Liberty's curves.
 - `tests/test_balance.py`: the clock-tree buffer's rise and fall (delay and transition) at the
   typ table centre within its `balance`, with cases 1 % past the gate on each side.
@@ -247,8 +272,7 @@ fails if it finds one (and shows on a planted file that the scan does fail).
   swapped edges and 1 % past its limit.
 - `tests/test_seqcmp.py`: `lib/sequential.yaml` is what the bench gives now (tolerance of
   SPEC.yaml `gates.committed_liberty_vs_regenerated`, an altered figure 1 % past it either way
-  caught), `lib/REPORT.md` holds it, and `UNMET.md` lists exactly the missed `sdff_targets`
-  with the measured value (a dropped row, a stale value and a row for a met target each fail).
+  caught), and `lib/REPORT.md` holds it.
 - `tests/test_drc.py`: the abutment array is DRC clean and holds what its docstring says; a
   cell left out, a row not mirrored, or a long tapless run is caught.
 - `tests/test_views_liberty.py`: every Liberty file regenerated and compared with the committed
@@ -270,14 +294,22 @@ fails if it finds one (and shows on a planted file that the scan does fail).
   registers with an inverter between them it reports the tabulated setup and hold (damaged
   copies: x2, setup/hold swapped, rise/fall swapped); the corner table, Liberty thresholds and
   limits, and the SDC, derate, limits and RC rules OpenSTA really used equal SPEC.yaml.
-- `tests/test_seqreport.py`: the energy per cycle that `lib/REPORT.md` derives from our Liberty
-  for each SDFF, against a transient of the extracted register at 500 MHz written in the test
-  (within 5 %, or a row of UNMET.md with the measured deviation).
+- `tests/test_seqreport.py`: `lib/energy.yaml` (`make energy`: a transient of each extracted
+  SDFF at 500 MHz, `onslew/energy.py`, no code shared with the Liberty's figures) is what the
+  bench gives now; the energy per cycle that `lib/REPORT.md` derives from our Liberty is held
+  against it (within 5 %, or a row of UNMET.md), with planted copies off by 2, by 1/2, 1.01 x
+  the tolerance either way, and toggling and held swapped.
 - `tests/test_wave.py`, `tests/test_calibration.py`, `tests/test_seqcal.py`: the input
-  waveform is what the driver gives and has the stated crossings; the calibrations reproduce
-  and `UNMET.md` lists exactly the missed calibration targets.
+  waveform is what the driver gives and has the stated crossings; the calibrations reproduce.
+- `tests/test_unmet.py`: `UNMET.md` against `onslew/unmet.py`: exactly the missed figures with
+  their measured values and exactly the unbuilt items of the brief; a dropped row, a stale
+  value, a row for a met figure or a built item, a row for nothing, and planted fakes (an empty
+  `labs/<id>/`, a grader CI does not collect, a `brief:` tag on no running fault) each fail.
+- `tests/test_specfiles.py`: `spec/` equals `../shared/spec/` where it exists; the brief reader
+  refuses planted bad copies. `tests/test_nokit.py`: a wrong `PDK`, a missing or incomplete kit
+  fail saying `nokit`, through pytest, `onslew.check` and `make check`.
 - Also: a LEF pin moved off its shape, a Liberty delay halved, a kit cell renamed and flipped
   (XOR), the routed block's swapped ports, miswired netlist, cut Via1 and sparse taps, a damaged
   model or netlist in the combinational simulation, bad inputs to the checker.
 
-CI (`.ci/run`) prints `UNMET.md` and the time of each stage.
+CI (`.ci/run`) prints both tables of `UNMET.md` with their counts and the time of each stage.

@@ -1,8 +1,18 @@
-# Figures not yet met
+# Not met yet
 
-The one list of targets the library does not meet yet. CI prints it on every run; nothing
-else in the project may be skipped or marked as expected to fail. No release is cut while a
-row stands here. Add a row when a figure is found short; delete it in the change that meets it.
+The one list of what the project does not meet or hold yet: every figure short of its target,
+and every item of the brief (`spec/BRIEF.yaml`) not built. CI prints both tables and both counts
+on every run; nothing else in the project may be skipped or marked as expected to fail. No
+release is cut while a row stands here, and the list is empty only when every item of the brief
+is built and every figure met. `onslew/unmet.py` owns it: it gathers every verdict from the
+committed files and decides from the project what is built; `tests/test_unmet.py` fails while
+this file says otherwise (`python3 -m onslew.unmet` says what is wrong).
+
+## Figures not yet met
+
+Worded by hand: add a row when a figure is found short (its first column holds the figure as the
+check names it, its third the measured value as the check words it); delete it in the change that
+meets it.
 
 | figure | target | measured | where it is checked | since |
 |---|---|---|---|---|
@@ -13,7 +23,35 @@ row stands here. Add a row when a figure is found short; delete it in the change
 | sg13g2_dfrbp_1 kit_ext: setup and hold tables (same bench and netlist) | within 10 ps | 183.9 ps (setup, D rising at 2.5074 ns; setup reads 25-184 ps above the kit everywhere, hold 0-78 ps below) | `lib/seqcal.yaml`, `lib/REPORT.md`, `tests/test_seqcal.py` | 2026-12-16 |
 | sg13g2_dfrbp_1 kit_sch: clk->out tables (same bench on the kit's schematic netlist) | within 3 % over the table | 8.6 % (rise_transition; cell_rise -2.7 to -3.1 %, cell_fall -3.7 to -5.0 %: the schematic is faster than the kit's tables, the extraction slower; the kit's flip-flop tables carry some wiring the schematic lacks) | `lib/seqcal.yaml`, `lib/REPORT.md`, `tests/test_seqcal.py` | 2026-12-16 |
 | sg13g2_dfrbp_1 kit_sch: setup and hold tables (same bench on the schematic) | within 10 ps | 46.0 ps (hold, D falling at 2.5074 ns, CLK 0.0186 ns; within 17 ps wherever the D transition is 1.263 ns or less, except hold at the fastest clock) | `lib/seqcal.yaml`, `lib/REPORT.md`, `tests/test_seqcal.py` | 2026-12-16 |
-| `ons_sdff_1` clk->Q_N against `sg13g2_dfrbp_1` clk->Q, both Magic R+C extracted, typ, 10 fF, worse edge (`sdff_targets.clk_to_out_ratio_max`) | at most 0.65 | 0.876 (Q_N fall 0.196 ns against Q fall 0.224 ns; Q_N rise 0.584); the schematic alone gave 0.63 on that edge | `lib/sequential.yaml`, `lib/REPORT.md` (`python3 -m onslew.seqcmp`), `tests/test_seqcmp.py` | 2026-12-16 |
-| `ons_sdff_u_1` clk->Q_N against `sg13g2_dfrbp_1` clk->Q, same bench (`sdff_targets.clk_to_out_ratio_max`) | at most 0.65 | 0.794 (Q_N fall 0.178 ns against 0.224 ns; rise 0.602) | `lib/sequential.yaml`, `lib/REPORT.md`, `tests/test_seqcmp.py` | 2026-12-16 |
-| ons_sdff_1 energy per cycle from the Liberty (D held) against a transient (lib/REPORT.md's figure, `onslew/seqreport.py`, typ, 500 MHz, 0.15 ns edges, 6 fF) | within 5 % (SPEC.yaml gates.arc_resim_vs_table) | 5.1 % (65.7 fJ from the Liberty against 69.3 fJ simulated; D toggling 4.7 %, ons_sdff_u_1 5.0 % and 4.5 %). The clock driver's charge over the full swing is 13-16 fF x VDD; the Liberty's CLK capacitance, the charge to the 50 % point, is 12.0 fF, and C_CLK V^2 is what a power tool counts | `tests/test_seqreport.py` | 2026-12-16 |
+| `ons_sdff_1` clk->Q_N / kit clk->Q, typ_1p20V_25C, worse edge (against `sg13g2_dfrbp_1` clk->Q, both Magic R+C extracted, 10 fF; `sdff_targets.clk_to_out_ratio_max`) | at most 0.65 | 0.876 (Q_N fall 0.196 ns against Q fall 0.224 ns; Q_N rise 0.584); the schematic alone gave 0.63 on that edge | `lib/sequential.yaml`, `lib/REPORT.md` (`python3 -m onslew.seqcmp`), `tests/test_seqcmp.py` | 2026-12-16 |
+| `ons_sdff_u_1` clk->Q_N / kit clk->Q, typ_1p20V_25C, worse edge (against `sg13g2_dfrbp_1` clk->Q, same bench; `sdff_targets.clk_to_out_ratio_max`) | at most 0.65 | 0.794 (Q_N fall 0.178 ns against 0.224 ns; rise 0.602) | `lib/sequential.yaml`, `lib/REPORT.md`, `tests/test_seqcmp.py` | 2026-12-16 |
+| ons_sdff_1 energy per cycle from the Liberty (D held) against a transient (lib/REPORT.md's figure, `onslew/seqreport.py`, typ, 500 MHz, 0.15 ns edges, 6 fF) | within 5 % (SPEC.yaml gates.arc_resim_vs_table) | 5.1 % (65.7 fJ from the Liberty against 69.3 fJ simulated; D toggling 4.7 %, ons_sdff_u_1 5.0 % and 4.5 %). The clock driver's charge over the full swing is 13-16 fF x VDD; the Liberty's CLK capacitance, the charge to the 50 % point, is 12.0 fF, and C_CLK V^2 is what a power tool counts | `lib/energy.yaml` (`make energy`, `onslew/energy.py`; `tests/test_seqreport.py` re-simulates it) | 2026-12-16 |
 | ons_dly2_1 delay per um2 at typ (table centre) against the kit's best (sg13g2_dlygate4sd3_1) | at least the kit's best delay per um2 (issue 8) | 0.03976 ns/um2 against 0.04084 (2.6 % short: 0.769 ns in 8 sites; four inverters need 7 sites at minimum length and a 7-site cell reached 0.53-0.67 ns in schematic sweeps; ons_dly4_1 and ons_dly4_2 meet it at 0.0627 and 0.05565) | `lib/REPORT.md` ("Delay cells beside the kit's", `onslew/dlyreport.py`), `tests/test_delaycells.py` | 2026-12-17 |
+
+## Not built yet
+
+Written by `python3 -m onslew.unmet --write` from `spec/BRIEF.yaml` and what the project holds
+(what "built" means for each kind: `onslew/unmet.py`); never edited by hand.
+
+| id | kind | release | use case | what |
+|---|---|---|---|---|
+| sdff | lab | 1 | 1 | student builds the SDFF; graded on DRC, LVS, D-to-Q at typ and slow, measured setup and hold |
+| delay | lab | 1 | 3 | student draws the delay cells; extracted delay at both corners matches the project's Liberty |
+| template | lab | 1 | 6 | student draws the row cells; an abutment array passes DRC and a small block using every cell routes |
+| sdff_shutoff_contact | fault | 1 | 1 | SDFF lab: the shutoff node has lost its only contact; the grader fails it |
+| sdff_clk_d_swap | fault | 1 | 1 | SDFF lab: CLK and D swapped; the grader fails it |
+| block | piece | 1 | 6 | a routed block that uses every cell; its merged GDS passes kit DRC and LVS |
+| handouts_release_1 | piece | 1 |  | lab handouts of release 1 |
+| ons_holdbuf_1 | cell | 2 | 4 | hold-fix buffer sized against the measured SDFF hold time |
+| ons_holdbuf_2 | cell | 2 | 4 | hold-fix buffer, larger |
+| ons_pdly2b_1 | cell | 2 | 5 | 2-bit tap-select programmable delay, asymmetric selects |
+| ons_sdffo22_1 | cell | 2 |  | SDFF with an embedded OR-AND function in its precharged stage (Q_N = !((A+B)(C+D)) at the edge) |
+| ons_sdffmux2_1 | cell | 2 |  | SDFF with an embedded 2:1 mux in its precharged stage |
+| window | lab | 2 | 2 | student sweeps the pulse-generator delay down; the script reports where conditional and unconditional shutoff stop latching, from extracted netlists |
+| holdfix | lab | 2 | 4 | OpenSTA reports the planted hold violation; inserting the hold-fix cell clears it |
+| pdly | lab | 2 | 5 | student builds the programmable delay; all four codes monotonic after extraction |
+| shuttle | lab | 2 |  | an SDFF-and-delay-line test tile inside sg13g2_io pads and a seal ring, ready for an open shuttle |
+| window_no_failure | fault | 2 | 2 | window lab: a sweep that never reaches failure is rejected |
+| pdly_selects_swapped | fault | 2 | 5 | programmable-delay lab: a submission with swapped selects fails |
+| holdfix_not_inserted | fault | 2 | 4 | hold-fix lab: the block without the inserted cell still reports the violation; the grader fails it |
+| handouts_release_2 | piece | 2 |  | lab handouts of release 2 |

@@ -70,7 +70,26 @@ combinational cell with `calibrate: true` is the pair the bench is calibrated on
 REPORT.md's "Row cells beside the kit's" (typ and slow).
 
 **damage**: the faults planted in copies of this cell and the steps that must catch each one
-(`drc`, `lvs`, `sim`, `check`, and `lef`: onslew.lef refuses to write the damaged cell's
-MACRO). Each `what` is a function of `onslew.damage`; the other keys are
-its arguments. Layout faults that need a place in the cell (`remove_contact`, `cut_net`) name a
+(`caught_by`; tests/test_cells.py, test_damage_is_caught, runs each). Each `what` is a function
+of `onslew.damage`; the other keys are its arguments, but `brief`. What a fault damages decides
+the steps that can catch it:
+
+| target | faults | steps |
+|---|---|---|
+| the cell's layout (a copy of its GDS) | `m1_spacing_cut`, `remove_poly_contact`, `swap_labels`, `remove_contact`, `cut_net`, `rail_gap`, `gate_at_min_length`, `bridge` | `drc`, `lvs`, `sim`, `check` (the checker), `lef` (onslew.lef refuses to write the damaged cell's MACRO), `delay` (the arc bench at the table centre against the committed Liberty) |
+| its hand CDL (a copy) | `cdl_like` | `lvs`, `sim` |
+| lib/onslew.lef (a copy) | `lef_pin_moved` (`pin`: its first RECT one site width to the right) | `pins`: the independent LEF-vs-GDS check (tests/lefcheck.py) |
+| the committed Liberty of the first corner (a copy) | `liberty_delay_halved` (`table`, e.g. `cell_fall`: every entry of the cell's first such group halved) | `arc`: the independent arc bench (tests/arcbench.py) on the cell's extraction at its off-grid point |
+
+Layout faults that need a place in the cell (`remove_contact`, `cut_net`) name a
 mark the cell's `layout.py` records with `CellBuilder.mark(name, layer, box)`.
+
+Optional `brief: <id>` on an entry: the fault of spec/BRIEF.yaml (an item of kind `fault`) that
+the entry builds; an id that is not a fault of the brief is an error. It is no argument of the
+fault; `onslew.cells.damage(cell)` keeps it as the entry's `brief` (None when absent).
+
+```yaml
+damage:
+  - {what: m1_spacing_cut, pin: A, caught_by: [drc, check], brief: ci_spacing_cut}
+  - {what: lef_pin_moved, pin: A, caught_by: [pins]}
+```

@@ -591,7 +591,7 @@ Both extracted by the same Magic R+C flow (ons_sdff_1 between two tap cells, sg1
 | area (um2) | 50.8032 | 52.6176 |
 | transistors | 23 | 34 |
 
-Targets (`../shared/spec/SPEC.yaml`, `sdff_targets`):
+Targets (`spec/SPEC.yaml`, `sdff_targets`):
 
 - clk->Q_N / kit clk->Q, typ_1p20V_25C, worse edge: at most 0.65, measured 0.876: **not met** (a row in UNMET.md)
 - area um2: at most 52.6176, measured 50.8032: met
@@ -614,7 +614,7 @@ Both extracted by the same Magic R+C flow (ons_sdff_u_1 between two tap cells, s
 | area (um2) | 48.384 | 52.6176 |
 | transistors | 21 | 34 |
 
-Targets (`../shared/spec/SPEC.yaml`, `sdff_targets`):
+Targets (`spec/SPEC.yaml`, `sdff_targets`):
 
 - clk->Q_N / kit clk->Q, typ_1p20V_25C, worse edge: at most 0.65, measured 0.794: **not met** (a row in UNMET.md)
 - area um2: at most 52.6176, measured 48.384: met
