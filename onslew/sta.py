@@ -87,6 +87,8 @@ def run_sta(tcl, d, script="run.tcl", log="sta.log"):
     import subprocess
     d = Path(d)
     (d / script).write_text(tcl)
+    from .runs import tally
+    tally("sta")
     p = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", script], cwd=d, env=env(),
                        capture_output=True, text=True)
     text = p.stdout + p.stderr

@@ -121,17 +121,52 @@ def pytest_collection_modifyitems(config, items):
     items.sort(key=rank)   # stable: order within a file is kept
 
 
-_stage_time = {}
+# Time per test file: wall (summed test durations) and CPU (user + sys of the worker and of the
+# children it waited for: ngspice, KLayout, Magic, ..., between one report and the next, so a
+# session fixture's work counts where it was first asked for). Workers attach the CPU to each
+# report; the controller sums them. Costs nothing measurable.
+import json  # noqa: E402
+import resource  # noqa: E402
+
+_stage_time, _stage_cpu, _test_cpu = {}, {}, {}
+_last_cpu = [None]
+
+
+def _cpu_now():
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+def pytest_sessionstart(session):
+    _last_cpu[0] = _cpu_now()
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    outcome = yield
+    rep = outcome.get_result()
+    now = _cpu_now()
+    rep.user_properties.append(("cpu_s", now - (_last_cpu[0] if _last_cpu[0] is not None else now)))
+    _last_cpu[0] = now
 
 
 def pytest_runtest_logreport(report):
     stage = report.nodeid.split("::")[0]
     _stage_time[stage] = _stage_time.get(stage, 0.0) + report.duration
+    cpu = sum(v for k, v in report.user_properties if k == "cpu_s")
+    _stage_cpu[stage] = _stage_cpu.get(stage, 0.0) + cpu
+    _test_cpu[report.nodeid] = _test_cpu.get(report.nodeid, 0.0) + cpu
 
 
 def pytest_terminal_summary(terminalreporter):
     if not _stage_time:
         return
-    terminalreporter.write_sep("=", "time per stage (test file, summed over its tests)")
-    for stage, t in sorted(_stage_time.items(), key=lambda kv: -kv[1]):
-        terminalreporter.write_line(f"{t:8.1f} s  {stage}")
+    terminalreporter.write_sep("=", "time per stage (test file, summed over its tests): wall, CPU")
+    for stage, t in sorted(_stage_time.items(), key=lambda kv: -_stage_cpu.get(kv[0], 0.0)):
+        terminalreporter.write_line(f"{t:8.1f} s wall {_stage_cpu.get(stage, 0.0):8.1f} s CPU  {stage}")
+    terminalreporter.write_line(f"{sum(_stage_time.values()):8.1f} s wall "
+                                f"{sum(_stage_cpu.values()):8.1f} s CPU  (all tests)")
+    out = Path(os.environ["ONSLEW_BUILD"]).parent / "cpu_per_test.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(dict(sorted(_test_cpu.items(), key=lambda kv: -kv[1])), indent=0))
+    terminalreporter.write_line(f"CPU per test: {out}")
