@@ -15,7 +15,7 @@ Input waveform: onslew.wave's driver waveform (lib/driver_waveform.yaml), time-s
 its lower-to-upper threshold time is the table transition times the derate; the same for every
 point, every corner (its own shape per corner and edge) and every register bench.
 
-Bench (one ngspice run and one run folder per (corner, cell, slew, load) point): the cell's
+Bench (one deck and one run folder per (corner, cell, slew, load) point): the cell's
 extracted netlist ('<cell>_taps': tap | cell | tap, the taps' bulk ties included) with VSS on
 ground (a 0 V source on VSS made ngspice stop with 'Timestep too small' at an input
 corner), VDD from an ideal source, the input from the waveform source and a capacitor load on
@@ -44,8 +44,11 @@ Combinational and sequential cells (onslew.seqchar: registers) are characterised
 their outputs' constant functions and the leakage of the unloaded operating point
 (onslew.tiesim.operating_point), no arcs; physical cells (no signal pins) get area, pg_pins and
 leakage 0 (they hold no devices in their CDL).
-Every point of every cell and corner is one work item of one process pool (run_items, nproc
-processes, progress on stderr); the registers' long bisections are queued first.
+Every row of a table (one input transition, every load), every register item (a bisection
+family, a point) is one work item of one process pool (run_items, nproc processes, progress on
+stderr); the registers' long bisections are queued first. A work item's simulations run in one
+ngspice session (onslew.spice.session: the circuit parsed once, altered between runs; the same
+numbers as one `ngspice -b` per deck).
 
 CLI: python3 -m onslew.charlib [--corner C ...] [--out DIR] [--jobs N]   (default nproc)
 """
@@ -321,6 +324,15 @@ def _run_point(job):
     return (i, j), r
 
 
+def _run_row(job):
+    """job: (cell, netlist, corner, i, slew, conv): every point of the row of input transition
+    index_1[i] (one per load of index_2), in the order of the loads; [((i, j), result)]. In
+    one work item, the points run in one ngspice session (the load and the input altered)."""
+    cell, netlist, corner, i, slew, conv = job
+    return [_run_point((cell, netlist, corner, i, j, slew, ld, conv))
+            for j, ld in enumerate(conv["index_2"])]
+
+
 def _run_leak(job):
     from .runs import run_dir
     cell, netlist, corner = job[:3]
@@ -365,11 +377,14 @@ def workers():
 
 
 def _call(item):
-    """Run one work item (fn, args) in a worker; returns (result, simulations it ran)."""
+    """Run one work item (fn, args) in a worker, its simulations in one ngspice session
+    (onslew.spice.session: one process, the circuit altered between runs); returns (result,
+    simulations it ran)."""
     from . import spice
     fn, args = item
     n0 = spice.RUNS
-    return fn(*args), spice.RUNS - n0
+    with spice.session():
+        return fn(*args), spice.RUNS - n0
 
 
 def run_items(items, jobs=None, label="charlib"):
@@ -415,9 +430,8 @@ def characterise(corners=tuple(CORNERS), cells=None, jobs=None):
             if kind_of(cell) == "combinational":
                 items.append(((corner, cell, "leak"), _run_leak, ((cell, str(nl), corner),)))
                 for i, s_ in enumerate(conv["index_1"]):
-                    for j, ld in enumerate(conv["index_2"]):
-                        items.append(((corner, cell, "pt", i, j), _run_point,
-                                      ((cell, str(nl), corner, i, j, s_, ld, conv),)))
+                    items.append(((corner, cell, "row", i), _run_row,
+                                  ((cell, str(nl), corner, i, s_, conv),)))
             elif kind_of(cell) == "tie":
                 items.append(((corner, cell, "tieleak"), _run_tie_leak, ((cell, str(nl), corner),)))
             else:
@@ -441,8 +455,8 @@ def characterise(corners=tuple(CORNERS), cells=None, jobs=None):
             d = res[corner][cell]
             if kind_of(cell) == "combinational":
                 d["leakage"] = got[(corner, cell, "leak")]
-                d["points"] = {k[3:]: got[k][1] for k in got
-                               if k[:3] == (corner, cell, "pt")}
+                d["points"] = {ij: r for k in got if k[:3] == (corner, cell, "row")
+                               for ij, r in got[k]}
                 _reduce(d, convs[corner], CORNERS[corner]["vdd"])
             elif kind_of(cell) == "tie":
                 d["leakage"] = got[(corner, cell, "tieleak")]

@@ -27,6 +27,7 @@ import traceback
 from . import BUILD, ROOT
 
 RESULTS = []
+T0 = time.time()
 
 
 def record(name, ok, detail, dt):
@@ -146,6 +147,11 @@ def main():
     except NoKit as e:
         print(f"make: {e}", file=sys.stderr)
         return 3
+    if not os.environ.get("ONSLEW_TALLY"):   # count the tool runs (onslew.runs) for finish()
+        BUILD.mkdir(parents=True, exist_ok=True)
+        tally = BUILD / "make_tally.txt"
+        tally.write_text("")
+        os.environ["ONSLEW_TALLY"] = str(tally)
 
     step("rules = kit")(_rules)()
     lib_ok = step("cell descriptions")(lambda: (True, ", ".join(
@@ -288,10 +294,22 @@ def main():
     return finish()
 
 
+def cpu_seconds():
+    """User + sys of this process and of every child it waited for (pools, tools)."""
+    import resource
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
 def finish():
+    from .runs import tally_counts
     bad = [n for n, ok in RESULTS if not ok]
     print(f"{'PASS' if not bad else 'FAIL'}  make: {len(RESULTS) - len(bad)} of {len(RESULTS)} steps pass"
           + (f"; failed: {', '.join(bad)}" if bad else ""))
+    counts = tally_counts(os.environ.get("ONSLEW_TALLY", ""))
+    cpu = cpu_seconds()
+    print(f"make: {time.time() - T0:.0f} s wall, {cpu:.0f} s CPU ({cpu / 60:.1f} CPU-min) on "
+          f"{workers()} processes; runs: " + (", ".join(f"{k} {v}" for k, v in counts.items()) or "none"))
     return 1 if bad else 0
 
 
