@@ -13,7 +13,7 @@ build/.installed: requirements.txt
 	@mkdir -p build && touch $@
 
 test: install
-	$(PYTHON) -m pytest -n $(JOBS) --dist load
+	$(PYTHON) -m pytest -n $(JOBS) --dist loadgroup
 
 # One checker for any layout of a library cell: make check CELL=<cell> GDS=path/to/any.gds
 check: install

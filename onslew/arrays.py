@@ -108,6 +108,42 @@ def gallery(cells):
     return lib, top.name, rows
 
 
+def file_gallery(entries, top_name="onslew_file_gallery"):
+    """Whole layouts from files in one layout, one per row, rows GALLERY_PITCH_ROWS x H apart
+    (as gallery()): entries [(key, gds path, top cell)]. Every cell of file k is renamed
+    '<cell>__g<k>' so that files holding cells of the same name (each its own damaged copy) do
+    not clash. Returns (library, top, {key: (x0, y0, x1, y1) of its row, um})."""
+    lib = gdstk.Library("onslew", unit=1e-6, precision=1e-9)
+    top = gdstk.Cell(top_name)
+    rows, pitch = {}, GALLERY_PITCH_ROWS * T.H
+    for k, (key, path, cell) in enumerate(entries):
+        src = gdstk.read_gds(str(path))
+        by = {c.name: c for c in src.cells}
+        if cell not in by:
+            raise ValueError(f"{path} holds no cell {cell}")
+        for c in src.cells:
+            c.name = f"{c.name}__g{k}"
+            lib.add(c)
+        y = k * pitch
+        top.add(gdstk.Reference(by[cell], (0, y)))
+        (x0, _), (x1, _) = by[cell].bounding_box()
+        rows[key] = (x0 - pitch / 2, y - pitch / 2, x1 + pitch / 2, y + pitch / 2)
+    lib.add(top)
+    return lib, top.name, rows
+
+
+def in_rows(found, rows):
+    """{key: {rule: markers}} of DRC markers [(rule, box)] by the row box that holds each; a
+    marker in no row or in two is an error."""
+    per = {r: {} for r in rows}
+    for rule, (x0, y0, x1, y1) in found:
+        inside = [r for r, b in rows.items() if b[0] <= x0 and b[1] <= y0 and x1 <= b[2] and y1 <= b[3]]
+        if len(inside) != 1:
+            raise ValueError(f"a {rule} marker at {(x0, y0, x1, y1)} lies in rows {inside}")
+        per[inside[0]][rule] = per[inside[0]].get(rule, 0) + 1
+    return per
+
+
 def lvs_row(cell):
     """The row LVS checks `cell` in, names left to right, None for the cell: between two taps;
     a cell without devices between two of the library's smallest inverter (onslew.cells.

@@ -14,6 +14,13 @@ so that LVS has something to compare (onslew.arrays.lvs_row). Then, step by step
 One verdict line per step on stdout; progress on stderr. Later steps still run after a failed
 one where they can. Exit 0 when every step passes, 1 when one fails, 2 for a bad input (before
 any step), 3 when the kit or a tool is missing. The input file is only read.
+
+    python3 -m onslew.check CELL GDS [CELL GDS ...]
+
+Several submissions (a teacher's batch; CI's): every input validated before any step, the DRC
+of all in one kit DRC run over a gallery of them (the deck's start-up is most of a small run;
+each row's markers are its own), then each one's other steps; each submission's lines follow
+`=== check k/n: CELL GDS`, and the exit status is the worst.
 """
 import argparse
 import re
@@ -269,70 +276,143 @@ def run_name(cell, gds):
 
 def check(cell, gds):
     """Validate, then run every step. Returns the exit status (0, 1 or 2); prints the verdicts."""
-    from .drc import drc
-    from .extract import extract
-    from .lvs import lvs
-    from .sim import simulate
-    from .runs import run_dir
-    from .spice import CORNERS
+    return check_many([(cell, gds)])
 
-    from .kit import kit_root
-    kit_root()                               # NoKit -> 3
+
+def _prepare(cell, gds, name):
     src = validate(cell, gds)                # InputError -> 2, before any step
-    name = run_name(cell, gds)
     inp = Path(gds).resolve()
     for k in (BUILD / "check" / name, BUILD / "check" / f"{name}.old"):
         if k.resolve() in inp.parents:
             raise InputError(f"{gds} lies inside the checker's own run folder {k}; copy it elsewhere")
-    d = run_dir("check", name)
+    d = run_dir_for(name)
     wgds, top = wrap(cell, src, d)
     assert wgds.resolve() != inp
     print(f"check {cell} placed between taps: {wgds}", file=sys.stderr)
-    rep = Report(cell)
+    return d, wgds, top
 
-    rep.start("DRC", "kit DRC, full rule set (about 20 s)")
-    try:
-        counts = drc(wgds, top, name=name)
-        n = sum(counts.values())
-        rep.verdict("DRC", n == 0, f"{n} markers" + (": " + ", ".join(
-            f"{k} {v}" for k, v in sorted(counts.items())) if n else ""))
-    except (RuntimeError, OSError) as e:
-        rep.verdict("DRC", False, f"error: {e}")
 
-    rep.start("LVS", "kit LVS against the hand CDL (about 7 s)")
-    try:
-        cdl = wrapper_cdl(cell, top, d / f"{top}.cdl")
-        ok, ld = lvs(wgds, cdl, top, name=name)
-        rep.verdict("LVS", ok, ("netlists match" if ok else "netlists differ") + f" (see {ld})")
-    except (RuntimeError, OSError) as e:
-        rep.verdict("LVS", False, f"error: {e}")
+def run_dir_for(name):
+    from .runs import run_dir
+    return run_dir("check", name)
 
-    rep.start("EXTRACT", "Magic R+C")
-    spice = None
-    try:
-        spice = extract(wgds, cell, top=top, name=name, row=[n or cell for n in row_for(cell)])
-        rep.verdict("EXTRACT", True, str(spice))
-    except (RuntimeError, OSError) as e:
-        rep.verdict("EXTRACT", False, f"error: {e}")
 
-    for corner in CORNERS:
-        rep.start("FUNC", f"{corner}: ngspice on the extraction vs the Verilog model")
-        if spice is None:
-            rep.verdict("FUNC", False, f"{corner}: not run, no extracted netlist")
-            continue
+def _drc_all(subs):
+    """{k: counts or error text} of the DRC of every prepared submission: one kit DRC run on the
+    file itself for one submission; for several, one run over a gallery of them
+    (onslew.arrays.file_gallery, a row each, far apart), every marker counted in its row."""
+    from .arrays import file_gallery, in_rows
+    from .drc import drc
+    if len(subs) == 1:
+        k, (cell, name, d, wgds, top) = next(iter(subs.items()))
         try:
-            r = simulate(cell, spice, corner, name=f"{name}_{corner}")
-            rep.verdict("FUNC", r.ok, f"{corner}: {r.summary()}")
-        except (RuntimeError, OSError, ValueError) as e:
-            rep.verdict("FUNC", False, f"{corner}: error: {e}")
+            return {k: drc(wgds, top, name=name)}
+        except (RuntimeError, OSError) as e:
+            return {k: f"error: {e}"}
+    d = run_dir_for("gallery")
+    try:
+        lib, gtop, rows = file_gallery([(k, w, t) for k, (_, _, _, w, t) in subs.items()],
+                                       "check_gallery")
+        p = d / f"{gtop}.gds"
+        lib.write_gds(str(p))
+        return in_rows(drc(p, gtop, name="check_gallery", boxes=True), rows)
+    except (RuntimeError, OSError, ValueError) as e:
+        return {k: f"error: {e}" for k in subs}
 
-    if cell_kind(cell) == "sequential":
-        clk2q(rep, cell, spice, name)
 
-    status = 1 if rep.failed else 0
-    print(f"check {cell} {'PASS' if not status else 'FAIL'}" +
-          (f"  failed: {', '.join(rep.failed)}" if status else "  every step"), flush=True)
-    return status
+def check_many(pairs):
+    """Check every (cell, gds) of pairs: all validated first (any bad input: InputError, before
+    any step), the DRC of all in one kit DRC run (_drc_all), then per submission LVS,
+    extraction, simulation (and CLK2Q). With several, each submission's verdict lines follow a
+    line `=== check k/n: CELL GDS`. Returns 0 when every step of every submission passes, else 1."""
+    from .extract import extract
+    from .lvs import lvs
+    from .sim import simulate
+    from .spice import CORNERS
+
+    from .kit import kit_root
+    kit_root()                               # NoKit -> 3
+    names, subs = set(), {}
+    for k, (cell, gds) in enumerate(pairs):
+        validate(cell, gds)
+        name = run_name(cell, gds)
+        while name in names:
+            name += "_"
+        names.add(name)
+        subs[k] = (cell, name)
+    for k, (cell, gds) in enumerate(pairs):
+        subs[k] = subs[k] + _prepare(cell, gds, subs[k][1])
+    if len(subs) > 1:
+        print(f"check: DRC of {len(subs)} submissions in one run (a gallery, a row each)",
+              file=sys.stderr, flush=True)
+    for cell, *_ in subs.values():
+        print(f"check {cell} DRC      running: kit DRC, full rule set (about 20 s) ...",
+              file=sys.stderr, flush=True)
+    t0 = time.time()
+    drcs = _drc_all(subs)
+    t_drc = time.time() - t0
+    worst = 0
+    for k, (cell, name, d, wgds, top) in subs.items():
+        if len(subs) > 1:
+            print(f"=== check {k + 1}/{len(subs)}: {cell} {pairs[k][1]}", flush=True)
+        rep = Report(cell)
+        rep.t0 = time.time() - t_drc
+        counts = drcs[k]
+        if isinstance(counts, str):
+            rep.verdict("DRC", False, counts)
+        else:
+            n = sum(counts.values())
+            rep.verdict("DRC", n == 0, f"{n} markers" + (": " + ", ".join(
+                f"{r} {v}" for r, v in sorted(counts.items())) if n else ""))
+
+        rep.start("LVS", "kit LVS against the hand CDL (about 7 s)")
+        try:
+            cdl = wrapper_cdl(cell, top, d / f"{top}.cdl")
+            ok, ld = lvs(wgds, cdl, top, name=name)
+            rep.verdict("LVS", ok, ("netlists match" if ok else "netlists differ") + f" (see {ld})")
+        except (RuntimeError, OSError) as e:
+            rep.verdict("LVS", False, f"error: {e}")
+
+        rep.start("EXTRACT", "Magic R+C")
+        spice = None
+        try:
+            spice = extract(wgds, cell, top=top, name=name, row=[n or cell for n in row_for(cell)])
+            rep.verdict("EXTRACT", True, str(spice))
+        except (RuntimeError, OSError) as e:
+            rep.verdict("EXTRACT", False, f"error: {e}")
+
+        for corner in CORNERS:
+            rep.start("FUNC", f"{corner}: ngspice on the extraction vs the Verilog model")
+            if spice is None:
+                rep.verdict("FUNC", False, f"{corner}: not run, no extracted netlist")
+                continue
+            try:
+                r = simulate(cell, spice, corner, name=f"{name}_{corner}")
+                rep.verdict("FUNC", r.ok, f"{corner}: {r.summary()}")
+            except (RuntimeError, OSError, ValueError) as e:
+                rep.verdict("FUNC", False, f"{corner}: error: {e}")
+
+        if cell_kind(cell) == "sequential":
+            clk2q(rep, cell, spice, name)
+
+        status = 1 if rep.failed else 0
+        print(f"check {cell} {'PASS' if not status else 'FAIL'}" +
+              (f"  failed: {', '.join(rep.failed)}" if status else "  every step"), flush=True)
+        worst = max(worst, status)
+    return worst
+
+
+def blocks(out):
+    """The stdout of a run over several submissions split into [(cell, gds, text)], one per
+    `=== check k/n: CELL GDS` block."""
+    res = []
+    for line in out.splitlines(keepends=True):
+        m = re.match(r"^=== check \d+/\d+: (\S+) (.*)$", line)
+        if m:
+            res.append([m.group(1), m.group(2).strip(), ""])
+        elif res:
+            res[-1][2] += line
+    return [tuple(x) for x in res]
 
 
 def clk2q(rep, cell, spice, name):
@@ -368,12 +448,18 @@ def clk2q(rep, cell, spice, name):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m onslew.check",
                                  description="DRC, LVS, extraction and functional simulation of one "
-                                             "cell of a GDS file, placed between Onslew tap cells.")
+                                             "cell of a GDS file, placed between Onslew tap cells. "
+                                             "Several CELL GDS pairs: every one checked, their DRC "
+                                             "in one kit DRC run.")
     ap.add_argument("cell", help="library cell name (a folder cells/<cell>/ with a cell.yaml)")
     ap.add_argument("gds", help="GDS file holding a cell of that name (only read)")
+    ap.add_argument("more", nargs="*", metavar="CELL GDS", help="more submissions, in pairs")
     a = ap.parse_args(argv)
+    if len(a.more) % 2:
+        ap.error(f"CELL and GDS come in pairs; {a.more[-1]!r} has no partner")
+    pairs = [(a.cell, a.gds)] + list(zip(a.more[::2], a.more[1::2]))
     try:
-        return check(a.cell, a.gds)
+        return check_many(pairs)
     except (InputError, CellError, FileNotFoundError) as e:   # also: a source of CELL is missing
         print(f"check: error: {e}", file=sys.stderr)
         return 2

@@ -615,6 +615,12 @@ def run_clkq(dut, corner, conv, tag, i, j):
     return _item("clkq", (i, j), r)
 
 
+def run_clkq_row(dut, corner, conv, tag, i):
+    """Every point of the 7x7 at CLK transition index_1[i] (run_clkq for each load): one work
+    item, its runs in one ngspice session (the load and the sources altered)."""
+    return [run_clkq(dut, corner, conv, tag, i, j) for j in range(len(conv["index_2"]))]
+
+
 def _residual(w, a, b, edge, vdd):
     """V the output still moved away from this edge's direction in [a, b] (the end of the
     previous edge, not yet settled at a), up to the rail: min(max(v), VDD) - v(a) before a
@@ -1079,8 +1085,7 @@ def jobs(dut, corner, conv, tag=None, kinds=KINDS):
     if "passive" in kinds:
         out += [(run_passive, base + (k,)) for k in range(len(conv["index_1"]))]
     if "clkq" in kinds:
-        out += [(run_clkq, base + (i, j)) for i in range(len(conv["index_1"]))
-                for j in range(len(conv["index_2"]))]
+        out += [(run_clkq_row, base + (i,)) for i in range(len(conv["index_1"]))]
     if "leak" in kinds:
         out += [(run_leak, base + (v,)) for v in (0, 1)]
     return out
@@ -1327,7 +1332,8 @@ def _select(items, points):
     """Items whose kind and leading arguments match one of points ('kind[:a[:b[:c]]]')."""
     if not points:
         return items
-    names = {run_clkq: "clkq", run_passive: "passive", run_leak: "leak", run_mpw: "mpw",
+    names = {run_clkq: "clkq", run_clkq_row: "clkq", run_passive: "passive", run_leak: "leak",
+             run_mpw: "mpw",
              run_maxtran: "maxtran", run_constraints: "constraints"}
     out = []
     for fn, args in items:

@@ -109,9 +109,10 @@ def spice(taps_gds):
     return Lazy(lambda cell: extract(taps_gds[cell], cell, name=f"test_{cell}"))
 
 
-# The routed block and the per-cell sign-off first (the longest tests); the rest after.
-FIRST = ["test_block.py", "test_cells.py", "test_drc.py", "test_check.py", "test_funcsim.py",
-         "test_views_liberty.py"]
+# The longest tests first, so that no worker runs alone at the end: the Liberty regenerated
+# (about half the CPU of the run, on a pool of its own), the per-cell sign-off, the block.
+FIRST = ["test_views_liberty.py", "test_cells.py", "test_block.py", "test_drc.py", "test_check.py",
+         "test_funcsim.py", "test_liberty_independent.py"]
 
 
 def pytest_collection_modifyitems(config, items):

@@ -9,17 +9,20 @@ Per cell (the steps of `make`):
                       between two combinational cells inside the taps); netlists match
   test_sim            cells with signal pins: Magic R+C between taps, then the kind's simulation
                       against cells/<cell>/<cell>.v (onslew.sim) at every corner
-  test_check          `python3 -m onslew.check CELL <a copy of its GDS>`: every step PASS, exit 0,
-                      the file only read
+  test_check          `python3 -m onslew.check CELL <a copy of its GDS>`: every step PASS, the
+                      file only read (every cell and every damaged copy of a `check` step in
+                      one checker run, `checked`: its DRC is one kit DRC run over a gallery)
 Per damage entry of a cell.yaml and per step of its `caught_by` (test_damage_is_caught): the
 damaged copy (onslew.damage.apply: of the cell's GDS, of its hand CDL, or of a committed view:
 lib/onslew.lef, the Liberty of the first corner) fails that step:
-  drc    markers (the damaged cell between taps; the tap alone)
+  drc    markers (the damaged cell between taps; the tap alone), every such damaged copy in
+         one DRC run over a gallery of them (damage_drc), each row's markers its own
   lvs    no match (the damaged cell in its LVS row; or the hand layout against the damaged CDL)
   sim    the damaged cell's extraction (or the damaged CDL made simulatable,
          onslew.netlist.cdl_to_spice) fails the kind's simulation at typ
-  check  the checker on the damaged cell's GDS exits 1, reports every step, and fails the
-         step of each other entry of caught_by (drc -> DRC, lvs -> LVS, sim -> FUNC)
+  check  the checker on the damaged cell's GDS reports every step, FAIL, and fails the
+         step of each other entry of caught_by (drc -> DRC, lvs -> LVS, sim -> FUNC); in the
+         one checker run of `checked`
   lef    onslew.lef refuses to write the damaged cell's MACRO (the undamaged twin: test_lef)
   delay  the damaged cell's extraction, on the independent arc bench (tests/arcbench.py) at the
          table centre, typ, is off the committed Liberty by more than SPEC.yaml's
@@ -54,6 +57,11 @@ CELLS = names()
 SIGNAL = [c for c in CELLS if kind(c) != "physical"] or [None]
 DAMAGED = [c for c in CELLS if damage(c)] or [None]
 DAMAGE = [(c, k, s) for c in CELLS for k, e in enumerate(damage(c)) for s in e["caught_by"]] or [None]
+# the layout faults caught by the checker: all in the one checker run of `checked`
+CHECK_CASES = [x for x in DAMAGE if x and x[2] == "check"]
+# the layout faults caught by `drc`: their damaged copies go through one DRC run (a gallery,
+# damage_drc below); one xdist group, so that one worker makes it (make test: --dist loadgroup)
+DRC_CASES = [x for x in DAMAGE if x and x[2] == "drc" and damage(x[0])[x[1]]["target"] == "layout"]
 
 
 def case_dir(name):
@@ -64,24 +72,11 @@ def case_dir(name):
     return d
 
 
-def cli(cell, gds):
-    p = subprocess.run([sys.executable, "-m", "onslew.check", cell, str(gds)], cwd=ROOT,
-                       capture_output=True, text=True)
-    return p.returncode, p.stdout, p.stderr
-
-
-# -- the steps, shared by the undamaged cells and their damaged copies ---------------------------
-
 def drc_input(cell, cells, taps_gds):
     """(gds, top) that the DRC step checks: the tap alone, any other cell between taps."""
     if cell == tap():
         return cells[cell][1], cell
     return taps_gds[cell], f"{cell}_taps"
-
-
-def run_drc(gds, top, name):
-    from onslew.drc import drc
-    return drc(gds, top, name)
 
 
 def run_lvs(gds, cdl, top, name):
@@ -200,17 +195,48 @@ def _all_pass(rc, out, err, cell):
     assert v[0][2].startswith("0 markers"), out
 
 
+CHECK = pytest.mark.xdist_group("check")     # the cases that read the one checker run below
+
+
+@pytest.fixture(scope="session")
+def checked(cells):
+    """ONE run of `python3 -m onslew.check` over every cell's own layout (a private copy each,
+    to see that it is only read) and every damaged copy a `check` step of a cell.yaml names:
+    {('own', cell) | case: (its block of stdout, the file, its bytes and mtime before the
+    run)}, the run's exit status and stderr. The DRC of all of them is one kit DRC run (the
+    checker's several-submissions mode: a gallery, each row's markers its own); every other
+    step runs per submission as `make check` runs it."""
+    from onslew.check import blocks
+    from onslew.damage import apply
+    subs = []
+    for cell in CELLS:
+        p = case_dir(f"check_{cell}") / f"own_{cell}.gds"
+        p.write_bytes(cells[cell][1].read_bytes())
+        subs.append((("own", cell), cell, p))
+    for case in CHECK_CASES:
+        cell, k, _ = case
+        d = case_dir(f"check_{_id(case)}")
+        subs.append((case, cell, apply(cell, damage(cell)[k], cells[cell][1], d / f"damaged_{cell}.gds", cell)))
+    before = {key: (p.read_bytes(), p.stat().st_mtime_ns) for key, _, p in subs}
+    args = [x for _, cell, p in subs for x in (cell, str(p))]
+    r = subprocess.run([sys.executable, "-m", "onslew.check", *args], cwd=ROOT,
+                       capture_output=True, text=True)
+    got = blocks(r.stdout)
+    assert [(c, g) for c, g, _ in got] == [(cell, str(p)) for _, cell, p in subs], r.stdout + r.stderr
+    out = {key: (text, p, *before[key]) for (key, _, p), (_, _, text) in zip(subs, got)}
+    return out, r.returncode, r.stderr
+
+
+@CHECK
 @pytest.mark.parametrize("cell", CELLS)
-def test_check(cells, cell):
-    before = cells[cell][1].read_bytes()
-    p = case_dir(f"check_{cell}") / f"own_{cell}.gds"    # a private copy, to see that it is only read
-    p.write_bytes(before)
-    mtime = p.stat().st_mtime_ns
-    rc, out, err = cli(cell, p)
-    _all_pass(rc, out, err, cell)
+def test_check(checked, cell):
+    res, rc, err = checked
+    out, p, before, mtime = res[("own", cell)]
+    _all_pass(0 if f"check {cell} PASS  every step" in out else 1, out, err, cell)
     if kind(cell) == "physical":
         assert "no signal pins (physical cell)" in out
     assert p.read_bytes() == before and p.stat().st_mtime_ns == mtime
+    assert rc == (1 if CHECK_CASES else 0)        # the damaged copies fail, the own layouts pass
 
 
 # -- every planted fault --------------------------------------------------------------------------
@@ -222,8 +248,37 @@ def _id(case):
     return f"{c}-{k}-{damage(c)[k]['what']}-{s}"
 
 
-@pytest.mark.parametrize("case", DAMAGE, ids=[_id(x) for x in DAMAGE])
-def test_damage_is_caught(cells, taps_gds, lvs_case, spice, case):
+@pytest.fixture(scope="session")
+def damage_drc(cells, taps_gds):
+    """{case: {rule: markers}} of every layout fault caught by `drc` (DRC_CASES), from ONE kit
+    DRC run over a gallery (onslew.arrays.file_gallery) of their damaged copies, each as the
+    DRC step checks it (the tap alone, any other cell between taps) in its own row, far apart;
+    every marker is attributed to the row that holds it, and a marker outside every row fails.
+    (The rows' undamaged twins are test_drc's gallery, clean.)"""
+    from onslew import BUILD
+    from onslew.arrays import file_gallery, in_rows
+    from onslew.damage import apply
+    from onslew.drc import drc
+    entries = []
+    for case in DRC_CASES:
+        cell, k, _ = case
+        gds, top = drc_input(cell, cells, taps_gds)
+        bad = apply(cell, damage(cell)[k], gds, case_dir(f"gallery_{_id(case)}") / "damaged.gds", top)
+        entries.append((case, bad, top))
+    lib, top, rows = file_gallery(entries, "onslew_damage_gallery")
+    p = BUILD / "gds" / f"{top}.gds"
+    lib.write_gds(str(p))
+    return in_rows(drc(p, top, "t_damage_gallery", boxes=True), rows)
+
+
+def _param(case):
+    marks = ([pytest.mark.xdist_group("damage_drc")] if case in DRC_CASES else
+             [CHECK] if case in CHECK_CASES else [])
+    return pytest.param(case, id=_id(case), marks=marks)
+
+
+@pytest.mark.parametrize("case", [_param(x) for x in DAMAGE])
+def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
     from onslew.damage import apply
     from onslew.netlist import cdl_path, cdl_to_spice, row_cdl
     assert case, "no cell.yaml plants a fault"
@@ -278,10 +333,8 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, spice, case):
         return
 
     if step == "drc":
-        gds, top = drc_input(cell, cells, taps_gds)
-        bad = apply(cell, e, gds, d / "damaged.gds", top)
-        markers = run_drc(bad, top, tag)
-        assert markers, f"DRC passed a layout with {e}"
+        markers = request.getfixturevalue("damage_drc")[case]
+        assert markers, f"DRC passed a layout with {e} (its row of the damage gallery is clean)"
     elif step == "lvs":
         gds, cdl, top = lvs_case[cell]
         bad = apply(cell, e, gds, d / "damaged.gds", top)
@@ -293,8 +346,9 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, spice, case):
         r = run_sim(cell, extract(bad, cell, name=tag), TYP, tag)
         assert not r.ok, f"the simulation passed a layout with {e}: {r.summary()}"
     elif step == "check":
-        bad = apply(cell, e, cells[cell][1], d / f"damaged_{cell}.gds", cell)
-        rc, out, err = cli(cell, bad)
+        res, rc, err = request.getfixturevalue("checked")
+        out, bad, before, _ = res[case]
+        assert bad.read_bytes() == before
         v = verdicts(out, cell)
         assert rc == 1, out + err
         assert [s for s, _, _ in v] == steps_for(cell), out

@@ -93,3 +93,35 @@ def test_abutment_array_drc(cells):
     p = BUILD / "gds" / f"{top}.gds"
     lib.write_gds(str(p))
     assert drc(p, top, "t_array") == {}
+
+
+def test_gallery_rows_and_attribution(tmp_path):
+    """onslew.arrays.file_gallery / in_rows (the DRC galleries of test_cells, the checker and
+    test_template; no kit run here): files with cells of the same name do not clash, each row
+    box holds its layout and no other, every marker is counted in the row that holds it, and
+    a marker outside every row is an error."""
+    import gdstk
+    from onslew.arrays import file_gallery, in_rows
+    paths = []
+    for k in range(3):
+        lib = gdstk.Library()
+        sub = gdstk.Cell("same_name")
+        sub.add(gdstk.rectangle((0, 0), (1 + k, 1)))
+        top = gdstk.Cell("top")
+        top.add(gdstk.Reference(sub))
+        lib.add(sub, top)
+        paths.append(tmp_path / f"f{k}.gds")
+        lib.write_gds(str(paths[-1]))
+    lib, top, rows = file_gallery([(f"r{k}", p, "top") for k, p in enumerate(paths)])
+    assert len({c.name for c in lib.cells}) == len(lib.cells) == 7
+    boxes = sorted(rows.values(), key=lambda b: b[1])
+    assert all(a[3] <= b[1] for a, b in zip(boxes, boxes[1:])), boxes        # rows apart
+    g = next(c for c in lib.cells if c.name == top)
+    for (k, b), ref in zip(rows.items(), g.references):
+        (x0, y0), (x1, y1) = ref.bounding_box()
+        assert b[0] <= x0 and b[1] <= y0 and x1 <= b[2] and y1 <= b[3], (k, b, ref.bounding_box())
+    y1 = rows["r1"][1] + 1e-3
+    per = in_rows([("M1.b", (0, y1, 1, y1 + 1)), ("M1.b", (0, y1, 1, y1 + 1)), ("Cnt.a", (0, y1, 1, y1 + 1))], rows)
+    assert per == {"r0": {}, "r1": {"M1.b": 2, "Cnt.a": 1}, "r2": {}}
+    with pytest.raises(ValueError, match="lies in rows"):
+        in_rows([("M1.b", (0, -1e6, 1, -1e6 + 1))], rows)

@@ -250,5 +250,11 @@ def test_tapped_inverter_fits_the_row_drc(kit):
     bad.rect("pSD.drawing", 0, 0, bad.w, T.ptap_psd_h + gap / 2)
     bp = d / "bad.gds"
     bad.library().write_gds(str(bp))
-    assert drc(gp, good.name, name="test_template_tapped_good") == {}
-    assert drc(bp, bad.name, name="test_template_tapped_bad") != {}
+    # one kit DRC run over both, a row each, far apart (onslew.arrays.file_gallery)
+    from onslew.arrays import file_gallery, in_rows
+    lib, top, rows = file_gallery([("good", gp, good.name), ("bad", bp, bad.name)], "tapped_gallery")
+    g = d / f"{top}.gds"
+    lib.write_gds(str(g))
+    per = in_rows(drc(g, top, name="test_template_tapped", boxes=True), rows)
+    assert per["good"] == {}
+    assert per["bad"] != {}
