@@ -3,14 +3,17 @@ PYTHON ?= python3
 JOBS   ?= $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -gt 8 ] && n=8; echo $$n)
 export PDK := ihp-sg13g2
 
-.PHONY: all install test check rules spec unmet lib lef block xor calibrate seqcmp bench wave energy doc clean
+.PHONY: all install test check grade bench-grade lab-pictures rules spec unmet lib lef block xor calibrate seqcmp bench wave energy doc clean
 all: install
 	$(PYTHON) -m onslew.flow
 
-install: build/.installed
-build/.installed: requirements.txt
+# The stamp lives in ONSLEW_BUILD when it names another folder (then nothing is written into
+# the source tree: a grader run for a class, say).
+BUILD_DIR := $(or $(ONSLEW_BUILD),build)
+install: $(BUILD_DIR)/.installed
+$(BUILD_DIR)/.installed: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
-	@mkdir -p build && touch $@
+	@mkdir -p $(BUILD_DIR) && touch $@
 
 test: install
 	$(PYTHON) -m pytest -n $(JOBS) --dist loadgroup
@@ -19,6 +22,22 @@ test: install
 check: install
 	@test -n "$(CELL)" -a -n "$(GDS)" || { echo "usage: make check CELL=<cell> GDS=<file.gds>"; exit 2; }
 	$(PYTHON) -m onslew.check "$(CELL)" "$(GDS)"
+
+# A lab's grader on a submission: make grade LAB=sdff GDS=path/to/submission.gds
+# Exit status of the grader: 0 pass, 1 a criterion fails, 2 bad submission, 3 missing kit or tool
+# (make exits 2 on any failure and names the grader's status: "Error N"). No bytecode, no pytest
+# cache: with ONSLEW_BUILD elsewhere nothing is written into the source tree.
+grade: install
+	@test -n "$(LAB)" -a -n "$(GDS)" || { echo "usage: make grade LAB=<lab> GDS=<file.gds>"; exit 2; }
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -p no:cacheprovider -q labs/$(LAB) --gds="$(GDS)"
+
+# How long grading one submission takes on one core (the reference of LAB, default sdff).
+bench-grade: install
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m onslew.grade --bench $(or $(LAB),sdff)
+
+# A lab's handout pictures (labs/<lab>/pictures/, committed): make lab-pictures LAB=sdff
+lab-pictures: install
+	$(PYTHON) labs/$(or $(LAB),sdff)/pictures.py
 
 # Rewrite tech/rules.yaml from the kit (a test fails while it differs).
 rules:

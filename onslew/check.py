@@ -23,6 +23,7 @@ each row's markers are its own), then each one's other steps; each submission's 
 `=== check k/n: CELL GDS`, and the exit status is the worst.
 """
 import argparse
+import os
 import re
 import sys
 import time
@@ -74,6 +75,21 @@ def gds_problem(path):
     return f"truncated: no ENDLIB record (file ends at byte {n})"
 
 
+def one_top(ly, cell, gds):
+    """A submission is one top cell named `cell` (every shape in the file counts): InputError,
+    said plainly, for two top cells, the cell wrapped in another top, or another cell."""
+    tops = [c.name for c in ly.top_cells()]
+    if len(tops) != 1:
+        raise InputError(f"{gds} has {len(tops)} top cells ({', '.join(tops) or 'none'}); submit one "
+                         f"top cell, named {cell}, and nothing else in the file")
+    if tops[0] != cell:
+        if ly.has_cell(cell) and ly.cell(cell).cell_index() in set(ly.cell(tops[0]).called_cells()):
+            raise InputError(f"{gds}: the top cell is {tops[0]}, which holds {cell}: submit {cell} "
+                             "itself as the top cell (not placed inside another)")
+        names = sorted(c.name for c in ly.each_cell())
+        raise InputError(f"{gds}: the top cell is {tops[0]}, not {cell} (its cells: {', '.join(names)})")
+
+
 def validate(cell, gds):
     """Check CELL and GDS; returns the klayout Layout. Raises InputError with a clear message."""
     import klayout.db as db
@@ -94,9 +110,7 @@ def validate(cell, gds):
         ly.read(str(gds))
     except RuntimeError as e:
         raise InputError(f"{gds}: KLayout cannot read it: {e}")
-    if not ly.has_cell(cell):
-        names = sorted(c.name for c in ly.each_cell())
-        raise InputError(f"{gds} has no cell named {cell}; its cells: {', '.join(names) or '(none)'}")
+    one_top(ly, cell, gds)
     c = ly.cell(cell)
 
     def li(name):
@@ -270,8 +284,10 @@ class Report:
 
 
 def run_name(cell, gds):
+    """The run folder's name: the cell, the file's stem and this process (two checks of files of
+    the same name at the same time, in one checkout, get folders of their own)."""
     stem = re.sub(r"[^A-Za-z0-9_.-]", "_", Path(gds).stem)
-    return f"check_{cell}_{stem}"
+    return f"check_{cell}_{stem}_{os.getpid()}"
 
 
 def check(cell, gds):
@@ -309,13 +325,13 @@ def _drc_all(subs):
             return {k: drc(wgds, top, name=name)}
         except (RuntimeError, OSError) as e:
             return {k: f"error: {e}"}
-    d = run_dir_for("gallery")
+    d = run_dir_for(f"gallery_{os.getpid()}")
     try:
         lib, gtop, rows = file_gallery([(k, w, t) for k, (_, _, _, w, t) in subs.items()],
                                        "check_gallery")
         p = d / f"{gtop}.gds"
         lib.write_gds(str(p))
-        return in_rows(drc(p, gtop, name="check_gallery", boxes=True), rows)
+        return in_rows(drc(p, gtop, name=f"check_gallery_{os.getpid()}", boxes=True), rows)
     except (RuntimeError, OSError, ValueError) as e:
         return {k: f"error: {e}" for k in subs}
 

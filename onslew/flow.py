@@ -10,7 +10,9 @@ Per cell, by kind:
   non-physical     Magic R+C extraction between taps; simulation against the Verilog model at
                    every corner (onslew.sim: funcsim, seqsim or tiesim by kind)
 and for the library: the three-row abutment array through DRC, the views (Liberty of the
-combinational and physical cells, lib/onslew.v, REPORT.md, LEF), the block, the XOR.
+combinational and physical cells, lib/onslew.v, REPORT.md, LEF), the block, the labs' starter
+and reference GDS (build/labs/<lab>/), the XOR. At the end: wall and CPU time and the counts of
+tool runs (onslew.runs).
 The DRC, LVS and simulation work of different cells runs in parallel, at most `nproc`
 processes, one run folder per job.
 
@@ -282,6 +284,13 @@ def main():
         p = subprocess.run([sys.executable, "-m", "onslew.block"], cwd=ROOT)
         return p.returncode == 0, "routed, DRC and LVS clean (verdicts above)" if p.returncode == 0 else "see above"
     step("block: route, DRC, LVS, STA")(_block)()
+
+    def _labs():
+        from .grade import labs, write_lab_gds
+        made = [f"{lab}: " + ", ".join(str(p.relative_to(BUILD.parent)) for p in write_lab_gds(lab).values())
+                for lab in labs()]
+        return True, "; ".join(made) or "no lab"
+    step("labs: starter and reference GDS")(_labs)()
 
     def _xor():
         from .xor import find_copies

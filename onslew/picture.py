@@ -13,7 +13,8 @@ from .kit import kit_path
 @dataclass
 class Note:
     """A ruler from (x1, y1) to (x2, y2) in um with a text. kind: 'ruler' (ticks and arrows at
-    both ends), 'arrows' (arrows at both ends), or 'line' (plain line, text at its end)."""
+    both ends), 'arrows' (arrows at both ends), 'line' (plain line, text at its end), or
+    'circle' (an ellipse in the box of the two points, text beside it: a marker circled)."""
     x1: float
     y1: float
     x2: float
@@ -32,11 +33,14 @@ def _annotation(n):
     a.fmt = n.text
     a.fmt_x = ""
     a.fmt_y = ""
-    a.outline = lay.Annotation.OutlineDiag
+    a.outline = lay.Annotation.OutlineEllipse if n.kind == "circle" else lay.Annotation.OutlineDiag
     a.style = {"ruler": lay.Annotation.StyleRuler, "arrows": lay.Annotation.StyleArrowBoth,
-               "line": lay.Annotation.StyleLine}[n.kind]
+               "line": lay.Annotation.StyleLine, "circle": lay.Annotation.StyleLine}[n.kind]
     A = lay.Annotation
-    if n.kind == "line":
+    if n.kind == "circle":
+        a.main_position = A.PositionP2
+        a.main_xalign = A.AlignLeft
+    elif n.kind == "line":
         a.main_position = A.PositionP2
         a.main_xalign = A.AlignLeft
     else:

@@ -179,6 +179,8 @@ class DUT:
     output: str
     inverted: bool
     ties: dict = field(default_factory=dict)
+    options: str = ""        # more .option settings for its runs (the lab grader: rshunt, a
+                             # student's floating metal must not make the DC point singular)
 
 
 def dut_of(cell, netlist):
@@ -423,7 +425,7 @@ def simulate(dut, corner, name, clk, d, load_pf, stop, currents=False, keep=True
         lines = [f"* seqchar {dut.name} {corner} {name} load={load_pf:g} pF"
                  + (f" (retry {k}: maximum step {tmax}, edges moved {jit} x {JITTER_NS} ns x "
                     "(1 + index mod 3))" if k else ""),
-                 header(corner).rstrip(), OPTIONS,
+                 header(corner).rstrip(), OPTIONS + (f" {dut.options}" if dut.options else ""),
                  f".include {Path(dut.netlist).resolve()}",
                  f"Vvdd vdd 0 {vdd}",
                  f"Vclk clk 0 PWL({_pwl_text(compose(corner, *sigs[0]))})",
@@ -1005,7 +1007,8 @@ def run_leak(dut, corner, conv, tag, v):
     net = register_nodes(dut.pins, dut.clock, dut.data, dut.output, "vdd", dut.ties,
                          where=f"{dut.netlist}: .subckt {dut.subckt}")
     lines = [f"* seqchar {dut.name} {corner} leakage, stored {v}: DC of four states",
-             header(corner).rstrip(), OPTIONS, f".include {Path(dut.netlist).resolve()}"]
+             header(corner).rstrip(), OPTIONS + (f" {dut.options}" if dut.options else ""),
+             f".include {Path(dut.netlist).resolve()}"]
     for k, (at, (c, x)) in enumerate(states):
         ren = {"vdd": f"vdd{k}", "clk": f"clk{k}", "d": f"d{k}", "q": f"q{k}"}
         conn = [ren.get(net[p], net[p] if net[p] == "0" else f"{net[p]}{k}") for p in dut.pins]

@@ -64,16 +64,16 @@ def _assert_all_pass(rc, out, err, cell):
 
 
 def test_clashing_names_and_other_dbu_pass(gds):
-    """The cell's contacts moved into a subcell named as our tap; a stray cell named as the
-    checker's row; database unit 0.5 nm. The checker renames and still passes."""
+    """The cell's contacts moved into a subcell named as our tap; an empty subcell named as
+    the checker's row; database unit 0.5 nm. The checker renames and still passes."""
     src = db.Layout()
     src.read(str(gds[CELL]))
     ly = db.Layout()
     ly.dbu = src.dbu / 2
-    junk = ly.create_cell(f"{CELL}_taps")
-    junk.shapes(li(ly, "Metal1.drawing")).insert(db.DBox(0, 0, 1, 1))
     c = ly.create_cell(CELL)
     c.copy_tree(src.cell(CELL))
+    junk = ly.create_cell(f"{CELL}_taps")
+    c.insert(db.DCellInstArray(junk.cell_index(), db.DTrans(0, 0)))
     sub = ly.create_cell(tap())
     cont = li(ly, "Cont.drawing")
     sub.shapes(cont).insert(c.shapes(cont))
@@ -135,7 +135,22 @@ def test_truncated_gds(gds):
 def test_wrong_top_cell(gds):
     p = edited(gds[CELL], "check_renamed.gds",
                lambda ly: setattr(ly.cell(CELL), "name", "my_cell"))
-    _input_error(CELL, p, f"no cell named {CELL}", "my_cell")
+    _input_error(CELL, p, "the top cell is my_cell, not")
+
+
+def test_two_top_cells_and_a_wrapped_cell(gds):
+    """Every shape in the file counts: a second top cell, or the cell placed inside another top
+    cell, is a bad submission, told plainly."""
+    def second(ly):
+        ly.create_cell("scratch").shapes(li(ly, "Metal1.drawing")).insert(db.DBox(0, 0, 1, 1))
+    p = edited(gds[CELL], "check_two_tops.gds", second)
+    _input_error(CELL, p, "has 2 top cells", "scratch")
+
+    def wrapped(ly):
+        w = ly.create_cell("my_top")
+        w.insert(db.DCellInstArray(ly.cell(CELL).cell_index(), db.DTrans(0, 0)))
+    p = edited(gds[CELL], "check_wrapped.gds", wrapped)
+    _input_error(CELL, p, f"the top cell is my_top, which holds {CELL}")
 
 
 def test_missing_pin_label(gds):

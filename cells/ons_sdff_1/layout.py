@@ -265,5 +265,8 @@ def route(col, cond):
     col.wire([(xc(iy), rx), (xc(i_o), rx)])
     col.poly_contact(i_fb, yq)
     col.wire([(xc(i_fb), yq), (xc(iq), yq)])
+    cut = snap((xc(i_o) + xc(iq)) / 2)
+    cb.mark("QN_feedback_cut", "Metal1.drawing",
+            (cut - R["M1_b"] / 2, yq - R["M1_a"], cut + R["M1_b"] / 2, yq + R["M1_a"]))
     qn, qp = col.node(iq, "n"), col.node(iq, "p")
     cb.pin("Q_N", xc(iq) - half, qn.conts[0][1] - R["M1_c1"], xc(iq) + half, qp.conts[-1][3] + R["M1_c1"])

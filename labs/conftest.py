@@ -1,0 +1,48 @@
+"""The labs' pytest graders:  pytest labs/<lab> --gds=SUBMISSION.gds   (make grade LAB=<lab> GDS=...)
+
+One test per criterion of labs/<lab>/lab.yaml, each failing with the grader's message
+(onslew/grade.py); the report (report.md, report.xml, pictures) lands in the submission's run
+folder under ONSLEW_BUILD (default build/), and its path ends the run. Without --gds the lab's
+reference is graded (CI: full marks). Exit status: pytest's 0 (every criterion passes) and 1 (one
+fails); 2 for a bad submission and 3 for a missing kit or tool (`nokit`), as onslew.grade says.
+"""
+import pytest
+
+_reports = []
+
+
+def pytest_addoption(parser):
+    parser.addoption("--gds", action="store", default=None,
+                     help="the submission to grade (a GDS file; default: the lab's reference)")
+
+
+def grade_for(config, lab):
+    """The Result of grading the --gds file (or the lab's reference) for lab, once per session."""
+    from onslew.grade import EXIT, grade_many, write_lab_gds
+    from onslew.kit import NoKit
+    key = f"_onslew_grade_{lab}"
+    if not hasattr(config, key):
+        gds = config.getoption("--gds")
+        try:
+            if gds is None:
+                gds = write_lab_gds(lab)["reference"]
+            r = grade_many(lab, [gds])[0]
+        except NoKit as e:
+            pytest.exit(f"grade: {e}", returncode=EXIT["nokit"])
+        if r.bad:
+            pytest.exit(f"grade: bad submission: {r.bad} (report: {r.run_dir / 'report.md'})",
+                        returncode=EXIT["bad"])
+        setattr(config, key, r)
+        _reports.append(r)
+    return getattr(config, key)
+
+
+@pytest.fixture(scope="module")
+def result(request):
+    """The graded submission of the requesting lab's test module (its LAB)."""
+    return grade_for(request.config, request.module.LAB)
+
+
+def pytest_terminal_summary(terminalreporter):
+    for r in _reports:
+        terminalreporter.write_line(f"grade {r.lab}: {r.earned()} points; report {r.run_dir / 'report.md'}")

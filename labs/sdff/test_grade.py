@@ -1,0 +1,20 @@
+"""Lab 1's grader: one test per criterion of labs/sdff/lab.yaml (onslew/grade.py grades the
+submission once; each test says its criterion's verdict).
+
+    pytest labs/sdff --gds=my_sdff.gds          (or: make grade LAB=sdff GDS=my_sdff.gds)
+"""
+from pathlib import Path
+
+import pytest
+
+from onslew.grade import read_lab
+
+LAB = Path(__file__).parent.name
+CRITERIA = [c["id"] for c in read_lab(LAB)["criteria"]]
+pytestmark = pytest.mark.xdist_group(f"lab_{LAB}")     # one grading per worker: all on one
+
+
+@pytest.mark.parametrize("criterion", CRITERIA)
+def test_criterion(result, criterion):
+    v = result.verdict(criterion)
+    assert v.ok, f"{criterion} ({v.what}): {v.message}"

@@ -1,0 +1,19 @@
+"""The CLK and D pin labels swapped: the pin called CLK drives what the reference's D drives."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[4]))   # run alone: the repository
+
+from onslew.grade import read_lab
+from onslew.damage import swap_labels
+
+LAB = Path(__file__).resolve().parent.name
+CELL = read_lab(LAB)["cell"]            # the lab's cell (labs/<lab>/lab.yaml)
+
+
+def make(ref, out):
+    return swap_labels(ref, out, CELL, CELL, pins=["CLK", "D"])
+
+
+if __name__ == "__main__":
+    make(sys.argv[1], sys.argv[2])

@@ -1,0 +1,20 @@
+"""The output latch missing: the feedback inverter INV6 (MNFB/MPFB) no longer hears Q_N (its
+gate wire is cut at the mark QN_feedback_cut), so nothing holds Y while the clock is high."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[4]))   # run alone: the repository
+
+from onslew.grade import read_lab
+from onslew.damage import cut_net
+
+LAB = Path(__file__).resolve().parent.name
+CELL = read_lab(LAB)["cell"]            # the lab's cell (labs/<lab>/lab.yaml)
+
+
+def make(ref, out):
+    return cut_net(ref, out, CELL, CELL, mark="QN_feedback_cut")
+
+
+if __name__ == "__main__":
+    make(sys.argv[1], sys.argv[2])

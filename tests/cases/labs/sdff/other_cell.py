@@ -1,0 +1,34 @@
+"""A layout of another cell: the library's other register with the same pins (for lab 1 the
+SDFF with unconditional shutoff: S from an inverter, no NAND), renamed as the lab's cell. Same
+pins, same outline height: only LVS tells."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[4]))   # run alone: the repository
+
+from onslew.build import load
+from onslew.grade import read_lab
+
+LAB = Path(__file__).resolve().parent.name
+CELL = read_lab(LAB)["cell"]            # the lab's cell (labs/<lab>/lab.yaml)
+
+
+def other():
+    """The first other cell of the lab cell's kind with the same pins."""
+    from onslew.cells import kind, of_kind
+    from onslew.netlist import pins
+    same = [c for c in of_kind(kind(CELL)) if c != CELL and pins(c) == pins(CELL)]
+    if not same:
+        raise ValueError(f"the library has no other {kind(CELL)} cell with the pins of {CELL}")
+    return same[0]
+
+
+def make(ref, out):
+    b = load(other())
+    b.cell.name = CELL
+    b.library().write_gds(str(out))
+    return out
+
+
+if __name__ == "__main__":
+    make(sys.argv[1], sys.argv[2])

@@ -1,0 +1,19 @@
+"""The shutoff node S has lost its only contact (the NAND's output to the stack's S gate)."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[4]))   # run alone: the repository
+
+from onslew.grade import read_lab
+from onslew.damage import remove_contact
+
+LAB = Path(__file__).resolve().parent.name
+CELL = read_lab(LAB)["cell"]            # the lab's cell (labs/<lab>/lab.yaml)
+
+
+def make(ref, out):
+    return remove_contact(ref, out, CELL, CELL, mark="S_contact")
+
+
+if __name__ == "__main__":
+    make(sys.argv[1], sys.argv[2])

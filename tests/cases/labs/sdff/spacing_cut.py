@@ -1,0 +1,19 @@
+"""A Metal1 bar beside the D pin bar, one grid step closer than M1.b."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[4]))   # run alone: the repository
+
+from onslew.grade import read_lab
+from onslew.damage import m1_spacing_cut
+
+LAB = Path(__file__).resolve().parent.name
+CELL = read_lab(LAB)["cell"]            # the lab's cell (labs/<lab>/lab.yaml)
+
+
+def make(ref, out):
+    return m1_spacing_cut(ref, out, CELL, CELL, pin="D")
+
+
+if __name__ == "__main__":
+    make(sys.argv[1], sys.argv[2])

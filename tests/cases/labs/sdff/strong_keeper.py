@@ -1,0 +1,29 @@
+"""The keeper as strong as the precharge device: the reference rebuilt (the cell's own layout.py,
+which takes devices and sizes from the hand CDL) from a copy of the hand CDL in which the
+keeper's NMOS MNK4 takes the W and L of the precharge PMOS MPPRE (onslew.damage.cdl_like)."""
+import importlib.util
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[4]))   # run alone: the repository
+
+from onslew.grade import read_lab
+from onslew.cells import folder
+from onslew.damage import cdl_like
+
+LAB = Path(__file__).resolve().parent.name
+CELL = read_lab(LAB)["cell"]            # the lab's cell (labs/<lab>/lab.yaml)
+
+
+def make(ref, out):
+    out = Path(out)
+    cdl = cdl_like(folder(CELL) / f"{CELL}.cdl", out.with_suffix(".cdl"), CELL, device="MNK4", like="MPPRE")
+    spec = importlib.util.spec_from_file_location("sdff_layout", folder(CELL) / "layout.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    mod.build(CELL, cdl).library().write_gds(str(out))
+    return out
+
+
+if __name__ == "__main__":
+    make(sys.argv[1], sys.argv[2])

@@ -1,0 +1,294 @@
+"""Every lab of labs/ (labs/<lab>/lab.yaml, graded by onslew/grade.py): the grader itself.
+
+Costs about 4 CPU-minutes: the planted faults of every lab and its reference graded in one run
+(one kit DRC run for all), two gradings at once in a copy of the source tree, and a few bad
+submissions and a missing kit that stop before any tool runs. (The reference's full marks
+through the lab's own pytest grader: labs/<lab>/test_grade.py, which CI collects.)
+
+(a) lab.yaml is valid and HANDOUT.md states its criteria table verbatim (onslew.grade.
+    criteria_table) and shows every picture it names; the starter builds the reference's frame
+    and pins and nothing else.
+(b) Every planted fault of lab.yaml (scripts in tests/cases/labs/<lab>/, made from the reference
+    by the project's damage functions) fails the criterion it owns, with a message that names
+    the problem (`says`); the reference, graded in the same run, gets full marks.
+(c) A limit is a limit: a setup or hold figure 1 % over the stated maximum fails, 1 % under it
+    passes; an LVS size 1 % past the stated tolerance either way fails.
+(d) Bad submissions (two top cells, the cell wrapped in another top, another top cell, no
+    outline, not a GDS) exit 2 with a plain message, through onslew.grade, the pytest grader and
+    make; a wrong kit name exits 3 saying `nokit`.
+(e) Two gradings of files of the same name at the same time, by `make grade` in one checkout (a
+    copy of this one) with ONSLEW_BUILD elsewhere, give the verdicts of the serial run, and write
+    nothing into the source tree.
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from onslew import ROOT
+from onslew import grade as G
+from onslew.spec import brief_items
+
+LABS = G.labs()
+FAULTS = [(lab, k) for lab in LABS for k, _ in enumerate(G.read_lab(lab).get("faults") or [])]
+GROUP = pytest.mark.xdist_group("labs_graded")        # the cases that read the one grading run
+
+
+def fault_doc(lab, k):
+    return G.read_lab(lab)["faults"][k]
+
+
+def _fid(case):
+    lab, k = case
+    return f"{lab}-{Path(fault_doc(lab, k)['script']).stem}"
+
+
+def make_fault(lab, k, ref, out):
+    script = ROOT / fault_doc(lab, k)["script"]
+    spec = importlib.util.spec_from_file_location(f"fault_{lab}_{script.stem}", script)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return Path(mod.make(ref, out))
+
+
+# ---------------------------------------------------------------- (a)
+@pytest.mark.parametrize("lab", LABS or [None])
+def test_lab_yaml_and_handout(lab):
+    assert lab, "no lab: labs/<lab>/lab.yaml"
+    doc = G.read_lab(lab)
+    d = G.LABS / lab
+    for k in ("starter", "reference", "grader"):
+        assert (d / doc[k]).is_file(), f"{lab}: {doc[k]}"
+    faults = {i["id"] for i in brief_items("fault")}
+    for f in doc.get("faults") or []:
+        assert (ROOT / f["script"]).is_file(), f["script"]
+        assert f["script"].startswith(f"tests/cases/labs/{lab}/"), f["script"]
+        assert f.get("brief") is None or f["brief"] in faults, f
+    text = (d / "HANDOUT.md").read_text()
+    table = "\n".join(G.criteria_table(doc))
+    assert table in text, f"labs/{lab}/HANDOUT.md does not state the criteria of lab.yaml as:\n{table}"
+    pics = re.findall(r"!\[[^\]]*\]\(([^)\s]+)\)", text)
+    assert pics, "the handout shows no picture"
+    for p in pics:
+        f = d / p
+        assert f.is_file() and f.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and f.stat().st_size > 5000, p
+
+
+@pytest.mark.parametrize("lab", LABS or [None])
+def test_starter_is_the_frame(lab, tmp_path):
+    from onslew.rules import layer
+    import gdstk
+    paths = G.write_lab_gds(lab, tmp_path)
+    ref, st = (G.lab_layout(lab, w) for w in ("reference", "starter"))
+    assert (st.w, st.name) == (ref.w, ref.name)
+    assert {n: sorted(b for _, b in v) for n, v in st.pins.items() if n not in ("VDD", "VSS")} == \
+        {n: sorted(b for _, b in v) for n, v in ref.pins.items() if n not in ("VDD", "VSS")}
+    c = gdstk.read_gds(str(paths["starter"])).cells[0]
+    for lname in ("Activ.drawing", "GatPoly.drawing", "Cont.drawing"):
+        assert not c.get_polygons(layer=layer(lname)[0], datatype=layer(lname)[1]), lname
+
+
+# ---------------------------------------------------------------- (b)
+@pytest.fixture(scope="session")
+def graded(tmp_path_factory):
+    """{lab: {'reference' | fault index: Result}}: every lab's reference and planted faults
+    graded in one run of onslew.grade (one kit DRC run for all of a lab)."""
+    out = {}
+    for lab in LABS:
+        d = tmp_path_factory.mktemp(f"lab_{lab}")
+        ref = G.write_lab_gds(lab, d)["reference"]
+        files = {"reference": ref}
+        for lab_, k in FAULTS:
+            if lab_ == lab:
+                files[k] = make_fault(lab, k, ref, d / f"{Path(fault_doc(lab, k)['script']).stem}.gds")
+        res = G.grade_many(lab, list(files.values()), progress=False)
+        out[lab] = dict(zip(files, res))
+        out[lab]["_files"] = files
+    return out
+
+
+@GROUP
+@pytest.mark.parametrize("lab", LABS or [None])
+def test_reference_full_marks(graded, lab):
+    r = graded[lab]["reference"]
+    assert r.status == 0 and r.earned() == G.total_points(G.read_lab(lab)), \
+        [(v.id, v.message) for v in r.verdicts if not v.ok]
+    for f in ("report.md", "report.xml"):
+        assert (r.run_dir / f).is_file()
+
+
+@GROUP
+@pytest.mark.parametrize("case", FAULTS or [None], ids=[_fid(c) for c in FAULTS] or ["none"])
+def test_fault_fails_its_criterion(graded, case):
+    assert case, "no lab plants a fault"
+    lab, k = case
+    f = fault_doc(lab, k)
+    r = graded[lab][k]
+    if f["criterion"] == "bad":
+        assert r.bad and f["says"] in r.bad, r.bad
+        return
+    assert r.status == 1, (r.bad, [(v.id, v.ok) for v in r.verdicts])
+    v = r.verdict(f["criterion"])
+    assert not v.ok, f"{f['script']} passes {v.id}: {v.message}"
+    said = "\n".join([v.message] + v.details)
+    assert f["says"] in said, f"{f['script']}: the {v.id} message does not name the problem " \
+                              f"({f['says']!r}): {said}"
+    md = (r.run_dir / "report.md").read_text()
+    assert f"| {v.id}: " in md and "FAIL" in md
+    xml = (r.run_dir / "report.xml").read_text()
+    assert f'name="{v.id}"' in xml and "<failure" in xml
+    if v.id == "drc":                 # the markers circled in a picture
+        assert v.pictures and v.pictures[0].read_bytes()[:4] == b"\x89PNG"
+
+
+# ---------------------------------------------------------------- (c)
+def test_limits_either_side(tmp_path):
+    lab = "sdff" if "sdff" in LABS else LABS[0]
+    doc = G.read_lab(lab)
+    for c in doc["criteria"]:
+        if c["kind"] in ("setup", "hold"):
+            lim = c["max_ps"] / 1000
+            s = {"constraints": {}}
+            for f, ok in ((1.01, False), (0.99, True)):
+                s["constraints"][(c["kind"], c["corner"])] = {"rise": lim * f, "fall": -lim}
+                s["spice"] = Path("x")          # a path: the bench's figures are the ones above
+                s["wgds"] = "x"
+                v = G._criterion(c, doc, G.Result(lab, doc["cell"], "x", tmp_path), s, None)
+                assert v.ok == ok, (c["id"], f, v.message)
+    # LVS sizes: a copy of the reference CDL with one device 1 % past the tolerance either way
+    from onslew.netlist import cdl_path
+    c = next(c for c in doc["criteria"] if c["kind"] == "lvs")
+    cell = doc["cell"]
+    src = cdl_path(cell).read_text()
+    m = re.search(r"^(M\S+) .* w=([0-9.]+)(\S*) l=([0-9.]+)(\S*)", src, re.M)
+    for par, grp, rel in (("w", 2, c["w_rel"]), ("l", 4, c["l_rel"])):
+        for f in (1 + 1.01 * rel, 1 - 1.01 * rel, 1 + 0.99 * rel):
+            v = float(m.group(grp)) * f
+            line = m.group(0).replace(f"{par}={m.group(grp)}{m.group(grp + 1)}",
+                                      f"{par}={v:.6f}{m.group(grp + 1)}")
+            lay = tmp_path / f"{par}_{f:.4f}.cir"
+            lay.write_text(src.replace(m.group(0), line))
+            _, probs = G.lvs_problems(lay, cdl_path(cell), c["w_rel"], c["l_rel"])
+            assert bool(probs) == (abs(f - 1) > rel), (par, f, probs)
+            if probs:
+                assert probs[0].startswith(f"device {m.group(1)}: {par.upper()} "), probs
+
+
+# ---------------------------------------------------------------- (d)
+def _grade_cli(*args, env=None):
+    return subprocess.run([sys.executable, "-m", "onslew.grade", *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True, env=env)
+
+
+def _bad_files(tmp_path, lab):
+    import klayout.db as db
+    ref = G.write_lab_gds(lab, tmp_path)["reference"]
+    cell = G.read_lab(lab)["cell"]
+    out = {}
+
+    def edited(name, fn):
+        ly = db.Layout()
+        ly.read(str(ref))
+        fn(ly)
+        p = tmp_path / name
+        ly.write(str(p))
+        return p
+    out["has 2 top cells"] = edited("two.gds", lambda ly: ly.create_cell("scratch").shapes(ly.layer(8, 0))
+                                  .insert(db.Box(0, 0, 100, 100)))
+
+    def wrap(ly):
+        ly.create_cell("my_top").insert(db.CellInstArray(ly.cell(cell).cell_index(), db.Trans()))
+    out[f"the top cell is my_top, which holds {cell}"] = edited("wrapped.gds", wrap)
+    out["the top cell is other"] = edited("other.gds", lambda ly: setattr(ly.cell(cell), "name", "other"))
+
+    def no_outline(ly):
+        from onslew.rules import layer
+        ly.clear_layer(ly.layer(*layer("prBoundary.boundary")))
+    out["no cell outline"] = edited("no_outline.gds", no_outline)
+    p = tmp_path / "notes.gds"
+    p.write_text("my layout\n")
+    out["not a GDSII stream"] = p
+    return out
+
+
+@pytest.mark.parametrize("lab", LABS or [None])
+def test_bad_submissions_exit_2(lab, tmp_path):
+    bad = _bad_files(tmp_path, lab)
+    r = _grade_cli(lab, *bad.values())
+    assert r.returncode == 2, r.stdout + r.stderr
+    for says in bad:
+        assert f"grade BAD   " in r.stdout and says in r.stdout, (says, r.stdout)
+    one = next(iter(bad.values()))
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "no:xdist",
+                        f"labs/{lab}", f"--gds={one}"], cwd=ROOT, capture_output=True, text=True,
+                       env={**os.environ, "PYTHONDONTWRITEBYTECODE": "1"})
+    assert p.returncode == 2 and "bad submission" in p.stdout + p.stderr, p.stdout + p.stderr
+    m = subprocess.run(["make", "--no-print-directory", "grade", f"LAB={lab}", f"GDS={one}"], cwd=ROOT,
+                       capture_output=True, text=True, env={k: v for k, v in os.environ.items()
+                                                            if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")})
+    assert m.returncode == 2 and "Error 2" in m.stdout + m.stderr, m.stdout + m.stderr
+
+
+@pytest.mark.parametrize("lab", LABS or [None])
+def test_nokit_exits_3(lab, tmp_path):
+    env = {**os.environ, "PDK": "nokit"}
+    r = _grade_cli(lab, tmp_path / "x.gds", env=env)
+    assert r.returncode == 3 and "nokit" in r.stderr, r.stdout + r.stderr
+    m = subprocess.run(["make", "--no-print-directory", "grade", f"LAB={lab}", f"GDS={tmp_path / 'x.gds'}",
+                        "PDK=nokit"], cwd=ROOT, capture_output=True, text=True,
+                       env={k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")})
+    assert "Error 3" in m.stdout + m.stderr and "nokit" in m.stdout + m.stderr, m.stdout + m.stderr
+
+
+# ---------------------------------------------------------------- (e)
+def _tree(root):
+    return {str(p.relative_to(root)): (p.stat().st_size, p.stat().st_mtime_ns)
+            for p in Path(root).rglob("*") if p.is_file() or p.is_dir()}
+
+
+def _verdicts(pytest_out):
+    return {m.group(2): m.group(1) for m in
+            re.finditer(r"^(PASSED|FAILED) labs/\S+::test_criterion\[(\w+)\]", pytest_out, re.M)}
+
+
+@GROUP
+@pytest.mark.parametrize("lab", LABS or [None])
+def test_two_gradings_at_once(graded, lab, tmp_path):
+    files = graded[lab]["_files"]
+    faults = [k for k in files if k not in ("reference", "_files")]
+    other = next((k for k in faults if fault_doc(lab, k)["criterion"] == "drc"), faults[0])
+    src = tmp_path / "checkout"
+    listed = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=ROOT,
+                            capture_output=True, text=True, check=True).stdout.split()
+    for f in listed:
+        if (ROOT / f).is_file():
+            (src / f).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / f, src / f)
+    subs = {}
+    for key in ("reference", other):                 # the same file name, two folders
+        d = tmp_path / f"student_{key}"
+        d.mkdir()
+        subs[key] = d / "submission.gds"
+        shutil.copy(files[key], subs[key])
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    env["ONSLEW_BUILD"] = str(tmp_path / "build")
+    before = _tree(src)
+    procs = {key: subprocess.Popen(["make", "--no-print-directory", "grade", f"LAB={lab}", f"GDS={p}"],
+                                   cwd=src, env={**env, "PYTEST_ADDOPTS": "-rA"},
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+             for key, p in subs.items()}
+    outs = {key: p.communicate()[0] for key, p in procs.items()}
+    after = _tree(src)
+    assert after == before, f"the grader wrote into the source tree: {sorted(set(after) ^ set(before))[:10]}"
+    for key, out in outs.items():
+        serial = {v.id: "PASSED" if v.ok else "FAILED" for v in graded[lab][key].verdicts}
+        assert _verdicts(out) == serial, (key, out[-3000:])
+        runs = re.findall(r"report (\S+report\.md)", out)
+        assert runs and all(r.startswith(str(tmp_path / "build")) for r in runs), out[-2000:]
+    a, b = (re.findall(r"report (\S+report\.md)", o)[0] for o in outs.values())
+    assert Path(a).parent != Path(b).parent

@@ -57,11 +57,34 @@ simulation against the cell's Verilog model at every corner (by the cell's kind:
 every input vector for a combinational cell, each held 2 ns plus the cell's stated
 `liberty: window_ns` (a delay cell's own delay), the register bench for a sequential one, the
 DC test for a tie cell, nothing for a physical cell), prints a verdict per step, and exits non-zero on any failure (2 for bad
-input: not a GDS, no such top cell, missing pin labels, not a library cell). For a sequential
+input: not a GDS, not one top cell named CELL (a second top cell, or the cell placed inside
+another, is said plainly), missing pin labels, not a library cell). Every run has its own run
+folder (`build/check/check_<cell>_<file stem>_<process>`), so that checks of files of the same
+name at the same time do not meet. Several pairs `python3 -m onslew.check CELL GDS CELL GDS ...`
+check every one, their DRC in one kit DRC run over a gallery of them (each submission's lines
+follow `=== check k/n: CELL GDS`). For a sequential
 cell it also prints clock to output of the layout at each corner (`CLK2Q`, the bench of
 `lib/REPORT.md`) beside the library's own layout's figures. For a tie cell FUNC is its stated
 DC test (`onslew/tiesim.py`: each output within `dc.tolerance_pct` % of VDD of its rail while
 sourcing or sinking `dc.current_ua`, against the Verilog model's constants).
+
+**Labs** (`labs/README.md`): lab 1, the SDFF (`labs/sdff/`: `HANDOUT.md`, starter, reference,
+grader). A student grades a layout with
+
+```sh
+make grade LAB=sdff GDS=path/to/submission.gds     # or: pytest labs/sdff --gds=path/to/submission.gds
+```
+
+one line per criterion of `labs/sdff/lab.yaml` (pins, DRC between taps, LVS against the
+reference CDL's topology with W within 25 % and L within 1 %, the register bench at typ and
+slow, setup and hold at typ against stated limits), points, and a report (`report.md`,
+`report.xml` as JUnit, the DRC markers circled in a picture of the layout, waveforms when the
+behaviour is wrong) in a run folder of its own under `build/grade/`, or under
+`$ONSLEW_BUILD/grade/` with nothing written into the source tree. Exit status 0 pass, 1 a
+criterion fails, 2 a bad submission, 3 a missing kit or tool (`nokit`); `make` shows it as
+`Error N`. `make bench-grade` times the grading of the reference on one core
+(`onslew/grade.py`; measured: 33 s wall, 33 s CPU on one core of this 8-core machine). `make` writes `build/labs/sdff/starter.gds`
+and `reference.gds`; `make lab-pictures LAB=sdff` redraws the handout's pictures.
 
 **What is not met or not built yet** is kept in one list, [`UNMET.md`](UNMET.md): the figures
 short of their targets, and every item of `spec/BRIEF.yaml` (cells, labs, planted faults,
@@ -90,7 +113,9 @@ for its id). `python3 -m onslew.unmet` says what UNMET.md gets wrong, `--write` 
 | `onslew/spec.py` | reads `spec/SPEC.yaml` (corners, Liberty limits, gates, targets) and `spec/BRIEF.yaml` (the brief's items); `ONSLEW_SPEC` / `ONSLEW_BRIEF` name other copies |
 | `onslew/unmet.py` | the one owner of `UNMET.md`: every figure's verdict and every unbuilt item of the brief |
 | `flow/` | the routed test block (plain OpenROAD Tcl) |
-| `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` files from elsewhere |
+| `labs/` | the labs (`labs/README.md`): handout, `lab.yaml`, starter, reference, pytest grader, pictures |
+| `onslew/grade.py` | the lab grader: criteria of `lab.yaml`, reports, exit statuses, `make grade`, `make bench-grade` |
+| `tests/` | pytest; `tests/cases/` inputs we wrote (the labs' planted faults as scripts: `tests/cases/labs/<lab>/`), `tests/fixtures/` files from elsewhere |
 | `build/` | every output (GDS, run folders, logs); never committed |
 
 ## What `make` does (about 7 minutes on 8 cores: 85 steps)
@@ -148,8 +173,13 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
    violations; the merged GDS through kit DRC and kit LVS (against a CDL made from the routed
    Verilog and the cells' hand CDL); OpenSTA on the routed block with OpenRCX parasitics,
    checked against a stage-by-stage model from the Liberty tables.
-7. No kit copies: a KLayout XOR on Activ, GatPoly and Metal1 (as drawn, mirrored, rotated)
+7. The labs: each lab's starter and reference written as GDS (`build/labs/<lab>/starter.gds`,
+   `reference.gds`).
+8. No kit copies: a KLayout XOR on Activ, GatPoly and Metal1 (as drawn, mirrored, rotated)
    of every cell against every cell of the kit's GDS libraries.
+
+At its end `make` prints its wall and CPU time and the counts of tool runs (ngspice processes
+and runs on a loaded circuit, kit DRC, kit LVS, Magic, OpenROAD, OpenSTA, Icarus).
 
 Steps can be run alone: `python3 -m onslew.build | onslew.charlib | onslew.lef | onslew.block |
 onslew.xor`, `python3 tech/make_template_doc.py` (TEMPLATE.md figures and picture).
@@ -213,8 +243,13 @@ extraction -> ngspice -> Liberty, LEF, Verilog -> OpenSTA -> routed block -> blo
 
 ## Tests
 
-`make test` runs pytest on `nproc` workers (at most 8), each in its own `build/test/<worker>`;
-the block and the per-cell sign-off come first, and a table of time per test file ends the run.
+`make test` runs pytest on `nproc` workers (at most 8), each in its own `build/test/<worker>`,
+over `tests/` and `labs/` (the labs' graders grade their references); the longest files come
+first (the Liberty regenerated, the per-cell sign-off, the block), and a table of wall and CPU
+time per test file ends the run (CPU: user + sys of the worker and of the tools it waited for;
+per test in `build/test/cpu_per_test.json`). Cases that read one shared run are one xdist group
+(`--dist loadgroup`): the checker run over every cell and damaged copy, the gallery DRC of the
+drc faults, the labs' graded faults.
 Tests parametrize over the library (`onslew.cells`), never over typed cell names;
 `tests/test_library.py` scans `onslew/`, `flow/` and `tests/` for any cell folder's name and
 fails if it finds one (and shows on a planted file that the scan does fail).
@@ -301,6 +336,14 @@ fails if it finds one (and shows on a planted file that the scan does fail).
   the tolerance either way, and toggling and held swapped.
 - `tests/test_wave.py`, `tests/test_calibration.py`, `tests/test_seqcal.py`: the input
   waveform is what the driver gives and has the stated crossings; the calibrations reproduce.
+- `tests/test_labs.py`: every lab's `lab.yaml` and handout (the criteria table verbatim, every
+  picture there), the starter is the reference's frame and pins only, the reference graded with
+  full marks, every planted fault failing its own criterion with a message that names the
+  problem, limits checked 1 % either side, bad submissions exiting 2 and a wrong kit 3 (through
+  `onslew.grade`, the pytest grader and `make`), two gradings of files of the same name at once
+  in a copy of the checkout giving the serial verdicts and writing nothing into its source tree.
+- `tests/test_spice.py`: ngspice sessions give a batch run's numbers; a planted bad point in a
+  session fails as a lone run does.
 - `tests/test_unmet.py`: `UNMET.md` against `onslew/unmet.py`: exactly the missed figures with
   their measured values and exactly the unbuilt items of the brief; a dropped row, a stale
   value, a row for a met figure or a built item, a row for nothing, and planted fakes (an empty

@@ -35,11 +35,8 @@ Written by `python3 -m onslew.unmet --write` from `spec/BRIEF.yaml` and what the
 
 | id | kind | release | use case | what |
 |---|---|---|---|---|
-| sdff | lab | 1 | 1 | student builds the SDFF; graded on DRC, LVS, D-to-Q at typ and slow, measured setup and hold |
 | delay | lab | 1 | 3 | student draws the delay cells; extracted delay at both corners matches the project's Liberty |
 | template | lab | 1 | 6 | student draws the row cells; an abutment array passes DRC and a small block using every cell routes |
-| sdff_shutoff_contact | fault | 1 | 1 | SDFF lab: the shutoff node has lost its only contact; the grader fails it |
-| sdff_clk_d_swap | fault | 1 | 1 | SDFF lab: CLK and D swapped; the grader fails it |
 | block | piece | 1 | 6 | a routed block that uses every cell; its merged GDS passes kit DRC and LVS |
 | handouts_release_1 | piece | 1 |  | lab handouts of release 1 |
 | ons_holdbuf_1 | cell | 2 | 4 | hold-fix buffer sized against the measured SDFF hold time |

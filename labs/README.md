@@ -1,0 +1,46 @@
+# Labs
+
+One folder a lab: `labs/<lab>/`. A lab is built (and leaves `UNMET.md`'s "Not built yet") when
+its folder holds all of this and CI runs its grader (`onslew/unmet.py` decides it):
+
+| file | what |
+|---|---|
+| `HANDOUT.md` | the goal, the circuit with a schematic picture, the rules of the row, what is graded and how (the criteria table of `lab.yaml`, verbatim: `onslew.grade.criteria_table`), how to run the grader, pictures of the reference layout and of its waveforms |
+| `lab.yaml` | what the grader reads (below) |
+| `starter/layout.py` | the frame of the cell (outline, rails, wells, pin bars) and an empty middle; `make` writes `build/labs/<lab>/starter.gds` |
+| `reference/layout.py` | the library's own cell; `make` writes `build/labs/<lab>/reference.gds` |
+| `test_grade.py` | the pytest grader, one test per criterion: `pytest labs/<lab> --gds=FILE` or `make grade LAB=<lab> GDS=FILE`; without `--gds` it grades the reference (CI collects `labs/`: full marks) |
+| `pictures.py`, `pictures/` | the handout's pictures and the script that makes them (`make lab-pictures LAB=<lab>`) |
+
+The planted faults live in `tests/cases/labs/<lab>/`, one script each that makes a damaged copy
+of the reference with the project's damage functions (no GDS is committed);
+`tests/test_labs.py` grades them all and checks each fails its own criterion with its message.
+
+## `lab.yaml`
+
+```yaml
+cell: ons_sdff_1                 # the library cell the student draws
+starter: starter/layout.py
+reference: reference/layout.py
+grader: test_grade.py
+criteria:                         # in grading order; points add up to the total
+  - {id: pins, kind: pins, points: 10, what: "..."}
+  - {id: drc, kind: drc, points: 20, what: "..."}
+  - {id: lvs, kind: lvs, points: 20, w_rel: 0.25, l_rel: 0.01, what: "..."}
+  - {id: func_typ, kind: func, corner: typ_1p20V_25C, points: 15, what: "..."}
+  - {id: setup, kind: setup, corner: typ_1p20V_25C, d_index: 0, clk_index: 0, max_ps: 50, points: 10, what: "..."}
+faults:                           # planted faults: the criterion each must fail, the words its message must hold
+  - {script: tests/cases/labs/sdff/shutoff_contact.py, criterion: lvs, says: "...", brief: sdff_shutoff_contact}
+```
+
+Kinds (onslew/grade.py): `pins` (labels on Metal1.text over their Metal1; the later criteria
+need them), `drc` (kit DRC between two taps, markers with rule and cell coordinates, circled in a
+picture), `lvs` (KLayout's netlist comparer on the kit LVS's extraction against the reference
+CDL: topology with sizes set aside, then W and L within `w_rel` and `l_rel` of the matching
+reference device), `func` (the kind's bench on the Magic R+C extraction at `corner`; a waveform
+picture on failure), `setup` and `hold` (onslew.seqchar's bisection on the extraction, both D
+edges, at the constraint tables' `d_index` / `clk_index` transitions: at most `max_ps`). Corners
+are SPEC.yaml's. A fault's `brief: <id>` names the item of `spec/BRIEF.yaml` it builds.
+
+Exit status of every grader: 0 every criterion passes, 1 one fails, 2 a bad submission (not one
+top cell named as the lab asks, no outline, not a GDS), 3 a missing kit or tool (`nokit`).
