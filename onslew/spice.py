@@ -19,7 +19,10 @@ commands; any other circuit, a `set` line that differs, or a run that reported a
 a fresh process with the new circuit (so a run right after a load is exactly a batch run).
 Every run still writes its deck (`name.sp`, runnable alone with `ngspice -b`) and its log to
 its own folder; the log holds what ngspice printed for that run. The same decks, the same
-.meas and wrdata output; tests/test_spice.py shows the numbers equal a batch run's.
+.meas and wrdata output; tests/test_spice.py shows the numbers equal a batch run's to the printed
+digit. (A run on an altered circuit starts its DC point from the last solution: when the library
+moved to sessions, one figure of the regenerated Liberty moved, by 7e-5 of itself: a rise_power entry of the 4x inverter
+at typ.)
 """
 import os
 import re
