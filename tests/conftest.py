@@ -123,32 +123,11 @@ def pytest_collection_modifyitems(config, items):
 
 
 # Time per test file: wall (summed test durations) and CPU (user + sys of the worker and of the
-# children it waited for: ngspice, KLayout, Magic, ..., between one report and the next, so a
-# session fixture's work counts where it was first asked for). Workers attach the CPU to each
-# report; the controller sums them. Costs nothing measurable.
+# children it waited for), summed on the controller from what each report carries (the
+# repository's conftest.py attaches it, for tests/ and labs/ alike). Costs nothing measurable.
 import json  # noqa: E402
-import resource  # noqa: E402
 
 _stage_time, _stage_cpu, _test_cpu = {}, {}, {}
-_last_cpu = [None]
-
-
-def _cpu_now():
-    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
-
-
-def pytest_sessionstart(session):
-    _last_cpu[0] = _cpu_now()
-
-
-@pytest.hookimpl(hookwrapper=True)
-def pytest_runtest_makereport(item, call):
-    outcome = yield
-    rep = outcome.get_result()
-    now = _cpu_now()
-    rep.user_properties.append(("cpu_s", now - (_last_cpu[0] if _last_cpu[0] is not None else now)))
-    _last_cpu[0] = now
 
 
 def pytest_runtest_logreport(report):

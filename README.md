@@ -118,7 +118,7 @@ for its id). `python3 -m onslew.unmet` says what UNMET.md gets wrong, `--write` 
 | `tests/` | pytest; `tests/cases/` inputs we wrote (the labs' planted faults as scripts: `tests/cases/labs/<lab>/`), `tests/fixtures/` files from elsewhere |
 | `build/` | every output (GDS, run folders, logs); never committed |
 
-## What `make` does (about 7 minutes on 8 cores: 85 steps)
+## What `make` does (about 5 minutes on 8 cores: 86 steps; measured 294 s wall, 30.4 CPU-min)
 
 The library is every folder `cells/<cell>/` that holds a `cell.yaml` (`onslew/cells.py`); nothing
 in `onslew/`, `flow/` or `tests/` names a cell, so adding a cell is adding a folder. Every step
@@ -355,4 +355,20 @@ fails if it finds one (and shows on a planted file that the scan does fail).
   (XOR), the routed block's swapped ports, miswired netlist, cut Via1 and sparse taps, a damaged
   model or netlist in the combinational simulation, bad inputs to the checker.
 
-CI (`.ci/run`) prints both tables of `UNMET.md` with their counts and the time of each stage.
+CI (`.ci/run`) prints both tables of `UNMET.md` with their counts and, per stage, wall time,
+CPU time (user + sys of everything it ran) and the counts of tool runs (ngspice processes and
+runs on a loaded circuit, kit DRC, kit LVS, Magic, OpenROAD, OpenSTA, Icarus).
+
+**What CI costs** (clean clones, empty HOME, this machine; CPU times here vary from day to day,
+the counts do not):
+
+| | wall | CPU | kit DRC runs | ngspice processes |
+|---|---|---|---|---|
+| 2 cores (`taskset -c 0,1`), before issue 19 (34fd282, 842 tests) | 28.9 min | 55.4 CPU-min | 28 | about 5300 |
+| 2 cores, after issue 19 (bbca083, 894 tests) | 20.9 min | 41.6 CPU-min | 9 | 1222 (+ 4072 runs on a loaded circuit) |
+| 2 cores, with lab 1 (4ffe815, 916 tests) | 22.3 min | 44.5 CPU-min | 10 | 1291 (+ 4314) |
+
+The two 2-core runs of issue 19 ran side by side (cores 4-5 and 6-7) so that both met the same
+machine. The Liberty regenerated at every corner (`tests/test_views_liberty.py`) is 28 of the 44
+CPU-minutes: about 5000 transients at the 2 ps maximum step that the tables need (10 ps moved
+the buffer's slew by up to 9.5 %), each now on a circuit parsed once per work item.
