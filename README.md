@@ -364,10 +364,10 @@ the counts do not):
 
 | | wall | CPU | kit DRC runs | ngspice processes |
 |---|---|---|---|---|
-| 2 cores (`taskset -c 0,1`), before issue 19 (34fd282, 842 tests) | 28.9 min | 55.4 CPU-min | 28 | about 5300 |
+| 2 cores (`taskset -c 0,1`), before issue 19 (34fd282, 842 tests) | 28.9 min | 55.4 CPU-min | not counted | not counted |
 | 2 cores, after issue 19 (bbca083, 894 tests) | 20.9 min | 41.6 CPU-min | 9 | 1222 (+ 4072 runs on a loaded circuit) |
-| 2 cores, with lab 1 (4ffe815, 916 tests) | 22.3 min | 44.5 CPU-min | 10 | 1291 (+ 4314) |
-| 8 cores, before issue 19 (024ab7e, 890 tests) | 7.2 min | 54.3 CPU-min | 28 | 5275 |
+| 2 cores, with lab 1 (4ffe815, 916 tests) | 22.3 min | 44.5 CPU-min | 13 | 1291 (+ 4314) |
+| 8 cores, before issue 19 (024ab7e, 890 tests; counts from a run of the same tests) | 7.2 min | 54.3 CPU-min | 28 | 5275 |
 | 8 cores, with lab 1 (aa165de, 916 tests) | 6.0 min | 46.8 CPU-min | 17 | 1224 (+ 4398) |
 
 The two 2-core runs of issue 19 ran side by side (cores 4-5 and 6-7) so that both met the same
