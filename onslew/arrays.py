@@ -132,16 +132,30 @@ def file_gallery(entries, top_name="onslew_file_gallery"):
     return lib, top.name, rows
 
 
-def in_rows(found, rows):
-    """{key: {rule: markers}} of DRC markers [(rule, box)] by the row box that holds each; a
-    marker in no row or in two is an error."""
-    per = {r: {} for r in rows}
+def row_markers(found, rows):
+    """{key: [(rule, box)]} of DRC markers [(rule, box um)] by the row box that holds each, each
+    box moved to its row's own origin (a gallery row's layout sits at x 0, on the row box's
+    middle line); a marker in no row or in two is an error."""
+    per = {r: [] for r in rows}
     for rule, (x0, y0, x1, y1) in found:
         inside = [r for r, b in rows.items() if b[0] <= x0 and b[1] <= y0 and x1 <= b[2] and y1 <= b[3]]
         if len(inside) != 1:
             raise ValueError(f"a {rule} marker at {(x0, y0, x1, y1)} lies in rows {inside}")
-        per[inside[0]][rule] = per[inside[0]].get(rule, 0) + 1
+        b = rows[inside[0]]
+        oy = (b[1] + b[3]) / 2
+        per[inside[0]].append((rule, (x0, y0 - oy, x1, y1 - oy)))
     return per
+
+
+def in_rows(found, rows):
+    """{key: {rule: markers}} of DRC markers [(rule, box)] by the row box that holds each
+    (row_markers, counted)."""
+    out = {}
+    for r, ms in row_markers(found, rows).items():
+        out[r] = {}
+        for rule, _ in ms:
+            out[r][rule] = out[r].get(rule, 0) + 1
+    return out
 
 
 def lvs_row(cell):

@@ -59,7 +59,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import ROOT, BUILD
+from . import ROOT
 from . import liberty as L
 from .build import build
 from .kit import KIT_LIB, kit_path
@@ -355,18 +355,14 @@ def _run_tie_leak(job):
 def extract_cells(cells):
     """Magic R+C netlist of each cell with devices and signal pins between taps. Returns
     ({cell: spice path}, built)."""
-    from .arrays import between_taps
-    from .extract import extract
+    from .extract import between_taps_extracted
     from .cells import tap
     built = build([tap()] + [c for c in cells if c != tap()])
     out = {}
     for cell in cells:
         if kind_of(cell) not in ("combinational", "sequential", "tie"):
             continue
-        lib, top = between_taps(cell, built)
-        gds = BUILD / "gds" / f"{top}.gds"
-        lib.write_gds(str(gds))
-        out[cell] = extract(gds, cell, name=f"char_{cell}")
+        out[cell] = between_taps_extracted(cell, f"char_{cell}", built)[0]
     return out, built
 
 

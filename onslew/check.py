@@ -90,13 +90,9 @@ def one_top(ly, cell, gds):
         raise InputError(f"{gds}: the top cell is {tops[0]}, not {cell} (its cells: {', '.join(names)})")
 
 
-def validate(cell, gds):
-    """Check CELL and GDS; returns the klayout Layout. Raises InputError with a clear message."""
+def read_layout(gds):
+    """The klayout Layout of a GDS file; InputError, said plainly, when it is not one."""
     import klayout.db as db
-    cells = known_cells()
-    if cell not in cells:
-        raise InputError(f"{cell} is not a cell of the library (cells/<cell>/cell.yaml); "
-                         f"known: {', '.join(cells)}")
     gds = Path(gds)
     if not gds.exists():
         raise InputError(f"{gds}: no such file")
@@ -110,15 +106,15 @@ def validate(cell, gds):
         ly.read(str(gds))
     except RuntimeError as e:
         raise InputError(f"{gds}: KLayout cannot read it: {e}")
-    one_top(ly, cell, gds)
-    c = ly.cell(cell)
+    return ly
 
-    def li(name):
-        return ly.layer(*layer(name))
 
-    bnd = db.Region(c.begin_shapes_rec(li("prBoundary.boundary")))
+def check_outline(ly, cell, gds):
+    """The cell's outline (prBoundary) is one row tall and a whole number of sites wide."""
+    import klayout.db as db
+    lp = layer("prBoundary.boundary")
+    bnd = db.Region(ly.cell(cell).begin_shapes_rec(ly.layer(*lp)))
     if bnd.is_empty():
-        lp = layer("prBoundary.boundary")
         raise InputError(f"{cell} in {gds} has no cell outline (prBoundary {lp[0]}/{lp[1]}): "
                          "it cannot be placed in a row")
     box = bnd.bbox()
@@ -129,26 +125,54 @@ def validate(cell, gds):
         raise InputError(f"{cell} in {gds}: outline width {w:.3f} um is not a whole number of "
                          f"{T.W} um sites")
 
+
+def pin_problems(ly, cell):
+    """[message] for the pins of the cell's CDL: each labelled on Metal1.text in the cell itself,
+    over a Metal1 shape of the cell (drawing or pin); a label only inside a subcell, or a text
+    of the pin's name on another layer, is named."""
+    import klayout.db as db
     from .netlist import pins
-    lt = layer("Metal1.text")
-    metal = db.Region(c.begin_shapes_rec(li("Metal1.drawing")))
-    labels = {}
-    for s in c.shapes(li("Metal1.text")).each():
-        if s.is_text():
-            labels.setdefault(s.text.string, []).append(s.text.trans.disp)
+    c = ly.cell(cell)
+    lt = tuple(layer("Metal1.text"))
+    metal = db.Region(c.begin_shapes_rec(ly.layer(*layer("Metal1.drawing"))))
+    metal += db.Region(c.begin_shapes_rec(ly.layer(*layer("Metal1.pin"))))
+    texts = {}                                   # name -> [((layer, datatype), point)]
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        for s in c.shapes(li).each(db.Shapes.STexts):
+            texts.setdefault(s.text.string, []).append(((info.layer, info.datatype), s.text.trans.disp))
+    labels = sorted(n for n, v in texts.items() if any(ld == lt for ld, _ in v))
+    um = lambda pt: f"({pt.x * ly.dbu:.3f}, {pt.y * ly.dbu:.3f})"  # noqa: E731
+    out = []
     for p in pins(cell):
-        if p not in labels:
-            deep = [s.shape().text.string for s in c.begin_shapes_rec(li("Metal1.text"))
-                    if s.shape().is_text() and s.shape().text.string == p]
-            where = " (only inside a subcell; put it in the cell itself)" if deep else ""
-            raise InputError(f"{cell} in {gds} lacks a pin label {p} (text on Metal1 {lt[0]}/{lt[1]}){where}; "
-                             f"labels there: {', '.join(sorted(labels)) or '(none)'}")
-        on = [pt for pt in labels[p]
-              if not metal.interacting(db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))).is_empty()]
+        on = [pt for ld, pt in texts.get(p, []) if ld == lt]
         if not on:
-            pt = labels[p][0]
-            raise InputError(f"{cell} in {gds}: pin label {p} at ({pt.x * ly.dbu:.3f}, {pt.y * ly.dbu:.3f}) "
-                             "does not sit on a Metal1 shape")
+            other = [(ld, pt) for ld, pt in texts.get(p, []) if ld != lt]
+            deep = any(s.shape().text.string == p for s in c.begin_shapes_rec(ly.layer(*lt))
+                       if s.shape().is_text())
+            where = (" (only inside a subcell; put it in the cell itself)" if deep else
+                     f" (a text {p} is on layer {other[0][0][0]}/{other[0][0][1]} at {um(other[0][1])}: "
+                     "pin labels go on Metal1.text)" if other else "")
+            out.append(f"lacks a pin label {p} (text on Metal1.text {lt[0]}/{lt[1]}){where}; "
+                       f"labels there: {', '.join(labels) or '(none)'}")
+        elif all(metal.interacting(db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))).is_empty()
+                 for pt in on):
+            out.append(f"pin label {p} at {um(on[0])} does not sit on a Metal1 shape")
+    return out
+
+
+def validate(cell, gds):
+    """Check CELL and GDS; returns the klayout Layout. Raises InputError with a clear message."""
+    cells = known_cells()
+    if cell not in cells:
+        raise InputError(f"{cell} is not a cell of the library (cells/<cell>/cell.yaml); "
+                         f"known: {', '.join(cells)}")
+    ly = read_layout(gds)
+    one_top(ly, cell, gds)
+    check_outline(ly, cell, gds)
+    bad = pin_problems(ly, cell)
+    if bad:
+        raise InputError(f"{cell} in {gds}: {bad[0]}")
     return ly
 
 
@@ -283,11 +307,12 @@ class Report:
             self.failed.append(step)
 
 
-def run_name(cell, gds):
-    """The run folder's name: the cell, the file's stem and this process (two checks of files of
-    the same name at the same time, in one checkout, get folders of their own)."""
+def run_name(cell, gds, prefix="check", k=None):
+    """The run folder's name: the cell, the file's stem, this process (and the submission's
+    index k): two runs on files of the same name at the same time, in one checkout, get folders
+    of their own."""
     stem = re.sub(r"[^A-Za-z0-9_.-]", "_", Path(gds).stem)
-    return f"check_{cell}_{stem}_{os.getpid()}"
+    return f"{prefix}_{cell}_{stem}_{os.getpid()}" + ("" if k is None else f"_{k}")
 
 
 def check(cell, gds):
@@ -301,37 +326,43 @@ def _prepare(cell, gds, name):
     for k in (BUILD / "check" / name, BUILD / "check" / f"{name}.old"):
         if k.resolve() in inp.parents:
             raise InputError(f"{gds} lies inside the checker's own run folder {k}; copy it elsewhere")
-    d = run_dir_for(name)
+    from .runs import run_dir
+    d = run_dir("check", name)
     wgds, top = wrap(cell, src, d)
     assert wgds.resolve() != inp
     print(f"check {cell} placed between taps: {wgds}", file=sys.stderr)
     return d, wgds, top
 
 
-def run_dir_for(name):
+def gallery_drc(entries, kind):
+    """{key: [(rule, box um in that layout's coordinates)]} of every layout of entries [(key,
+    gds, top)] from ONE kit DRC run over a gallery of them (onslew.arrays.file_gallery, a row
+    each, far apart; every marker attributed to the row that holds it). Run folder
+    build/<kind>/gallery_<process>."""
+    from .arrays import file_gallery, row_markers
+    from .drc import drc
     from .runs import run_dir
-    return run_dir("check", name)
+    name = f"{kind}_gallery_{os.getpid()}"
+    lib, top, rows = file_gallery(entries, name)
+    p = run_dir(kind, name) / f"{top}.gds"
+    lib.write_gds(str(p))
+    return row_markers(drc(p, top, name=name, boxes=True), rows)
 
 
 def _drc_all(subs):
     """{k: counts or error text} of the DRC of every prepared submission: one kit DRC run on the
-    file itself for one submission; for several, one run over a gallery of them
-    (onslew.arrays.file_gallery, a row each, far apart), every marker counted in its row."""
-    from .arrays import file_gallery, in_rows
+    file itself for one submission, one over a gallery of them for several (gallery_drc)."""
     from .drc import drc
-    if len(subs) == 1:
-        k, (cell, name, d, wgds, top) = next(iter(subs.items()))
-        try:
-            return {k: drc(wgds, top, name=name)}
-        except (RuntimeError, OSError) as e:
-            return {k: f"error: {e}"}
-    d = run_dir_for(f"gallery_{os.getpid()}")
     try:
-        lib, gtop, rows = file_gallery([(k, w, t) for k, (_, _, _, w, t) in subs.items()],
-                                       "check_gallery")
-        p = d / f"{gtop}.gds"
-        lib.write_gds(str(p))
-        return in_rows(drc(p, gtop, name=f"check_gallery_{os.getpid()}", boxes=True), rows)
+        if len(subs) == 1:
+            k, (cell, name, d, wgds, top) = next(iter(subs.items()))
+            return {k: drc(wgds, top, name=name)}
+        out = {}
+        for k, ms in gallery_drc([(k, w, t) for k, (_, _, _, w, t) in subs.items()], "check").items():
+            out[k] = {}
+            for rule, _ in ms:
+                out[k][rule] = out[k].get(rule, 0) + 1
+        return out
     except (RuntimeError, OSError, ValueError) as e:
         return {k: f"error: {e}" for k in subs}
 

@@ -121,15 +121,8 @@ def transient(cell, netlist, kind="energy"):
 
 def extracted(cell):
     """The cell's Magic R+C extraction between two taps (as the tests' `spice` fixture)."""
-    from .arrays import between_taps
-    from .build import build
-    from .cells import tap
-    from .extract import extract
-    lib, top = between_taps(cell, build([tap(), cell]))
-    gds = BUILD / "energy" / "gds" / f"{top}.gds"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(gds))
-    return extract(gds, cell, name=f"energy_{cell}")
+    from .extract import between_taps_extracted
+    return between_taps_extracted(cell, f"energy_{cell}", out=BUILD / "energy" / "gds")[0]
 
 
 def measure(cell_list=None):

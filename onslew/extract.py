@@ -46,6 +46,22 @@ def flatten_gds(gds, top, out):
     return out
 
 
+def between_taps_extracted(cell, name, built=None, out=None):
+    """(spice path, built) of `cell` between two taps: the cells built from source unless
+    `built` ({cell: (CellBuilder, gds)}) holds them, the row's GDS written to `out` (default
+    build/gds/<cell>_taps.gds), Magic R+C extracted in the run folder `name`."""
+    from . import BUILD
+    from .arrays import between_taps
+    from .build import build
+    from .cells import tap
+    built = built if built is not None else build([tap(), cell])
+    lib, top = between_taps(cell, built)
+    gds = Path(out or BUILD / "gds") / f"{top}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(gds))
+    return extract(gds, cell, name=name), built
+
+
 def extract(gds, cell, top=None, name=None, row=None):
     """Extract `top` (default '<cell>_taps') of gds; returns the path of a SPICE file holding
     `.subckt <cell> <CDL pins>` around the extracted netlist.

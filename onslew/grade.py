@@ -27,7 +27,6 @@ nowhere else): report.md, report.xml (JUnit), pictures. Exit status: 0 every cri
 in one run, their DRC in one kit DRC run.
 """
 import argparse
-import math
 import os
 import re
 import sys
@@ -39,10 +38,8 @@ from xml.sax.saxutils import escape
 import yaml
 
 from . import BUILD, ROOT
-from .check import InputError, gds_problem, one_top
+from .check import InputError, check_outline, one_top, pin_problems, read_layout, run_name
 from .kit import NoKit
-from .rules import layer
-from .template import T
 
 LABS = ROOT / "labs"
 KINDS = ("pins", "drc", "lvs", "func", "setup", "hold")
@@ -102,6 +99,11 @@ def read_lab(lab, path=None):
             raise LabError(f"{p}: fault {f['script']}: criterion {f['criterion']} is not one of {ids}")
     d["path"] = p
     return d
+
+
+def lab_cell(script):
+    """The cell of the lab whose planted-fault folder (tests/cases/labs/<lab>/) holds `script`."""
+    return read_lab(Path(script).resolve().parent.name)["cell"]
 
 
 def lab_layout(lab, which):
@@ -177,6 +179,7 @@ class Verdict:
     details: list = field(default_factory=list)
     pictures: list = field(default_factory=list)
     seconds: float = 0.0
+    figures: dict = field(default_factory=dict)      # measured values (setup/hold: {D edge: ns})
 
     @property
     def earned(self):
@@ -209,71 +212,11 @@ class Result:
 
 def read_submission(cell, gds):
     """The klayout Layout of a submission whose one top cell is `cell`, outlined as a cell of the
-    row; BadSubmission (InputError) with a plain message otherwise."""
-    import klayout.db as db
-    gds = Path(gds)
-    if not gds.exists():
-        raise InputError(f"{gds}: no such file")
-    if not gds.is_file():
-        raise InputError(f"{gds}: not a file")
-    bad = gds_problem(gds)
-    if bad:
-        raise InputError(f"{gds}: {bad}")
-    ly = db.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise InputError(f"{gds}: KLayout cannot read it: {e}")
+    row; InputError (a bad submission) with a plain message otherwise."""
+    ly = read_layout(gds)
     one_top(ly, cell, gds)
-    c = ly.cell(cell)
-    bnd = db.Region(c.begin_shapes_rec(ly.layer(*layer("prBoundary.boundary"))))
-    lp = layer("prBoundary.boundary")
-    if bnd.is_empty():
-        raise InputError(f"{cell} in {gds} has no cell outline (prBoundary {lp[0]}/{lp[1]}): draw the "
-                         "outline as the starter does")
-    box = bnd.bbox()
-    w, h = box.width() * ly.dbu, box.height() * ly.dbu
-    if abs(h - T.H) > ly.dbu / 2:
-        raise InputError(f"{cell} in {gds}: the outline is {w:.3f} x {h:.3f} um; the row is {T.H} um tall")
-    if abs(w / T.W - round(w / T.W)) > 1e-6 or round(w / T.W) < 1:
-        raise InputError(f"{cell} in {gds}: the outline is {w:.3f} um wide, not a whole number of "
-                         f"{T.W} um sites")
+    check_outline(ly, cell, gds)
     return ly
-
-
-def pin_problems(ly, cell):
-    """[message] for the pins of the cell's CDL: each labelled on Metal1.text, over a Metal1
-    shape of the cell; a label found on another layer is named."""
-    import klayout.db as db
-    from .netlist import pins
-    c = ly.cell(cell)
-    lt = layer("Metal1.text")
-    metal = db.Region(c.begin_shapes_rec(ly.layer(*layer("Metal1.drawing"))))
-    metal += db.Region(c.begin_shapes_rec(ly.layer(*layer("Metal1.pin"))))
-    where = {}
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        for s in c.shapes(li).each(db.Shapes.STexts):
-            where.setdefault(s.text.string, []).append(((info.layer, info.datatype), s.text.trans.disp))
-    out = []
-    for p in pins(cell):
-        mine = where.get(p, [])
-        on = [pt for ld, pt in mine if ld == tuple(lt)]
-        if not on:
-            if mine:
-                (l_, d_), pt = mine[0]
-                out.append(f"pin {p}: its label is on layer {l_}/{d_} at ({pt.x * ly.dbu:.3f}, "
-                           f"{pt.y * ly.dbu:.3f}); pin labels go on Metal1.text {lt[0]}/{lt[1]}")
-            else:
-                out.append(f"pin {p}: no label (text {p} on Metal1.text {lt[0]}/{lt[1]} over its "
-                           "Metal1 shape)")
-            continue
-        if not any(not metal.interacting(db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))).is_empty()
-                   for pt in on):
-            pt = on[0]
-            out.append(f"pin {p}: its label at ({pt.x * ly.dbu:.3f}, {pt.y * ly.dbu:.3f}) is not on "
-                       "any Metal1 shape of the cell")
-    return out
 
 
 def dut_offset(wgds, top, cell):
@@ -446,14 +389,9 @@ def wave_picture(run_dir, out, title):
 
 # -- grading ----------------------------------------------------------------------------------
 
-def _run_name(cell, gds, k):
-    stem = re.sub(r"[^A-Za-z0-9_.-]", "_", Path(gds).stem)
-    return f"grade_{cell}_{stem}_{os.getpid()}_{k}"
-
-
 def grade_many(lab, files, progress=True):
     """Grade every file of `files` for lab; [Result] in the same order."""
-    from .check import wrap, wrapper_cdl
+    from .check import wrap
     from .kit import kit_root
     from .runs import run_dir
     kit_root()                                # NoKit -> 3, before anything
@@ -474,7 +412,7 @@ def grade_many(lab, files, progress=True):
         except InputError as e:
             r.bad = str(e)
             continue
-        r.run_dir = run_dir("grade", _run_name(cell, gds, k))
+        r.run_dir = run_dir("grade", run_name(cell, gds, "grade", k))
         name = r.run_dir.name
         pins = pin_problems(ly, cell)
         subs[k] = {"ly": ly, "name": name, "pins": pins}
@@ -503,32 +441,17 @@ def grade_many(lab, files, progress=True):
         write_reports(r, doc)
     for r in res:
         if r.bad:
-            r.run_dir = r.run_dir or run_dir("grade", _run_name(cell, r.gds, res.index(r)))
+            r.run_dir = r.run_dir or run_dir("grade", run_name(cell, r.gds, "grade", res.index(r)))
             write_reports(r, doc)
     return res
 
 
 def _drc(wrapped):
-    """{k: [(rule, box um in the row)] or an error text}: one kit DRC run over the wrapped rows."""
-    from .arrays import file_gallery, in_rows
-    from .drc import drc
-    from .runs import run_dir
-    name = f"grade_gallery_{os.getpid()}"
-    d = run_dir("grade", name)
+    """{k: [(rule, box um in the wrapped row)] or an error text}: one kit DRC run over them all
+    (onslew.check.gallery_drc)."""
+    from .check import gallery_drc
     try:
-        lib, top, rows = file_gallery([(k, s["wgds"], s["top"]) for k, s in wrapped.items()], name)
-        p = d / f"{top}.gds"
-        lib.write_gds(str(p))
-        found = drc(p, top, name=name, boxes=True)
-        out = {k: [] for k in wrapped}
-        per = in_rows(found, rows)          # raises for a marker outside every row
-        ys = {k: rows[k][1] + (rows[k][3] - rows[k][1]) / 2 for k in rows}
-        for rule, b in found:
-            k = next(k for k, rb in rows.items() if rb[0] <= b[0] and rb[1] <= b[1] and b[2] <= rb[2] and b[3] <= rb[3])
-            dy = ys[k]
-            out[k].append((rule, (b[0], b[1] - dy, b[2], b[3] - dy)))
-        assert sum(len(v) for v in out.values()) == sum(sum(p.values()) for p in per.values())
-        return out
+        return gallery_drc([(k, s["wgds"], s["top"]) for k, s in wrapped.items()], "grade")
     except (RuntimeError, OSError, ValueError) as e:
         return {k: f"the kit's DRC did not run: {e}" for k in wrapped}
 
@@ -604,7 +527,7 @@ def _criterion(c, doc, r, s, drc_found):
         ok = 1000 * worst <= c["max_ps"]
         return Verdict(c["id"], c["what"], c["points"], ok,
                        f"{kind} {txt}; limit {c['max_ps']:g} ps" + ("" if ok else
-                       f": {1000 * worst - c['max_ps']:.1f} ps over"))
+                       f": {1000 * worst - c['max_ps']:.1f} ps over"), figures=dict(got))
     raise LabError(f"criterion kind {kind}")
 
 

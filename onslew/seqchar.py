@@ -1318,17 +1318,9 @@ def notes():
 def extract_cell(cell):
     """Magic R+C extraction of the cell between taps (as charlib.extract_cells). Returns
     (spice path, width um)."""
-    from . import BUILD
-    from .arrays import between_taps
-    from .build import build
-    from .cells import tap
-    from .extract import extract
-    built = build([tap(), cell])
-    lib, top = between_taps(cell, built)
-    gds = BUILD / "gds" / f"{top}.gds"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(gds))
-    return extract(gds, cell, name=f"seqchar_{cell}"), built[cell][0].w
+    from .extract import between_taps_extracted
+    spice, built = between_taps_extracted(cell, f"seqchar_{cell}")
+    return spice, built[cell][0].w
 
 
 def _select(items, points):

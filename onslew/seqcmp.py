@@ -16,7 +16,7 @@ from pathlib import Path
 
 import yaml
 
-from . import BUILD, ROOT
+from . import ROOT
 from .cells import desc, of_kind
 from .clkq import clk_to_q
 from .kit import KIT_CDL, KIT_GDS, KIT_LIB, kit_path
@@ -48,19 +48,11 @@ def kit_area(cell):
 def measure(cell, corners=tuple(CORNERS)):
     """The comparison document of one cell: {cell, kit, load_pf, corners: {corner: {ours:
     {rise, fall}, kit: {rise, fall}}}, area_um2: {ours, kit}, devices: {ours, kit}}."""
-    from .arrays import between_taps
-    from .build import build
-    from .cells import tap
-    from .extract import extract, extract_top
+    from .extract import between_taps_extracted, extract_top
     from .netlist import subckt_pins
     cw = desc(cell)["compare_with"]
     kit = cw["cell"]
-    built = build([tap(), cell])
-    lib, top = between_taps(cell, built)
-    gds = BUILD / "gds" / f"{top}.gds"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(gds))
-    ours_nl = extract(gds, cell, name=f"seqcmp_{cell}")
+    ours_nl, built = between_taps_extracted(cell, f"seqcmp_{cell}")
     kit_pins = subckt_pins(kit_path(KIT_CDL), kit)
     kit_nl = extract_top(kit_path(KIT_GDS), kit, kit_pins, name=f"seqcmp_{kit}")
     d = desc(cell)

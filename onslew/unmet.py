@@ -254,18 +254,24 @@ def _cells(row):
     return [c.strip() for c in row.strip().strip("|").split("|")]
 
 
+def span(lines, head):
+    """(a, b): the lines [a, b) of the table whose header line is `head` (None if there is none)."""
+    if head not in lines:
+        return None
+    a = b = lines.index(head)
+    while b < len(lines) and lines[b].startswith("|"):
+        b += 1
+    return a, b
+
+
 def table(text, head):
     """The rows (lists of cells) of the table under the header line `head`."""
     lines = text.splitlines()
-    if head not in lines:
+    s = span(lines, head)
+    if s is None:
         return None
-    out = []
-    for line in lines[lines.index(head) + 1:]:
-        if not line.startswith("|"):
-            break
-        if not re.fullmatch(r"\|(\s*:?-+:?\s*\|)+", line.strip()):
-            out.append(_cells(line))
-    return out
+    return [_cells(ln) for ln in lines[s[0] + 1:s[1]]
+            if not re.fullmatch(r"\|(\s*:?-+:?\s*\|)+", ln.strip())]
 
 
 def _gives(cell, measured):
@@ -346,12 +352,9 @@ def write_items(missing=None, path=FILE):
     missing = unbuilt() if missing is None else missing
     path = Path(path)
     lines = path.read_text().splitlines()
-    if ITEM_HEAD not in lines:
+    if span(lines, ITEM_HEAD) is None:
         raise ValueError(f"{path} has no table headed `{ITEM_HEAD}`")
-    a = lines.index(ITEM_HEAD)
-    b = a + 1
-    while b < len(lines) and lines[b].startswith("|"):
-        b += 1
+    a, b = span(lines, ITEM_HEAD)
     path.write_text("\n".join(lines[:a] + render_items(missing) + lines[b:]) + "\n")
     return path
 
@@ -362,12 +365,9 @@ def printout(text=None):
     lines = text.splitlines()
     out = []
     for head, title in ((FIG_HEAD, "unmet figures"), (ITEM_HEAD, "items not built")):
-        if head not in lines:
+        if span(lines, head) is None:
             raise ValueError(f"UNMET.md has no table headed `{head}`")
-        a = lines.index(head)
-        b = a + 1
-        while b < len(lines) and lines[b].startswith("|"):
-            b += 1
+        a, b = span(lines, head)
         out += [f"=== {title} (UNMET.md):"] + lines[a:b]
     n_fig, n_item = len(table(text, FIG_HEAD)), len(table(text, ITEM_HEAD))
     out.append(f"=== {n_fig} unmet figures, {n_item} items not built")

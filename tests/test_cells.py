@@ -250,25 +250,20 @@ def _id(case):
 
 @pytest.fixture(scope="session")
 def damage_drc(cells, taps_gds):
-    """{case: {rule: markers}} of every layout fault caught by `drc` (DRC_CASES), from ONE kit
-    DRC run over a gallery (onslew.arrays.file_gallery) of their damaged copies, each as the
+    """{case: [(rule, box)]} of every layout fault caught by `drc` (DRC_CASES), from ONE kit
+    DRC run over a gallery (onslew.check.gallery_drc) of their damaged copies, each as the
     DRC step checks it (the tap alone, any other cell between taps) in its own row, far apart;
     every marker is attributed to the row that holds it, and a marker outside every row fails.
     (The rows' undamaged twins are test_drc's gallery, clean.)"""
-    from onslew import BUILD
-    from onslew.arrays import file_gallery, in_rows
+    from onslew.check import gallery_drc
     from onslew.damage import apply
-    from onslew.drc import drc
     entries = []
     for case in DRC_CASES:
         cell, k, _ = case
         gds, top = drc_input(cell, cells, taps_gds)
         bad = apply(cell, damage(cell)[k], gds, case_dir(f"gallery_{_id(case)}") / "damaged.gds", top)
         entries.append((case, bad, top))
-    lib, top, rows = file_gallery(entries, "onslew_damage_gallery")
-    p = BUILD / "gds" / f"{top}.gds"
-    lib.write_gds(str(p))
-    return in_rows(drc(p, top, "t_damage_gallery", boxes=True), rows)
+    return gallery_drc(entries, "test_cells")
 
 
 def _param(case):

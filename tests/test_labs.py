@@ -10,7 +10,9 @@ through the lab's own pytest grader: labs/<lab>/test_grade.py, which CI collects
     and pins and nothing else.
 (b) Every planted fault of lab.yaml (scripts in tests/cases/labs/<lab>/, made from the reference
     by the project's damage functions) fails the criterion it owns, with a message that names
-    the problem (`says`); the reference, graded in the same run, gets full marks.
+    the problem (`says`); the reference, graded in the same run, gets full marks, and its
+    setup and hold equal the committed Liberty's entries at the same point (which
+    test_liberty_independent holds against a bench of its own).
 (c) A limit is a limit: a setup or hold figure 1 % over the stated maximum fails, 1 % under it
     passes; an LVS size 1 % past the stated tolerance either way fails.
 (d) Bad submissions (two top cells, the cell wrapped in another top, another top cell, no
@@ -144,6 +146,50 @@ def test_fault_fails_its_criterion(graded, case):
     assert f'name="{v.id}"' in xml and "<failure" in xml
     if v.id == "drc":                 # the markers circled in a picture
         assert v.pictures and v.pictures[0].read_bytes()[:4] == b"\x89PNG"
+
+
+def liberty_constraint(lab, c):
+    """{D edge: ns} of the committed Liberty's setup or hold entry at the criterion's point
+    (setup_rising / hold_rising, rise_constraint: D rising)."""
+    from onslew import liberty as L
+    from onslew.cells import desc
+    from onslew.charlib import lib_path
+    cell = G.read_lab(lab)["cell"]
+    pin = desc(cell)["data"]
+    t = next(t for t in L.read(lib_path(c["corner"])).one("cell", cell).one("pin", pin).sub("timing")
+             if t.attr("timing_type").strip('"') == f"{c['kind']}_rising")
+    return {e: L.table(t.one(f"{e}_constraint"))[2][c["d_index"]][c["clk_index"]] for e in ("rise", "fall")}
+
+
+def constraint_problems(got, want, gate):
+    return [(e, got.get(e), want[e]) for e in want
+            if got.get(e) is None or abs(got[e] - want[e]) > max(gate["rel"] * abs(want[e]), gate["abs_ns"])]
+
+
+@GROUP
+@pytest.mark.parametrize("lab", LABS or [None])
+def test_reference_setup_hold_are_the_liberty(graded, lab):
+    """The grader's setup and hold of the reference equal the committed Liberty's entries at
+    the same point within SPEC gates.committed_liberty_vs_regenerated (those entries are held
+    against direct transients of a bench of their own in test_liberty_independent); copies 1.01
+    x the gate off either way, with D's edges swapped, or setup for hold, fail."""
+    from onslew.spec import gate
+    g = gate("committed_liberty_vs_regenerated")
+    doc = G.read_lab(lab)
+    crit = {c["kind"]: c for c in doc["criteria"] if c["kind"] in ("setup", "hold")}
+    assert crit, f"{lab} grades no setup or hold"
+    r = graded[lab]["reference"]
+    want = {k: liberty_constraint(lab, c) for k, c in crit.items()}
+    for k, c in crit.items():
+        got = r.verdict(c["id"]).figures
+        assert constraint_problems(got, want[k], g) == [], (k, got, want[k])
+        for e in got:
+            tol = max(g["rel"] * abs(want[k][e]), g["abs_ns"])
+            for sign in (1, -1):
+                assert constraint_problems({**got, e: want[k][e] + sign * 1.01 * tol}, want[k], g), (k, e, sign)
+        assert constraint_problems({"rise": got["fall"], "fall": got["rise"]}, want[k], g), k
+    if len(crit) == 2:
+        assert constraint_problems(r.verdict(crit["hold"]["id"]).figures, want["setup"], g)
 
 
 # ---------------------------------------------------------------- (c)

@@ -240,7 +240,6 @@ def test_tapped_inverter_fits_the_row_drc(kit):
     """The template doc's inverter plus a ptap under VSS and an ntap under VDD, nothing moved
     (tech/make_template_doc.py): kit DRC clean. The same with the ptap's pSD grown by one
     Metal1 pitch fraction toward the NMOS is not."""
-    from onslew.drc import drc
     d = run_dir("template", "test_template_tapped")
     good = mk.tapped_inverter()
     gp = d / "good.gds"
@@ -251,10 +250,7 @@ def test_tapped_inverter_fits_the_row_drc(kit):
     bp = d / "bad.gds"
     bad.library().write_gds(str(bp))
     # one kit DRC run over both, a row each, far apart (onslew.arrays.file_gallery)
-    from onslew.arrays import file_gallery, in_rows
-    lib, top, rows = file_gallery([("good", gp, good.name), ("bad", bp, bad.name)], "tapped_gallery")
-    g = d / f"{top}.gds"
-    lib.write_gds(str(g))
-    per = in_rows(drc(g, top, name="test_template_tapped", boxes=True), rows)
-    assert per["good"] == {}
-    assert per["bad"] != {}
+    from onslew.check import gallery_drc
+    per = gallery_drc([("good", gp, good.name), ("bad", bp, bad.name)], "template")
+    assert per["good"] == []
+    assert per["bad"] != []

@@ -111,17 +111,13 @@ def schematic(out):
 
 
 def reference(out):
-    import gdstk
     from onslew import BUILD
     from onslew.arrays import between_taps
-    from onslew.build import build
-    from onslew.cells import tap
     from onslew.picture import png
-    built = build([tap(), CELL], out=BUILD / "labs" / "sdff" / "pictures")
-    lib, top = between_taps(CELL, built)
+    lib, top = between_taps(CELL)
     p = BUILD / "labs" / "sdff" / "pictures" / f"{top}.gds"
+    p.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(p))
-    del gdstk
     return png(p, out, top=top, width=1400, height=700)
 
 
@@ -130,23 +126,16 @@ def waveforms(out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from onslew import BUILD
-    from onslew.arrays import between_taps
-    from onslew.build import build
-    from onslew.cells import desc, tap
+    from onslew.cells import desc
     from onslew.clkq import OPTIONS, read_wrdata, register_nodes, tran_lines
-    from onslew.extract import extract
+    from onslew.extract import between_taps_extracted
     from onslew.netlist import subckt_pins
     from onslew.runs import run_dir
     from onslew.spice import CORNERS, header, ngspice
     corner = next(iter(CORNERS))
     vdd = CORNERS[corner]["vdd"]
     d = run_dir("labs", "sdff_waveforms")
-    built = build([tap(), CELL], out=d)
-    lib, top = between_taps(CELL, built)
-    g = d / f"{top}.gds"
-    lib.write_gds(str(g))
-    nl = extract(g, CELL, name="labs_sdff_waveforms")
+    nl = between_taps_extracted(CELL, "labs_sdff_waveforms", out=d)[0]
     c = desc(CELL)
     node = register_nodes(subckt_pins(nl, CELL), c["clock"], c["data"], c["output"], "vdd", {},
                           where=str(nl))

@@ -6,11 +6,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[4]))   # run alone: the 
 
 import gdstk
 
-from onslew.grade import read_lab
+from onslew.grade import lab_cell
 from onslew.rules import layer
 
-LAB = Path(__file__).resolve().parent.name
-CELL = read_lab(LAB)["cell"]            # the lab's cell (labs/<lab>/lab.yaml)
+CELL = lab_cell(__file__)               # the lab's cell (labs/<lab>/lab.yaml)
 
 
 def make(ref, out):

@@ -4,11 +4,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[4]))   # run alone: the repository
 
-from onslew.grade import read_lab
+from onslew.grade import lab_cell
 from onslew.damage import remove_contact
 
-LAB = Path(__file__).resolve().parent.name
-CELL = read_lab(LAB)["cell"]            # the lab's cell (labs/<lab>/lab.yaml)
+CELL = lab_cell(__file__)               # the lab's cell (labs/<lab>/lab.yaml)
 
 
 def make(ref, out):
