@@ -19,10 +19,11 @@ commands; any other circuit, a `set` line that differs, or a run that reported a
 a fresh process with the new circuit (so a run right after a load is exactly a batch run).
 Every run still writes its deck (`name.sp`, runnable alone with `ngspice -b`) and its log to
 its own folder; the log holds what ngspice printed for that run. The same decks, the same
-.meas and wrdata output; tests/test_spice.py shows the numbers equal a batch run's to the printed
-digit. (A run on an altered circuit starts its DC point from the last solution: when the library
-moved to sessions, one figure of the regenerated Liberty moved, by 7e-5 of itself: a rise_power entry of the 4x inverter
-at typ.)
+.meas and wrdata output, the same numbers: tests/test_spice.py shows them equal a batch run's to
+the printed digit, and the Liberty characterised in sessions equals the one of batch runs byte
+for byte. One thread, as in batch runs: ngspice reads num_threads when it creates a circuit, so
+a session sets it and then sources the circuit (a circuit named on the command line ran on two
+threads, whose sums came in varying order: a figure moved in its sixth digit from run to run).
 """
 import os
 import re
@@ -174,11 +175,19 @@ class Session:
         self.close()
         (d / "session_circuit.sp").write_text("\n".join(circuit) + "\n.end\n")
         tally("ngspice")
-        self.proc = subprocess.Popen([tool("ngspice"), "-p", "session_circuit.sp"], cwd=d,
+        # one thread: ngspice reads num_threads when it creates the circuit, so it is set before
+        # the circuit is sourced (a circuit named on the command line ran on two threads, and
+        # the order of their sums moved results in the sixth digit from run to run)
+        self.proc = subprocess.Popen([tool("ngspice"), "-p"], cwd=d,
                                      env=env(), stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                      stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.starts += 1
-        return self._send([])
+        return self._send(["set num_threads=1", "source session_circuit.sp"])
+
+    def threads(self):
+        """The threads of the session's ngspice process now (Linux /proc)."""
+        status = Path(f"/proc/{self.proc.pid}/status").read_text()
+        return int(status.split("Threads:")[1].split()[0])
 
     def _send(self, lines):
         """Send lines and an echo of a fresh mark; the output up to the mark (None: ngspice ended)."""

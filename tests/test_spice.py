@@ -11,6 +11,8 @@ deck must fail the same way. About 4 CPU-s (a dozen short runs of the chain cell
 (c) A planted bad point in a session (a measurement that cannot trigger) raises ToolError as
     the lone run does, and the points after it in the same session still give the batch
     numbers; a circuit that does not load (an unknown model) fails as the lone run fails.
+(d) One thread, as batch runs: a session's ngspice process has one; the same circuit named on
+    ngspice's command line ran on two (shown here, so that the count is seen to bite).
 """
 import re
 
@@ -53,6 +55,35 @@ def test_session_numbers_equal_batch(decks):
         assert s.starts == 1, "a row of points and a supply change are alters of one circuit"
     assert sess == batch
     assert len({tuple(b.values()) for b in batch}) == len(decks) - 1      # the points differ
+
+
+def test_one_thread(decks, tmp_path):
+    """A session's ngspice runs on one thread, as a batch run does; named on the command line,
+    the circuit ran on two (the check bites: it counts the threads of that process too)."""
+    import shutil
+    import subprocess
+    import time
+    from onslew.kit import env, kit_path, tool
+    with spice.session() as s:
+        spice.ngspice(decks[0], run_dir("test_spice", "threads"), "p")
+        assert s.threads() == 1
+    circuit, control = spice.split_deck(decks[0])
+    (tmp_path / "c.sp").write_text("\n".join(circuit) + "\n.end\n")
+    shutil.copy(kit_path("libs.tech/ngspice/.spiceinit"), tmp_path / ".spiceinit")
+    tran = next(ln for ln in control if ln.startswith("tran"))
+    p = subprocess.Popen([tool("ngspice"), "-p", "c.sp"], cwd=tmp_path, env=env(), text=True,
+                         stdin=subprocess.PIPE, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    try:
+        p.stdin.write(f"{tran}\necho done\n")
+        p.stdin.flush()
+        counts = []
+        for _ in range(40):                  # a bounded number of looks, not a time limit
+            time.sleep(0.05)
+            counts.append(int(open(f"/proc/{p.pid}/status").read().split("Threads:")[1].split()[0]))
+        assert max(counts) == 2, counts
+    finally:
+        p.stdin.close()
+        p.wait()
 
 
 def test_what_is_altered_and_what_restarts(decks):
