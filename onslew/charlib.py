@@ -46,9 +46,7 @@ their outputs' constant functions and the leakage of the unloaded operating poin
 leakage 0 (they hold no devices in their CDL).
 Every row of a table (one input transition, every load), every register item (a bisection
 family, a point) is one work item of one process pool (run_items, nproc processes, progress on
-stderr); the registers' long bisections are queued first. A work item's simulations run in one
-ngspice session (onslew.spice.session: the circuit parsed once, altered between runs; the same
-numbers as one `ngspice -b` per deck).
+stderr); the registers' long bisections are queued first. Every deck is one `ngspice -b` run.
 
 CLI: python3 -m onslew.charlib [--corner C ...] [--out DIR] [--jobs N]   (default nproc)
 """
@@ -327,7 +325,7 @@ def _run_point(job):
 def _run_row(job):
     """job: (cell, netlist, corner, i, slew, conv): every point of the row of input transition
     index_1[i] (one per load of index_2), in the order of the loads; [((i, j), result)]. In
-    one work item, the points run in one ngspice session (the load and the input altered)."""
+    one work item."""
     cell, netlist, corner, i, slew, conv = job
     return [_run_point((cell, netlist, corner, i, j, slew, ld, conv))
             for j, ld in enumerate(conv["index_2"])]
@@ -373,14 +371,11 @@ def workers():
 
 
 def _call(item):
-    """Run one work item (fn, args) in a worker, its simulations in one ngspice session
-    (onslew.spice.session: one process, the circuit altered between runs); returns (result,
-    simulations it ran)."""
+    """Run one work item (fn, args) in a worker; returns (result, simulations it ran)."""
     from . import spice
     fn, args = item
     n0 = spice.RUNS
-    with spice.session():
-        return fn(*args), spice.RUNS - n0
+    return fn(*args), spice.RUNS - n0
 
 
 def run_items(items, jobs=None, label="charlib"):

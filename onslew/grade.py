@@ -547,7 +547,7 @@ def _spice(s, cell):
 
 def _constraint(s, cell, c, kind):
     """{D edge: ns} of setup or hold (seqchar's bisection) at the criterion's point, or why not."""
-    from . import seqchar, spice as sp
+    from . import seqchar
     from .charlib import conventions
     key = (kind, c["corner"])
     if key in s.get("constraints", {}):
@@ -557,19 +557,18 @@ def _constraint(s, cell, c, kind):
     dut = replace(seqchar.dut_of(cell, s["spice"]), options=f"rshunt={RSHUNT}")
     conv = conventions(c["corner"])
     out = {}
-    with sp.session():
-        for v in (1, 0):
-            e = seqchar.d_edge_of(kind, v)
-            try:
-                item = seqchar.run_constraint(dut, c["corner"], conv, f"{s['name']}_{kind}", kind,
-                                              c["d_index"], c["clk_index"], e)
-            except (RuntimeError, OSError, ValueError) as err:
-                return f"the {kind} bench did not run: {err}"
-            val = item["value"]["value"]
-            if val is None:
-                return (f"{kind} with D {'rising' if e == 'rise' else 'falling'}: the register "
-                        f"does not take the data ({item['value']['why']})")
-            out[e] = val
+    for v in (1, 0):
+        e = seqchar.d_edge_of(kind, v)
+        try:
+            item = seqchar.run_constraint(dut, c["corner"], conv, f"{s['name']}_{kind}", kind,
+                                          c["d_index"], c["clk_index"], e)
+        except (RuntimeError, OSError, ValueError) as err:
+            return f"the {kind} bench did not run: {err}"
+        val = item["value"]["value"]
+        if val is None:
+            return (f"{kind} with D {'rising' if e == 'rise' else 'falling'}: the register "
+                    f"does not take the data ({item['value']['why']})")
+        out[e] = val
     s.setdefault("constraints", {})[key] = out
     return out
 

@@ -619,7 +619,7 @@ def run_clkq(dut, corner, conv, tag, i, j):
 
 def run_clkq_row(dut, corner, conv, tag, i):
     """Every point of the 7x7 at CLK transition index_1[i] (run_clkq for each load): one work
-    item, its runs in one ngspice session (the load and the sources altered)."""
+    item (fewer, longer items for the pool)."""
     return [run_clkq(dut, corner, conv, tag, i, j) for j in range(len(conv["index_2"]))]
 
 

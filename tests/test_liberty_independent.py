@@ -83,15 +83,8 @@ from onslew.clkq import OPTIONS, read_wrdata
 from onslew.netlist import has_devices, pininfo, pins as cdl_pins
 from onslew.runs import run_dir
 from onslew.spec import gate, spec
-from onslew.spice import CORNERS, TSTEP_MAX, header, meas, ngspice, session
+from onslew.spice import CORNERS, TSTEP_MAX, header, meas, ngspice
 
-
-@pytest.fixture(autouse=True)
-def _one_ngspice_per_test():
-    """Each test's benches in one ngspice session (onslew.spice.session: a circuit loaded once,
-    altered between runs; the numbers of a batch run)."""
-    with session():
-        yield
 
 LIB_DIR = Path(os.environ.get("ONSLEW_INDEP_LIB") or ROOT / "lib")
 CORNER_NAMES = list(CORNERS)

@@ -178,8 +178,8 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
 8. No kit copies: a KLayout XOR on Activ, GatPoly and Metal1 (as drawn, mirrored, rotated)
    of every cell against every cell of the kit's GDS libraries.
 
-At its end `make` prints its wall and CPU time and the counts of tool runs (ngspice processes
-and runs on a loaded circuit, kit DRC, kit LVS, Magic, OpenROAD, OpenSTA, Icarus).
+At its end `make` prints its wall and CPU time and the counts of tool runs (ngspice, kit DRC,
+kit LVS, Magic, OpenROAD, OpenSTA, Icarus).
 
 Steps can be run alone: `python3 -m onslew.build | onslew.charlib | onslew.lef | onslew.block |
 onslew.xor`, `python3 tech/make_template_doc.py` (TEMPLATE.md figures and picture).
@@ -342,8 +342,6 @@ fails if it finds one (and shows on a planted file that the scan does fail).
   problem, limits checked 1 % either side, bad submissions exiting 2 and a wrong kit 3 (through
   `onslew.grade`, the pytest grader and `make`), two gradings of files of the same name at once
   in a copy of the checkout giving the serial verdicts and writing nothing into its source tree.
-- `tests/test_spice.py`: ngspice sessions give a batch run's numbers; a planted bad point in a
-  session fails as a lone run does.
 - `tests/test_unmet.py`: `UNMET.md` against `onslew/unmet.py`: exactly the missed figures with
   their measured values and exactly the unbuilt items of the brief; a dropped row, a stale
   value, a row for a met figure or a built item, a row for nothing, and planted fakes (an empty
@@ -356,8 +354,8 @@ fails if it finds one (and shows on a planted file that the scan does fail).
   model or netlist in the combinational simulation, bad inputs to the checker.
 
 CI (`.ci/run`) prints both tables of `UNMET.md` with their counts and, per stage, wall time,
-CPU time (user + sys of everything it ran) and the counts of tool runs (ngspice processes and
-runs on a loaded circuit, kit DRC, kit LVS, Magic, OpenROAD, OpenSTA, Icarus).
+CPU time (user + sys of everything it ran) and the counts of tool runs (ngspice, kit DRC, kit
+LVS, Magic, OpenROAD, OpenSTA, Icarus).
 
 **What CI costs** (clean clones, empty HOME, this machine; CPU times here vary from day to day,
 the counts do not):
