@@ -357,18 +357,24 @@ CI (`.ci/run`) prints both tables of `UNMET.md` with their counts and, per stage
 CPU time (user + sys of everything it ran) and the counts of tool runs (ngspice, kit DRC, kit
 LVS, Magic, OpenROAD, OpenSTA, Icarus).
 
-**What CI costs** (clean clones, empty HOME, this machine; CPU times here vary from day to day,
-the counts do not):
+**What CI costs** (clean clones, empty HOME, this machine; CPU times here vary from day to day
+and with what else runs, the counts do not):
 
-| | wall | CPU | kit DRC runs | ngspice processes |
+| | wall | CPU | kit DRC runs | ngspice runs |
 |---|---|---|---|---|
 | 2 cores (`taskset -c 0,1`), before issue 19 (34fd282, 842 tests) | 28.9 min | 55.4 CPU-min | not counted | not counted |
-| 2 cores, after issue 19 (bbca083, 894 tests) | 20.9 min | 41.6 CPU-min | 9 | 1222 (+ 4072 runs on a loaded circuit) |
-| 2 cores, with lab 1 (4ffe815, 916 tests) | 22.3 min | 44.5 CPU-min | 13 | 1291 (+ 4314) |
+| 2 cores, issue 19 with ngspice sessions (bbca083, 894 tests; sessions since taken out) | 20.9 min | 41.6 CPU-min | 9 | 1222 processes, 4072 runs on a loaded circuit |
+| 2 cores, now (lab 1 included, 914 tests) | FINAL2 | 13 | 5584 |
 | 8 cores, before issue 19 (024ab7e, 890 tests; counts from a run of the same tests) | 7.2 min | 54.3 CPU-min | 28 | 5275 |
-| 8 cores, with lab 1 (aa165de, 916 tests) | 6.0 min | 46.8 CPU-min | 17 | 1224 (+ 4398) |
+| 8 cores, now | FINAL8 | | |
 
-The two 2-core runs of issue 19 ran side by side (cores 4-5 and 6-7) so that both met the same
-machine. The Liberty regenerated at every corner (`tests/test_views_liberty.py`) is 28 of the 44
-CPU-minutes: about 5000 transients at the 2 ps maximum step that the tables need (10 ps moved
-the buffer's slew by up to 9.5 %), each now on a circuit parsed once per work item.
+The first two 2-core rows ran side by side (cores 4-5 and 6-7) so that both met the same
+machine. The ngspice sessions (one `ngspice -p` per work item, the circuit altered between runs)
+cut the CPU by a quarter but were taken out: a run on an altered circuit gave a Liberty figure
+that differed in its sixth digit from one run of `make` to the next, even after `reset`. What is
+left of issue 19 and stays: tool-run counts and CPU per stage, file and test; one DRC run over a
+gallery where there were many (the checker's several submissions, the drc faults, the template
+cases); one checker run for every cell and damaged copy; the longest tests first. The Liberty
+regenerated at every corner (`tests/test_views_liberty.py`) is most of the rest: about 5000
+transients at the 2 ps maximum step that the tables need (10 ps moved the buffer's slew by up to
+9.5 %).
