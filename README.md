@@ -364,9 +364,8 @@ and with what else runs, the counts do not):
 |---|---|---|---|---|
 | 2 cores (`taskset -c 0,1`), before issue 19 (34fd282, 842 tests) | 28.9 min | 55.4 CPU-min | not counted | not counted |
 | 2 cores, issue 19 with ngspice sessions (bbca083, 894 tests; sessions since taken out) | 20.9 min | 41.6 CPU-min | 9 | 1222 processes, 4072 runs on a loaded circuit |
-| 2 cores, now (lab 1 included, 914 tests) | FINAL2 | 13 | 5584 |
+| 2 cores, now (lab 1 included, 914 tests; 2e02ad1, a run hours after the ones above) | 42.3 min | 84.2 CPU-min | 13 | 5584 |
 | 8 cores, before issue 19 (024ab7e, 890 tests; counts from a run of the same tests) | 7.2 min | 54.3 CPU-min | 28 | 5275 |
-| 8 cores, now | FINAL8 | | |
 
 The first two 2-core rows ran side by side (cores 4-5 and 6-7) so that both met the same
 machine. The ngspice sessions (one `ngspice -p` per work item, the circuit altered between runs)
