@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 
 .PHONY: all install test check grade bench-grade lab-pictures rules spec unmet lib lef block xor calibrate seqcmp bench wave energy doc clean
 all: install
-	$(PYTHON) -m onslew.flow
+	$(PYTHON) -m onslew.pipeline.make
 
 # The stamp lives in ONSLEW_BUILD when it names another folder (then nothing is written into
 # the source tree: a grader run for a class, say).
@@ -21,7 +21,7 @@ test: install
 # One checker for any layout of a library cell: make check CELL=<cell> GDS=path/to/any.gds
 check: install
 	@test -n "$(CELL)" -a -n "$(GDS)" || { echo "usage: make check CELL=<cell> GDS=<file.gds>"; exit 2; }
-	$(PYTHON) -m onslew.check "$(CELL)" "$(GDS)"
+	$(PYTHON) -m onslew.pipeline.check "$(CELL)" "$(GDS)"
 
 # A lab's grader on a submission: make grade LAB=sdff GDS=path/to/submission.gds
 # Exit status of the grader: 0 pass, 1 a criterion fails, 2 bad submission, 3 missing kit or tool
@@ -33,7 +33,7 @@ grade: install
 
 # How long grading one submission takes on one core (the reference of LAB, default sdff).
 bench-grade: install
-	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m onslew.grade --bench $(or $(LAB),sdff)
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m onslew.pipeline.grade --bench $(or $(LAB),sdff)
 
 # A lab's handout pictures (labs/<lab>/pictures/, committed): make lab-pictures LAB=sdff
 lab-pictures: install
@@ -46,38 +46,38 @@ rules:
 # spec/SPEC.yaml and spec/BRIEF.yaml copied from ../shared/spec/ (never edited by hand; a test
 # fails while they differ from ../shared/spec/ where that folder exists).
 spec:
-	$(PYTHON) -m onslew.spec
+	$(PYTHON) -m onslew.pdk.spec
 
 # The one list: what UNMET.md gets wrong; `make unmet WRITE=1` rewrites its "Not built yet" table.
 unmet: install
-	$(PYTHON) -m onslew.unmet $(if $(WRITE),--write,)
+	$(PYTHON) -m onslew.pipeline.unmet $(if $(WRITE),--write,)
 
 # Single steps of `make`.
 lib: install
-	$(PYTHON) -m onslew.charlib && $(PYTHON) -m onslew.verilog && $(PYTHON) -m onslew.report && $(PYTHON) -m onslew.dlyreport
+	$(PYTHON) -m onslew.views.libwriter && $(PYTHON) -m onslew.views.verilog && $(PYTHON) -m onslew.reports.report && $(PYTHON) -m onslew.reports.dlyreport
 lef: install
-	$(PYTHON) -m onslew.lef
+	$(PYTHON) -m onslew.views.lef
 block: install
-	$(PYTHON) -m onslew.block
+	$(PYTHON) -m onslew.pipeline.block
 xor: install
-	$(PYTHON) -m onslew.build && $(PYTHON) -m onslew.xor
+	$(PYTHON) -m onslew.library.build && $(PYTHON) -m onslew.tools.xor
 # Our benches on the kit's cells: the inverter (lib/calibration.yaml) and the flip-flop
 # (lib/seqcal.yaml), then lib/REPORT.md. Simulates for several minutes.
 calibrate: install
-	$(PYTHON) -m onslew.report --calibrate && $(PYTHON) -m onslew.seqcal && $(PYTHON) -m onslew.report
+	$(PYTHON) -m onslew.reports.calibrate && $(PYTHON) -m onslew.reports.seqcal && $(PYTHON) -m onslew.reports.report
 # Characterise the whole library at every corner on nproc processes (build/bench/lib); prints
 # simulations per cell and corner and the wall time. Not a test.
 bench: install
-	$(PYTHON) -m onslew.bench
+	$(PYTHON) -m onslew.pipeline.bench
 # The bench input waveform (lib/driver_waveform.yaml) from tech/bench_driver.cdl.
 wave: install
-	$(PYTHON) -m onslew.wave
+	$(PYTHON) -m onslew.sim.driver
 # The energy per cycle of REPORT.md's registers against a transient (lib/energy.yaml).
 energy: install
-	$(PYTHON) -m onslew.energy
+	$(PYTHON) -m onslew.reports.energy
 # Our sequential cells beside their kit flip-flop, both extracted (lib/sequential.yaml, REPORT.md).
 seqcmp: install
-	$(PYTHON) -m onslew.seqcmp
+	$(PYTHON) -m onslew.reports.seqcmp && $(PYTHON) -m onslew.reports.report
 # tech/TEMPLATE.md figures and tech/template.png; --check adds kit DRC/LVS of the demo.
 doc: install
 	$(PYTHON) tech/make_template_doc.py

@@ -1,5 +1,5 @@
 # Onslew test block: place and route a hand netlist on the ons12t site with plain OpenROAD.
-# Everything comes from the environment (onslew/block.py sets it):
+# Everything comes from the environment (onslew/pipeline/block.py sets it):
 #   ONS_TECH_LEF ONS_LEF ONS_LIB ONS_VERILOG ONS_TOP ONS_OUT ONS_RCX_RULES
 #   ONS_SITE ONS_CORE (core side, um) ONS_MARGIN (die margin, um)
 #   ONS_TRACKS ONS_RAIL_W ONS_TAP_DIST ONS_THREADS ONS_STRAP_PITCH ONS_SIGNAL_LAYERS ONS_DRT_END_ITER (the last two
@@ -41,7 +41,7 @@ initialize_floorplan -site $site \
   -core_area [list $margin $margin [expr {$margin + $core}] [expr {$margin + $core}]]
 
 # Tracks: signal metal on the site centres (x) and the Metal1 pitch (y); KIT-FACTS.
-# ONS_TRACKS: "layer x_offset x_pitch y_offset y_pitch ..." from onslew/block.py (template and
+# ONS_TRACKS: "layer x_offset x_pitch y_offset y_pitch ..." from onslew/pipeline/block.py (template and
 # the kit's tech LEF).
 foreach {m xo xp yo yp} $::env(ONS_TRACKS) {
   make_tracks $m -x_offset $xo -x_pitch $xp -y_offset $yo -y_pitch $yp

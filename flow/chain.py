@@ -1,5 +1,5 @@
 """Verilog of the test block: a chain of N one-input cells (the library's "!A" cell, which
-onslew.block picks from cells/*/cell.yaml), input port `in`, output `out`.
+onslew.pipeline.block picks from cells/*/cell.yaml), input port `in`, output `out`.
 
     python3 flow/chain.py N OUT.v CELL IN_PIN OUT_PIN [MODULE]
 """

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from onslew.netlist import cdl_path, pins  # noqa: E402
+from onslew.library.netlist import cdl_path, pins  # noqa: E402
 
 
 def _strip(text):

@@ -1,10 +1,10 @@
 """The labs' pytest graders:  pytest labs/<lab> --gds=SUBMISSION.gds   (make grade LAB=<lab> GDS=...)
 
 One test per criterion of labs/<lab>/lab.yaml, each failing with the grader's message
-(onslew/grade.py); the report (report.md, report.xml, pictures) lands in the submission's run
+(onslew/pipeline/grade.py); the report (report.md, report.xml, pictures) lands in the submission's run
 folder under ONSLEW_BUILD (default build/), and its path ends the run. Without --gds the lab's
 reference is graded (CI: full marks). Exit status: pytest's 0 (every criterion passes) and 1 (one
-fails); 2 for a bad submission and 3 for a missing kit or tool (`nokit`), as onslew.grade says.
+fails); 2 for a bad submission and 3 for a missing kit or tool (`nokit`), as onslew.pipeline.grade says.
 """
 import pytest
 
@@ -18,8 +18,9 @@ def pytest_addoption(parser):
 
 def grade_for(config, lab):
     """The Result of grading the --gds file (or the lab's reference) for lab, once per session."""
-    from onslew.grade import EXIT, grade_many, write_lab_gds
-    from onslew.kit import NoKit
+    from onslew.pipeline.grade import grade_many
+    from onslew.pipeline.lab import EXIT, write_lab_gds
+    from onslew.pdk.kit import NoKit
     key = f"_onslew_grade_{lab}"
     if not hasattr(config, key):
         gds = config.getoption("--gds")

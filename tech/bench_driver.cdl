@@ -1,5 +1,5 @@
 * The bench driver: the stage whose output waveform every characterisation bench drives its
-* inputs with (onslew/wave.py). Hand-written; an inverter of sg13_lv devices, the size of a
+* inputs with (onslew/sim/driver.py). Hand-written; an inverter of sg13_lv devices, the size of a
 * unit inverter of the row. Its output under a step, loaded by the wave.py load, is normalised
 * and time-scaled to each table transition.
 .SUBCKT onslew_bench_driver A Y VDD VSS

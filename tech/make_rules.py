@@ -16,7 +16,7 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from onslew.kit import kit_path  # noqa: E402
+from onslew.pdk.kit import kit_path  # noqa: E402
 
 import yaml  # noqa: E402
 

@@ -4,8 +4,8 @@
     python3 tech/make_template_doc.py --check    # also DRC/LVS the demo and the tapped inverter
                                                  # and write their results into TEMPLATE.md
 
-Every figure is read from onslew.template.T; each row also recomputes the figure from the kit
-rules it names (onslew.rules.R) and refuses to write a row whose formula disagrees with T, so
+Every figure is read from onslew.pdk.template.T; each row also recomputes the figure from the kit
+rules it names (onslew.pdk.rules.R) and refuses to write a row whose formula disagrees with T, so
 the explanation cannot drift from the code either. The demo (two rows sharing VDD) and the
 tapped inverter are built under build/template_doc/ only.
 """
@@ -18,8 +18,8 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT))
 
 from onslew import BUILD                                         # noqa: E402
-from onslew.rules import R, down, pitch, snap, table, template_choices, up   # noqa: E402
-from onslew.template import T                                    # noqa: E402
+from onslew.pdk.rules import R, down, pitch, snap, table, template_choices, up   # noqa: E402
+from onslew.pdk.template import T                                    # noqa: E402
 
 DOC = HERE / "TEMPLATE.md"
 PNG = HERE / "template.png"
@@ -134,7 +134,7 @@ def read_block(text, begin, end):
 # -- the demo ----------------------------------------------------------------------------------
 def tapped_inverter(name="ons_inv_1_tapped"):
     """ons_inv_1 with a ptap strip under VSS and an ntap strip under VDD, nothing else moved."""
-    from onslew.build import load
+    from onslew.library.loader import load
     b = load("ons_inv_1")
     b.cell.name = name
     b.name = name
@@ -147,8 +147,8 @@ def demo(out_dir):
     """Two rows of DEMO_ROW, the upper one mirrored so both share the VDD rail at y = H.
     Writes template_demo.gds and ons_inv_1_tapped.gds (cell named ons_inv_1, for LVS)."""
     import gdstk
-    from onslew.arrays import place_row
-    from onslew.build import build
+    from onslew.layout.arrays import place_row
+    from onslew.library.build import build
     out_dir.mkdir(parents=True, exist_ok=True)
     cells = build(["ons_tap", "ons_inv_1", "ons_fill_1"], out=out_dir)
     tb = tapped_inverter()
@@ -170,7 +170,7 @@ def demo(out_dir):
 
 
 def notes(width):
-    from onslew.picture import Note
+    from onslew.layout.picture import Note
     x_l, x_r = -0.55, width + 0.35
     xs = template_choices()["tap_sites"] * T.W     # the first inverter's left edge
     top = 2 * T.H + 0.4
@@ -181,7 +181,7 @@ def notes(width):
              f"pin bars at x = {T.x_site(0):g} + {T.W:g} k", "arrows"),
     ]
     x = 0.0
-    from onslew.build import load
+    from onslew.library.loader import load
     for i, n in enumerate(DEMO_ROW):
         w = load(n.replace("_tapped", "")).w
         y = top + 0.35 * (i % 2)
@@ -194,7 +194,7 @@ def notes(width):
 
 
 def render(gds, width, out=PNG):
-    from onslew.picture import png
+    from onslew.layout.picture import png
     box = (-1.9, -0.9, width + 1.9, 2 * T.H + 1.2)
     w_px = 760
     h_px = int(round(w_px * (box[3] - box[1]) / (box[2] - box[0])))
@@ -211,8 +211,8 @@ def checks(gds, tgds):
     """Kit DRC of the demo and of the tapped inverter alone; kit LVS of the tapped inverter
     against the hand CDL of ons_inv_1. Returns Markdown."""
     import time
-    from onslew.drc import drc
-    from onslew.lvs import lvs
+    from onslew.tools.drc import drc
+    from onslew.tools.lvs import lvs
     res = []
     t0 = time.time()
     d1 = drc(gds, "template_demo", name="template_doc_demo")

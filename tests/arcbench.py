@@ -1,13 +1,14 @@
 """The independent arc bench of the tests (test_views_liberty.py, test_delaycells.py,
 test_cells.py's `delay` damage step): a combinational cell's netlist driven by a rising and a
 falling input edge built here from lib/driver_waveform.yaml, netlist-level .meas, nothing shared
-with onslew.charlib's bench. Tolerance: SPEC.yaml gates.arc_resim_vs_table."""
+with onslew.char.comb's bench. Tolerance: SPEC.yaml gates.arc_resim_vs_table."""
 from onslew import ROOT
-from onslew import liberty as L
-from onslew.charlib import logic
-from onslew.runs import run_dir
-from onslew.spec import gate
-from onslew.spice import CORNERS, TSTEP_MAX, header, meas, ngspice
+from onslew.pdk import liberty as L
+from onslew.library.functions import logic
+from onslew.tools.runs import run_dir
+from onslew.pdk.spec import gate
+from onslew.sim.spice import TSTEP_MAX, header, meas, ngspice
+from onslew.pdk.spec import CORNERS
 
 LOGIC = logic()
 OFF_GRID = (0.25, 0.05)      # ns, pF: inside the cell (0.174..0.3294) x (0.039..0.0648)
@@ -29,7 +30,7 @@ def bench(cell, netlist, corner, slew, load, lib, tag=None):
     one falling edge, netlist-level .meas (no control-block integrals). Returns {table: ns}.
     Each edge's window is 2 ns + 40 ns/pF x load + 4 x the transition, plus three times the
     largest delay the library states for the cell (a delay cell takes nanoseconds)."""
-    from onslew import liberty as L
+    from onslew.pdk import liberty as L
     info = LOGIC[cell]
     vdd = CORNERS[corner]["vdd"]
     h = {k: float(lib.attr(k)) for k, _ in lib.attrs if "threshold" in k or "derate" in k}
@@ -44,7 +45,7 @@ def bench(cell, netlist, corner, slew, load, lib, tag=None):
     v = lambda k: vdd * h[k] / 100  # noqa: E731
     inv = info["sense"] == "negative_unate"
     pins = {info["inputs"][0]: "in", info["output"]: "out", "VDD": "vdd", "VSS": "0"}
-    from onslew.netlist import pins as cdl_pins
+    from onslew.library.netlist import pins as cdl_pins
     lines = [f"* independent bench {cell} {corner}", header(corner), ".option chgtol=1e-16",
              f".include {netlist}", f"Vdd vdd 0 {vdd}",
              f"Vin in 0 PWL({src})",

@@ -1,7 +1,7 @@
 """Shared fixtures. Each pytest worker builds into its own folder (build/test/<worker>);
-a missing or unknown kit fails every test with `nokit`.
+a missing or unknown kit fails every test with `nokit`, but those marked `kitfree`.
 
-The library is onslew.cells.names(): tests parametrize over it (or over a kind of it), never
+The library is onslew.library.cells.names(): tests parametrize over it (or over a kind of it), never
 over typed cell names. A cell that cannot be built (e.g. its layout.py is not written yet)
 fails the tests that need it, with the build's message, and no other test."""
 import os
@@ -18,15 +18,25 @@ os.environ["ONSLEW_BUILD"] = str(Path(os.environ.get("ONSLEW_TEST_BUILD") or ROO
 os.environ.setdefault("PDK", "ihp-sg13g2")
 sys.path.insert(0, str(ROOT))
 
-from onslew.kit import NoKit, kit_root  # noqa: E402
+from onslew.pdk.kit import NoKit, kit_root  # noqa: E402
 
 
-@pytest.fixture(scope="session", autouse=True)
-def kit():
+@pytest.fixture(scope="session")
+def kit_checked():
+    """The kit's folder; a missing or unknown kit fails the test that asks, saying `nokit`."""
     try:
         return kit_root()
     except NoKit as e:
         pytest.fail(str(e), pytrace=False)
+
+
+@pytest.fixture(autouse=True)
+def kit(request):
+    """The kit, for every test but those marked `kitfree` (they read only the repository: schemas,
+    parsers, bisection logic, the import graph; tests/test_nokit.py runs them without a kit)."""
+    if request.node.get_closest_marker("kitfree"):
+        return None
+    return request.getfixturevalue("kit_checked")
 
 
 class NotBuilt(RuntimeError):
@@ -53,9 +63,9 @@ class Built(dict):
 
 
 @pytest.fixture(scope="session")
-def cells(kit):
+def cells(kit_checked):
     """Every cell of the library built from source (see Built)."""
-    from onslew.build import build_each
+    from onslew.library.build import build_each
     return Built(*build_each())
 
 
@@ -75,8 +85,8 @@ class Lazy(dict):
 def taps_gds(cells):
     """'<cell>_taps' GDS files (the cell between two taps), by cell name."""
     from onslew import BUILD
-    from onslew.arrays import between_taps
-    from onslew.cells import tap
+    from onslew.layout.arrays import between_taps
+    from onslew.library.cells import tap
 
     def make(cell):
         lib, top = between_taps(cell, {tap(): cells[tap()], cell: cells[cell]})
@@ -88,10 +98,10 @@ def taps_gds(cells):
 
 @pytest.fixture(scope="session")
 def lvs_case(cells):
-    """(gds, cdl, top) of the row LVS checks each cell in (onslew.arrays.lvs_row)."""
+    """(gds, cdl, top) of the row LVS checks each cell in (onslew.layout.arrays.lvs_row)."""
     from onslew import BUILD
-    from onslew.arrays import lvs_lib, lvs_row
-    from onslew.netlist import row_cdl
+    from onslew.layout.arrays import lvs_lib, lvs_row
+    from onslew.library.netlist import row_cdl
 
     def make(cell):
         row = lvs_row(cell)
@@ -105,7 +115,7 @@ def lvs_case(cells):
 @pytest.fixture(scope="session")
 def spice(taps_gds):
     """The Magic R+C extraction of each cell between taps."""
-    from onslew.extract import extract
+    from onslew.tools.extract import extract
     return Lazy(lambda cell: extract(taps_gds[cell], cell, name=f"test_{cell}"))
 
 

@@ -1,5 +1,5 @@
 """The independent LEF check of the tests (test_lef.py, and test_cells.py's `pins` damage step):
-its own LEF parser, and the GDS read with gdstk (onslew.lef reads it with klayout.db).
+its own LEF parser, and the GDS read with gdstk (onslew.views.lef reads it with klayout.db).
 
     parse_lef(text)               {macro: {'size', 'pins': {pin: [rect]}}}, Metal1 PORT rects
     gds_pins(gds, cell)           {net: [polygon]} of the cell's labelled Metal1.pin shapes
@@ -7,7 +7,7 @@ its own LEF parser, and the GDS read with gdstk (onslew.lef reads it with klayou
 """
 import gdstk
 
-from onslew.rules import layer
+from onslew.pdk.rules import layer
 
 
 def parse_lef(text):

@@ -1,15 +1,17 @@
 """Cells sized for equal edges (cell.yaml `balance: {within_pct}`, the clock-tree buffer): at the
-table centre of the typ Liberty (onslew.verilog.POINT), cell_rise and cell_fall, and
+table centre of the typ Liberty (onslew.views.verilog.POINT), cell_rise and cell_fall, and
 rise_transition and fall_transition, differ by at most within_pct of their mean.
 
 The Liberty figures themselves are resimulated independently in test_views_liberty.py
 (test_arc_resimulated_off_grid); here the gate, with cases just past it on each side."""
 import pytest
 
-from onslew import liberty as L
-from onslew.cells import desc, of_kind
-from onslew.charlib import lib_path
-from onslew.verilog import POINT
+from onslew.pdk import liberty as L
+from onslew.library.cells import desc, of_kind
+from onslew.views.libwriter import lib_path
+from onslew.views.verilog import POINT
+
+pytestmark = pytest.mark.kitfree    # reads only the repository: runs without the kit
 
 TYP = "typ_1p20V_25C"
 BALANCED = [c for c in of_kind("combinational") if "balance" in desc(c)] or [None]

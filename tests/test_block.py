@@ -1,12 +1,12 @@
-"""The routed block (python3 -m onslew.block): route violations, DRC, LVS, STA; and damage for each."""
+"""The routed block (python3 -m onslew.pipeline.block): route violations, DRC, LVS, STA; and damage for each."""
 import math
 import re
 
 import pytest
 
 from onslew import BUILD
-from onslew import block as B
-from onslew.runs import run_dir
+from onslew.pipeline import block as B
+from onslew.tools.runs import run_dir
 
 N = 300
 
@@ -72,7 +72,7 @@ def test_block_gds_pins(signed_off):
 
 
 def _lvs(gds, cdl, name):
-    from onslew.lvs import lvs
+    from onslew.tools.lvs import lvs
     ok, _ = lvs(gds, cdl, B.TOP, name)
     return ok
 

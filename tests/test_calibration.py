@@ -1,11 +1,11 @@
 """lib/calibration.yaml and the section "Same bench, same extraction" of lib/REPORT.md.
 
-For every calibrated pair (onslew.report.calibrated(): a combinational cell whose compare_with says
+For every calibrated pair (onslew.reports.report.calibrated(): a combinational cell whose compare_with says
 `calibrate: true`):
-(a) the calibration re-run here (charlib's benches on the four netlists of onslew.report.DUTS,
+(a) the calibration re-run here (charlib's benches on the four netlists of onslew.reports.report.DUTS,
     the table centre, typ) reproduces every committed figure within 1 % or 0.5 ps (0.01 fF for
     capacitances, 0.5 pW for leakage); a committed file with one figure altered by 3 % is caught;
-(b) lib/REPORT.md is exactly what onslew.report renders from the committed Liberty files, the
+(b) lib/REPORT.md is exactly what onslew.reports.report renders from the committed Liberty files, the
     committed calibration file and the kit; a calibration file with one figure altered renders
     a different report, and a REPORT.md with one figure altered differs from the rendering.
 """
@@ -14,10 +14,12 @@ import copy
 import pytest
 
 from onslew import ROOT
-from onslew.report import (CAL_FILE, DUTS, calibrate, calibration_mismatches, compare_all,
-                           calibrated, read_calibration, render)
-from onslew.runs import run_dir
-from onslew.verilog import POINT
+from onslew.reports.report import compare_all, render
+from onslew.reports.calibrate import calibrate, calibration_mismatches
+from onslew.reports.calreport import CAL_FILE, DUTS, read_calibration
+from onslew.reports.pairs import calibrated
+from onslew.tools.runs import run_dir
+from onslew.views.verilog import POINT
 
 CORNER = "typ_1p20V_25C"
 PT = f"{POINT[0]},{POINT[1]}"

@@ -1,29 +1,29 @@
-"""Every cell of the library (onslew.cells: the folders cells/<cell>/ with a cell.yaml), signed
+"""Every cell of the library (onslew.library.cells: the folders cells/<cell>/ with a cell.yaml), signed
 off from what its folder holds, and every planted fault of its cell.yaml caught.
 
 Per cell (the steps of `make`):
   test_sources        layout.py, <cell>.cdl, <cell>.v exist; the CDL's pins fit the kind
   test_drc            kit DRC, one run over the gallery: the tap alone, every other cell between
                       two taps; 0 markers in each cell's row, M1.b markers in a planted row
-  test_lvs            kit LVS in onslew.arrays.lvs_row (between taps; a cell without devices
+  test_lvs            kit LVS in onslew.layout.arrays.lvs_row (between taps; a cell without devices
                       between two combinational cells inside the taps); netlists match
   test_sim            cells with signal pins: Magic R+C between taps, then the kind's simulation
-                      against cells/<cell>/<cell>.v (onslew.sim) at every corner
-  test_check          `python3 -m onslew.check CELL <a copy of its GDS>`: every step PASS, the
+                      against cells/<cell>/<cell>.v (onslew.sim.bykind) at every corner
+  test_check          `python3 -m onslew.pipeline.check CELL <a copy of its GDS>`: every step PASS, the
                       file only read (every cell and every damaged copy of a `check` step in
                       one checker run, `checked`: its DRC is one kit DRC run over a gallery)
 Per damage entry of a cell.yaml and per step of its `caught_by` (test_damage_is_caught): the
-damaged copy (onslew.damage.apply: of the cell's GDS, of its hand CDL, or of a committed view:
+damaged copy (onslew.library.damage.apply: of the cell's GDS, of its hand CDL, or of a committed view:
 lib/onslew.lef, the Liberty of the first corner) fails that step:
   drc    markers (the damaged cell between taps; the tap alone), every such damaged copy in
          one DRC run over a gallery of them (damage_drc), each row's markers its own
   lvs    no match (the damaged cell in its LVS row; or the hand layout against the damaged CDL)
   sim    the damaged cell's extraction (or the damaged CDL made simulatable,
-         onslew.netlist.cdl_to_spice) fails the kind's simulation at typ
+         onslew.library.netlist.cdl_to_spice) fails the kind's simulation at typ
   check  the checker on the damaged cell's GDS reports every step, FAIL, and fails the
          step of each other entry of caught_by (drc -> DRC, lvs -> LVS, sim -> FUNC); in the
          one checker run of `checked`
-  lef    onslew.lef refuses to write the damaged cell's MACRO (the undamaged twin: test_lef)
+  lef    onslew.views.lef refuses to write the damaged cell's MACRO (the undamaged twin: test_lef)
   delay  the damaged cell's extraction, on the independent arc bench (tests/arcbench.py) at the
          table centre, typ, is off the committed Liberty by more than SPEC.yaml's
          arc_resim_vs_table (the undamaged twin: test_delaycells.py)
@@ -46,9 +46,9 @@ import sys
 import pytest
 
 from onslew import BUILD, ROOT
-from onslew.cells import damage, desc, kind, names, tap
-from onslew.check import STEP_OF, steps_for, verdicts
-from onslew.spice import CORNERS
+from onslew.library.cells import damage, desc, kind, names, tap
+from onslew.pipeline.check import STEP_OF, steps_for, verdicts
+from onslew.pdk.spec import CORNERS
 
 TYP = "typ_1p20V_25C"
 # Parameter lists are never empty (pytest would skip the test): an empty one is [None], and the
@@ -80,13 +80,13 @@ def drc_input(cell, cells, taps_gds):
 
 
 def run_lvs(gds, cdl, top, name):
-    from onslew.lvs import lvs
+    from onslew.tools.lvs import lvs
     ok, d = lvs(gds, cdl, top, name)
     return ok, d
 
 
 def run_sim(cell, spice, corner, name):
-    from onslew.sim import simulate
+    from onslew.sim.bykind import simulate
     return simulate(cell, spice, corner, name=name)
 
 
@@ -94,9 +94,9 @@ def run_sim(cell, spice, corner, name):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_sources(cell):
-    from onslew.netlist import cdl_path, pininfo
-    from onslew.verilog import model_path
-    from onslew.cells import folder
+    from onslew.library.netlist import cdl_path, pininfo
+    from onslew.views.verilog import model_path
+    from onslew.library.loader import folder
     assert (folder(cell) / "layout.py").exists(), f"{cell}: no layout.py in {folder(cell)}"
     cdl_path(cell), model_path(cell)            # clear errors when missing
     d, pins = desc(cell), pininfo(cell)
@@ -129,17 +129,17 @@ def test_damage_marks_exist(cells, cell):
 # -- every cell, undamaged (the twins) ------------------------------------------------------------
 
 def test_drc(cells):
-    """One kit DRC run over every cell's arrangement (onslew.arrays.gallery: the tap alone,
+    """One kit DRC run over every cell's arrangement (onslew.layout.arrays.gallery: the tap alone,
     every other cell between two taps, a row each, far apart) and one planted row: two Metal1
     bars one grid step closer than M1.b. Every marker lies in a row's box; the cells' rows hold
     none, the planted row holds M1.b markers. (One run instead of one per cell: the deck's
     start-up is most of a small run.)"""
     import gdstk
     from onslew import BUILD
-    from onslew.arrays import gallery
-    from onslew.drc import drc
-    from onslew.rules import R, grid, layer
-    from onslew.template import T
+    from onslew.layout.arrays import gallery
+    from onslew.tools.drc import drc
+    from onslew.pdk.rules import R, grid, layer
+    from onslew.pdk.template import T
     lib, top, rows = gallery(cells.all())
     g = next(c for c in lib.cells if c.name == top)
     y = max(b[3] for b in rows.values()) + T.H
@@ -178,10 +178,10 @@ def test_sim(spice, cell, corner):
 
 @pytest.mark.parametrize("cell", SIGNAL)
 def test_sim_cdl(cell):
-    """The hand CDL, made simulatable (onslew.netlist.cdl_to_spice), passes the model at typ:
+    """The hand CDL, made simulatable (onslew.library.netlist.cdl_to_spice), passes the model at typ:
     the schematic is the model (and the twin of a CDL fault caught by sim)."""
     assert cell, "no cell with signal pins in the library"
-    from onslew.netlist import cdl_path, cdl_to_spice
+    from onslew.library.netlist import cdl_path, cdl_to_spice
     d = case_dir(f"sim_cdl_{cell}")
     r = run_sim(cell, cdl_to_spice(cdl_path(cell), d / f"{cell}.spice"), TYP, f"t_simcdl_{cell}")
     assert r.ok, r.summary()
@@ -200,14 +200,14 @@ CHECK = pytest.mark.xdist_group("check")     # the cases that read the one check
 
 @pytest.fixture(scope="session")
 def checked(cells):
-    """ONE run of `python3 -m onslew.check` over every cell's own layout (a private copy each,
+    """ONE run of `python3 -m onslew.pipeline.check` over every cell's own layout (a private copy each,
     to see that it is only read) and every damaged copy a `check` step of a cell.yaml names:
     {('own', cell) | case: (its block of stdout, the file, its bytes and mtime before the
     run)}, the run's exit status and stderr. The DRC of all of them is one kit DRC run (the
     checker's several-submissions mode: a gallery, each row's markers its own); every other
     step runs per submission as `make check` runs it."""
-    from onslew.check import blocks
-    from onslew.damage import apply
+    from onslew.pipeline.check import blocks
+    from onslew.library.damage import apply
     subs = []
     for cell in CELLS:
         p = case_dir(f"check_{cell}") / f"own_{cell}.gds"
@@ -219,7 +219,7 @@ def checked(cells):
         subs.append((case, cell, apply(cell, damage(cell)[k], cells[cell][1], d / f"damaged_{cell}.gds", cell)))
     before = {key: (p.read_bytes(), p.stat().st_mtime_ns) for key, _, p in subs}
     args = [x for _, cell, p in subs for x in (cell, str(p))]
-    r = subprocess.run([sys.executable, "-m", "onslew.check", *args], cwd=ROOT,
+    r = subprocess.run([sys.executable, "-m", "onslew.pipeline.check", *args], cwd=ROOT,
                        capture_output=True, text=True)
     got = blocks(r.stdout)
     assert [(c, g) for c, g, _ in got] == [(cell, str(p)) for _, cell, p in subs], r.stdout + r.stderr
@@ -251,12 +251,12 @@ def _id(case):
 @pytest.fixture(scope="session")
 def damage_drc(cells, taps_gds):
     """{case: [(rule, box)]} of every layout fault caught by `drc` (DRC_CASES), from ONE kit
-    DRC run over a gallery (onslew.check.gallery_drc) of their damaged copies, each as the
+    DRC run over a gallery (onslew.pipeline.check.gallery_drc) of their damaged copies, each as the
     DRC step checks it (the tap alone, any other cell between taps) in its own row, far apart;
     every marker is attributed to the row that holds it, and a marker outside every row fails.
     (The rows' undamaged twins are test_drc's gallery, clean.)"""
-    from onslew.check import gallery_drc
-    from onslew.damage import apply
+    from onslew.pipeline.check import gallery_drc
+    from onslew.library.damage import apply
     entries = []
     for case in DRC_CASES:
         cell, k, _ = case
@@ -274,8 +274,8 @@ def _param(case):
 
 @pytest.mark.parametrize("case", [_param(x) for x in DAMAGE])
 def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
-    from onslew.damage import apply
-    from onslew.netlist import cdl_path, cdl_to_spice, row_cdl
+    from onslew.library.damage import apply
+    from onslew.library.netlist import cdl_path, cdl_to_spice, row_cdl
     assert case, "no cell.yaml plants a fault"
     cell, k, step = case
     e = damage(cell)[k]
@@ -286,7 +286,7 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
         bad_cdl = apply(cell, e, cdl_path(cell), d / f"{cell}.cdl")
         assert bad_cdl.read_text() != cdl_path(cell).read_text()
         if step == "lvs":
-            from onslew.arrays import lvs_row
+            from onslew.layout.arrays import lvs_row
             gds, _, top = lvs_case[cell]
             cdl = row_cdl(cell, lvs_row(cell), top, d / f"{top}.cdl", cell_cdl=bad_cdl)
             ok, rd = run_lvs(gds, cdl, top, tag)
@@ -311,8 +311,8 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
     if e["target"] == "liberty":
         assert step == "arc", step
         from arcbench import LOGIC, OFF_GRID, bench, problems, table_values
-        from onslew import liberty as L
-        from onslew.charlib import lib_path
+        from onslew.pdk import liberty as L
+        from onslew.views.libwriter import lib_path
         assert cell in LOGIC, f"{cell}: the arc bench drives combinational cells only ({e})"
         corner = next(iter(CORNERS))
         src = lib_path(corner)
@@ -336,7 +336,7 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
         ok, rd = run_lvs(bad, cdl, top, tag)
         assert not ok, f"LVS passed a layout with {e}: {rd}"
     elif step == "sim":
-        from onslew.extract import extract
+        from onslew.tools.extract import extract
         bad = apply(cell, e, taps_gds[cell], d / "damaged.gds", f"{cell}_taps")
         r = run_sim(cell, extract(bad, cell, name=tag), TYP, tag)
         assert not r.ok, f"the simulation passed a layout with {e}: {r.summary()}"
@@ -355,7 +355,7 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
             det = next(x for s, _, x in v if s == "DRC")
             assert not det.startswith("0 markers") and ":" in det, det
     elif step == "lef":
-        from onslew.lef import macro
+        from onslew.views.lef import macro
         b = cells[cell][0]
         macro(cell, cells[cell][1], b.w)              # the twin is written
         bad = apply(cell, e, cells[cell][1], d / f"damaged_{cell}.gds", cell)
@@ -364,13 +364,13 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
         assert "breaks abutment" in str(err.value)
     elif step == "delay":
         from arcbench import bench, points, problems, table_values
-        from onslew import liberty as L
-        from onslew.charlib import lib_path
-        from onslew.extract import extract
+        from onslew.pdk import liberty as L
+        from onslew.views.libwriter import lib_path
+        from onslew.tools.extract import extract
         bad = apply(cell, e, taps_gds[cell], d / "damaged.gds", f"{cell}_taps")
         lib = L.read(lib_path(TYP))
         pt = {"centre": points(lib)["centre"]}
-        from onslew.drc import ToolError
+        from onslew.tools.runs import ToolError
         try:
             sim = bench(cell, extract(bad, cell, name=tag), TYP, *pt["centre"], lib, tag="dmg")
         except ToolError as err:      # the arc is not there to measure (e.g. X follows !A)
@@ -385,6 +385,6 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
 
 def test_damage_list_is_not_empty():
     """The library plants faults for every step (a list that lost them would test nothing)."""
-    from onslew.cells import STEPS
+    from onslew.library.cells import STEPS
     assert {x[2] for x in DAMAGE if x} == set(STEPS) == {"drc", "lvs", "sim", "check", "lef",
                                                          "delay", "pins", "arc"}, DAMAGE

@@ -1,4 +1,4 @@
-"""The checker CLI (python3 -m onslew.check CELL GDS): bad inputs exit 2 with a clear message
+"""The checker CLI (python3 -m onslew.pipeline.check CELL GDS): bad inputs exit 2 with a clear message
 before any step; an input with clashing names and another database unit still passes; a supply
 short in a filler fails LVS. (Every cell's own layout passing, and the faults each cell.yaml
 plants, are test_cells.) The cells are picked by kind, never by name. Damaged copies are written
@@ -10,12 +10,12 @@ import klayout.db as db
 import pytest
 
 from onslew import BUILD, ROOT
-from onslew.cells import chain_cell, fillers, names, tap
-from onslew.check import verdicts
-from onslew.netlist import pininfo
-from onslew.rules import layer
-from onslew.spice import CORNERS
-from onslew.template import T
+from onslew.library.cells import chain_cell, fillers, names, tap
+from onslew.pipeline.check import verdicts
+from onslew.library.netlist import pininfo
+from onslew.pdk.rules import layer
+from onslew.pdk.spec import CORNERS
+from onslew.pdk.template import T
 
 CELL = chain_cell()          # the cell the input checks use (the smallest inverter)
 PINS = pininfo(CELL)
@@ -25,7 +25,7 @@ STEPS = ["DRC", "LVS", "EXTRACT"] + ["FUNC"] * len(CORNERS)
 
 
 def cli(cell, gds):
-    p = subprocess.run([sys.executable, "-m", "onslew.check", cell, str(gds)], cwd=ROOT,
+    p = subprocess.run([sys.executable, "-m", "onslew.pipeline.check", cell, str(gds)], cwd=ROOT,
                        capture_output=True, text=True)
     return p.returncode, p.stdout, p.stderr
 

@@ -1,15 +1,17 @@
-"""onslew.damage on a small cell drawn here, and on small LEF and Liberty texts written here (no
+"""onslew.library.damage on a small cell drawn here, and on small LEF and Liberty texts written here (no
 kit tool runs): each fault changes what it says and nothing else, and a fault that finds nothing
 to damage is an error, never a silent copy. (That each cell.yaml fault is caught by its steps:
 test_cells.)"""
 import gdstk
 import pytest
 
-from onslew import damage as D
-from onslew.layout import CellBuilder
-from onslew.rules import R, layer
-from onslew.runs import run_dir
-from onslew.template import T
+from onslew.library import damage as D
+from onslew.layout.builder import CellBuilder
+from onslew.pdk.rules import R, layer
+from onslew.tools.runs import run_dir
+from onslew.pdk.template import T
+
+pytestmark = pytest.mark.kitfree    # reads only the repository: runs without the kit
 
 NAME = "dmg_two_gates"
 
@@ -38,7 +40,7 @@ def two_gates():
 
 
 def _drawn(monkeypatch, b, folder):
-    """(builder, its GDS, a run folder): the cell b written, its marks what onslew.damage sees."""
+    """(builder, its GDS, a run folder): the cell b written, its marks what onslew.library.damage sees."""
     monkeypatch.setattr(D, "_marks", lambda name: b.marks)
     d = run_dir("test_damage", folder)
     p = d / f"{b.name}.gds"
@@ -109,8 +111,8 @@ def test_rail_gap(cell, rail, wide):
     """The rail is cut across, in its drawing and its pin shapes, by one grid step under M1.b
     (or exactly M1.b with wide); the label stays on a pin shape; the LEF writer then refuses
     the rail, and takes the undamaged cell."""
-    from onslew.lef import check_rails
-    from onslew.rules import grid
+    from onslew.views.lef import check_rails
+    from onslew.pdk.rules import grid
     b, p, d = cell
     out = D.apply(NAME, entry("rail_gap", rail=rail, wide=wide), p, d / f"rail_{rail}.gds")
     want = R["M1_b"] if wide else R["M1_b"] - grid()
@@ -127,7 +129,7 @@ def test_rail_gap(cell, rail, wide):
 
 
 def shapes_of(gds):
-    from onslew.lef import shapes
+    from onslew.views.lef import shapes
     return shapes(gds, NAME)["pins"]
 
 
@@ -204,7 +206,7 @@ def test_bridge_joins_the_two_bars(longcell):
 
 
 def grid_step():
-    from onslew.rules import grid
+    from onslew.pdk.rules import grid
     return grid()
 
 
@@ -337,7 +339,7 @@ def liberty(*cells):
 
 
 def _tables(path, cell):
-    from onslew import liberty as L
+    from onslew.pdk import liberty as L
     pin = L.read(path).one("cell", cell).one("pin", "Y")
     return [(t.attr("related_pin"), g.kind, L.table(g)) for t in pin.sub("timing") for g in t.groups]
 

@@ -1,6 +1,6 @@
 """The delay cells' acceptance (cell.yaml `delay_cell: true`): the extracted delay of each cell,
 at typ and slow, re-simulated at three points of its table (a corner, the centre, an off-grid
-point) by the independent bench (tests/arcbench.py: nothing shared with onslew.charlib), matches
+point) by the independent bench (tests/arcbench.py: nothing shared with onslew.char.comb), matches
 the committed Liberty within SPEC.yaml gates.arc_resim_vs_table (5 % or 2 ps). The same check
 fails on a copy with any one entry off by just more than that (1.01 x the tolerance) on either
 side, and on a copy with rise and fall swapped.
@@ -9,9 +9,9 @@ side, and on a copy with rise and fall swapped.
 `delay`.)"""
 import pytest
 
-from onslew import liberty as L
-from onslew.cells import desc, of_kind
-from onslew.charlib import lib_path
+from onslew.pdk import liberty as L
+from onslew.library.cells import desc, of_kind
+from onslew.views.libwriter import lib_path
 
 from arcbench import PARTNER, TABLES, bench, points, problems, table_values, tol
 
@@ -87,7 +87,7 @@ def section_rows(text):
 def own_figures(lib, cell):
     """Area, centre delay (mean of rise and fall), delay per um2, input cap, internal energy,
     leakage: read here from the Liberty (the centre is on the grid of every table here)."""
-    from onslew.verilog import POINT
+    from onslew.views.verilog import POINT
     c = lib.one("cell", cell)
     pins = {p.attr("direction", "").strip('"'): p for p in c.sub("pin")}
     t = pins["output"].one("timing")
@@ -102,8 +102,8 @@ def own_figures(lib, cell):
 
 def test_report_section_holds_the_liberty_figures():
     from onslew import ROOT
-    from onslew.dlyreport import CORNERS_R, cells, family
-    from onslew.kit import KIT_LIB, kit_path
+    from onslew.reports.dlyreport import CORNERS_R, cells, family
+    from onslew.pdk.kit import KIT_LIB, kit_path
     assert cells(), "no cell says delay_cell: true"
     text = (ROOT / "lib" / "REPORT.md").read_text()
     rows = section_rows(text)
@@ -131,7 +131,7 @@ def test_report_section_holds_the_liberty_figures():
 
 def test_goal_gate_just_past():
     """Delay per um2 at 1.01 x the kit's best meets the goal, at 0.99 x it does not."""
-    import onslew.dlyreport as D
+    import onslew.reports.dlyreport as D
     if not D.cells():
         pytest.fail("no cell says delay_cell: true")
     figs = D.figures()
@@ -144,14 +144,14 @@ def test_goal_gate_just_past():
 
 
 def test_picture_is_current(tmp_path):
-    """lib/delay_cells.png is what onslew.dlyreport draws now (the same bytes), its curves are
+    """lib/delay_cells.png is what onslew.reports.dlyreport draws now (the same bytes), its curves are
     the Liberty's (read here), and a picture of altered data differs."""
     from onslew import ROOT
-    import onslew.dlyreport as D
-    from onslew.verilog import POINT
+    import onslew.reports.dlyreport as D
+    from onslew.views.verilog import POINT
     assert D.cells(), "no cell says delay_cell: true"
     committed = ROOT / "lib" / "delay_cells.png"
-    assert committed.exists(), "lib/delay_cells.png is not committed: python3 -m onslew.dlyreport"
+    assert committed.exists(), "lib/delay_cells.png is not committed: python3 -m onslew.reports.dlyreport"
     fresh = D.plot(tmp_path / "fresh.png")
     assert fresh.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert fresh.read_bytes() == committed.read_bytes(), "lib/delay_cells.png is stale"

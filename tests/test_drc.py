@@ -1,18 +1,18 @@
-"""The three-row abutment array of every cell of the library (onslew.arrays): kit DRC, full
+"""The three-row abutment array of every cell of the library (onslew.layout.arrays): kit DRC, full
 rule set, --no_density, zero markers; and the array holds what its docstring says (every cell,
 in every orientation, beside every cell on both sides, every pair of edges facing), which a
 walk that lost a pair does not. (DRC of each cell, and the DRC faults of cell.yaml: test_cells.)"""
 import pytest
 
 from onslew import BUILD
-from onslew.arrays import (TAP_DIST, abutment_array, abutting_pairs, array_rows, euler_circuit,
+from onslew.layout.arrays import (TAP_DIST, abutment_array, abutting_pairs, array_rows, euler_circuit,
                            flips_walk, pairs_walk, with_taps)
-from onslew.cells import names, tap
-from onslew.drc import drc
+from onslew.library.cells import names, tap
+from onslew.tools.drc import drc
 
 
 def coverage_problems(rows, cells, widths, t):
-    """What the array lacks against the docstring of onslew.arrays."""
+    """What the array lacks against the docstring of onslew.layout.arrays."""
     out = []
     seen = abutting_pairs(rows)
     for a in cells:
@@ -96,12 +96,12 @@ def test_abutment_array_drc(cells):
 
 
 def test_gallery_rows_and_attribution(tmp_path):
-    """onslew.arrays.file_gallery / in_rows (the DRC galleries of test_cells, the checker and
+    """onslew.layout.arrays.file_gallery / in_rows (the DRC galleries of test_cells, the checker and
     test_template; no kit run here): files with cells of the same name do not clash, each row
     box holds its layout and no other, every marker is counted in the row that holds it, and
     a marker outside every row is an error."""
     import gdstk
-    from onslew.arrays import file_gallery, in_rows
+    from onslew.layout.arrays import file_gallery, in_rows
     paths = []
     for k in range(3):
         lib = gdstk.Library()

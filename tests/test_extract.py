@@ -5,11 +5,11 @@ import gdstk
 import pytest
 
 from onslew import BUILD
-from onslew.cells import chain_cell, of_kind
-from onslew.drc import ToolError
-from onslew.extract import device_counts, extract
-from onslew.netlist import cdl_path
-from onslew.rules import R, layer
+from onslew.library.cells import chain_cell, of_kind
+from onslew.tools.runs import ToolError
+from onslew.tools.extract import device_counts, extract
+from onslew.library.netlist import cdl_path
+from onslew.pdk.rules import R, layer
 
 
 def _stub(src, out, cell):
@@ -61,12 +61,12 @@ def _named(spice):
 
 @pytest.mark.parametrize("cell", SEQ)
 def test_inner_nets_are_named_in_the_extraction(spice, cell):
-    from onslew.cells import desc
+    from onslew.library.cells import desc
     assert set(desc(cell)["nets"]) <= _named(spice[cell]), desc(cell)["nets"]
 
 
 def test_unnamed_inner_net_is_seen(taps_gds):
-    from onslew.cells import desc
+    from onslew.library.cells import desc
     cell = SEQ[0]
     lib = gdstk.read_gds(str(taps_gds[cell]))
     c = {x.name: x for x in lib.cells}[cell]

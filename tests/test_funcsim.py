@@ -1,4 +1,4 @@
-"""Functional simulation of combinational cells (onslew.funcsim): the vectors, the levels, the
+"""Functional simulation of combinational cells (onslew.sim.comb): the vectors, the levels, the
 extracted cells' outputs settle at the rails, and a damaged model or a damaged netlist of every
 combinational cell is caught. (Each cell passing at every corner: test_cells::test_sim.)"""
 import re
@@ -6,9 +6,9 @@ import re
 import pytest
 
 from onslew import BUILD
-from onslew.cells import of_kind
-from onslew.funcsim import FuncSimFailure, _level, funcsim, pininfo, vectors
-from onslew.spice import CORNERS
+from onslew.library.cells import of_kind
+from onslew.sim.comb import FuncSimFailure, logic_level, funcsim, pininfo, vectors
+from onslew.pdk.spec import CORNERS
 
 COMB = of_kind("combinational") or [None]      # never empty: pytest would skip (_ports fails on None)
 TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
@@ -28,6 +28,7 @@ def _ports(cell):
     return [p for p, k in pins.items() if k == "I"], [p for p, k in pins.items() if k == "O"]
 
 
+@pytest.mark.kitfree
 def test_vectors():
     assert vectors(1) == [(0,), (1,), (0,), (1,), (0,)]
     v2 = vectors(2)
@@ -37,8 +38,9 @@ def test_vectors():
         assert any(a < b for a, b in zip(bits, bits[1:])) and any(a > b for a, b in zip(bits, bits[1:]))
 
 
+@pytest.mark.kitfree
 def test_levels():
-    assert [_level(v, 1.2) for v in (0.0, 0.24, 0.25, 0.6, 0.95, 0.96, 1.2)] == \
+    assert [logic_level(v, 1.2) for v in (0.0, 0.24, 0.25, 0.6, 0.95, 0.96, 1.2)] == \
         ["0", "0", "X", "X", "X", "1", "1"]
 
 
@@ -58,7 +60,7 @@ def test_outputs_settle_at_the_rails(spice, cell, corner):
 def _wrapped_model(cell, body):
     """A model of `cell` whose outputs are `body` (Verilog expressions of the hand model's
     outputs, named <out>_ref): the hand model renamed, instantiated inside."""
-    from onslew.verilog import model_path
+    from onslew.views.verilog import model_path
     ins, outs = _ports(cell)
     ref = re.sub(rf"\bmodule\s+{re.escape(cell)}\b", f"module {cell}_ref", model_path(cell).read_text())
     conns = ", ".join([f".{p}({p})" for p in ins] + [f".{p}({p}_ref)" for p in outs])
@@ -96,7 +98,7 @@ def _wrapper_edit(spice, old, new):
 @pytest.mark.parametrize("cell", COMB)
 def test_swapped_pins_netlist_fails(spice, cell):
     # the first input and the output swapped: the source drives the real output
-    from onslew.netlist import pins
+    from onslew.library.netlist import pins
     order = pins(cell)
     ins, outs = _ports(cell)
     a, y = order.index(ins[0]), order.index(outs[0])

@@ -1,11 +1,11 @@
-"""Every lab of labs/ (labs/<lab>/lab.yaml, graded by onslew/grade.py): the grader itself.
+"""Every lab of labs/ (labs/<lab>/lab.yaml, graded by onslew/pipeline/grade.py): the grader itself.
 
 Costs about 4 CPU-minutes: the planted faults of every lab and its reference graded in one run
 (one kit DRC run for all), two gradings at once in a copy of the source tree, and a few bad
 submissions and a missing kit that stop before any tool runs. (The reference's full marks
 through the lab's own pytest grader: labs/<lab>/test_grade.py, which CI collects.)
 
-(a) lab.yaml is valid and HANDOUT.md states its criteria table verbatim (onslew.grade.
+(a) lab.yaml is valid and HANDOUT.md states its criteria table verbatim (onslew.pipeline.grade.
     criteria_table) and shows every picture it names; the starter builds the reference's frame
     and pins and nothing else.
 (b) Every planted fault of lab.yaml (scripts in tests/cases/labs/<lab>/, made from the reference
@@ -16,7 +16,7 @@ through the lab's own pytest grader: labs/<lab>/test_grade.py, which CI collects
 (c) A limit is a limit: a setup or hold figure 1 % over the stated maximum fails, 1 % under it
     passes; an LVS size 1 % past the stated tolerance either way fails.
 (d) Bad submissions (two top cells, the cell wrapped in another top, another top cell, no
-    outline, not a GDS) exit 2 with a plain message, through onslew.grade, the pytest grader and
+    outline, not a GDS) exit 2 with a plain message, through onslew.pipeline.grade, the pytest grader and
     make; a wrong kit name exits 3 saying `nokit`.
 (e) Two gradings of files of the same name at the same time, by `make grade` in one checkout (a
     copy of this one) with ONSLEW_BUILD elsewhere, give the verdicts of the serial run, and write
@@ -33,16 +33,17 @@ from pathlib import Path
 import pytest
 
 from onslew import ROOT
-from onslew import grade as G
-from onslew.spec import brief_items
+from onslew.pipeline import grade as G
+from onslew.pipeline import lab as LAB
+from onslew.pdk.spec import brief_items
 
-LABS = G.labs()
-FAULTS = [(lab, k) for lab in LABS for k, _ in enumerate(G.read_lab(lab).get("faults") or [])]
+LABS = LAB.labs()
+FAULTS = [(lab, k) for lab in LABS for k, _ in enumerate(LAB.read_lab(lab).get("faults") or [])]
 GROUP = pytest.mark.xdist_group("labs_graded")        # the cases that read the one grading run
 
 
 def fault_doc(lab, k):
-    return G.read_lab(lab)["faults"][k]
+    return LAB.read_lab(lab)["faults"][k]
 
 
 def _fid(case):
@@ -62,8 +63,8 @@ def make_fault(lab, k, ref, out):
 @pytest.mark.parametrize("lab", LABS or [None])
 def test_lab_yaml_and_handout(lab):
     assert lab, "no lab: labs/<lab>/lab.yaml"
-    doc = G.read_lab(lab)
-    d = G.LABS / lab
+    doc = LAB.read_lab(lab)
+    d = LAB.LABS / lab
     for k in ("starter", "reference", "grader"):
         assert (d / doc[k]).is_file(), f"{lab}: {doc[k]}"
     faults = {i["id"] for i in brief_items("fault")}
@@ -72,7 +73,7 @@ def test_lab_yaml_and_handout(lab):
         assert f["script"].startswith(f"tests/cases/labs/{lab}/"), f["script"]
         assert f.get("brief") is None or f["brief"] in faults, f
     text = (d / "HANDOUT.md").read_text()
-    table = "\n".join(G.criteria_table(doc))
+    table = "\n".join(LAB.criteria_table(doc))
     assert table in text, f"labs/{lab}/HANDOUT.md does not state the criteria of lab.yaml as:\n{table}"
     pics = re.findall(r"!\[[^\]]*\]\(([^)\s]+)\)", text)
     assert pics, "the handout shows no picture"
@@ -82,11 +83,12 @@ def test_lab_yaml_and_handout(lab):
 
 
 @pytest.mark.parametrize("lab", LABS or [None])
+@pytest.mark.kitfree
 def test_starter_is_the_frame(lab, tmp_path):
-    from onslew.rules import layer
+    from onslew.pdk.rules import layer
     import gdstk
-    paths = G.write_lab_gds(lab, tmp_path)
-    ref, st = (G.lab_layout(lab, w) for w in ("reference", "starter"))
+    paths = LAB.write_lab_gds(lab, tmp_path)
+    ref, st = (LAB.lab_layout(lab, w) for w in ("reference", "starter"))
     assert (st.w, st.name) == (ref.w, ref.name)
     assert {n: sorted(b for _, b in v) for n, v in st.pins.items() if n not in ("VDD", "VSS")} == \
         {n: sorted(b for _, b in v) for n, v in ref.pins.items() if n not in ("VDD", "VSS")}
@@ -99,11 +101,11 @@ def test_starter_is_the_frame(lab, tmp_path):
 @pytest.fixture(scope="session")
 def graded(tmp_path_factory):
     """{lab: {'reference' | fault index: Result}}: every lab's reference and planted faults
-    graded in one run of onslew.grade (one kit DRC run for all of a lab)."""
+    graded in one run of onslew.pipeline.grade (one kit DRC run for all of a lab)."""
     out = {}
     for lab in LABS:
         d = tmp_path_factory.mktemp(f"lab_{lab}")
-        ref = G.write_lab_gds(lab, d)["reference"]
+        ref = LAB.write_lab_gds(lab, d)["reference"]
         files = {"reference": ref}
         for lab_, k in FAULTS:
             if lab_ == lab:
@@ -118,7 +120,7 @@ def graded(tmp_path_factory):
 @pytest.mark.parametrize("lab", LABS or [None])
 def test_reference_full_marks(graded, lab):
     r = graded[lab]["reference"]
-    assert r.status == 0 and r.earned() == G.total_points(G.read_lab(lab)), \
+    assert r.status == 0 and r.earned() == LAB.total_points(LAB.read_lab(lab)), \
         [(v.id, v.message) for v in r.verdicts if not v.ok]
     for f in ("report.md", "report.xml"):
         assert (r.run_dir / f).is_file()
@@ -151,10 +153,10 @@ def test_fault_fails_its_criterion(graded, case):
 def liberty_constraint(lab, c):
     """{D edge: ns} of the committed Liberty's setup or hold entry at the criterion's point
     (setup_rising / hold_rising, rise_constraint: D rising)."""
-    from onslew import liberty as L
-    from onslew.cells import desc
-    from onslew.charlib import lib_path
-    cell = G.read_lab(lab)["cell"]
+    from onslew.pdk import liberty as L
+    from onslew.library.cells import desc
+    from onslew.views.libwriter import lib_path
+    cell = LAB.read_lab(lab)["cell"]
     pin = desc(cell)["data"]
     t = next(t for t in L.read(lib_path(c["corner"])).one("cell", cell).one("pin", pin).sub("timing")
              if t.attr("timing_type").strip('"') == f"{c['kind']}_rising")
@@ -173,9 +175,9 @@ def test_reference_setup_hold_are_the_liberty(graded, lab):
     the same point within SPEC gates.committed_liberty_vs_regenerated (those entries are held
     against direct transients of a bench of their own in test_liberty_independent); copies 1.01
     x the gate off either way, with D's edges swapped, or setup for hold, fail."""
-    from onslew.spec import gate
+    from onslew.pdk.spec import gate
     g = gate("committed_liberty_vs_regenerated")
-    doc = G.read_lab(lab)
+    doc = LAB.read_lab(lab)
     crit = {c["kind"]: c for c in doc["criteria"] if c["kind"] in ("setup", "hold")}
     assert crit, f"{lab} grades no setup or hold"
     r = graded[lab]["reference"]
@@ -193,9 +195,10 @@ def test_reference_setup_hold_are_the_liberty(graded, lab):
 
 
 # ---------------------------------------------------------------- (c)
+@pytest.mark.kitfree
 def test_limits_either_side(tmp_path):
     lab = "sdff" if "sdff" in LABS else LABS[0]
-    doc = G.read_lab(lab)
+    doc = LAB.read_lab(lab)
     for c in doc["criteria"]:
         if c["kind"] in ("setup", "hold"):
             lim = c["max_ps"] / 1000
@@ -204,10 +207,10 @@ def test_limits_either_side(tmp_path):
                 s["constraints"][(c["kind"], c["corner"])] = {"rise": lim * f, "fall": -lim}
                 s["spice"] = Path("x")          # a path: the bench's figures are the ones above
                 s["wgds"] = "x"
-                v = G._criterion(c, doc, G.Result(lab, doc["cell"], "x", tmp_path), s, None)
+                v = G.grade_criterion(c, doc, G.Result(lab, doc["cell"], "x", tmp_path), s, None)
                 assert v.ok == ok, (c["id"], f, v.message)
     # LVS sizes: a copy of the reference CDL with one device 1 % past the tolerance either way
-    from onslew.netlist import cdl_path
+    from onslew.library.netlist import cdl_path
     c = next(c for c in doc["criteria"] if c["kind"] == "lvs")
     cell = doc["cell"]
     src = cdl_path(cell).read_text()
@@ -227,14 +230,14 @@ def test_limits_either_side(tmp_path):
 
 # ---------------------------------------------------------------- (d)
 def _grade_cli(*args, env=None):
-    return subprocess.run([sys.executable, "-m", "onslew.grade", *map(str, args)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "onslew.pipeline.grade", *map(str, args)], cwd=ROOT,
                           capture_output=True, text=True, env=env)
 
 
 def _bad_files(tmp_path, lab):
     import klayout.db as db
-    ref = G.write_lab_gds(lab, tmp_path)["reference"]
-    cell = G.read_lab(lab)["cell"]
+    ref = LAB.write_lab_gds(lab, tmp_path)["reference"]
+    cell = LAB.read_lab(lab)["cell"]
     out = {}
 
     def edited(name, fn):
@@ -253,7 +256,7 @@ def _bad_files(tmp_path, lab):
     out["the top cell is other"] = edited("other.gds", lambda ly: setattr(ly.cell(cell), "name", "other"))
 
     def no_outline(ly):
-        from onslew.rules import layer
+        from onslew.pdk.rules import layer
         ly.clear_layer(ly.layer(*layer("prBoundary.boundary")))
     out["no cell outline"] = edited("no_outline.gds", no_outline)
     p = tmp_path / "notes.gds"
@@ -281,6 +284,7 @@ def test_bad_submissions_exit_2(lab, tmp_path):
 
 
 @pytest.mark.parametrize("lab", LABS or [None])
+@pytest.mark.kitfree
 def test_nokit_exits_3(lab, tmp_path):
     env = {**os.environ, "PDK": "nokit"}
     r = _grade_cli(lab, tmp_path / "x.gds", env=env)

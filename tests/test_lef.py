@@ -1,23 +1,23 @@
 """lib/onslew.lef: committed = regenerated, and every PIN agrees with the GDS.
 
-The check (tests/lefcheck.py) is independent of onslew.lef: its own LEF parser, and the GDS
-read with gdstk (onslew.lef reads it with klayout.db)."""
+The check (tests/lefcheck.py) is independent of onslew.views.lef: its own LEF parser, and the GDS
+read with gdstk (onslew.views.lef reads it with klayout.db)."""
 import re
 
 import pytest
 
 from lefcheck import check_lef
 from onslew import BUILD, ROOT
-from onslew.cells import desc, names, of_kind, view_order
-from onslew.netlist import pininfo
-from onslew.template import T
+from onslew.library.cells import desc, names, of_kind, view_order
+from onslew.library.netlist import pininfo
+from onslew.pdk.template import T
 
 LEF = ROOT / "lib" / "onslew.lef"
 
 
 @pytest.fixture(scope="module")
 def fresh_lef(cells):
-    from onslew.lef import write
+    from onslew.views.lef import write
     return write(BUILD / "lef" / "test_lef_onslew.lef", cells.all())
 
 
@@ -31,13 +31,13 @@ OUT = next(p for p, k in pininfo(CELL).items() if k == "O")
 
 
 def test_committed_lef_is_current(fresh_lef):
-    assert LEF.exists(), "lib/onslew.lef is not committed: run python3 -m onslew.lef"
+    assert LEF.exists(), "lib/onslew.lef is not committed: run python3 -m onslew.views.lef"
     assert LEF.read_bytes() == fresh_lef.read_bytes(), \
-        "lib/onslew.lef differs from the regenerated one: run python3 -m onslew.lef"
+        "lib/onslew.lef differs from the regenerated one: run python3 -m onslew.views.lef"
 
 
 def test_lef_regeneration_is_deterministic(cells, fresh_lef):
-    from onslew.lef import lef_text
+    from onslew.views.lef import lef_text
     assert lef_text(cells.all()) == fresh_lef.read_text()
 
 

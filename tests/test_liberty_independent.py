@@ -1,9 +1,9 @@
 """Independent checks of every Liberty entry type of lib/onslew_<corner>.lib.
 
-"Independent": the benches here share nothing with the characteriser's (onslew.charlib,
-onslew.seqchar): decks, stimuli, states, windows, measurements and reductions are written
+"Independent": the benches here share nothing with the characteriser's (onslew.char.comb,
+onslew.char.seq): decks, stimuli, states, windows, measurements and reductions are written
 here. Shared is only what is under test or stated: the Magic R+C extraction (the `spice`
-fixture), ngspice and its options (onslew.spice, onslew.clkq.OPTIONS / read_wrdata), the
+fixture), ngspice and its options (onslew.sim.spice, onslew.sim.spice.OPTIONS, onslew.sim.waves.read_wrdata), the
 Liberty reader, the cell descriptions, and the input waveform the library states,
 lib/driver_waveform.yaml, read here with yaml (PWL built here). Thresholds, derate and table
 indices are read from the library under test itself.
@@ -28,7 +28,7 @@ pass at the one and fail at the other, i.e. the limit of our bench lies within t
 table); what those runs show, with the criterion monotone, is our figure (a bracket), and a
 damaged value is decided from it (simulating the offsets it does not decide).
 
-What is checked, where, and at which point (every cell of a kind, from onslew.cells):
+What is checked, where, and at which point (every cell of a kind, from onslew.library.cells):
   - area of every cell = GDS outline width x SPEC.yaml row height, at every corner;
   - physical cells: leakage 0, no pin, no timing, no internal power (their CDL holds no
     device);
@@ -76,14 +76,16 @@ import pytest
 import yaml
 
 from onslew import ROOT
-from onslew import liberty as L
-from onslew.cells import desc, names, of_kind
-from onslew.charlib import lib_path
-from onslew.clkq import OPTIONS, read_wrdata
-from onslew.netlist import has_devices, pininfo, pins as cdl_pins
-from onslew.runs import run_dir
-from onslew.spec import gate, spec
-from onslew.spice import CORNERS, TSTEP_MAX, header, meas, ngspice
+from onslew.pdk import liberty as L
+from onslew.library.cells import desc, names, of_kind
+from onslew.views.libwriter import lib_path
+from onslew.sim.spice import OPTIONS
+from onslew.sim.waves import read_wrdata
+from onslew.library.netlist import has_devices, pininfo, pins as cdl_pins
+from onslew.tools.runs import run_dir
+from onslew.pdk.spec import gate, spec
+from onslew.sim.spice import TSTEP_MAX, header, meas, ngspice
+from onslew.pdk.spec import CORNERS
 
 
 LIB_DIR = Path(os.environ.get("ONSLEW_INDEP_LIB") or ROOT / "lib")
@@ -560,7 +562,7 @@ def test_combinational_internal_power(spice, cell):
 def gds_size(gds, cell):
     """(width, height) um of the cell's outline (prBoundary) in its GDS."""
     import klayout.db as db
-    from onslew.rules import layer
+    from onslew.pdk.rules import layer
     ly = db.Layout()
     ly.read(str(gds))
     box = db.Region(ly.cell(cell).begin_shapes_rec(ly.layer(*layer("prBoundary.boundary")))).bbox()

@@ -1,4 +1,4 @@
-"""The library is its cell folders: onslew.cells reads and validates cells/*/cell.yaml (a bad
+"""The library is its cell folders: onslew.library.cells reads and validates cells/*/cell.yaml (a bad
 file is a clear error naming it), and nothing in onslew/, flow/ or tests/ names a cell."""
 import re
 
@@ -6,8 +6,10 @@ import pytest
 import yaml
 
 from onslew import ROOT
-from onslew.cells import CellError, Library, chain_cell, check_library, desc, names, tap
-from onslew.spec import brief_items
+from onslew.library.cells import CellError, Library, chain_cell, check_library, desc, names, tap
+from onslew.pdk.spec import brief_items
+
+pytestmark = pytest.mark.kitfree    # reads only the repository: runs without the kit
 
 SCANNED = ("onslew", "flow", "tests")
 
@@ -16,7 +18,7 @@ SCANNED = ("onslew", "flow", "tests")
 
 def test_library_is_valid():
     cells = check_library()
-    from onslew.cells import LIB
+    from onslew.library.cells import LIB
     assert cells == sorted(p.parent.name for p in LIB.root.glob("*/cell.yaml"))
     assert desc(tap())["kind"] == "physical" and desc(tap())["role"] == "tap"
     assert desc(chain_cell())["liberty"]["function"] == "!A"
@@ -103,7 +105,7 @@ BAD = {
     "unknown key": ("t_tap", _set("t_tap", "lef_clas", "CORE"), "unknown key(s) lef_clas"),
     "unknown role": ("t_tap", _set("t_tap", "role", "well"), "unknown role `well`"),
     "unknown fault": ("t_inv", _damage({"what": "melt", "caught_by": ["drc"]}),
-                      "`melt` is not a fault of onslew.damage"),
+                      "`melt` is not a fault of onslew.library.damage"),
     "unknown step": ("t_inv", _damage({"what": "swap_labels", "pins": ["A", "Y"], "caught_by": ["xor"]}),
                      "unknown step(s) ['xor']"),
     "missing argument": ("t_inv", _damage({"what": "m1_spacing_cut", "caught_by": ["drc"]}),
@@ -197,9 +199,9 @@ def scanned_files():
 
 def test_no_cell_is_named_outside_its_folder():
     files = scanned_files()
-    assert any(p.name == "flow.py" for p in files) and any(p.suffix == ".tcl" for p in files)
+    assert any(p.name == "make.py" for p in files) and any(p.suffix == ".tcl" for p in files)
     hits = named_cells(files, cell_folder_names())
-    assert hits == [], "cells named in onslew/, flow/ or tests/ (ask onslew.cells instead):\n" + "\n".join(hits)
+    assert hits == [], "cells named in onslew/, flow/ or tests/ (ask onslew.library.cells instead):\n" + "\n".join(hits)
 
 
 def test_scan_finds_a_named_cell(tmp_path):
@@ -207,5 +209,5 @@ def test_scan_finds_a_named_cell(tmp_path):
     bad = tmp_path / "bad.py"
     bad.write_text(f"X = 1\nCELL = \"{cell}\"  # typed by hand\n")
     good = tmp_path / "good.py"
-    good.write_text("from onslew.cells import tap\nCELL = tap()\n")
+    good.write_text("from onslew.library.cells import tap\nCELL = tap()\n")
     assert named_cells([bad, good], cell_folder_names()) == [f"{bad}:2: {cell}"]

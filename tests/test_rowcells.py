@@ -1,18 +1,18 @@
 """lib/REPORT.md's "Row cells beside the kit's": every figure of its tables is the one the
-Liberty files (ours and the kit's) hold, read here without onslew.report's reader of figures;
+Liberty files (ours and the kit's) hold, read here without onslew.reports.report's reader of figures;
 a copy with one figure altered by 2 % is caught; every row cell with a compare_with is there at
-typ and slow. (That the whole REPORT.md is what onslew.report renders: test_calibration.py.)"""
+typ and slow. (That the whole REPORT.md is what onslew.reports.report renders: test_calibration.py.)"""
 import re
 
 import pytest
 
 from onslew import ROOT
-from onslew import liberty as L
-from onslew.cells import compared, desc
-from onslew.charlib import lib_path
-from onslew.kit import KIT_LIB, kit_path
-from onslew.report import ROW_COLS, ROW_CORNERS, read_row_section
-from onslew.verilog import POINT
+from onslew.pdk import liberty as L
+from onslew.library.cells import compared, desc
+from onslew.views.libwriter import lib_path
+from onslew.pdk.kit import KIT_LIB, kit_path
+from onslew.reports.rowreport import ROW_COLS, ROW_CORNERS, read_row_section
+from onslew.views.verilog import POINT
 
 REPORT = ROOT / "lib" / "REPORT.md"
 ROW = [c for k in ("combinational", "tie") for c in compared(k) if not desc(c).get("delay_cell")] + \
@@ -95,6 +95,7 @@ def mismatches(text):
     return bad
 
 
+@pytest.mark.kitfree
 def test_row_cells_are_listed():
     assert ROW, "no combinational, tie or filler cell has a compare_with"
     rep = read_row_section(REPORT.read_text())

@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -41,10 +43,12 @@ def _numbers(path):
 
 
 def _layout_sources():
-    return sorted([ROOT / "onslew" / n for n in ("template.py", "layout.py", "delaychain.py")]
+    return sorted([ROOT / "onslew" / n for n in ("pdk/template.py", "layout/builder.py",
+                                                 "layout/delaychain.py", "layout/sdff.py")]
                   + list((ROOT / "cells").glob("*/layout.py")))
 
 
+@pytest.mark.kitfree
 def test_no_typed_rule_numbers_in_layout_code():
     hits = [h for p in _layout_sources() for h in _numbers(p)]
     # device sizes are the cell's own design figures, stated again in its CDL and checked by LVS
@@ -58,6 +62,7 @@ def _is_device_size(hit):
     return re.match(r"\s*W[NP]\d*\s*(,\s*W[NP]\d*\s*)*=", text) is not None
 
 
+@pytest.mark.kitfree
 def test_typed_number_scan_can_fail(tmp_path):
     bad = tmp_path / "layout.py"
     bad.write_text("X = 0.21  # Act.b typed by hand\nY = R['Act_b'] * 0.5\n")

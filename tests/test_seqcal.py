@@ -4,15 +4,16 @@
     the kit flip-flop, reproduce the committed figures (SPEC.yaml
     gates.committed_liberty_vs_regenerated); a committed copy with one figure moved 1 % past
     that tolerance, either way, is caught;
-(b) lib/REPORT.md holds the section as onslew.seqcal renders it from the committed file;
+(b) lib/REPORT.md holds the section as onslew.reports.seqcal renders it from the committed file;
 (UNMET.md against seqcal.verdicts: tests/test_unmet.py.)
 """
 import copy
 
 import pytest
 
-from onslew import ROOT, seqcal
-from onslew.spec import gate
+from onslew import ROOT
+from onslew.reports import seqcal
+from onslew.pdk.spec import gate
 
 GATE = gate("committed_liberty_vs_regenerated")
 CLKQ_PT = (3, 3)          # table centre of the 7x7

@@ -1,4 +1,4 @@
-"""onslew.seqchar: the logic of the sequential characterisation, fast, and one short real run.
+"""onslew.char.seq* (the register characteriser): the logic of the sequential characterisation, fast, and one short real run.
 
   - bisect(): converges to within (hi - lo) / 2^N in exactly N steps (one step fewer does
     not), checks its bracket first and raises on a bad one;
@@ -9,14 +9,14 @@
     narrower than its edges is the sum of them; edges must alternate;
   - the fill of clock transitions above max_transition, and its refusal of a point not
     characterised below it;
-  - liberty_cell() + templates() on a made-up data dict: the text parses (onslew.liberty) and
+  - liberty_cell() + templates() on a made-up data dict: the text parses (onslew.pdk.liberty) and
     holds every entry of the agreed form with the dict's values; a checker that says so,
     shown failing on damaged copies (a group dropped, rise and fall swapped, a value changed,
     a `when` renamed);
   - the fill of clock transitions above max_transition in reduce() (and its refusal of a
     hole below it), the energy formula and the residual of the previous edge;
   - one real run at typ for every sequential cell (its extraction): one clk->out point at
-    the first table transition and the reference load agrees with onslew.clkq.clk_to_q on the
+    the first table transition and the reference load agrees with onslew.sim.clkq.clk_to_q on the
     same slew and load (its linear ramp and our driver waveform nearly coincide at 0.0186 ns);
     one setup bisection (verification, reference, low end, STEPS halvings) whose reference
     agrees with that point within 0.5 %, whose answer passes and whose answer minus the
@@ -24,11 +24,13 @@
 """
 import pytest
 
-from onslew import liberty as L
-from onslew.cells import desc, of_kind
-from onslew.charlib import conventions
-from onslew.spice import CORNERS
-from onslew import seqchar as S
+from onslew.pdk import liberty as L
+from onslew.library.cells import desc, of_kind
+from onslew.pdk.conventions import conventions
+from onslew.pdk.spec import CORNERS
+from onslew.sim.waves import crossings
+from onslew.char import seq, seqbench, seqclkq, seqcons, seqjudge
+from onslew.views import libwriter as LW
 
 CELLS = of_kind("sequential")
 TYP = next(iter(CORNERS))
@@ -44,33 +46,37 @@ def counting(limit):
     return passes, calls
 
 
-@pytest.mark.parametrize("limit", [0.0001, 0.3712, 0.5 + 0.5 * 2 ** -S.STEPS, 0.9999])
+@pytest.mark.parametrize("limit", [0.0001, 0.3712, 0.5 + 0.5 * 2 ** -seqbench.STEPS, 0.9999])
+@pytest.mark.kitfree
 def test_bisect_converges_in_exactly_n_steps(limit):
     passes, calls = counting(limit)
-    x, res = S.bisect(passes, 0.0, 1.0, S.STEPS)
-    assert res == pytest.approx(2.0 ** -S.STEPS)
+    x, res = seqjudge.bisect(passes, 0.0, 1.0, seqbench.STEPS)
+    assert res == pytest.approx(2.0 ** -seqbench.STEPS)
     assert limit <= x <= limit + res
-    assert len(calls) == 2 + S.STEPS               # the two bracket ends, then N halvings
+    assert len(calls) == 2 + seqbench.STEPS               # the two bracket ends, then N halvings
     assert calls[:2] == [1.0, 0.0]                 # high end first, then the low end
 
 
+@pytest.mark.kitfree
 def test_bisect_one_step_fewer_misses_the_resolution():
-    limit = 0.5 + 0.5 * 2 ** -S.STEPS
-    x, _ = S.bisect(counting(limit)[0], 0.0, 1.0, S.STEPS - 1)
-    assert x - limit > 2.0 ** -S.STEPS
+    limit = 0.5 + 0.5 * 2 ** -seqbench.STEPS
+    x, _ = seqjudge.bisect(counting(limit)[0], 0.0, 1.0, seqbench.STEPS - 1)
+    assert x - limit > 2.0 ** -seqbench.STEPS
 
 
+@pytest.mark.kitfree
 def test_bisect_known_high_end_is_not_simulated_again():
     passes, calls = counting(0.3)
-    S.bisect(passes, 0.0, 1.0, S.STEPS, hi_known=True)
-    assert len(calls) == 1 + S.STEPS and 1.0 not in calls
+    seqjudge.bisect(passes, 0.0, 1.0, seqbench.STEPS, hi_known=True)
+    assert len(calls) == 1 + seqbench.STEPS and 1.0 not in calls
 
 
 @pytest.mark.parametrize("limit, why", [(-0.5, "low end"), (1.5, "high end")])
+@pytest.mark.kitfree
 def test_bisect_refuses_a_bad_bracket(limit, why):
     passes, calls = counting(limit)
-    with pytest.raises(S.BracketError, match=why):
-        S.bisect(passes, 0.0, 1.0, S.STEPS)
+    with pytest.raises(seqjudge.BracketError, match=why):
+        seqjudge.bisect(passes, 0.0, 1.0, seqbench.STEPS)
     assert len(calls) <= 2                         # no halving on a bad bracket
 
 
@@ -97,19 +103,22 @@ T_CLK = 1.0
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("late, ok", [(0.0, True), (0.10, True), (0.11, False)])
+@pytest.mark.kitfree
 def test_judge_lateness(edge, late, ok):
     t, q = edge_wave(edge, T_CLK + REF * (1 + late))
-    got, delay, why = S.judge(t, q, VDD, edge, T_CLK, REF, 0.5, 4.0)
+    got, delay, why = seqjudge.judge(t, q, VDD, edge, T_CLK, REF, 0.5, 4.0)
     assert got is ok, why
     assert delay == pytest.approx(REF * (1 + late))
 
 
+@pytest.mark.kitfree
 def test_judge_without_reference_has_no_lateness_limit():
     t, q = edge_wave("fall", T_CLK + 3 * REF)
-    assert S.judge(t, q, VDD, "fall", T_CLK, None, 0.5, 4.0)[0]
+    assert seqjudge.judge(t, q, VDD, "fall", T_CLK, None, 0.5, 4.0)[0]
 
 
 @pytest.mark.parametrize("case", ["wrong value", "no edge", "glitch", "short of rail", "early glitch"])
+@pytest.mark.kitfree
 def test_judge_failures(case):
     t, q = {
         "wrong value": lambda: edge_wave("rise", T_CLK + REF),
@@ -118,48 +127,50 @@ def test_judge_failures(case):
         "short of rail": lambda: edge_wave("fall", T_CLK + REF, end_level=0.2 * VDD),
         "early glitch": lambda: edge_wave("fall", T_CLK + REF, glitch=(T_CLK + 3.5, 0.1)),
     }[case]()
-    ok, _, why = S.judge(t, q, VDD, "fall", T_CLK, REF, 0.5, 4.0 if case != "early glitch" else 4.9)
+    ok, _, why = seqjudge.judge(t, q, VDD, "fall", T_CLK, REF, 0.5, 4.0 if case != "early glitch" else 4.9)
     assert not ok, why
 
 
+@pytest.mark.kitfree
 def test_judge_counts_only_its_window():
     t, q = edge_wave("fall", T_CLK + REF, glitch=(T_CLK + 3.5, 0.1))
-    assert S.judge(t, q, VDD, "fall", T_CLK, REF, 0.5, 3.4)[0]
+    assert seqjudge.judge(t, q, VDD, "fall", T_CLK, REF, 0.5, 3.4)[0]
 
 
+@pytest.mark.kitfree
 def test_residual_of_the_previous_edge():
     # the output still rises 1.10 -> 1.15 V (the previous edge) before it falls: 0.05 V of
     # load charge in the window belongs to the previous edge
     t = [0.0, 0.2, 0.4, 0.6, 1.0]
-    w = S.Wave(t, {"q": [1.10, 1.14, 1.15, 0.6, 0.0]}, None)
-    assert S._residual(w, 0.0, 1.0, "fall", VDD) == pytest.approx(0.05)
-    assert S._residual(w, 0.6, 1.0, "fall", VDD) == pytest.approx(0.0)
-    w = S.Wave(t, {"q": [0.05, 0.02, 0.01, 0.6, 1.2]}, None)
-    assert S._residual(w, 0.0, 1.0, "rise", VDD) == pytest.approx(0.04)
+    w = seqbench.Wave(t, {"q": [1.10, 1.14, 1.15, 0.6, 0.0]}, None)
+    assert seqclkq.residual(w, 0.0, 1.0, "fall", VDD) == pytest.approx(0.05)
+    assert seqclkq.residual(w, 0.6, 1.0, "fall", VDD) == pytest.approx(0.0)
+    w = seqbench.Wave(t, {"q": [0.05, 0.02, 0.01, 0.6, 1.2]}, None)
+    assert seqclkq.residual(w, 0.0, 1.0, "rise", VDD) == pytest.approx(0.04)
     # a coupling bump beyond the rail is no residual: only the way up to the rail counts
-    w = S.Wave(t, {"q": [1.18, 1.29, 1.2, 0.6, 0.0]}, None)
-    assert S._residual(w, 0.0, 1.0, "fall", VDD) == pytest.approx(0.02)
-    w = S.Wave(t, {"q": [0.0, -0.08, 0.0, 0.6, 1.2]}, None)
-    assert S._residual(w, 0.0, 1.0, "rise", VDD) == pytest.approx(0.0)
+    w = seqbench.Wave(t, {"q": [1.18, 1.29, 1.2, 0.6, 0.0]}, None)
+    assert seqclkq.residual(w, 0.0, 1.0, "fall", VDD) == pytest.approx(0.02)
+    w = seqbench.Wave(t, {"q": [0.0, -0.08, 0.0, 0.6, 1.2]}, None)
+    assert seqclkq.residual(w, 0.0, 1.0, "rise", VDD) == pytest.approx(0.0)
 
 
 # ---------------------------------------------------------------- signals
 def test_compose_is_the_driver_waveform_when_edges_do_not_overlap():
-    from onslew.wave import pwl
+    from onslew.sim.driver import pwl
     conv = conventions(TYP)
     s = conv["index_1"][2]
-    b, a = S.ext(TYP, "rise", s)
+    b, a = seqbench.ext(TYP, "rise", s)
     t1 = b + 0.1
-    t2 = t1 + a + S.ext(TYP, "fall", s)[0] + 0.1
-    pts = S.compose(TYP, 0, [("rise", s, t1), ("fall", s, t2)])
+    t2 = t1 + a + seqbench.ext(TYP, "fall", s)[0] + 0.1
+    pts = seqbench.compose(TYP, 0, [("rise", s, t1), ("fall", s, t2)])
     vdd = CORNERS[TYP]["vdd"]
     for t, v in pwl(TYP, "rise", s, t1) + pwl(TYP, "fall", s, t2):
-        assert S._interp(pts, t) == pytest.approx(v, abs=1e-4)   # times rounded to 1 fs
-    xs = S.crossings([p[0] for p in pts], [p[1] for p in pts], vdd / 2)
+        assert seqbench.interp_pts(pts, t) == pytest.approx(v, abs=1e-4)   # times rounded to 1 fs
+    xs = crossings([p[0] for p in pts], [p[1] for p in pts], vdd / 2)
     assert [x[1] for x in xs] == ["rise", "fall"]
     # the thinned PWL crosses 50 % a little off tn (within THIN of VDD): mid_shift says where
-    assert [x[0] for x in xs] == pytest.approx([t1 + S.mid_shift(TYP, "rise", s),
-                                                t2 + S.mid_shift(TYP, "fall", s)], abs=1e-6)
+    assert [x[0] for x in xs] == pytest.approx([t1 + seqbench.mid_shift(TYP, "rise", s),
+                                                t2 + seqbench.mid_shift(TYP, "fall", s)], abs=1e-6)
     assert max(abs(x[0] - t) for x, t in zip(xs, (t1, t2))) < 0.01 * s
 
 
@@ -167,51 +178,53 @@ def test_compose_adds_overlapping_edges_and_checks_alternation():
     conv = conventions(TYP)
     s = conv["index_1"][4]
     vdd = CORNERS[TYP]["vdd"]
-    t1 = S.ext(TYP, "rise", s)[0] + 0.1
-    narrow = S.compose(TYP, 0, [("rise", s, t1), ("fall", s, t1 + 0.2 * s)])
+    t1 = seqbench.ext(TYP, "rise", s)[0] + 0.1
+    narrow = seqbench.compose(TYP, 0, [("rise", s, t1), ("fall", s, t1 + 0.2 * s)])
     assert 0.0 < max(v for _, v in narrow) < vdd * 0.99          # a runt, not a full pulse
-    none = S.compose(TYP, 0, [("rise", s, t1), ("fall", s, t1)])
+    none = seqbench.compose(TYP, 0, [("rise", s, t1), ("fall", s, t1)])
     assert max(v for _, v in none) < 0.2 * vdd                     # no pulse at zero width
     with pytest.raises(ValueError, match="alternate"):
-        S.compose(TYP, 0, [("rise", s, t1), ("rise", s, t1 + 10)])
+        seqbench.compose(TYP, 0, [("rise", s, t1), ("rise", s, t1 + 10)])
     with pytest.raises(ValueError, match="before 0"):
-        S.compose(TYP, 0, [("rise", s, 0.0)])
+        seqbench.compose(TYP, 0, [("rise", s, 0.0)])
 
 
+@pytest.mark.kitfree
 def test_jitter_moves_neighbouring_edges_apart_by_a_few_fs():
     clk = (0, [("rise", 0.02, 1.0), ("fall", 0.02, 2.0), ("rise", 0.5, 3.0)])
     d = (0, [("rise", 0.02, 1.5), ("fall", 0.02, 2.5)])
-    assert S._jitter(clk, d, 0) == (clk, d)
+    assert seqbench.jitter(clk, d, 0) == (clk, d)
     for k in (1, 2):
-        c2, d2 = S._jitter(clk, d, k)
+        c2, d2 = seqbench.jitter(clk, d, k)
         old = sorted([e[2] for e in clk[1] + d[1]])
         new = sorted([e[2] for e in c2[1] + d2[1]])
         moves = [n - o for n, o in zip(new, old)]
-        assert all(0 < m <= 3 * k * S.JITTER_NS + 1e-12 for m in moves)
-        assert all(abs(a - b) >= k * S.JITTER_NS - 1e-12 for a, b in zip(moves, moves[1:]))
+        assert all(0 < m <= 3 * k * seqbench.JITTER_NS + 1e-12 for m in moves)
+        assert all(abs(a - b) >= k * seqbench.JITTER_NS - 1e-12 for a, b in zip(moves, moves[1:]))
         assert 1e-6 <= min(moves) and max(moves) < 1e-4      # fs, not ps: on the PWL's 1 fs grid
         assert [e[:2] for e in c2[1]] == [e[:2] for e in clk[1]]
 
 
 # ---------------------------------------------------------------- filling above max_transition
+@pytest.mark.kitfree
 def test_fill_above_max_transition():
     idx = [0.1, 0.5, 1.0, 2.0]
-    rows, last = S._fill_rows([[1], [2], None, [4]], idx, 0.7, "t")
+    rows, last = seq.fill_rows([[1], [2], None, [4]], idx, 0.7, "t")
     assert rows == [[1], [2], [2], [2]] and last == 0.5
-    with pytest.raises(S.CharError, match="0.5"):
-        S._fill_rows([[1], None, [3], [4]], idx, 0.7, "t")
-    with pytest.raises(S.CharError):
-        S._fill_rows([[1], [None], [3], [4]], idx, 1.5, "t")
+    with pytest.raises(seq.CharError, match="0.5"):
+        seq.fill_rows([[1], None, [3], [4]], idx, 0.7, "t")
+    with pytest.raises(seq.CharError):
+        seq.fill_rows([[1], [None], [3], [4]], idx, 1.5, "t")
 
 
 def synthetic_results(conv, s_max, hole=None):
     """Item results of the shapes the run_* functions return: every point at a clock
     transition above s_max not characterised (or characterised: it must not matter), and
     `hole` (kind, key) not characterised either."""
-    ci1, ci2 = S.constraint_index(TYP)
+    ci1, ci2 = seqbench.constraint_index(TYP)
     i1, i2 = conv["index_1"], conv["index_2"]
-    out = [S._item("maxtran", (), {"max_transition": s_max, "resolution": 0.01}, 9)]
-    out += [S._item("leak", (v,), {(c, x, v): 500.0 + 10 * c + 20 * x + 40 * v
+    out = [seqjudge.item_result("maxtran", (), {"max_transition": s_max, "resolution": 0.01}, 9)]
+    out += [seqjudge.item_result("leak", (v,), {(c, x, v): 500.0 + 10 * c + 20 * x + 40 * v
                                    for c in (0, 1) for x in (0, 1)}, 2) for v in (0, 1)]
     for i, s in enumerate(i1):
         for j in range(len(i2)):
@@ -222,10 +235,10 @@ def synthetic_results(conv, s_max, hole=None):
                     r.update({f"cell_{e}": k + i + j / 10, f"{e}_transition": 0.1 * k + i,
                               f"q_rails_{e}": (50 + i + j) * 1e-15, f"dv_{e}": 1.2 * (1 if e == "rise" else -1),
                               f"res_{e}": 0.001 * j, f"w_{e}": 1e-9, "clk_cap_rise": [0.01]})
-            out.append(S._item("clkq", (i, j), r))
+            out.append(seqjudge.item_result("clkq", (i, j), r))
     for k, s in enumerate(i1):
         quiet = s <= s_max
-        out.append(S._item("passive", (k,), {
+        out.append(seqjudge.item_result("passive", (k,), {
             "clk_cap_rise": [0.01 + k * 1e-4], "clk_cap_fall": [0.012], "d_cap_rise": [0.0017],
             "d_cap_fall": [0.0018 + k * 1e-5],
             "energy": {0: {"rise": 15e-15 + k * 1e-15, "fall": 9e-15},
@@ -237,21 +250,21 @@ def synthetic_results(conv, s_max, hole=None):
                 for e in ("rise", "fall"):
                     val = 0.1 * i + 0.01 * j + (0.001 if e == "fall" else 0)
                     ok = s <= s_max and hole != (kind, (i, j, e))
-                    out.append(S._item(kind, (i, j, e), {"value": val if ok else None,
+                    out.append(seqjudge.item_result(kind, (i, j, e), {"value": val if ok else None,
                                                         "resolution": 0.001}, 12))
     for k, s in enumerate(ci1):
         for which in ("high", "low"):
-            out.append(S._item("mpw", (k, which), {"value": 0.2 + k if s <= s_max else None}, 12))
+            out.append(seqjudge.item_result("mpw", (k, which), {"value": 0.2 + k if s <= s_max else None}, 12))
     return out
 
 
 def test_reduce_fills_above_max_transition_and_computes_energy():
     conv = conventions(TYP)
     i1, i2 = conv["index_1"], conv["index_2"]
-    ci1, ci2 = S.constraint_index(TYP)
+    ci1, ci2 = seqbench.constraint_index(TYP)
     s_max = (i1[3] + i1[4]) / 2                      # between two table transitions
-    dut = S.DUT("x", "x.spice", "x", ("CLK", "D", "Q", "VDD", "VSS"), "CLK", "D", "Q", False)
-    d = S.reduce(dut, TYP, conv, synthetic_results(conv, s_max))
+    dut = seqbench.DUT("x", "x.spice", "x", ("CLK", "D", "Q", "VDD", "VSS"), "CLK", "D", "Q", False)
+    d = seq.reduce(dut, TYP, conv, synthetic_results(conv, s_max))
     last = max(k for k, s in enumerate(i1) if s <= s_max)
     assert d["last_clk_transition"] == i1[last] and d["max_transition"] == s_max
     for t in ("cell_rise", "fall_transition", "rise_power"):
@@ -278,16 +291,16 @@ def test_reduce_fills_above_max_transition_and_computes_energy():
 @pytest.mark.parametrize("hole", [("clkq", (1, 3)), ("setup", (2, 0, "rise")), ("hold", (0, 0, "fall"))])
 def test_reduce_refuses_a_hole_below_max_transition(hole):
     conv = conventions(TYP)
-    dut = S.DUT("x", "x.spice", "x", ("CLK", "D", "Q", "VDD", "VSS"), "CLK", "D", "Q", False)
-    with pytest.raises(S.CharError):
-        S.reduce(dut, TYP, conv, synthetic_results(conv, conv["index_1"][4], hole))
+    dut = seqbench.DUT("x", "x.spice", "x", ("CLK", "D", "Q", "VDD", "VSS"), "CLK", "D", "Q", False)
+    with pytest.raises(seq.CharError):
+        seq.reduce(dut, TYP, conv, synthetic_results(conv, conv["index_1"][4], hole))
 
 
 # ---------------------------------------------------------------- the Liberty text
 def made_up(cell):
     """A data dict of the shape reduce() returns, every number distinct."""
     conv = conventions(TYP)
-    ci1, ci2 = S.constraint_index(TYP)
+    ci1, ci2 = seqbench.constraint_index(TYP)
     d = desc(cell)
     n1, n2 = len(conv["index_1"]), len(conv["index_2"])
     seq = iter(range(1, 100000))
@@ -315,8 +328,8 @@ def made_up(cell):
 
 
 def library_text(cell, data, conv, cell_lines=None):
-    return "\n".join(["library (t) {"] + S.templates(conv)
-                     + (cell_lines or S.liberty_cell(cell, data, conv)) + ["}", ""])
+    return "\n".join(["library (t) {"] + LW.templates(conv)
+                     + (cell_lines or LW.liberty_cell(cell, data, conv)) + ["}", ""])
 
 
 def problems(lib, data, conv):
@@ -445,7 +458,7 @@ def _drop_group(lines, start_text):
 def test_liberty_checker_bites(damage):
     cell = CELLS[0]
     data, conv = made_up(cell)
-    lines = S.liberty_cell(cell, data, conv)
+    lines = LW.liberty_cell(cell, data, conv)
     if damage == "hold dropped":
         lines = _drop_group(lines, "timing_type : hold_rising")
     elif damage == "mpw dropped":
@@ -469,24 +482,24 @@ def test_liberty_checker_bites(damage):
 
 def test_templates_read_from_the_kit():
     conv = conventions(TYP)
-    ci1, ci2 = S.constraint_index(TYP)
+    ci1, ci2 = seqbench.constraint_index(TYP)
     assert len(ci1) == len(ci2) == 4 and ci1[0] == conv["index_1"][0]
-    assert S.corner_of(conv) == TYP
+    assert seqbench.corner_of(conv) == TYP
 
 
 # ---------------------------------------------------------------- one real short run
 @pytest.mark.parametrize("cell", CELLS)
 def test_real_run_agrees_with_clk_to_q(spice, cell):
-    from onslew.clkq import clk_to_q
-    from onslew.netlist import pins
+    from onslew.sim.clkq import clk_to_q
+    from onslew.library.netlist import pins
     conv = conventions(TYP)
     nl = spice[cell]
-    dut = S.dut_of(cell, nl)
-    point = S.run_clkq(dut, TYP, conv, "test_seqchar", 0, S.REF_LOAD_INDEX)
+    dut = seqbench.dut_of(cell, nl)
+    point = seqclkq.run_clkq(dut, TYP, conv, "test_seqchar", 0, seqbench.REF_LOAD_INDEX)
     assert point["kind"] == "clkq" and point["sims"] == 1
     p = point["value"]
     assert p["ok"], p
-    load = conv["index_2"][S.REF_LOAD_INDEX]
+    load = conv["index_2"][seqbench.REF_LOAD_INDEX]
     d = desc(cell)
     cq = clk_to_q(nl, cell, pins(cell), TYP, d["clock"], d["data"], d["output"],
                   load_f=load * 1e-12, name=f"test_seqchar_{cell}", slew_ns=conv["index_1"][0])
@@ -500,26 +513,26 @@ def test_real_run_agrees_with_clk_to_q(spice, cell):
     # transitions and energies are positive and of a sane size
     for e in ("rise", "fall"):
         assert 0 < p[f"{e}_transition"] < 1.0
-        assert abs(p[f"dv_{e}"]) == pytest.approx(CORNERS[TYP]["vdd"], rel=S.SETTLED_E)
+        assert abs(p[f"dv_{e}"]) == pytest.approx(CORNERS[TYP]["vdd"], rel=seqbench.SETTLED_E)
         assert p[f"q_rails_{e}"] * CORNERS[TYP]["vdd"] > load * 1e-12 * CORNERS[TYP]["vdd"] ** 2 / 2
 
     # one setup bisection (D rising, the first D and CLK transitions): its reference run
     # agrees with the clk->out point above (same CLK transition and load; the constraint
     # runs start from a DC state, the table's from a transient: within 0.5 % here), its
     # answer passes, and the answer minus the resolution fails
-    item = S.run_constraint(dut, TYP, conv, "test_seqchar", "setup", 0, 0, "rise")
+    item = seqcons.run_constraint(dut, TYP, conv, "test_seqchar", "setup", 0, 0, "rise")
     v = item["value"]
-    assert item["sims"] == S.STEPS + 3          # verification, reference (high end), low end
+    assert item["sims"] == seqbench.STEPS + 3          # verification, reference (high end), low end
     assert v["value"] is not None, v
-    edge = S.expected_edge(1, dut.inverted)
+    edge = seqbench.expected_edge(1, dut.inverted)
     assert v["ref"] == pytest.approx(p[f"cell_{edge}"], rel=0.005, abs=0.0005)
     lo, hi = v["bracket"]
-    assert lo < v["nominal"] <= hi and v["resolution"] == pytest.approx((hi - lo) / 2 ** S.STEPS)
-    ci1, ci2 = S.constraint_index(TYP)
+    assert lo < v["nominal"] <= hi and v["resolution"] == pytest.approx((hi - lo) / 2 ** seqbench.STEPS)
+    ci1, ci2 = seqbench.constraint_index(TYP)
     vdd = CORNERS[TYP]["vdd"]
-    good, _, state = S._verify_run(dut, TYP, conv, ci2[0], 1, f"test_seqchar_{cell}_verify")
+    good, _, state = seqcons.verify_run(dut, TYP, conv, ci2[0], 1, f"test_seqchar_{cell}_verify")
     assert good
     for x, ok in ((v["nominal"], True), (v["nominal"] - v["resolution"], False)):
-        w, (e, tc, a, b) = S._constraint_run(dut, TYP, conv, "setup", ci1[0], ci2[0], "rise", x,
+        w, (e, tc, a, b) = seqcons.constraint_run(dut, TYP, conv, "setup", ci1[0], ci2[0], "rise", x,
                                              v["ref"], state, f"test_seqchar_{cell}_check_{ok}", True)
-        assert e == edge and S.judge(w.t, w.q, vdd, e, tc, v["ref"], a, b)[0] is ok, x
+        assert e == edge and seqjudge.judge(w.t, w.q, vdd, e, tc, v["ref"], a, b)[0] is ok, x

@@ -1,4 +1,4 @@
-"""Our sequential cells beside the kit's flip-flop (onslew.seqcmp): the committed
+"""Our sequential cells beside the kit's flip-flop (onslew.reports.seqcmp): the committed
 lib/sequential.yaml is what the bench gives now, the checks on it catch an altered figure just
 past the tolerance either way, and REPORT.md renders it. (UNMET.md against the verdicts:
 tests/test_unmet.py.)"""
@@ -6,14 +6,16 @@ import copy
 
 import pytest
 
-from onslew import ROOT, seqcmp
-from onslew.cells import of_kind
-from onslew.spec import gate
+from onslew import ROOT
+from onslew.reports import seqcmp
+from onslew.library.cells import of_kind
+from onslew.pdk.spec import gate
 
 GATE = gate("committed_liberty_vs_regenerated")
 CELLS = seqcmp.cells()
 
 
+@pytest.mark.kitfree
 def test_every_sequential_cell_is_compared():
     assert CELLS and CELLS == of_kind("sequential")
     assert set(seqcmp.read()) == set(CELLS)
@@ -23,7 +25,7 @@ def test_every_sequential_cell_is_compared():
 def test_sequential_yaml_reproduced(cell):
     fresh = {cell: seqcmp.measure(cell)}
     bad = seqcmp.mismatches(seqcmp.read(), fresh, GATE["rel"], GATE["abs_ns"])
-    assert not bad, f"lib/sequential.yaml is stale (run `python3 -m onslew.seqcmp`): {bad}"
+    assert not bad, f"lib/sequential.yaml is stale (run `python3 -m onslew.reports.seqcmp`): {bad}"
 
 
 def _shifted(v, sign, f):
@@ -36,6 +38,7 @@ def _shifted(v, sign, f):
 
 @pytest.mark.parametrize("who", ["ours", "kit"])
 @pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.kitfree
 def test_mismatch_check_bites_just_past_tolerance(sign, who):
     committed = seqcmp.read()
     cell = CELLS[0]

@@ -1,16 +1,16 @@
-"""lib/REPORT.md's registers beside the kit flip-flop (onslew/seqreport.py): the energy per
+"""lib/REPORT.md's registers beside the kit flip-flop (onslew/reports/seqreport.py): the energy per
 cycle it derives from our Liberty is set against a transient of our extracted register
-(onslew/energy.py: no code shared with seqreport's figures or the characterisers), and the
+(onslew/reports/energy.py: no code shared with seqreport's figures or the characterisers), and the
 when-expression reader is checked against hand-made cases.
 
-Energy (typ, the first corner of onslew.spice.CORNERS; bench described in onslew/energy.py):
-every sequential cell with a compare_with is re-simulated here with onslew.energy on its Magic
+Energy (typ, the first corner of onslew.pdk.spec.CORNERS; bench described in onslew/reports/energy.py):
+every sequential cell with a compare_with is re-simulated here with onslew.reports.energy on its Magic
 extraction between taps (the `spice` fixture), and the committed lib/energy.yaml must reproduce
 it within SPEC.yaml gates.committed_liberty_vs_regenerated (rel); a committed copy 1.01 x that
 tolerance off either way, and one without a cell or a mode, must fail. The Liberty figure
 against the transient is judged within gates.arc_resim_vs_table (rel): the Liberty figure off
 by 2, by 1/2 and 1.01 x the tolerance either way, and the toggling and held figures swapped,
-must fail. onslew.energy.verdicts() (what onslew/unmet.py turns into UNMET.md rows; the rows
+must fail. onslew.reports.energy.verdicts() (what onslew/pipeline/unmet.py turns into UNMET.md rows; the rows
 themselves are checked there) is recomputed here from seqreport.compare() and the committed
 file, and a planted transient turns its verdict either way.
 """
@@ -18,8 +18,9 @@ import copy
 
 import pytest
 
-from onslew import energy, seqreport
-from onslew.spec import gate
+from onslew.reports import energy
+from onslew.reports import seqreport
+from onslew.pdk.spec import gate
 
 REL = gate("arc_resim_vs_table")["rel"]
 REGEN = gate("committed_liberty_vs_regenerated")["rel"]
@@ -62,7 +63,7 @@ def test_energy_per_cycle_against_a_transient(spice):
 
 
 def test_energy_verdicts():
-    """onslew.energy.verdicts(): one per cell and mode, the figure as UNMET.md words it, the
+    """onslew.reports.energy.verdicts(): one per cell and mode, the figure as UNMET.md words it, the
     deviation |Liberty / transient - 1| as measured text, met within arc_resim_vs_table; a
     planted transient equal to the Liberty figure is met, one 1.01 x the tolerance off is not."""
     committed = energy.read()
@@ -90,10 +91,11 @@ def test_energy_verdicts():
                 assert v[k][1] == "0.0 %"
     planted = copy.deepcopy(committed)
     del planted[SEQ[0]]
-    with pytest.raises(KeyError, match="python3 -m onslew.energy"):
+    with pytest.raises(KeyError, match="python3 -m onslew.reports.energy"):
         energy.verdicts(planted)
 
 
+@pytest.mark.kitfree
 def test_when_reader():
     st = {"CLK": 1, "D": 0, "Q": 1, "Q_N": 0, "RESET_B": 1}
     assert seqreport.when_true("CLK&!D", st) and seqreport.when_true("(D * RESET_B) + Q", st)

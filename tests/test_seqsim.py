@@ -2,11 +2,11 @@
 tests/test_cells.py, their planted faults declared in cell.yaml are tested there too):
 
   - the Verilog models compile under Icarus (-g2005, -g2012) and are x until the first edge;
-  - onslew.seqsim: every sequential cell passes at every corner of onslew.spice.CORNERS; planted
+  - onslew.sim.seq: every sequential cell passes at every corner of onslew.pdk.spec.CORNERS; planted
     faults fail: a damaged model (the output not inverted), clock and data swapped, and a
     netlist whose output glitches but ends right (caught by the glitch check, not by sampling);
     the glitch check itself on waveforms just inside and just past 50 %;
-  - onslew.clkq.clk_to_q against a deck of its own (no shared code) on the schematic of the kit
+  - onslew.sim.clkq.clk_to_q against a deck of its own (no shared code) on the schematic of the kit
     flip-flop the cells are compared with, and against the kit's Liberty; planted: a factor 2,
     swapped edges, 1 % past.
 """
@@ -16,17 +16,18 @@ import subprocess
 import pytest
 
 from onslew import BUILD
-from onslew.cells import desc, of_kind
-from onslew.clkq import clk_to_q
-from onslew.drc import ToolError
-from onslew.funcsim import FuncSimFailure
-from onslew.kit import kit_path, tool
-from onslew.netlist import cdl_path, cdl_to_spice
-from onslew.netlist import subckt_pins
-from onslew.kit import KIT_SPICE
-from onslew.seqsim import (LATE_NS, PATTERN, PERIOD_NS, data_events, edges, glitch_check,
+from onslew.library.cells import desc, of_kind
+from onslew.sim.clkq import clk_to_q
+from onslew.tools.runs import ToolError
+from onslew.sim.comb import FuncSimFailure
+from onslew.pdk.kit import kit_path, tool
+from onslew.library.netlist import cdl_path, cdl_to_spice
+from onslew.library.netlist import subckt_pins
+from onslew.pdk.kit import KIT_SPICE
+from onslew.sim.seq import (LATE_NS, PATTERN, PERIOD_NS, data_events, edges, glitch_check,
                            sample_times, seqsim)
-from onslew.spice import CORNERS, meas, ngspice
+from onslew.sim.spice import meas, ngspice
+from onslew.pdk.spec import CORNERS
 
 CELLS = of_kind("sequential")
 TYP = next(iter(CORNERS))
@@ -219,7 +220,7 @@ def own_deck(corner, edge_out):
     """sg13g2_dfrbp_1 (kit schematic) clk->Q on a deck written here: clock ramp from the kit's
     first table transition (20-80 %) stretched to 0-100 %, D set 0.5 ns or more before the edge, .meas
     from the clock's 50 % to Q's 50 %. edge_out: 'rise' (a 1 after a 0) or 'fall' (a 0 after a 1)."""
-    from onslew.charlib import conventions
+    from onslew.pdk.conventions import conventions
     conv = conventions(corner)
     vdd = CORNERS[corner]["vdd"]
     ramp = conv["index_1"][0] / ((conv["slew_upper_threshold_pct_rise"] - conv["slew_lower_threshold_pct_rise"]) / 100)
@@ -274,8 +275,8 @@ def test_clk_to_q_against_own_deck(kit_clkq, corner):
 
 def test_clk_to_q_against_kit_liberty(kit_clkq):
     """The kit's own tables at the first input transition, 10 fF (linear between loads)."""
-    from onslew import liberty as L
-    from onslew.charlib import kit_lib
+    from onslew.pdk import liberty as L
+    from onslew.pdk.conventions import kit_lib
     for corner, got in kit_clkq.items():
         timing = [t for t in kit_lib(corner).one("cell", KIT_FF).one("pin", KIT["output"]).sub("timing")
                   if t.attr("related_pin").strip('"') == roles(ONE)[0]][0]

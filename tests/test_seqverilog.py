@@ -2,7 +2,7 @@
 
 (a) the figures of each register's module in lib/onslew.v (the path delay, the specparams the
     $setuphold / $width checks name) equal the committed typ Liberty at the stated points: the
-    path delay at onslew.verilog.SEQ_POINT, each constraint at the entry nearest the path delay's
+    path delay at onslew.views.verilog.SEQ_POINT, each constraint at the entry nearest the path delay's
     CLK transition (read here, with code of its own), and the module's comment names those
     entries; a copy with one number changed is caught, one test per number, and so is a comment
     naming another entry;
@@ -15,7 +15,7 @@
     Times are on Icarus's 1 ps grid: "1 ps" is 0.5-1.5 ps from the window edge. Each case fails
     on a damaged copy: the window edge moved 2 ps (each of the six limits, each way), the
     notifier doing nothing, a path delay 10 ps late;
-(c) `python3 -m onslew.verilog --lib <typ Liberty> --out <file>` gives lib/onslew.v again;
+(c) `python3 -m onslew.views.verilog --lib <typ Liberty> --out <file>` gives lib/onslew.v again;
 (d) the generator on a hand-written Liberty (tests/cases/seqverilog_register.lib.tmpl with
     tests/cases/seqverilog_windows.yaml: negative setup, both positive, negative hold) states
     the entries it must state, and its models pass (b); sampling D at the CLK edge instead of
@@ -35,12 +35,13 @@ import pytest
 import yaml
 
 from onslew import ROOT
-from onslew import liberty as L
-from onslew import verilog as V
-from onslew.cells import desc, of_kind
-from onslew.charlib import conventions, kit_lib, lib_path
-from onslew.kit import env, tool
-from onslew.runs import run_dir
+from onslew.pdk import liberty as L
+from onslew.views import verilog as V
+from onslew.library.cells import desc, of_kind
+from onslew.views.libwriter import lib_path
+from onslew.pdk.conventions import conventions, kit_lib
+from onslew.pdk.kit import env, tool
+from onslew.tools.runs import run_dir
 
 CELLS = of_kind("sequential")
 VFILE = ROOT / "lib" / "onslew.v"
@@ -185,6 +186,7 @@ def points_stated(vfile, lib_file, cell):
 
 
 @pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.kitfree
 def test_figures_equal_typ_liberty(cell):
     assert figure_mismatches(VFILE, typ_lib(), cell) == []
     assert points_stated(VFILE, typ_lib(), cell)
@@ -194,6 +196,7 @@ def test_figures_equal_typ_liberty(cell):
 
 @pytest.mark.parametrize("name", NUMBERS)
 @pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.kitfree
 def test_figure_check_catches_damage(cell, name):
     d = run_dir("test_seqverilog", f"damaged_{cell}_{name}")
     bad = damage_number(VFILE, cell, name, d / "onslew.v")
@@ -202,6 +205,7 @@ def test_figure_check_catches_damage(cell, name):
 
 
 @pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.kitfree
 def test_points_check_catches_damage(cell):
     d = run_dir("test_seqverilog", f"damaged_points_{cell}")
     text = VFILE.read_text()
@@ -385,7 +389,7 @@ def test_icarus_windows_catch_damage(cell, damage):
 # ---------------------------------------------------------------- (c)
 def test_cli_regenerates_committed():
     d = run_dir("test_seqverilog", "cli")
-    p = subprocess.run([sys.executable, "-m", "onslew.verilog", "--lib", str(typ_lib()),
+    p = subprocess.run([sys.executable, "-m", "onslew.views.verilog", "--lib", str(typ_lib()),
                         "--out", str(d / "onslew.v")], cwd=ROOT, env=env(),
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
@@ -478,6 +482,7 @@ def test_generator_sampling_point_matters(cell, variant, delayed, expect):
     assert window_failures(bad, cell, lim, path, f"case_edge_{cell}_{variant}") == expect
 
 
+@pytest.mark.kitfree
 def test_no_common_sampling_point():
     lim = {"setup_rise": -0.05, "hold_rise": 0.1, "setup_fall": 0.1, "hold_fall": 0.04}
     with pytest.raises(ValueError, match="no sampling point"):
@@ -491,7 +496,7 @@ def test_generator_wants_the_skeleton():
     cell = CELLS[0]
     d = run_dir("test_seqverilog", "skeleton")
     lib_file, _ = case_liberty(cell, VARIANTS[0], d / "case.lib")
-    from onslew.verilog import model_path
+    from onslew.views.verilog import model_path
     text = model_path(cell).read_text()
     damaged = re.sub(r"\$width\s*\(\s*negedge[^;]*;\n", "", text)
     assert damaged != text

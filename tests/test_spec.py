@@ -1,6 +1,6 @@
-"""What the flow uses against SPEC.yaml (read through onslew.spec, never retyped).
+"""What the flow uses against SPEC.yaml (read through onslew.pdk.spec, never retyped).
 
-(a) The corner table (onslew.spice.CORNERS): every SPEC corner and no other, each with SPEC's
+(a) The corner table (onslew.pdk.spec.CORNERS): every SPEC corner and no other, each with SPEC's
     models, vdd, temp, rc and rcx_rules; the kit holds each corner's RC rule file (and its name
     carries the corner's rc).
 (b) Each committed Liberty (lib/onslew_<corner>.lib, every SPEC corner): thresholds, derate
@@ -11,7 +11,7 @@
     min_capacitance (= SPEC), every input pin's max_transition (present, <= max_transition_ns),
     and nom_voltage / operating_conditions voltage / voltage_map VDD = the corner's vdd,
     nom_temperature / operating_conditions temperature = its temp_c.
-(c) The SDC, derates and limits of onslew.sta's register-pair run as OpenSTA holds them (its
+(c) The SDC, derates and limits of onslew.views.sta's register-pair run as OpenSTA holds them (its
     write_sdc, the clock uncertainty and clock slew on its setup and hold paths, and the limits
     report_check_types applies on each net) against SPEC `block_sdc` and `liberty`.
 
@@ -26,14 +26,14 @@ import re
 
 import pytest
 
-from onslew import liberty as L
-from onslew.cells import of_kind
-from onslew.kit import kit_path
-from onslew.runs import run_dir
-from onslew.spec import corners as spec_corners
-from onslew.spec import liberty_limits, spec
-from onslew.spice import CORNERS
-from onslew.sta import register_pair
+from onslew.pdk import liberty as L
+from onslew.library.cells import of_kind
+from onslew.pdk.kit import kit_path
+from onslew.tools.runs import run_dir
+from onslew.pdk.spec import corners as spec_corners
+from onslew.pdk.spec import liberty_limits, spec
+from onslew.pdk.spec import CORNERS
+from onslew.views.sta import register_pair
 from test_sta import committed, group_span, pair
 
 CORNER_NAMES = list(CORNERS)
@@ -82,6 +82,7 @@ def rcx_mismatches(spec_c):
     return bad
 
 
+@pytest.mark.kitfree
 def test_corner_table_matches_spec():
     assert list(spec_corners()) == CORNER_NAMES
     assert corner_mismatches(spec_corners(), CORNERS) == []
@@ -101,6 +102,7 @@ def _planted_corner(item, side):
 
 @pytest.mark.parametrize("side", list(SIDES))
 @pytest.mark.parametrize("item", list(CORNER_KEYS))
+@pytest.mark.kitfree
 def test_corner_check_catches_planted_value(item, side):
     s, want = _planted_corner(item, side)
     bad = corner_mismatches(s, CORNERS)
@@ -109,6 +111,7 @@ def test_corner_check_catches_planted_value(item, side):
 
 @pytest.mark.parametrize("side", ["spec", "project"])
 @pytest.mark.parametrize("what", ["missing", "extra"])
+@pytest.mark.kitfree
 def test_corner_check_catches_missing_and_extra(what, side):
     s, p = copy.deepcopy(spec_corners()), copy.deepcopy(CORNERS)
     last = CORNER_NAMES[-1]
@@ -215,6 +218,7 @@ def _pins(lib, direction):
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.kitfree
 def test_liberty_header_matches_spec(corner):
     lib = L.read(committed(corner))
     outs, ins = _pins(lib, "output"), _pins(lib, "input")
@@ -226,6 +230,7 @@ def test_liberty_header_matches_spec(corner):
 @pytest.mark.parametrize("side", list(SIDES))
 @pytest.mark.parametrize("item", SPEC_ITEMS)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.kitfree
 def test_liberty_check_catches_planted_spec_value(corner, item, side):
     lib = L.read(committed(corner))
     lim, cor = copy.deepcopy(liberty_limits()), copy.deepcopy(spec_corners()[corner])
@@ -287,6 +292,7 @@ def planted_liberty(text, lib, item, factor):
 @pytest.mark.parametrize("side", list(SIDES))
 @pytest.mark.parametrize("item", LIB_ITEMS)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.kitfree
 def test_liberty_check_catches_planted_liberty_value(corner, item, side):
     text = committed(corner).read_text()
     lib = L.parse(text)
@@ -306,7 +312,7 @@ SDC_ITEMS = ("clock_uncertainty_ns", "clock_transition_ns", "timing_derate_pct",
 
 
 def sdc_mismatches(res, sdc):
-    """[(SPEC item, where, OpenSTA's value, SPEC's)] for the pair run res (onslew.sta) against
+    """[(SPEC item, where, OpenSTA's value, SPEC's)] for the pair run res (onslew.views.sta) against
     the block_sdc dict sdc: OpenSTA's write_sdc (ns, fF), the clock uncertainty and the clock
     slew on each of its setup and hold paths."""
     rb = res["readback"]
@@ -404,7 +410,7 @@ def test_limit_check_catches_planted_spec_value(item, side):
 def test_limit_check_catches_planted_liberty_value(attr, side):
     """OpenSTA run on a Liberty copy whose register pin limit is 1 % off (output pin for the
     capacitances, data pin for max_transition)."""
-    from onslew.cells import desc
+    from onslew.library.cells import desc
     corner, cell = CORNER_NAMES[0], (SEQ or [None])[0]
     assert cell, "no sequential cell in the library"
     text = committed(corner).read_text()

@@ -1,4 +1,4 @@
-"""spec/SPEC.yaml and spec/BRIEF.yaml: the project's own copies of ../shared/spec/ (onslew.spec;
+"""spec/SPEC.yaml and spec/BRIEF.yaml: the project's own copies of ../shared/spec/ (onslew.pdk.spec;
 well under a second).
 
 (a) Where ../shared/spec/ exists, each copy equals it byte for byte (`make spec` copies them);
@@ -14,7 +14,9 @@ import pytest
 import yaml
 
 from onslew import ROOT
-from onslew import spec as S
+from onslew.pdk import spec as S
+
+pytestmark = pytest.mark.kitfree    # reads only the repository: runs without the kit
 
 
 def test_copies_equal_shared():
@@ -77,11 +79,11 @@ def _planted(tmp_path, change):
 ])
 def test_brief_reader_refuses(tmp_path, change, says):
     with pytest.raises(S.SpecError, match=says):
-        S._load_brief(_planted(tmp_path, change))
+        S.load_brief(_planted(tmp_path, change))
 
 
 def test_missing_copy_says_nospec(tmp_path):
     with pytest.raises(S.SpecError, match="nospec"):
-        S._load_brief(str(tmp_path / "BRIEF.yaml"))
+        S.load_brief(str(tmp_path / "BRIEF.yaml"))
     with pytest.raises(S.SpecError, match="nospec"):
-        S._load(str(tmp_path / "SPEC.yaml"))
+        S.load_spec(str(tmp_path / "SPEC.yaml"))

@@ -1,13 +1,13 @@
-"""OpenSTA on the committed Liberty files (onslew.sta).
+"""OpenSTA on the committed Liberty files (onslew.views.sta).
 
 (a) OpenSTA reads the three committed Liberty files (lib/onslew_<corner>.lib, every SPEC corner)
     without a warning or an error, and holds every library cell in each; a copy with a
     misspelt timing_type makes it warn.
-(b) On the register pair (onslew.sta.register_pair: r1 -> chain inverter -> r2, SDC from SPEC
+(b) On the register pair (onslew.views.sta.register_pair: r1 -> chain inverter -> r2, SDC from SPEC
     `block_sdc`), at every corner and for every sequential cell, the library setup and hold
     times OpenSTA reports at r2's data pin equal the committed Liberty's setup_rising /
     hold_rising rise_constraint (D rising) or fall_constraint (D falling) table, bilinearly
-    interpolated (onslew.liberty.interp: index_1 = D transition, index_2 = CLK transition) at
+    interpolated (onslew.pdk.liberty.interp: index_1 = D transition, index_2 = CLK transition) at
     the slews OpenSTA reports at D and CLK on that path, within 1 ps. Both D edges are checked
     on their own paths (report_checks -rise_to / -fall_to), and the worst path (-to) against
     the table of the edge it uses, so that a swap of rise and fall constraints is seen.
@@ -16,7 +16,7 @@
     setup and hold swapped, rise and fall constraints swapped.
 (c) The same machinery on a register Liberty written by hand (tests/cases/
     register_handwritten.lib.tmpl: tables typed by hand, indices from the kit), so that
-    onslew.sta is checked on known tables whatever the state of lib/.
+    onslew.views.sta is checked on known tables whatever the state of lib/.
 """
 import re
 from string import Template
@@ -24,13 +24,14 @@ from string import Template
 import pytest
 
 from onslew import ROOT
-from onslew import liberty as L
-from onslew.cells import chain_cell, desc, names, of_kind
-from onslew.charlib import conventions, kit_lib, lib_path
-from onslew.runs import run_dir
-from onslew.spec import spec
-from onslew.spice import CORNERS
-from onslew.sta import read_messages, register_pair
+from onslew.pdk import liberty as L
+from onslew.library.cells import chain_cell, desc, names, of_kind
+from onslew.views.libwriter import lib_path
+from onslew.pdk.conventions import conventions, kit_lib
+from onslew.tools.runs import run_dir
+from onslew.pdk.spec import spec
+from onslew.pdk.spec import CORNERS
+from onslew.views.sta import read_messages, register_pair
 
 CORNER_NAMES = list(CORNERS)
 SEQ = of_kind("sequential")

@@ -1,4 +1,4 @@
-"""The row template: TEMPLATE.md's figures match onslew.template.T, the picture exists, T's
+"""The row template: TEMPLATE.md's figures match onslew.pdk.template.T, the picture exists, T's
 invariants hold, and every built cell keeps the template (boundary, rails, pin bars, wells).
 Each check is also run on a damaged input to show it fails."""
 import dataclasses
@@ -8,12 +8,12 @@ import struct
 import klayout.db as db
 import pytest
 
-from onslew.cells import names
-from onslew.layout import CellBuilder
+from onslew.library.cells import names
+from onslew.layout.builder import CellBuilder
 from onslew import ROOT
-from onslew.rules import R, layer, pitch, template_choices
-from onslew.runs import run_dir
-from onslew.template import T
+from onslew.pdk.rules import R, layer, pitch, template_choices
+from onslew.tools.runs import run_dir
+from onslew.pdk.template import T
 
 
 DBU = 0.001
@@ -34,24 +34,27 @@ def _i(v):
 
 
 # -- the figures table --------------------------------------------------------------------------
+@pytest.mark.kitfree
 def test_figures_table_matches_T():
     text = (ROOT / "tech" / "TEMPLATE.md").read_text()
     assert mk.read_block(text, mk.BEGIN, mk.END) == mk.figures_block(T), \
         "tech/TEMPLATE.md is stale: run python3 tech/make_template_doc.py"
 
 
+@pytest.mark.kitfree
 def test_figures_table_notices_a_changed_template(monkeypatch):
     """tech/template.yaml moves the NWell edge up one Metal1 pitch: T follows, the doc is stale."""
-    import onslew.template as tm
+    import onslew.pdk.template as tm
     choices = dict(template_choices(), nwell_edge_pitches=template_choices()["nwell_edge_pitches"] + 1)
     monkeypatch.setattr(tm, "template_choices", lambda: choices)
     monkeypatch.setattr(mk, "template_choices", lambda: choices)
-    t2 = tm._build()
+    t2 = tm.build_template()
     assert t2.y_nw != T.y_nw
     text = (ROOT / "tech" / "TEMPLATE.md").read_text()
     assert mk.read_block(text, mk.BEGIN, mk.END) != mk.figures_block(t2)
 
 
+@pytest.mark.kitfree
 def test_figures_table_refuses_a_figure_its_rule_does_not_give():
     with pytest.raises(ValueError, match="n_lo"):
         mk.figures_block(dataclasses.replace(T, n_lo=T.n_lo - 0.05))
@@ -73,10 +76,12 @@ def png_problems(path):
     return out
 
 
+@pytest.mark.kitfree
 def test_picture_is_a_png():
     assert png_problems(ROOT / "tech" / "template.png") == []
 
 
+@pytest.mark.kitfree
 def test_picture_check_fails_on_a_non_png():
     d = run_dir("template", "test_template_png")
     bad = d / "bad.png"
@@ -107,12 +112,14 @@ def template_problems(t):
     return out
 
 
+@pytest.mark.kitfree
 def test_T_invariants():
     assert template_problems(T) == []
 
 
 @pytest.mark.parametrize("damage", [dict(H=5.0), dict(W=0.42), dict(n_hi=T.p_lo + 0.1),
                                     dict(n_lo=T.n_lo - 0.05), dict(psd_top=T.psd_top + 0.05)])
+@pytest.mark.kitfree
 def test_T_invariants_fail_on_damage(damage):
     assert template_problems(dataclasses.replace(T, **damage)) != []
 
@@ -191,7 +198,7 @@ def test_every_built_cell_keeps_the_template(cells, cell):
 @pytest.mark.parametrize("cell", names())
 def test_every_built_cell_has_a_bar_for_each_pin(cells, cell):
     """The pin-bar check must have bars to look at: every pin of the hand CDL has one."""
-    from onslew.netlist import pininfo
+    from onslew.library.netlist import pininfo
     assert set(pininfo(cell)) <= set(cells[cell][0].pins)
 
 
@@ -222,6 +229,7 @@ DAMAGE = {"none": None, "pin_off": "pin", "pin_narrow": "pin", "pin_unlabelled":
 
 
 @pytest.mark.parametrize("kind", sorted(DAMAGE))
+@pytest.mark.kitfree
 def test_cell_checks_fail_on_damage(kind):
     d = run_dir("template", f"test_template_dmg_{kind}")
     c = _damaged(kind)
@@ -249,8 +257,8 @@ def test_tapped_inverter_fits_the_row_drc(kit):
     bad.rect("pSD.drawing", 0, 0, bad.w, T.ptap_psd_h + gap / 2)
     bp = d / "bad.gds"
     bad.library().write_gds(str(bp))
-    # one kit DRC run over both, a row each, far apart (onslew.arrays.file_gallery)
-    from onslew.check import gallery_drc
+    # one kit DRC run over both, a row each, far apart (onslew.layout.arrays.file_gallery)
+    from onslew.pipeline.check import gallery_drc
     per = gallery_drc([("good", gp, good.name), ("bad", bp, bad.name)], "template")
     assert per["good"] == []
     assert per["bad"] != []

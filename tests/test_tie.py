@@ -1,4 +1,4 @@
-"""Tie cells (kind `tie`, onslew.tiesim): no gate on a supply net, the stated DC test and its
+"""Tie cells (kind `tie`, onslew.sim.tie): no gate on a supply net, the stated DC test and its
 gate just past the tolerance on each side, and the load really applied.
 
 The DC test of every tie cell at every corner on its extraction is test_cells.py::test_sim (and
@@ -8,10 +8,10 @@ import shutil
 import pytest
 
 from onslew import BUILD
-from onslew.cells import of_kind
-from onslew.netlist import cdl_path, cdl_to_spice, pininfo
-from onslew.spice import CORNERS
-from onslew.tiesim import operating_point, stated, supply_gates, tiesim, verdict
+from onslew.library.cells import of_kind
+from onslew.library.netlist import cdl_path, cdl_to_spice, pininfo
+from onslew.pdk.spec import CORNERS
+from onslew.sim.tie import operating_point, stated, supply_gates, tiesim, verdict
 
 TIES = of_kind("tie") or [None]
 TYP = list(CORNERS)[0]
@@ -26,6 +26,7 @@ def case_dir(name):
 
 
 @pytest.mark.parametrize("cell", TIES)
+@pytest.mark.kitfree
 def test_outputs_stated_and_in_the_cdl(cell):
     assert cell, "the library has no tie cell (kind tie)"
     outs, cur, tol = stated(cell)
@@ -37,6 +38,7 @@ def test_outputs_stated_and_in_the_cdl(cell):
 
 
 @pytest.mark.parametrize("cell", TIES)
+@pytest.mark.kitfree
 def test_no_gate_on_a_supply(cell, tmp_path):
     """No device gate of the hand CDL sits on VDD or VSS; a copy with one gate moved to VDD is
     caught."""
@@ -53,6 +55,7 @@ def test_no_gate_on_a_supply(cell, tmp_path):
 
 
 @pytest.mark.parametrize("const", [1, 0])
+@pytest.mark.kitfree
 def test_verdict_just_past_the_tolerance(const):
     """The gate: an output 0.99 tol from its rail passes, 1.01 tol fails, toward the other rail
     and away from it (past its own rail)."""
@@ -88,7 +91,7 @@ def test_load_is_applied(spice, cell):
     # the current that just reaches the tolerance, by the linear drop: 1.5 x that must fail
     worst = min(tol * vdd / ((drops[1][p] - drops[0][p]) / cur) for p in outs)
     assert worst > cur, f"{cell}: the stated current {cur} A already exceeds the tolerance"
-    import onslew.tiesim as ts
+    import onslew.sim.tie as ts
     orig = ts.stated
     try:
         ts.stated = lambda c: (outs, 1.5 * worst, tol)
@@ -104,7 +107,7 @@ def test_load_is_applied(spice, cell):
 def test_model_disagreeing_fails(spice, cell, tmp_path):
     """A Verilog model that swaps the constants fails the DC test on the good netlist."""
     assert cell, "the library has no tie cell (kind tie)"
-    from onslew.cells import folder
+    from onslew.library.loader import folder
     text = (folder(cell) / f"{cell}.v").read_text()
     bad = text.replace("1'b1", "1'bT").replace("1'b0", "1'b1").replace("1'bT", "1'b0")
     assert bad != text
@@ -126,8 +129,9 @@ def test_hand_cdl_passes(cell):
         print(f"{cell} {corner}: {r.summary()}")
 
 
+@pytest.mark.kitfree
 def test_cell_yaml_outputs_are_validated(tmp_path):
-    from onslew.cells import CellError, Library
+    from onslew.library.cells import CellError, Library
     base = {"kind": "tie", "summary": "t", "outputs": {"HI": 1, "LO": 0},
             "dc": {"current_ua": 10, "tolerance_pct": 1}, "liberty": {"footprint": "tie"}}
     import yaml

@@ -1,4 +1,4 @@
-"""UNMET.md against onslew/unmet.py, its one owner (nothing simulates here: about 3 CPU-s).
+"""UNMET.md against onslew/pipeline/unmet.py, its one owner (nothing simulates here: about 3 CPU-s).
 
 Figures: every source gives verdicts; UNMET.md lists exactly the missed ones with the measured
 value as the check words it. Planted on copies of the text: a missed figure's row dropped, its
@@ -20,9 +20,10 @@ import sys
 import pytest
 import yaml
 
-from onslew import ROOT, unmet
-from onslew.cells import Library, names
-from onslew.spec import brief_items
+from onslew import ROOT
+from onslew.pipeline import unmet
+from onslew.library.cells import Library, names
+from onslew.pdk.spec import brief_items
 
 TEXT = unmet.FILE.read_text()
 
@@ -116,14 +117,16 @@ def test_item_rows_planted(vs, missing):
     assert any("names no item" in p for p in unmet.problems(extra, vs, missing))
 
 
+@pytest.mark.kitfree
 def test_write_items_reproduces_the_table(tmp_path, missing):
     p = tmp_path / "UNMET.md"
     p.write_text(TEXT)
     unmet.write_items(missing, p)
-    assert p.read_text() == TEXT, "UNMET.md's Not built yet table is stale: python3 -m onslew.unmet --write"
+    assert p.read_text() == TEXT, "UNMET.md's Not built yet table is stale: python3 -m onslew.pipeline.unmet --write"
 
 
 # ---------------------------------------------------------------- what built means, planted
+@pytest.mark.kitfree
 def test_cells_built_are_the_library():
     for it in brief_items("cell"):
         assert unmet.cell_status(it["id"])[0] == (it["id"] in names()), it["id"]
@@ -147,6 +150,7 @@ def _lab(root, lab, handout=True, lab_yaml=True, grader="test_grade.py", faults=
     return d
 
 
+@pytest.mark.kitfree
 def test_lab_built_only_when_whole_and_collected(tmp_path):
     lab = brief_items("lab")[0]["id"]
     fault = brief_items("fault")[0]["id"]
@@ -174,19 +178,21 @@ def test_lab_built_only_when_whole_and_collected(tmp_path):
     assert unmet.lab_status(lab, labs)[0] is False                     # pytest.ini: not under tests/
 
 
+@pytest.mark.kitfree
 def test_handouts_need_their_pictures(tmp_path):
     labs = tmp_path / "labs"
     rel = brief_items("lab")[0]["release"]
     for it in brief_items("lab"):
         if it["release"] == rel:
             _lab(labs, it["id"])
-    assert unmet._handouts_built(rel, labs)[0]
+    assert unmet.handouts_built(rel, labs)[0]
     lab = brief_items("lab")[0]["id"]
     (labs / lab / "ref.png").unlink()
-    ok, why = unmet._handouts_built(rel, labs)
+    ok, why = unmet.handouts_built(rel, labs)
     assert not ok and "ref.png" in why
 
 
+@pytest.mark.kitfree
 def test_brief_tag_counts_on_a_library_cell_only(tmp_path):
     tagged = {e["brief"]: c for c in names() for e in Library(ROOT / "cells").damage(c) if e.get("brief")}
     assert tagged, "no cell.yaml damage entry carries a brief: tag"
@@ -200,24 +206,27 @@ def test_brief_tag_counts_on_a_library_cell_only(tmp_path):
     assert fault not in unmet.fault_carriers(Library(root), labs=tmp_path / "nolabs")
 
 
+@pytest.mark.kitfree
 def test_block_piece(monkeypatch):
-    import onslew.block as B
-    ok, why = unmet._block_built()
-    assert ok == (set(unmet._lef_macros()) <= set(B.block_cells())), why
-    monkeypatch.setattr(B, "block_cells", lambda: unmet._lef_macros())
-    assert unmet._block_built()[0]
-    monkeypatch.setattr(B, "block_cells", lambda: unmet._lef_macros()[1:])
-    assert not unmet._block_built()[0]
+    import onslew.pipeline.block as B
+    ok, why = unmet.block_built()
+    assert ok == (set(unmet.lef_macros()) <= set(B.block_cells())), why
+    monkeypatch.setattr(B, "block_cells", lambda: unmet.lef_macros())
+    assert unmet.block_built()[0]
+    monkeypatch.setattr(B, "block_cells", lambda: unmet.lef_macros()[1:])
+    assert not unmet.block_built()[0]
 
 
+@pytest.mark.kitfree
 def test_unknown_piece_is_not_built():
     ok, why = unmet.item_status({"id": "nopiece", "kind": "piece", "what": "x", "built_when": "x"})
     assert not ok and "no rule" in why
 
 
 # ---------------------------------------------------------------- CI's print
+@pytest.mark.kitfree
 def test_ci_prints_both_tables_and_counts():
-    p = subprocess.run([sys.executable, "-m", "onslew.unmet", "--print"], cwd=ROOT,
+    p = subprocess.run([sys.executable, "-m", "onslew.pipeline.unmet", "--print"], cwd=ROOT,
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     n_fig, n_item = len(unmet.table(TEXT, unmet.FIG_HEAD)), len(unmet.table(TEXT, unmet.ITEM_HEAD))
@@ -227,4 +236,4 @@ def test_ci_prints_both_tables_and_counts():
     assert unmet.FIG_HEAD in lines and unmet.ITEM_HEAD in lines
     assert sum(l.startswith("| ") for l in lines) == n_fig + n_item + 2
     ci = (ROOT / ".ci" / "run").read_text()
-    assert "python3 -m onslew.unmet --print" in ci
+    assert "python3 -m onslew.pipeline.unmet --print" in ci

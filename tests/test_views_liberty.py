@@ -19,12 +19,14 @@ import subprocess
 import pytest
 
 from onslew import BUILD, ROOT
-from onslew import liberty as L
-from onslew.charlib import characterised, generate, lib_path, logic
-from onslew.kit import env, tool
-from onslew.runs import run_dir
-from onslew.spec import gate
-from onslew.spice import CORNERS, TSTEP_MAX, header, meas, ngspice
+from onslew.pdk import liberty as L
+from onslew.library.functions import characterised, logic
+from onslew.views.libwriter import generate, lib_path
+from onslew.pdk.kit import env, tool
+from onslew.tools.runs import run_dir
+from onslew.pdk.spec import gate
+from onslew.sim.spice import TSTEP_MAX, header, meas, ngspice
+from onslew.pdk.spec import CORNERS
 
 CORNER_NAMES = list(CORNERS)
 LOGIC = logic()
@@ -164,7 +166,7 @@ def specify_mismatches(verilog_file, lib_file):
     """[(module, in, out, verilog (rise, fall), liberty (rise, fall))] that differ, plus arcs
     present in one file only, for the cells the Liberty holds (sequential cells are not
     characterised yet: their models keep their own specify blocks)."""
-    from onslew.verilog import arcs, read_specify
+    from onslew.views.verilog import arcs, read_specify
     lib = L.read(lib_file)
     held = {c.args[0] for c in lib.sub("cell")}
     v = {k: x for k, x in read_specify(verilog_file).items() if k[0] in held}
@@ -181,7 +183,7 @@ def specify_mismatches(verilog_file, lib_file):
 
 def test_specify_equals_typ_liberty():
     vf, lf = ROOT / "lib" / "onslew.v", committed("typ_1p20V_25C")
-    from onslew.verilog import read_specify
+    from onslew.views.verilog import read_specify
     assert len([k for k in read_specify(vf) if k[0] in LOGIC]) == len(LOGIC)
     assert specify_mismatches(vf, lf) == []
 
@@ -199,7 +201,7 @@ def test_specify_check_catches_damage():
 
 
 def test_verilog_regenerates_identically():
-    from onslew.verilog import write
+    from onslew.views.verilog import write
     d = run_dir("test_views_liberty", "verilog")
     out = write(committed("typ_1p20V_25C"), d / "onslew.v")
     assert out.read_text() == (ROOT / "lib" / "onslew.v").read_text()
@@ -222,8 +224,8 @@ endmodule
 def test_icarus_compiles_and_uses_specify():
     """The whole lib/onslew.v (sequential models too) compiles; the chain cell ("!A") shows
     its specify delays."""
-    from onslew.cells import chain_cell
-    from onslew.verilog import read_specify
+    from onslew.library.cells import chain_cell
+    from onslew.views.verilog import read_specify
     cell = chain_cell()
     a, y = LOGIC[cell]["inputs"][0], LOGIC[cell]["output"]
     d = run_dir("test_views_liberty", "icarus")
@@ -274,7 +276,8 @@ def test_sta_check_catches_damage():
 
 # ---------------------------------------------------------------- (e)
 def report_mismatches(report_file):
-    from onslew.report import compare, compared, read_report, rows
+    from onslew.reports.report import read_report
+    from onslew.reports.pairs import compare, compared, rows
     rep = read_report(report_file)
     bad = []
     for pair in compared():

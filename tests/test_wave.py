@@ -1,21 +1,22 @@
-"""The bench input waveform (onslew/wave.py, lib/driver_waveform.yaml) and the ngspice retry.
+"""The bench input waveform (onslew/sim/driver.py, lib/driver_waveform.yaml) and the ngspice retry.
 
 (a) the committed waveform is what the driver gives now (within twice the thinning tolerance);
     a copy with one point moved just past that, or a corner missing, is caught;
-(b) onslew.wave.pwl's edges, read here by linear interpolation, cross the delay threshold at
+(b) onslew.sim.driver.pwl's edges, read here by linear interpolation, cross the delay threshold at
     the time asked and take the table transition from the lower to the upper threshold, at
     every corner, both edges, the smallest and largest table transitions (0.3 % of the
     transition); an edge stretched just past that, either way, fails the check;
 (c) the waveform runs from one rail to the other, monotonically;
-(d) onslew.spice moves the stop time of a deck's tran and `stop when` lines for its retries.
+(d) onslew.sim.spice moves the stop time of a deck's tran and `stop when` lines for its retries.
 """
 import copy
 
 import pytest
 
-from onslew import wave
-from onslew.charlib import conventions
-from onslew.spice import CORNERS, _shift_stop
+from onslew.sim import driver as wave
+from onslew.pdk.conventions import conventions
+from onslew.sim.spice import shift_stop
+from onslew.pdk.spec import CORNERS
 
 TOL = 0.003
 
@@ -26,7 +27,7 @@ def fresh():
 
 
 def test_committed_waveform_is_the_driver(fresh):
-    committed = wave._read(str(wave.WAVE_FILE))
+    committed = wave.read_file(str(wave.WAVE_FILE))
     assert set(committed) == set(CORNERS)
     assert wave.mismatches(committed, fresh) == []
     bad = copy.deepcopy(committed)
@@ -83,15 +84,17 @@ def test_pwl_crossings(corner, edge):
             assert abs(edge_errors(bad, corner, edge, slew, t_mid)[1]) > TOL
 
 
+@pytest.mark.kitfree
 def test_unknown_corner_is_a_clear_error(tmp_path):
     with pytest.raises(KeyError, match="no waveform for"):
         wave.shape("nosuch_corner", "rise")
-    with pytest.raises(FileNotFoundError, match="onslew.wave"):
+    with pytest.raises(FileNotFoundError, match="onslew.sim.driver"):
         wave.shape(next(iter(CORNERS)), "rise", path=tmp_path / "none.yaml")
 
 
+@pytest.mark.kitfree
 def test_retry_moves_the_stop_time():
     deck = "* x\n.control\nstop when time > 5.5n\ntran 1p 6.0n 0 2p\nmeas tran a find v(x) at=5n\n.endc\n"
-    out = _shift_stop(deck, 0.1)
+    out = shift_stop(deck, 0.1)
     assert "stop when time > 5.600000n" in out and "tran 1p 6.100000n 0 2p" in out
     assert "at=5n" in out      # measurements stay where they were

@@ -3,10 +3,10 @@ check does find copies: renamed, flipped, shifted, or re-wired kit cells."""
 import klayout.db as db
 import pytest
 
-from onslew.kit import kit_path
-from onslew.rules import layer
-from onslew.runs import run_dir
-from onslew.xor import MODES, STDCELL, equal, find_copies, kit_gds_files, prints
+from onslew.pdk.kit import kit_path
+from onslew.pdk.rules import layer
+from onslew.tools.runs import run_dir
+from onslew.tools.xor import MODES, STDCELL, equal, find_copies, kit_gds_files, prints
 
 KIT_CELL = "sg13g2_inv_1"
 

@@ -1,6 +1,6 @@
 """ons_buf_8: tapless two-stage buffer X = A, the clock-tree buffer, 9 sites.
 
-Drawn with onslew.columns (devices and sizes from ons_buf_8.cdl). Left to right, one diffusion
+Drawn with onslew.layout.columns (devices and sizes from ons_buf_8.cdl). Left to right, one diffusion
 strip per row (N row / P row; [gate] between nodes):
 
     VSS [MN0] net1 [MN1] VSS [MN2] X [MN3] VSS [MN4] X [MN5] VSS [MN6] X
@@ -23,10 +23,10 @@ Why two stage-1 fingers and 9 sites: README.md.
 import math
 from pathlib import Path
 
-from onslew.columns import C, Columns, G, Slot
-from onslew.layout import CellBuilder
-from onslew.rules import R, snap, up, down
-from onslew.template import T
+from onslew.layout.columns import C, Columns, G, Slot
+from onslew.layout.builder import CellBuilder
+from onslew.pdk.rules import R, snap, up, down
+from onslew.pdk.template import T
 
 NAME = "ons_buf_8"
 CDL = Path(__file__).with_name(f"{NAME}.cdl")

@@ -1,11 +1,11 @@
 """ons_dly4_1: tapless delay cell X = A, four inverters, the two inner ones long-L, 10 sites.
 
-Drawn by onslew.delaychain, the layout of every four-inverter delay cell, from this folder's
+Drawn by onslew.layout.delaychain, the layout of every four-inverter delay cell, from this folder's
 hand CDL; with the marks of cell.yaml's damage entries.
 """
 from pathlib import Path
 
-from onslew.delaychain import draw
+from onslew.layout.delaychain import draw
 
 NAME = "ons_dly4_1"
 

@@ -1,12 +1,12 @@
 """ons_dly4_2: tapless delay cell X = A, four inverters, the two inner ones long-L, twice the
 output drive of ons_dly4_1 (two output fingers), 11 sites.
 
-Drawn by onslew.delaychain, the layout of every four-inverter delay cell, from this folder's
+Drawn by onslew.layout.delaychain, the layout of every four-inverter delay cell, from this folder's
 hand CDL.
 """
 from pathlib import Path
 
-from onslew.delaychain import draw
+from onslew.layout.delaychain import draw
 
 NAME = "ons_dly4_2"
 

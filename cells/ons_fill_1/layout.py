@@ -1,5 +1,5 @@
 """ons_fill_1: one site of rails, NWell and pSD, to keep the wells and implants continuous."""
-from onslew.layout import CellBuilder
+from onslew.layout.builder import CellBuilder
 
 
 def build():

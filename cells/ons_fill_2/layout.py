@@ -1,5 +1,5 @@
 """ons_fill_2: 2 sites of rails, NWell and pSD, to keep the wells and implants continuous."""
-from onslew.layout import CellBuilder
+from onslew.layout.builder import CellBuilder
 
 SITES = 2
 

@@ -4,9 +4,9 @@ Columns (site centres): 0 = Y (drains), 2 = A (poly contact); sources sit betwee
 strap to the rails. NMOS hugs the VSS rail, PMOS the VDD rail; the gate runs between them
 and turns right at track 5 to the poly contact under the A bar.
 """
-from onslew.layout import CellBuilder
-from onslew.rules import R, up
-from onslew.template import T
+from onslew.layout.builder import CellBuilder
+from onslew.pdk.rules import R, up
+from onslew.pdk.template import T
 
 WN, WP = 0.74, 1.12          # device widths (um); the CDL states them again, LVS compares
 SITES = 3

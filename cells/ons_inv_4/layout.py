@@ -1,6 +1,6 @@
 """ons_inv_4: tapless inverter, 4x the drive of ons_inv_1, three fingers, 5 sites.
 
-Drawn with onslew.columns (devices and sizes from ons_inv_4.cdl). Left to right, the same in
+Drawn with onslew.layout.columns (devices and sizes from ons_inv_4.cdl). Left to right, the same in
 both rows (N row / P row; [gate] between nodes):
 
     VSS [MN0] Y [MN1] VSS [MN2] Y          VDD [MP0] Y [MP1] VDD [MP2] Y
@@ -16,10 +16,10 @@ three gate columns with four contact columns need more than 4 sites).
 """
 from pathlib import Path
 
-from onslew.columns import C, Columns, G, Slot
-from onslew.layout import CellBuilder
-from onslew.rules import R, snap
-from onslew.template import T
+from onslew.layout.columns import C, Columns, G, Slot
+from onslew.layout.builder import CellBuilder
+from onslew.pdk.rules import R, snap
+from onslew.pdk.template import T
 
 NAME = "ons_inv_4"
 CDL = Path(__file__).with_name(f"{NAME}.cdl")

@@ -5,7 +5,7 @@
 // $setuphold delays where the window lies off the clock edge (negative setup or hold); a toggle of
 // `notifier` (a timing check failed) makes the stored value unknown (x). The figures here are
 // zeros; lib/onslew.v carries this model with the figures of the typ Liberty, and with a
-// behavioural stand-in for the checks that Icarus runs (python3 -m onslew.verilog).
+// behavioural stand-in for the checks that Icarus runs (python3 -m onslew.views.verilog).
 `timescale 1ns/1ps
 module ons_sdff_u_1 (CLK, D, Q_N);
   input CLK, D;

@@ -1,7 +1,7 @@
 """ons_tap: the separate tap cell. ptap under VSS, ntap under VDD, both contacted to the rails."""
-from onslew.layout import CellBuilder
-from onslew.rules import template_choices
-from onslew.template import T
+from onslew.layout.builder import CellBuilder
+from onslew.pdk.rules import template_choices
+from onslew.pdk.template import T
 
 
 def build():

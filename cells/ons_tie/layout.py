@@ -17,10 +17,10 @@ NMOS and PMOS bands less that channel (README.md).
 """
 from pathlib import Path
 
-from onslew.columns import C, Columns, G, Slot
-from onslew.layout import CellBuilder
-from onslew.rules import R, down, snap, up
-from onslew.template import T
+from onslew.layout.columns import C, Columns, G, Slot
+from onslew.layout.builder import CellBuilder
+from onslew.pdk.rules import R, down, snap, up
+from onslew.pdk.template import T
 
 NAME = "ons_tie"
 CDL = Path(__file__).with_name(f"{NAME}.cdl")

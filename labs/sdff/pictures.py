@@ -3,7 +3,7 @@
   schematic.png   the circuit of ons_sdff_1 (hand CDL: device names and sizes), drawn with
                   schemdraw: pulse generator, first stage with its keeper, second stage, latch
   reference.png   the reference layout (the library's ons_sdff_1) between two taps, KLayout
-                  with the kit's colours (onslew.picture)
+                  with the kit's colours (onslew.layout.picture)
   waveforms.png   the reference's Magic R+C extraction at typ latching a 1 and then a 0: CLK,
                   D, the inner nodes X, S, Y and the output Q_N (ngspice)
 
@@ -19,8 +19,8 @@ CELL = "ons_sdff_1"
 
 def sizes():
     """{device: 'W/L'} from the hand CDL."""
-    from onslew.columns import devices
-    from onslew.netlist import cdl_path
+    from onslew.library.netlist import devices
+    from onslew.library.netlist import cdl_path
     return {n: f"{d.w:g}/{d.l:g}" for n, d in devices(cdl_path(CELL), CELL).items()}
 
 
@@ -112,8 +112,8 @@ def schematic(out):
 
 def reference(out):
     from onslew import BUILD
-    from onslew.arrays import between_taps
-    from onslew.picture import png
+    from onslew.layout.arrays import between_taps
+    from onslew.layout.picture import png
     lib, top = between_taps(CELL)
     p = BUILD / "labs" / "sdff" / "pictures" / f"{top}.gds"
     p.parent.mkdir(parents=True, exist_ok=True)
@@ -126,12 +126,15 @@ def waveforms(out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from onslew.cells import desc
-    from onslew.clkq import OPTIONS, read_wrdata, register_nodes, tran_lines
-    from onslew.extract import between_taps_extracted
-    from onslew.netlist import subckt_pins
-    from onslew.runs import run_dir
-    from onslew.spice import CORNERS, header, ngspice
+    from onslew.library.cells import desc
+    from onslew.sim.clkq import register_nodes
+    from onslew.sim.spice import OPTIONS
+    from onslew.sim.waves import read_wrdata, tran_lines
+    from onslew.tools.extract import between_taps_extracted
+    from onslew.library.netlist import subckt_pins
+    from onslew.tools.runs import run_dir
+    from onslew.sim.spice import header, ngspice
+    from onslew.pdk.spec import CORNERS
     corner = next(iter(CORNERS))
     vdd = CORNERS[corner]["vdd"]
     d = run_dir("labs", "sdff_waveforms")

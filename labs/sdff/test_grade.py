@@ -1,4 +1,4 @@
-"""Lab 1's grader: one test per criterion of labs/sdff/lab.yaml (onslew/grade.py grades the
+"""Lab 1's grader: one test per criterion of labs/sdff/lab.yaml (onslew/pipeline/grade.py grades the
 submission once; each test says its criterion's verdict).
 
     pytest labs/sdff --gds=my_sdff.gds          (or: make grade LAB=sdff GDS=my_sdff.gds)
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from onslew.grade import read_lab
+from onslew.pipeline.lab import read_lab
 
 LAB = Path(__file__).parent.name
 CRITERIA = [c["id"] for c in read_lab(LAB)["criteria"]]

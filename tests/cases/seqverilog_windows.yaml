@@ -2,7 +2,7 @@
 # seqverilog_register.lib.tmpl (ns). Rows: constrained pin (D, or CLK for mpw) transition,
 # columns: CLK transition, on the kit's 4x4 constraint indices. Every entry distinct, so that
 # reading the wrong entry changes a number. At [0][0] (the entry nearest the registers' clk->Q point,
-# onslew.verilog.SEQ_POINT: clock transition 0.0186 ns, the first constraint index): setup negative
+# onslew.views.verilog.SEQ_POINT: clock transition 0.0186 ns, the first constraint index): setup negative
 # (D may change up to 43 / 28 ps after CLK), hold positive.
 # Each variant adds `shift` to every setup entry and subtracts it from every hold entry: the
 # same windows, moved `shift` earlier.

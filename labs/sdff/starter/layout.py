@@ -1,7 +1,7 @@
 """The starter of lab 1: the frame of ons_sdff_1 and an empty middle.
 
 The outline, the VDD and VSS rails, the NWell and the pSD band of the row template
-(tech/TEMPLATE.md, onslew.layout.CellBuilder.frame), as wide as the reference, and the CLK, D
+(tech/TEMPLATE.md, onslew.layout.builder.CellBuilder.frame), as wide as the reference, and the CLK, D
 and Q_N pin bars where the reference has them (on site centres, as the template wants for the
 router). Draw the devices and the wiring in the middle; keep the frame and the pins.
 
@@ -11,8 +11,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))   # run alone: the repository
-from onslew.build import load  # noqa: E402
-from onslew.layout import CellBuilder  # noqa: E402
+from onslew.library.loader import load  # noqa: E402
+from onslew.layout.builder import CellBuilder  # noqa: E402
 
 CELL = "ons_sdff_1"
 

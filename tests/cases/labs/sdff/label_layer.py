@@ -6,8 +6,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[4]))   # run alone: the 
 
 import gdstk
 
-from onslew.grade import lab_cell
-from onslew.rules import layer
+from onslew.pipeline.lab import lab_cell
+from onslew.pdk.rules import layer
 
 CELL = lab_cell(__file__)               # the lab's cell (labs/<lab>/lab.yaml)
 

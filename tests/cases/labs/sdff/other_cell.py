@@ -6,16 +6,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[4]))   # run alone: the repository
 
-from onslew.build import load
-from onslew.grade import lab_cell
+from onslew.library.loader import load
+from onslew.pipeline.lab import lab_cell
 
 CELL = lab_cell(__file__)               # the lab's cell (labs/<lab>/lab.yaml)
 
 
 def other():
     """The first other cell of the lab cell's kind with the same pins."""
-    from onslew.cells import kind, of_kind
-    from onslew.netlist import pins
+    from onslew.library.cells import kind, of_kind
+    from onslew.library.netlist import pins
     same = [c for c in of_kind(kind(CELL)) if c != CELL and pins(c) == pins(CELL)]
     if not same:
         raise ValueError(f"the library has no other {kind(CELL)} cell with the pins of {CELL}")

@@ -4,8 +4,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[4]))   # run alone: the repository
 
-from onslew.grade import lab_cell
-from onslew.damage import remove_contact
+from onslew.pipeline.lab import lab_cell
+from onslew.library.damage import remove_contact
 
 CELL = lab_cell(__file__)               # the lab's cell (labs/<lab>/lab.yaml)
 

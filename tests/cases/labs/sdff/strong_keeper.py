@@ -1,15 +1,15 @@
 """The keeper as strong as the precharge device: the reference rebuilt (the cell's own layout.py,
 which takes devices and sizes from the hand CDL) from a copy of the hand CDL in which the
-keeper's NMOS MNK4 takes the W and L of the precharge PMOS MPPRE (onslew.damage.cdl_like)."""
+keeper's NMOS MNK4 takes the W and L of the precharge PMOS MPPRE (onslew.library.damage.cdl_like)."""
 import importlib.util
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[4]))   # run alone: the repository
 
-from onslew.grade import lab_cell
-from onslew.cells import folder
-from onslew.damage import cdl_like
+from onslew.pipeline.lab import lab_cell
+from onslew.library.loader import folder
+from onslew.library.damage import cdl_like
 
 CELL = lab_cell(__file__)               # the lab's cell (labs/<lab>/lab.yaml)
 

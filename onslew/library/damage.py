@@ -1,0 +1,401 @@
+"""Planted faults: damaged copies of a cell's layout, of its hand CDL or of a committed view
+(lib/onslew.lef, the typ Liberty), for proving that each step catches what it owns. Each cell
+lists its faults in cells/<cell>/cell.yaml (`damage:`): `what` is a function here, the other keys
+its arguments (but `brief`, the id of the brief's fault the entry builds), `caught_by` the steps
+that must fail.
+
+Layout faults edit the cell `cell` inside any GDS (its own, or a row that places it between
+taps; top is the file's top cell) and write a copy:
+    m1_spacing_cut(pin)        a Metal1 bar beside the pin's bar, one grid step under M1.b
+    remove_poly_contact(pin)   the poly contact(s) under that pin's Metal1 bar removed
+    swap_labels(pins)          the labels of the two pins exchanged
+    remove_contact(mark)       the Cont shape(s) inside the mark's box removed
+    cut_net(mark)              the mark's box cut out of the mark's layer (a gap)
+    rail_gap(rail, wide)       a gap across the VDD or VSS rail (drawing and pin shapes): one
+                               grid step under M1.b, or exactly M1.b with wide (DRC-clean)
+    gate_at_min_length(mark)   the channel in the mark's box redrawn at the minimum length
+    bridge(mark)               the mark's box filled on the mark's layer (joins what it touches)
+A mark is a named box the cell's layout.py records with CellBuilder.mark(name, layer, box), in
+the cell's coordinates.
+CDL faults write a copy of the hand CDL:
+    cdl_like(device, like)     `device` takes the W and L of `like`
+View faults write a copy of a committed view, lib/onslew.lef or the Liberty of the first corner
+of onslew.pdk.spec.CORNERS (onslew.views.libwriter.lib_path), the cell's part of it damaged:
+    lef_pin_moved(pin)         (lef) the first RECT of PIN `pin` of MACRO `cell` moved right by
+                               one site width (onslew.pdk.template.T.W): off its Metal1 pin shape
+    liberty_delay_halved(table)  (liberty) every entry of the cell's first `table` group (e.g.
+                               cell_fall) halved
+
+    apply(cell, entry, src, out, top=None)   one entry of onslew.library.cells.damage(cell); src is a GDS
+                                             (layout), the hand CDL (cdl) or the committed view
+                                             file (lef, liberty)
+"""
+import re
+from pathlib import Path
+
+import gdstk
+
+from onslew.library.loader import load
+from onslew.library.netlist import subckt_body
+from onslew.pdk.rules import grid, layer, R, snap
+from onslew.pdk.template import T
+
+FAULTS = {}          # name -> (function, 'layout' | 'cdl' | 'lef' | 'liberty')
+# the steps that read what a fault damages (a CDL fault is invisible to DRC, and the checker
+# reads the hand CDL in cells/, not a copy; a damaged view is read by its independent check
+# only: pins, tests/lefcheck.py's LEF against the GDS; arc, tests/arcbench.py's re-simulation
+# against the Liberty)
+STEPS_FOR = {"layout": ("drc", "lvs", "sim", "check", "lef", "delay"), "cdl": ("lvs", "sim"),
+             "lef": ("pins",), "liberty": ("arc",)}
+# positional arguments before the cell.yaml arguments: (gds, out, top, cell) for a layout
+# fault, (file, out, cell) for the others
+LEADING = {"layout": 4, "cdl": 3, "lef": 3, "liberty": 3}
+
+
+def _fault(target):
+    def register(fn):
+        FAULTS[fn.__name__] = (fn, target)
+        return fn
+    return register
+
+
+layout_fault, cdl_fault = _fault("layout"), _fault("cdl")
+lef_fault, liberty_fault = _fault("lef"), _fault("liberty")
+
+
+def apply(cell, entry, src, out, top=None):
+    """Write the damaged copy of src that `entry` (an item of onslew.library.cells.damage(cell))
+    describes to out: src is a GDS for a layout fault (top its top cell, the cell itself when
+    not given), the hand CDL for a CDL fault, the committed view file (lib/onslew.lef, the
+    Liberty) for a lef or liberty fault. Returns out."""
+    fn, target = FAULTS[entry["what"]]
+    if target == "layout":
+        return fn(src, out, top or cell, cell, **entry["args"])
+    if top is not None:
+        raise ValueError(f"{entry['what']} damages a {target} file, which has no top cell (got top={top})")
+    return fn(src, out, cell, **entry["args"])
+
+
+# -- helpers ---------------------------------------------------------------------------------
+
+def _copy(gds, out, top, cell, edit):
+    lib = gdstk.read_gds(str(gds))
+    by_name = {c.name: c for c in lib.cells}
+    if top not in by_name:
+        raise ValueError(f"{gds} has no top cell {top}")
+    if cell not in by_name:
+        raise ValueError(f"{gds} has no cell {cell}")
+    edit(by_name[cell])
+    lib.write_gds(str(out))
+    return out
+
+
+def _on(c, lname):
+    ly = layer(lname)
+    return [p for p in c.polygons if (p.layer, p.datatype) == ly]
+
+
+def _pin_bars(c, pin):
+    """The Metal1 pin shapes of `pin` (those holding one of its labels)."""
+    labels = [lb for lb in c.labels if lb.text == pin and (lb.layer, lb.texttype) == layer("Metal1.text")]
+    bars = [p for p in _on(c, "Metal1.pin") if any(p.contain(lb.origin) for lb in labels)]
+    if not bars:
+        raise ValueError(f"{c.name} has no Metal1 pin shape under a label {pin}")
+    return bars
+
+
+def _width(c):
+    bnd = _on(c, "prBoundary.boundary")
+    if not bnd:
+        raise ValueError(f"{c.name} has no prBoundary")
+    (x0, _), (x1, _) = bnd[0].bounding_box()
+    return x0, x1
+
+
+def _marks(cell):
+    return load(cell).marks
+
+
+def _mark(cell, mark):
+    marks = _marks(cell)
+    if mark not in marks:
+        raise ValueError(f"{cell}: its layout.py records no mark {mark} "
+                         f"(marks: {', '.join(sorted(marks)) or 'none'}; CellBuilder.mark)")
+    return marks[mark]
+
+
+def _inside(poly, box, eps=1e-6):
+    (x0, y0), (x1, y1) = poly.bounding_box()
+    return x0 >= box[0] - eps and y0 >= box[1] - eps and x1 <= box[2] + eps and y1 <= box[3] + eps
+
+
+def _overlaps(poly, box):
+    return bool(gdstk.boolean(poly, gdstk.rectangle(box[:2], box[2:]), "and"))
+
+
+def _cut(c, lname, box):
+    """Cut box out of every shape of layer lname of cell c it overlaps; returns how many."""
+    hit = [p for p in _on(c, lname) if _overlaps(p, box)]
+    ly = layer(lname)
+    hole = gdstk.rectangle(box[:2], box[2:])
+    for p in hit:
+        c.remove(p)
+        c.add(*gdstk.boolean(p, hole, "not", layer=ly[0], datatype=ly[1]))
+    return len(hit)
+
+
+# -- layout faults -----------------------------------------------------------------------------
+
+@layout_fault
+def m1_spacing_cut(gds, out, top, cell, pin):
+    """A Metal1 bar beside the pin bar `pin`, one grid step closer than M1.b allows: on its left
+    when that stays inside the cell, else on its right."""
+    def edit(c):
+        (x0, y0), (x1, y1) = _pin_bars(c, pin)[0].bounding_box()
+        gap, w = R["M1_b"] - grid(), R["M1_a"]
+        left, right = _width(c)
+        if x0 - gap - w >= left - 1e-9:
+            a, b = x0 - gap - w, x0 - gap
+        elif x1 + gap + w <= right + 1e-9:
+            a, b = x1 + gap, x1 + gap + w
+        else:
+            raise ValueError(f"{c.name}: no room beside the {pin} bar for a spacing cut")
+        m1 = layer("Metal1.drawing")
+        c.add(gdstk.rectangle((snap(a), snap(y0)), (snap(b), snap(y1)), layer=m1[0], datatype=m1[1]))
+    return _copy(gds, out, top, cell, edit)
+
+
+@layout_fault
+def remove_poly_contact(gds, out, top, cell, pin):
+    """Remove the Cont shapes that lie on GatPoly, off Activ, under the Metal1 bar of `pin`:
+    the gate(s) that pin drives lose their input. Other poly contacts stay."""
+    def edit(c):
+        bars = _pin_bars(c, pin)
+        polys, acts = _on(c, "GatPoly.drawing"), _on(c, "Activ.drawing")
+        doomed = [p for p in _on(c, "Cont.drawing")
+                  if gdstk.boolean(p, polys, "and") and not gdstk.boolean(p, acts, "and")
+                  and gdstk.boolean(p, bars, "and")]
+        if not doomed:
+            raise ValueError(f"{c.name} has no poly contact under the {pin} bar")
+        for p in doomed:
+            c.remove(p)
+    return _copy(gds, out, top, cell, edit)
+
+
+@layout_fault
+def swap_labels(gds, out, top, cell, pins):
+    """Exchange the labels of the two pins (text only; the shapes stay)."""
+    if len(pins) != 2:
+        raise ValueError(f"swap_labels wants two pins, got {pins}")
+    a, b = pins
+
+    def edit(c):
+        seen = set()
+        for lab in c.labels:
+            if lab.text in (a, b):
+                seen.add(lab.text)
+                lab.text = b if lab.text == a else a
+        if seen != {a, b}:
+            raise ValueError(f"{c.name} lacks a label of {sorted({a, b} - seen)}")
+    return _copy(gds, out, top, cell, edit)
+
+
+@layout_fault
+def remove_contact(gds, out, top, cell, mark):
+    """Remove the Cont shape(s) that lie inside the box of `mark`."""
+    _, box = _mark(cell, mark)
+
+    def edit(c):
+        doomed = [p for p in _on(c, "Cont.drawing") if _inside(p, box)]
+        if not doomed:
+            raise ValueError(f"{c.name}: no Cont inside mark {mark} {box}")
+        for p in doomed:
+            c.remove(p)
+    return _copy(gds, out, top, cell, edit)
+
+
+@layout_fault
+def cut_net(gds, out, top, cell, mark):
+    """Cut the box of `mark` out of the mark's layer: a gap in the wire that crosses it."""
+    lname, box = _mark(cell, mark)
+
+    def edit(c):
+        if not _cut(c, lname, box):
+            raise ValueError(f"{c.name}: nothing on {lname} under mark {mark} {box}")
+    return _copy(gds, out, top, cell, edit)
+
+
+@layout_fault
+def rail_gap(gds, out, top, cell, rail, wide=False):
+    """Cut a gap across the rail `rail` (VDD or VSS), in its Metal1 drawing and pin shapes, a
+    quarter of the cell's width from its left edge (the rail's label, at its centre, stays on a
+    pin shape). The gap is one grid step narrower than M1.b (the kit DRC's Metal1 spacing sees
+    it) or, with wide, exactly M1.b: DRC-clean, so only a check that the rail runs the cell's
+    full width (onslew.views.lef) catches it."""
+    if rail not in ("VDD", "VSS"):
+        raise ValueError(f"rail_gap cuts VDD or VSS, not {rail}")
+    gap = R["M1_b"] if wide else R["M1_b"] - grid()
+
+    def edit(c):
+        (x0, y0), (x1, y1) = _pin_bars(c, rail)[0].bounding_box()
+        left, right = _width(c)
+        xm = snap(left + (right - left) / 4)
+        a, b = snap(xm - gap / 2), snap(xm - gap / 2) + gap
+        if a <= x0 or b >= x1:
+            raise ValueError(f"{c.name}: the {rail} rail {x0:g}..{x1:g} has no room for a gap at {xm:g}")
+        for lname in ("Metal1.drawing", "Metal1.pin"):
+            _cut(c, lname, (a, y0 - 1, b, y1 + 1))
+    return _copy(gds, out, top, cell, edit)
+
+
+@layout_fault
+def gate_at_min_length(gds, out, top, cell, mark):
+    """Redraw one long-L device at the minimum length: the mark (on GatPoly.drawing) is the
+    device's channel, the gate's full length across and its Activ's height; the poly inside it
+    is removed and a strip of length Gat.a1 put back at its centre, the full height. The poly
+    outside the box (end caps, the connection) stays, so the gate keeps its net."""
+    lname, box = _mark(cell, mark)
+    if lname != "GatPoly.drawing":
+        raise ValueError(f"{cell}: mark {mark} is on {lname}, not GatPoly.drawing")
+    lmin = R["Gat_a1"]
+    if box[2] - box[0] <= lmin + 1e-9:
+        raise ValueError(f"{cell}: mark {mark} is {box[2] - box[0]:g} um long, not longer than "
+                         f"Gat.a1 {lmin:g}: no damage")
+
+    def edit(c):
+        if not _cut(c, lname, box):
+            raise ValueError(f"{c.name}: no GatPoly under mark {mark} {box}")
+        ly = layer(lname)
+        xc = snap((box[0] + box[2]) / 2 - lmin / 2)
+        c.add(gdstk.rectangle((xc, box[1]), (snap(xc + lmin), box[3]), layer=ly[0], datatype=ly[1]))
+    return _copy(gds, out, top, cell, edit)
+
+
+@layout_fault
+def bridge(gds, out, top, cell, mark):
+    """Fill the mark's box on the mark's layer: a bridge between the shapes it touches (e.g. a
+    stage's input joined to a later node: the stage is bypassed)."""
+    lname, box = _mark(cell, mark)
+
+    def edit(c):
+        g = grid()
+        near = (box[0] - g, box[1] - g, box[2] + g, box[3] + g)      # touching counts
+        if not [p for p in _on(c, lname) if _overlaps(p, near)]:
+            raise ValueError(f"{c.name}: mark {mark} {box} touches nothing on {lname}: it bridges nothing")
+        ly = layer(lname)
+        c.add(gdstk.rectangle(box[:2], box[2:], layer=ly[0], datatype=ly[1]))
+    return _copy(gds, out, top, cell, edit)
+
+
+# -- CDL faults --------------------------------------------------------------------------------
+
+_WL = re.compile(r"(?i)(?<=\s)([wl])=(\S+)")
+
+
+@cdl_fault
+def cdl_like(cdl, out, cell, device, like):
+    """A copy of the CDL in which device line `device` of subcircuit `cell` takes the W and L
+    of device line `like`."""
+    lines = Path(cdl).read_text().splitlines()
+    idx = {line.split()[0]: k for k, line in subckt_body(lines, cell)
+           if line.split()[0] in (device, like)}
+    for n in (device, like):
+        if n not in idx:
+            raise ValueError(f"{cdl}: subcircuit {cell} has no device line {n}")
+    wl = {m.group(1).lower(): m.group(2) for m in _WL.finditer(lines[idx[like]])}
+    if set(wl) != {"w", "l"}:
+        raise ValueError(f"{cdl}: device {like} states no w= and l=")
+    new = _WL.sub(lambda m: f"{m.group(1)}={wl[m.group(1).lower()]}", lines[idx[device]])
+    if new == lines[idx[device]]:
+        raise ValueError(f"{cdl}: {device} already has the W and L of {like}: no damage")
+    lines[idx[device]] = new
+    Path(out).write_text("\n".join(lines) + "\n")
+    return out
+
+
+# -- view faults -------------------------------------------------------------------------------
+
+@lef_fault
+def lef_pin_moved(lef, out, cell, pin):
+    """A copy of the LEF in which the first RECT of PIN `pin` of MACRO `cell` lies one site width
+    (T.W) to the right: off the pin's Metal1 shape. The other lines are kept as they are."""
+    lines = Path(lef).read_text().splitlines(keepends=True)
+    macro = in_macro = in_pin = False
+    pins = []
+    for k, line in enumerate(lines):
+        t = line.split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            in_macro = t[1:2] == [cell]
+            macro = macro or in_macro
+        elif not in_macro:
+            continue
+        elif t[:2] == ["END", cell]:
+            in_macro = False
+        elif t[0] == "PIN" and len(t) > 1:
+            in_pin = t[1] == pin
+            pins.append(t[1])
+        elif in_pin and t[:2] == ["END", pin]:
+            in_pin = False
+        elif in_pin and t[0] == "RECT":
+            try:
+                x0, y0, x1, y1 = (float(v) for v in t[1:5])
+            except ValueError:
+                raise ValueError(f"{lef}: MACRO {cell} PIN {pin}: not a plain RECT: {line.strip()}") from None
+            indent = line[:len(line) - len(line.lstrip())]
+            lines[k] = f"{indent}RECT {x0 + T.W:.3f} {t[2]} {x1 + T.W:.3f} {t[4]} ;\n"
+            Path(out).write_text("".join(lines))
+            return out
+    if not macro:
+        raise ValueError(f"{lef}: no MACRO {cell}")
+    if pin not in pins:
+        raise ValueError(f"{lef}: MACRO {cell} has no PIN {pin} (pins: {', '.join(pins) or 'none'})")
+    raise ValueError(f"{lef}: MACRO {cell} PIN {pin} has no RECT: nothing to move")
+
+
+def _braces(text, start, path, what):
+    """(i, j): the { and its matching } of the group whose header starts at start."""
+    i = text.index("{", start)
+    depth = 0
+    for k in range(i, len(text)):
+        if text[k] == "{":
+            depth += 1
+        elif text[k] == "}":
+            depth -= 1
+            if depth == 0:
+                return i, k
+    raise ValueError(f"{path}: {what} is not closed")
+
+
+@liberty_fault
+def liberty_delay_halved(lib, out, cell, table):
+    """A copy of the Liberty in which every entry of the first `table` group (e.g. cell_fall) of
+    cell `cell` is halved (index_1 and index_2 stay); the rest of the text is kept as it is."""
+    text = Path(lib).read_text()
+    m = re.compile(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', re.M).search(text)
+    if not m:
+        raise ValueError(f"{lib}: no cell ({cell})")
+    c0, c1 = _braces(text, m.start(), lib, f"cell ({cell})")
+    t = re.compile(rf"(?<![\w]){re.escape(table)}\s*\([^)]*\)\s*\{{").search(text, c0, c1)
+    if not t:
+        raise ValueError(f"{lib}: cell ({cell}) has no {table} group")
+    t0, t1 = _braces(text, t.start(), lib, f"{cell} {table}")
+    if "{" in text[t0 + 1:t1]:
+        raise ValueError(f"{lib}: {cell} {table} holds groups: not a table")
+    v = re.compile(r"(?<![\w])values\s*\(").search(text, t0, t1)
+    if not v:
+        raise ValueError(f"{lib}: {cell} {table} has no values")
+    v1 = text.index(")", v.end())
+    rows = list(re.finditer(r'"([^"]*)"', text[v.end():v1]))
+    if not rows:
+        raise ValueError(f"{lib}: {cell} {table} has empty values")
+
+    def half(row):
+        nums = [float(x) for x in row.group(1).replace(",", " ").split()]
+        return '"' + ", ".join(f"{x / 2:.6g}" for x in nums) + '"'
+    if all(float(x) == 0 for r in rows for x in r.group(1).replace(",", " ").split()):
+        raise ValueError(f"{lib}: every entry of {cell} {table} is 0: halving it is no damage")
+    body = re.sub(r'"([^"]*)"', half, text[v.end():v1])
+    Path(out).write_text(text[:v.end()] + body + text[v1:])
+    return out

@@ -1,0 +1,234 @@
+"""lib/REPORT.md's sequential section from the Liberty files: each of our registers beside the
+kit flip-flop its cell.yaml `compare_with` names, at every corner.
+
+Everything is read from lib/onslew_<corner>.lib and the kit's sg13g2_stdcell_<corner>.lib (no
+simulation), at one operating point read from SPEC.yaml `block_sdc`: CLK and D transition =
+clock_transition_ns, load on the compared output = output_load_ff (other outputs of the kit
+cell: the smallest table load). Tables are interpolated bilinearly (onslew.pdk.liberty.interp).
+
+Figures:
+  clk->out     cell_rise / cell_fall of the compared output's rising_edge arc; "worse" = max
+  setup, hold  rise_constraint / fall_constraint of D's setup_rising / hold_rising; worse = max
+  D-to-out     worse setup + worse clk->out (the shortest D-to-output time a path can count on)
+  CLK, D cap   the pins' `capacitance`
+  leakage      cell_leakage_power
+  energy per cycle at ENERGY_MHZ, D toggling every cycle (the output toggles) and D held:
+      toggling = for every output, the mean of its clock arc's rise_power and fall_power,
+                 + the CLK pin's passive fall_power (and rise_power) in the states of a
+                 toggling cycle, + the D pin's passive power of one D edge (where the cell has
+                 it), + leakage x period, + C_out V^2 / 2 per output edge, + C_CLK V^2 + C_D V^2 / 2
+                 (the pins' charge, drawn by their drivers)
+      held     = CLK passive rise_power + fall_power in the held states, + leakage x period,
+                 + C_CLK V^2
+    `when` conditions are evaluated on the state before each edge (D, the stored value on
+    the outputs, ties of cell.yaml such as RESET_B = 1); held: the mean of D held at 0 and at 1.
+A figure where ours is worse than the kit's is flagged "we lose".
+"""
+import re
+
+from onslew.library.cells import compared, desc
+from onslew.pdk import liberty as L
+from onslew.pdk.conventions import kit_lib
+from onslew.pdk.spec import CORNERS, spec
+from onslew.views.libwriter import lib_path
+
+ENERGY_MHZ = 500       # issue 6: energy per cycle at 500 MHz
+
+
+# ---------------------------------------------------------------- `when` expressions
+def when_true(expr, state):
+    """Evaluate a Liberty boolean (`!`, `&`/`*`/space, `|`/`+`, parentheses) on {pin: 0|1}."""
+    toks = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[!&*|+()']", expr)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def atom():
+        t = take()
+        if t == "!":
+            return not atom()
+        if t == "(":
+            v = orx()
+            if take() != ")":
+                raise ValueError(f"unbalanced: {expr}")
+            return v
+        if t in ("1", "0"):
+            return t == "1"
+        if t not in state:
+            raise ValueError(f"`{t}` in when \"{expr}\" is not a pin of the state {sorted(state)}")
+        return bool(state[t])
+
+    def andx():
+        v = atom()
+        while peek() in ("&", "*") or (peek() not in (None, "|", "+", ")")):
+            if peek() in ("&", "*"):
+                take()
+            v = atom() and v
+        return v
+
+    def orx():
+        v = andx()
+        while peek() in ("|", "+"):
+            take()
+            v = andx() or v
+        return v
+
+    v = orx()
+    if pos != len(toks):
+        raise ValueError(f"cannot read when \"{expr}\"")
+    return v
+
+
+# ---------------------------------------------------------------- reading a register
+def _timing(pin, rel, ttype):
+    for t in pin.sub("timing"):
+        if t.attr("related_pin", "").strip('"') == rel and t.attr("timing_type") == ttype:
+            return t
+    return None
+
+
+def _at(group, x1, x2=None):
+    i1, i2, rows = L.table(group)
+    if not i1:                     # scalar
+        return rows[0][0]
+    if not i2 and len(rows) == 1:  # 1-D
+        return L.interp(i1, [0.0, 1.0], [[v, v] for v in rows[0]], x1, 0.0)
+    return L.interp(i1, i2, rows, x1, x2)
+
+
+def register_figures(lib, cell, clock, data, output, ties, vdd, slew, load, period_ns):
+    """The figures of one register (see the module docstring) from a parsed library."""
+    c = lib.one("cell", cell)
+    outs = [p for p in c.sub("pin") if p.attr("direction", "").strip('"') == "output"]
+    clk, d = c.one("pin", clock), c.one("pin", data)
+    i2min = None
+    f = {"area": float(c.attr("area")), "leakage": float(c.attr("cell_leakage_power")),
+         "clk_cap": float(clk.attr("capacitance")), "d_cap": float(d.attr("capacitance"))}
+    arc = _timing(c.one("pin", output), clock, "rising_edge")
+    f["clkq_rise"] = _at(arc.one("cell_rise"), slew, load)
+    f["clkq_fall"] = _at(arc.one("cell_fall"), slew, load)
+    for kind in ("setup", "hold"):
+        t = _timing(d, clock, f"{kind}_rising")
+        f[f"{kind}_rise"] = _at(t.one("rise_constraint"), slew, slew)
+        f[f"{kind}_fall"] = _at(t.one("fall_constraint"), slew, slew)
+    f["clkq"] = max(f["clkq_rise"], f["clkq_fall"])
+    f["setup"] = max(f["setup_rise"], f["setup_fall"])
+    f["hold"] = max(f["hold_rise"], f["hold_fall"])
+    f["d_to_q"] = f["setup"] + f["clkq"]
+    # energy
+    period = period_ns * 1e-9
+    e_leak = f["leakage"] * 1e-12 * period * 1e12          # pJ
+    e_arcs, e_out = 0.0, 0.0
+    for p in outs:
+        ld = load if p.args[0] == output else None
+        for ip in p.sub("internal_power"):
+            if ip.attr("related_pin", "").strip('"') != clock:
+                continue
+            if ld is None:
+                i2min = L.table(ip.one("rise_power"))[1][0]
+            x = ld if ld is not None else i2min
+            e_arcs += (_at(ip.one("rise_power"), slew, x) + _at(ip.one("fall_power"), slew, x)) / 2
+        cl = ld if ld is not None else (i2min or 0.0)
+        e_out += cl * vdd * vdd / 2          # one output edge per cycle: C V^2 / 2 (pJ, pF x V^2)
+    stored_key = {p.args[0]: p.attr("function").strip('"') for p in outs}
+
+    def state(dv, stored, clk_v):
+        s = {clock: clk_v, data: dv, **{k: int(v == "VDD") for k, v in (ties or {}).items()}}
+        for name, fn in stored_key.items():
+            s[name] = stored if fn == "IQ" else 1 - stored
+        return s
+
+    def pin_power(pin, edge, st):
+        """The pin's passive energy of one edge in state st: the group whose `when` holds,
+        else the group without `when`, else 0."""
+        groups = [ip for ip in pin.sub("internal_power") if not ip.attr("related_pin")]
+        pick = [ip for ip in groups if ip.attr("when") and when_true(ip.attr("when").strip('"'), st)]
+        pick = pick or [ip for ip in groups if not ip.attr("when")]
+        g = pick[0].sub(f"{edge}_power") if pick else []
+        return _at(g[0], slew) if g else 0.0
+
+    # toggling: D = !stored before the rising edge; after it the stored value is D
+    tog = []
+    for stored in (0, 1):
+        dv = 1 - stored
+        tog.append(pin_power(clk, "rise", state(dv, stored, 0))
+                   + pin_power(clk, "fall", state(dv, dv, 1))
+                   + pin_power(d, "rise" if dv else "fall", state(dv, dv, 0)))
+    held = []
+    for v in (0, 1):
+        held.append(pin_power(clk, "rise", state(v, v, 0)) + pin_power(clk, "fall", state(v, v, 1)))
+    pins_tog = f["clk_cap"] * vdd * vdd + f["d_cap"] * vdd * vdd / 2
+    f["energy_toggle"] = e_arcs + sum(tog) / 2 + e_leak + e_out + pins_tog
+    f["energy_held"] = sum(held) / 2 + e_leak + f["clk_cap"] * vdd * vdd
+    return f
+
+
+ROWS = [  # (label, key, unit, scale, lower is better)
+    ("clk->out rise", "clkq_rise", "ns", 1, True), ("clk->out fall", "clkq_fall", "ns", 1, True),
+    ("setup, D rise", "setup_rise", "ns", 1, True), ("setup, D fall", "setup_fall", "ns", 1, True),
+    ("hold, D rise", "hold_rise", "ns", 1, True), ("hold, D fall", "hold_fall", "ns", 1, True),
+    ("D-to-out (worse setup + worse clk->out)", "d_to_q", "ns", 1, True),
+    ("CLK capacitance", "clk_cap", "fF", 1000, True), ("D capacitance", "d_cap", "fF", 1000, True),
+    ("leakage", "leakage", "pW", 1, True),
+    (f"energy per cycle at {ENERGY_MHZ} MHz, D toggling", "energy_toggle", "fJ", 1000, True),
+    (f"energy per cycle at {ENERGY_MHZ} MHz, D held", "energy_held", "fJ", 1000, True),
+    ("area", "area", "um2", 1, True),
+]
+
+
+def compare(lib_dir=None):
+    """{cell: {corner: (ours, kit)}} for every sequential cell with a compare_with."""
+    sdc = spec()["block_sdc"]
+    slew = float(sdc["clock_transition_ns"])
+    load = float(sdc["output_load_ff"]) / 1000.0
+    period = 1000.0 / ENERGY_MHZ
+    out = {}
+    for cell in compared("sequential"):
+        d = desc(cell)
+        cw = d["compare_with"]
+        out[cell] = {}
+        for corner in CORNERS:
+            vdd = CORNERS[corner]["vdd"]
+            ours = register_figures(L.read(lib_path(corner, lib_dir)), cell, d["clock"], d["data"],
+                                    d["output"], {}, vdd, slew, load, period)
+            kit = register_figures(kit_lib(corner), cw["cell"], d["clock"], d["data"],
+                                   cw["output"], cw.get("ties"), vdd, slew, load, period)
+            out[cell][corner] = (ours, kit)
+    return out, slew, load
+
+
+def render(lib_dir=None):
+    data, slew, load = compare(lib_dir)
+    lines = []
+    for cell, by_corner in data.items():
+        d = desc(cell)
+        kc, ko = d["compare_with"]["cell"], d["compare_with"]["output"]
+        lines += [f"# {cell} and the kit's {kc} from the Liberty files", "",
+                  f"Generated by `python3 -m onslew.reports.report` from lib/onslew_<corner>.lib and the kit's "
+                  f"sg13g2_stdcell_<corner>.lib (no simulation): ours {d['output']}, the kit's {ko}; "
+                  f"CLK and D transition {slew:g} ns and {load * 1000:g} fF on the output "
+                  "(SPEC.yaml `block_sdc`: clock_transition_ns, output_load_ff), tables interpolated. "
+                  "How each figure is made: `onslew/reports/seqreport.py`. **we lose**: ours is worse. "
+                  "Ours are characterised on our extracted layout; the kit's Liberty follows its "
+                  "schematic (the register bench on the kit flip-flop, below: its extracted layout "
+                  "reads slower than its own tables), so the comparison leans the kit's way. "
+                  "The energy figures are what a power tool makes of the Liberty; "
+                  "`tests/test_seqreport.py` sets ours beside a transient of the extracted "
+                  "register (UNMET.md lists those more than 5 % off).", ""]
+        for corner, (o, k) in by_corner.items():
+            lines += [f"## {cell} at {corner}", "",
+                      f"| figure | unit | {cell} | {kc} | ours / kit | |", "|---|---|---|---|---|---|"]
+            for label, key, unit, sc, low in ROWS:
+                a, b = o[key] * sc, k[key] * sc
+                ratio = f"{a / b:.3f}" if b and (a > 0) == (b > 0) else "-"
+                lose = (a > b) if low else (a < b)
+                lines.append(f"| {label} | {unit} | {a:.4g} | {b:.4g} | {ratio} | "
+                             f"{'**we lose**' if lose and abs(a - b) > 1e-9 else ''} |")
+            lines.append("")
+    return lines

@@ -35,7 +35,7 @@ make test     # the tests (CI runs this through .ci/run)
 install `requirements.txt` first (gdstk, PyYAML, pytest, pytest-xdist, klayout, matplotlib for
 the delay cells' picture). The project runs on `ihp-sg13g2` alone: with `PDK` unset or
 `PDK=ihp-sg13g2` it finds the kit at `$PDK_ROOT/ihp-sg13g2`; any other `PDK` (e.g.
-`make check PDK=nokit ...` or `PDK=nokit python3 -m onslew.check ...`) is an error before any
+`make check PDK=nokit ...` or `PDK=nokit python3 -m onslew.pipeline.check ...`) is an error before any
 step that says `nokit`, the name given and the remedy, as is a kit that is missing or lacks a
 file the steps need. `make` sets `PDK=ihp-sg13g2` itself, so a shell's own `PDK` does not
 break it; a plain `pytest` or `python3 -m onslew...` from a shell with another `PDK` stops.
@@ -60,12 +60,12 @@ DC test for a tie cell, nothing for a physical cell), prints a verdict per step,
 input: not a GDS, not one top cell named CELL (a second top cell, or the cell placed inside
 another, is said plainly), missing pin labels, not a library cell). Every run has its own run
 folder (`build/check/check_<cell>_<file stem>_<process>`), so that checks of files of the same
-name at the same time do not meet. Several pairs `python3 -m onslew.check CELL GDS CELL GDS ...`
+name at the same time do not meet. Several pairs `python3 -m onslew.pipeline.check CELL GDS CELL GDS ...`
 check every one, their DRC in one kit DRC run over a gallery of them (each submission's lines
 follow `=== check k/n: CELL GDS`). For a sequential
 cell it also prints clock to output of the layout at each corner (`CLK2Q`, the bench of
 `lib/REPORT.md`) beside the library's own layout's figures. For a tie cell FUNC is its stated
-DC test (`onslew/tiesim.py`: each output within `dc.tolerance_pct` % of VDD of its rail while
+DC test (`onslew/sim/tie.py`: each output within `dc.tolerance_pct` % of VDD of its rail while
 sourcing or sinking `dc.current_ua`, against the Verilog model's constants).
 
 **Labs** (`labs/README.md`): lab 1, the SDFF (`labs/sdff/`: `HANDOUT.md`, starter, reference,
@@ -83,17 +83,17 @@ behaviour is wrong) in a run folder of its own under `build/grade/`, or under
 `$ONSLEW_BUILD/grade/` with nothing written into the source tree. Exit status 0 pass, 1 a
 criterion fails, 2 a bad submission, 3 a missing kit or tool (`nokit`); `make` shows it as
 `Error N`. `make bench-grade` times the grading of the reference on one core
-(`onslew/grade.py`; measured: 33 s wall, 33 s CPU on one core of this 8-core machine). `make` writes `build/labs/sdff/starter.gds`
+(`onslew/pipeline/grade.py`; measured: 33 s wall, 33 s CPU on one core of this 8-core machine). `make` writes `build/labs/sdff/starter.gds`
 and `reference.gds`; `make lab-pictures LAB=sdff` redraws the handout's pictures.
 
 **What is not met or not built yet** is kept in one list, [`UNMET.md`](UNMET.md): the figures
 short of their targets, and every item of `spec/BRIEF.yaml` (cells, labs, planted faults,
-pieces) that the project does not hold yet. `onslew/unmet.py` owns it: it gathers every verdict
+pieces) that the project does not hold yet. `onslew/pipeline/unmet.py` owns it: it gathers every verdict
 from the committed files and decides from the project what is built (a cell: a library folder
 `cells/<id>/`; a lab: `labs/<id>/` with `HANDOUT.md`, a `lab.yaml` naming its starter,
 reference and a pytest grader that CI collects; a fault: a running planted fault, a
 `cell.yaml` damage entry or a built lab's fault, that says `brief: <id>`; a piece: by the rule
-for its id). `python3 -m onslew.unmet` says what UNMET.md gets wrong, `--write` rewrites its
+for its id). `python3 -m onslew.pipeline.unmet` says what UNMET.md gets wrong, `--write` rewrites its
 "Not built yet" table, `--print` is what CI prints: both tables and
 `=== N unmet figures, M items not built`.
 
@@ -103,24 +103,37 @@ for its id). `python3 -m onslew.unmet` says what UNMET.md gets wrong, `--write` 
 |---|---|
 | `tech/rules.yaml` | the kit's DRC values, routing pitches and layers, written by `tech/make_rules.py` (`make rules`) from the kit; layout code names rules, never numbers |
 | `tech/template.yaml`, `tech/TEMPLATE.md` | the row template: the few choices that are ours, and every figure derived from them |
+| `tech/bench_driver.cdl` | the hand-written driver stage whose output waveform drives every characterisation input (`onslew/sim/driver.py`) |
 | `cells/<cell>/` | one folder per cell, the whole description of it: `layout.py` (gdstk, from the rule table), the hand-written `<cell>.cdl`, the hand-written Verilog model `<cell>.v`, and `cell.yaml` (kind, Liberty entries, kit peer, planted faults; [`cells/README.md`](cells/README.md)) |
-| `onslew/columns.py` | larger cells drawn as columns: slots of gates and contacted nodes over an NMOS and a PMOS row (devices and sizes read from the hand CDL and checked against it), a routing channel between them; the SDFFs use it |
-| `onslew/delaychain.py` | the layout of the four-inverter delay cells (sizes from each cell's hand CDL; their `layout.py` calls it) |
-| `onslew/` | the pipeline: the library (`cells.py`), build, DRC, LVS, extraction, simulation, characterisation, views, block, checks; it names no cell |
-| `lib/` | committed views: LEF, Liberty (`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m40C`), Verilog, `REPORT.md`, the figures it renders (`calibration.yaml`, `seqcal.yaml`, `sequential.yaml`) and the benches' input waveform (`driver_waveform.yaml`) |
-| `tech/bench_driver.cdl` | the hand-written driver stage whose output waveform drives every characterisation input (`onslew/wave.py`) |
+| `onslew/` | the code, in packages by activity (below); it names no cell |
+| `lib/` | committed views: LEF, Liberty (`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m40C`), Verilog, `REPORT.md`, the figures it renders (`calibration.yaml`, `seqcal.yaml`, `sequential.yaml`, `energy.yaml`) and the benches' input waveform (`driver_waveform.yaml`) |
 | `spec/` | `SPEC.yaml` and `BRIEF.yaml`, copies of `../shared/spec/` (`make spec`) |
-| `onslew/spec.py` | reads `spec/SPEC.yaml` (corners, Liberty limits, gates, targets) and `spec/BRIEF.yaml` (the brief's items); `ONSLEW_SPEC` / `ONSLEW_BRIEF` name other copies |
-| `onslew/unmet.py` | the one owner of `UNMET.md`: every figure's verdict and every unbuilt item of the brief |
 | `flow/` | the routed test block (plain OpenROAD Tcl) |
 | `labs/` | the labs (`labs/README.md`): handout, `lab.yaml`, starter, reference, pytest grader, pictures |
-| `onslew/grade.py` | the lab grader: criteria of `lab.yaml`, reports, exit statuses, `make grade`, `make bench-grade` |
 | `tests/` | pytest; `tests/cases/` inputs we wrote (the labs' planted faults as scripts: `tests/cases/labs/<lab>/`), `tests/fixtures/` files from elsewhere |
 | `build/` | every output (GDS, run folders, logs); never committed |
 
+**The packages of `onslew/`**, in order: each imports only the packages above it (and the
+modules of its own package, without a circle), every import at the top of its file, no module
+over 600 lines, no private name (`_x`) used outside its module (`onslew.PACKAGES`,
+`onslew.MAX_LINES`; `tests/test_imports.py` reads every import, those inside functions too,
+and shows each rule failing on a planted module). Run a module as `python3 -m onslew.<package>.<module>`.
+
+| package | may import | what |
+|---|---|---|
+| `onslew.pdk` | nothing but `onslew` (ROOT, BUILD) | the kit and our readings of it: `kit` (paths, tools, the kit's environment; `nokit`), `spec` (`spec/SPEC.yaml`, `spec/BRIEF.yaml`, the corner table `CORNERS`), `rules` (`tech/rules.yaml`), `template` (the row template `T`), `liberty` (the Liberty reader and the one number format `fmt`), `conventions` (the kit Liberty's units, thresholds and table indices; the design limits) |
+| `onslew.library` | `pdk` | the cells: `loader` (where the cells are, a cell's `layout.py` loaded), `damage` (planted faults), `cells` (`cell.yaml` read and checked), `netlist` (the hand CDL: pins, devices, the one `.SUBCKT` walk), `build` (every cell's GDS), `functions` (what each cell is to the Liberty) |
+| `onslew.layout` | `pdk`, `library` | drawing: `builder` (`CellBuilder`), `columns`, `delaychain` (the delay cells), `sdff` (both SDFFs), `arrays` (cells between taps, the abutment array, galleries), `picture` (PNG with the kit's colours) |
+| `onslew.tools` | `pdk`, `library`, `layout` | running the tools: `runs` (run folders, subprocesses, the tally of tool runs, `ToolError`), `drc` and `lvs` (the kit's decks), `extract` (Magic R+C), `xor` (no kit copies) |
+| `onslew.sim` | `pdk`, `library`, `layout`, `tools` | ngspice: `spice` (decks, retries, `OPTIONS`), `waves` (PWL text, `wrdata`, crossings), `driver` (the bench input waveform), `comb`, `clkq`, `seq`, `tie` (the functional benches and clock to output), `bykind` (`simulate` by kind; one CLI over the corners) |
+| `onslew.char` | `pdk`, `library`, `layout`, `tools`, `sim` | characterisation: `pool` (the process pool), `seqbench`, `seqjudge`, `seqclkq`, `seqcons`, `seq` (the registers, in the sections of the old `seqchar`), `comb` (the combinational and tie cells; every cell's work items) |
+| `onslew.views` | `pdk`, `library`, `layout`, `tools`, `sim`, `char` | what is written from it: `libwriter` (the one Liberty writer; `python3 -m onslew.views.libwriter` characterises and writes), `lef`, `verilog`, `sta` (OpenSTA) |
+| `onslew.reports` | `pdk`, `library`, `layout`, `tools`, `sim`, `char`, `views` | `lib/REPORT.md` and the figures it renders: `dlyreport`, `seqreport`, `energy`, `seqcal`, `seqcmp`, `pairs`, `calreport`, `calibrate` (the simulations, out of the report), `rowreport`, `report` |
+| `onslew.pipeline` | `pdk`, `library`, `layout`, `tools`, `sim`, `char`, `views`, `reports` | what is run: `check` (the checker), `lab` and `grade` (the lab grader), `block`, `seqbench` (one register characterised alone), `bench`, `make` (`make`), `unmet` (the one owner of `UNMET.md`) |
+
 ## What `make` does (about 5 minutes on 8 cores: 86 steps; measured 294 s wall, 30.4 CPU-min)
 
-The library is every folder `cells/<cell>/` that holds a `cell.yaml` (`onslew/cells.py`); nothing
+The library is every folder `cells/<cell>/` that holds a `cell.yaml` (`onslew/library/cells.py`); nothing
 in `onslew/`, `flow/` or `tests/` names a cell, so adding a cell is adding a folder. Every step
 runs for every cell, by its kind (`combinational`, `sequential`, `physical`). One line per step,
 each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its steps, saying so):
@@ -131,7 +144,7 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
 3. In parallel (at most `nproc` processes, one run folder per job, each KLayout DRC on one
    thread):
    - kit DRC of the tap cell alone and of every other cell between two taps;
-   - kit DRC of the three-row abutment array (`onslew/arrays.py`, generated from the cell
+   - kit DRC of the three-row abutment array (`onslew/layout/arrays.py`, generated from the cell
      list): every cell in all four orientations, a normal row, a mirrored row sharing its VDD
      rail and a third row sharing the VSS rail, cells flipped left-right, every cell beside
      every cell (itself too) on both sides and every pair of cell edges facing somewhere, taps
@@ -139,12 +152,12 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
    - kit LVS of every cell against its hand CDL, between two taps (a cell without devices
      between two combinational cells inside the taps, as the checker does);
    - for every combinational and sequential cell: Magic R+C extraction between taps, then
-     ngspice on it against the hand-written Verilog model at every corner (`onslew/sim.py`:
-     `onslew.funcsim` for combinational cells, `onslew.seqsim` for sequential ones).
-4. The benches' input waveform (`onslew/wave.py`: `lib/driver_waveform.yaml` from
-   `tech/bench_driver.cdl`), then characterisation (`onslew/charlib.py`, on `nproc`
+     ngspice on it against the hand-written Verilog model at every corner (`onslew/sim/bykind.py`:
+     `onslew.sim.comb` for combinational cells, `onslew.sim.seq` for sequential ones).
+4. The benches' input waveform (`onslew/sim/driver.py`: `lib/driver_waveform.yaml` from
+   `tech/bench_driver.cdl`), then characterisation (`onslew/char/comb.py`, on `nproc`
    processes, progress on stderr) of the combinational cells, the sequential cells
-   (`onslew/seqchar.py`), the tie cells (constant functions and leakage, no arcs) and the
+   (`onslew/char/seq.py`), the tie cells (constant functions and leakage, no arcs) and the
    physical cells (area, pg pins, leakage 0), into
    `lib/onslew_<corner>.lib` for the three corners of SPEC.yaml;
    `lib/onslew.v` (specify delays from the typ Liberty; a sequential cell's hand model with
@@ -154,19 +167,19 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
    `lib/calibration.yaml`, the row cells' summary at typ and slow (area, delay, transition,
    input capacitance, leakage, and where the taller row buys speed or costs area), then the
    sequential cells from `lib/sequential.yaml`, the delay cells beside the kit's dlygate cells
-   with delay per um^2 against the goal, `onslew/dlyreport.py`); `lib/delay_cells.png` (delay
+   with delay per um^2 against the goal, `onslew/reports/dlyreport.py`); `lib/delay_cells.png` (delay
    against load of our delay cells and the kit's at typ, from the Liberty files);
    `lib/onslew.lef` (every cell; CLASS from
    `lef_class` for physical cells; the LEF writer refuses a cell whose VDD or VSS rail is not
    one shape across it). Views list the cells combinational, tap, fillers, sequential, then
    tie. These are committed: `git diff lib/` after `make` shows what changed. OpenSTA
-   reads every Liberty file (`onslew/sta.py`).
-5. The sequential cells beside their kit flip-flop (`onslew/seqcmp.py`, also `make seqcmp`):
+   reads every Liberty file (`onslew/views/sta.py`).
+5. The sequential cells beside their kit flip-flop (`onslew/reports/seqcmp.py`, also `make seqcmp`):
    each SDFF extracted between taps and `sg13g2_dfrbp_1` extracted alone by the same Magic
-   flow, clock to output on the same bench (`onslew/clkq.py`: the kit's first delay-table
+   flow, clock to output on the same bench (`onslew/sim/clkq.py`: the kit's first delay-table
    transition, 10 fF) at every corner, area, transistor count, against the targets of
    `spec/SPEC.yaml` (`sdff_targets`), into `lib/sequential.yaml` and `lib/REPORT.md`.
-6. The block (`onslew/block.py`, `flow/block.tcl`): 300 of the chain cell (the combinational
+6. The block (`onslew/pipeline/block.py`, `flow/block.tcl`): 300 of the chain cell (the combinational
    cell whose Liberty function is `!A`, the smallest if several) in a chain with the tap cell
    (`tapcell -distance 18`) and the fillers (the Tcl script gets their names from Python),
    placed and routed by plain OpenROAD on the kit's tech LEF and our site, zero detailed-route
@@ -181,12 +194,12 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
 At its end `make` prints its wall and CPU time and the counts of tool runs (ngspice, kit DRC,
 kit LVS, Magic, OpenROAD, OpenSTA, Icarus).
 
-Steps can be run alone: `python3 -m onslew.build | onslew.charlib | onslew.lef | onslew.block |
-onslew.xor`, `python3 tech/make_template_doc.py` (TEMPLATE.md figures and picture).
+Steps can be run alone: `python3 -m onslew.library.build | onslew.views.libwriter | onslew.views.lef |
+onslew.pipeline.block | onslew.tools.xor`, `python3 tech/make_template_doc.py` (TEMPLATE.md figures and picture).
 
 Not in `make` (they simulate for minutes and rewrite committed figures): `make calibrate`
 (our benches on the kit's cells: `sg13g2_inv_1` into `lib/calibration.yaml`, the register bench
-on `sg13g2_dfrbp_1` into `lib/seqcal.yaml` (`python3 -m onslew.seqcal` alone), each on the
+on `sg13g2_dfrbp_1` into `lib/seqcal.yaml` (`python3 -m onslew.reports.seqcal` alone), each on the
 kit cell's schematic and on its layout extracted by our flow, then `lib/REPORT.md`),
 `make seqcmp`, and
 `make bench` (characterises the whole library at every corner into `build/bench/lib` and prints
@@ -211,7 +224,7 @@ extraction -> ngspice -> Liberty, LEF, Verilog -> OpenSTA -> routed block -> blo
   by ngspice's step history alone) is run again with its stop time moved 37 ps later, at most
   four times. The runs of the register benches that are only judged pass or fail (the
   bisections of setup, hold, min_pulse_width and the clock's max_transition) use a 10 ps
-  maximum step: half the CPU, the same decisions (`onslew/seqchar.py`, JUDGE_TSTEP_MAX).
+  maximum step: half the CPU, the same decisions (`onslew/char/seqbench.py`, JUDGE_TSTEP_MAX).
 - **Characterisation bench**: every input is the output of a driver stage
   (`tech/bench_driver.cdl`, one inverter under a step), normalised and time-scaled so that its
   20-80 % time is the table transition (`lib/driver_waveform.yaml`, per corner and edge). A
@@ -222,7 +235,7 @@ extraction -> ngspice -> Liberty, LEF, Verilog -> OpenSTA -> routed block -> blo
   driver must deliver by its own delay point); the mean over the table is the value, (min,
   max) the range. Internal energy: the supplies' energy of an edge minus C_load VDD^2/2 and the
   leakage over the window.
-- **Registers** (`onslew/seqchar.py`): clk->Q_N 7x7 (CLK transition x load); **setup** = the
+- **Registers** (`onslew/char/seqbench.py` states the definitions; `seq*.py`): clk->Q_N 7x7 (CLK transition x load); **setup** = the
   smallest D-to-CLK offset (D 50 % before CLK 50 %) at which the new value is taken with
   clk->Q_N at most 10 % later than with D settled long before; **hold** = the smallest
   CLK-to-D offset (D 50 % after CLK 50 %) at which the old value is kept, its output edge at
@@ -250,17 +263,28 @@ time per test file ends the run (CPU: user + sys of the worker and of the tools 
 per test in `build/test/cpu_per_test.json`). Cases that read one shared run are one xdist group
 (`--dist loadgroup`): the checker run over every cell and damaged copy, the gallery DRC of the
 drc faults, the labs' graded faults.
-Tests parametrize over the library (`onslew.cells`), never over typed cell names;
+Tests parametrize over the library (`onslew.library.cells`), never over typed cell names;
 `tests/test_library.py` scans `onslew/`, `flow/` and `tests/` for any cell folder's name and
 fails if it finds one (and shows on a planted file that the scan does fail).
+Tests that need no kit (schemas, parsers, the bisection and judging logic, the import graph:
+marked `kitfree`, 372 of them) run without it: `pytest -m kitfree` passes with `PDK_ROOT`
+naming an empty folder (`tests/test_nokit.py` runs them so); the kit fixture fails every other
+test there, saying `nokit`.
 
+- `tests/test_imports.py`: the packages of `onslew/` (above): every import, those inside
+  functions too, read from the source; no arrow against `onslew.PACKAGES`, no circle, every
+  import at the top, no private name of another module, no module over 600 lines, and this
+  README's table in the same order. Each rule is shown failing on a planted module in a copy of
+  the tree (an arrow from `pdk` to `pipeline`, two modules importing each other, `cells`
+  importing a module that imports it, an import in a function, a private name imported and
+  read, 601 lines, a module outside the packages). About 3 s of CPU, no kit.
 - `tests/test_cells.py`, for every cell: its sources fit its kind, kit DRC (tap alone, others
   between taps: one run over a gallery of them, a row each, every marker attributed to its
   row, with a planted row that must and does fail), kit LVS, extraction and simulation at every
   corner, the hand CDL simulated
-  against the model, and `python3 -m onslew.check` on a copy of its GDS (every step PASS, the
+  against the model, and `python3 -m onslew.pipeline.check` on a copy of its GDS (every step PASS, the
   file only read). Then every fault its `cell.yaml` plants (`damage:`, functions of
-  `onslew/damage.py`: a Metal1 spacing cut, the poly contact under a pin removed, two labels
+  `onslew/library/damage.py`: a Metal1 spacing cut, the poly contact under a pin removed, two labels
   swapped, a marked contact removed, a marked wire cut, a gap in a rail, a device given
   another's W/L in a CDL copy, a LEF pin moved one site off its shape in a copy of
   `lib/onslew.lef`, a delay table halved in a copy of the typ Liberty) fails each step of its
@@ -288,12 +312,12 @@ fails if it finds one (and shows on a planted file that the scan does fail).
   1.01 x the tolerance off either way, with rise and fall swapped or a delay doubled or halved
   fail. REPORT.md's delay-cell tables hold the Liberty figures; the delay-per-um^2 goal's
   gate is checked at 0.99 and 1.01 x the kit's best;
-  `lib/delay_cells.png` is what `onslew.dlyreport` draws now, from the Liberty's curves.
+  `lib/delay_cells.png` is what `onslew.reports.dlyreport` draws now, from the Liberty's curves.
 - `tests/test_balance.py`: the clock-tree buffer's rise and fall (delay and transition) at the
   typ table centre within its `balance`, with cases 1 % past the gate on each side.
 - `tests/test_rowcells.py`: REPORT.md's row-cells tables hold the Liberty figures (ours and the
   kit's, read by the test's own code); a figure altered by 2 % either way is caught.
-- `tests/test_damage.py`: each fault of `onslew/damage.py` on a small cell drawn in the test
+- `tests/test_damage.py`: each fault of `onslew/library/damage.py` on a small cell drawn in the test
   changes what it says and nothing else (the poly contact under one pin, not the other's), and
   finding nothing to damage is an error.
 - `tests/test_library.py`: every `cell.yaml` is valid; planted bad ones (unknown kind, missing
@@ -321,7 +345,7 @@ fails if it finds one (and shows on a planted file that the scan does fail).
   power. Every check fails on copies off by a factor of 2, 1 % past its tolerance either way,
   with rise and fall, setup and hold, or a range's min and max swapped.
 - `tests/test_seqchar.py`: the register characteriser's own parts (bisection, pass/fail
-  criteria, the Liberty text) and one short real run against `onslew.clkq`.
+  criteria, the Liberty text) and one short real run against `onslew.sim.clkq`.
 - `tests/test_seqverilog.py`: `lib/onslew.v`'s register timing equals the typ Liberty; in
   Icarus a D change just inside the setup or hold window, or a too-short CLK pulse, makes Q_N
   x and one just outside does not; damaged models fail.
@@ -330,7 +354,7 @@ fails if it finds one (and shows on a planted file that the scan does fail).
   copies: x2, setup/hold swapped, rise/fall swapped); the corner table, Liberty thresholds and
   limits, and the SDC, derate, limits and RC rules OpenSTA really used equal SPEC.yaml.
 - `tests/test_seqreport.py`: `lib/energy.yaml` (`make energy`: a transient of each extracted
-  SDFF at 500 MHz, `onslew/energy.py`, no code shared with the Liberty's figures) is what the
+  SDFF at 500 MHz, `onslew/reports/energy.py`, no code shared with the Liberty's figures) is what the
   bench gives now; the energy per cycle that `lib/REPORT.md` derives from our Liberty is held
   against it (within 5 %, or a row of UNMET.md), with planted copies off by 2, by 1/2, 1.01 x
   the tolerance either way, and toggling and held swapped.
@@ -340,15 +364,15 @@ fails if it finds one (and shows on a planted file that the scan does fail).
   picture there), the starter is the reference's frame and pins only, the reference graded with
   full marks, every planted fault failing its own criterion with a message that names the
   problem, limits checked 1 % either side, bad submissions exiting 2 and a wrong kit 3 (through
-  `onslew.grade`, the pytest grader and `make`), two gradings of files of the same name at once
+  `onslew.pipeline.grade`, the pytest grader and `make`), two gradings of files of the same name at once
   in a copy of the checkout giving the serial verdicts and writing nothing into its source tree.
-- `tests/test_unmet.py`: `UNMET.md` against `onslew/unmet.py`: exactly the missed figures with
+- `tests/test_unmet.py`: `UNMET.md` against `onslew/pipeline/unmet.py`: exactly the missed figures with
   their measured values and exactly the unbuilt items of the brief; a dropped row, a stale
   value, a row for a met figure or a built item, a row for nothing, and planted fakes (an empty
   `labs/<id>/`, a grader CI does not collect, a `brief:` tag on no running fault) each fail.
 - `tests/test_specfiles.py`: `spec/` equals `../shared/spec/` where it exists; the brief reader
   refuses planted bad copies. `tests/test_nokit.py`: a wrong `PDK`, a missing or incomplete kit
-  fail saying `nokit`, through pytest, `onslew.check` and `make check`.
+  fail saying `nokit`, through pytest, `onslew.pipeline.check` and `make check`.
 - Also: a LEF pin moved off its shape, a Liberty delay halved, a kit cell renamed and flipped
   (XOR), the routed block's swapped ports, miswired netlist, cut Via1 and sparse taps, a damaged
   model or netlist in the combinational simulation, bad inputs to the checker.

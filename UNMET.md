@@ -19,10 +19,10 @@ meets it.
 | sg13g2_inv_1 kit_ext: delay and transition tables (our bench, driver waveform, on the kit's inverter extracted by our Magic flow, against the kit's typ Liberty) | within 3 % over the table | 22.5 % (cell_rise at 2.5074 ns / 0.001 pF: at the smallest load the extraction's own output wiring, about 0.7 fF, is comparable with the load; 3.5 % at every other load). The kit's tables follow its schematic (next rows) | `lib/calibration.yaml`, `lib/REPORT.md` (`make calibrate`), `tests/test_calibration.py` | 2026-12-16 |
 | sg13g2_inv_1 kit_ext: input capacitance (same bench and netlist) | within 5 % | 15.9 % (the extraction adds the input pin's wiring, about 0.5 fF on 2.9 fF) | `lib/calibration.yaml`, `lib/REPORT.md`, `tests/test_calibration.py` | 2026-12-16 |
 | sg13g2_inv_1 kit_sch: delay and transition tables (same bench on the kit's schematic netlist) | within 3 % over the table | 3.5 % (fall_transition at 2.5074 ns / 0.001 pF; 2.9 % at every other point) | `lib/calibration.yaml`, `lib/REPORT.md`, `tests/test_calibration.py` | 2026-12-16 |
-| sg13g2_dfrbp_1 kit_ext: clk->out tables (onslew.seqchar's register bench on the kit flip-flop extracted by our Magic flow, against the kit's typ Liberty) | within 3 % over the table | 22.6 % (fall_transition; cell_rise +10-11 %, cell_fall +14-18 %: the extraction's wiring makes the kit's layout slower than its own tables) | `lib/seqcal.yaml`, `lib/REPORT.md` (`python3 -m onslew.seqcal`), `tests/test_seqcal.py` | 2026-12-16 |
+| sg13g2_dfrbp_1 kit_ext: clk->out tables (onslew.char.seq's register bench on the kit flip-flop extracted by our Magic flow, against the kit's typ Liberty) | within 3 % over the table | 22.6 % (fall_transition; cell_rise +10-11 %, cell_fall +14-18 %: the extraction's wiring makes the kit's layout slower than its own tables) | `lib/seqcal.yaml`, `lib/REPORT.md` (`python3 -m onslew.reports.seqcal`), `tests/test_seqcal.py` | 2026-12-16 |
 | sg13g2_dfrbp_1 kit_ext: setup and hold tables (same bench and netlist) | within 10 ps | 183.9 ps (setup, D rising at 2.5074 ns; setup reads 25-184 ps above the kit everywhere, hold 0-78 ps below) | `lib/seqcal.yaml`, `lib/REPORT.md`, `tests/test_seqcal.py` | 2026-12-16 |
 | sg13g2_dfrbp_1 kit_sch: clk->out tables (same bench on the kit's schematic netlist) | within 3 % over the table | 8.6 % (rise_transition; cell_rise -2.7 to -3.1 %, cell_fall -3.7 to -5.0 %: the schematic is faster than the kit's tables, the extraction slower; the kit's flip-flop tables carry some wiring the schematic lacks) | `lib/seqcal.yaml`, `lib/REPORT.md`, `tests/test_seqcal.py` | 2026-12-16 |
-| sg13g2_dfrbp_1 kit_sch: setup and hold tables (same bench on the schematic) | within 10 ps | 46.0 ps (hold, D falling at 2.5074 ns, CLK 0.0186 ns; within 17 ps wherever the D transition is 1.263 ns or less, except hold at the fastest clock) | `lib/seqcal.yaml`, `lib/REPORT.md`, `tests/test_seqcal.py` | 2026-12-16 |
+| sg13g2_dfrbp_1 kit_sch: setup and hold tables (same bench on the schematic) | within 10 ps | 55.1 ps (hold, D falling at 2.5074 ns, CLK 0.0186 ns; within 17 ps wherever the D transition is 1.263 ns or less, except hold at the fastest clock) | `lib/seqcal.yaml`, `lib/REPORT.md`, `tests/test_seqcal.py` | 2026-12-16 |
 | `ons_sdff_1` clk->Q_N / kit clk->Q, typ_1p20V_25C, worse edge (against `sg13g2_dfrbp_1` clk->Q, both Magic R+C extracted, 10 fF; `sdff_targets.clk_to_out_ratio_max`) | at most 0.65 | 0.876 (Q_N fall 0.196 ns against Q fall 0.224 ns; Q_N rise 0.584); the schematic alone gave 0.63 on that edge | `lib/sequential.yaml`, `lib/REPORT.md` (`python3 -m onslew.seqcmp`), `tests/test_seqcmp.py` | 2026-12-16 |
 | `ons_sdff_u_1` clk->Q_N / kit clk->Q, typ_1p20V_25C, worse edge (against `sg13g2_dfrbp_1` clk->Q, same bench; `sdff_targets.clk_to_out_ratio_max`) | at most 0.65 | 0.794 (Q_N fall 0.178 ns against 0.224 ns; rise 0.602) | `lib/sequential.yaml`, `lib/REPORT.md`, `tests/test_seqcmp.py` | 2026-12-16 |
 | ons_sdff_1 energy per cycle from the Liberty (D held) against a transient (lib/REPORT.md's figure, `onslew/seqreport.py`, typ, 500 MHz, 0.15 ns edges, 6 fF) | within 5 % (SPEC.yaml gates.arc_resim_vs_table) | 5.1 % (65.7 fJ from the Liberty against 69.3 fJ simulated; D toggling 4.7 %, ons_sdff_u_1 5.0 % and 4.5 %). The clock driver's charge over the full swing is 13-16 fF x VDD; the Liberty's CLK capacitance, the charge to the 50 % point, is 12.0 fF, and C_CLK V^2 is what a power tool counts | `lib/energy.yaml` (`make energy`, `onslew/energy.py`; `tests/test_seqreport.py` re-simulates it) | 2026-12-16 |

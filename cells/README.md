@@ -7,7 +7,7 @@ the Verilog model, views, `make check`, XOR, the abutment array) it does from wh
 
 | file | what |
 |---|---|
-| `layout.py` | `build()` returns an `onslew.layout.CellBuilder`: gdstk polygons from the rule table, on the template (small cells drawn directly, larger ones with `onslew.columns`, which reads devices and sizes from the hand CDL) |
+| `layout.py` | `build()` returns an `onslew.layout.builder.CellBuilder`: gdstk polygons from the rule table, on the template (small cells drawn directly, larger ones with `onslew.layout.columns`, which reads devices and sizes from the hand CDL) |
 | `<cell>.cdl` | the hand-written netlist (`.SUBCKT`, `*.PININFO`, `M` device lines), never derived from the layout |
 | `<cell>.v` | the hand-written Verilog model |
 | `cell.yaml` | the cell's kind and what the steps need beyond the three files above (below) |
@@ -23,7 +23,7 @@ summary: one line
 **combinational**: `liberty: {footprint, function, sense}` (the Liberty `function` of the one
 output, the `timing_sense` of every arc). Inputs and output come from `*.PININFO`.
 Optional `balance: {within_pct: 10}`: a cell sized for equal edges (a clock-tree buffer): at the
-table centre of its typ Liberty (onslew.verilog.POINT) cell_rise and cell_fall, and
+table centre of its typ Liberty (onslew.views.verilog.POINT) cell_rise and cell_fall, and
 rise_transition and fall_transition, differ by at most this much of their mean
 (tests/test_balance.py).
 Optional `liberty: {window_ns: 6}`: the characterisation waits this much longer after each
@@ -31,14 +31,14 @@ input edge (a delay cell's own delay; a window too short is an error, never a fi
 Optional `delay_cell: true`: a delay cell. Its extracted delay is re-simulated at three points
 of its table at typ and slow against the committed Liberty (tests/test_delaycells.py), and
 REPORT.md sets it beside the kit cells of its compare_with `cell` and `family` (a list of kit
-cells; onslew/dlyreport.py, lib/delay_cells.png).
+cells; onslew/reports/dlyreport.py, lib/delay_cells.png).
 
 **physical** (no signal pins): `role: tap | filler`, `lef_class` (`CORE WELLTAP`, `CORE
 SPACER`), `liberty: {footprint, attrs}`. The cell of role `tap` is the one every tapless cell
 is checked between; fillers fill rows in the block.
 
 **sequential**: a positive-edge register; `liberty: {footprint}` (its Liberty function, timing
-and power come from the characterisation, `onslew/seqchar.py`).
+and power come from the characterisation, `onslew/char/seq.py`).
 
 ```yaml
 clock: CLK          # the clock pin; the register samples at its rising edge
@@ -71,12 +71,12 @@ REPORT.md's "Row cells beside the kit's" (typ and slow).
 
 **damage**: the faults planted in copies of this cell and the steps that must catch each one
 (`caught_by`; tests/test_cells.py, test_damage_is_caught, runs each). Each `what` is a function
-of `onslew.damage`; the other keys are its arguments, but `brief`. What a fault damages decides
+of `onslew.library.damage`; the other keys are its arguments, but `brief`. What a fault damages decides
 the steps that can catch it:
 
 | target | faults | steps |
 |---|---|---|
-| the cell's layout (a copy of its GDS) | `m1_spacing_cut`, `remove_poly_contact`, `swap_labels`, `remove_contact`, `cut_net`, `rail_gap`, `gate_at_min_length`, `bridge` | `drc`, `lvs`, `sim`, `check` (the checker), `lef` (onslew.lef refuses to write the damaged cell's MACRO), `delay` (the arc bench at the table centre against the committed Liberty) |
+| the cell's layout (a copy of its GDS) | `m1_spacing_cut`, `remove_poly_contact`, `swap_labels`, `remove_contact`, `cut_net`, `rail_gap`, `gate_at_min_length`, `bridge` | `drc`, `lvs`, `sim`, `check` (the checker), `lef` (onslew.views.lef refuses to write the damaged cell's MACRO), `delay` (the arc bench at the table centre against the committed Liberty) |
 | its hand CDL (a copy) | `cdl_like` | `lvs`, `sim` |
 | lib/onslew.lef (a copy) | `lef_pin_moved` (`pin`: its first RECT one site width to the right) | `pins`: the independent LEF-vs-GDS check (tests/lefcheck.py) |
 | the committed Liberty of the first corner (a copy) | `liberty_delay_halved` (`table`, e.g. `cell_fall`: every entry of the cell's first such group halved) | `arc`: the independent arc bench (tests/arcbench.py) on the cell's extraction at its off-grid point |
@@ -86,7 +86,7 @@ mark the cell's `layout.py` records with `CellBuilder.mark(name, layer, box)`.
 
 Optional `brief: <id>` on an entry: the fault of spec/BRIEF.yaml (an item of kind `fault`) that
 the entry builds; an id that is not a fault of the brief is an error. It is no argument of the
-fault; `onslew.cells.damage(cell)` keeps it as the entry's `brief` (None when absent).
+fault; `onslew.library.cells.damage(cell)` keeps it as the entry's `brief` (None when absent).
 
 ```yaml
 damage:

@@ -1,11 +1,11 @@
 # Labs
 
 One folder a lab: `labs/<lab>/`. A lab is built (and leaves `UNMET.md`'s "Not built yet") when
-its folder holds all of this and CI runs its grader (`onslew/unmet.py` decides it):
+its folder holds all of this and CI runs its grader (`onslew/pipeline/unmet.py` decides it):
 
 | file | what |
 |---|---|
-| `HANDOUT.md` | the goal, the circuit with a schematic picture, the rules of the row, what is graded and how (the criteria table of `lab.yaml`, verbatim: `onslew.grade.criteria_table`), how to run the grader, pictures of the reference layout and of its waveforms |
+| `HANDOUT.md` | the goal, the circuit with a schematic picture, the rules of the row, what is graded and how (the criteria table of `lab.yaml`, verbatim: `onslew.pipeline.grade.criteria_table`), how to run the grader, pictures of the reference layout and of its waveforms |
 | `lab.yaml` | what the grader reads (below) |
 | `starter/layout.py` | the frame of the cell (outline, rails, wells, pin bars) and an empty middle; `make` writes `build/labs/<lab>/starter.gds` |
 | `reference/layout.py` | the library's own cell; `make` writes `build/labs/<lab>/reference.gds` |
@@ -33,12 +33,12 @@ faults:                           # planted faults: the criterion each must fail
   - {script: tests/cases/labs/sdff/shutoff_contact.py, criterion: lvs, says: "...", brief: sdff_shutoff_contact}
 ```
 
-Kinds (onslew/grade.py): `pins` (labels on Metal1.text over their Metal1; the later criteria
+Kinds (onslew/pipeline/grade.py): `pins` (labels on Metal1.text over their Metal1; the later criteria
 need them), `drc` (kit DRC between two taps, markers with rule and cell coordinates, circled in a
 picture), `lvs` (KLayout's netlist comparer on the kit LVS's extraction against the reference
 CDL: topology with sizes set aside, then W and L within `w_rel` and `l_rel` of the matching
 reference device), `func` (the kind's bench on the Magic R+C extraction at `corner`; a waveform
-picture on failure), `setup` and `hold` (onslew.seqchar's bisection on the extraction, both D
+picture on failure), `setup` and `hold` (onslew.char.seqcons's bisection on the extraction, both D
 edges, at the constraint tables' `d_index` / `clk_index` transitions: at most `max_ps`). Corners
 are SPEC.yaml's. A fault's `brief: <id>` names the item of `spec/BRIEF.yaml` it builds.
 

@@ -1,9 +1,9 @@
 # The Onslew row template (site `ons12t`)
 
 Every Onslew cell is drawn on one frame: a row 5.04 um high made of sites 0.48 um wide.
-The figures are not typed anywhere: `onslew/template.py` computes them (class `T`) from the
+The figures are not typed anywhere: `onslew/pdk/template.py` computes them (class `T`) from the
 few choices in `tech/template.yaml` and the kit's rule values in `tech/rules.yaml`
-(`onslew.rules.R`, by the kit's rule name). The table below is written by
+(`onslew.pdk.rules.R`, by the kit's rule name). The table below is written by
 `python3 tech/make_template_doc.py` from `T`; for each row the script also recomputes the
 figure from the rules it names and refuses to write a row that disagrees, and
 `tests/test_template.py` regenerates the table and compares it with this file.
@@ -117,7 +117,7 @@ LU.b (distance from P+/N+ Activ to the nearest ntap/ptap; values at the end of t
 block) apply: a tapless cell alone fails them (KIT-FACTS). In a row, taps every 18 um or closer (`tapcell -distance 18`)
 kept every point within 20 um in the kit DRC, counting the taps of the neighbouring row across
 a shared rail (measured, KIT-FACTS). Tests check tapless cells between two `ons_tap`
-(`onslew.arrays.between_taps`).
+(`onslew.layout.arrays.between_taps`).
 
 **The tap strip that the 5.04 um row pays for.** The tap strips sit entirely in room the
 template keeps free in every cell: a ptap strip under VSS needs Activ to `tap_act_h` and pSD to

@@ -1,7 +1,7 @@
 # ons_buf_8: clock-tree buffer, 9 sites
 
 X = A through two inverters, sized so that rise and fall match (delay and transition). Drawn
-with `onslew.columns`; devices and sizes are in `ons_buf_8.cdl` (one M line per finger).
+with `onslew.layout.columns`; devices and sizes are in `ons_buf_8.cdl` (one M line per finger).
 
 | stage | NMOS | PMOS | fingers |
 |---|---|---|---|
@@ -21,7 +21,7 @@ The kit's `sg13g2_buf_8` has N 2.22 / P 3.36 um in stage 1 and N 5.92 / P 8.96 u
   `sg13g2_buf_8` at the table centre; with two the fanout is (5.25 + 9.70) / (2.20 + 3.88) = 2.5.
   Its P/N ratio sets the input switching point and so the delay balance.
 - Figures at the table centre of the kit's delay template (input transition 0.3294 ns, load
-  0.0648 pF), measured with `onslew.charlib._run_point` (the Liberty bench) on the Magic R+C
+  0.0648 pF), measured with `onslew.char.comb._run_point` (the Liberty bench) on the Magic R+C
   extraction of the cell between taps. Delay = mean of cell_rise and cell_fall; imbalance =
   (rise - fall) / mean.
 
@@ -49,7 +49,7 @@ The kit's `sg13g2_buf_8` has N 2.22 / P 3.36 um in stage 1 and N 5.92 / P 8.96 u
   | 2 x 1.10 / 1.80 | 1.10 | typ | 0.1951 | -3.9 % | 0.0536 / 0.0517 | +3.6 % | 9.94 |
 
   The chosen row (bold) keeps every pair within 3.5 % at every corner. Schematic runs (the hand
-  CDL through `onslew.netlist.cdl_to_spice`) were about 3 % faster; three stage-1 fingers with
+  CDL through `onslew.library.netlist.cdl_to_spice`) were about 3 % faster; three stage-1 fingers with
   four stage-2 fingers (7 gates too) left the transitions 16-22 % apart.
 - Beside the kit's cell: its Liberty, interpolated at the table centre (its load indices are
   0.001 and 0.1872 pF around 0.0648 pF), says 0.1837 ns: ours is 1.045x. At the kit's own

@@ -1,7 +1,7 @@
 # ons_dly4_1: delay cell, X = A, about 4x sg13g2_dlygate4sd1_1, 10 sites
 
 Four inverters, the two inner ones long-L. 10 sites (4.80 x 5.04 um = 24.19 um^2). Drawn with
-`onslew.columns`; devices and sizes are in `ons_dly4_1.cdl` (one M line per device).
+`onslew.layout.columns`; devices and sizes are in `ons_dly4_1.cdl` (one M line per device).
 
 | stage | net | NMOS W/L (um) | PMOS W/L (um) | role |
 |---|---|---|---|---|
@@ -10,7 +10,7 @@ Four inverters, the two inner ones long-L. 10 sites (4.80 x 5.04 um = 24.19 um^2
 | S3 | n2 -> n3 | 1.52 / 0.82 | 1.94 / 0.82 | wide and long: S2's load; a fast enough edge for S4 |
 | S4 | n3 -> X | 0.74 / 0.13 | 1.12 / 0.13 | ons_inv_1's output inverter |
 
-## Figures (Magic R+C extraction between taps, `onslew.charlib._run_point`, table centre 0.3294 ns / 0.0648 pF)
+## Figures (Magic R+C extraction between taps, `onslew.char.comb._run_point`, table centre 0.3294 ns / 0.0648 pF)
 
 | corner | cell_rise | cell_fall | mean | rise - fall | rise_tr | fall_tr | C_in (rise / fall input) |
 |---|---|---|---|---|---|---|---|
@@ -21,7 +21,7 @@ Four inverters, the two inner ones long-L. 10 sites (4.80 x 5.04 um = 24.19 um^2
 - 3.92x the kit's `sg13g2_dlygate4sd1_1` (Liberty, typ: 0.3834 / 0.3913 ns), 2.1 % under 4x.
 - Delay per area at typ: 1.5168 / 24.19 = 0.063 ns/um^2; the kit's `sg13g2_dlygate4sd3_1`
   (Liberty: 0.667 ns / 16.33 um^2) 0.041 ns/um^2. On the same bench, the kit cell extracted by
-  the same Magic flow (`onslew.extract.extract_top`) reads 0.7189 / 0.7448 ns (0.045 ns/um^2) and
+  the same Magic flow (`onslew.tools.extract.extract_top`) reads 0.7189 / 0.7448 ns (0.045 ns/um^2) and
   C_in 2.35 fF; its schematic 0.6439 / 0.6615 ns and 1.27 fF. This cell's hand CDL as a schematic
   reads 1.3771 / 1.4401 ns and 0.90 fF: the extraction adds 8 % delay and 1.0 fF of input
   capacitance (S1's gate column runs 3.5 um across the channel of the 5.04 um row; the pin bar
@@ -57,14 +57,14 @@ so the two paths balance when S2's PMOS is 2.7x as wide as its NMOS at the same 
   the edges, Gat.d steps where widths change); 10 sites leave room for 1.88 um of S2 and S3
   length together, with the room the n2 contact and the S4 pad need (1.72 um used). 9 sites
   would leave 1.40 um: about 1.25 ns (schematic sweep plus the extraction's 8 %).
-- **The length is held by the checker's FUNC step at slow.** `onslew.funcsim` holds each vector
+- **The length is held by the checker's FUNC step at slow.** `onslew.sim.comb` holds each vector
   2 ns and samples 50 ps before the end (X must be past 80 % / 20 % of VDD). At slow, with S2
   and S3 at 0.86 um each and S2's PMOS 0.75 um wide (1.53 ns at typ), X was at 0.888 V at the
   rise's sample (threshold 0.864 V); at 0.88 um each (1.57 ns at typ) it failed (0.584 V). A
   faster rise only moved the failure to the last fall (S2's PMOS 0.90 um, lengths 0.85 um:
   0.239 V, threshold 0.216 V). These sizes give 1.52 ns at typ and, at slow, X at 1.024 V on
   the rise and 0.004 V on the last fall. A longer FUNC period would let the same layout reach
-  1.55 ns or more by lengths in the CDL alone. (Since then `onslew.funcsim` holds each vector
+  1.55 ns or more by lengths in the CDL alone. (Since then `onslew.sim.comb` holds each vector
   2 ns plus the cell's `liberty: window_ns`, 3.5 ns here, so that limit is gone; the cell was
   kept at these lengths, 3.92x the kit's sd1_1, within the issue's "about four times".)
 - **Series stacks were tried and not used.** A stack of k gates on one input behaves as one gate
@@ -73,10 +73,10 @@ so the two paths balance when S2's PMOS is 2.7x as wide as its NMOS at the same 
   contacted node needs 0.30 um of Activ): in schematic runs a 0.15 um S2 NMOS gave 1.31-1.39 ns
   at 1.40 um of S2 + S3 length against 1.15-1.21 ns at 1.46 um with 0.30 um, but the two extra
   devices and gaps cost 0.62 um, more than the length they save here. (A 0.15 um device with
-  a 0.30 um Activ landing at its contacts would cost 0.06 um; `onslew.columns` sizes a contacted
+  a 0.30 um Activ landing at its contacts would cost 0.06 um; `onslew.layout.columns` sizes a contacted
   node by its narrower neighbour, so it cannot draw one.)
 
-## Layout (onslew/delaychain.py)
+## Layout (onslew/layout/delaychain.py)
 
 `n1 [S1] VSS [S2] n2 | n3 [S3] VSS [S4] X` in both rows. n1's NMOS contacts strap up to a wire
 low in the channel and its PMOS contacts down to one high in it, each ending on a contact on S2's
@@ -84,7 +84,7 @@ gate: the two halves meet through S2's poly, so no Metal1 runs beside S1's poly 
 channel, and the A pad sits between the two wires with the A pin bar (site 0, two track
 pitches long). n2 (a contact Gat.b right of S2's poly, a poly bar under the n3 strap to S3) and
 n3 (a wire to a pad Gat.b right of S3's poly) run at the middle of S3's channel. The X pin bar
-(site 9) is joined to the X strap. The code is `onslew/delaychain.py`; it draws ons_dly2_1 and ons_dly4_2 too.
+(site 9) is joined to the X strap. The code is `onslew/layout/delaychain.py`; it draws ons_dly2_1 and ons_dly4_2 too.
 
 ## Marks (CellBuilder.mark) and what they damage
 

@@ -11,7 +11,7 @@ ons_inv_1's inverter. 11 sites (5.28 x 5.04 um = 26.61 um^2). Same layout code a
 | S3 | n2 -> n3 | 1.52 / 0.82 | 1.94 / 0.82 | wide and long: S2's load; drives S4's two fingers |
 | S4 | n3 -> X | 2 x 0.74 / 0.13 | 2 x 1.12 / 0.13 | N 1.48 / P 2.24 um in all |
 
-## Figures (Magic R+C extraction between taps, `onslew.charlib._run_point`, table centre 0.3294 ns / 0.0648 pF)
+## Figures (Magic R+C extraction between taps, `onslew.char.comb._run_point`, table centre 0.3294 ns / 0.0648 pF)
 
 | corner | cell_rise | cell_fall | mean | rise - fall | rise_tr | fall_tr | C_in (rise / fall input) |
 |---|---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ S3 is 0.05 ns slower on each edge (twice the gates to charge) and S4 0.07-0.09 n
 
 ## Layout
 
-As ons_dly4_1 (`onslew/delaychain.py`, the same code) with two output fingers: `... n3 [S3] VSS [S4a] X
+As ons_dly4_1 (`onslew/layout/delaychain.py`, the same code) with two output fingers: `... n3 [S3] VSS [S4a] X
 [S4b] VSS` in both rows. The S4 pad (Gat.b right of S3's poly) reaches S4a's column and a poly
 bar at the middle of the channel runs under the X strap to S4b's. The X pin bar (site 9, right
 of the X strap) would come closer than M1.b to the supply strap right of it over the rows, so it

@@ -84,12 +84,12 @@ transition** (0.4 ns covers all three corners; the block's clock transition is 0
 ## Results (schematic; the layout adds parasitics)
 
 Measured with MPPRE at 0.42 um (before the change above). The extracted figures of both cells,
-beside the kit's, are in `../../lib/REPORT.md` (`python3 -m onslew.seqcmp`), and the missed
+beside the kit's, are in `../../lib/REPORT.md` (`python3 -m onslew.reports.seqcmp`), and the missed
 ratio target is a row of `../../UNMET.md`.
 
-clk->Q_N, bench `onslew/clkq.py` (10 fF, the kit's first delay-table transition on CLK and D,
+clk->Q_N, bench `onslew/sim/clkq.py` (10 fF, the kit's first delay-table transition on CLK and D,
 50 % to 50 %). The kit's sg13g2_dfrbp_1 clk->Q on the same bench, Magic R+C extracted alone
-(`onslew.extract.extract_top`, RESET_B tied to VDD), and on its schematic:
+(`onslew.tools.extract.extract_top`, RESET_B tied to VDD), and on its schematic:
 
 | corner | ons_sdff_1 rise / fall | ons_sdff_u_1 rise / fall | dfrbp_1 extracted rise / fall | dfrbp_1 schematic rise / fall |
 |---|---|---|---|---|
@@ -103,7 +103,7 @@ both extracted) leaves the layout 3 % on the fall edge (0.65 / 0.630). The kit's
 12.5 % (rise) and 21 % (fall) to its schematic on this bench; as much on ours would put the fall
 edge of ons_sdff_1 at 0.71-0.76 of the kit's. **The target is likely missed after extraction**
 unless the layout keeps X, Y and Q_N short; the measured ratio of the extracted cells is what
-`onslew.seqcmp` reports.
+`onslew.reports.seqcmp` reports.
 
 Q_N never glitches: in every cycle where the model holds Q_N, Q_N stayed within 1.5 % of VDD of
 its rail (seqsim margin 0.485-0.495 VDD, all corners, both cells). The one place the circuit
@@ -117,12 +117,12 @@ sampled right.
 
 ## The benches
 
-- `onslew/seqsim.py`: 14 clock cycles (0->1, 1->0, 1 after 1, 0 after 0, D changing at the
+- `onslew/sim/seq.py`: 14 clock cycles (0->1, 1->0, 1 after 1, 0 after 0, D changing at the
   falling edge, in the low phase, and while the clock is high after the window), Q_N sampled
   before each next edge against the Verilog model in Icarus, and the 50 % crossings of Q_N over
   the whole run counted against the model's changes (an extra one is a glitch, reported with
   its time). About 3.5 s per run.
-- `onslew/clkq.py`: clk->output, rise and fall, on any netlist (our CDL, our extraction, a kit
+- `onslew/sim/clkq.py`: clk->output, rise and fall, on any netlist (our CDL, our extraction, a kit
   cell extracted alone), pins by name.
 - Both add `.option chgtol=1e-16` and end the transient with `stop when` before ngspice's final
   step: with 2 ps maximum step, ngspice 45 aborted with "Timestep too small" on a quiet stretch
@@ -135,6 +135,6 @@ sampled right.
 `ons_sdff_1.v`, `../ons_sdff_u_1/ons_sdff_u_1.v`: a reg set to ~D at posedge CLK, x until the
 first edge, and the kit's timing form with zero figures (the path (posedge CLK => (Q_N -: D)),
 two `$setuphold` with delayed `CLK_d`/`D_d`, two `$width`) and a `notifier` whose change makes
-the state x; `lib/onslew.v` fills the figures from the typ Liberty (`onslew/verilog.py`). No
+the state x; `lib/onslew.v` fills the figures from the typ Liberty (`onslew/views/verilog.py`). No
 reset. Icarus -g2005 and -g2012 (Icarus ignores timing checks; lib/onslew.v carries a
 behavioural check that it runs instead).

@@ -14,7 +14,7 @@ MN   LO Y  VSS   nmos 1.22/0.13     LO to VSS, gate on Y
 The classic pair (MP: HI gate LO; MN: LO gate HI) was drawn first (3 sites) and failed the DC
 test. With both outputs loaded it has a second operating point: HI pulled low turns MN off, LO
 pushed high turns MP off, and each load then holds the other output there. On the pair's Magic
-extraction, slow corner, ngspice `op` on the stated test deck (`onslew.tiesim`) landed there:
+extraction, slow corner, ngspice `op` on the stated test deck (`onslew.sim.tie`) landed there:
 HI = -3.27 V, LO = 3.10 V at 3 uA; HI = 0.065 V, LO = 1.059 V at a load of only 1 nA. With
 `.nodeset` on the right state the same deck gave HI = 1.0755 V, LO = 2.6 mV. So any DC load
 larger than the off device's leakage can hold a pair in the wrong state; it is not robust.
@@ -30,7 +30,7 @@ with 3 uA loads, after 4.5 to 5.7 ns. A 10 ns VDD ramp from 0 V ends in the righ
 
 ## Layout (layout.py)
 
-Five slots from `onslew.columns`: `X [MNX] VSS [MN] LO` over `HI [MP] VDD [MPY] Y`. Every NMOS
+Five slots from `onslew.layout.columns`: `X [MNX] VSS [MN] LO` over `HI [MP] VDD [MPY] Y`. Every NMOS
 gate is Y and every PMOS gate is X, so two poly bridges in the channel join them: Y's just
 above the NMOS Activ (Cnt.e), X's just below the PMOS Activ, a pad and Gat.b apart. X's drain
 strap rises on site 0 to its pad, and Y's comes down on site 3. The HI bar (site 0) covers only
@@ -53,7 +53,7 @@ devices' sizes come from the CDL.
 
 ## DC test (cell.yaml `dc`) and the stated current
 
-The Magic R+C extraction (`onslew.extract`) of the cell between taps. At each corner, one
+The Magic R+C extraction (`onslew.tools.extract`) of the cell between taps. At each corner, one
 current is drawn out of HI and pushed into LO at once, swept from 0 upward. The table gives
 the current at which each output first lies 1 % of VDD off its rail, and both outputs at the
 stated 3 uA:

@@ -45,7 +45,7 @@ Draw N+ as Activ outside pSD (never nSD), and name nothing else as a pin.
 ## What you start from
 
 - **The starter**: `labs/sdff/starter/layout.py` (the frame, the rails, the wells and the pin
-  bars, an empty middle, built with the project's `onslew.layout.CellBuilder`); `make` writes it
+  bars, an empty middle, built with the project's `onslew.layout.builder.CellBuilder`); `make` writes it
   as `build/labs/sdff/starter.gds`. Draw your cell into it, with the project's helpers or in
   KLayout.
 - **The reference**: the library's own `ons_sdff_1` (`labs/sdff/reference/layout.py` builds it;
@@ -85,7 +85,7 @@ the same):
   phase, at the falling edge and while CLK is high) on the Magic R+C extraction of your cell
   against its Verilog model (`ons_sdff_1.v`); a waveform picture when it fails.
 - **setup, hold**: measured on the extraction by bisection (the characteriser's own bench,
-  `onslew/seqchar.py`), D rising and falling; the worse of the two must be within the limit.
+  `onslew/char/seqcons.py`), D rising and falling; the worse of the two must be within the limit.
   Every net is tied to ground by 1 TOhm in this bench, so that a shape connected to nothing
   cannot stop it.
 
