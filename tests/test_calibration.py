@@ -1,6 +1,6 @@
 """lib/calibration.yaml and the section "Same bench, same extraction" of lib/REPORT.md.
 
-For every calibrated pair (onslew.reports.report.calibrated(): a combinational cell whose compare_with says
+For every calibrated pair (onslew.reports.pairs.calibrated(): a combinational cell whose compare_with says
 `calibrate: true`):
 (a) the calibration re-run here (charlib's benches on the four netlists of onslew.reports.report.DUTS,
     the table centre, typ) reproduces every committed figure within 1 % or 0.5 ps (0.01 fF for

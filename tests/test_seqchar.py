@@ -504,7 +504,7 @@ def test_real_run_agrees_with_clk_to_q(spice, cell):
     cq = clk_to_q(nl, cell, pins(cell), TYP, d["clock"], d["data"], d["output"],
                   load_f=load * 1e-12, name=f"test_seqchar_{cell}", slew_ns=conv["index_1"][0])
     # The benches do not quite coincide: clk_to_q drives CLK and D with a linear ramp
-    # (charlib.ramp_ns, 0-100 % in 31 ps at 0.0186 ns), seqchar with the driver waveform of
+    # (onslew.pdk.conventions.ramp_ns, 0-100 % in 31 ps at 0.0186 ns), seqchar with the driver waveform of
     # the same 20-80 % time, whose last 20 % take some 40 ps more; its D settles 0.5 ns
     # before the edge, ours D_SETUP. Measured at typ on both cells: ours 1.0 % (2.0-2.2 ps)
     # slower on the falling output, 0.5-0.6 % on the rising one.

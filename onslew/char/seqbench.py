@@ -23,8 +23,8 @@ DC run each). A run whose first capture fails stops there (clk->out, min_pulse_w
 simulate(check=...)).
 
 Conventions (thresholds, derate, units, the 7x7 indices) come from the kit's Liberty of the
-corner (onslew.char.comb.conventions); the constraint indices from its template CONSTRAINT_4x4
-(onslew.char.comb.kit_lib). Every CLK and D edge is the driver waveform of onslew.sim.driver
+corner (onslew.pdk.conventions); the constraint indices from its template CONSTRAINT_4x4
+(onslew.pdk.conventions.kit_lib). Every CLK and D edge is the driver waveform of onslew.sim.driver
 (pwl / extent), never a linear ramp. Edges of one signal that overlap (a pulse narrower than
 its two edges) are added: the signal is the initial level plus the sum of its edges'
 changes, clipped to the rails. A pulse's width is the time between its two edges' 50 %
@@ -36,7 +36,7 @@ Definitions (tn = 50 % crossing; 'late' = LATE, 10 %):
     D rises (index_1[0], ending D_SETUP before the clock edge starts) before the first
     capture edge (the output takes 1), the clock falls (index_1[0]), D falls as long before
     the second capture edge (the output takes 0).
-  - internal energy of an output edge: charlib's convention over the window from the start
+  - internal energy of an output edge: onslew.char.comb's convention over the window from the start
     of the capture edge to the start of the next clock edge: VDD x the mean of the charge
     from VDD and the charge into VSS (ground: VDD + CLK + D charge minus what the load kept),
     minus C_load x VDD x |dV_out| / 2 (= C_load VDD^2 / 2 once the output is at its rail;
@@ -287,7 +287,7 @@ def compose(corner, v0, edges):
 
 
 def interp_pts(p, t):
-    """A PWL [(t, v)] at time t (onslew.sim.clkq.value_at on its columns)."""
+    """A PWL [(t, v)] at time t (onslew.sim.waves.value_at on its columns)."""
     return value_at([x for x, _ in p], [v for _, v in p], t)
 
 

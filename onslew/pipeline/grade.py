@@ -416,7 +416,7 @@ def _spice(s, cell):
 
 
 def _constraint(s, cell, c, kind):
-    """{D edge: ns} of setup or hold (seqchar's bisection) at the criterion's point, or why not."""
+    """{D edge: ns} of setup or hold (onslew.char.seqcons's bisection) at the criterion's point, or why not."""
     key = (kind, c["corner"])
     if key in s.get("constraints", {}):
         return s["constraints"][key]

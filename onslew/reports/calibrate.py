@@ -34,7 +34,7 @@ from onslew.tools.runs import run_dir
 
 
 def cal_netlists(pair):
-    """{dut key: (charlib cell key, netlist path, dut dict for charlib's benches)}."""
+    """{dut key: (onslew.char.comb cell key, netlist path, dut dict for its benches)}."""
     o, k, info = pair.ours, pair.kit, pair.info
     built = build([tap(), o])
     lib, top = between_taps(o, built)
@@ -71,7 +71,7 @@ def cal_plan(corners=tuple(CORNERS), duts=DUTS):
 
 def calibrate(pair=None, corners=tuple(CORNERS), points=None, duts=DUTS, jobs=None,
               leakage=True):
-    """Run charlib's benches on the DUTs of a pair (default: the first compared()); points:
+    """Run onslew.char.comb's benches on the DUTs of a pair (default: the first compared()); points:
     the same points for every (corner, dut), or cal_plan()'s. Returns ({corner: {dut: {...}}},
     seconds)."""
     t0 = time.time()

@@ -83,7 +83,7 @@ def cal_rows(inp):
         ("fall_transition", "ns", "fall_transition", lambda p, lk: p["fall_transition"]),
         (f"input capacitance {inp}", "pF", "capacitance",
          lambda p, lk: (p["cap_rise"] + p["cap_fall"]) / 2),
-        # charlib's leakage keys: "!A" = the input low, "A" = the input high
+        # onslew.char.comb's leakage keys: "!A" = the input low, "A" = the input high
         ("cell_leakage_power", "pW", "cell_leakage_power", lambda p, lk: (lk["!A"] + lk["A"]) / 2),
     ]
 
@@ -125,7 +125,7 @@ def residues(pair, cal, dut, corner=FULL_CORNER):
 
 
 def bench_caps(cal, dut, corner=FULL_CORNER):
-    """Capacitance figures of a netlist as charlib reduces them (mean and range over the points)."""
+    """Capacitance figures of a netlist as onslew.char.comb reduces them (mean and range over the points)."""
     pts = cal["results"][corner][dut]["points"].values()
     out = {}
     for e in ("rise", "fall"):

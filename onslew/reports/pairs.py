@@ -27,7 +27,7 @@ class Pair:
 
     @property
     def info(self):
-        """What charlib's benches need to drive either cell."""
+        """What onslew.char.comb's benches need to drive either cell."""
         return {"inputs": [self.inp], "output": self.out, "sense": self.sense}
 
 

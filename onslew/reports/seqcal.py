@@ -69,7 +69,7 @@ def kit_duts():
 
 
 def items(duts, corner=FULL_CORNER, kinds=KINDS, points=None):
-    """[(key, fn, args)] for charlib.run_items: seq.jobs() of each netlist, or, when
+    """[(key, fn, args)] for onslew.char.pool.run_items: seq.jobs() of each netlist, or, when
     `points` is given, only those points: [("clkq", i, j) | (kind, i, j, d_edge)]."""
     conv = conventions(corner)
     out = []

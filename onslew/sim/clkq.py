@@ -11,9 +11,9 @@ is instantiated by pin name. Supplies: VDD / VPWR on an ideal source, VSS / VGND
 `ties` {pin: "VDD"|"VSS"} holds the other inputs (e.g. RESET_B of sg13g2_dfrbp_1); any pin left
 over is an output left open.
 
-Conventions come from the kit's Liberty of the corner (onslew.char.comb.conventions): the input
-transition is the first index of its delay tables (index_1[0]), driven as charlib drives its
-inputs (linear ramp whose lower-upper threshold time is that transition, charlib.ramp_ns); the
+Conventions come from the kit's Liberty of the corner (onslew.pdk.conventions): the input
+transition is the first index of its delay tables (index_1[0]), driven as onslew.char.comb drives its
+inputs (linear ramp whose lower-upper threshold time is that transition, onslew.pdk.conventions.ramp_ns); the
 delay is from the clock crossing input_threshold_pct_rise to the output crossing
 output_threshold_pct_rise / _fall (50 % / 50 % in the kit). Data and clock use the same ramp.
 

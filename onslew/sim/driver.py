@@ -21,7 +21,7 @@ gives). A bench then drives an input of transition `slew` with
     extent(corner, edge, slew)      -> (ns before t_mid, ns after t_mid) the waveform lasts
 
 whose lower -> upper threshold time is slew x slew_derate_from_library. Thresholds, derate and
-supply come from the kit's Liberty of the corner and SPEC.yaml (onslew.char.comb.conventions).
+supply come from the kit's Liberty of the corner and SPEC.yaml (onslew.pdk.conventions).
 
 CLI: python3 -m onslew.sim.driver [--check]     (rewrite lib/driver_waveform.yaml | compare with it)
 """

@@ -123,7 +123,7 @@ def _pins(cell):
 
 
 def _inv_pins(inv):
-    """(input, output) of the chain inverter, as onslew.char.comb.logic() reads them."""
+    """(input, output) of the chain inverter, as onslew.library.functions.logic() reads them."""
     info = logic()[inv]
     return info["inputs"][0], info["output"]
 
