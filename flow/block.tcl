@@ -4,9 +4,12 @@
 #   ONS_SITE ONS_CORE (core side, um) ONS_MARGIN (die margin, um)
 #   ONS_TRACKS ONS_RAIL_W ONS_TAP_DIST ONS_THREADS ONS_STRAP_PITCH ONS_SIGNAL_LAYERS ONS_DRT_END_ITER (the last two
 #   only to test that a bad route is reported)
-#   ONS_TAP_CELL (the library's tap cell), ONS_FILL_CELLS (its filler cells, a Tcl list): the
-#   cells of cells/*/cell.yaml with role tap and filler; this script names no cell
-# Writes $ONS_OUT/$ONS_TOP.routed.{def,v,spef,odb} and prints "ONS_DRT_VIOLATIONS <n>".
+#   ONS_TAP_CELL (the library's tap cell), ONS_FILL_CELLS (its filler cells, a Tcl list),
+#   ONS_CTS_BUFS (its clock-tree buffers, a Tcl list, the first the root): the cells of
+#   cells/*/cell.yaml with role tap and filler and with a `balance`; this script names no cell
+#   ONS_SDC: the block's constraints (the clock CTS builds the tree of)
+# Writes $ONS_OUT/$ONS_TOP.routed.{def,v,sim.v,odb} (sim.v: without supply pins, for simulation) and prints "ONS_DRT_VIOLATIONS <n>"; the
+# parasitics of each corner come after, from flow/rcx.tcl on the odb.
 
 proc env_or {name default} {
   if {[info exists ::env($name)]} { return $::env($name) }
@@ -33,6 +36,7 @@ read_lef $::env(ONS_LEF)
 read_liberty $::env(ONS_LIB)
 read_verilog $::env(ONS_VERILOG)
 link_design $top
+read_sdc $::env(ONS_SDC)
 
 # ---- floorplan ---------------------------------------------------------------
 set die [expr {$core + 2 * $margin}]
@@ -76,6 +80,21 @@ place_pins -hor_layers Metal3 -ver_layers Metal2
 global_placement -density 0.7
 detailed_placement
 check_placement -verbose
+
+# ---- clock tree --------------------------------------------------------------
+# TritonCTS from the library's clock-tree buffers; wire RC for its estimates from the tech LEF.
+set_wire_rc -signal -layer Metal2
+set_wire_rc -clock -layer Metal3
+clock_tree_synthesis -root_buf [lindex $::env(ONS_CTS_BUFS) 0] -buf_list $::env(ONS_CTS_BUFS) \
+  -sink_clustering_enable
+set_propagated_clock [all_clocks]
+set ncts 0
+foreach inst [[ord::get_db_block] getInsts] {
+  if {[lsearch -exact $::env(ONS_CTS_BUFS) [[$inst getMaster] getName]] >= 0} { incr ncts }
+}
+puts "ONS_CTS_BUFFERS $ncts"
+detailed_placement
+check_placement -verbose
 filler_placement $fillers
 global_connect
 check_placement -verbose
@@ -91,11 +110,7 @@ puts "ONS_DRT_VIOLATIONS $n"
 
 write_def $out/$top.routed.def
 write_verilog -include_pwr_gnd $out/$top.routed.v
+write_verilog $out/$top.routed.sim.v
 write_db $out/$top.routed.odb
-# Parasitics for timing: OpenRCX on the routed wires with the kit's rules (ONS_RCX_RULES).
-# Only after the layout is written: OpenRCX rewrites the wires in the database, and a DEF
-# written after it lacks the router's Metal2 min-area patches (M2.d markers).
-extract_parasitics -ext_model_file $::env(ONS_RCX_RULES)
-write_spef $out/$top.routed.spef
 
 exit

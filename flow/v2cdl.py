@@ -2,7 +2,8 @@
 
 Each instance becomes an X line whose nets follow the pin order of the cell's .SUBCKT line in
 its hand CDL (cells/<cell>/<cell>.cdl), which is included at the top. Only named port
-connections (.PIN(net)) of scalar nets are understood; anything else is an error.
+connections (.PIN(net)) of scalar nets are understood; anything else is an error. An output pin
+left unconnected (CTS's dummy loads leave theirs open) gets a net of its own, nc_<inst>_<pin>.
 
     python3 flow/v2cdl.py NETLIST.v OUT.cdl
 """
@@ -13,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from onslew.library.netlist import cdl_path, pins  # noqa: E402
+from onslew.library.netlist import cdl_path, pininfo, pins  # noqa: E402
 
 
 def _strip(text):
@@ -58,6 +59,7 @@ def to_cdl(text):
     out.append(f".SUBCKT {name} {' '.join(ports)}")
     for cell, inst, pmap in insts:
         order = pins(cell)
+        pmap = {**{p: f"nc_{inst}_{p}" for p, k in pininfo(cell).items() if k == "O"}, **pmap}
         missing = [p for p in order if p not in pmap]
         extra = [p for p in pmap if p not in order]
         if missing or extra:

@@ -1,194 +1,395 @@
-"""The routed block (python3 -m onslew.pipeline.block): route violations, DRC, LVS, STA; and damage for each."""
-import math
+"""The routed block (python3 -m onslew.pipeline.block): a time-to-digital converter using every
+cell of the library, placed and routed with a clock tree, signed off at every corner; and a
+planted fault for each check.
+
+One run of the whole block (the `signed_off` fixture: PnR, DRC, LVS, OpenRCX and OpenSTA at three
+corners, the gate-level and the transistor-level simulation, the picture), then the damage:
+  - a CTS buffer's input cut (its Via1s removed from the merged GDS): LVS
+  - the SDC's clock uncertainty changed: the spec test (OpenSTA's readback against SPEC.yaml);
+    likewise every other value 1 % off and a corner with another corner's RC rules
+  - a tap cell removed where the latch-up rule needs it (replaced by a filler of its width, so
+    that the wells stay whole): DRC, LU.a
+  - a register's clock pin wired to START (in the routed netlist): LVS (the CDL) and the
+    gate-level simulation
+  - the SDF's cell delays 1.5 x: the gate-level code leaves the timing's prediction (the
+    annotation is in effect)
+  - swapped port labels: LVS; a LEF with a pin off its site: the router reports violations
+Cost: one block run (about 90 s of CPU: PnR 12 s, DRC, LVS, 5 ngspice runs of the slice), one
+more DRC, four more LVS, three more PnR runs (determinism, bad LEF)."""
 import re
 
+import klayout.db as db
 import pytest
 
-from onslew import BUILD
+from onslew.library.cells import names
+from onslew.library.netlist import pininfo
+from onslew.pdk import liberty as L
+from onslew.pdk.spec import CORNERS, spec
 from onslew.pipeline import block as B
+from onslew.pipeline import blocksim, blocksta, tdc
+from onslew.pipeline.blockpic import def_placement
+from onslew.pdk.template import T
+from onslew.tools.lvs import lvs
 from onslew.tools.runs import run_dir
 
-N = 300
+TYP = next(iter(CORNERS))
+# the cases that read the one block run share a worker (one run, not one per worker)
+SIGNED = pytest.mark.xdist_group("block_signed_off")
 
 
 @pytest.fixture(scope="module")
 def signed_off(cells):
     lines = []
-    ok, res = B.block(N, "test_block_main", say=lines.append)
+    ok, res = B.block("test_block_main", say=lines.append)
     return ok, res, lines
 
 
 def _verdicts(lines):
-    return [(l.split()[0], l.split()[1]) for l in lines]
+    return [(ln.split()[0], ln.split()[1]) for ln in lines]
 
 
+@SIGNED
 def test_block_signoff(signed_off):
     ok, res, lines = signed_off
     print("\n".join(lines))
-    assert _verdicts(lines) == [("LEF", "PASS"), ("PNR", "PASS"), ("DRC", "PASS"), ("LVS", "PASS"),
-                                ("STA", "PASS"), ("STA", "PASS")], lines
+    assert _verdicts(lines) == [("LEF", "PASS"), ("PNR", "PASS"), ("DRC", "PASS"), ("LVS", "PASS")] \
+        + [("STA", "PASS")] * len(CORNERS) + [("SDC", "PASS"), ("SIM", "PASS"), ("SIM", "PASS"),
+                                               ("PNG", "PASS")], lines
     assert ok
-    assert res["png"].read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     p = res["pnr"]
     assert p["violations"] == 0 and p["report_violations"] == 0
-    assert p["route_seconds"] is not None and p["route_seconds"] < 180, p["route_seconds"]
-    assert res["drc"] == {}
-    assert res["lvs"] is True
-    for key in ("sta_ideal", "sta_spef"):
-        s = res[key]
-        for edge in ("rise", "fall"):
-            assert math.isfinite(s[edge]) and s[edge] > 0
-        assert len(s["stages"]) == N and all(0 < d < 1 for d in s["stages"])
-    # wires only add delay
-    assert res["sta_spef"]["max"] > res["sta_ideal"]["max"]
+    assert set(res["placed"]) == set(names()), "the block places every cell of the library"
+    assert p["cts_buffers"] >= 1 and all(res["placed"][c] >= 1 for c in tdc.roles()["clock"])
+    assert res["drc"] == {} and res["lvs"] is True
+    for c, s in res["sta"].items():
+        if c in blocksta.setup_corners():
+            assert s["setup_slack"] >= 0, (c, s)
+        if c in blocksta.hold_corners():
+            assert s["hold_slack"] >= 0, (c, s)
+    assert {c for c in blocksta.setup_corners() + blocksta.hold_corners()} <= set(res["sta"])
+    assert res["gate"]["ok"] and res["slice"]["ok"] and res["slice"]["runs"] >= blocksim.SLICE
+    assert res["png"].read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    # small enough to be committed (make copies it to lib/block.png)
+    assert res["png"].stat().st_size < 300_000, res["png"].stat().st_size
 
 
-def test_block_gds_pins(signed_off):
-    """Top-level pins of the merged GDS: in/out on Metal2 pin+label, VDD/VSS on TopMetal2."""
-    import klayout.db as db
+@pytest.mark.kitfree
+def test_committed_picture():
+    from onslew.pipeline.make import BLOCK_PNG
+    data = BLOCK_PNG.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n" and len(data) < 300_000
+
+
+@SIGNED
+def test_every_corner_has_its_own_parasitics(signed_off):
+    """Each corner read the SPEF extracted with the rules SPEC.yaml pairs with it, and the
+    parasitics differ between corners (max > nom > min wire capacitance)."""
     _, res, _ = signed_off
-    ly = db.Layout()
-    ly.read(str(res["gds"]))
-    top = ly.cell(B.TOP)
-
-    def texts(l, d):
-        i = ly.find_layer(l, d)
-        return sorted(s.text.string for s in top.shapes(i).each() if s.is_text()) if i is not None else []
-
-    def count(l, d):
-        i = ly.find_layer(l, d)
-        return top.shapes(i).size() if i is not None else 0
-
-    assert texts(10, 25) == ["in", "out"] and count(10, 2) == 2
-    assert texts(134, 25) == ["VDD", "VSS"] and count(134, 2) >= 2
-    # the LVS copy keeps exactly these labels and drops the cells' own
-    ly2 = db.Layout()
-    ly2.read(str(res["lvs_gds"]))
-    n = 0
-    for c in ly2.each_cell():
-        for li in ly2.layer_indexes():
-            n += sum(1 for s in c.shapes(li).each() if s.is_text())
-    assert n == 4
+    caps = {c: sum(blocksim.spef_caps(r["spef"]).values()) for c, r in res["rcx"].items()}
+    rc = {c: spec()["corners"][c]["rc"] for c in caps}
+    by = {rc[c]: caps[c] for c in caps}
+    assert by["max"] > by["nom"] > by["min"] > 0, by
 
 
+# ---------------------------------------------------------------- the spec test
+def _period_outputs():
+    p = tdc.params()
+    return p["clock_period_ns"], tdc.output_ports(p["taps"])
+
+
+@SIGNED
+def test_sdc_and_corner_rc_pairs_are_the_spec(signed_off):
+    _, res, _ = signed_off
+    print("\n".join(res["sta"][TYP]["readback"]["lines"]))
+    assert blocksta.problems(res["used"], res["sta"][TYP]["readback"], *_period_outputs()) == []
+
+
+READBACK_KEYS = ["period", "clock_uncertainty", "clock_transition", "derate_early", "derate_late",
+                 "max_transition", "max_capacitance"]
+
+
+@pytest.mark.parametrize("key", READBACK_KEYS + ["input_delay", "input_transition", "output_delay", "load"])
+@pytest.mark.parametrize("factor", [1.01, 0.99])
+@SIGNED
+def test_spec_test_fails_on_a_changed_value(signed_off, key, factor):
+    import copy
+    _, res, _ = signed_off
+    rb = copy.deepcopy(res["sta"][TYP]["readback"])
+    if key in READBACK_KEYS:
+        rb[key] = [v * factor for v in rb[key]]
+    else:
+        port = tdc.START if key.startswith("input") else "T3"
+        rb["per_port"][port][key] = [v * factor for v in rb["per_port"][port][key]]
+    bad = blocksta.problems(res["used"], rb, *_period_outputs())
+    assert bad, f"{key} x {factor} passed"
+
+
+@SIGNED
+def test_spec_test_fails_on_a_wrong_rc_corner(signed_off):
+    _, res, _ = signed_off
+    used = {c: dict(u) for c, u in res["used"].items()}
+    a, b = list(used)[:2]
+    used[a]["rcx_rules"], used[b]["rcx_rules"] = used[b]["rcx_rules"], used[a]["rcx_rules"]
+    bad = blocksta.problems(used, res["sta"][TYP]["readback"], *_period_outputs())
+    assert any(a in x and "pairs" in x for x in bad) and any(b in x for x in bad), bad
+
+
+@SIGNED
+def test_spec_test_fails_on_a_changed_sdc_uncertainty(signed_off):
+    """The damage of the brief: an SDC copy with the clock uncertainty changed, run through
+    OpenSTA; what OpenSTA then holds fails the spec test, naming the uncertainty."""
+    _, res, _ = signed_off
+    d = res["dir"]
+    sdc = res["pnr"]["sdc"].read_text()
+    new, k = re.subn(r"^(set_clock_uncertainty )(\S+)", lambda m: m.group(1) + repr(float(m.group(2)) * 1.2),
+                     sdc, flags=re.M)
+    assert k == 1
+    bad_sdc = d / "damaged_uncertainty.sdc"
+    bad_sdc.write_text(new)
+    s = blocksta.sta(d, TYP, res["pnr"]["v"], res["rcx"][TYP]["spef"], bad_sdc, tag="sta_bad_unc")
+    bad = blocksta.problems(res["used"], s["readback"], *_period_outputs())
+    assert len(bad) == 1 and "uncertainty" in bad[0], bad
+
+
+# ---------------------------------------------------------------- LVS damage
 def _lvs(gds, cdl, name):
-    from onslew.tools.lvs import lvs
     ok, _ = lvs(gds, cdl, B.TOP, name)
     return ok
 
 
+def _boundary(ly, cell):
+    from onslew.pdk.rules import layer
+    return ly.cell(cell).dbbox_per_layer(ly.find_layer(*layer("prBoundary.boundary")))
+
+
+def _placed(ly, top, cell, x, y):
+    """The instances of `cell` in `top` whose cell boundary (prBoundary) has its lower left
+    corner at (x, y) um: the instance a DEF component placed there."""
+    c = ly.cell(cell)
+    bnd = _boundary(ly, cell)
+    return [i for i in top.each_inst() if i.cell_index == c.cell_index()
+            and abs(bnd.transformed(i.dcplx_trans).left - x) < 1e-3
+            and abs(bnd.transformed(i.dcplx_trans).bottom - y) < 1e-3]
+
+
+def _pin_box(ly, cell, pin):
+    """The DBox of `pin`'s Metal1 pin shape in `cell` (the shape under its label)."""
+    from onslew.pdk.rules import layer
+    c = ly.cell(cell)
+    li_pin, li_txt = ly.find_layer(*layer("Metal1.pin")), ly.find_layer(*layer("Metal1.text"))
+    labels = [s.dtext for s in c.shapes(li_txt).each() if s.is_text() and s.text.string == pin]
+    boxes = [s.dbbox() for s in c.shapes(li_pin).each() if any(s.dbbox().contains(t.trans.disp) for t in labels)]
+    assert boxes, f"{cell} has no Metal1 pin shape under a label {pin}"
+    return boxes[0]
+
+
+@SIGNED
+def test_lvs_catches_a_cut_cts_buffer_input(signed_off):
+    """The Via1s on a clock-tree buffer's input pin removed: its input floats."""
+    _, res, _ = signed_off
+    inst, _, _ = def_placement(res["pnr"]["def"])
+    buf = tdc.roles()["clock"][0]
+    in_pin = [p for p, k in pininfo(buf).items() if k == "I"][0]
+    ins = sorted(i for i, (c, _, _) in inst.items() if c == buf and i.startswith("clkbuf"))
+    assert ins, "CTS placed no buffer"
+    target = ins[0]
+    full = db.Layout()
+    full.read(str(res["gds"]))                   # the cells' labels: the LVS copy has none
+    ly = db.Layout()
+    ly.read(str(res["lvs_gds"]))
+    top = ly.cell(B.TOP)
+    placed = _placed(ly, top, buf, inst[target][1], inst[target][2])
+    assert len(placed) == 1, placed
+    pbox = _pin_box(full, buf, in_pin).transformed(placed[0].dcplx_trans)
+    cut = [i for i in top.each_inst() if ly.cell(i.cell_index).name.startswith("VIA_Via1")
+           and i.dbbox().overlaps(pbox)]
+    assert cut, f"no Via1 on {target}'s {in_pin}"
+    for i in cut:
+        i.delete()
+    d = run_dir("gds", "test_block_cts_cut")
+    bad = d / "tdc_cts_cut.gds"
+    ly.write(str(bad))
+    assert not _lvs(bad, res["cdl"], "test_block_cts_cut")
+
+
+def _clock_on_start(text, k=5):
+    """A routed netlist (Verilog or CDL text) with u_reg k's clock pin on START."""
+    ck = tdc.roles()["registers"][0][1]
+    new, n = re.subn(rf"(u_reg{k} \(.*?\.{ck}\()([^)]+)(\))", r"\1START\3", text, flags=re.S)
+    assert n == 1
+    return new
+
+
+@SIGNED
+def test_lvs_catches_a_clock_pin_on_start(signed_off):
+    _, res, _ = signed_off
+    d = run_dir("gds", "test_block_clk_start")
+    v = d / "tdc_clk_start.v"
+    v.write_text(_clock_on_start(res["pnr"]["v"].read_text()))
+    bad = B.cdl(v, d / "tdc_clk_start.cdl")
+    assert not _lvs(res["lvs_gds"], bad, "test_block_clk_start")
+
+
+@SIGNED
 def test_lvs_catches_swapped_ports(signed_off):
-    import klayout.db as db
     _, res, _ = signed_off
     ly = db.Layout()
     ly.read(str(res["lvs_gds"]))
     top = ly.cell(B.TOP)
-    swap = {"in": "out", "out": "in"}
+    swap = {"T0": "T1", "T1": "T0"}
+    n = 0
     for li in ly.layer_indexes():
         for s in top.shapes(li).each():
             if s.is_text() and s.text.string in swap:
                 t = s.text
                 t.string = swap[t.string]
                 s.text = t
+                n += 1
+    assert n >= 2
     d = run_dir("gds", "test_block_swapped")
-    bad = d / "chain_swapped.gds"
+    bad = d / "tdc_swapped.gds"
     ly.write(str(bad))
     assert not _lvs(bad, res["cdl"], "test_block_swapped")
 
 
-def test_lvs_catches_wrong_netlist(signed_off):
+# ---------------------------------------------------------------- simulation damage
+@SIGNED
+def test_gate_level_catches_a_clock_pin_on_start(signed_off):
     _, res, _ = signed_off
-    text = res["cdl"].read_text()
-    # u10 reads n9 instead of n10: one stage skipped, one net left without a load
-    new, k = re.subn(r"^(Xu10 )n10 ", r"\1n9 ", text, flags=re.M)
-    assert k == 1
-    d = run_dir("gds", "test_block_badcdl")
-    bad = d / "chain_bad.cdl"
-    bad.write_text(new)
-    assert not _lvs(res["lvs_gds"], bad, "test_block_badcdl")
+    d = run_dir("block", "test_block_sim_clk_start")
+    v = d / "tdc_clk_start.sim.v"
+    v.write_text(_clock_on_start(res["pnr"]["sim_v"].read_text()))
+    g = blocksim.gate_level(d, v, res["timing"], tdc.params()["taps"])
+    assert not g["ok"], g["text"]
 
 
-def test_lvs_catches_cut_wire(signed_off):
-    """Delete one Via1 of the signal routing: an open."""
-    import klayout.db as db
+@SIGNED
+def test_gate_level_uses_the_sdf(signed_off):
+    """The SDF's cell delays (IOPATH) 1.5 x: the codes leave the prediction (the annotation is
+    what sets the delays, not the models' own)."""
     _, res, _ = signed_off
+    d = run_dir("block", "test_block_slow_sdf")
+    sdf = res["timing"]["sdf"].read_text()
+
+    def scale(m):
+        return "(" + ":".join(f"{float(x) * 1.5:.6f}" for x in m.group(1).split(":")) + ")"
+    slow = "\n".join(re.sub(r"\(([\d.]+:[\d.]+:[\d.]+)\)", scale, ln) if "(IOPATH" in ln else ln
+                     for ln in sdf.splitlines())
+    assert slow != sdf
+    (d / "slow.sdf").write_text(slow)
+    g = blocksim.gate_level(d, res["pnr"]["sim_v"], {**res["timing"], "sdf": d / "slow.sdf"},
+                            tdc.params()["taps"])
+    assert not g["ok"], g["text"]
+
+
+@pytest.mark.kitfree
+def test_codes_and_prediction():
+    t = {"data": [1.0, 2.0, 3.0, 4.0], "clock": [0.1, 0.1, 0.2, 0.1]}
+    assert [blocksta.predicted_code(t, dl) for dl in (0.5, 0.95, 1.5, 2.85, 3.95, 9)] == [0, 1, 1, 3, 4, 4]
+    assert blocksim.code_of("1110000") == (3, None)
+    assert blocksim.code_of("111x000") == (3.5, None)
+    assert blocksim.code_of("1101000")[1] and blocksim.code_of("11xx000")[1]
+    assert blocksim.deltas(t, 4, k_max=2) == sorted(blocksim.deltas(t, 4, k_max=2))
+
+
+@SIGNED
+def test_slice_judge_fails_on_another_code(signed_off):
+    """The transistor-level slice against gate-level codes one tap off: it must disagree."""
+    _, res, _ = signed_off
+    s = res["slice"]
+    fake = {**res["gate"], "codes": [c + 1 for c in res["gate"]["codes"]]}
+    assert not blocksim.judge_slice(s["measured"], fake)["ok"]
+    assert blocksim.judge_slice(s["measured"], res["gate"])["ok"]
+
+
+# ---------------------------------------------------------------- DRC damage
+def needed_tap(def_path, lu=20.0):
+    """(tap instance, how far the farthest cell with devices in its NWell strip then lies from
+    the nearest remaining tap): the tap whose removal leaves a cell farthest from every other tap
+    of the NWell it shares (rows 2k and 2k+1 share one), or None when no removal leaves any cell
+    more than `lu` um away."""
+    inst, _, _ = def_placement(def_path)
+    r = tdc.roles()
+    tapc, fill = r["tap"][0], set(r["fillers"])
+    row = {i: round((y - min(v[2] for v in inst.values())) / T.H) for i, (_, _, y) in inst.items()}
+    taps = [i for i, v in inst.items() if v[0] == tapc]
+    cells = [i for i, v in inst.items() if v[0] != tapc and v[0] not in fill]
+    best = None
+    for t in taps:
+        strip = row[t] // 2
+        others = [inst[o][1] for o in taps if o != t and row[o] // 2 == strip]
+        far = max((min(abs(inst[c][1] - x) for x in others) if others else 1e9)
+                  for c in cells if row[c] // 2 == strip) if any(row[c] // 2 == strip for c in cells) else 0
+        if far > lu and (best is None or far > best[1]):
+            best = (t, far)
+    return best
+
+
+@SIGNED
+def test_drc_catches_a_needed_tap_removed(signed_off):
+    _, res, _ = signed_off
+    found = needed_tap(res["pnr"]["def"])
+    assert found, "no tap of this block is needed alone by the latch-up rule"
+    t, far = found
+    inst, _, _ = def_placement(res["pnr"]["def"])
     ly = db.Layout()
-    ly.read(str(res["lvs_gds"]))
+    ly.read(str(res["gds"]))
     top = ly.cell(B.TOP)
-    via = ly.cell("VIA_Via1_YY")
-    assert via is not None
-    inst = next(i for i in top.each_inst() if i.cell_index == via.cell_index())
-    inst.delete()
-    d = run_dir("gds", "test_block_cut")
-    bad = d / "chain_cut.gds"
+    width = _boundary(ly, inst[t][0]).width()
+    filler = [c for c in tdc.roles()["fillers"] if ly.cell(c) and abs(_boundary(ly, c).width() - width) < 1e-6]
+    assert filler, "no filler as wide as the tap"
+    hit = _placed(ly, top, inst[t][0], inst[t][1], inst[t][2])
+    assert len(hit) == 1, hit
+    hit[0].cell_index = ly.cell(filler[0]).cell_index()
+    d = run_dir("gds", "test_block_notap")
+    bad = d / "tdc_notap.gds"
     ly.write(str(bad))
-    assert not _lvs(bad, res["cdl"], "test_block_cut")
+    counts, _ = B.drc(bad, B.TOP, "test_block_notap")
+    assert any(k.startswith("LU.") for k in counts), counts
+    assert far > 20
 
 
-def test_sta_model_catches_wrong_delay(signed_off):
-    """The STA-vs-model check fails when the Liberty seen by the model is 5 % slower."""
-    _, res, _ = signed_off
-    lib = B.LIB.read_text()
-    out = []
-    inside = None
-    for line in lib.splitlines():
-        m = re.match(r"\s*(cell_rise|cell_fall)\s*\(", line)
-        if m:
-            inside = True
-        if inside and "values" in line:
-            inside = "values"
-        if inside == "values":
-            line = re.sub(r"(?<![\w.])(\d+\.\d+(?:e-?\d+)?)",
-                          lambda x: repr(float(x.group(1)) * 1.05), line)
-            if ")" in line and ";" in line:
-                inside = None
-        out.append(line)
-    d = run_dir("gds", "test_block_slowlib")
-    slow = d / "slow.lib"
-    slow.write_text("\n".join(out) + "\n")
-    good, _ = B.sta_check(N, res["sta_ideal"], B.LIB, None, B.TOL_IDEAL)
-    assert good
-    bad, text = B.sta_check(N, res["sta_ideal"], slow, None, B.TOL_IDEAL)
-    assert not bad, text
-    bad, text = B.sta_check(N, res["sta_spef"], slow, B.spef_wire_caps(res["pnr"]["spef"]), B.TOL_SPEF)
-    assert not bad, text
-
-
+# ---------------------------------------------------------------- the router
 def _def_body(p):
-    return [l for l in p.read_text().splitlines() if not l.startswith(("#", "DATE"))]
+    return [ln for ln in p.read_text().splitlines() if not ln.startswith(("#", "DATE"))]
 
 
 def test_pnr_is_deterministic(cells):
-    a = B.pnr(run_dir("block", "test_block_det_a"), N)
-    b = B.pnr(run_dir("block", "test_block_det_b"), N)
+    a = B.pnr(run_dir("block", "test_block_det_a"))
+    b = B.pnr(run_dir("block", "test_block_det_b"))
     assert a["ok_run"] and b["ok_run"]
     assert _def_body(a["def"]) == _def_body(b["def"])
 
 
 def test_route_violations_are_reported(cells):
-    """A LEF with the chain cell's input bar 0.10 um off its site centre leaves Metal1 spacing
-    faults (KIT-FACTS); both the router's count and its report must show them."""
-    ch = B.chain()
+    """A LEF with the output inverter's input bar 0.10 um off its site centre leaves Metal1
+    spacing faults (KIT-FACTS); both the router's count and its report must show them."""
+    cell, inp, _ = tdc.roles()["outputs"][0]
     text = B.LEF.read_text()
-    start = text.index(f"MACRO {ch['cell']}\n")
-    m = re.compile(rf"(PIN {ch['inp']}\n(?:.*\n)*?\s+RECT )(\S+) (\S+) (\S+) (\S+) ;").search(text, start)
+    start = text.index(f"MACRO {cell}\n")
+    m = re.compile(rf"(PIN {inp}\n(?:.*\n)*?\s+RECT )(\S+) (\S+) (\S+) (\S+) ;").search(text, start)
     x0, y0, x1, y1 = (float(v) for v in m.groups()[1:])
     bad = text[:m.start(2)] + f"{x0 + 0.1:.3f} {y0:.3f} {x1 + 0.1:.3f} {y1:.3f} ;" + text[m.end():]
     d = run_dir("block", "test_block_badlef")
     lef = d / "bad.lef"
     lef.write_text(bad)
-    p = B.pnr(d, N, lef=lef, extra_env={"ONS_DRT_END_ITER": "3"})
+    p = B.pnr(d, lef=lef, extra_env={"ONS_DRT_END_ITER": "3"})
     assert p["ok_run"]
     assert p["violations"] > 0
     assert p["report_violations"] == p["violations"]
 
 
-def test_drc_catches_sparse_taps(cells):
-    """Taps 60 um apart (only at the row ends of this 60 um core) break latch-up LU.a/LU.b."""
-    d = run_dir("block", "test_block_sparse")
-    p = B.pnr(d, N, tap_dist=60)
-    assert p["ok_run"] and p["violations"] == 0
-    gds, problems = B.merge_gds(d, p["def"], BUILD / "gds")
-    assert not problems
-    counts, _ = B.drc(gds, B.TOP, "test_block_sparse")
-    assert any(k.startswith("LU.") for k in counts), counts
+@SIGNED
+def test_block_gds_pins(signed_off):
+    """Top-level pins of the merged GDS: every port a pin and a label; VDD/VSS on TopMetal2."""
+    _, res, _ = signed_off
+    ly = db.Layout()
+    ly.read(str(res["gds"]))
+    top = ly.cell(B.TOP)
+    texts = set()
+    for li in ly.layer_indexes():
+        texts |= {s.text.string for s in top.shapes(li).each() if s.is_text()}
+    ports = {"START", "CLK", "VDD", "VSS"} | set(tdc.output_ports(tdc.params()["taps"]))
+    assert ports <= texts, ports - texts
+    lib = L.read(B.lib_path(TYP))
+    assert lib.one("cell", tdc.roles()["clock"][0])

@@ -18,7 +18,6 @@ import ast
 import functools
 import re
 import shutil
-from pathlib import Path
 
 import pytest
 

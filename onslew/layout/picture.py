@@ -52,9 +52,11 @@ def _annotation(n):
 
 
 def png(gds, out, top=None, width=900, height=900, box=None, hide=(), notes=(),
-        text_size=0.2):
+        text_size=0.2, highlight=()):
     """Draw top (or the layout's top cell) of gds into the PNG out. box: (x0, y0, x1, y1) um to
-    show; hide: layer-name prefixes (as in the .lyp source) to hide; notes: Note annotations."""
+    show; hide: prefixes of layer names (e.g. "TopMetal", "Metal1.text") or sources ("8/25") to hide; notes: Note annotations;
+    highlight: [(layer, datatype, colour 0xRRGGBB)] drawn on top, filled (layers of the gds
+    that the kit's layer table does not show, e.g. boxes added for the picture)."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -71,10 +73,17 @@ def png(gds, out, top=None, width=900, height=900, box=None, hide=(), notes=(),
     it = view.begin_layers()
     while not it.at_end():
         lp = it.current()
-        name = lp.source
-        if any(name.startswith(h) for h in hide):
+        if any(lp.name.startswith(h) or lp.source.startswith(h) for h in hide):
             lp.visible = False
         it.next()
+    for layer, datatype, colour in highlight:
+        lp = lay.LayerPropertiesNode()
+        lp.source = f"{layer}/{datatype}@1"
+        lp.fill_color = colour
+        lp.frame_color = colour
+        lp.dither_pattern = 2            # hatched: the layout stays visible under it
+        lp.width = 2
+        view.insert_layer(view.end_layers(), lp)
     for n in notes:
         view.insert_annotation(_annotation(n))
     if box:

@@ -1,26 +1,28 @@
-"""The routed test block: a chain of the library's "!A" cell placed and routed with plain
-OpenROAD, then signed off. The cells come from cells/*/cell.yaml (onslew.library.cells): the chain cell
-(chain_cell(): the combinational cell whose Liberty function is "!A", the smallest if several),
-the tap (role tap) and the fillers (role filler); the Tcl script gets their names.
+"""The routed block: a time-to-digital converter (onslew.pipeline.tdc: every cell of the library
+by its role, flow/tdc.py's netlist, the SDC from SPEC.yaml) placed and routed by plain OpenROAD
+(flow/block.tcl: floorplan on our site, taps, PDN, placement, CTS from the clock-tree buffers,
+fillers, global and detailed route), then signed off.
 
-    python3 -m onslew.pipeline.block [--n 300] [--name block] [--tap-dist 18]
+    python3 -m onslew.pipeline.block [--name block] [--tap-dist 18]
 
 Steps, one verdict line each on stdout (exit 1 when any fails, 3 when the kit or a tool is missing):
   LEF     lib/onslew.lef equals the one regenerated from the cells (the flow reads the committed one)
-  PNR     flow/block.tcl: floorplan on our site, taps, PDN, placement, fillers, global + detailed
-          route (2 threads); detailed-route violations must be 0
-  DRC     the kit's DRC (full rule set, --no_density, 2 threads) on the DEF merged with the
-          cells' GDS (flow/def2gds.py); zero markers
+  PNR     flow/block.tcl; detailed-route violations 0; every cell of the library placed
+  DRC     the kit's DRC (full rule set, --no_density) on the DEF merged with the cells' GDS
+          (flow/def2gds.py); zero markers
   LVS     the kit's LVS against a CDL written from the routed Verilog (flow/v2cdl.py) and the
           cells' hand CDL; the verdict is read from the log
-  STA     OpenSTA, in -> out, with the OpenRCX SPEF of the routed wires; the chain delay against
-          a stage-by-stage model from the Liberty tables (see chain_model)
+  STA     OpenRCX parasitics at every corner with the RC rules SPEC.yaml pairs with it
+          (flow/rcx.tcl), OpenSTA per corner (onslew.pipeline.blocksta): setup at SPEC.yaml's
+          setup corners, hold at its hold corners, no violation; worst slacks printed; the SDC
+          and settings OpenSTA used equal SPEC.yaml
+  SIM     Icarus on the routed netlist with OpenSTA's SDF at typ: the thermometer code for
+          several START-to-CLK delays, against the code the timing predicts (within one tap);
+          ngspice on a slice of the first taps (onslew.pipeline.blocksim)
+  PNG     the routed block with the clock tree and the delay line marked
 Outputs under build/block/<name>/.
 """
 import argparse
-import importlib.util
-import math
-import os
 import re
 import sys
 import time
@@ -29,74 +31,31 @@ from pathlib import Path
 import klayout.db as db
 
 from onslew import BUILD, ROOT
-from onslew.layout.picture import png
 from onslew.library.build import build, build_each
-from onslew.library.cells import chain_cell, fillers, tap
-from onslew.library.loader import load
-from onslew.library.netlist import pininfo
 from onslew.pdk import liberty
 from onslew.pdk.kit import kit_path, NoKit, tool
-from onslew.pdk.liberty import interp
 from onslew.pdk.rules import table
 from onslew.pdk.spec import CORNERS
 from onslew.pdk.template import T
+from onslew.pipeline import blocksim, blocksta, tdc
+from onslew.pipeline.blockpic import picture
+from onslew.pipeline.tdc import TOP
 from onslew.tools.drc import drc as kit_drc
 from onslew.tools.lvs import lvs
 from onslew.tools.runs import run, run_dir, ToolError
 from onslew.views.lef import lef_text
+from onslew.views.libwriter import lib_path
 
-TOP = "chain"
-CORNER = "typ_1p20V_25C"           # the block is timed at typ, with typ's RC corner (SPEC.yaml)
-LIB = ROOT / "lib" / f"onslew_{CORNER}.lib"
+CORNER = next(iter(CORNERS))      # typ: the corner of placement, CTS and the gate-level check
 LEF = ROOT / "lib" / "onslew.lef"
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
-def _rcx_rules():
-    return CORNERS[CORNER]["rcx_rules"]
-
-
-RCX_RULES = _rcx_rules()
 THREADS = 2
-UTIL = 0.6           # cell area / core area, for the core side
-# STA against the Liberty model:
-#  - ideal wires (pin capacitance only): the model does what OpenSTA does (same tables, same
-#    bilinear interpolation, same pin capacitances), so they should agree to rounding: 0.5 %.
-#  - with the SPEF: the model lumps each net's wire capacitance onto the driver; OpenSTA adds
-#    the wire resistance (about 40-80 ohm per net here, i.e. < 0.5 ps on a ~36 ps stage) and
-#    its effective-capacitance reduction. Both are about 1 % of a stage: allow 3 %.
-TOL_IDEAL = 0.005
-TOL_SPEF = 0.03
-
-
-def _flow_module(name):
-    path = ROOT / "flow" / f"{name}.py"
-    spec = importlib.util.spec_from_file_location(f"onslew_flow_{name}", path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-def chain():
-    """{'cell', 'inp', 'out', 'w'}: the chain cell, its one input and output pin, its width."""
-    cell = chain_cell()
-    pi = pininfo(cell)
-    ins = [p for p, k in pi.items() if k == "I"]
-    outs = [p for p, k in pi.items() if k == "O"]
-    if len(ins) != 1 or len(outs) != 1:
-        raise ValueError(f"chain cell {cell}: want one input and one output, CDL has {ins}, {outs}")
-    return {"cell": cell, "inp": ins[0], "out": outs[0], "w": load(cell).w}
+UTIL = 0.5           # cell area / core area, for the core side
 
 
 def block_cells():
-    """The cells the block places: the chain cell, the tap, the fillers."""
-    return [chain()["cell"], tap()] + fillers()
-
-
-def core_side(n, cell_w, row_h, site_w):
-    """Core side (um): the smallest multiple of both the site width and the row height that
-    holds n cells of cell_w x row_h at UTIL."""
-    unit = math.lcm(round(site_w * 1000), round(row_h * 1000)) / 1000
-    side = math.sqrt(n * cell_w * row_h / UTIL)
-    return round(math.ceil(side / unit) * unit, 6)
+    """The cells the block places (onslew.pipeline.tdc.block_cells)."""
+    return tdc.block_cells()
 
 
 # -- place and route ------------------------------------------------------------------------
@@ -116,38 +75,35 @@ def tracks():
     return " ".join(str(v) for v in out)
 
 
-def pnr(d, n=300, tap_dist=18, lib=LIB, lef=LEF, extra_env=None):
-    """Write the netlist and run flow/block.tcl in d. Returns a dict of results.
+def pnr(d, tap_dist=18, lef=LEF, extra_env=None):
+    """Write the netlist and the SDC, run flow/block.tcl in d. Returns a dict of results.
     extra_env: more ONS_* settings for the script (tests use ONS_DRT_END_ITER)."""
     d = Path(d)
-    ch = chain()
-    (d / f"{TOP}.v").write_text(_flow_module("chain").chain(n, ch["cell"], ch["inp"], ch["out"], TOP))
-    side = core_side(n, ch["w"], T.H, T.W)
+    text = tdc.netlist()
+    (d / f"{TOP}.v").write_text(text)
+    lib = lib_path(CORNER)
+    sdc = d / f"{TOP}.sdc"
+    sdc.write_text(tdc.sdc(liberty.read(lib)))
+    side = tdc.core_side(tdc.cells_width(text), T.H, T.W, UTIL)
+    r = tdc.roles()
     env = {
-        "ONS_TAP_CELL": tap(), "ONS_FILL_CELLS": " ".join(fillers()),
+        "ONS_TAP_CELL": r["tap"][0], "ONS_FILL_CELLS": " ".join(r["fillers"]),
+        "ONS_CTS_BUFS": " ".join(r["clock"]), "ONS_SDC": str(sdc),
         "ONS_TECH_LEF": str(kit_path(TECH_LEF)), "ONS_LEF": str(Path(lef).resolve()),
-        "ONS_LIB": str(Path(lib).resolve()), "ONS_VERILOG": str(d / f"{TOP}.v"), "ONS_TOP": TOP,
-        "ONS_OUT": str(d), "ONS_RCX_RULES": str(kit_path(RCX_RULES)), "ONS_SITE": T.site,
+        "ONS_LIB": str(lib.resolve()), "ONS_VERILOG": str(d / f"{TOP}.v"), "ONS_TOP": TOP,
+        "ONS_OUT": str(d), "ONS_SITE": T.site,
         "ONS_CORE": f"{side}", "ONS_MARGIN": f"{2 * T.H:.2f}", "ONS_TAP_DIST": f"{tap_dist}",
         "ONS_THREADS": f"{THREADS}", "ONS_TRACKS": tracks(), "ONS_RAIL_W": f"{T.rail_w}",
         **(extra_env or {}),
     }
-    saved = {k: os.environ.get(k) for k in env}
-    os.environ.update(env)
-    try:
-        t0 = time.time()
-        rc, text = run([tool("openroad"), "-no_init", "-exit", str(ROOT / "flow" / "block.tcl")],
-                       d, "openroad.log")
-        secs = time.time() - t0
-    finally:
-        for k, v in saved.items():
-            if v is None:
-                os.environ.pop(k, None)
-            else:
-                os.environ[k] = v
-    m = re.search(r"^ONS_DRT_VIOLATIONS (\d+)", text, re.M)
-    rt = re.search(r"^ONS_ROUTE_SECONDS ([\d.]+)", text, re.M)
-    outs = {k: d / f"{TOP}.routed.{k}" for k in ("def", "v", "spef")}
+    t0 = time.time()
+    rc, log = run([tool("openroad"), "-no_init", "-exit", str(ROOT / "flow" / "block.tcl")],
+                  d, "openroad.log", extra_env=env)
+    secs = time.time() - t0
+    m = re.search(r"^ONS_DRT_VIOLATIONS (\d+)", log, re.M)
+    rt = re.search(r"^ONS_ROUTE_SECONDS ([\d.]+)", log, re.M)
+    nb = re.search(r"^ONS_CTS_BUFFERS (\d+)", log, re.M)
+    outs = {k: d / f"{TOP}.routed.{k}" for k in ("def", "v", "sim.v", "odb")}
     ok_run = rc == 0 and m is not None and all(p.exists() for p in outs.values())
     rpt = d / f"{TOP}.drt.rpt"
     return {
@@ -155,7 +111,9 @@ def pnr(d, n=300, tap_dist=18, lib=LIB, lef=LEF, extra_env=None):
         "route_seconds": float(rt.group(1)) if rt else None,
         "violations": int(m.group(1)) if m else None,
         "report_violations": drt_report_count(rpt) if rpt.exists() else None,
-        "core": side, **outs,
+        "cts_buffers": int(nb.group(1)) if nb else None,
+        "core": side, "sdc": sdc, "netlist": d / f"{TOP}.v",
+        **{k.replace(".", "_"): v for k, v in outs.items()},
     }
 
 
@@ -164,14 +122,22 @@ def drt_report_count(rpt):
     return len(re.findall(r"^\s*violation type:", Path(rpt).read_text(errors="replace"), re.M))
 
 
+def placed_cells(def_path):
+    """{cell: instances} of a routed DEF's COMPONENTS."""
+    out = {}
+    for c in re.findall(r"^\s*-\s+\S+\s+(\S+)", Path(def_path).read_text().split("COMPONENTS", 1)[1]
+                        .split("END COMPONENTS", 1)[0], re.M):
+        out[c] = out.get(c, 0) + 1
+    return out
+
+
 # -- GDS, DRC, LVS --------------------------------------------------------------------------
 
 def merge_gds(d, def_path, gds_dir, lef=LEF):
-    """DEF + cells' GDS -> d/chain.gds (problems listed when a cell has no GDS)."""
-    out = d / f"{TOP}.gds"
+    """DEF + cells' GDS -> d/<top>.gds (problems listed when a cell has no GDS)."""
+    out = Path(d) / f"{TOP}.gds"
     gds = [gds_dir / f"{c}.gds" for c in block_cells()]
-    problems = _flow_module("def2gds").merge(def_path, TOP, out,
-                                             [kit_path(TECH_LEF), lef], gds)
+    problems = tdc.flow_module("def2gds").merge(def_path, TOP, out, [kit_path(TECH_LEF), lef], gds)
     return out, problems
 
 
@@ -204,110 +170,8 @@ def drc(gds, top, name):
 
 
 def cdl(verilog, out):
-    out.write_text(_flow_module("v2cdl").to_cdl(Path(verilog).read_text()))
+    out.write_text(tdc.flow_module("v2cdl").to_cdl(Path(verilog).read_text()))
     return out
-
-
-# -- STA ------------------------------------------------------------------------------------
-
-STA_TCL = """read_liberty {lib}
-read_verilog {verilog}
-link_design {top}
-{spef}
-set_input_transition {slew} [get_ports in]
-set_load {load} [get_ports out]
-report_checks -from [get_ports in] -to [get_ports out] -unconstrained -digits 6
-report_checks -from [get_ports in] -rise_to [get_ports out] -unconstrained -digits 6 -format end
-report_checks -from [get_ports in] -fall_to [get_ports out] -unconstrained -digits 6 -format end
-exit
-"""
-
-
-def chain_tables(lib):
-    """The chain cell's tables and input pin capacitance per edge, as OpenSTA uses them on a
-    max path."""
-    ch = chain()
-    L = liberty.read(lib)
-    cell = L.one("cell", ch["cell"])
-    a = cell.one("pin", ch["inp"])
-    y = cell.one("pin", ch["out"])
-    t = y.one("timing")
-    tabs = {k: liberty.table(t.one(k)) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    cap = float(a.attr("capacitance"))
-    caps = {}
-    for e in ("rise", "fall"):
-        # a max-delay path loads a pin with the top of its *_capacitance_range, when given
-        rng = a.cplx(f"{e}_capacitance_range")
-        caps[e] = max(float(v) for v in rng) if rng else float(a.attr(f"{e}_capacitance", cap))
-    return tabs, caps
-
-
-def sta(d, verilog, lib=LIB, spef=None, tag="sta"):
-    """OpenSTA from in to out. Returns {'rise': ns, 'fall': ns, 'max': ns, 'stages': [...], 'log': p}
-    (rise/fall: the arrival of that edge at out)."""
-    tabs, caps = chain_tables(lib)
-    ch = chain()
-    slew = tabs["cell_rise"][0][0]                       # first slew index: no extrapolation
-    load = caps["rise"]                                  # out loaded like one more stage
-    script = d / f"{tag}.tcl"
-    script.write_text(STA_TCL.format(lib=Path(lib).resolve(), verilog=Path(verilog).resolve(),
-                                     top=TOP, spef=f"read_spef {Path(spef).resolve()}" if spef else "",
-                                     slew=slew, load=load))
-    rc, text = run([tool("sta"), "-no_init", "-exit", str(script)], d, f"{tag}.log")
-    ends = re.findall(r"^out \(output\)\s+\S+\s+(\S+)\s+\S+", text, re.M)
-    arr = re.search(r"^\s*(\S+)\s+data arrival time", text, re.M)
-    stages = [float(x) for x in re.findall(
-        rf"^\s+(\S+)\s+\S+ [\^v] u\d+/{re.escape(ch['out'])} \({re.escape(ch['cell'])}\)", text, re.M)]
-    if rc != 0 or len(ends) != 2 or arr is None:
-        return {"ok_run": False, "log": d / f"{tag}.log", "rc": rc}
-    rise, fall = float(ends[0]), float(ends[1])
-    return {"ok_run": True, "rise": rise, "fall": fall, "max": float(arr.group(1)),
-            "stages": stages, "log": d / f"{tag}.log", "input_slew": slew, "out_load": load}
-
-
-def spef_wire_caps(spef):
-    """{net name: total wire capacitance (pF)} from a SPEF's *D_NET lines (name map applied)."""
-    text = Path(spef).read_text()
-    names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", text.split("*PORTS")[0].split("*NAME_MAP")[-1], re.M))
-    out = {}
-    for key, c in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, re.M):
-        out[names.get(key, key).replace("\\", "")] = float(c)
-    return out
-
-
-def chain_model(lib, n, first_edge, input_slew, out_load, wire_caps=None):
-    """Arrival at the chain's output for an input edge ('rise' or 'fall'), stage by stage from the
-    Liberty tables: stage i sees the previous stage's output transition and a load of the next
-    A pin (its capacitance for that edge) plus the net's wire capacitance (lumped). The output
-    port carries out_load (what the STA script sets) plus its wire."""
-    tabs, caps = chain_tables(lib)
-    wire_caps = wire_caps or {}
-    edge, slew, t = first_edge, input_slew, 0.0
-    for i in range(n):
-        out_edge = "fall" if edge == "rise" else "rise"
-        net = "out" if i == n - 1 else f"n{i + 1}"
-        c = (out_load if i == n - 1 else caps[out_edge]) + wire_caps.get(net, 0.0)
-        i1, i2, rows = tabs[f"cell_{out_edge}"]
-        t += interp(i1, i2, rows, slew, c)
-        i1, i2, rows = tabs[f"{out_edge}_transition"]
-        slew = interp(i1, i2, rows, slew, c)
-        edge = out_edge
-    return t, edge
-
-
-def sta_check(n, res, lib, wire_caps, tol):
-    """(ok, text): STA arrival at out (both edges) against chain_model within tol."""
-    lines, ok = [], res.get("ok_run", False)
-    if not ok:
-        return False, f"STA did not run; see {res['log']}"
-    for first in ("rise", "fall"):
-        model, last = chain_model(lib, n, first, res["input_slew"], res["out_load"], wire_caps)
-        got = res[last]
-        err = got / model - 1
-        good = math.isfinite(got) and got > 0 and abs(err) <= tol
-        ok = ok and good
-        lines.append(f"in {first} -> out {last}: STA {got:.4f} ns, model {model:.4f} ns ({err:+.2%}, tol {tol:.1%})")
-    return ok, "; ".join(lines)
 
 
 # -- the whole block --------------------------------------------------------------------------
@@ -326,7 +190,10 @@ def _lef_verdict(d):
     return False, "lib/onslew.lef differs from the cells: run python3 -m onslew.views.lef"
 
 
-def block(n=300, name="block", tap_dist=18, lib=LIB, say=print, steps=("lef", "pnr", "drc", "lvs", "sta")):
+STEPS = ("lef", "pnr", "drc", "lvs", "sta", "sim", "png")
+
+
+def block(name="block", tap_dist=18, say=print, steps=STEPS):
     """Run every step; say() gets one verdict line per step. Returns (all ok, results dict)."""
     d = run_dir("block", name)
     build(block_cells(), out=d / "gds")
@@ -340,30 +207,29 @@ def block(n=300, name="block", tap_dist=18, lib=LIB, say=print, steps=("lef", "p
 
     if "lef" in steps:
         verdict("LEF", *_lef_verdict(d))
-    if not Path(lib).exists():
-        verdict("PNR", False, f"no Liberty {lib}")
-        return False, res
-    p = pnr(d, n, tap_dist, lib)
+    p = pnr(d, tap_dist)
     res["pnr"] = p
-    good = p["ok_run"] and p["violations"] == 0 and p["report_violations"] == 0
-    verdict("PNR", good, f"{n} {chain()['cell']}, core {p['core']} um, route violations {p['violations']} "
+    placed = placed_cells(p["def"]) if p["ok_run"] else {}
+    missing = sorted(set(block_cells()) - set(placed))
+    good = p["ok_run"] and p["violations"] == 0 and p["report_violations"] == 0 and not missing
+    verdict("PNR", good, f"core {p['core']} um, {sum(placed.values())} instances of "
+            f"{len(placed)} cells{' (not placed: ' + ', '.join(missing) + ')' if missing else ''}, "
+            f"{p['cts_buffers']} clock-tree buffers, route violations {p['violations']} "
             f"(report lists {p['report_violations']}), route {p['route_seconds']} s, "
             f"OpenROAD {p['seconds']:.1f} s; {p['log']}")
+    res["placed"] = placed
     if not p["ok_run"]:
         return False, res
     gds, problems = merge_gds(d, p["def"], d / "gds")
     res["gds"] = gds
     if problems:
         verdict("GDS", False, "; ".join(problems))
-    else:
-        res["png"] = png(gds, d / f"{TOP}.png", top=TOP, width=1000, height=1000,
-                         hide=("TopMetal", "TopVia"))
     if "drc" in steps:
         t0 = time.time()
         counts, dd = drc(gds, TOP, f"block_{name}")
         res["drc"] = counts
         verdict("DRC", not counts, f"{sum(counts.values())} markers {dict(sorted(counts.items()))} "
-                f"({time.time() - t0:.0f} s); {dd}; picture {res.get('png')}")
+                f"({time.time() - t0:.0f} s); {dd}")
     if "lvs" in steps:
         t0 = time.time()
         lgds, nlab = lvs_layout(gds, d / f"{TOP}_lvs.gds")
@@ -371,26 +237,48 @@ def block(n=300, name="block", tap_dist=18, lib=LIB, say=print, steps=("lef", "p
         good, dl = lvs(lgds, c, TOP, f"block_{name}")
         res["lvs"], res["cdl"], res["lvs_gds"] = good, c, lgds
         verdict("LVS", good, f"{'match' if good else 'NO MATCH'} ({time.time() - t0:.0f} s); {dl}")
+    if "sta" in steps or "sim" in steps:
+        res["rcx"] = blocksta.rcx(d, p["odb"])
     if "sta" in steps:
-        ideal = sta(d, p["v"], lib, None, "sta_ideal")
-        wired = sta(d, p["v"], lib, p["spef"], "sta_spef")
-        res["sta_ideal"], res["sta_spef"] = ideal, wired
-        wc = spef_wire_caps(p["spef"])
-        g1, t1 = sta_check(n, ideal, lib, None, TOL_IDEAL)
-        g2, t2 = sta_check(n, wired, lib, wc, TOL_SPEF)
-        verdict("STA", g1, f"ideal wires: {t1}")
-        verdict("STA", g2, f"with SPEF: {t2}; {wired['log']}")
+        res["sta"] = {c: blocksta.sta(d, c, p["v"], res["rcx"][c]["spef"], p["sdc"]) for c in CORNERS}
+        for c, s in res["sta"].items():
+            checks = [k for k, cs in (("setup", blocksta.setup_corners()), ("hold", blocksta.hold_corners()))
+                      if c in cs]
+            good = all(s[f"{k}_slack"] >= 0 for k in checks) and not s["violators"]
+            verdict("STA", good, f"{c} (RC {Path(res['rcx'][c]['rcx_rules']).name}): worst setup slack "
+                    f"{s['setup_slack']:.3f} ns, worst hold slack {s['hold_slack']:.3f} ns; checked: "
+                    f"{', '.join(checks) or 'none'}{'; limits: ' + s['violators'] if s['violators'] else ''}")
+        used = {c: {**res["sta"][c]["used"], "rcx_rules": res["rcx"][c]["rcx_rules"]} for c in CORNERS}
+        res["used"] = used
+        bad = sorted({b for c in CORNERS for b in blocksta.problems(
+            used, res["sta"][c]["readback"], tdc.params()["clock_period_ns"],
+            tdc.output_ports(tdc.params()["taps"]))})
+        verdict("SDC", not bad, "the SDC, derates, limits and corner-RC pairs OpenSTA used equal "
+                "SPEC.yaml" if not bad else "; ".join(bad))
+    if "sim" in steps:
+        n = tdc.params()["taps"]
+        data_pin = tdc.roles()["registers"][0][2]
+        tm = blocksta.timing(d, p["v"], res["rcx"][CORNER]["spef"], p["sdc"], CORNER, n, data_pin)
+        res["timing"] = tm
+        g = blocksim.gate_level(d, p["sim_v"], tm, n)
+        res["gate"] = g
+        verdict("SIM", g["ok"], g["text"])
+        s = blocksim.slice_check(d, p["sim_v"], res["rcx"][CORNER]["spef"], tm, g)
+        res["slice"] = s
+        verdict("SIM", s["ok"], s["text"])
+    if "png" in steps:
+        res["png"] = picture(gds, p["def"], d / f"{TOP}.png")
+        verdict("PNG", res["png"].stat().st_size > 0, f"{res['png']}")
     return ok, res
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--n", type=int, default=300, help="cells in the chain")
     ap.add_argument("--name", default="block")
     ap.add_argument("--tap-dist", type=float, default=18)
     a = ap.parse_args(argv)
     try:
-        ok, _ = block(a.n, a.name, a.tap_dist)
+        ok, _ = block(a.name, a.tap_dist)
     except NoKit as e:
         print(e)
         return 3

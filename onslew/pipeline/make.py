@@ -22,6 +22,7 @@ import concurrent.futures as cf
 import multiprocessing as mp
 import os
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -48,6 +49,7 @@ from onslew.views.libwriter import lib_path
 from onslew.views.sta import read_messages
 
 RESULTS = []
+BLOCK_PNG = ROOT / "lib" / "block.png"      # the routed block's picture (committed: it is small)
 T0 = time.time()
 
 
@@ -285,8 +287,12 @@ def main():
 
     def _block():
         p = subprocess.run([sys.executable, "-m", "onslew.pipeline.block"], cwd=ROOT)
-        return p.returncode == 0, "routed, DRC and LVS clean (verdicts above)" if p.returncode == 0 else "see above"
-    step("block: route, DRC, LVS, STA")(_block)()
+        if p.returncode != 0:
+            return False, "see above"
+        shutil.copy(BUILD / "block" / "block" / "tdc.png", BLOCK_PNG)
+        return True, (f"the time-to-digital converter routed and signed off at every corner (verdicts "
+                      f"above); its picture: {BLOCK_PNG.relative_to(ROOT)}")
+    step("block: route, DRC, LVS, STA, simulation")(_block)()
 
     def _labs():
         made = [f"{lab}: " + ", ".join(str(p.relative_to(BUILD.parent)) for p in write_lab_gds(lab).values())

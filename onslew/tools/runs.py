@@ -67,14 +67,17 @@ def tally_counts(path):
     return dict(sorted(out.items()))
 
 
-def run(cmd, cwd, log_name, timeout=None):
-    """Run cmd in cwd with the kit's environment, stdout+stderr to cwd/log_name. Returns (rc, text)."""
+def run(cmd, cwd, log_name, timeout=None, extra_env=None):
+    """Run cmd in cwd with the kit's environment (and extra_env's variables), stdout+stderr to
+    cwd/log_name. Returns (rc, text)."""
     cwd = Path(cwd)
     log = cwd / log_name
     t0 = time.time()
     tally(kind_of(cmd))
+    e = env()
+    e.update(extra_env or {})
     with open(log, "w") as f:
-        p = subprocess.run(cmd, cwd=cwd, env=env(), stdout=f, stderr=subprocess.STDOUT,
+        p = subprocess.run(cmd, cwd=cwd, env=e, stdout=f, stderr=subprocess.STDOUT,
                            timeout=timeout, text=True)
     text = log.read_text(errors="replace")
     if os.environ.get("ONSLEW_VERBOSE"):

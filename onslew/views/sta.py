@@ -64,7 +64,7 @@ from onslew.library.cells import chain_cell, desc
 from onslew.library.functions import logic
 from onslew.pdk import liberty as L
 from onslew.pdk.kit import env, tool
-from onslew.pdk.spec import spec
+from onslew.pdk.spec import liberty_limits, spec
 from onslew.tools.runs import run_dir, tally
 
 PERIOD_NS = 5.0
@@ -164,27 +164,44 @@ def d_net_load(lib):
     return L.numbers(t.cplx("index_2")[0])[1]
 
 
-def pair_sdc(sdc, period, lib):
-    """The SDC text of the pair from a `block_sdc` dict, the period (ns) and the parsed Liberty
-    (for its capacitance unit and the D net load). Library units: ns (checked), its pF."""
+def sdc_text(sdc, period, lib, clock, inputs, outputs, loads=(), limits=False):
+    """SDC text from a `block_sdc` dict (SPEC.yaml), the period (ns, ours) and the parsed Liberty
+    (its units: ns checked, its capacitance unit): the clock on the port `clock` (the clock of
+    the same name), its uncertainty and transition, the early and late derates, the input delay
+    of each port of `inputs` and the output delay and load of each port of `outputs`; `loads`
+    [(net, load in library units)] more; with limits, the inputs' transition (the clock's: a data
+    edge as sharp as the clock's) and the design's max_transition and max_capacitance of
+    SPEC.yaml `liberty`."""
     if lib.attr("time_unit") != "1ns":
         raise StaError(f"time_unit {lib.attr('time_unit')}: the SDC here is written in ns")
     cap = cap_unit_farad(lib)
     der = float(sdc["timing_derate_pct"]) / 100.0
     g = lambda x: f"{x:.9g}"  # noqa: E731
-    return "\n".join([
-        f"create_clock -name {CLK} -period {g(period)} [get_ports {CLK}]",
-        f"set_clock_uncertainty {g(float(sdc['clock_uncertainty_ns']))} [get_clocks {CLK}]",
-        f"set_clock_transition {g(float(sdc['clock_transition_ns']))} [get_clocks {CLK}]",
+    tr = float(sdc["clock_transition_ns"])
+    lines = [
+        f"create_clock -name {clock} -period {g(period)} [get_ports {clock}]",
+        f"set_clock_uncertainty {g(float(sdc['clock_uncertainty_ns']))} [get_clocks {clock}]",
+        f"set_clock_transition {g(tr)} [get_clocks {clock}]",
         f"set_timing_derate -early {g(1.0 - der)}",
-        f"set_timing_derate -late {g(1.0 + der)}",
-        f"set_input_delay {g(period * float(sdc['input_delay_pct_of_period']) / 100.0)} "
-        f"-clock {CLK} [get_ports {DIN}]",
-        f"set_output_delay {g(period * float(sdc['output_delay_pct_of_period']) / 100.0)} "
-        f"-clock {CLK} [get_ports {DOUT}]",
-        f"set_load {g(float(sdc['output_load_ff']) * 1e-15 / cap)} [get_ports {DOUT}]",
-        f"set_load {g(d_net_load(lib))} [get_nets {NET_D2}]",
-        ""])
+        f"set_timing_derate -late {g(1.0 + der)}"]
+    lines += [f"set_input_delay {g(period * float(sdc['input_delay_pct_of_period']) / 100.0)} "
+              f"-clock {clock} [get_ports {p}]" for p in inputs]
+    lines += [f"set_output_delay {g(period * float(sdc['output_delay_pct_of_period']) / 100.0)} "
+              f"-clock {clock} [get_ports {p}]" for p in outputs]
+    lines += [f"set_load {g(float(sdc['output_load_ff']) * 1e-15 / cap)} [get_ports {p}]" for p in outputs]
+    lines += [f"set_load {g(v)} [get_nets {n}]" for n, v in loads]
+    if limits:
+        lim = liberty_limits()
+        lines += [f"set_input_transition {g(tr)} [get_ports {p}]" for p in inputs]
+        lines += [f"set_max_transition {g(float(lim['max_transition_ns']))} [current_design]",
+                  f"set_max_capacitance {g(float(lim['max_capacitance_pf']) * 1e-12 / cap)} [current_design]"]
+    return "\n".join(lines + [""])
+
+
+def pair_sdc(sdc, period, lib):
+    """The SDC text of the pair from a `block_sdc` dict, the period (ns) and the parsed Liberty
+    (for its capacitance unit and the D net load)."""
+    return sdc_text(sdc, period, lib, CLK, [DIN], [DOUT], loads=[(NET_D2, d_net_load(lib))])
 
 
 # (key, path_delay, to-option): the worst edge at r2's data pin, then each edge

@@ -108,7 +108,7 @@ for its id). `python3 -m onslew.pipeline.unmet` says what UNMET.md gets wrong, `
 | `onslew/` | the code, in packages by activity (below); it names no cell |
 | `lib/` | committed views: LEF, Liberty (`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m40C`), Verilog, `REPORT.md`, the figures it renders (`calibration.yaml`, `seqcal.yaml`, `sequential.yaml`, `energy.yaml`) and the benches' input waveform (`driver_waveform.yaml`) |
 | `spec/` | `SPEC.yaml` and `BRIEF.yaml`, copies of `../shared/spec/` (`make spec`) |
-| `flow/` | the routed test block (plain OpenROAD Tcl) |
+| `flow/` | the routed block: its netlist (`tdc.py`, hand-netlisted) and our choices for it (`tdc.yaml`), the plain OpenROAD Tcl (`block.tcl`: place, CTS, route; `rcx.tcl`: parasitics of one corner), DEF to GDS (`def2gds.py`), routed Verilog to CDL (`v2cdl.py`) |
 | `labs/` | the labs (`labs/README.md`): handout, `lab.yaml`, starter, reference, pytest grader, pictures |
 | `tests/` | pytest; `tests/cases/` inputs we wrote (the labs' planted faults as scripts: `tests/cases/labs/<lab>/`), `tests/fixtures/` files from elsewhere |
 | `build/` | every output (GDS, run folders, logs); never committed |
@@ -129,7 +129,7 @@ and shows each rule failing on a planted module). Run a module as `python3 -m on
 | `onslew.char` | `pdk`, `library`, `layout`, `tools`, `sim` | characterisation: `pool` (the process pool), `seqbench`, `seqjudge`, `seqclkq`, `seqcons`, `seq` (the registers, in the sections of the old `seqchar`), `comb` (the combinational and tie cells; every cell's work items) |
 | `onslew.views` | `pdk`, `library`, `layout`, `tools`, `sim`, `char` | what is written from it: `libwriter` (the one Liberty writer; `python3 -m onslew.views.libwriter` characterises and writes), `lef`, `verilog`, `sta` (OpenSTA) |
 | `onslew.reports` | `pdk`, `library`, `layout`, `tools`, `sim`, `char`, `views` | `lib/REPORT.md` and the figures it renders: `dlyreport`, `seqreport`, `energy`, `seqcal`, `seqcmp`, `pairs`, `calreport`, `calibrate` (the simulations, out of the report), `rowreport`, `report` |
-| `onslew.pipeline` | `pdk`, `library`, `layout`, `tools`, `sim`, `char`, `views`, `reports` | what is run: `check` (the checker), `lab` and `grade` (the lab grader), `block`, `seqbench` (one register characterised alone), `bench`, `make` (`make`), `unmet` (the one owner of `UNMET.md`) |
+| `onslew.pipeline` | `pdk`, `library`, `layout`, `tools`, `sim`, `char`, `views`, `reports` | what is run: `check` (the checker), `lab` and `grade` (the lab grader), `tdc`, `blocksta`, `blocksim`, `blockpic` and `block` (the routed block: its design, timing, simulations, picture, the flow), `seqbench` (one register characterised alone), `bench`, `make` (`make`), `unmet` (the one owner of `UNMET.md`) |
 
 ## What `make` does (about 5 minutes on 8 cores: 86 steps; measured 294 s wall, 30.4 CPU-min)
 
@@ -179,13 +179,31 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
    flow, clock to output on the same bench (`onslew/sim/clkq.py`: the kit's first delay-table
    transition, 10 fF) at every corner, area, transistor count, against the targets of
    `spec/SPEC.yaml` (`sdff_targets`), into `lib/sequential.yaml` and `lib/REPORT.md`.
-6. The block (`onslew/pipeline/block.py`, `flow/block.tcl`): 300 of the chain cell (the combinational
-   cell whose Liberty function is `!A`, the smallest if several) in a chain with the tap cell
-   (`tapcell -distance 18`) and the fillers (the Tcl script gets their names from Python),
-   placed and routed by plain OpenROAD on the kit's tech LEF and our site, zero detailed-route
-   violations; the merged GDS through kit DRC and kit LVS (against a CDL made from the routed
-   Verilog and the cells' hand CDL); OpenSTA on the routed block with OpenRCX parasitics,
-   checked against a stage-by-stage model from the Liberty tables.
+6. The block (`onslew/pipeline/block.py`, `flow/block.tcl`, `build/block/block/`): a 16-tap
+   time-to-digital converter that uses every cell of the library (`onslew/pipeline/tdc.py`
+   takes them by role from `cell.yaml`: the delay cells in the line, mixed; the registers
+   sampling each tap, the other register at every 4th; the "!A" cells driving the thermometer
+   code `T0..T15`, the stronger at every 4th; the tie cell's `ID_HI`/`ID_LO`; CTS's buffers;
+   the tap and the fillers), hand-netlisted by `flow/tdc.py` (no synthesis; our choices in
+   `flow/tdc.yaml`, among them the 40 ns clock period: SPEC.yaml gives none). Its SDC comes
+   from SPEC.yaml (`block_sdc`, `liberty`: the clock's uncertainty and transition, the
+   derates, START's input delay, the outputs' delay and load, max transition and capacitance).
+   Plain OpenROAD on the kit's tech LEF and our site: floorplan, `tapcell -distance 18`, PDN,
+   placement, CTS from the clock-tree buffers, fillers, global and detailed route, zero
+   violations, every cell placed (measured: 322 instances, 5 clock-tree buffers, core 60.48 um,
+   about 12 s). The merged GDS through kit DRC and kit LVS (against a CDL made from the routed
+   Verilog and the cells' hand CDL). OpenRCX at each corner with the rules SPEC.yaml pairs
+   with it (`flow/rcx.tcl`) and OpenSTA per corner: setup at slow and typ, hold at fast and
+   typ, no violation (worst slacks printed; measured setup 4.76 ns at slow, hold 7.88 ns at
+   fast); what OpenSTA held of the SDC (its `write_sdc`), and which Liberty, SPEF and RC rules
+   each corner read, equal SPEC.yaml. It works: Icarus on the routed netlist with OpenSTA's SDF
+   at typ gives, for START-to-CLK delays between every pair of taps' arrivals (the first five,
+   then every third), the code the same timing predicts (within one tap; measured: equal); and
+   ngspice on the first 4 taps (each cell its Magic R+C extraction, each wire its capacitance
+   from the routed SPEF) gives the gate-level code for the delays within them. A picture,
+   [`lib/block.png`](lib/block.png) (about 200 kB, committed; `make` draws it anew): the routed
+   block with the clock tree (blue) and the delay line (red) marked, a title and a 10 um scale
+   bar.
 7. The labs: each lab's starter and reference written as GDS (`build/labs/<lab>/starter.gds`,
    `reference.gds`).
 8. No kit copies: a KLayout XOR on Activ, GatPoly and Metal1 (as drawn, mirrored, rotated)
@@ -251,8 +269,9 @@ extraction -> ngspice -> Liberty, LEF, Verilog -> OpenSTA -> routed block -> blo
   the same rules, 12 s instead of 19 s on a cell between taps, 11 s instead of 17 s on the block.
 - **Block LVS** runs on a copy of the block GDS whose cell-level text labels are removed (the
   top-level pin labels stay): the kit's flat LVS otherwise turns every labelled cell pin into a
-  top port. Devices and wires are unchanged. A swapped top label, a deleted Via1 and a miswired
-  instance each fail it (`tests/test_block.py`).
+  top port. Devices and wires are unchanged. Swapped top labels, a clock-tree buffer's input
+  cut and a register's clock pin wired to START each fail it (`tests/test_block.py`). CTS's
+  dummy load leaves its output open: the CDL gives that pin a net of its own (`flow/v2cdl.py`).
 
 ## Tests
 
@@ -353,6 +372,18 @@ test there, saying `nokit`.
   registers with an inverter between them it reports the tabulated setup and hold (damaged
   copies: x2, setup/hold swapped, rise/fall swapped); the corner table, Liberty thresholds and
   limits, and the SDC, derate, limits and RC rules OpenSTA really used equal SPEC.yaml.
+- `tests/test_block.py`: the block signed off (every step PASS, every cell of the library
+  placed, slacks, the parasitics of each corner differing max > nom > min) and a planted fault
+  for each check: a clock-tree buffer's input Via1s removed (LVS), a register's clock pin on
+  START (LVS through the CDL, and the gate-level simulation), swapped port labels (LVS), the
+  SDC's clock uncertainty changed and run through OpenSTA (the spec test names it), every other
+  SDC value and limit 1 % off either way and two corners' RC rules swapped (the spec test), a
+  tap the latch-up rule needs replaced by a filler of its width (DRC: LU.a; the tap is the one
+  whose removal leaves a cell farthest, more than 20 um, from the other taps of its NWell),
+  the SDF's cell delays 1.5 x (the gate-level code leaves the prediction: the annotation is in
+  effect), gate-level codes one tap off (the transistor-level slice disagrees), a LEF pin off
+  its site (the router reports violations); PnR twice gives the same DEF. The cases reading
+  the one block run share a worker (xdist group). Measured: 38 tests, 96 s wall, 172 s CPU.
 - `tests/test_seqreport.py`: `lib/energy.yaml` (`make energy`: a transient of each extracted
   SDFF at 500 MHz, `onslew/reports/energy.py`, no code shared with the Liberty's figures) is what the
   bench gives now; the energy per cycle that `lib/REPORT.md` derives from our Liberty is held
@@ -374,7 +405,7 @@ test there, saying `nokit`.
   refuses planted bad copies. `tests/test_nokit.py`: a wrong `PDK`, a missing or incomplete kit
   fail saying `nokit`, through pytest, `onslew.pipeline.check` and `make check`.
 - Also: a LEF pin moved off its shape, a Liberty delay halved, a kit cell renamed and flipped
-  (XOR), the routed block's swapped ports, miswired netlist, cut Via1 and sparse taps, a damaged
+  (XOR), the routed block's damage (below), a damaged
   model or netlist in the combinational simulation, bad inputs to the checker.
 
 CI (`.ci/run`) prints both tables of `UNMET.md` with their counts and, per stage, wall time,
