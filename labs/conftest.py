@@ -3,7 +3,7 @@
 One test per criterion of labs/<lab>/lab.yaml, each failing with the grader's message
 (onslew/pipeline/grade.py); the report (report.md, report.xml, pictures) lands in the submission's run
 folder under ONSLEW_BUILD (default build/), and its path ends the run. Without --gds the lab's
-reference is graded (CI: full marks). Exit status: pytest's 0 (every criterion passes) and 1 (one
+reference (of each of its cells) is graded (CI: full marks). Exit status: pytest's 0 (every criterion passes) and 1 (one
 fails); 2 for a bad submission and 3 for a missing kit or tool (`nokit`), as onslew.pipeline.grade says.
 """
 import pytest
@@ -17,7 +17,8 @@ def pytest_addoption(parser):
 
 
 def grade_for(config, lab):
-    """The Result of grading the --gds file (or the lab's reference) for lab, once per session."""
+    """[Result] of grading the --gds file (or the lab's reference of each of its cells) for lab,
+    once per session."""
     from onslew.pipeline.grade import grade_many
     from onslew.pipeline.lab import EXIT, write_lab_gds
     from onslew.pdk.kit import NoKit
@@ -25,25 +26,25 @@ def grade_for(config, lab):
     if not hasattr(config, key):
         gds = config.getoption("--gds")
         try:
-            if gds is None:
-                gds = write_lab_gds(lab)["reference"]
-            r = grade_many(lab, [gds])[0]
+            files = [gds] if gds is not None else list(write_lab_gds(lab)["reference"].values())
+            res = grade_many(lab, files)
         except NoKit as e:
             pytest.exit(f"grade: {e}", returncode=EXIT["nokit"])
-        if r.bad:
-            pytest.exit(f"grade: bad submission: {r.bad} (report: {r.run_dir / 'report.md'})",
-                        returncode=EXIT["bad"])
-        setattr(config, key, r)
-        _reports.append(r)
+        for r in res:
+            if r.bad:
+                pytest.exit(f"grade: bad submission: {r.bad} (report: {r.run_dir / 'report.md'})",
+                            returncode=EXIT["bad"])
+        setattr(config, key, res)
+        _reports.extend(res)
     return getattr(config, key)
 
 
 @pytest.fixture(scope="module")
 def result(request):
-    """The graded submission of the requesting lab's test module (its LAB)."""
+    """The graded submission(s) of the requesting lab's test module (its LAB): [Result]."""
     return grade_for(request.config, request.module.LAB)
 
 
 def pytest_terminal_summary(terminalreporter):
     for r in _reports:
-        terminalreporter.write_line(f"grade {r.lab}: {r.earned()} points; report {r.run_dir / 'report.md'}")
+        terminalreporter.write_line(f"grade {r.lab} {r.cell}: {r.earned()} points; report {r.run_dir / 'report.md'}")

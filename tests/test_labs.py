@@ -3,7 +3,7 @@
 Costs about 4 CPU-minutes: the planted faults of every lab and its reference graded in one run
 (one kit DRC run for all), two gradings at once in a copy of the source tree, and a few bad
 submissions and a missing kit that stop before any tool runs. (The reference's full marks
-through the lab's own pytest grader: labs/<lab>/test_grade.py, which CI collects.)
+through the lab's own pytest grader: labs/<lab>/test_lab_<lab>.py, which CI collects.)
 
 (a) lab.yaml is valid and HANDOUT.md states its criteria table verbatim (onslew.pipeline.grade.
     criteria_table) and shows every picture it names; the starter builds the reference's frame
@@ -82,34 +82,62 @@ def test_lab_yaml_and_handout(lab):
         assert f.is_file() and f.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and f.stat().st_size > 5000, p
 
 
-@pytest.mark.parametrize("lab", LABS or [None])
+LAB_CELLS = [(lab, cell) for lab in LABS for cell in LAB.read_lab(lab)["cells"]]
+
+
+@pytest.mark.parametrize("lab, cell", LAB_CELLS or [(None, None)])
 @pytest.mark.kitfree
-def test_starter_is_the_frame(lab, tmp_path):
+def test_starter_is_the_frame(lab, cell, tmp_path):
     from onslew.pdk.rules import layer
     import gdstk
     paths = LAB.write_lab_gds(lab, tmp_path)
-    ref, st = (LAB.lab_layout(lab, w) for w in ("reference", "starter"))
-    assert (st.w, st.name) == (ref.w, ref.name)
+    ref, st = (LAB.lab_layout(lab, w, cell) for w in ("reference", "starter"))
+    assert (st.w, st.name) == (ref.w, ref.name) and ref.name == cell
     assert {n: sorted(b for _, b in v) for n, v in st.pins.items() if n not in ("VDD", "VSS")} == \
         {n: sorted(b for _, b in v) for n, v in ref.pins.items() if n not in ("VDD", "VSS")}
-    c = gdstk.read_gds(str(paths["starter"])).cells[0]
+    c = gdstk.read_gds(str(paths["starter"][cell])).cells[0]
     for lname in ("Activ.drawing", "GatPoly.drawing", "Cont.drawing"):
         assert not c.get_polygons(layer=layer(lname)[0], datatype=layer(lname)[1]), lname
+
+
+def _delay_labs():
+    from onslew.library.cells import desc
+    return [lab for lab in LABS if all(desc(c).get("delay_cell") for c in LAB.read_lab(lab)["cells"])]
+
+
+@pytest.mark.parametrize("lab", _delay_labs() or [None])
+@pytest.mark.kitfree
+def test_delay_lab_handout_holds_the_figures(lab):
+    """A lab of the delay cells sets them beside the kit's: its handout holds lib/REPORT.md's
+    delay-cell table at typ (onslew.reports.dlyreport.render) as it is now."""
+    from onslew.reports.dlyreport import render
+    assert lab, "no lab of the delay cells"
+    lines = render()
+    a = lines.index("## typ_1p20V_25C (delay cells)")
+    table = []
+    for ln in lines[a + 2:]:
+        if not ln.startswith("|"):
+            break
+        table.append(ln)
+    text = (LAB.LABS / lab / "HANDOUT.md").read_text()
+    assert len(table) >= 4 and "\n".join(table) in text, "\n".join(table)
 
 
 # ---------------------------------------------------------------- (b)
 @pytest.fixture(scope="session")
 def graded(tmp_path_factory):
-    """{lab: {'reference' | fault index: Result}}: every lab's reference and planted faults
-    graded in one run of onslew.pipeline.grade (one kit DRC run for all of a lab)."""
+    """{lab: {('reference', cell) | fault index: Result}}: every lab's reference (of each of its
+    cells) and planted faults graded in one run of onslew.pipeline.grade (one kit DRC run for all
+    of a lab)."""
     out = {}
     for lab in LABS:
         d = tmp_path_factory.mktemp(f"lab_{lab}")
-        ref = LAB.write_lab_gds(lab, d)["reference"]
-        files = {"reference": ref}
+        refs = LAB.write_lab_gds(lab, d)["reference"]
+        files = {("reference", c): p for c, p in refs.items()}
         for lab_, k in FAULTS:
             if lab_ == lab:
-                files[k] = make_fault(lab, k, ref, d / f"{Path(fault_doc(lab, k)['script']).stem}.gds")
+                f = fault_doc(lab, k)
+                files[k] = make_fault(lab, k, refs[f["cell"]], d / f"{Path(f['script']).stem}.gds")
         res = G.grade_many(lab, list(files.values()), progress=False)
         out[lab] = dict(zip(files, res))
         out[lab]["_files"] = files
@@ -119,11 +147,14 @@ def graded(tmp_path_factory):
 @GROUP
 @pytest.mark.parametrize("lab", LABS or [None])
 def test_reference_full_marks(graded, lab):
-    r = graded[lab]["reference"]
-    assert r.status == 0 and r.earned() == LAB.total_points(LAB.read_lab(lab)), \
-        [(v.id, v.message) for v in r.verdicts if not v.ok]
-    for f in ("report.md", "report.xml"):
-        assert (r.run_dir / f).is_file()
+    doc = LAB.read_lab(lab)
+    for cell in doc["cells"]:
+        r = graded[lab][("reference", cell)]
+        assert r.cell == cell
+        assert r.status == 0 and r.earned() == LAB.total_points(doc), \
+            (cell, [(v.id, v.message) for v in r.verdicts if not v.ok])
+        for f in ("report.md", "report.xml"):
+            assert (r.run_dir / f).is_file()
 
 
 @GROUP
@@ -133,6 +164,7 @@ def test_fault_fails_its_criterion(graded, case):
     lab, k = case
     f = fault_doc(lab, k)
     r = graded[lab][k]
+    assert f["criterion"] == "bad" or r.cell == f["cell"], (r.cell, f)
     if f["criterion"] == "bad":
         assert r.bad and f["says"] in r.bad, r.bad
         return
@@ -168,8 +200,12 @@ def constraint_problems(got, want, gate):
             if got.get(e) is None or abs(got[e] - want[e]) > max(gate["rel"] * abs(want[e]), gate["abs_ns"])]
 
 
+SETUP_HOLD_LABS = [lab for lab in LABS
+                   if any(c["kind"] in ("setup", "hold") for c in LAB.read_lab(lab)["criteria"])]
+
+
 @GROUP
-@pytest.mark.parametrize("lab", LABS or [None])
+@pytest.mark.parametrize("lab", SETUP_HOLD_LABS or [None])
 def test_reference_setup_hold_are_the_liberty(graded, lab):
     """The grader's setup and hold of the reference equal the committed Liberty's entries at
     the same point within SPEC gates.committed_liberty_vs_regenerated (those entries are held
@@ -180,7 +216,7 @@ def test_reference_setup_hold_are_the_liberty(graded, lab):
     doc = LAB.read_lab(lab)
     crit = {c["kind"]: c for c in doc["criteria"] if c["kind"] in ("setup", "hold")}
     assert crit, f"{lab} grades no setup or hold"
-    r = graded[lab]["reference"]
+    r = graded[lab][("reference", doc["cell"])]
     want = {k: liberty_constraint(lab, c) for k, c in crit.items()}
     for k, c in crit.items():
         got = r.verdict(c["id"]).figures
@@ -236,8 +272,8 @@ def _grade_cli(*args, env=None):
 
 def _bad_files(tmp_path, lab):
     import klayout.db as db
-    ref = LAB.write_lab_gds(lab, tmp_path)["reference"]
     cell = LAB.read_lab(lab)["cell"]
+    ref = LAB.write_lab_gds(lab, tmp_path)["reference"][cell]
     out = {}
 
     def edited(name, fn):
@@ -310,8 +346,9 @@ def _verdicts(pytest_out):
 @pytest.mark.parametrize("lab", LABS or [None])
 def test_two_gradings_at_once(graded, lab, tmp_path):
     files = graded[lab]["_files"]
-    faults = [k for k in files if k not in ("reference", "_files")]
+    faults = [k for k in files if isinstance(k, int)]
     other = next((k for k in faults if fault_doc(lab, k)["criterion"] == "drc"), faults[0])
+    ref = ("reference", fault_doc(lab, other)["cell"])
     src = tmp_path / "checkout"
     listed = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=ROOT,
                             capture_output=True, text=True, check=True).stdout.split()
@@ -320,8 +357,8 @@ def test_two_gradings_at_once(graded, lab, tmp_path):
             (src / f).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(ROOT / f, src / f)
     subs = {}
-    for key in ("reference", other):                 # the same file name, two folders
-        d = tmp_path / f"student_{key}"
+    for key in (ref, other):                         # the same file name, two folders
+        d = tmp_path / f"student_{key if isinstance(key, int) else 'reference'}"
         d.mkdir()
         subs[key] = d / "submission.gds"
         shutil.copy(files[key], subs[key])

@@ -130,8 +130,9 @@ def point_deck(cell, netlist, corner, slew, load, conv, dut=None):
     info = _info(cell, dut)
     vdd = CORNERS[corner]["vdd"]
     inp, out = info["inputs"][0], info["output"]
-    edges, t3 = input_edges(corner, slew, load, 1.0 if dut else output_drive(cell),
-                            0.0 if dut else window_ns(cell))
+    other = set(dut or {}) - {"tag"}       # another subcircuit, not the cell (a tag alone names runs)
+    edges, t3 = input_edges(corner, slew, load, 1.0 if other else output_drive(cell),
+                            0.0 if other else window_ns(cell))
     pts = [(0.0, 0.0)] + pwl(corner, "rise", slew, edges["rise"][1]) \
         + pwl(corner, "fall", slew, edges["fall"][1])
     src = pwl_text(pts)

@@ -39,9 +39,14 @@ from xml.sax.saxutils import escape
 import klayout.db as db
 
 from onslew.char import seqbench, seqcons
+from onslew.char.comb import run_point
 from onslew.layout.picture import Note, png
+from onslew.library.cells import kind as kind_of
+from onslew.library.netlist import pininfo
+from onslew.pdk import liberty
 from onslew.pdk.conventions import conventions
 from onslew.pdk.kit import kit_path, kit_root, NoKit
+from onslew.pdk.spec import gate
 from onslew.pipeline.check import (check_outline, gallery_drc, InputError, one_top, pin_problems,
     read_layout, row_for, run_name, wrap, wrapper_cdl)
 from onslew.pipeline.lab import EXIT, LabError, read_lab, total_points, write_lab_gds
@@ -49,6 +54,7 @@ from onslew.sim.bykind import simulate
 from onslew.sim.waves import read_wrdata
 from onslew.tools.extract import extract
 from onslew.tools.runs import run, run_dir, ToolError
+from onslew.views.libwriter import lib_path
 
 
 RSHUNT = "1e12"       # ohm from every node to ground in the setup and hold benches (_constraint)
@@ -97,13 +103,18 @@ class Result:
 
 # -- the submission ---------------------------------------------------------------------------
 
-def read_submission(cell, gds):
-    """The klayout Layout of a submission whose one top cell is `cell`, outlined as a cell of the
-    row; InputError (a bad submission) with a plain message otherwise."""
+def read_submission(cells, gds):
+    """(cell, layout) of a submission whose one top cell is one of `cells` (the lab's), outlined as
+    a cell of the row; InputError (a bad submission) with a plain message otherwise."""
     ly = read_layout(gds)
+    tops = [c.name for c in ly.top_cells()]
+    held = [c for c in cells if c in tops] or [c for c in cells if ly.has_cell(c)]
+    if len(cells) > 1 and len(tops) == 1 and not held:
+        raise InputError(f"{gds}: the top cell is {tops[0]}; the lab asks for one of {', '.join(cells)}")
+    cell = (held or cells)[0]
     one_top(ly, cell, gds)
     check_outline(ly, cell, gds)
-    return ly
+    return cell, ly
 
 
 def dut_offset(wgds, top, cell):
@@ -245,15 +256,16 @@ def marker_picture(wgds, top, markers, out):
     return png(wgds, out, top=top, width=1400, height=700, notes=notes)
 
 
-def wave_picture(run_dir, out, title):
-    """CLK, D and the output of a failed register run (its wave.txt), one panel each."""
+def wave_picture(run_dir, out, title, names=("clk", "d", "q"), labels=("CLK", "D", "output")):
+    """The waveforms of a failed run (its wave.txt: the register bench's CLK, D and output, or
+    the combinational bench's inputs and outputs), one panel each."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    t, w = read_wrdata(Path(run_dir) / "wave.txt", ["clk", "d", "q"])
+    t, w = read_wrdata(Path(run_dir) / "wave.txt", list(names))
     t = [x * 1e9 for x in t]
-    fig, axs = plt.subplots(3, 1, figsize=(10, 5), sharex=True)
-    for ax, (k, lab) in zip(axs, (("clk", "CLK"), ("d", "D"), ("q", "output"))):
+    fig, axs = plt.subplots(len(names), 1, figsize=(10, 1.7 * len(names)), sharex=True)
+    for ax, k, lab in zip(axs, names, labels):
         ax.plot(t, w[k], lw=1)
         ax.set_ylabel(f"{lab} (V)")
         ax.grid(alpha=0.3)
@@ -271,7 +283,6 @@ def grade_many(lab, files, progress=True):
     """Grade every file of `files` for lab; [Result] in the same order."""
     kit_root()                                # NoKit -> 3, before anything
     doc = read_lab(lab)
-    cell = doc["cell"]
     crit = doc["criteria"]
     res, subs = [], {}
 
@@ -280,13 +291,14 @@ def grade_many(lab, files, progress=True):
             print(f"grade {lab}: {msg}", file=sys.stderr, flush=True)
 
     for k, gds in enumerate(files):
-        r = Result(lab, cell, str(gds))
+        r = Result(lab, doc["cell"], str(gds))
         res.append(r)
         try:
-            ly = read_submission(cell, gds)
+            cell, ly = read_submission(doc["cells"], gds)
         except InputError as e:
             r.bad = str(e)
             continue
+        r.cell = cell
         r.run_dir = run_dir("grade", run_name(cell, gds, "grade", k))
         name = r.run_dir.name
         pins = pin_problems(ly, cell)
@@ -316,7 +328,7 @@ def grade_many(lab, files, progress=True):
         write_reports(r, doc)
     for r in res:
         if r.bad:
-            r.run_dir = r.run_dir or run_dir("grade", run_name(cell, r.gds, "grade", res.index(r)))
+            r.run_dir = r.run_dir or run_dir("grade", run_name(r.cell, r.gds, "grade", res.index(r)))
             write_reports(r, doc)
     return res
 
@@ -335,7 +347,7 @@ def _not_run(c, why):
 
 
 def grade_criterion(c, doc, r, s, drc_found):
-    kind, cell = c["kind"], doc["cell"]
+    kind, cell = c["kind"], r.cell
     if kind == "pins":
         if s["pins"]:
             return Verdict(c["id"], c["what"], c["points"], False,
@@ -385,8 +397,12 @@ def grade_criterion(c, doc, r, s, drc_found):
             return Verdict(c["id"], c["what"], c["points"], False, f"the simulation did not run: {e}")
         if sim.ok:
             return Verdict(c["id"], c["what"], c["points"], True, sim.summary())
+        pins = pininfo(cell)
+        io = [p for p, k in pins.items() if k == "I"] + [p for p, k in pins.items() if k == "O"]
+        waves = {} if kind_of(cell) == "sequential" else \
+            {"names": [p for p in io], "labels": io}
         pic = wave_picture(sim.run_dir, r.run_dir / f"waves_{c['corner']}.png",
-                           f"{cell} at {c['corner']}: {sim.summary()[:120]}")
+                           f"{cell} at {c['corner']}: {sim.summary()[:120]}", **waves)
         return Verdict(c["id"], c["what"], c["points"], False,
                        f"at {c['corner']}: {sim.summary()} (waveforms: {pic.name})",
                        [str(f) for f in sim.failures()], [pic])
@@ -400,6 +416,28 @@ def grade_criterion(c, doc, r, s, drc_found):
         return Verdict(c["id"], c["what"], c["points"], ok,
                        f"{kind} {txt}; limit {c['max_ps']:g} ps" + ("" if ok else
                        f": {1000 * worst - c['max_ps']:.1f} ps over"), figures=dict(got))
+    if kind == "delay":
+        got = _delay(s, cell, c)
+        if isinstance(got, str):
+            return Verdict(c["id"], c["what"], c["points"], False, got)
+        g = gate(c["tolerance"])
+        rows, bad = [], []
+        for (corner, i, j, tab), (have, want) in sorted(got.items()):
+            off = have - want
+            ok = abs(off) <= max(g["rel"] * abs(want), g["abs_ns"])
+            line = (f"{tab} at {corner} ({i}, {j}): {1000 * have:.1f} ps, Liberty {1000 * want:.1f} ps "
+                    f"({100 * off / want:+.1f} %)")
+            rows.append(line)
+            if not ok:
+                bad.append(line)
+        if bad:
+            return Verdict(c["id"], c["what"], c["points"], False,
+                           f"{len(bad)} of {len(rows)} delays off the Liberty: {bad[0]}", rows,
+                           figures={k: v[0] for k, v in got.items()})
+        return Verdict(c["id"], c["what"], c["points"], True,
+                       f"{len(rows)} delays within the tolerance of the Liberty (worst "
+                       f"{max(abs(h / w - 1) for h, w in got.values()) * 100:.1f} %)", rows,
+                       figures={k: v[0] for k, v in got.items()})
     raise LabError(f"criterion kind {kind}")
 
 
@@ -441,12 +479,31 @@ def _constraint(s, cell, c, kind):
     return out
 
 
+def _delay(s, cell, c):
+    """{(corner, i, j, cell_rise|cell_fall): (ns measured, ns of the committed Liberty)} of the
+    extraction on the characteriser's own point bench (onslew.char.comb.run_point), or why not."""
+    out = {}
+    for corner in c["corners"]:
+        conv = conventions(corner)
+        cell_lib = liberty.read(lib_path(corner)).one("cell", cell)
+        timing = next(p for p in cell_lib.sub("pin") if p.attr("direction").strip('"') == "output").one("timing")
+        for i, j in c["at"]:
+            try:
+                _, r = run_point((cell, str(s["spice"]), corner, i, j, conv["index_1"][i],
+                                  conv["index_2"][j], conv, {"tag": f"{s['name']}_delay"}))
+            except (RuntimeError, OSError, ValueError) as e:
+                return f"the delay bench did not run at {corner} ({i}, {j}): {e}"
+            for tab in ("cell_rise", "cell_fall"):
+                out[(corner, i, j, tab)] = (r[tab], liberty.table(timing.one(tab))[2][i][j])
+    return out
+
+
 # -- reports ----------------------------------------------------------------------------------
 
 def write_reports(r, doc):
     """report.md and report.xml (JUnit) in the submission's run folder."""
     total = total_points(doc)
-    md = [f"# {doc['cell']}: {r.gds}", ""]
+    md = [f"# {r.cell}: {r.gds}", ""]
     if r.bad:
         md += [f"**Bad submission** (exit {EXIT['bad']}): {r.bad}", "", "Nothing was graded."]
     else:
@@ -493,19 +550,20 @@ def print_result(r, doc, out=sys.stdout):
 
 
 def bench(lab):
-    """Grade the lab's reference on one core (this process and its tools pinned to the first CPU
+    """Grade the lab's reference(s) on one core (this process and its tools pinned to the first CPU
     it may use); prints and returns (wall s, CPU s)."""
     cpu0 = sorted(os.sched_getaffinity(0))[0]
     os.sched_setaffinity(0, {cpu0})
-    ref = write_lab_gds(lab)["reference"]
+    refs = list(write_lab_gds(lab)["reference"].values())
     c0 = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     t0 = time.time()
-    r = grade_many(lab, [ref], progress=False)[0]
+    res = grade_many(lab, refs, progress=False)
     wall = time.time() - t0
     c1 = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = sum(b.ru_utime + b.ru_stime - a.ru_utime - a.ru_stime for a, b in zip(c0, c1))
-    print(f"bench-grade {lab}: the reference graded on one core (CPU {cpu0}): {wall:.1f} s wall, "
-          f"{cpu:.1f} s CPU, {r.earned()}/{total_points(read_lab(lab))} points")
+    print(f"bench-grade {lab}: the reference(s) of {', '.join(r.cell for r in res)} graded on one core "
+          f"(CPU {cpu0}): {wall:.1f} s wall, {cpu:.1f} s CPU, "
+          + ", ".join(f"{r.earned()}/{total_points(read_lab(lab))} points" for r in res))
     return wall, cpu
 
 

@@ -1,6 +1,9 @@
-"""A lab: labs/<lab>/lab.yaml read and checked (labs/README.md), its cell, its starter and
+"""A lab: labs/<lab>/lab.yaml read and checked (labs/README.md), its cell or cells, its starter and
 reference layouts written as GDS, its criteria table as HANDOUT.md shows it, and the grader's
 exit statuses (EXIT). The grader: onslew.pipeline.grade.
+
+A lab asks for one cell (`cell:`) or several (`cells:`): each submission is a GDS of one of them
+(its one top cell names which), graded on every criterion.
 """
 import importlib.util
 from pathlib import Path
@@ -10,11 +13,11 @@ import yaml
 from onslew import BUILD, ROOT
 from onslew.char.seqbench import constraint_index
 from onslew.library.cells import names
-from onslew.pdk.spec import CORNERS
+from onslew.pdk.spec import CORNERS, gate
 
 
 LABS = ROOT / "labs"
-KINDS = ("pins", "drc", "lvs", "func", "setup", "hold")
+KINDS = ("pins", "drc", "lvs", "func", "setup", "hold", "delay")
 EXIT = {"pass": 0, "fail": 1, "bad": 2, "nokit": 3}
 
 
@@ -29,7 +32,8 @@ def lab_path(lab):
 
 
 def read_lab(lab, path=None):
-    """labs/<lab>/lab.yaml validated: {cell, starter, reference, grader, criteria, faults}."""
+    """labs/<lab>/lab.yaml validated: {cells, cell (the first), starter, reference, grader,
+    criteria, faults (each with its cell)}."""
     p = Path(path or lab_path(lab))
     if not p.exists():
         known = sorted(q.parent.name for q in LABS.glob("*/lab.yaml"))
@@ -37,11 +41,16 @@ def read_lab(lab, path=None):
     d = yaml.safe_load(p.read_text())
     if not isinstance(d, dict):
         raise LabError(f"{p}: want a mapping")
-    for k in ("cell", "starter", "reference", "grader", "criteria"):
+    if ("cell" in d) == ("cells" in d):
+        raise LabError(f"{p}: want `cell` (one cell) or `cells` (a list), not {'both' if 'cell' in d else 'neither'}")
+    d["cells"] = list(d["cells"]) if "cells" in d else [d["cell"]]
+    d["cell"] = d["cells"][0]
+    for k in ("starter", "reference", "grader", "criteria"):
         if k not in d:
             raise LabError(f"{p}: no `{k}`")
-    if d["cell"] not in names():
-        raise LabError(f"{p}: cell {d['cell']} is not a library cell")
+    for c in d["cells"]:
+        if c not in names():
+            raise LabError(f"{p}: cell {c} is not a library cell")
     ids = []
     for c in d["criteria"]:
         if not isinstance(c, dict) or not {"id", "kind", "points", "what"} <= set(c):
@@ -52,51 +61,76 @@ def read_lab(lab, path=None):
             raise LabError(f"{p}: criterion {c['id']} twice")
         need = {"lvs": ("w_rel", "l_rel"), "func": ("corner",),
                 "setup": ("corner", "d_index", "clk_index", "max_ps"),
-                "hold": ("corner", "d_index", "clk_index", "max_ps")}.get(c["kind"], ())
+                "hold": ("corner", "d_index", "clk_index", "max_ps"),
+                "delay": ("corners", "at", "tolerance")}.get(c["kind"], ())
         miss = [k for k in need if k not in c]
         if miss:
             raise LabError(f"{p}: criterion {c['id']} ({c['kind']}) needs {miss}")
-        if "corner" in c:
-            if c["corner"] not in CORNERS:
-                raise LabError(f"{p}: criterion {c['id']}: corner {c['corner']} is not one of "
+        for corner in ([c["corner"]] if "corner" in c else []) + list(c.get("corners") or []):
+            if corner not in CORNERS:
+                raise LabError(f"{p}: criterion {c['id']}: corner {corner} is not one of "
                                f"SPEC.yaml's ({', '.join(CORNERS)})")
+        if c["kind"] == "delay":
+            try:
+                g = gate(c["tolerance"])
+            except Exception as e:      # noqa: BLE001 - SpecError names the gates
+                raise LabError(f"{p}: criterion {c['id']}: tolerance: {e}")
+            if not {"rel", "abs_ns"} <= set(g):
+                raise LabError(f"{p}: criterion {c['id']}: gate {c['tolerance']} has no rel and abs_ns")
+            if not all(isinstance(pt, list) and len(pt) == 2 for pt in c["at"]):
+                raise LabError(f"{p}: criterion {c['id']}: `at` holds [index_1, index_2] pairs")
         ids.append(c["id"])
     for f in d.get("faults") or []:
         if not isinstance(f, dict) or not {"script", "criterion", "says"} <= set(f):
             raise LabError(f"{p}: a fault wants script, criterion and says: {f!r}")
         if f["criterion"] not in ids + ["bad"]:
             raise LabError(f"{p}: fault {f['script']}: criterion {f['criterion']} is not one of {ids}")
+        f.setdefault("cell", d["cell"])
+        if f["cell"] not in d["cells"]:
+            raise LabError(f"{p}: fault {f['script']}: cell {f['cell']} is not one of the lab's {d['cells']}")
     d["path"] = p
     return d
 
 
 def lab_cell(script):
-    """The cell of the lab whose planted-fault folder (tests/cases/labs/<lab>/) holds `script`."""
-    return read_lab(Path(script).resolve().parent.name)["cell"]
+    """The cell that the planted fault `script` damages: its lab.yaml entry's `cell` (the lab's
+    cell when it has one). The lab is the script's folder's name (tests/cases/labs/<lab>/)."""
+    script = Path(script).resolve()
+    doc = read_lab(script.parent.name)
+    for f in doc.get("faults") or []:
+        if (ROOT / f["script"]).resolve() == script:
+            return f["cell"]
+    return doc["cell"]
 
 
-def lab_layout(lab, which):
-    """The CellBuilder of the lab's starter or reference (its layout.py's build())."""
+def lab_layout(lab, which, cell=None):
+    """The CellBuilder of the lab's starter or reference of `cell` (default the lab's first):
+    its layout.py's build(), or build(cell) for a lab of several cells."""
     doc = read_lab(lab)
+    cell = cell or doc["cell"]
     path = LABS / lab / doc[which]
     spec = importlib.util.spec_from_file_location(f"labs.{lab}.{which}", path)
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
-    b = mod.build()
-    if b.name != doc["cell"]:
-        raise LabError(f"{path} builds {b.name}, not the lab's cell {doc['cell']}")
+    b = mod.build(cell) if len(doc["cells"]) > 1 else mod.build()
+    if b.name != cell:
+        raise LabError(f"{path} builds {b.name}, not the lab's cell {cell}")
     return b
 
 
 def write_lab_gds(lab, out=None):
-    """build/labs/<lab>/{starter,reference}.gds (make writes them). Returns {which: path}."""
+    """build/labs/<lab>/{starter,reference}.gds (a lab of several cells: {starter,reference}_<cell>.gds;
+    make writes them). Returns {which: {cell: path}}."""
     out = Path(out or BUILD / "labs" / lab)
     out.mkdir(parents=True, exist_ok=True)
+    cells = read_lab(lab)["cells"]
     paths = {}
     for which in ("starter", "reference"):
-        p = out / f"{which}.gds"
-        lab_layout(lab, which).library().write_gds(str(p))
-        paths[which] = p
+        paths[which] = {}
+        for cell in cells:
+            p = out / (f"{which}.gds" if len(cells) == 1 else f"{which}_{cell}.gds")
+            lab_layout(lab, which, cell).library().write_gds(str(p))
+            paths[which][cell] = p
     return paths
 
 
@@ -118,6 +152,12 @@ def limits_text(c):
                 f"CLK transition {ci2[c['clk_index']]:g} ns")
     if k == "drc":
         return "0 markers"
+    if k == "delay":
+        g = gate(c["tolerance"])
+        pts = ", ".join(f"({i}, {j})" for i, j in c["at"])
+        return (f"cell_rise and cell_fall within {100 * g['rel']:g} % or {1000 * g['abs_ns']:g} ps of "
+                f"lib/'s Liberty at (input transition, load) index points {pts}; corners "
+                f"{', '.join(c['corners'])}")
     return "every pin"
 
 

@@ -295,7 +295,8 @@ def main():
     step("block: route, DRC, LVS, STA, simulation")(_block)()
 
     def _labs():
-        made = [f"{lab}: " + ", ".join(str(p.relative_to(BUILD.parent)) for p in write_lab_gds(lab).values())
+        made = [f"{lab}: " + ", ".join(str(p.relative_to(BUILD.parent)) for w in write_lab_gds(lab).values()
+                                        for p in w.values())
                 for lab in labs()]
         return True, "; ".join(made) or "no lab"
     step("labs: starter and reference GDS")(_labs)()

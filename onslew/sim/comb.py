@@ -150,7 +150,9 @@ def spice_levels(cell, spice, corner, pins, ins, outs, seq, d):
     for p in outs:
         lines.append(f"Cload_{p} {node[p]} 0 {LOAD_F:g}")
     stop = len(seq) * per
-    lines += [".control", f"tran {TSTEP_MAX} {stop:.4f}n"]
+    # the waveforms too (wave.txt: the inputs, then the outputs), for a picture when it fails
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {TSTEP_MAX} {stop:.4f}n",
+              "wrdata wave.txt " + " ".join(f"v({node[p]})" for p in ins + outs)]
     for k in range(len(seq)):
         t = (k + 1) * per - SAMPLE_NS
         for p in outs:

@@ -16,5 +16,5 @@ pytestmark = pytest.mark.xdist_group(f"lab_{LAB}")     # one grading per worker:
 
 @pytest.mark.parametrize("criterion", CRITERIA)
 def test_criterion(result, criterion):
-    v = result.verdict(criterion)
-    assert v.ok, f"{criterion} ({v.what}): {v.message}"
+    bad = [(r.cell, r.verdict(criterion)) for r in result if not r.verdict(criterion).ok]
+    assert not bad, "; ".join(f"{cell}: {criterion} ({v.what}): {v.message}" for cell, v in bad)

@@ -7,9 +7,9 @@ its folder holds all of this and CI runs its grader (`onslew/pipeline/unmet.py` 
 |---|---|
 | `HANDOUT.md` | the goal, the circuit with a schematic picture, the rules of the row, what is graded and how (the criteria table of `lab.yaml`, verbatim: `onslew.pipeline.grade.criteria_table`), how to run the grader, pictures of the reference layout and of its waveforms |
 | `lab.yaml` | what the grader reads (below) |
-| `starter/layout.py` | the frame of the cell (outline, rails, wells, pin bars) and an empty middle; `make` writes `build/labs/<lab>/starter.gds` |
-| `reference/layout.py` | the library's own cell; `make` writes `build/labs/<lab>/reference.gds` |
-| `test_grade.py` | the pytest grader, one test per criterion: `pytest labs/<lab> --gds=FILE` or `make grade LAB=<lab> GDS=FILE`; without `--gds` it grades the reference (CI collects `labs/`: full marks) |
+| `starter/layout.py` | the frame of the cell (outline, rails, wells, pin bars) and an empty middle: `build()`, or `build(cell)` in a lab of several cells; `make` writes `build/labs/<lab>/starter.gds` (`starter_<cell>.gds`) |
+| `reference/layout.py` | the library's own cell (`build()` / `build(cell)`); `make` writes `build/labs/<lab>/reference.gds` (`reference_<cell>.gds`) |
+| `test_lab_<lab>.py` | the pytest grader, one test per criterion (a name of its own: pytest collects every lab's): `pytest labs/<lab> --gds=FILE` or `make grade LAB=<lab> GDS=FILE`; without `--gds` it grades the reference of each of the lab's cells (CI collects `labs/`: full marks) |
 | `pictures.py`, `pictures/` | the handout's pictures and the script that makes them (`make lab-pictures LAB=<lab>`) |
 
 The planted faults live in `tests/cases/labs/<lab>/`, one script each that makes a damaged copy
@@ -19,10 +19,11 @@ of the reference with the project's damage functions (no GDS is committed);
 ## `lab.yaml`
 
 ```yaml
-cell: ons_sdff_1                 # the library cell the student draws
+cell: ons_sdff_1                 # the library cell the student draws (or cells: [a, b, c]:
+                                  # each submission is one of them, its top cell says which)
 starter: starter/layout.py
 reference: reference/layout.py
-grader: test_grade.py
+grader: test_lab_sdff.py
 criteria:                         # in grading order; points add up to the total
   - {id: pins, kind: pins, points: 10, what: "..."}
   - {id: drc, kind: drc, points: 20, what: "..."}
@@ -31,6 +32,7 @@ criteria:                         # in grading order; points add up to the total
   - {id: setup, kind: setup, corner: typ_1p20V_25C, d_index: 0, clk_index: 0, max_ps: 50, points: 10, what: "..."}
 faults:                           # planted faults: the criterion each must fail, the words its message must hold
   - {script: tests/cases/labs/sdff/shutoff_contact.py, criterion: lvs, says: "...", brief: sdff_shutoff_contact}
+    # in a lab of several cells, `cell:` names the one the script damages (its reference)
 ```
 
 Kinds (onslew/pipeline/grade.py): `pins` (labels on Metal1.text over their Metal1; the later criteria
@@ -39,7 +41,10 @@ picture), `lvs` (KLayout's netlist comparer on the kit LVS's extraction against 
 CDL: topology with sizes set aside, then W and L within `w_rel` and `l_rel` of the matching
 reference device), `func` (the kind's bench on the Magic R+C extraction at `corner`; a waveform
 picture on failure), `setup` and `hold` (onslew.char.seqcons's bisection on the extraction, both D
-edges, at the constraint tables' `d_index` / `clk_index` transitions: at most `max_ps`). Corners
+edges, at the constraint tables' `d_index` / `clk_index` transitions: at most `max_ps`), `delay`
+(the characterisation's own point bench, onslew.char.comb.run_point, on the extraction at each
+of `corners` and each table point of `at` ([index_1, index_2] pairs): cell_rise and cell_fall
+within the SPEC.yaml gate `tolerance` names, `rel` or `abs_ns`, of the committed Liberty). Corners
 are SPEC.yaml's. A fault's `brief: <id>` names the item of `spec/BRIEF.yaml` it builds.
 
 Exit status of every grader: 0 every criterion passes, 1 one fails, 2 a bad submission (not one

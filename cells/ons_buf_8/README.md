@@ -21,7 +21,7 @@ The kit's `sg13g2_buf_8` has N 2.22 / P 3.36 um in stage 1 and N 5.92 / P 8.96 u
   `sg13g2_buf_8` at the table centre; with two the fanout is (5.25 + 9.70) / (2.20 + 3.88) = 2.5.
   Its P/N ratio sets the input switching point and so the delay balance.
 - Figures at the table centre of the kit's delay template (input transition 0.3294 ns, load
-  0.0648 pF), measured with `onslew.char.comb._run_point` (the Liberty bench) on the Magic R+C
+  0.0648 pF), measured with `onslew.char.comb.run_point` (the Liberty bench) on the Magic R+C
   extraction of the cell between taps. Delay = mean of cell_rise and cell_fall; imbalance =
   (rise - fall) / mean.
 

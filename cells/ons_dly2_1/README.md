@@ -11,7 +11,7 @@ stacks); only the lengths and S2's PMOS width differ. Devices and sizes: `ons_dl
 | S3 | n2 -> n3 | 1.52 / 0.41 | 1.94 / 0.41 | wide and long: S2's load; a fast enough edge for S4 |
 | S4 | n3 -> X | 0.74 / 0.13 | 1.12 / 0.13 | ons_inv_1's output inverter |
 
-## Figures (Magic R+C extraction between taps, `onslew.char.comb._run_point`, table centre 0.3294 ns / 0.0648 pF)
+## Figures (Magic R+C extraction between taps, `onslew.char.comb.run_point`, table centre 0.3294 ns / 0.0648 pF)
 
 | corner | cell_rise | cell_fall | mean | rise - fall | rise_tr | fall_tr | C_in (rise / fall input) |
 |---|---|---|---|---|---|---|---|

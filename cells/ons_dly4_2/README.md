@@ -11,7 +11,7 @@ ons_inv_1's inverter. 11 sites (5.28 x 5.04 um = 26.61 um^2). Same layout code a
 | S3 | n2 -> n3 | 1.52 / 0.82 | 1.94 / 0.82 | wide and long: S2's load; drives S4's two fingers |
 | S4 | n3 -> X | 2 x 0.74 / 0.13 | 2 x 1.12 / 0.13 | N 1.48 / P 2.24 um in all |
 
-## Figures (Magic R+C extraction between taps, `onslew.char.comb._run_point`, table centre 0.3294 ns / 0.0648 pF)
+## Figures (Magic R+C extraction between taps, `onslew.char.comb.run_point`, table centre 0.3294 ns / 0.0648 pF)
 
 | corner | cell_rise | cell_fall | mean | rise - fall | rise_tr | fall_tr | C_in (rise / fall input) |
 |---|---|---|---|---|---|---|---|

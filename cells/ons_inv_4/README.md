@@ -45,7 +45,7 @@ input charge-to-50 % capacitance about 12.8 fF at that point.
 
 `lib/REPORT.md` reads ours 1.12x slower than the kit's inv_4 at the table centre (0.1760 vs
 0.1577 ns). The layout is not the cause: at the kit's own index loads the two agree. Figures
-(typ, input transition 0.3294 ns, mean of cell_rise and cell_fall, `onslew.char.comb._run_point`):
+(typ, input transition 0.3294 ns, mean of cell_rise and cell_fall, `onslew.char.comb.run_point`):
 
 | load (pF) | ours, extracted | ours, hand CDL | kit cell, extracted (same Magic flow) | kit cell, its schematic | kit's Liberty |
 |---|---|---|---|---|---|
