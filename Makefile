@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS   ?= $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -gt 8 ] && n=8; echo $$n)
 export PDK := ihp-sg13g2
 
-.PHONY: all install test check grade bench-grade lab-pictures rules spec unmet lib lef block xor calibrate seqcmp bench wave energy doc clean
+.PHONY: all install test check grade bench-grade lab-pictures rules spec unmet release lib lef block xor calibrate seqcmp bench wave energy doc clean
 all: install
 	$(PYTHON) -m onslew.pipeline.make
 
@@ -51,6 +51,11 @@ spec:
 # The one list: what UNMET.md gets wrong; `make unmet WRITE=1` rewrites its "Not built yet" table.
 unmet: install
 	$(PYTHON) -m onslew.pipeline.unmet $(if $(WRITE),--write,)
+
+# Release 1: tag v1.0 only when UNMET.md holds no row (and is right); otherwise refuse, naming
+# every row that stands. RELEASE.md: `python3 -m onslew.pipeline.release --write`.
+release: install
+	$(PYTHON) -m onslew.pipeline.release
 
 # Single steps of `make`.
 lib: install

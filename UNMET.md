@@ -4,9 +4,9 @@ The one list of what the project does not meet or hold yet: every figure short o
 and every item of the brief (`spec/BRIEF.yaml`) not built. CI prints both tables and both counts
 on every run; nothing else in the project may be skipped or marked as expected to fail. No
 release is cut while a row stands here, and the list is empty only when every item of the brief
-is built and every figure met. `onslew/unmet.py` owns it: it gathers every verdict from the
+is built and every figure met. `onslew/pipeline/unmet.py` owns it: it gathers every verdict from the
 committed files and decides from the project what is built; `tests/test_unmet.py` fails while
-this file says otherwise (`python3 -m onslew.unmet` says what is wrong).
+this file says otherwise (`python3 -m onslew.pipeline.unmet` says what is wrong).
 
 ## Figures not yet met
 
