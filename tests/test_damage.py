@@ -128,6 +128,61 @@ def test_rail_gap(cell, rail, wide):
         check_rails(NAME, shapes_of(out), b.w)
 
 
+@pytest.mark.parametrize("rail", ["VDD", "VSS"])
+def test_rail_narrower(cell, rail):
+    """The rail's drawing and pin shapes lose 10 nm on their inner edge; the other rail and every
+    other shape stay; the template check then names the rail."""
+    from onslew.layout.rowcheck import cell_problems
+    _, p, d = cell
+    out = D.apply(NAME, entry("rail_narrower", rail=rail, by=0.01), p, d / f"narrow_{rail}.gds")
+    yc = T.H if rail == "VDD" else 0.0
+    for lname in ("Metal1.drawing", "Metal1.pin"):
+        before = sorted(q.bounding_box() for q in shapes(p, lname))
+        after = sorted(q.bounding_box() for q in shapes(out, lname))
+        changed = [a for a in after if a not in before]
+        assert len(changed) == 1 and len(after) == len(before), (lname, changed)
+        (_, y0), (_, y1) = changed[0]
+        assert y1 - y0 == pytest.approx(T.rail_w - 0.01)
+        assert (y0 == pytest.approx(yc - T.rail_w / 2)) if rail == "VSS" else (y1 == pytest.approx(yc + T.rail_w / 2))
+    assert cell_problems(p, NAME) == []
+    assert any(x.startswith(f"rail: {rail} pin") for x in cell_problems(out, NAME)), cell_problems(out, NAME)
+
+
+def test_nwell_moved_and_pin_off_site(cell):
+    from onslew.layout.rowcheck import cell_problems
+    _, p, d = cell
+    out = D.apply(NAME, entry("nwell_moved", by=0.05), p, d / "nw.gds")
+    (a,), (b,) = shapes(p, "NWell.drawing"), shapes(out, "NWell.drawing")
+    assert b.bounding_box()[0][1] == pytest.approx(a.bounding_box()[0][1] - 0.05)
+    assert [x for x in cell_problems(out, NAME) if x.startswith("nwell")], cell_problems(out, NAME)
+    out = D.apply(NAME, entry("pin_off_site", pin="B", by=0.1), p, d / "pin.gds")
+    c = {x.name: x for x in gdstk.read_gds(str(out)).cells}[NAME]
+    lab = {lb.text: lb.origin[0] for lb in c.labels}
+    assert lab["B"] == pytest.approx(T.x_site(3) + 0.1) and lab["A"] == pytest.approx(T.x_site(1))
+    assert [x for x in cell_problems(out, NAME) if "B bar" in x and "not a site centre" in x]
+    assert not [x for x in cell_problems(out, NAME) if "A bar" in x]
+
+
+def test_tap_without_ntap(monkeypatch):
+    """The tap loses its Activ inside the NWell and the contacts on it, and nothing else."""
+    from onslew.library.cells import tap
+    from onslew.library.loader import load
+    b = load(tap())
+    b, p, d = _drawn(monkeypatch, b, "tap")
+    out = D.apply(b.name, entry("tap_without_ntap"), p, d / "notap.gds")
+    c0 = {x.name: x for x in gdstk.read_gds(str(p)).cells}[b.name]
+    c1 = {x.name: x for x in gdstk.read_gds(str(out)).cells}[b.name]
+
+    def on(c, lname):
+        return sorted(q.bounding_box() for q in c.polygons if (q.layer, q.datatype) == layer(lname))
+    gone = [a for a in on(c0, "Activ.drawing") if a not in on(c1, "Activ.drawing")]
+    assert len(gone) == 1 and gone[0][0][1] > T.y_nw, gone
+    assert len(on(c1, "Cont.drawing")) < len(on(c0, "Cont.drawing"))
+    assert on(c1, "Metal1.drawing") == on(c0, "Metal1.drawing")
+    with pytest.raises(ValueError, match="no Activ inside its NWell"):
+        D.apply(b.name, entry("tap_without_ntap"), out, d / "again.gds")
+
+
 def shapes_of(gds):
     from onslew.views.lef import shapes
     return shapes(gds, NAME)["pins"]

@@ -1,7 +1,8 @@
 """Every lab of labs/ (labs/<lab>/lab.yaml, graded by onslew/pipeline/grade.py): the grader itself.
 
-Costs about 4 CPU-minutes: the planted faults of every lab and its reference graded in one run
-(one kit DRC run for all), two gradings at once in a copy of the source tree, and a few bad
+Costs about 14 CPU-minutes (measured 859 s with three labs): each lab's planted faults and
+reference graded in one run (one kit DRC run for all of them), each lab on a worker of its own
+(xdist groups), two gradings at once in a copy of the source tree per lab, and a few bad
 submissions and a missing kit that stop before any tool runs. (The reference's full marks
 through the lab's own pytest grader: labs/<lab>/test_lab_<lab>.py, which CI collects.)
 
@@ -39,7 +40,6 @@ from onslew.pdk.spec import brief_items
 
 LABS = LAB.labs()
 FAULTS = [(lab, k) for lab in LABS for k, _ in enumerate(LAB.read_lab(lab).get("faults") or [])]
-GROUP = pytest.mark.xdist_group("labs_graded")        # the cases that read the one grading run
 
 
 def fault_doc(lab, k):
@@ -95,7 +95,9 @@ def test_starter_is_the_frame(lab, cell, tmp_path):
     assert (st.w, st.name) == (ref.w, ref.name) and ref.name == cell
     assert {n: sorted(b for _, b in v) for n, v in st.pins.items() if n not in ("VDD", "VSS")} == \
         {n: sorted(b for _, b in v) for n, v in ref.pins.items() if n not in ("VDD", "VSS")}
-    c = gdstk.read_gds(str(paths["starter"][cell])).cells[0]
+    top = LAB.read_lab(lab)["top"]
+    f = paths["starter"][top or cell]                  # a set lab's starter places every cell
+    c = next(c for c in gdstk.read_gds(str(f)).cells if c.name == cell)
     for lname in ("Activ.drawing", "GatPoly.drawing", "Cont.drawing"):
         assert not c.get_polygons(layer=layer(lname)[0], datatype=layer(lname)[1]), lname
 
@@ -124,31 +126,42 @@ def test_delay_lab_handout_holds_the_figures(lab):
 
 
 # ---------------------------------------------------------------- (b)
+_GRADED = {}
+
+
+def lab_param(lab, case=None):
+    """A parameter of lab's cases, in that lab's xdist group: each lab's one grading run is made
+    on one worker, the labs on different workers at once."""
+    return pytest.param(case if case is not None else lab, marks=pytest.mark.xdist_group(f"labs_graded_{lab}"),
+                        id=_fid(case) if case is not None else lab)
+
+
 @pytest.fixture(scope="session")
 def graded(tmp_path_factory):
-    """{lab: {('reference', cell) | fault index: Result}}: every lab's reference (of each of its
-    cells) and planted faults graded in one run of onslew.pipeline.grade (one kit DRC run for all
-    of a lab)."""
-    out = {}
-    for lab in LABS:
-        d = tmp_path_factory.mktemp(f"lab_{lab}")
-        refs = LAB.write_lab_gds(lab, d)["reference"]
-        files = {("reference", c): p for c, p in refs.items()}
-        for lab_, k in FAULTS:
-            if lab_ == lab:
-                f = fault_doc(lab, k)
-                files[k] = make_fault(lab, k, refs[f["cell"]], d / f"{Path(f['script']).stem}.gds")
-        res = G.grade_many(lab, list(files.values()), progress=False)
-        out[lab] = dict(zip(files, res))
-        out[lab]["_files"] = files
-    return out
+    """graded[lab] = {('reference', cell or top) | fault index: Result}: the lab's reference (of
+    each of its cells) and planted faults graded in one run of onslew.pipeline.grade (one kit DRC
+    run for all of them), made once per worker on first use."""
+    class Lazy(dict):
+        def __missing__(self, lab):
+            d = tmp_path_factory.mktemp(f"lab_{lab}")
+            refs = LAB.write_lab_gds(lab, d)["reference"]
+            top = LAB.read_lab(lab)["top"]
+            files = {("reference", c): p for c, p in refs.items()}
+            for lab_, k in FAULTS:
+                if lab_ == lab:
+                    f = fault_doc(lab, k)
+                    files[k] = make_fault(lab, k, refs[top or f["cell"]], d / f"{Path(f['script']).stem}.gds")
+            res = G.grade_many(lab, list(files.values()), progress=False)
+            self[lab] = dict(zip(files, res))
+            self[lab]["_files"] = files
+            return self[lab]
+    return _GRADED.setdefault("labs", Lazy())
 
 
-@GROUP
-@pytest.mark.parametrize("lab", LABS or [None])
+@pytest.mark.parametrize("lab", [lab_param(lab) for lab in LABS] or [None])
 def test_reference_full_marks(graded, lab):
     doc = LAB.read_lab(lab)
-    for cell in doc["cells"]:
+    for cell in [doc["top"]] if doc["top"] else doc["cells"]:
         r = graded[lab][("reference", cell)]
         assert r.cell == cell
         assert r.status == 0 and r.earned() == LAB.total_points(doc), \
@@ -157,14 +170,13 @@ def test_reference_full_marks(graded, lab):
             assert (r.run_dir / f).is_file()
 
 
-@GROUP
-@pytest.mark.parametrize("case", FAULTS or [None], ids=[_fid(c) for c in FAULTS] or ["none"])
+@pytest.mark.parametrize("case", [lab_param(c[0], c) for c in FAULTS] or [None])
 def test_fault_fails_its_criterion(graded, case):
     assert case, "no lab plants a fault"
     lab, k = case
     f = fault_doc(lab, k)
     r = graded[lab][k]
-    assert f["criterion"] == "bad" or r.cell == f["cell"], (r.cell, f)
+    assert f["criterion"] == "bad" or r.cell == (LAB.read_lab(lab)["top"] or f["cell"]), (r.cell, f)
     if f["criterion"] == "bad":
         assert r.bad and f["says"] in r.bad, r.bad
         return
@@ -204,8 +216,7 @@ SETUP_HOLD_LABS = [lab for lab in LABS
                    if any(c["kind"] in ("setup", "hold") for c in LAB.read_lab(lab)["criteria"])]
 
 
-@GROUP
-@pytest.mark.parametrize("lab", SETUP_HOLD_LABS or [None])
+@pytest.mark.parametrize("lab", [lab_param(lab) for lab in SETUP_HOLD_LABS] or [None])
 def test_reference_setup_hold_are_the_liberty(graded, lab):
     """The grader's setup and hold of the reference equal the committed Liberty's entries at
     the same point within SPEC gates.committed_liberty_vs_regenerated (those entries are held
@@ -272,7 +283,8 @@ def _grade_cli(*args, env=None):
 
 def _bad_files(tmp_path, lab):
     import klayout.db as db
-    cell = LAB.read_lab(lab)["cell"]
+    doc = LAB.read_lab(lab)
+    cell = doc["top"] or doc["cell"]                  # the top cell the lab asks for
     ref = LAB.write_lab_gds(lab, tmp_path)["reference"][cell]
     out = {}
 
@@ -342,13 +354,12 @@ def _verdicts(pytest_out):
             re.finditer(r"^(PASSED|FAILED) labs/\S+::test_criterion\[(\w+)\]", pytest_out, re.M)}
 
 
-@GROUP
-@pytest.mark.parametrize("lab", LABS or [None])
+@pytest.mark.parametrize("lab", [lab_param(lab) for lab in LABS] or [None])
 def test_two_gradings_at_once(graded, lab, tmp_path):
     files = graded[lab]["_files"]
     faults = [k for k in files if isinstance(k, int)]
     other = next((k for k in faults if fault_doc(lab, k)["criterion"] == "drc"), faults[0])
-    ref = ("reference", fault_doc(lab, other)["cell"])
+    ref = ("reference", LAB.read_lab(lab)["top"] or fault_doc(lab, other)["cell"])
     src = tmp_path / "checkout"
     listed = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=ROOT,
                             capture_output=True, text=True, check=True).stdout.split()

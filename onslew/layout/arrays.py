@@ -109,13 +109,14 @@ def gallery(cells):
 
 
 def file_gallery(entries, top_name="onslew_file_gallery"):
-    """Whole layouts from files in one layout, one per row, rows GALLERY_PITCH_ROWS x H apart
-    (as gallery()): entries [(key, gds path, top cell)]. Every cell of file k is renamed
+    """Whole layouts from files in one layout, one per row, stacked with GALLERY_PITCH_ROWS x H
+    between them (a layout of several rows too): entries [(key, gds path, top cell)]. Every cell of file k is renamed
     '<cell>__g<k>' so that files holding cells of the same name (each its own damaged copy) do
     not clash. Returns (library, top, {key: (x0, y0, x1, y1) of its row, um})."""
     lib = gdstk.Library("onslew", unit=1e-6, precision=1e-9)
     top = gdstk.Cell(top_name)
     rows, pitch = {}, GALLERY_PITCH_ROWS * T.H
+    y = 0.0
     for k, (key, path, cell) in enumerate(entries):
         src = gdstk.read_gds(str(path))
         by = {c.name: c for c in src.cells}
@@ -124,10 +125,12 @@ def file_gallery(entries, top_name="onslew_file_gallery"):
         for c in src.cells:
             c.name = f"{c.name}__g{k}"
             lib.add(c)
-        y = k * pitch
+        (x0, y0), (x1, y1) = by[cell].bounding_box()
+        half = max(abs(y0), abs(y1)) + pitch / 2     # the row box is symmetric about the origin
+        y += half
         top.add(gdstk.Reference(by[cell], (0, y)))
-        (x0, _), (x1, _) = by[cell].bounding_box()
-        rows[key] = (x0 - pitch / 2, y - pitch / 2, x1 + pitch / 2, y + pitch / 2)
+        rows[key] = (x0 - pitch / 2, y - half, x1 + pitch / 2, y + half)
+        y += half
     lib.add(top)
     return lib, top.name, rows
 
@@ -235,14 +238,16 @@ def array_rows(names, widths, tap):
     return [(r0, 0.0, False), (r1, 2 * T.H, True), (r2, 2 * T.H, False)]
 
 
-def abutment_array(cells=None):
+def abutment_array(cells=None, which=None):
     """The three rows of the module's docstring from every cell of the library (built here
-    when cells is None). Top 'onslew_array'."""
-    lib_names = names()
+    when cells is None), or of the cells `which` names (among them the tap). Top 'onslew_array'."""
+    lib_names = list(which or names())
     cells = cells or build(lib_names)
     missing = [n for n in lib_names if n not in cells]
     if missing:
         raise ValueError(f"the abutment array holds every cell; not built: {', '.join(missing)}")
+    if _tap() not in lib_names:
+        raise ValueError(f"the abutment array needs the tap {_tap()} among its cells")
     widths = {n: cells[n][0].w for n in lib_names}
     top = gdstk.Cell("onslew_array")
     for walk, y, mirror in array_rows(lib_names, widths, _tap()):

@@ -15,6 +15,10 @@ taps; top is the file's top cell) and write a copy:
                                grid step under M1.b, or exactly M1.b with wide (DRC-clean)
     gate_at_min_length(mark)   the channel in the mark's box redrawn at the minimum length
     bridge(mark)               the mark's box filled on the mark's layer (joins what it touches)
+    rail_narrower(rail, by)    the VDD or VSS rail `by` um narrower on its inner edge
+    nwell_moved(by)            the NWell `by` um lower than the template
+    pin_off_site(pin, by)      the pin's bar and label `by` um right, off its site centre
+    tap_without_ntap()         a tap's NWell tie (Activ in the NWell, its contacts) removed
 A mark is a named box the cell's layout.py records with CellBuilder.mark(name, layer, box), in
 the cell's coordinates.
 CDL faults write a copy of the hand CDL:
@@ -288,6 +292,81 @@ def bridge(gds, out, top, cell, mark):
 
 
 # -- CDL faults --------------------------------------------------------------------------------
+
+@layout_fault
+def rail_narrower(gds, out, top, cell, rail, by):
+    """The `rail` (VDD or VSS) `by` um narrower than the template, on its inner edge: its Metal1
+    drawing and pin shapes (the ones that span the rail's box) redrawn."""
+    if rail not in ("VDD", "VSS"):
+        raise ValueError(f"rail_narrower narrows VDD or VSS, not {rail}")
+
+    def edit(c):
+        rb = _pin_bars(c, rail)[0].bounding_box()
+        (x0, y0), (x1, y1) = rb
+        ny0, ny1 = (y0, snap(y1 - by)) if rail == "VSS" else (snap(y0 + by), y1)
+        hit = 0
+        for lname in ("Metal1.drawing", "Metal1.pin"):
+            for q in _on(c, lname):
+                if q.bounding_box() == rb:
+                    c.remove(q)
+                    c.add(gdstk.rectangle((x0, ny0), (x1, ny1), layer=q.layer, datatype=q.datatype))
+                    hit += 1
+        if hit < 2:
+            raise ValueError(f"{c.name}: no {rail} rail drawn as one box on Metal1 drawing and pin")
+    return _copy(gds, out, top, cell, edit)
+
+
+@layout_fault
+def nwell_moved(gds, out, top, cell, by):
+    """The NWell `by` um lower than the template puts it (its bottom edge off y_nw)."""
+    def edit(c):
+        nw = _on(c, "NWell.drawing")
+        if not nw:
+            raise ValueError(f"{c.name} has no NWell")
+        for q in nw:
+            q.translate(0, -by)
+    return _copy(gds, out, top, cell, edit)
+
+
+@layout_fault
+def pin_off_site(gds, out, top, cell, pin, by):
+    """The pin bar of `pin` (its Metal1 pin shape, the Metal1 drawing bar of the same box and its
+    label) `by` um to the right: off the site centre the template puts it on."""
+    def edit(c):
+        bars = _pin_bars(c, pin)
+        boxes = [b.bounding_box() for b in bars]
+        moved = 0
+        for q in _on(c, "Metal1.drawing") + bars:
+            if q.bounding_box() in boxes:
+                q.translate(by, 0)
+                moved += 1
+        for lb in c.labels:
+            if lb.text == pin and (lb.layer, lb.texttype) == layer("Metal1.text"):
+                lb.origin = (lb.origin[0] + by, lb.origin[1])
+        if moved < 2:
+            raise ValueError(f"{c.name}: the {pin} bar is not one box on Metal1 drawing and pin")
+    return _copy(gds, out, top, cell, edit)
+
+
+@layout_fault
+def tap_without_ntap(gds, out, top, cell):
+    """A tap cell's NWell tie removed: its Activ inside the NWell and the contacts on it."""
+    def edit(c):
+        nw = _on(c, "NWell.drawing")
+        if not nw:
+            raise ValueError(f"{c.name} has no NWell: not a tap")
+        (_, ny0), (_, ny1) = nw[0].bounding_box()
+        ties = [q for q in _on(c, "Activ.drawing") if ny0 <= q.bounding_box()[0][1] and q.bounding_box()[1][1] <= ny1]
+        if not ties:
+            raise ValueError(f"{c.name}: no Activ inside its NWell (no NWell tie)")
+        for q in ties:
+            box = q.bounding_box()
+            c.remove(q)
+            for k in _on(c, "Cont.drawing"):
+                if _inside(k, (*box[0], *box[1])):
+                    c.remove(k)
+    return _copy(gds, out, top, cell, edit)
+
 
 _WL = re.compile(r"(?i)(?<=\s)([wl])=(\S+)")
 

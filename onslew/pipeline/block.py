@@ -75,22 +75,32 @@ def tracks():
     return " ".join(str(v) for v in out)
 
 
-def pnr(d, tap_dist=18, lef=LEF, extra_env=None):
-    """Write the netlist and the SDC, run flow/block.tcl in d. Returns a dict of results.
-    extra_env: more ONS_* settings for the script (tests use ONS_DRT_END_ITER)."""
-    d = Path(d)
+def tdc_design():
+    """The block's design: {top, netlist, sdc, roles, width (um of cells), lib}."""
     text = tdc.netlist()
-    (d / f"{TOP}.v").write_text(text)
     lib = lib_path(CORNER)
-    sdc = d / f"{TOP}.sdc"
-    sdc.write_text(tdc.sdc(liberty.read(lib)))
-    side = tdc.core_side(tdc.cells_width(text), T.H, T.W, UTIL)
-    r = tdc.roles()
+    return {"top": TOP, "netlist": text, "sdc": tdc.sdc(liberty.read(lib)), "roles": tdc.roles(),
+            "width": tdc.cells_width(text), "lib": lib}
+
+
+def pnr(d, tap_dist=18, lef=LEF, extra_env=None, design=None):
+    """Write the netlist and the SDC of `design` (default tdc_design()), run flow/block.tcl in d.
+    Returns a dict of results. extra_env: more ONS_* settings for the script (tests use
+    ONS_DRT_END_ITER)."""
+    d = Path(d)
+    des = design or tdc_design()
+    top = des["top"]
+    (d / f"{top}.v").write_text(des["netlist"])
+    lib = Path(des["lib"])
+    sdc = d / f"{top}.sdc"
+    sdc.write_text(des["sdc"])
+    side = tdc.core_side(des["width"], T.H, T.W, UTIL)
+    r = des["roles"]
     env = {
         "ONS_TAP_CELL": r["tap"][0], "ONS_FILL_CELLS": " ".join(r["fillers"]),
         "ONS_CTS_BUFS": " ".join(r["clock"]), "ONS_SDC": str(sdc),
         "ONS_TECH_LEF": str(kit_path(TECH_LEF)), "ONS_LEF": str(Path(lef).resolve()),
-        "ONS_LIB": str(lib.resolve()), "ONS_VERILOG": str(d / f"{TOP}.v"), "ONS_TOP": TOP,
+        "ONS_LIB": str(lib.resolve()), "ONS_VERILOG": str(d / f"{top}.v"), "ONS_TOP": top,
         "ONS_OUT": str(d), "ONS_SITE": T.site,
         "ONS_CORE": f"{side}", "ONS_MARGIN": f"{2 * T.H:.2f}", "ONS_TAP_DIST": f"{tap_dist}",
         "ONS_THREADS": f"{THREADS}", "ONS_TRACKS": tracks(), "ONS_RAIL_W": f"{T.rail_w}",
@@ -103,16 +113,16 @@ def pnr(d, tap_dist=18, lef=LEF, extra_env=None):
     m = re.search(r"^ONS_DRT_VIOLATIONS (\d+)", log, re.M)
     rt = re.search(r"^ONS_ROUTE_SECONDS ([\d.]+)", log, re.M)
     nb = re.search(r"^ONS_CTS_BUFFERS (\d+)", log, re.M)
-    outs = {k: d / f"{TOP}.routed.{k}" for k in ("def", "v", "sim.v", "odb")}
+    outs = {k: d / f"{top}.routed.{k}" for k in ("def", "v", "sim.v", "odb")}
     ok_run = rc == 0 and m is not None and all(p.exists() for p in outs.values())
-    rpt = d / f"{TOP}.drt.rpt"
+    rpt = d / f"{top}.drt.rpt"
     return {
         "ok_run": ok_run, "rc": rc, "log": d / "openroad.log", "seconds": secs,
         "route_seconds": float(rt.group(1)) if rt else None,
         "violations": int(m.group(1)) if m else None,
         "report_violations": drt_report_count(rpt) if rpt.exists() else None,
         "cts_buffers": int(nb.group(1)) if nb else None,
-        "core": side, "sdc": sdc, "netlist": d / f"{TOP}.v",
+        "core": side, "sdc": sdc, "netlist": d / f"{top}.v",
         **{k.replace(".", "_"): v for k, v in outs.items()},
     }
 
@@ -133,15 +143,16 @@ def placed_cells(def_path):
 
 # -- GDS, DRC, LVS --------------------------------------------------------------------------
 
-def merge_gds(d, def_path, gds_dir, lef=LEF):
-    """DEF + cells' GDS -> d/<top>.gds (problems listed when a cell has no GDS)."""
-    out = Path(d) / f"{TOP}.gds"
-    gds = [gds_dir / f"{c}.gds" for c in block_cells()]
-    problems = tdc.flow_module("def2gds").merge(def_path, TOP, out, [kit_path(TECH_LEF), lef], gds)
+def merge_gds(d, def_path, gds_dir, lef=LEF, cells=None, top=TOP):
+    """DEF + cells' GDS (gds_dir/<cell>.gds of `cells`, default block_cells()) -> d/<top>.gds
+    (problems listed when a cell has no GDS)."""
+    out = Path(d) / f"{top}.gds"
+    gds = [gds_dir / f"{c}.gds" for c in (cells or block_cells())]
+    problems = tdc.flow_module("def2gds").merge(def_path, top, out, [kit_path(TECH_LEF), lef], gds)
     return out, problems
 
 
-def lvs_layout(gds, out):
+def lvs_layout(gds, out, top=TOP):
     """The block's GDS with the text labels inside the cells removed (the top-level pin labels
     stay). The kit's LVS runs flat: a cell's labels (A, Y, VDD, VSS) would name the block's nets
     and make every labelled net a top-level port, and its strict port check then fails on
@@ -149,10 +160,10 @@ def lvs_layout(gds, out):
     floating bulk pins. Labels are not mask data; the devices and wires compared are unchanged."""
     ly = db.Layout()
     ly.read(str(gds))
-    top = ly.cell(TOP)
+    topc = ly.cell(top)
     n = 0
     for c in ly.each_cell():
-        if c.cell_index() == top.cell_index():
+        if c.cell_index() == topc.cell_index():
             continue
         for li in ly.layer_indexes():
             shapes = c.shapes(li)

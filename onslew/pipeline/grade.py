@@ -32,7 +32,7 @@ import re
 import resource
 import sys
 import time
-from dataclasses import dataclass, field, replace
+from dataclasses import replace
 from pathlib import Path
 from xml.sax.saxutils import escape
 
@@ -49,7 +49,8 @@ from onslew.pdk.kit import kit_path, kit_root, NoKit
 from onslew.pdk.spec import gate
 from onslew.pipeline.check import (check_outline, gallery_drc, InputError, one_top, pin_problems,
     read_layout, row_for, run_name, wrap, wrapper_cdl)
-from onslew.pipeline.lab import EXIT, LabError, read_lab, total_points, write_lab_gds
+from onslew.pipeline import labset
+from onslew.pipeline.lab import EXIT, LabError, read_lab, Result, total_points, Verdict, write_lab_gds
 from onslew.sim.bykind import simulate
 from onslew.sim.waves import read_wrdata
 from onslew.tools.extract import extract
@@ -58,47 +59,6 @@ from onslew.views.libwriter import lib_path
 
 
 RSHUNT = "1e12"       # ohm from every node to ground in the setup and hold benches (_constraint)
-
-
-# -- verdicts ---------------------------------------------------------------------------------
-
-@dataclass
-class Verdict:
-    id: str
-    what: str
-    points: int
-    ok: bool
-    message: str
-    details: list = field(default_factory=list)
-    pictures: list = field(default_factory=list)
-    seconds: float = 0.0
-    figures: dict = field(default_factory=dict)      # measured values (setup/hold: {D edge: ns})
-
-    @property
-    def earned(self):
-        return self.points if self.ok else 0
-
-
-@dataclass
-class Result:
-    lab: str
-    cell: str
-    gds: str
-    run_dir: Path = None
-    bad: str = None                      # a bad submission: why (no criterion graded)
-    verdicts: list = field(default_factory=list)
-
-    @property
-    def status(self):
-        if self.bad:
-            return EXIT["bad"]
-        return EXIT["pass"] if all(v.ok for v in self.verdicts) else EXIT["fail"]
-
-    def verdict(self, cid):
-        return next(v for v in self.verdicts if v.id == cid)
-
-    def earned(self):
-        return sum(v.earned for v in self.verdicts)
 
 
 # -- the submission ---------------------------------------------------------------------------
@@ -280,16 +240,27 @@ def wave_picture(run_dir, out, title, names=("clk", "d", "q"), labels=("CLK", "D
 # -- grading ----------------------------------------------------------------------------------
 
 def grade_many(lab, files, progress=True):
-    """Grade every file of `files` for lab; [Result] in the same order."""
+    """Grade every file of `files` for lab; [Result] in the same order. A lab of a set of cells
+    (lab.yaml `top`) grades each file as the set (onslew.pipeline.labset)."""
     kit_root()                                # NoKit -> 3, before anything
     doc = read_lab(lab)
-    crit = doc["criteria"]
-    res, subs = [], {}
 
     def say(msg):
         if progress:
             print(f"grade {lab}: {msg}", file=sys.stderr, flush=True)
+    if doc.get("top"):
+        res = labset.grade_sets(doc, files, grade_cells, say)
+        for r in res:
+            write_reports(r, doc)
+        return res
+    return grade_cells(doc, files, say)
 
+
+def grade_cells(doc, files, say=lambda msg: None, tag="grade"):
+    """Grade every file of `files` (each one cell of doc's) on doc's criteria; [Result]."""
+    lab = doc["path"].parent.name
+    crit = doc["criteria"]
+    res, subs = [], {}
     for k, gds in enumerate(files):
         r = Result(lab, doc["cell"], str(gds))
         res.append(r)
@@ -299,7 +270,7 @@ def grade_many(lab, files, progress=True):
             r.bad = str(e)
             continue
         r.cell = cell
-        r.run_dir = run_dir("grade", run_name(cell, gds, "grade", k))
+        r.run_dir = run_dir("grade", run_name(cell, gds, tag, k))
         name = r.run_dir.name
         pins = pin_problems(ly, cell)
         subs[k] = {"ly": ly, "name": name, "pins": pins}
@@ -328,7 +299,7 @@ def grade_many(lab, files, progress=True):
         write_reports(r, doc)
     for r in res:
         if r.bad:
-            r.run_dir = r.run_dir or run_dir("grade", run_name(r.cell, r.gds, "grade", res.index(r)))
+            r.run_dir = r.run_dir or run_dir("grade", run_name(r.cell, r.gds, tag, res.index(r)))
             write_reports(r, doc)
     return res
 

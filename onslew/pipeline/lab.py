@@ -6,18 +6,22 @@ A lab asks for one cell (`cell:`) or several (`cells:`): each submission is a GD
 (its one top cell names which), graded on every criterion.
 """
 import importlib.util
+from dataclasses import dataclass, field
 from pathlib import Path
 
+import gdstk
 import yaml
 
 from onslew import BUILD, ROOT
 from onslew.char.seqbench import constraint_index
 from onslew.library.cells import names
 from onslew.pdk.spec import CORNERS, gate
+from onslew.pdk.template import T
 
 
 LABS = ROOT / "labs"
-KINDS = ("pins", "drc", "lvs", "func", "setup", "hold", "delay")
+KINDS = ("pins", "drc", "lvs", "func", "setup", "hold", "delay", "template", "array", "block")
+SET_KINDS = ("template", "array", "block")        # kinds that grade a set of cells (lab.yaml `top`)
 EXIT = {"pass": 0, "fail": 1, "bad": 2, "nokit": 3}
 
 
@@ -51,6 +55,7 @@ def read_lab(lab, path=None):
     for c in d["cells"]:
         if c not in names():
             raise LabError(f"{p}: cell {c} is not a library cell")
+    d.setdefault("top", None)
     ids = []
     for c in d["criteria"]:
         if not isinstance(c, dict) or not {"id", "kind", "points", "what"} <= set(c):
@@ -59,6 +64,8 @@ def read_lab(lab, path=None):
             raise LabError(f"{p}: criterion {c['id']}: unknown kind {c['kind']} (known: {', '.join(KINDS)})")
         if c["id"] in ids:
             raise LabError(f"{p}: criterion {c['id']} twice")
+        if c["kind"] in SET_KINDS and not d["top"]:
+            raise LabError(f"{p}: criterion {c['id']} ({c['kind']}) grades a set of cells: lab.yaml needs `top`")
         need = {"lvs": ("w_rel", "l_rel"), "func": ("corner",),
                 "setup": ("corner", "d_index", "clk_index", "max_ps"),
                 "hold": ("corner", "d_index", "clk_index", "max_ps"),
@@ -120,18 +127,39 @@ def lab_layout(lab, which, cell=None):
 
 def write_lab_gds(lab, out=None):
     """build/labs/<lab>/{starter,reference}.gds (a lab of several cells: {starter,reference}_<cell>.gds;
-    make writes them). Returns {which: {cell: path}}."""
+    a lab of a set (`top`): one file each, its top cell `top` placing every cell; make writes
+    them). Returns {which: {cell or top: path}}."""
     out = Path(out or BUILD / "labs" / lab)
     out.mkdir(parents=True, exist_ok=True)
-    cells = read_lab(lab)["cells"]
+    doc = read_lab(lab)
+    cells = doc["cells"]
     paths = {}
     for which in ("starter", "reference"):
         paths[which] = {}
+        if doc["top"]:
+            p = out / f"{which}.gds"
+            set_library(doc["top"], [lab_layout(lab, which, c) for c in cells]).write_gds(str(p))
+            paths[which][doc["top"]] = p
+            continue
         for cell in cells:
             p = out / (f"{which}.gds" if len(cells) == 1 else f"{which}_{cell}.gds")
             lab_layout(lab, which, cell).library().write_gds(str(p))
             paths[which][cell] = p
     return paths
+
+
+def set_library(top, builders):
+    """A gdstk library whose top cell `top` places the cells of `builders` (CellBuilders) in a row,
+    two sites apart: a set submission."""
+    lib = gdstk.Library("onslew", unit=1e-6, precision=1e-9)
+    tc = gdstk.Cell(top)
+    x = 0.0
+    for b in builders:
+        lib.add(b.cell)
+        tc.add(gdstk.Reference(b.cell, (x, 0)))
+        x += b.w + 2 * T.W
+    lib.add(tc)
+    return lib
 
 
 def labs():
@@ -152,6 +180,12 @@ def limits_text(c):
                 f"CLK transition {ci2[c['clk_index']]:g} ns")
     if k == "drc":
         return "0 markers"
+    if k == "template":
+        return "boundary, rails, pin bars on site centres, NWell and pSD exactly the template's"
+    if k == "array":
+        return "0 markers"
+    if k == "block":
+        return "0 route violations; DRC 0 markers; LVS matches"
     if k == "delay":
         g = gate(c["tolerance"])
         pts = ", ".join(f"({i}, {j})" for i, j in c["at"])
@@ -172,3 +206,44 @@ def criteria_table(doc):
 
 def total_points(lab_doc):
     return sum(c["points"] for c in lab_doc["criteria"])
+
+
+# -- verdicts ---------------------------------------------------------------------------------
+
+@dataclass
+class Verdict:
+    id: str
+    what: str
+    points: int
+    ok: bool
+    message: str
+    details: list = field(default_factory=list)
+    pictures: list = field(default_factory=list)
+    seconds: float = 0.0
+    figures: dict = field(default_factory=dict)      # measured values (setup/hold: {D edge: ns})
+
+    @property
+    def earned(self):
+        return self.points if self.ok else 0
+
+
+@dataclass
+class Result:
+    lab: str
+    cell: str
+    gds: str
+    run_dir: Path = None
+    bad: str = None                      # a bad submission: why (no criterion graded)
+    verdicts: list = field(default_factory=list)
+
+    @property
+    def status(self):
+        if self.bad:
+            return EXIT["bad"]
+        return EXIT["pass"] if all(v.ok for v in self.verdicts) else EXIT["fail"]
+
+    def verdict(self, cid):
+        return next(v for v in self.verdicts if v.id == cid)
+
+    def earned(self):
+        return sum(v.earned for v in self.verdicts)

@@ -1,0 +1,20 @@
+"""Lab 3's grader: one test per criterion of labs/template/lab.yaml (onslew/pipeline/grade.py grades the
+submission once; each test says its criterion's verdict).
+
+    pytest labs/template --gds=my_cells.gds     (or: make grade LAB=template GDS=my_cells.gds)
+"""
+from pathlib import Path
+
+import pytest
+
+from onslew.pipeline.lab import read_lab
+
+LAB = Path(__file__).parent.name
+CRITERIA = [c["id"] for c in read_lab(LAB)["criteria"]]
+pytestmark = pytest.mark.xdist_group(f"lab_{LAB}")     # one grading per worker: all on one
+
+
+@pytest.mark.parametrize("criterion", CRITERIA)
+def test_criterion(result, criterion):
+    bad = [(r.cell, r.verdict(criterion)) for r in result if not r.verdict(criterion).ok]
+    assert not bad, "; ".join(f"{cell}: {criterion} ({v.what}): {v.message}" for cell, v in bad)

@@ -1,0 +1,19 @@
+"""The NWell of the cell 50 nm lower than the template puts it (onslew.library.damage.nwell_moved). The reference set with one cell damaged in place (its top cell stays the set's)."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[4]))   # run alone: the repository
+
+from onslew.pipeline.lab import lab_cell, read_lab
+from onslew.library.damage import nwell_moved
+
+CELL = lab_cell(__file__)               # the cell lab.yaml names for this fault
+TOP = read_lab(Path(__file__).resolve().parent.name)["top"]
+
+
+def make(ref, out):
+    return nwell_moved(ref, out, TOP, CELL, by=0.05)
+
+
+if __name__ == "__main__":
+    make(sys.argv[1], sys.argv[2])

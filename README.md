@@ -68,23 +68,35 @@ cell it also prints clock to output of the layout at each corner (`CLK2Q`, the b
 DC test (`onslew/sim/tie.py`: each output within `dc.tolerance_pct` % of VDD of its rail while
 sourcing or sinking `dc.current_ua`, against the Verilog model's constants).
 
-**Labs** (`labs/README.md`): lab 1, the SDFF (`labs/sdff/`: `HANDOUT.md`, starter, reference,
-grader). A student grades a layout with
+**Labs** (`labs/README.md`): lab 1, the SDFF (`labs/sdff/`), lab 2, the delay cells
+(`labs/delay/`: each of the three cells graded on pins, DRC, LVS, function and its extracted delay
+at typ and slow against the project's Liberty at three table points), lab 3, the row template
+(`labs/template/`: the eight row cells in one submission, each graded on pins, DRC and LVS, then
+the template, the abutment array of them through DRC, and a small shift register of them and the
+library's register routed by the block's flow, DRC and LVS). Each folder holds `HANDOUT.md`,
+starter, reference and a pytest grader. A student grades a layout with
 
 ```sh
 make grade LAB=sdff GDS=path/to/submission.gds     # or: pytest labs/sdff --gds=path/to/submission.gds
 ```
 
-one line per criterion of `labs/sdff/lab.yaml` (pins, DRC between taps, LVS against the
-reference CDL's topology with W within 25 % and L within 1 %, the register bench at typ and
-slow, setup and hold at typ against stated limits), points, and a report (`report.md`,
+one line per criterion of `labs/<lab>/lab.yaml` (for lab 1: pins, DRC between taps, LVS
+against the reference CDL's topology with W within 25 % and L within 1 %, the register bench at
+typ and slow, setup and hold at typ against stated limits), points, and a report (`report.md`,
 `report.xml` as JUnit, the DRC markers circled in a picture of the layout, waveforms when the
 behaviour is wrong) in a run folder of its own under `build/grade/`, or under
 `$ONSLEW_BUILD/grade/` with nothing written into the source tree. Exit status 0 pass, 1 a
 criterion fails, 2 a bad submission, 3 a missing kit or tool (`nokit`); `make` shows it as
-`Error N`. `make bench-grade` times the grading of the reference on one core
-(`onslew/pipeline/grade.py`; measured: 33 s wall, 33 s CPU on one core of this 8-core machine). `make` writes `build/labs/sdff/starter.gds`
-and `reference.gds`; `make lab-pictures LAB=sdff` redraws the handout's pictures.
+`Error N`. `make bench-grade LAB=<lab>` times the grading of the reference on one core
+(`onslew/pipeline/grade.py`; measured for lab 1: 33 s wall, 33 s CPU on one core of this
+8-core machine). `make` writes every lab's starter and reference GDS under `build/labs/<lab>/`;
+`make lab-pictures LAB=<lab>` redraws a handout's pictures.
+
+**Release 1** ([`RELEASE.md`](RELEASE.md): the cells, corners, views, labs and the figures against
+the kit, each with the command that reproduces it; `python3 -m onslew.pipeline.release --write`
+writes it from the committed files, and a test fails while it is stale). `make release` tags the
+commit `v1.0` only when `UNMET.md` holds no row (and is right, the tree is clean, the tag new);
+until then it refuses, naming every row that stands.
 
 **What is not met or not built yet** is kept in one list, [`UNMET.md`](UNMET.md): the figures
 short of their targets, and every item of `spec/BRIEF.yaml` (cells, labs, planted faults,
@@ -397,6 +409,14 @@ test there, saying `nokit`.
   problem, limits checked 1 % either side, bad submissions exiting 2 and a wrong kit 3 (through
   `onslew.pipeline.grade`, the pytest grader and `make`), two gradings of files of the same name at once
   in a copy of the checkout giving the serial verdicts and writing nothing into its source tree.
+  The planted faults of release 1: lab 1's seven; lab 2's a stage bypassed, a long-L device at
+  minimum length, input and output swapped (LVS) and a spacing cut (DRC); lab 3's a rail 10 nm
+  narrower, the NWell 50 nm off and a pin bar 0.1 um off its site centre (the template), and a
+  tap without its NWell tie (the array's LU.a); each lab graded on a worker of its own. The
+  delay lab's handout holds lib/REPORT.md's delay-cell table as it is now.
+- `tests/test_release.py`: RELEASE.md is current; `make release` refuses, naming every row of
+  UNMET.md; in a repository of its own with no row it tags v1.0, and refuses an existing tag, a
+  dirty tree, a row and a wrong UNMET.md.
 - `tests/test_unmet.py`: `UNMET.md` against `onslew/pipeline/unmet.py`: exactly the missed figures with
   their measured values and exactly the unbuilt items of the brief; a dropped row, a stale
   value, a row for a met figure or a built item, a row for nothing, and planted fakes (an empty

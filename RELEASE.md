@@ -47,6 +47,7 @@ while this file differs from what that command writes. `make release` tags the c
 |---|---|---|
 | [`delay`](labs/delay/HANDOUT.md) | `ons_dly2_1`, `ons_dly4_1`, `ons_dly4_2` | `make grade LAB=delay GDS=...` |
 | [`sdff`](labs/sdff/HANDOUT.md) | `ons_sdff_1` | `make grade LAB=sdff GDS=...` |
+| [`template`](labs/template/HANDOUT.md) | `ons_inv_1`, `ons_inv_4`, `ons_buf_8`, `ons_tie`, `ons_tap`, `ons_fill_1`, `ons_fill_2`, `ons_fill_4` | `make grade LAB=template GDS=...` |
 
 ## Figures against the kit
 

@@ -35,8 +35,6 @@ Written by `python3 -m onslew.unmet --write` from `spec/BRIEF.yaml` and what the
 
 | id | kind | release | use case | what |
 |---|---|---|---|---|
-| template | lab | 1 | 6 | student draws the row cells; an abutment array passes DRC and a small block using every cell routes |
-| handouts_release_1 | piece | 1 |  | lab handouts of release 1 |
 | ons_holdbuf_1 | cell | 2 | 4 | hold-fix buffer sized against the measured SDFF hold time |
 | ons_holdbuf_2 | cell | 2 | 4 | hold-fix buffer, larger |
 | ons_pdly2b_1 | cell | 2 | 5 | 2-bit tap-select programmable delay, asymmetric selects |

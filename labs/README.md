@@ -1,5 +1,10 @@
 # Labs
 
+Release 1 holds three: lab 1, the SDFF (`sdff/`); lab 2, the delay cells (`delay/`: three cells,
+each submitted alone, graded on their extracted delay against the project's Liberty); lab 3, the
+row template (`template/`: the eight row cells in one submission, graded each and as a set: the
+template, the abutment array, a small routed block).
+
 One folder a lab: `labs/<lab>/`. A lab is built (and leaves `UNMET.md`'s "Not built yet") when
 its folder holds all of this and CI runs its grader (`onslew/pipeline/unmet.py` decides it):
 
@@ -20,7 +25,9 @@ of the reference with the project's damage functions (no GDS is committed);
 
 ```yaml
 cell: ons_sdff_1                 # the library cell the student draws (or cells: [a, b, c]:
-                                  # each submission is one of them, its top cell says which)
+                                  # each submission is one of them, its top cell says which; or
+                                  # top: <name> with cells: a set, all in one submission whose one
+                                  # top cell <name> places them all: onslew/pipeline/labset.py)
 starter: starter/layout.py
 reference: reference/layout.py
 grader: test_lab_sdff.py
@@ -44,8 +51,11 @@ picture on failure), `setup` and `hold` (onslew.char.seqcons's bisection on the 
 edges, at the constraint tables' `d_index` / `clk_index` transitions: at most `max_ps`), `delay`
 (the characterisation's own point bench, onslew.char.comb.run_point, on the extraction at each
 of `corners` and each table point of `at` ([index_1, index_2] pairs): cell_rise and cell_fall
-within the SPEC.yaml gate `tolerance` names, `rel` or `abs_ns`, of the committed Liberty). Corners
-are SPEC.yaml's. A fault's `brief: <id>` names the item of `spec/BRIEF.yaml` it builds.
+within the SPEC.yaml gate `tolerance` names, `rel` or `abs_ns`, of the committed Liberty); and for
+a set (`top`): `template` (every cell against the row template, onslew/layout/rowcheck.py),
+`array` (the abutment array of the set's cells through the kit's DRC), `block` (a small block of
+the set's cells routed by the block's flow on a LEF of them, then DRC and LVS); a set's `pins`,
+`drc` and `lvs` grade each cell and pass when every cell does. Corners are SPEC.yaml's. A fault's `brief: <id>` names the item of `spec/BRIEF.yaml` it builds.
 
 Exit status of every grader: 0 every criterion passes, 1 one fails, 2 a bad submission (not one
 top cell named as the lab asks, no outline, not a GDS), 3 a missing kit or tool (`nokit`).
