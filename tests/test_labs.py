@@ -108,7 +108,6 @@ def _delay_labs():
 
 
 @pytest.mark.parametrize("lab", _delay_labs() or [None])
-@pytest.mark.kitfree
 def test_delay_lab_handout_holds_the_figures(lab):
     """A lab of the delay cells sets them beside the kit's: its handout holds lib/REPORT.md's
     delay-cell table at typ (onslew.reports.dlyreport.render) as it is now."""
@@ -130,9 +129,9 @@ _GRADED = {}
 
 
 def lab_param(lab, case=None):
-    """A parameter of lab's cases, in that lab's xdist group: each lab's one grading run is made
-    on one worker, the labs on different workers at once."""
-    return pytest.param(case if case is not None else lab, marks=pytest.mark.xdist_group(f"labs_graded_{lab}"),
+    """A parameter of lab's cases, in that lab's xdist group (the lab's own pytest grader's too):
+    each lab's one grading run is made on one worker, the labs on different workers at once."""
+    return pytest.param(case if case is not None else lab, marks=pytest.mark.xdist_group(f"lab_{lab}"),
                         id=_fid(case) if case is not None else lab)
 
 
@@ -354,7 +353,12 @@ def _verdicts(pytest_out):
             re.finditer(r"^(PASSED|FAILED) labs/\S+::test_criterion\[(\w+)\]", pytest_out, re.M)}
 
 
-@pytest.mark.parametrize("lab", [lab_param(lab) for lab in LABS] or [None])
+# one lab of each grading path: one or several cells (grade_cells), a set (labset): two gradings
+# of the set cost about 200 s of CPU, one lab of cells 50 s
+CONCURRENT_LABS = sorted({("set" if LAB.read_lab(lab)["top"] else "cells"): lab for lab in reversed(LABS)}.values())
+
+
+@pytest.mark.parametrize("lab", [lab_param(lab) for lab in CONCURRENT_LABS] or [None])
 def test_two_gradings_at_once(graded, lab, tmp_path):
     files = graded[lab]["_files"]
     faults = [k for k in files if isinstance(k, int)]

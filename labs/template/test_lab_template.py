@@ -11,7 +11,8 @@ from onslew.pipeline.lab import read_lab
 
 LAB = Path(__file__).parent.name
 CRITERIA = [c["id"] for c in read_lab(LAB)["criteria"]]
-pytestmark = pytest.mark.xdist_group(f"lab_{LAB}")     # one grading per worker: all on one
+# on the worker that grades the lab in tests/test_labs.py: the reference is graded once
+pytestmark = pytest.mark.xdist_group(f"lab_{LAB}")
 
 
 @pytest.mark.parametrize("criterion", CRITERIA)

@@ -27,6 +27,7 @@ nowhere else): report.md, report.xml (JUnit), pictures. Exit status: 0 every cri
 in one run, their DRC in one kit DRC run.
 """
 import argparse
+import hashlib
 import os
 import re
 import resource
@@ -239,21 +240,42 @@ def wave_picture(run_dir, out, title, names=("clk", "d", "q"), labels=("CLK", "D
 
 # -- grading ----------------------------------------------------------------------------------
 
+# {(lab, lab.yaml's text, the file's SHA-256): Result} of this process: a file graded again (the
+# same bytes, for the same lab.yaml) gets the first grading's result (CI grades each lab's
+# reference in tests/test_labs.py and in the lab's own pytest grader, on one worker)
+_GRADED = {}
+
+
+def _key(lab, doc, gds):
+    return lab, doc["path"].read_text(), hashlib.sha256(Path(gds).read_bytes()).hexdigest()
+
+
 def grade_many(lab, files, progress=True):
     """Grade every file of `files` for lab; [Result] in the same order. A lab of a set of cells
-    (lab.yaml `top`) grades each file as the set (onslew.pipeline.labset)."""
+    (lab.yaml `top`) grades each file as the set (onslew.pipeline.labset). A file this process
+    has graded already (by content) is not graded again."""
     kit_root()                                # NoKit -> 3, before anything
     doc = read_lab(lab)
 
     def say(msg):
         if progress:
             print(f"grade {lab}: {msg}", file=sys.stderr, flush=True)
-    if doc.get("top"):
-        res = labset.grade_sets(doc, files, grade_cells, say)
-        for r in res:
-            write_reports(r, doc)
-        return res
-    return grade_cells(doc, files, say)
+    keys = [_key(lab, doc, f) if Path(f).is_file() else None for f in files]
+    todo = [f for f, k in zip(files, keys) if k is None or k not in _GRADED]
+    if todo:
+        if doc.get("top"):
+            res = labset.grade_sets(doc, todo, grade_cells, say)
+            for r in res:
+                write_reports(r, doc)
+        else:
+            res = grade_cells(doc, todo, say)
+        for f, r in zip(todo, res):
+            if Path(f).is_file():
+                _GRADED[_key(lab, doc, f)] = r
+        fresh = dict(zip(map(str, todo), res))
+    else:
+        fresh = {}
+    return [fresh[str(f)] if str(f) in fresh else _GRADED[k] for f, k in zip(files, keys)]
 
 
 def grade_cells(doc, files, say=lambda msg: None, tag="grade"):

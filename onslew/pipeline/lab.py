@@ -5,6 +5,7 @@ exit statuses (EXIT). The grader: onslew.pipeline.grade.
 A lab asks for one cell (`cell:`) or several (`cells:`): each submission is a GDS of one of them
 (its one top cell names which), graded on every criterion.
 """
+import datetime
 import importlib.util
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -20,6 +21,7 @@ from onslew.pdk.template import T
 
 
 LABS = ROOT / "labs"
+STAMP = datetime.datetime(2026, 1, 1)      # the GDS files' timestamp: the same bytes on every write
 KINDS = ("pins", "drc", "lvs", "func", "setup", "hold", "delay", "template", "array", "block")
 SET_KINDS = ("template", "array", "block")        # kinds that grade a set of cells (lab.yaml `top`)
 EXIT = {"pass": 0, "fail": 1, "bad": 2, "nokit": 3}
@@ -138,12 +140,12 @@ def write_lab_gds(lab, out=None):
         paths[which] = {}
         if doc["top"]:
             p = out / f"{which}.gds"
-            set_library(doc["top"], [lab_layout(lab, which, c) for c in cells]).write_gds(str(p))
+            set_library(doc["top"], [lab_layout(lab, which, c) for c in cells]).write_gds(str(p), timestamp=STAMP)
             paths[which][doc["top"]] = p
             continue
         for cell in cells:
             p = out / (f"{which}.gds" if len(cells) == 1 else f"{which}_{cell}.gds")
-            lab_layout(lab, which, cell).library().write_gds(str(p))
+            lab_layout(lab, which, cell).library().write_gds(str(p), timestamp=STAMP)
             paths[which][cell] = p
     return paths
 
