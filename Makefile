@@ -59,7 +59,7 @@ release: install
 
 # Single steps of `make`.
 lib: install
-	$(PYTHON) -m onslew.views.libwriter && $(PYTHON) -m onslew.views.verilog && $(PYTHON) -m onslew.reports.report && $(PYTHON) -m onslew.reports.dlyreport
+	$(PYTHON) -m onslew.views.libwriter && $(PYTHON) -m onslew.views.verilog && $(PYTHON) -m onslew.views.netlists && $(PYTHON) -m onslew.reports.report && $(PYTHON) -m onslew.reports.dlyreport
 lef: install
 	$(PYTHON) -m onslew.views.lef
 block: install

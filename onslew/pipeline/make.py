@@ -44,7 +44,7 @@ from onslew.tools.extract import extract
 from onslew.tools.lvs import lvs
 from onslew.tools.runs import tally_counts
 from onslew.tools.xor import find_copies
-from onslew.views import lef, libwriter, verilog
+from onslew.views import lef, libwriter, netlists, verilog
 from onslew.views.libwriter import lib_path
 from onslew.views.sta import read_messages
 
@@ -261,10 +261,12 @@ def main():
     def _lib():
         paths, dt = libwriter.generate()
         verilog.write()
+        nets = [q.name for q in netlists.write()]
         report.write()
         pics = [dlyreport.plot().name] if dlyreport.cells() else []
-        return True, "lib/: " + ", ".join([p.name for p in paths.values()] + ["onslew.v", "REPORT.md"] + pics)
-    step("characterise, Liberty, Verilog")(_lib)()
+        return True, "lib/: " + ", ".join([p.name for p in paths.values()] + ["onslew.v"] + nets
+                                          + ["REPORT.md"] + pics)
+    step("characterise, Liberty, Verilog, netlists")(_lib)()
 
     def _seqcmp():
         docs = [seqcmp.measure(c) for c in seqcmp.cells()]

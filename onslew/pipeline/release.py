@@ -55,6 +55,8 @@ def render():
         L.append(f"| Liberty, {corner} | `{lib_path(corner).relative_to(ROOT)}` | `make lib` |")
     L += ["| LEF | `lib/onslew.lef` | `make lef` |",
           "| Verilog (specify delays, register timing checks) | `lib/onslew.v` | `make lib` |",
+          "| Verilog with the supply ports (USE_POWER_PINS) | `lib/onslew_pwr.v` | `make lib` |",
+          "| the whole library's hand CDL, and as SPICE for ngspice | `lib/onslew.cdl`, `lib/onslew.spice` | `make lib` |",
           "| beside the kit | `lib/REPORT.md` | `make lib`; its calibration `make calibrate` |",
           "| the routed block's picture | `lib/block.png` | `make` |", ""]
     L += ["## Labs", "", "| lab | cells | grade a layout |", "|---|---|---|"]

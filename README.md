@@ -118,7 +118,7 @@ for its id). `python3 -m onslew.pipeline.unmet` says what UNMET.md gets wrong, `
 | `tech/bench_driver.cdl` | the hand-written driver stage whose output waveform drives every characterisation input (`onslew/sim/driver.py`) |
 | `cells/<cell>/` | one folder per cell, the whole description of it: `layout.py` (gdstk, from the rule table), the hand-written `<cell>.cdl`, the hand-written Verilog model `<cell>.v`, and `cell.yaml` (kind, Liberty entries, kit peer, planted faults; [`cells/README.md`](cells/README.md)) |
 | `onslew/` | the code, in packages by activity (below); it names no cell |
-| `lib/` | committed views: LEF, Liberty (`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m40C`), Verilog, `REPORT.md`, the figures it renders (`calibration.yaml`, `seqcal.yaml`, `sequential.yaml`, `energy.yaml`) and the benches' input waveform (`driver_waveform.yaml`) |
+| `lib/` | committed views: LEF, Liberty (`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m40C`), Verilog (`onslew.v`, and `onslew_pwr.v` with the supply ports), the whole library's netlists (`onslew.cdl`, `onslew.spice`), the routed block's picture (`block.png`), `REPORT.md`, the figures it renders (`calibration.yaml`, `seqcal.yaml`, `sequential.yaml`, `energy.yaml`) and the benches' input waveform (`driver_waveform.yaml`) |
 | `spec/` | `SPEC.yaml` and `BRIEF.yaml`, copies of `../shared/spec/` (`make spec`) |
 | `flow/` | the routed block: its netlist (`tdc.py`, hand-netlisted) and our choices for it (`tdc.yaml`), the plain OpenROAD Tcl (`block.tcl`: place, CTS, route; `rcx.tcl`: parasitics of one corner), DEF to GDS (`def2gds.py`), routed Verilog to CDL (`v2cdl.py`) |
 | `labs/` | the labs (`labs/README.md`): handout, `lab.yaml`, starter, reference, pytest grader, pictures |
@@ -174,7 +174,10 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
    `lib/onslew_<corner>.lib` for the three corners of SPEC.yaml;
    `lib/onslew.v` (specify delays from the typ Liberty; a sequential cell's hand model with
    its clk->Q delay, $setuphold/$width under `ONSLEW_SPECIFY_CHECKS` and a behavioural
-   check that Icarus runs in their place); `lib/REPORT.md` (every combinational cell with a
+   check that Icarus runs in their place); the whole-library netlists `lib/onslew.cdl` (every
+   hand CDL), `lib/onslew.spice` (the same for ngspice) and `lib/onslew_pwr.v` (the models with
+   supply ports, for netlists written with their power pins; `onslew/views/netlists.py`);
+   `lib/REPORT.md` (every combinational cell with a
    `compare_with` beside that kit cell, the calibrated pair with its calibration from
    `lib/calibration.yaml`, the row cells' summary at typ and slow (area, delay, transition,
    input capacitance, leakage, and where the taller row buys speed or costs area), then the
@@ -414,6 +417,11 @@ test there, saying `nokit`.
   narrower, the NWell 50 nm off and a pin bar 0.1 um off its site centre (the template), and a
   tap without its NWell tie (the array's LU.a); each lab graded on a worker of its own. The
   delay lab's handout holds lib/REPORT.md's delay-cell table as it is now.
+- `tests/test_netlists.py`: `lib/onslew.cdl`, `lib/onslew.spice` and `lib/onslew_pwr.v`
+  (`onslew/views/netlists.py`, written by `make`) are what the sources give now; a copy with a
+  device line dropped, an X line made an M line again, or a model's supply port dropped is
+  caught; the SPICE runs in ngspice (an inverter of it), the power-pin models compile in Icarus
+  with a netlist that connects the supplies (the plain ones do not).
 - `tests/test_release.py`: RELEASE.md is current; `make release` refuses, naming every row of
   UNMET.md; in a repository of its own with no row it tags v1.0, and refuses an existing tag, a
   dirty tree, a row and a wrong UNMET.md.
@@ -441,6 +449,9 @@ and with what else runs, the counts do not):
 | 2 cores, issue 19 with ngspice sessions (bbca083, 894 tests; sessions since taken out) | 20.9 min | 41.6 CPU-min | 9 | 1222 processes, 4072 runs on a loaded circuit |
 | 2 cores, now (lab 1 included, 914 tests; 2e02ad1, a run hours after the ones above) | 42.3 min | 84.2 CPU-min | 13 | 5584 |
 | 8 cores, before issue 19 (024ab7e, 890 tests; counts from a run of the same tests) | 7.2 min | 54.3 CPU-min | 28 | 5275 |
+| 8 cores, issue 18 (packages; 62dac6c, 925 tests; the machine shared with other runs) | 11.1 min | 83.4 CPU-min | 16 | 5603 |
+| 8 cores, issue 9 (the routed TDC; 955 tests) | 12.1 min | 87.2 CPU-min | 13 | 5603 |
+| 8 cores, issue 11 (labs 2 and 3, release; 1005 tests) | 13.5 min | 105.5 CPU-min | 19 | 5501 |
 
 The first two 2-core rows ran side by side (cores 4-5 and 6-7) so that both met the same
 machine. The ngspice sessions (one `ngspice -p` per work item, the circuit altered between runs)

@@ -38,6 +38,8 @@ while this file differs from what that command writes. `make release` tags the c
 | Liberty, fast_1p32V_m40C | `lib/onslew_fast_1p32V_m40C.lib` | `make lib` |
 | LEF | `lib/onslew.lef` | `make lef` |
 | Verilog (specify delays, register timing checks) | `lib/onslew.v` | `make lib` |
+| Verilog with the supply ports (USE_POWER_PINS) | `lib/onslew_pwr.v` | `make lib` |
+| the whole library's hand CDL, and as SPICE for ngspice | `lib/onslew.cdl`, `lib/onslew.spice` | `make lib` |
 | beside the kit | `lib/REPORT.md` | `make lib`; its calibration `make calibrate` |
 | the routed block's picture | `lib/block.png` | `make` |
 
