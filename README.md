@@ -452,6 +452,8 @@ and with what else runs, the counts do not):
 | 8 cores, issue 18 (packages; 62dac6c, 925 tests; the machine shared with other runs) | 11.1 min | 83.4 CPU-min | 16 | 5603 |
 | 8 cores, issue 9 (the routed TDC; 955 tests) | 12.1 min | 87.2 CPU-min | 13 | 5603 |
 | 8 cores, issue 11 (labs 2 and 3, release; 1005 tests) | 13.5 min | 105.5 CPU-min | 19 | 5501 |
+| 2 cores, issue 11 (e5dc354, 1005 tests; beside the next row) | 42.8 min | 84.9 CPU-min | 19 | 5480 |
+| 6 cores (`taskset -c 2-7`), whole-library netlists (96d4ea6, 1012 tests; beside the row above) | 16.3 min | 96.1 CPU-min | 19 | 5495 |
 
 The first two 2-core rows ran side by side (cores 4-5 and 6-7) so that both met the same
 machine. The ngspice sessions (one `ngspice -p` per work item, the circuit altered between runs)
