@@ -39,6 +39,30 @@ def grade_for(config, lab):
     return getattr(config, key)
 
 
+def pytest_generate_tests(metafunc):
+    """A lab's test_criterion runs once per criterion of its lab.yaml (its module's LAB)."""
+    lab = getattr(metafunc.module, "LAB", None)
+    if lab and "criterion" in metafunc.fixturenames:
+        from onslew.pipeline.lab import read_lab
+        metafunc.parametrize("criterion", [c["id"] for c in read_lab(lab)["criteria"]])
+
+
+def pytest_collection_modifyitems(items):
+    """A lab's tests run on the worker that grades the lab in tests/test_labs.py (the xdist
+    group lab_<lab>): the reference is graded once (onslew.pipeline.grade remembers it)."""
+    for item in items:
+        lab = getattr(item.module, "LAB", None)
+        if lab:
+            item.add_marker(pytest.mark.xdist_group(f"lab_{lab}"))
+
+
+@pytest.fixture
+def failures(result, criterion):
+    """'cell: criterion (what): message' of every graded submission failing `criterion`."""
+    return [f"{r.cell}: {criterion} ({r.verdict(criterion).what}): {r.verdict(criterion).message}"
+            for r in result if not r.verdict(criterion).ok]
+
+
 @pytest.fixture(scope="module")
 def result(request):
     """The graded submission(s) of the requesting lab's test module (its LAB): [Result]."""

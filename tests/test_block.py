@@ -283,6 +283,36 @@ def test_gate_level_uses_the_sdf(signed_off):
 
 
 @pytest.mark.kitfree
+@pytest.mark.parametrize("off, ok", [(-2, False), (-1, True), (0, True), (1, True), (2, False)])
+def test_gate_judge_within_one_tap(off, ok):
+    """The gate-level check passes a code one tap off the prediction, either way, and fails
+    two taps off either way (the codes are whole taps: 'just past' is the next tap)."""
+    n = 8
+    t = {"data": [float(k + 1) for k in range(n)], "clock": [0.0] * n}
+    ds = [3.5, 5.5]
+    got = {-1: ("0" * n, "1", "0")}
+    for i, dl in enumerate(ds):
+        c = blocksta.predicted_code(t, dl) + off
+        got[i] = ("1" * c + "0" * (n - c), "1", "0")
+    assert blocksim.judge_gate(got, t, ds, n)[0] == ok
+    bad = {**got, 0: ("1" * 3 + "0" + "1" + "0" * (n - 5), "1", "0")}      # no thermometer code
+    assert not blocksim.judge_gate(bad, t, ds, n)[0]
+    assert not blocksim.judge_gate({**got, -1: ("0" * n, "0", "0")}, t, ds, n)[0]
+
+
+@pytest.mark.kitfree
+@pytest.mark.parametrize("check", ["setup", "hold"])
+def test_sta_verdict_at_zero_slack(check):
+    """A corner's STA verdict: slack 0 passes, 1 fs under fails, on each corner SPEC.yaml checks
+    for it; a design-limit violator fails."""
+    for c in (blocksta.setup_corners() if check == "setup" else blocksta.hold_corners()):
+        s = {"corner": c, "setup_slack": 1.0, "hold_slack": 1.0, "violators": ""}
+        assert blocksta.verdict({**s, f"{check}_slack": 0.0})[0]
+        assert not blocksta.verdict({**s, f"{check}_slack": -1e-6})[0]
+        assert not blocksta.verdict({**s, "violators": "max slew 1 violation"})[0]
+
+
+@pytest.mark.kitfree
 def test_codes_and_prediction():
     t = {"data": [1.0, 2.0, 3.0, 4.0], "clock": [0.1, 0.1, 0.2, 0.1]}
     assert [blocksta.predicted_code(t, dl) for dl in (0.5, 0.95, 1.5, 2.85, 3.95, 9)] == [0, 1, 1, 3, 4, 4]
@@ -297,8 +327,9 @@ def test_slice_judge_fails_on_another_code(signed_off):
     """The transistor-level slice against gate-level codes one tap off: it must disagree."""
     _, res, _ = signed_off
     s = res["slice"]
-    fake = {**res["gate"], "codes": [c + 1 for c in res["gate"]["codes"]]}
-    assert not blocksim.judge_slice(s["measured"], fake)["ok"]
+    for step in (1, -1):
+        fake = {**res["gate"], "codes": [max(0, c + step) for c in res["gate"]["codes"]]}
+        assert not blocksim.judge_slice(s["measured"], fake)["ok"], step
     assert blocksim.judge_slice(s["measured"], res["gate"])["ok"]
 
 

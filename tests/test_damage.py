@@ -148,6 +148,16 @@ def test_rail_narrower(cell, rail):
     assert any(x.startswith(f"rail: {rail} pin") for x in cell_problems(out, NAME)), cell_problems(out, NAME)
 
 
+@pytest.mark.parametrize("by", [0.005, -0.005])
+def test_rail_one_grid_step_off_is_off_the_template(cell, by):
+    """A rail one grid step narrower or wider than the template is off it (the template check
+    wants the rail exactly)."""
+    from onslew.layout.rowcheck import cell_problems
+    _, p, d = cell
+    out = D.apply(NAME, entry("rail_narrower", rail="VSS", by=by), p, d / f"step_{by}.gds")
+    assert [x for x in cell_problems(out, NAME) if x.startswith("rail: VSS")], cell_problems(out, NAME)
+
+
 def test_nwell_moved_and_pin_off_site(cell):
     from onslew.layout.rowcheck import cell_problems
     _, p, d = cell

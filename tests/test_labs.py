@@ -274,6 +274,27 @@ def test_limits_either_side(tmp_path):
                 assert probs[0].startswith(f"device {m.group(1)}: {par.upper()} "), probs
 
 
+@pytest.mark.kitfree
+def test_delay_limit_either_side(tmp_path):
+    """The delay criterion: a delay 0.99 x its tolerance off the Liberty passes, 1.01 x fails,
+    above and below, at the relative and at the absolute limit."""
+    from onslew.pdk.spec import gate
+    labs = [lab for lab in LABS if any(c["kind"] == "delay" for c in LAB.read_lab(lab)["criteria"])]
+    assert labs, "no lab grades a delay"
+    doc = LAB.read_lab(labs[0])
+    c = next(c for c in doc["criteria"] if c["kind"] == "delay")
+    g = gate(c["tolerance"])
+    for want in (1.0, 0.5 * g["abs_ns"] / g["rel"]):     # the relative limit wins, then the absolute
+        tol = max(g["rel"] * want, g["abs_ns"])
+        for f, ok in ((0.99, True), (1.01, False)):
+            for sign in (1, -1):
+                s = {"delays": {c["id"]: {("typ", 0, 0, "cell_rise"): (want + sign * f * tol, want),
+                                          ("typ", 0, 0, "cell_fall"): (want, want)}},
+                     "spice": Path("x"), "wgds": "x"}
+                v = G.grade_criterion(c, doc, G.Result(labs[0], doc["cell"], "x", tmp_path), s, None)
+                assert v.ok == ok, (want, f, sign, v.message)
+
+
 # ---------------------------------------------------------------- (d)
 def _grade_cli(*args, env=None):
     return subprocess.run([sys.executable, "-m", "onslew.pipeline.grade", *map(str, args)], cwd=ROOT,

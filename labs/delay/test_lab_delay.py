@@ -5,17 +5,8 @@ submission once; each test says its criterion's verdict).
 """
 from pathlib import Path
 
-import pytest
-
-from onslew.pipeline.lab import read_lab
-
-LAB = Path(__file__).parent.name
-CRITERIA = [c["id"] for c in read_lab(LAB)["criteria"]]
-# on the worker that grades the lab in tests/test_labs.py: the reference is graded once
-pytestmark = pytest.mark.xdist_group(f"lab_{LAB}")
+LAB = Path(__file__).parent.name     # labs/conftest.py: one test per criterion of its lab.yaml
 
 
-@pytest.mark.parametrize("criterion", CRITERIA)
-def test_criterion(result, criterion):
-    bad = [(r.cell, r.verdict(criterion)) for r in result if not r.verdict(criterion).ok]
-    assert not bad, "; ".join(f"{cell}: {criterion} ({v.what}): {v.message}" for cell, v in bad)
+def test_criterion(failures):
+    assert not failures, "; ".join(failures)

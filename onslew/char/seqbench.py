@@ -6,13 +6,8 @@ The same benches run on any register netlist (a DUT): our cells' Magic R+C extra
 (`dut_of(cell, netlist)`) and the kit's flip-flop extracted alone (a DUT built by hand with its
 pins, `ties` {RESET_B: VDD}, output Q, inverted False), for calibration.
 
-    jobs(dut, corner, conv, tag)        -> [(function, args)]: picklable work items, run each
-                                           as function(*args); a process pool may run every
-                                           item of every cell and corner at once
-    reduce(dut, corner, conv, results)  -> the cell's data dict for that corner (results: the
-                                           items' return values, in any order; an item
-                                           returns one result or a list: flat())
-(onslew.char.seq; the Liberty lines: onslew.views.libwriter.liberty_cell, templates, notes).
+The work items and their reduction: onslew.char.seq (jobs, reduce); the Liberty lines:
+onslew.views.libwriter (liberty_cell, templates, notes).
 
 Items per DUT and corner (75), longest first: maxtran (one bisection, ~10 runs);
 constraints j v (8: CLK transition j, tested capture taking v: one verification run, then

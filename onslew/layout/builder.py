@@ -109,3 +109,17 @@ def _centre_start(lo, hi, n, a, b):
     span = n * a + (n - 1) * b
     g = grid()
     return math.floor(round(((lo + hi) - span) / 2 / g, 6)) * g
+
+
+def frame_like(ref):
+    """A lab's starter: the frame of the row template (CellBuilder.frame) as wide as the cell
+    `ref` (a CellBuilder), with ref's pin bars where ref has them (on site centres) and nothing
+    else: the outline, rails, NWell and pSD band, pins, an empty middle."""
+    cb = CellBuilder(ref.name, ref.sites)
+    cb.frame()
+    for net, shapes in sorted(ref.pins.items()):
+        if net in ("VDD", "VSS"):
+            continue                            # the frame draws the rails
+        for metal, box in shapes:
+            cb.pin(net, *box, metal=metal)
+    return cb

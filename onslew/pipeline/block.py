@@ -253,9 +253,7 @@ def block(name="block", tap_dist=18, say=print, steps=STEPS):
     if "sta" in steps:
         res["sta"] = {c: blocksta.sta(d, c, p["v"], res["rcx"][c]["spef"], p["sdc"]) for c in CORNERS}
         for c, s in res["sta"].items():
-            checks = [k for k, cs in (("setup", blocksta.setup_corners()), ("hold", blocksta.hold_corners()))
-                      if c in cs]
-            good = all(s[f"{k}_slack"] >= 0 for k in checks) and not s["violators"]
+            good, checks = blocksta.verdict(s)
             verdict("STA", good, f"{c} (RC {Path(res['rcx'][c]['rcx_rules']).name}): worst setup slack "
                     f"{s['setup_slack']:.3f} ns, worst hold slack {s['hold_slack']:.3f} ns; checked: "
                     f"{', '.join(checks) or 'none'}{'; limits: ' + s['violators'] if s['violators'] else ''}")

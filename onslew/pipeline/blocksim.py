@@ -105,6 +105,16 @@ def gate_level(d, netlist, timing, n, model=None, name="gate"):
     if not ok or errs:
         return {"ok": False, "text": f"Icarus gave {len(got)} of {len(ds) + 1} codes (exit {rc}), "
                 f"{len(errs)} SDF errors ({errs[:1]}); see {d}", "deltas": ds, "codes": got, "dir": d}
+    ok, rows, codes = judge_gate(got, timing, ds, n)
+    return {"ok": ok, "deltas": ds, "codes": codes, "bits": got, "dir": d,
+            "text": f"gate level with the SDF of {Path(timing['sdf']).name}: " + "; ".join(rows)}
+
+
+def judge_gate(got, timing, ds, n, within=1):
+    """(ok, rows, codes) of the codes read (read_codes) for the deltas ds: START low gives all
+    zeros and the tie's ID 1/0; each delta's code is a thermometer code within `within` taps
+    of the code the timing predicts (blocksta.predicted_code)."""
+    rows, ok = [], True
     if got[-1][0] != "0" * n or got[-1][1:] != ("1", "0"):
         ok = False
         rows.append(f"START low: {got[-1]} (want all 0, ID_HI 1, ID_LO 0)")
@@ -113,12 +123,12 @@ def gate_level(d, netlist, timing, n, model=None, name="gate"):
         bits, hi, lo = got[i]
         c, why = code_of(bits)
         want = blocksta.predicted_code(timing, dl)
-        good = why is None and abs(c - want) <= 1 and (hi, lo) == ("1", "0")
+        good = why is None and abs(c - want) <= within and (hi, lo) == ("1", "0")
         ok = ok and good
         codes.append(c)
-        rows.append(f"{dl:.3f} ns: {c:g} (timing {want})" + ("" if good else f" **{why or 'off'}**"))
-    return {"ok": ok, "deltas": ds, "codes": codes, "bits": got, "dir": d,
-            "text": f"gate level with the SDF of {Path(timing['sdf']).name}: " + "; ".join(rows)}
+        shown = bits if c is None else f"{c:g}"           # not a thermometer code: its bits
+        rows.append(f"{dl:.3f} ns: {shown} (timing {want})" + ("" if good else f" **{why or 'off'}**"))
+    return ok, rows, codes
 
 
 def spef_caps(spef):
@@ -194,7 +204,7 @@ def _slice_run(d, netlist, spef, timing, dl, corner, nets, k_max, i):
 def slice_check(d, netlist, spef, timing, gate, corner=None, k_max=SLICE, jobs=None):
     """Simulate the slice for each gate-level delta whose code lies within it; judge_slice()."""
     corner = corner or next(iter(CORNERS))
-    runs = [dl for dl, code in zip(gate["deltas"], gate["codes"]) if code <= k_max + 0.5]
+    runs = [dl for dl, code in zip(gate["deltas"], gate["codes"]) if code is not None and code <= k_max + 0.5]
     nets = {c: str(between_taps_extracted(c, f"slice_{c}")[0])
             for c in sorted({c for c, _, _ in _slice_cells(netlist, k_max)[0]})}
     got, _ = run_items([(i, _slice_run, (d, netlist, spef, timing, dl, corner, nets, k_max, i))

@@ -88,6 +88,13 @@ def sta(d, corner, verilog, spef, sdc, lib=None, tag=None):
             "used": {"liberty": str(lib.resolve()), "spef": str(Path(spef).resolve())}}
 
 
+def verdict(s):
+    """(ok, checks) of one corner's sta(): setup checked where SPEC.yaml `sta` lists the corner
+    for setup, hold where for hold, each worst slack at least 0; no design-limit violator."""
+    checks = [k for k, cs in (("setup", setup_corners()), ("hold", hold_corners())) if s["corner"] in cs]
+    return all(s[f"{k}_slack"] >= 0 for k in checks) and not s["violators"], checks
+
+
 def readback(path):
     """{what: value} of the SDC OpenSTA holds (its write_sdc, in ns and fF): the clock's period,
     uncertainty and transition, the derates, each port's input or output delay, input transition

@@ -474,7 +474,10 @@ def _constraint(s, cell, c, kind):
 
 def _delay(s, cell, c):
     """{(corner, i, j, cell_rise|cell_fall): (ns measured, ns of the committed Liberty)} of the
-    extraction on the characteriser's own point bench (onslew.char.comb.run_point), or why not."""
+    extraction on the characteriser's own point bench (onslew.char.comb.run_point), or why not
+    (kept in s['delays'] for the criterion)."""
+    if c["id"] in s.get("delays", {}):
+        return s["delays"][c["id"]]
     out = {}
     for corner in c["corners"]:
         conv = conventions(corner)
@@ -488,6 +491,7 @@ def _delay(s, cell, c):
                 return f"the delay bench did not run at {corner} ({i}, {j}): {e}"
             for tab in ("cell_rise", "cell_fall"):
                 out[(corner, i, j, tab)] = (r[tab], liberty.table(timing.one(tab))[2][i][j])
+    s.setdefault("delays", {})[c["id"]] = out
     return out
 
 

@@ -1,7 +1,7 @@
 """The starter of lab 2: the frame of a delay cell and an empty middle.
 
 The outline, the VDD and VSS rails, the NWell and the pSD band of the row template
-(tech/TEMPLATE.md, onslew.layout.builder.CellBuilder.frame), as wide as the reference, and the A
+(tech/TEMPLATE.md, onslew.layout.builder.frame_like), as wide as the reference, and the A
 and X pin bars where the reference has them (on site centres, as the template wants for the
 router). Draw the four stages in the middle; keep the frame and the pins.
 
@@ -12,19 +12,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))   # run alone: the repository
 from onslew.library.loader import load  # noqa: E402
-from onslew.layout.builder import CellBuilder  # noqa: E402
+from onslew.layout.builder import frame_like  # noqa: E402
 
 
 def build(cell):
-    ref = load(cell)
-    cb = CellBuilder(cell, ref.sites)
-    cb.frame()
-    for net, shapes in sorted(ref.pins.items()):
-        if net in ("VDD", "VSS"):
-            continue                            # the frame draws the rails
-        for metal, box in shapes:
-            cb.pin(net, *box, metal=metal)
-    return cb
+    return frame_like(load(cell))
 
 
 if __name__ == "__main__":
