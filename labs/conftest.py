@@ -47,15 +47,6 @@ def pytest_generate_tests(metafunc):
         metafunc.parametrize("criterion", [c["id"] for c in read_lab(lab)["criteria"]])
 
 
-def pytest_collection_modifyitems(items):
-    """A lab's tests run on the worker that grades the lab in tests/test_labs.py (the xdist
-    group lab_<lab>): the reference is graded once (onslew.pipeline.grade remembers it)."""
-    for item in items:
-        lab = getattr(item.module, "LAB", None)
-        if lab:
-            item.add_marker(pytest.mark.xdist_group(f"lab_{lab}"))
-
-
 @pytest.fixture
 def failures(result, criterion):
     """'cell: criterion (what): message' of every graded submission failing `criterion`."""

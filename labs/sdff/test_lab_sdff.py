@@ -5,7 +5,11 @@ submission once; each test says its criterion's verdict).
 """
 from pathlib import Path
 
+import pytest
+
 LAB = Path(__file__).parent.name     # labs/conftest.py: one test per criterion of its lab.yaml
+# on the worker that grades the lab in tests/test_labs.py: the reference is graded once there
+pytestmark = pytest.mark.xdist_group(f"lab_{LAB}")
 
 
 def test_criterion(failures):
