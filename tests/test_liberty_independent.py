@@ -35,9 +35,9 @@ What is checked, where, and at which point (every cell of a kind, from onslew.li
   - tie cells, every corner: cell_leakage_power and each output pin's constant function from
     one operating point of the unloaded cell (the output's level), no timing, no internal
     power, no input pin;
-  - combinational cells, typical corner: input pin capacitance (rise, fall, ranges, mean)
+  - combinational cells: input pin capacitance (rise, fall, ranges, mean) at every corner,
     at every table point (a deck per edge and transition, an instance per load: the scalar is the mean
-    over the table, so a single point cannot check it); leakage per `when` state and
+    over the table, so a single point cannot check it); typical corner: leakage per `when` state and
     cell_leakage_power (operating points); internal power at one table point (POWER_POINT;
     both rails measured, VSS through a 0 V source). The combinational arc itself is
     tests/test_views_liberty.py's;
@@ -395,14 +395,15 @@ def cap_damages(vals, ours):
     return copies, swaps
 
 
+@pytest.mark.parametrize("corner", CORNER_NAMES)
 @pytest.mark.parametrize("cell", cells_or_none(COMB))
-def test_combinational_pin_capacitance(spice, cell):
+def test_combinational_pin_capacitance(spice, cell, corner):
     assert cell, "no combinational cell in the library"
-    ours = cap_ours(comb_capacitance(cell, str(spice[cell]), TYP))
-    vals = comb_cap_entries(TYP, cell)
+    ours = cap_ours(comb_capacitance(cell, str(spice[cell]), corner))
+    vals = comb_cap_entries(corner, cell)
     copies, swaps = cap_damages(vals, ours)
     coinciding = assert_damage_caught(cap_problems, vals, ours, copies, swaps)
-    print(f"{cell} {TYP}: ours {({k: round(v, 7) for k, v in ours.items() if 'points' not in k})}, "
+    print(f"{cell} {corner}: ours {({k: round(v, 7) for k, v in ours.items() if 'points' not in k})}, "
           f"committed {vals}; swaps within tolerance: {coinciding}")
 
 

@@ -1,8 +1,12 @@
 """Liberty, Verilog and report views against fresh simulations.
 
-(a) every corner's Liberty file regenerated here agrees with the committed one, figure by figure
-    (SPEC.yaml gates.committed_liberty_vs_regenerated); a committed copy with one delay halved,
-    or 1.01 x that tolerance off either way, is caught;
+(a) every corner's Liberty file regenerated here agrees with the committed one, entry by entry
+    (SPEC.yaml gates.committed_liberty_vs_regenerated, onslew.pdk.liberty.compare: text equal,
+    numbers within 1 %, times within 1 % or 0.5 ps); a committed copy with one delay halved,
+    or 1.01 x that tolerance off either way, is caught; the case ../shared/cases/c-libgate/ runs
+    on the regenerated typ file (each of its edits of the committed file fails, naming cell, pin
+    and attribute; the unedited copy passes). The gate's limits on every kind of entry, on
+    small libraries: tests/test_libgate.py;
 (b) one arc per logic cell, re-simulated with a bench written here (not charlib's; its input
     built here from lib/driver_waveform.yaml, the library's stated input waveform) at a point
     off the table grid, agrees with the bilinear interpolation of the committed tables
@@ -15,16 +19,19 @@
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
+import yaml
 
 from onslew import BUILD, ROOT
 from onslew.pdk import liberty as L
+import libedit
 from onslew.library.functions import characterised, logic
 from onslew.views.libwriter import generate, lib_path
 from onslew.pdk.kit import env, tool
 from onslew.tools.runs import run_dir
-from onslew.pdk.spec import gate
+from onslew.pdk.spec import case_dir, gate
 from onslew.sim.spice import TSTEP_MAX, header, meas, ngspice
 from onslew.pdk.spec import CORNERS
 
@@ -38,7 +45,13 @@ def committed(corner):
     return lib_path(corner)
 
 
-def regenerate():
+REGENERATED = pytest.mark.xdist_group("liberty_regenerated")   # the tests reading the one regeneration
+
+
+@pytest.fixture(scope="module")
+def regenerated():
+    """{corner: path} of every corner's Liberty file characterised here, once (the tests that
+    read it are one xdist group)."""
     out = BUILD / "test_views_liberty" / "lib"
     if out.exists():
         shutil.rmtree(out)
@@ -72,13 +85,13 @@ def _halve_one_delay(text, cell=FIRST, table="cell_rise", row=3, col=2, to=None)
     return text[:a] + ", ".join(nums) + text[b:], old
 
 
-def test_committed_liberty_reproduced():
-    """One test (so that one pytest worker characterises, once): every corner regenerated and
-    compared with the committed files; a committed copy with one delay halved is caught;
-    OpenSTA reads the regenerated files quietly."""
-    regenerated = regenerate()
+@REGENERATED
+def test_committed_liberty_reproduced(regenerated):
+    """Every corner regenerated (once, on one pytest worker) and compared with the committed
+    files; a committed copy with one delay halved is caught; OpenSTA reads the regenerated files
+    quietly."""
     for corner in CORNER_NAMES:
-        figs = L.figures(L.read(committed(corner)))
+        figs = L.entries(L.read(committed(corner)))
         tables = [k for k in figs if "/values[" in k]
         assert len(tables) >= 6 * 49 * len(LOGIC), "committed Liberty lacks its tables"
         bad = liberty_mismatches(committed(corner), regenerated[corner])
@@ -94,7 +107,8 @@ def test_committed_liberty_reproduced():
     assert len(bad) == 1, bad
     path, got, ref = bad[0]
     info = LOGIC[FIRST]
-    assert path == f"{FIRST}/{info['output']}/timing({info['inputs'][0]})/cell_rise(delay_7x7)/values[3][2]", path
+    assert path == (f"{FIRST}/{info['output']}/timing(related_pin={info['inputs'][0]},"
+                    f"timing_type=combinational)/cell_rise/values[3][2]"), path
     assert got == pytest.approx(old / 2, rel=1e-5) and ref == pytest.approx(old, rel=1e-2)
     # damage: that entry 1.01 x the gate's tolerance off the regenerated value, either way
     _, _, rows = L.table(L.read(regenerated[corner]).one("cell", FIRST).one("pin", info["output"])
@@ -108,6 +122,20 @@ def test_committed_liberty_reproduced():
 
     msgs, text = sta_messages(*regenerated.values(), name="sta_regen")
     assert msgs == [], text
+
+
+@REGENERATED
+def test_libgate_case(regenerated):
+    """The case ../shared/cases/c-libgate/: each of its edits of a fresh copy of the committed
+    typ Liberty, and the unedited copy, against the typ file regenerated above, through the
+    gate; every verdict the case's, every failure naming the edited cell, pin and attribute."""
+    base = Path(yaml.safe_load((case_dir("c-libgate") / "edits.yaml").read_text())["base"]).name
+    ref = [p for p in regenerated.values() if Path(p).name == base]
+    assert len(ref) == 1, f"the case's base {base} is not one of the regenerated files {regenerated}"
+    results = libedit.run_case(ref[0], REGEN["rel"], REGEN["abs_ns"])
+    for eid, want, got, wrong in results:
+        print(f"c-libgate {eid}: {got} (expected {want}){'; ' + '; '.join(wrong) if wrong else ''}")
+    assert [(r[0], r[2], r[3]) for r in results] == [(r[0], r[1], []) for r in results]
 
 
 # ---------------------------------------------------------------- (b)

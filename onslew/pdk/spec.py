@@ -11,6 +11,8 @@ list of deliverables from them; nothing here retypes their numbers.
     brief()           BRIEF.yaml, as a dict of releases
     brief_items()     every item of the brief, each {id, kind, what, release, ...}
     copy_from_shared()  spec/ rewritten from ../shared/spec/ (`make spec`)
+    case_dir(name)    ../shared/cases/<name>/, a case with a known answer (ONSLEW_CASES names
+                      another folder of cases); read there, never copied
 """
 import os
 import shutil
@@ -24,12 +26,23 @@ from onslew import ROOT
 
 COPIES = ROOT / "spec"                              # the project's copies
 SHARED = ROOT.parent / "shared" / "spec"            # where they come from
+CASES = ROOT.parent / "shared" / "cases"            # cases with known answers (c-*/)
 FILES = ("SPEC.yaml", "BRIEF.yaml")
 BRIEF_KINDS = ("cell", "lab", "fault", "piece")
 
 
 class SpecError(RuntimeError):
     pass
+
+
+def case_dir(name):
+    """The folder of one case with a known answer (../shared/cases/<name>/, holding its
+    README.md). A missing case is an error, never a pass: the tests that run it fail."""
+    d = Path(os.environ.get("ONSLEW_CASES") or CASES) / name
+    if not (d / "README.md").is_file():
+        raise SpecError(f"nocase: {d} is missing (the cases with known answers lie in "
+                        f"../shared/cases/, beside the clone; ONSLEW_CASES names another folder)")
+    return d
 
 
 def spec_path():

@@ -133,7 +133,7 @@ and shows each rule failing on a planted module). Run a module as `python3 -m on
 
 | package | may import | what |
 |---|---|---|
-| `onslew.pdk` | nothing but `onslew` (ROOT, BUILD) | the kit and our readings of it: `kit` (paths, tools, the kit's environment; `nokit`), `spec` (`spec/SPEC.yaml`, `spec/BRIEF.yaml`, the corner table `CORNERS`), `rules` (`tech/rules.yaml`), `template` (the row template `T`), `liberty` (the Liberty reader and the one number format `fmt`), `conventions` (the kit Liberty's units, thresholds and table indices; the design limits) |
+| `onslew.pdk` | nothing but `onslew` (ROOT, BUILD) | the kit and our readings of it: `kit` (paths, tools, the kit's environment; `nokit`), `spec` (`spec/SPEC.yaml`, `spec/BRIEF.yaml`, the corner table `CORNERS`), `rules` (`tech/rules.yaml`), `template` (the row template `T`), `liberty` (the Liberty reader, the gate's entry-by-entry comparison `compare` and the one number format `fmt`), `conventions` (the kit Liberty's units, thresholds and table indices; the design limits) |
 | `onslew.library` | `pdk` | the cells: `loader` (where the cells are, a cell's `layout.py` loaded), `damage` (planted faults), `cells` (`cell.yaml` read and checked), `netlist` (the hand CDL: pins, devices, the one `.SUBCKT` walk), `build` (every cell's GDS), `functions` (what each cell is to the Liberty) |
 | `onslew.layout` | `pdk`, `library` | drawing: `builder` (`CellBuilder`), `columns`, `delaychain` (the delay cells), `sdff` (both SDFFs), `arrays` (cells between taps, the abutment array, galleries), `picture` (PNG with the kit's colours) |
 | `onslew.tools` | `pdk`, `library`, `layout` | running the tools: `runs` (run folders, subprocesses, the tally of tool runs, `ToolError`), `drc` and `lvs` (the kit's decks), `extract` (Magic R+C), `xor` (no kit copies) |
@@ -301,7 +301,7 @@ Tests parametrize over the library (`onslew.library.cells`), never over typed ce
 `tests/test_library.py` scans `onslew/`, `flow/` and `tests/` for any cell folder's name and
 fails if it finds one (and shows on a planted file that the scan does fail).
 Tests that need no kit (schemas, parsers, the bisection and judging logic, the import graph:
-marked `kitfree`, 372 of them) run without it: `pytest -m kitfree` passes with `PDK_ROOT`
+marked `kitfree`: 450 of 1134 by `pytest --collect-only -q -m kitfree` after issue 32) run without it: `pytest -m kitfree` passes with `PDK_ROOT`
 naming an empty folder (`tests/test_nokit.py` runs them so); the kit fixture fails every other
 test there, saying `nokit`.
 
@@ -369,8 +369,40 @@ test there, saying `nokit`.
 - `tests/test_drc.py`: the abutment array is DRC clean and holds what its docstring says; a
   cell left out, a row not mirrored, or a long tapless run is caught.
 - `tests/test_views_liberty.py`: every Liberty file regenerated and compared with the committed
-  one, figure by figure (SPEC.yaml `committed_liberty_vs_regenerated`; the whole library at
-  every corner, the longest test); a combinational arc re-simulated off the table grid.
+  one, entry by entry (SPEC.yaml `committed_liberty_vs_regenerated`, `onslew.pdk.liberty.compare`:
+  every attribute of every group, the header and templates too; text such as `function`,
+  `direction`, `timing_sense`, `timing_type`, `related_pin`, `when`, `clock`, the `ff` group
+  and template names equal; numbers within 1 % of the regenerated one; times alone, delay,
+  transition and constraint tables, transition indices, `max_transition`, within 1 % or 0.5 ps,
+  in the library's `time_unit`; timing, internal_power and leakage_power groups matched by
+  related_pin, timing_type and when, and also compared by position; the whole library at every
+  corner, the longest test); the case `../shared/cases/c-libgate/` on the regenerated typ file
+  (each of its edits of a fresh copy of the committed file fails, naming cell, pin and
+  attribute; the unedited copy passes; read there on every run); a combinational arc
+  re-simulated off the table grid.
+- `tests/test_libgate.py`: the gate itself on small libraries written in the test (no kit,
+  about 1 s): each kind of text edit fails naming cell, pin and attribute; each kind of number
+  (a time where 1 % is the larger limit, one where 0.5 ps is, a constraint, max_transition, a
+  capacitance and its range, an energy, a leakage, an area, a load index, a transition index)
+  passes 0.99 x and fails 1.01 x its limit on either side; a capacitance 0.0004 pF off fails;
+  the floor follows `time_unit`; one pin off among several fails alone; an entry in one file
+  only fails either way; setup and hold relabelled with equal tables fail on timing_type;
+  truncated, empty, garbled or missing files, a library of no cell and a missing case are
+  errors; the case's editor (`tests/libedit.py`) changes only what an edit names and refuses
+  what the file does not hold.
+- `tests/test_liberty_logic.py`: each cell's Liberty logic against its hand-written Verilog model
+  and its simulated behaviour, every corner's file: pins and directions are the model's ports;
+  a combinational or tie cell's `function` (read by the test's own evaluator) equals the
+  model's truth table in Icarus on every vector, each arc's `timing_sense` is the table's
+  unateness in its pin and arcs exist exactly for the inputs the output depends on; a
+  register's `ff` (`clocked_on`, `next_state`) and output `function`, run as a register by the
+  test, equal the model on a walk that flips every input from every state, and `clock`, the
+  edge arcs (`rising_edge`, `non_unate` where the output both rises and falls) and setup/hold
+  (`_rising`) follow the model's own active edge; each combinational cell's extraction at typ,
+  one DC operating point with every input vector, gives the model's table. Planted copies of the
+  typ Liberty fail for every cell (a function complemented, a sense flipped, an input made an
+  output, a tie constant flipped, next_state or clocked_on complemented, the clock arc or setup
+  or hold on the other edge, `clock` off the clock pin), naming cell and pin.
 - `tests/test_liberty_independent.py`: every other Liberty entry type against benches of its
   own (no code shared with the characteriser; inputs built from `lib/driver_waveform.yaml`):
   input capacitance and ranges, leakage per state, internal power, area; the registers'
