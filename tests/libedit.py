@@ -9,7 +9,9 @@ An edit is a dict (an entry of the case's edits.yaml) that names where and what:
   attribute            the attribute to change: the target group's own, or else the one
                        occurrence of it anywhere under the target group (two or more: an error)
   from / to            its value before (checked) and after, as text
-  scale                or: its number(s) multiplied by this (6 significant digits)
+  scale                or: its number(s) multiplied by this (6 significant digits); where
+                       `attribute` names a table group (cell_rise, rise_power, ...), every
+                       entry of its values
   exchange_timing_type [a, b]: the timing_type of the pin's timing group that says a and of
                        the one that says b, written as each other
 Everything else in the text stays byte for byte. An edit that names anything the file does not
@@ -179,6 +181,12 @@ def apply(text, edit):
     if not name:
         raise EditError(f"edit {edit.get('id')}: no attribute and no exchange")
     spans = _statements(code, lo, hi, name, False) or _statements(code, lo, hi, name, True)
+    if not spans and "scale" in edit:
+        # a table (cell_rise, rise_power, ...) under the target: every number of its values
+        found = [m for m in re.finditer(rf"(?<![\w.]){re.escape(name)}\s*\([^)]*\)\s*\{{", code[lo:hi])]
+        g = _one(found, f"{edit['cell']}/{edit.get('pin') or ''} table {name}")
+        b = lo + g.end() - 1
+        spans = _statements(code, b + 1, _close(code, b), "values", False)
     span = _one(spans, f"{edit['cell']}/{edit.get('pin') or ''} attribute {name}")
     if "from" in edit and _value(text, span) != str(edit["from"]):
         raise EditError(f"edit {edit.get('id')}: {name} is {_value(text, span)!r}, not {edit['from']!r}")
@@ -216,7 +224,7 @@ def run_case(reference, rel, abs_ns):
         where = f"{e['cell']}/{e['pin']}/" if e.get("pin") else f"{e['cell']}/"
         attr = e.get("attribute") or ("timing_type" if "exchange_timing_type" in e else None)
         wrong = [f"{b[0]} is not in {where}" for b in bad if not b[0].startswith(where)]
-        if bad and not any(b[0].split("/")[-1].split("[")[0] == attr for b in bad):
+        if bad and not any(attr in [re.split(r"[\[(#]", seg)[0] for seg in b[0].split("/")] for b in bad):
             wrong.append(f"no mismatch names {attr}: {bad[:5]}")
         out.append((e.get("id"), want, "FAIL" if bad else "PASS", wrong))
     return out

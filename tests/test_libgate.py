@@ -319,6 +319,14 @@ def test_editor_changes_only_what_it_names():
     out = libedit.apply(LIB, {"cell": "inv", "pin": "A", "attribute": "capacitance", "scale": 1.02})
     assert [b for b in zip(LIB.splitlines(), out.splitlines()) if b[0] != b[1]] == \
         [("      capacitance : 0.002;", "      capacitance : 0.00204;")]
+    out = libedit.apply(LIB, {"cell": "ff", "pin": "D", "timing_type": "hold_rising",
+                              "attribute": "rise_constraint", "scale": 2})
+    changed = [b for b in zip(LIB.splitlines(), out.splitlines()) if b[0] != b[1]]
+    assert changed == [('          values ("0.05, 0.06", "0.07, 0.08");',
+                        '          values ("0.1, 0.12", "0.14, 0.16");')], changed
+    assert [b[0] for b in L.compare(L.parse(out), L.parse(LIB), REL, ABS)] == [
+        f"ff/D/timing(related_pin=CLK,timing_type=hold_rising)/rise_constraint/values[{r}][{c}]"
+        for r in (0, 1) for c in (0, 1)]
 
 
 @pytest.mark.kitfree
