@@ -486,9 +486,18 @@ and with what else runs, the counts do not):
 | 8 cores, issue 11 (labs 2 and 3, release; 1005 tests) | 13.5 min | 105.5 CPU-min | 19 | 5501 |
 | 2 cores, issue 11 (e5dc354, 1005 tests; beside the next row) | 42.8 min | 84.9 CPU-min | 19 | 5480 |
 | 6 cores (`taskset -c 2-7`), whole-library netlists (96d4ea6, 1012 tests; beside the row above) | 16.3 min | 96.1 CPU-min | 19 | 5495 |
+| 2 cores, issue 32 (5960fec, 1134 tests; the next row beside it for its first 23 min) | 66.5 min | 131.5 CPU-min | 19 | 5654 |
+| 6 cores (`taskset -c 2-7`), issue 32 (5960fec, 1134 tests; beside the row above) | 23.4 min | 136.8 CPU-min | 19 | 5669 |
 
 The first two 2-core rows ran side by side (cores 4-5 and 6-7) so that both met the same
-machine. The ngspice sessions (one `ngspice -p` per work item, the circuit altered between runs)
+machine. The two rows of issue 32 ran on a day when the same work cost
+about 1.8 times the CPU: `make` on a clean tree (HEAD a8249d9 with `make spec`) printed 842 s
+wall, 90.0 CPU-min for its 4772 ngspice runs, against 453 s and 49.7 CPU-min for the same runs
+reported in issue 35; the Liberty regenerated (`test_committed_liberty_reproduced`) alone took
+75.7 CPU-min of the 2-core run. What issue 32 adds (`build/test/cpu_per_test.json` of that run):
+129 CPU-s, of which the combinational pin capacitance at slow and fast 121 s, the logic and
+gate tests 8 s. Over 60 minutes on 2 cores breaks SPEC.yaml `gates.ci_minutes_max`; see the
+row below, run alone. The ngspice sessions (one `ngspice -p` per work item, the circuit altered between runs)
 cut the CPU by a quarter but were taken out: a run on an altered circuit gave a Liberty figure
 that differed in its sixth digit from one run of `make` to the next, even after `reset`. What is
 left of issue 19 and stays: tool-run counts and CPU per stage, file and test; one DRC run over a
