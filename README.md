@@ -488,6 +488,7 @@ and with what else runs, the counts do not):
 | 6 cores (`taskset -c 2-7`), whole-library netlists (96d4ea6, 1012 tests; beside the row above) | 16.3 min | 96.1 CPU-min | 19 | 5495 |
 | 2 cores, issue 32 (5960fec, 1134 tests; the next row beside it for its first 23 min) | 66.5 min | 131.5 CPU-min | 19 | 5654 |
 | 6 cores (`taskset -c 2-7`), issue 32 (5960fec, 1134 tests; beside the row above) | 23.4 min | 136.8 CPU-min | 19 | 5669 |
+| 2 cores alone, issue 32 (575aae9, 1134 tests; nothing else running) | 69.3 min | 137.0 CPU-min | 19 | 5654 |
 
 The first two 2-core rows ran side by side (cores 4-5 and 6-7) so that both met the same
 machine. The two rows of issue 32 ran on a day when the same work cost
@@ -496,8 +497,12 @@ wall, 90.0 CPU-min for its 4772 ngspice runs, against 453 s and 49.7 CPU-min for
 reported in issue 35; the Liberty regenerated (`test_committed_liberty_reproduced`) alone took
 75.7 CPU-min of the 2-core run. What issue 32 adds (`build/test/cpu_per_test.json` of that run):
 129 CPU-s, of which the combinational pin capacitance at slow and fast 121 s, the logic and
-gate tests 8 s. Over 60 minutes on 2 cores breaks SPEC.yaml `gates.ci_minutes_max`; see the
-row below, run alone. The ngspice sessions (one `ngspice -p` per work item, the circuit altered between runs)
+gate tests 8 s. **Not met on that day: CI took 69.3 minutes on 2 cores
+alone, over SPEC.yaml `gates.ci_minutes_max` (60).** The same day `make bench-grade` (lab 1's
+reference graded on one core, code issue 32 did not touch) took 77.5 s against the 33 s
+written above, so the machine, not the tests, made most of the difference; at 60 minutes on 2
+cores there is no room left on such a day. UNMET.md cannot hold this row yet (its figures come
+from committed verdicts, and CI's time is none). The ngspice sessions (one `ngspice -p` per work item, the circuit altered between runs)
 cut the CPU by a quarter but were taken out: a run on an altered circuit gave a Liberty figure
 that differed in its sixth digit from one run of `make` to the next, even after `reset`. What is
 left of issue 19 and stays: tool-run counts and CPU per stage, file and test; one DRC run over a
