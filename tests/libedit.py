@@ -67,6 +67,17 @@ def _close(code, i):
     raise EditError("unbalanced braces")
 
 
+def group_span(text, kind, name=None, start=0, end=None):
+    """(start, end) of the first group `kind (name) { ... }` in text[start:end], at any depth
+    (braces matched; name None: any arguments)."""
+    end = len(text) if end is None else end
+    arg = r'[^)]*' if name is None else rf'\s*"?{re.escape(name)}"?\s*'
+    m = re.compile(rf"\b{kind}\s*\({arg}\)\s*\{{").search(text, start, end)
+    if not m:
+        raise ValueError(f"no group {kind}({name}) in the text")
+    return m.start(), _close(text, m.end() - 1) + 1
+
+
 def groups(code, lo, hi, kind):
     """[(args, body start, body end)] of the groups `kind (args) {...}` directly inside the body
     lo..hi (not in nested groups)."""

@@ -181,26 +181,33 @@ def model_ports(cell):
     return out
 
 
-def model_table(cell, d):
-    """{input vector (tuple of 0|1, model inputs in order): {output: '0'|'1'|'x'|'z'}} from the
-    model in Icarus."""
+def model_run(cell, vectors, d):
+    """(inputs, outputs, [(vector, {output: '0'|'1'|'x'|'z'})]): the model in Icarus, each
+    vector (tuple of 0|1, the model's inputs in order) applied in turn and the outputs read 1 ns
+    later. vectors(n) gives the vectors for n inputs."""
     ports = model_ports(cell)
     ins = [p for p, k in ports.items() if k == "input"]
     outs = [p for p, k in ports.items() if k == "output"]
-    vecs = list(itertools.product((0, 1), repeat=len(ins)))
-    tb = ["`timescale 1ns/1ps", "module onslew_libfunc_tb;"]
+    seq = vectors(len(ins))
+    tb = ["`timescale 1ns/1ps", "module onslew_liblogic_tb;"]
     tb += [f"  reg {p};" for p in ins] + [f"  wire {p};" for p in outs]
     tb.append(f"  {cell} dut ({', '.join(f'.{p}({p})' for p in ins + outs)});")
     tb.append("  initial begin")
-    for k, v in enumerate(vecs):
+    for k, v in enumerate(seq):
         tb += [f"    {p} = 1'b{b};" for p, b in zip(ins, v)]
-        tb.append(f"    #1; $display(\"T {k}{' %b' * len(outs)}\"{''.join(', ' + o for o in outs)});")
+        tb.append(f"    #1; $display(\"S {k}{' %b' * len(outs)}\"{''.join(', ' + o for o in outs)});")
     tb += ["    $finish;", "  end", "endmodule", ""]
     rc, text = icarus(d, tb, model_file(cell))
-    got = {int(m.group(1)): m.group(2).split() for m in re.finditer(r"^T (\d+) ?(.*)$", text, re.M)}
-    if rc != 0 or len(got) != len(vecs):
-        raise ToolError(f"{cell}: vvp gave {len(got)} of {len(vecs)} vectors (exit {rc}); see {d}")
-    return ins, outs, {v: dict(zip(outs, got[k])) for k, v in enumerate(vecs)}
+    got = {int(m.group(1)): m.group(2).split() for m in re.finditer(r"^S (\d+) ?(.*)$", text, re.M)}
+    if rc != 0 or len(got) != len(seq):
+        raise ToolError(f"{cell}: vvp gave {len(got)} of {len(seq)} steps (exit {rc}); see {d}")
+    return ins, outs, [(v, dict(zip(outs, got[k]))) for k, v in enumerate(seq)]
+
+
+def model_table(cell, d):
+    """(inputs, outputs, {input vector: {output: level}}): the model on every input vector."""
+    ins, outs, run = model_run(cell, lambda n: list(itertools.product((0, 1), repeat=n)), d)
+    return ins, outs, dict(run)
 
 
 def unateness(ins, table, out, pin):
@@ -288,23 +295,7 @@ def walk(n):
 
 def model_trace(cell, d):
     """(inputs, outputs, [(vector, {output: level})]) of the model on walk()."""
-    ports = model_ports(cell)
-    ins = [p for p, k in ports.items() if k == "input"]
-    outs = [p for p, k in ports.items() if k == "output"]
-    seq = walk(len(ins))
-    tb = ["`timescale 1ns/1ps", "module onslew_libseq_tb;"]
-    tb += [f"  reg {p};" for p in ins] + [f"  wire {p};" for p in outs]
-    tb.append(f"  {cell} dut ({', '.join(f'.{p}({p})' for p in ins + outs)});")
-    tb.append("  initial begin")
-    for k, v in enumerate(seq):
-        tb += [f"    {p} = 1'b{b};" for p, b in zip(ins, v)]
-        tb.append(f"    #1; $display(\"S {k}{' %b' * len(outs)}\"{''.join(', ' + o for o in outs)});")
-    tb += ["    $finish;", "  end", "endmodule", ""]
-    rc, text = icarus(d, tb, model_file(cell))
-    got = {int(m.group(1)): m.group(2).split() for m in re.finditer(r"^S (\d+) ?(.*)$", text, re.M)}
-    if rc != 0 or len(got) != len(seq):
-        raise ToolError(f"{cell}: vvp gave {len(got)} of {len(seq)} steps (exit {rc}); see {d}")
-    return ins, outs, [(v, dict(zip(outs, got[k]))) for k, v in enumerate(seq)]
+    return model_run(cell, walk, d)
 
 
 def active_edges(ins, outs, trace):

@@ -207,7 +207,7 @@ def test_no_cell_is_named_outside_its_folder():
 def test_scan_finds_a_named_cell(tmp_path):
     cell = names()[0]
     bad = tmp_path / "bad.py"
-    bad.write_text(f"X = 1\nCELL = \"{cell}\"  # typed by hand\n")
+    bad.write_text(f"X = 1\nCELL = \"{cell}\"  # a cell name written literally\n")
     good = tmp_path / "good.py"
     good.write_text("from onslew.library.cells import tap\nCELL = tap()\n")
     assert named_cells([bad, good], cell_folder_names()) == [f"{bad}:2: {cell}"]

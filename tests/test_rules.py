@@ -65,5 +65,5 @@ def _is_device_size(hit):
 @pytest.mark.kitfree
 def test_typed_number_scan_can_fail(tmp_path):
     bad = tmp_path / "layout.py"
-    bad.write_text("X = 0.21  # Act.b typed by hand\nY = R['Act_b'] * 0.5\n")
+    bad.write_text("X = 0.21  # Act.b written as a number\nY = R['Act_b'] * 0.5\n")
     assert _numbers(bad) == ["layout.py:1: 0.21"]

@@ -34,7 +34,8 @@ from onslew.pdk.spec import corners as spec_corners
 from onslew.pdk.spec import liberty_limits, spec
 from onslew.pdk.spec import CORNERS
 from onslew.views.sta import register_pair
-from test_sta import committed, group_span, pair
+from libedit import group_span
+from test_sta import committed, pair
 
 CORNER_NAMES = list(CORNERS)
 SEQ = of_kind("sequential")

@@ -15,7 +15,7 @@
     copy's tables, and OpenSTA run on the copy against the committed tables): setup tables x 2,
     setup and hold swapped, rise and fall constraints swapped.
 (c) The same machinery on a register Liberty written by hand (tests/cases/
-    register_handwritten.lib.tmpl: tables typed by hand, indices from the kit), so that
+    register_handwritten.lib.tmpl: tables written literally, indices from the kit), so that
     onslew.views.sta is checked on known tables whatever the state of lib/.
 """
 import re
@@ -32,6 +32,7 @@ from onslew.tools.runs import run_dir
 from onslew.pdk.spec import spec
 from onslew.pdk.spec import CORNERS
 from onslew.views.sta import read_messages, register_pair
+from libedit import group_span
 
 CORNER_NAMES = list(CORNERS)
 SEQ = of_kind("sequential")
@@ -48,25 +49,7 @@ def committed(corner):
 
 
 # ---------------------------------------------------------------- Liberty text edits
-def group_span(text, kind, name=None, start=0, end=None):
-    """(start, end) of the first group `kind (name) { ... }` in text[start:end] (braces matched)."""
-    end = len(text) if end is None else end
-    arg = r'[^)]*' if name is None else rf'\s*"?{re.escape(name)}"?\s*'
-    m = re.compile(rf"\b{kind}\s*\({arg}\)\s*\{{").search(text, start, end)
-    if not m:
-        raise ValueError(f"no group {kind}({name}) in the text")
-    depth, i = 0, m.end() - 1
-    while True:
-        c = text[i]
-        if c == "{":
-            depth += 1
-        elif c == "}":
-            depth -= 1
-            if depth == 0:
-                return m.start(), i + 1
-        i += 1
-
-
+# (group_span: tests/libedit.py, the tests' one Liberty text scanner)
 def timing_spans(text, cell, ttype):
     """Spans of the timing groups of type ttype on the cell's data pin."""
     c0, c1 = group_span(text, "cell", cell)

@@ -131,7 +131,7 @@ def test_every_built_cell_has_a_bar_for_each_pin(cells, cell):
 
 
 def _damaged(kind):
-    """A small cell (frame + one A bar), drawn by hand so that exactly one thing is wrong."""
+    """A small cell (frame + one A bar), drawn in the test, shape by shape, so that exactly one thing is wrong."""
     sites = 1.5 if kind == "width" else 3
     c = CellBuilder(f"ons_dmg_{kind}", sites)
     w, H = c.w, T.H

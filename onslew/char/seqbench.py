@@ -3,7 +3,7 @@ groups: clk->output 7x7, setup and hold 4x4, min_pulse_width, pin capacitances, 
 state, the passive clock energy and the largest clock transition at which the register works.
 
 The same benches run on any register netlist (a DUT): our cells' Magic R+C extractions
-(`dut_of(cell, netlist)`) and the kit's flip-flop extracted alone (a DUT built by hand with its
+(`dut_of(cell, netlist)`) and the kit's flip-flop extracted alone (a DUT given explicitly: its
 pins, `ties` {RESET_B: VDD}, output Q, inverted False), for calibration.
 
 The work items and their reduction: onslew.char.seq (jobs, reduce); the Liberty lines:

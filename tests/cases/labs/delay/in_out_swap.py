@@ -1,4 +1,4 @@
-"""The labels of the input A and the output X exchanged (onslew.library.damage.swap_labels)."""
+"""A deliberate test fault, planted in a copy of a lab reference for the grader's tests. The labels of the input A and the output X exchanged (onslew.library.damage.swap_labels)."""
 import sys
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""Stage 2's long NMOS drawn at the minimum length (the mark `long_gate`, onslew.library.damage.gate_at_min_length)."""
+"""A deliberate test fault, planted in a copy of a lab reference for the grader's tests. Stage 2's long NMOS drawn at the minimum length (the mark `long_gate`, onslew.library.damage.gate_at_min_length)."""
 import sys
 from pathlib import Path
 

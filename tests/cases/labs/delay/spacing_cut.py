@@ -1,4 +1,4 @@
-"""A Metal1 bar beside the A pin bar, one grid step closer than M1.b (onslew.library.damage.m1_spacing_cut)."""
+"""A deliberate test fault, planted in a copy of a lab reference for the grader's tests. A Metal1 bar beside the A pin bar, one grid step closer than M1.b (onslew.library.damage.m1_spacing_cut)."""
 import sys
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""Stage 2 bypassed: a Metal1 bridge from its input to stage 3's input (the mark `bypass` of the layout, onslew.library.damage.bridge): a stage missing."""
+"""A deliberate test fault, planted in a copy of a lab reference for the grader's tests. Stage 2 bypassed: a Metal1 bridge from its input to stage 3's input (the mark `bypass` of the layout, onslew.library.damage.bridge): a stage missing."""
 import sys
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""The CLK and D pin labels swapped: the pin called CLK drives what the reference's D drives."""
+"""A deliberate test fault, planted in a copy of a lab reference for the grader's tests. The CLK and D pin labels swapped: the pin called CLK drives what the reference's D drives."""
 import sys
 from pathlib import Path
 

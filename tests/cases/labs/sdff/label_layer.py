@@ -1,4 +1,4 @@
-"""The Q_N pin label on the wrong layer: on Metal2.text instead of Metal1.text."""
+"""A deliberate test fault, planted in a copy of a lab reference for the grader's tests. The Q_N pin label on the wrong layer: on Metal2.text instead of Metal1.text."""
 import sys
 from pathlib import Path
 

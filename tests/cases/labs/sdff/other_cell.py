@@ -1,4 +1,4 @@
-"""A layout of another cell: the library's other register with the same pins (for lab 1 the
+"""A deliberate test fault, planted in a copy of a lab reference for the grader's tests. A layout of another cell: the library's other register with the same pins (for lab 1 the
 SDFF with unconditional shutoff: S from an inverter, no NAND), renamed as the lab's cell. Same
 pins, same outline height: only LVS tells."""
 import sys

@@ -1,4 +1,4 @@
-"""The shutoff node S has lost its only contact (the NAND's output to the stack's S gate)."""
+"""A deliberate test fault, planted in a copy of a lab reference for the grader's tests. The shutoff node S has lost its only contact (the NAND's output to the stack's S gate)."""
 import sys
 from pathlib import Path
 

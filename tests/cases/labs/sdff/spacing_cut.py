@@ -1,4 +1,4 @@
-"""A Metal1 bar beside the D pin bar, one grid step closer than M1.b."""
+"""A deliberate test fault, planted in a copy of a lab reference for the grader's tests. A Metal1 bar beside the D pin bar, one grid step closer than M1.b."""
 import sys
 from pathlib import Path
 

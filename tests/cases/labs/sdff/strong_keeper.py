@@ -1,4 +1,4 @@
-"""The keeper as strong as the precharge device: the reference rebuilt (the cell's own layout.py,
+"""A deliberate test fault, planted in a copy of a lab reference for the grader's tests. The keeper as strong as the precharge device: the reference rebuilt (the cell's own layout.py,
 which takes devices and sizes from the hand CDL) from a copy of the hand CDL in which the
 keeper's NMOS MNK4 takes the W and L of the precharge PMOS MPPRE (onslew.library.damage.cdl_like)."""
 import importlib.util

@@ -1,4 +1,4 @@
-"""The NWell of the cell 50 nm lower than the template puts it (onslew.library.damage.nwell_moved). The reference set with one cell damaged in place (its top cell stays the set's)."""
+"""A deliberate test fault, planted in a copy of a lab reference for the grader's tests. The NWell of the cell 50 nm lower than the template puts it (onslew.library.damage.nwell_moved). The reference set with one cell damaged in place (its top cell stays the set's)."""
 import sys
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""The A pin bar of the cell 0.1 um off its site centre (onslew.library.damage.pin_off_site). The reference set with one cell damaged in place (its top cell stays the set's)."""
+"""A deliberate test fault, planted in a copy of a lab reference for the grader's tests. The A pin bar of the cell 0.1 um off its site centre (onslew.library.damage.pin_off_site). The reference set with one cell damaged in place (its top cell stays the set's)."""
 import sys
 from pathlib import Path
 

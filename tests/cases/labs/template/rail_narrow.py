@@ -1,4 +1,4 @@
-"""The VDD rail of the cell 10 nm narrower than the template (onslew.library.damage.rail_narrower). The reference set with one cell damaged in place (its top cell stays the set's)."""
+"""A deliberate test fault, planted in a copy of a lab reference for the grader's tests. The VDD rail of the cell 10 nm narrower than the template (onslew.library.damage.rail_narrower). The reference set with one cell damaged in place (its top cell stays the set's)."""
 import sys
 from pathlib import Path
 

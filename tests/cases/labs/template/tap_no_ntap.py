@@ -1,4 +1,4 @@
-"""The tap cell's NWell tie removed (onslew.library.damage.tap_without_ntap): the PMOS of the array's cells are too far from any NWell tie. The reference set with one cell damaged in place (its top cell stays the set's)."""
+"""A deliberate test fault, planted in a copy of a lab reference for the grader's tests. The tap cell's NWell tie removed (onslew.library.damage.tap_without_ntap): the PMOS of the array's cells are too far from any NWell tie. The reference set with one cell damaged in place (its top cell stays the set's)."""
 import sys
 from pathlib import Path
 

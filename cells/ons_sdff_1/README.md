@@ -1,10 +1,11 @@
 # ons_sdff_1 and ons_sdff_u_1: the semidynamic flip-flop
 
 Design notes for both cells (this folder and `../ons_sdff_u_1/`). The circuit is the
-semidynamic flip-flop (SDFF) of Klass et al., JSSC 1999 (`../../../shared/seeds/000_2e6e8f43c29e0d78.txt`,
-Fig. 3 and section III), positive-edge, output Q_N = !D. The hold-time view is that of the
-handbook excerpt `../../../shared/seeds/004_78696a736b4d2ac3.txt` (for SDFF the hold time is set by
-the timing of the shutoff device). Read them there; nothing is restated here beyond what a
+semidynamic flip-flop (SDFF) of F. Klass et al., "A New Family of Semidynamic and Dynamic
+Flip-Flops with Embedded Logic for High-Performance Processors", IEEE JSSC, May 1999 (Fig. 3
+and section III), positive-edge, output Q_N = !D. The hold-time view is that of the excerpt of a
+2002 CRC Press handbook chapter on latches and flip-flops (its text on hold time beside Fig. 10.74:
+for SDFF the hold time is set by the timing of the shutoff device). Read them in `../../../shared/seeds/` (its INDEX.md names each); nothing is restated here beyond what a
 sizing choice needs.
 
 | cell | shutoff node S | devices |
