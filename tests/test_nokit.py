@@ -154,8 +154,11 @@ def test_kitfree_tests_run_without_the_kit(tmp_path):
     empty = tmp_path / "nopdk"
     empty.mkdir()
     env = _env({"PDK_ROOT": str(empty), "PDK": KIT_NAME, "ONSLEW_TEST_BUILD": str(tmp_path / "build")})
+    # The min/max mutants are left out here (they would cost 2 CPU-min more, serial): each runs
+    # kitfree tests that this run runs directly, and their unmutated run is kept.
     p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-m", "kitfree", "-p", "no:xdist",
-                        "-p", "no:cacheprovider", str(ROOT / "tests")],
+                        "-p", "no:cacheprovider", str(ROOT / "tests"), "--deselect",
+                        "tests/test_minmax_sites.py::test_swapped_site_fails_its_tests"],   # rootdir-relative
                        cwd=tmp_path, env=env, capture_output=True, text=True)
     out = p.stdout + p.stderr
     last = [l for l in out.splitlines() if " passed" in l or " failed" in l or " error" in l]

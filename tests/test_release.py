@@ -3,6 +3,7 @@ now; `make release` refuses while UNMET.md holds a row, naming every row; with n
 repository of its own) it tags v1.0, and refuses a second time (the tag exists), on a dirty tree
 and on a wrong UNMET.md. Cost: one `make release` (about 5 s), a few git commands."""
 import os
+import re
 import subprocess
 
 import pytest
@@ -64,3 +65,60 @@ def test_release_refuses(tmp_path, capsys, case):
     out = capsys.readouterr().out
     assert {"row": "item: x (lab): y", "wrong": "lacks a row for z", "dirty": "not committed"}[case] in out, out
     assert _tagged(r) == ""
+
+
+# -- "Figures against the kit": the ratio printed is the ratio of the figures beside it ---------
+
+RATIO_ROW = re.compile(r"^\| (\S+) clock to output at (\S+), .*?\| ([\d.]+) ns \(([\d.]+) x; at most "
+                       r"[\d.]+ x\) \| ([\d.]+) ns \(")
+
+
+def _printed(lines):
+    """{(cell, corner): (ours ns, ratio, kit ns)} of the clock-to-output rows."""
+    out = {}
+    for ln in lines:
+        m = RATIO_ROW.match(ln)
+        if m:
+            out[(m[1], m[2])] = (float(m[3]), float(m[4]), float(m[5]))
+    return out
+
+
+def _assert_ratio_of_printed(rows, where):
+    assert rows, f"{where}: no clock-to-output row"
+    for key, (ours, ratio, kit) in rows.items():
+        # the printed figures carry 4 decimals (ns), the ratio 3: within their rounding
+        err = 0.00005 * (1 / kit + ours / kit ** 2) + 0.0005
+        assert abs(ratio - ours / kit) <= err, f"{where} {key}: {ratio} x beside {ours} / {kit} = {ours / kit:.4f}"
+
+
+@pytest.mark.kitfree
+def test_release_md_ratios_are_the_ratio_of_their_figures():
+    """RELEASE.md as committed: every register's clock-to-output ratio is its printed figure over
+    the kit's printed figure, at every corner of SPEC.yaml sdff_targets.clk_to_out_corners."""
+    from onslew.pdk.spec import spec
+    from onslew.reports import seqcmp
+    rows = _printed(release.FILE.read_text().splitlines())
+    _assert_ratio_of_printed(rows, "RELEASE.md")
+    want = {(c, k) for c in seqcmp.read() for k in spec()["sdff_targets"]["clk_to_out_corners"]}
+    assert set(rows) == want, (sorted(rows), sorted(want))
+
+
+@pytest.mark.parametrize("order", ["ours rise worse", "ours fall worse"])
+@pytest.mark.kitfree
+def test_register_rows_on_unequal_edges(order):
+    """Planted documents whose edge-by-edge ratio (0.3 / 0.1), least over least (0.2 / 0.1) and
+    worst over worst (0.3 / 0.4) differ, in both orders: the rows print the worst of each and
+    their ratio."""
+    from onslew.pdk.spec import spec
+    from onslew.library.cells import of_kind
+    t = spec()["sdff_targets"]
+    cell = of_kind("sequential")[0]
+    ours, kit = {"rise": 0.3, "fall": 0.2}, {"rise": 0.1, "fall": 0.4}
+    if order == "ours fall worse":
+        ours, kit = {"rise": 0.2, "fall": 0.3}, {"rise": 0.4, "fall": 0.1}
+    doc = {"cell": cell, "kit": t["compare_with"], "kit_output": "Q", "load_pf": t["load_ff"] / 1000,
+           "corners": {c: {"ours": ours, "kit": kit} for c in t["clk_to_out_corners"]},
+           "area_um2": {"ours": 1.0, "kit": 2.0}}
+    rows = _printed(release.register_rows([doc]))
+    _assert_ratio_of_printed(rows, order)
+    assert {v for v in rows.values()} == {(0.3, 0.75, 0.4)}, rows

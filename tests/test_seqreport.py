@@ -102,3 +102,100 @@ def test_when_reader():
     assert not seqreport.when_true("!CLK | D", st) and not seqreport.when_true("D*Q", st)
     with pytest.raises(ValueError, match="not a pin"):
         seqreport.when_true("X&CLK", st)
+
+
+# -- D to output, hold and their verdicts (kitfree: a register written here) ---------------------
+
+def _register(clkq, setup, hold, inverted, name="reg"):
+    """A one-cell library: a register whose output is IQN (inverted) or IQ, with scalar clk->out
+    {rise, fall}, setup and hold {rise, fall} (D's edge) tables."""
+    from onslew.pdk import liberty as L
+    tab = lambda g, v: f'{g} (scalar) {{ values ("{v}"); }}'  # noqa: E731
+    text = f"""library (t) {{
+  cell ({name}) {{
+    area : 10; cell_leakage_power : 1;
+    ff (IQ, IQN) {{ clocked_on : "CLK"; next_state : "D"; }}
+    pin (CLK) {{ direction : input; capacitance : 0.002; clock : true; }}
+    pin (D) {{ direction : input; capacitance : 0.001;
+      timing () {{ related_pin : "CLK"; timing_type : setup_rising;
+        {tab("rise_constraint", setup["rise"])} {tab("fall_constraint", setup["fall"])} }}
+      timing () {{ related_pin : "CLK"; timing_type : hold_rising;
+        {tab("rise_constraint", hold["rise"])} {tab("fall_constraint", hold["fall"])} }}
+    }}
+    pin (Q) {{ direction : output; function : "{'IQN' if inverted else 'IQ'}";
+      timing () {{ related_pin : "CLK"; timing_type : rising_edge;
+        {tab("cell_rise", clkq["rise"])} {tab("cell_fall", clkq["fall"])} }}
+    }}
+  }}
+}}"""
+    return L.parse(text)
+
+
+def _figs(clkq, setup, hold, inverted):
+    return seqreport.register_figures(_register(clkq, setup, hold, inverted), "reg", "CLK", "D", "Q",
+                                      {}, 1.2, 0.15, 0.006, 2.0)
+
+
+@pytest.mark.parametrize("inverted", [True, False])
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.kitfree
+def test_d_to_out_pairs_each_d_edge_with_the_output_edge_it_makes(inverted, order):
+    """D rising makes an inverted output fall and a plain one rise. Unequal figures, in both
+    orders: D-to-out of each D edge is its setup plus that output edge's clk->out, the worse is
+    the greater of the two (not worse setup + worse clk->out, nor the lesser), and hold's worse
+    is the greater."""
+    a, b = (0.3, 0.1), (0.1, 0.3)
+    clkq = dict(zip(("rise", "fall"), a if order else b))
+    setup = dict(zip(("rise", "fall"), (0.05, 0.2) if order else (0.2, 0.05)))
+    hold = dict(zip(("rise", "fall"), (-0.02, 0.07) if order else (0.07, -0.02)))
+    f = _figs(clkq, setup, hold, inverted)
+    made = {"rise": "fall", "fall": "rise"} if inverted else {"rise": "rise", "fall": "fall"}
+    for e in ("rise", "fall"):
+        assert f[f"d_to_q_{e}"] == pytest.approx(setup[e] + clkq[made[e]]), (e, f)
+    assert f["d_to_q"] == pytest.approx(max(setup[e] + clkq[made[e]] for e in ("rise", "fall")))
+    assert f["d_to_q"] > min(f["d_to_q_rise"], f["d_to_q_fall"])
+    assert f["hold"] == pytest.approx(0.07)
+
+
+@pytest.mark.kitfree
+def test_output_inverted_refuses_what_it_cannot_read():
+    from onslew.pdk import liberty as L
+    lib = _register({"rise": 0.1, "fall": 0.1}, {"rise": 0, "fall": 0}, {"rise": 0, "fall": 0}, True)
+    c = lib.one("cell", "reg")
+    assert seqreport.output_inverted(c, "D", "Q") is True
+    with pytest.raises(ValueError, match="next_state"):
+        seqreport.output_inverted(c, "CLK", "Q")
+    bad = L.parse('library (t) { cell (r) { pin (Q) { direction : output; function : "IQ"; } } }')
+    with pytest.raises(ValueError, match="ff"):
+        seqreport.output_inverted(bad.one("cell", "r"), "D", "Q")
+
+
+def _data(d_to_q_ours, d_to_q_kit, hold):
+    """compare()'s data for every compared register: {cell: {corner: (ours, kit)}}."""
+    from onslew.pdk.spec import CORNERS
+    return {cell: {c: ({"d_to_q": d_to_q_ours[c], "hold": hold[c]}, {"d_to_q": d_to_q_kit[c]})
+                   for c in CORNERS} for cell in energy.cells()}
+
+
+@pytest.mark.kitfree
+def test_verdicts_judge_each_corner_and_hold_just_past_the_limit():
+    """One corner of sdff_targets.d_to_out_corners just past d_to_out_ratio_max, the others just
+    inside, each in turn: that corner's verdict alone fails; hold 1.001 x hold_ns_max fails at
+    the typical corner and 0.999 x passes; CLK capacitance is never met (not measured)."""
+    from onslew.pdk.spec import CORNERS, spec
+    t = spec()["sdff_targets"]
+    typ = next(iter(CORNERS))
+    lim, hmax = t["d_to_out_ratio_max"], t["hold_ns_max"]
+    kit = {c: 0.5 for c in CORNERS}
+    for bad in t["d_to_out_corners"]:
+        for hf in (0.999, 1.001):
+            ours = {c: 0.5 * lim * (1.001 if c == bad else 0.999) for c in CORNERS}
+            vs = seqreport.verdicts(_data(ours, kit, {c: hmax * (hf if c == typ else 9) for c in CORNERS}))
+            for cell, fig, target, got, met in vs:
+                if fig.startswith("D->"):
+                    assert met == (f", {bad}, " not in fig), (bad, fig, got)
+                elif fig.startswith("hold"):
+                    assert met == (hf < 1) and target == hmax, (fig, got)
+                else:
+                    assert fig.startswith("CLK capacitance") and not met and got == "not measured"
+            assert {f.split(", ")[1] for _, f, _, _, _ in vs if f.startswith("D->")} == set(t["d_to_out_corners"])

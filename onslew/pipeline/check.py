@@ -40,7 +40,7 @@ from onslew.pdk.kit import kit_root, NoKit
 from onslew.pdk.rules import layer
 from onslew.pdk.spec import CORNERS
 from onslew.pdk.template import T
-from onslew.reports.seqcmp import LOAD_F, read
+from onslew.reports.seqcmp import load_f, read
 from onslew.sim.bykind import simulate
 from onslew.sim.clkq import clk_to_q
 from onslew.tools.drc import drc
@@ -462,14 +462,15 @@ def clk2q(rep, cell, spice, name):
         ref = read().get(cell)
     except (OSError, ValueError):
         ref = None
+    load = load_f()
     for corner in CORNERS:
-        rep.start("CLK2Q", f"{corner}: clk->{d['output']}, {LOAD_F * 1e15:g} fF")
+        rep.start("CLK2Q", f"{corner}: clk->{d['output']}, {load * 1e15:g} fF")
         if spice is None:
             rep.verdict("CLK2Q", False, f"{corner}: not run, no extracted netlist")
             continue
         try:
             r = clk_to_q(spice, cell, pins(cell), corner, d["clock"], d["data"], d["output"],
-                         load_f=LOAD_F, name=f"{name}_clkq_{corner}")
+                         load_f=load, name=f"{name}_clkq_{corner}")
             txt = f"{corner}: clk->{d['output']} rise {r['rise']:.4f} ns, fall {r['fall']:.4f} ns"
             if ref and corner in ref["corners"]:
                 o = ref["corners"][corner]["ours"]

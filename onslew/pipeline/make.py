@@ -34,7 +34,7 @@ from onslew.library.build import build_each
 from onslew.library.cells import check_library, kind, names, tap
 from onslew.library.netlist import row_cdl
 from onslew.pdk.kit import kit_root, NoKit
-from onslew.pdk.spec import CORNERS
+from onslew.pdk.spec import CORNERS, spec
 from onslew.pipeline.lab import labs, write_lab_gds
 from onslew.reports import dlyreport, report, seqcmp
 from onslew.sim import driver as wave
@@ -273,8 +273,8 @@ def main():
         seqcmp.write(docs)
         report.write()
         return True, "lib/sequential.yaml, REPORT.md: " + "; ".join(
-            f"{d['cell']} clk->out {max(seqcmp.ratios(d, next(iter(CORNERS))).values()):.3f} of {d['kit']}"
-            for d in docs)
+            f"{d['cell']} clk->out {seqcmp.clk_to_out(d, c)['ratio']:.3f} of {d['kit']} at {c}"
+            for d in docs for c in spec()["sdff_targets"]["clk_to_out_corners"])
     step("sequential cells vs the kit")(_seqcmp)()
 
     def _lef():

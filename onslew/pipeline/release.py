@@ -66,15 +66,7 @@ def render():
                  f"`make grade LAB={lab} GDS=...` |")
     L += ["", "## Figures against the kit", "",
           "| figure | ours | the kit's | reproduce |", "|---|---|---|---|"]
-    for doc in seqcmp.read().values():
-        t = next(iter(CORNERS))
-        c = doc["corners"][t]
-        worst = max(c["ours"][e] / c["kit"][e] for e in ("rise", "fall"))
-        L.append(f"| {doc['cell']} clock to output at {t}, 10 fF (worst edge; extracted, both) | "
-                 f"{max(c['ours'].values()):.4f} ns ({worst:.3f} x) | {max(c['kit'].values()):.4f} ns "
-                 f"({doc['kit']}) | `make seqcmp` |")
-        L.append(f"| {doc['cell']} area | {doc['area_um2']['ours']:.2f} um^2 | {doc['area_um2']['kit']:.2f} "
-                 f"um^2 | `make seqcmp` |")
+    L += register_rows(seqcmp.read().values())
     figs = dlyreport.figures()
     k, best = dlyreport.best_kit(figs)
     for c in dlyreport.cells():
@@ -84,6 +76,25 @@ def render():
     L += ["", "Everything else beside the kit: [`lib/REPORT.md`](lib/REPORT.md). What is not met yet: "
           "[`UNMET.md`](UNMET.md).", ""]
     return "\n".join(L)
+
+
+def register_rows(docs):
+    """The rows of "Figures against the kit" for our registers (lib/sequential.yaml's documents):
+    clock to output at each of SPEC.yaml sdff_targets.clk_to_out_corners, SPEC's ratio (the
+    worst edge of ours over the worst edge of the kit's, onslew.reports.seqcmp.clk_to_out)
+    beside the two figures it divides, and area."""
+    t = spec()["sdff_targets"]
+    L = []
+    for doc in docs:
+        for corner in t["clk_to_out_corners"]:
+            r = seqcmp.clk_to_out(doc, corner)
+            L.append(f"| {doc['cell']} clock to output at {corner}, {doc['load_pf'] * 1000:g} fF (the worst "
+                     f"edge of each: {desc(doc['cell'])['output']} {r['ours_edge']}, {doc['kit_output']} "
+                     f"{r['kit_edge']}; extracted, both) | {r['ours']:.4f} ns ({r['ratio']:.3f} x; at most "
+                     f"{t['clk_to_out_ratio_max']:g} x) | {r['kit']:.4f} ns ({doc['kit']}) | `make seqcmp` |")
+        L.append(f"| {doc['cell']} area | {doc['area_um2']['ours']:.2f} um^2 | {doc['area_um2']['kit']:.2f} "
+                 f"um^2 | `make seqcmp` |")
+    return L
 
 
 def write():

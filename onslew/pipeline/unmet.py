@@ -9,7 +9,10 @@ Figures (table "Figures not yet met", worded by hand): each source below gives v
 first column and gives the measured value, as worded here, in its third.
     calibration   lib/calibration.yaml: our bench on the kit's inverter (onslew.reports.report)
     seqcal        lib/seqcal.yaml: the register bench on the kit's flip-flop (onslew.reports.seqcal)
-    seqcmp        lib/sequential.yaml: our registers against the kit's (SPEC sdff_targets)
+    seqcmp        lib/sequential.yaml: our registers against the kit's (SPEC sdff_targets: clock
+                  to output at clk_to_out_corners, area)
+    seqreport     the Liberty files, ours and the kit's: D to output at d_to_out_corners, hold
+                  (SPEC sdff_targets), and CLK capacitance (not measured yet)
     delay cells   the Liberty files: delay per um^2 against the kit's best (onslew.reports.dlyreport)
     energy        lib/energy.yaml: REPORT.md's energy per cycle against a transient (onslew.reports.energy)
 
@@ -47,7 +50,7 @@ from onslew.library.cells import CellError, LIB
 from onslew.pdk.kit import NoKit
 from onslew.pdk.spec import brief_items
 from onslew.pipeline import block
-from onslew.reports import dlyreport, energy, seqcal, seqcmp
+from onslew.reports import dlyreport, energy, seqcal, seqcmp, seqreport
 from onslew.reports.calreport import cal_verdicts, read_calibration
 from onslew.reports.pairs import calibrated
 
@@ -88,6 +91,11 @@ def _seqcmp():
     return out
 
 
+def _seqreport():
+    return [Verdict(f"`{cell}` {fig}", f"at most {target}", str(got), met, "seqreport")
+            for cell, fig, target, got, met in seqreport.verdicts()]
+
+
 def _delay():
     return [Verdict(fig, "at least the kit's best", val, met, "delay cells")
             for fig, val, met in dlyreport.verdicts()]
@@ -99,7 +107,7 @@ def _energy():
 
 
 SOURCES = {"calibration": _calibration, "seqcal": _seqcal, "seqcmp": _seqcmp,
-           "delay cells": _delay, "energy": _energy}
+           "seqreport": _seqreport, "delay cells": _delay, "energy": _energy}
 
 
 def verdicts(sources=None):

@@ -7,9 +7,13 @@ clock_transition_ns, load on the compared output = output_load_ff (other outputs
 cell: the smallest table load). Tables are interpolated bilinearly (onslew.pdk.liberty.interp).
 
 Figures:
-  clk->out     cell_rise / cell_fall of the compared output's rising_edge arc; "worse" = max
-  setup, hold  rise_constraint / fall_constraint of D's setup_rising / hold_rising; worse = max
-  D-to-out     worse setup + worse clk->out (the shortest D-to-output time a path can count on)
+  clk->out     cell_rise / cell_fall of the compared output's rising_edge arc
+  setup, hold  rise_constraint / fall_constraint of D's setup_rising / hold_rising; hold's
+               worse = the greater of D rising and D falling
+  D-to-out     for each D edge, its setup + the clk->out of the output edge that D edge makes
+               (ours Q_N falls when D rises, the kit's Q rises: read from the ff group and the
+               output's function); worse = the greater of D rising and D falling (SPEC.yaml
+               sdff_targets, d_to_out_ratio_max's comment)
   CLK, D cap   the pins' `capacitance`
   leakage      cell_leakage_power
   energy per cycle at ENERGY_MHZ, D toggling every cycle (the output toggles) and D held:
@@ -23,6 +27,12 @@ Figures:
     `when` conditions are evaluated on the state before each edge (D, the stored value on
     the outputs, ties of cell.yaml such as RESET_B = 1); held: the mean of D held at 0 and at 1.
 A figure where ours is worse than the kit's is flagged "we lose".
+
+Verdicts (verdicts(), read by onslew.pipeline.unmet): SPEC.yaml sdff_targets
+d_to_out_ratio_max, ours' worse D-to-out over the kit's, at each of d_to_out_corners, and
+hold_ns_max, our worse hold at the typical corner (SPEC's first). clk_cap_ratio_max is
+given as not measured (not met): it wants the kit's CLK capacitance from our bench on the kit's
+extraction, which no run makes yet.
 """
 import re
 
@@ -102,6 +112,22 @@ def _at(group, x1, x2=None):
     return L.interp(i1, i2, rows, x1, x2)
 
 
+def output_inverted(c, data, output):
+    """Whether the output gives the complement of the value D stores: the register's ff group
+    (next_state the data pin) names (IQ, IQN); the output's function is the one or the other."""
+    ffs = c.sub("ff")
+    if len(ffs) != 1 or len(ffs[0].args) < 2:
+        raise ValueError(f"{c.args[0]}: want one ff (IQ, IQN) group, found {len(ffs)}")
+    q, qn = ffs[0].args[:2]
+    ns = ffs[0].attr("next_state", "").strip('"').replace(" ", "")
+    if ns != data:
+        raise ValueError(f"{c.args[0]}: next_state is {ns!r}, not the data pin {data}")
+    fn = c.one("pin", output).attr("function", "").strip('"').replace(" ", "")
+    if fn not in (q, qn):
+        raise ValueError(f"{c.args[0]}/{output}: function {fn!r} is neither {q} nor {qn}")
+    return fn == qn
+
+
 def register_figures(lib, cell, clock, data, output, ties, vdd, slew, load, period_ns):
     """The figures of one register (see the module docstring) from a parsed library."""
     c = lib.one("cell", cell)
@@ -117,10 +143,12 @@ def register_figures(lib, cell, clock, data, output, ties, vdd, slew, load, peri
         t = _timing(d, clock, f"{kind}_rising")
         f[f"{kind}_rise"] = _at(t.one("rise_constraint"), slew, slew)
         f[f"{kind}_fall"] = _at(t.one("fall_constraint"), slew, slew)
-    f["clkq"] = max(f["clkq_rise"], f["clkq_fall"])
-    f["setup"] = max(f["setup_rise"], f["setup_fall"])
     f["hold"] = max(f["hold_rise"], f["hold_fall"])
-    f["d_to_q"] = f["setup"] + f["clkq"]
+    flip = {"rise": "fall", "fall": "rise"}
+    inverted = output_inverted(c, data, output)
+    for e in ("rise", "fall"):                       # D's edge, and the output edge it makes
+        f[f"d_to_q_{e}"] = f[f"setup_{e}"] + f[f"clkq_{flip[e] if inverted else e}"]
+    f["d_to_q"] = max(f["d_to_q_rise"], f["d_to_q_fall"])
     # energy
     period = period_ns * 1e-9
     e_leak = f["leakage"] * 1e-12 * period * 1e12          # pJ
@@ -173,7 +201,9 @@ ROWS = [  # (label, key, unit, scale, lower is better)
     ("clk->out rise", "clkq_rise", "ns", 1, True), ("clk->out fall", "clkq_fall", "ns", 1, True),
     ("setup, D rise", "setup_rise", "ns", 1, True), ("setup, D fall", "setup_fall", "ns", 1, True),
     ("hold, D rise", "hold_rise", "ns", 1, True), ("hold, D fall", "hold_fall", "ns", 1, True),
-    ("D-to-out (worse setup + worse clk->out)", "d_to_q", "ns", 1, True),
+    ("D-to-out, D rise (setup + clk->out of the output edge it makes)", "d_to_q_rise", "ns", 1, True),
+    ("D-to-out, D fall (setup + clk->out of the output edge it makes)", "d_to_q_fall", "ns", 1, True),
+    ("D-to-out, worse D edge", "d_to_q", "ns", 1, True), ("hold, worse D edge", "hold", "ns", 1, True),
     ("CLK capacitance", "clk_cap", "fF", 1000, True), ("D capacitance", "d_cap", "fF", 1000, True),
     ("leakage", "leakage", "pW", 1, True),
     (f"energy per cycle at {ENERGY_MHZ} MHz, D toggling", "energy_toggle", "fJ", 1000, True),
@@ -203,8 +233,41 @@ def compare(lib_dir=None):
     return out, slew, load
 
 
+def verdicts(data=None):
+    """[(cell, figure, target, measured, met)] against SPEC.yaml sdff_targets from compare()'s data:
+    D to output (ours' worse D edge over the kit's) at each of d_to_out_corners, and our hold
+    (worse D edge) at the typical corner. Every cell must be compared with SPEC's compare_with."""
+    t = spec()["sdff_targets"]
+    data = compare()[0] if data is None else data
+    typ = next(iter(CORNERS))
+    out = []
+    for cell, by_corner in data.items():
+        d = desc(cell)
+        if d["compare_with"]["cell"] != t["compare_with"]:
+            raise ValueError(f"{cell} is compared with {d['compare_with']['cell']}, SPEC.yaml "
+                             f"sdff_targets.compare_with is {t['compare_with']}")
+        for corner in t["d_to_out_corners"]:
+            if corner not in by_corner:
+                raise ValueError(f"{cell}: no Liberty figures at {corner}")
+            o, k = by_corner[corner]
+            r = o["d_to_q"] / k["d_to_q"]
+            out.append((cell, f"D->{d['output']} / kit D->{d['compare_with']['output']}, {corner}, worse D edge "
+                        f"of each (setup + clk->out, Liberty)", t["d_to_out_ratio_max"], round(r, 3),
+                        r <= t["d_to_out_ratio_max"]))
+        h = by_corner[typ][0]["hold"]
+        out.append((cell, f"hold, {typ}, worse D edge (our Liberty)", t["hold_ns_max"], round(h, 4),
+                    h <= t["hold_ns_max"]))
+        # clk_cap_ratio_max wants the kit's CLK capacitance from our bench on the kit's
+        # extraction; no run makes it (lib/seqcal.yaml holds clk->out and constraint tables
+        # only), and the kit's Liberty is not that bench: undecided, so not met.
+        out.append((cell, "CLK capacitance / kit CLK capacitance, same bench on both extractions",
+                    t["clk_cap_ratio_max"], "not measured", False))
+    return out
+
+
 def render(lib_dir=None):
     data, slew, load = compare(lib_dir)
+    targets = verdicts(data)
     lines = []
     for cell, by_corner in data.items():
         d = desc(cell)
@@ -231,4 +294,11 @@ def render(lib_dir=None):
                 lines.append(f"| {label} | {unit} | {a:.4g} | {b:.4g} | {ratio} | "
                              f"{'**we lose**' if lose and abs(a - b) > 1e-9 else ''} |")
             lines.append("")
+        lines += ["Targets (`spec/SPEC.yaml`, `sdff_targets`):", ""]
+        for c, fig, target, got, met in targets:
+            if c == cell:
+                lines.append(f"- {fig}: at most {target}, "
+                             + (got if isinstance(got, str) else f"measured {got}") + ": "
+                             + ("met" if met else "**not met** (a row in UNMET.md)"))
+        lines.append("")
     return lines

@@ -60,6 +60,11 @@ def stimulus(vdd, ramp_ns):
     return clk, d, edges
 
 
+def rail_distance(v, vdd):
+    """V from v to the nearer rail (0 or vdd): how far the output is from having settled."""
+    return min(abs(v), abs(v - vdd))
+
+
 class ClkQ(dict):
     """{"rise": ns, "fall": ns}, with .run_dir."""
     run_dir = None
@@ -108,8 +113,7 @@ def clk_to_q(netlist, subckt, pin_order, corner, clock, data, output, ties=None,
         nxt = edges[k] + PERIOD_NS
         before = value_at(t, w["q"], edges[k] - 0.01)
         after = value_at(t, w["q"], min(nxt, stop) - 0.01)
-        if min(abs(before), abs(before - vdd)) > SETTLED * vdd or \
-                min(abs(after), abs(after - vdd)) > SETTLED * vdd:
+        if rail_distance(before, vdd) > SETTLED * vdd or rail_distance(after, vdd) > SETTLED * vdd:
             raise ToolError(f"{rd}: output not at a rail around edge {k + 1} "
                             f"({before:.3f} V before, {after:.3f} V after)")
         if (before > vdd / 2) == (after > vdd / 2):

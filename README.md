@@ -192,8 +192,16 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
 5. The sequential cells beside their kit flip-flop (`onslew/reports/seqcmp.py`, also `make seqcmp`):
    each SDFF extracted between taps and `sg13g2_dfrbp_1` extracted alone by the same Magic
    flow, clock to output on the same bench (`onslew/sim/clkq.py`: the kit's first delay-table
-   transition, 10 fF) at every corner, area, transistor count, against the targets of
-   `spec/SPEC.yaml` (`sdff_targets`), into `lib/sequential.yaml` and `lib/REPORT.md`.
+   transition, SPEC.yaml `sdff_targets.load_ff`, 10 fF) at every corner, area, transistor
+   count, into `lib/sequential.yaml` and `lib/REPORT.md`. SPEC's ratio
+   (`onslew.reports.seqcmp.clk_to_out`) is the worst output edge of ours over the worst output
+   edge of the kit's, each cell's own (ours' Q_N falling against the kit's Q rising), at each
+   corner of `sdff_targets.clk_to_out_corners`; `RELEASE.md` prints it beside the two figures
+   it divides. D to output (each D edge's setup plus the clk->out of the output edge it makes,
+   the worse D edge) and hold are read from the Liberty files (`onslew/reports/seqreport.py`)
+   against `d_to_out_ratio_max` and `hold_ns_max`; `clk_cap_ratio_max` wants the kit's CLK
+   capacitance from our bench on the kit's extraction, which no run makes yet: UNMET.md gives
+   it as not measured.
 6. The block (`onslew/pipeline/block.py`, `flow/block.tcl`, `build/block/block/`): a 16-tap
    time-to-digital converter that uses every cell of the library (`onslew/pipeline/tdc.py`
    takes them by role from `cell.yaml`: the delay cells in the line, mixed; the registers
@@ -301,7 +309,7 @@ Tests parametrize over the library (`onslew.library.cells`), never over typed ce
 `tests/test_library.py` scans `onslew/`, `flow/` and `tests/` for any cell folder's name and
 fails if it finds one (and shows on a planted file that the scan does fail).
 Tests that need no kit (schemas, parsers, the bisection and judging logic, the import graph:
-marked `kitfree`: 450 of 1134 by `pytest --collect-only -q -m kitfree` after issue 32) run without it: `pytest -m kitfree` passes with `PDK_ROOT`
+marked `kitfree`: 612 of 1304 by `pytest --collect-only -q -m kitfree` at issue 33) run without it: `pytest -m kitfree` passes with `PDK_ROOT`
 naming an empty folder (`tests/test_nokit.py` runs them so); the kit fixture fails every other
 test there, saying `nokit`.
 
@@ -365,7 +373,25 @@ test there, saying `nokit`.
   swapped edges and 1 % past its limit.
 - `tests/test_seqcmp.py`: `lib/sequential.yaml` is what the bench gives now (tolerance of
   SPEC.yaml `gates.committed_liberty_vs_regenerated`, an altered figure 1 % past it either way
-  caught), and `lib/REPORT.md` holds it.
+  caught), and `lib/REPORT.md` holds it; SPEC's ratio on planted documents whose edge-by-edge,
+  least-over-least and worst-over-worst ratios differ, in both orders (only worst over worst
+  passes); one corner of `clk_to_out_corners` 0.1 % past the limit and the other 0.1 % inside,
+  each in turn, on each edge; a missing corner or edge, another load or kit cell are errors;
+  the committed verdicts equal max over max read from the file (no kit, about 1 s).
+- `tests/test_seqcmp_independent.py`: `lib/sequential.yaml`'s four figures per cell and corner
+  of `clk_to_out_corners` and `seqcmp.clk_to_out`'s ratio and edges against a clock-to-output
+  bench of its own (linear ramps, two instances per deck; no code of `onslew.sim` or
+  `onslew.char`), ours and the kit's flip-flop each extracted, within SPEC.yaml
+  `gates.arc_resim_vs_table`; copies with a figure x2 or x0.5, either cell's edges swapped, and
+  the ratio made min over min fail (the edge-by-edge ratio differs from SPEC's only by the
+  kit's edge spread, 2.9 % at slow, within the 5 %: the kitfree tests above hold that
+  pairing). About 21 CPU-s.
+- `tests/test_minmax_sites.py`: every `min()` and `max()` of `onslew/` outside
+  `onslew/layout/` is listed in `tests/cases/minmax_sites.yaml`, either with the kitfree tests
+  that hold it or with the reason no worst, least or greatest value judged, reported or written
+  comes of it (a bench's schedule, a clamp, a worker count); each held one is swapped (min for
+  max) in a copy of the repository (`tests/minmax.py`) and its tests must fail there, and pass
+  on the unmutated copy. `python3 tests/minmax.py SITE TEST...` runs one by hand.
 - `tests/test_drc.py`: the abutment array is DRC clean and holds what its docstring says; a
   cell left out, a row not mirrored, or a long tapless run is caught.
 - `tests/test_views_liberty.py`: every Liberty file regenerated and compared with the committed
@@ -435,7 +461,11 @@ test there, saying `nokit`.
   SDFF at 500 MHz, `onslew/reports/energy.py`, no code shared with the Liberty's figures) is what the
   bench gives now; the energy per cycle that `lib/REPORT.md` derives from our Liberty is held
   against it (within 5 %, or a row of UNMET.md), with planted copies off by 2, by 1/2, 1.01 x
-  the tolerance either way, and toggling and held swapped.
+  the tolerance either way, and toggling and held swapped. D to output on a register written
+  in the test, inverted and plain, with unequal figures in both orders: each D edge takes the
+  clk->out of the output edge it makes, and the worse is the greater; one corner of
+  `d_to_out_corners` 0.1 % past `d_to_out_ratio_max` fails alone, each in turn; hold 0.1 %
+  either side of `hold_ns_max`.
 - `tests/test_wave.py`, `tests/test_calibration.py`, `tests/test_seqcal.py`: the input
   waveform is what the driver gives and has the stated crossings; the calibrations reproduce.
 - `tests/test_labs.py`: every lab's `lab.yaml` and handout (the criteria table verbatim, every
@@ -456,7 +486,9 @@ test there, saying `nokit`.
   with a netlist that connects the supplies (the plain ones do not).
 - `tests/test_release.py`: RELEASE.md is current; `make release` refuses, naming every row of
   UNMET.md; in a repository of its own with no row it tags v1.0, and refuses an existing tag, a
-  dirty tree, a row and a wrong UNMET.md.
+  dirty tree, a row and a wrong UNMET.md. Every clock-to-output ratio in RELEASE.md is the
+  ratio of the two figures printed beside it (within their rounding), also on planted documents
+  with unequal edges in both orders.
 - `tests/test_unmet.py`: `UNMET.md` against `onslew/pipeline/unmet.py`: exactly the missed figures with
   their measured values and exactly the unbuilt items of the brief; a dropped row, a stale
   value, a row for a met figure or a built item, a row for nothing, and planted fakes (an empty

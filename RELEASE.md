@@ -55,9 +55,11 @@ while this file differs from what that command writes. `make release` tags the c
 
 | figure | ours | the kit's | reproduce |
 |---|---|---|---|
-| ons_sdff_1 clock to output at typ_1p20V_25C, 10 fF (worst edge; extracted, both) | 0.1963 ns (0.876 x) | 0.2355 ns (sg13g2_dfrbp_1) | `make seqcmp` |
+| ons_sdff_1 clock to output at typ_1p20V_25C, 10 fF (the worst edge of each: Q_N fall, Q rise; extracted, both) | 0.1963 ns (0.833 x; at most 0.65 x) | 0.2355 ns (sg13g2_dfrbp_1) | `make seqcmp` |
+| ons_sdff_1 clock to output at slow_1p08V_125C, 10 fF (the worst edge of each: Q_N fall, Q rise; extracted, both) | 0.3076 ns (0.834 x; at most 0.65 x) | 0.3688 ns (sg13g2_dfrbp_1) | `make seqcmp` |
 | ons_sdff_1 area | 50.80 um^2 | 52.62 um^2 | `make seqcmp` |
-| ons_sdff_u_1 clock to output at typ_1p20V_25C, 10 fF (worst edge; extracted, both) | 0.1779 ns (0.794 x) | 0.2355 ns (sg13g2_dfrbp_1) | `make seqcmp` |
+| ons_sdff_u_1 clock to output at typ_1p20V_25C, 10 fF (the worst edge of each: Q_N fall, Q rise; extracted, both) | 0.1779 ns (0.755 x; at most 0.65 x) | 0.2355 ns (sg13g2_dfrbp_1) | `make seqcmp` |
+| ons_sdff_u_1 clock to output at slow_1p08V_125C, 10 fF (the worst edge of each: Q_N fall, Q rise; extracted, both) | 0.2777 ns (0.753 x; at most 0.65 x) | 0.3688 ns (sg13g2_dfrbp_1) | `make seqcmp` |
 | ons_sdff_u_1 area | 48.38 um^2 | 52.62 um^2 | `make seqcmp` |
 | ons_dly2_1 delay per um^2 at typ_1p20V_25C (table centre) | 0.03976 ns/um^2 | 0.04084 ns/um^2 (sg13g2_dlygate4sd3_1, the kit's best) | `make lib` |
 | ons_dly4_1 delay per um^2 at typ_1p20V_25C (table centre) | 0.0627 ns/um^2 | 0.04084 ns/um^2 (sg13g2_dlygate4sd3_1, the kit's best) | `make lib` |

@@ -23,8 +23,20 @@ meets it.
 | sg13g2_dfrbp_1 kit_ext: setup and hold tables (same bench and netlist) | within 10 ps | 183.9 ps (setup, D rising at 2.5074 ns; setup reads 25-184 ps above the kit everywhere, hold 0-78 ps below) | `lib/seqcal.yaml`, `lib/REPORT.md`, `tests/test_seqcal.py` | 2026-12-16 |
 | sg13g2_dfrbp_1 kit_sch: clk->out tables (same bench on the kit's schematic netlist) | within 3 % over the table | 8.6 % (rise_transition; cell_rise -2.7 to -3.1 %, cell_fall -3.7 to -5.0 %: the schematic is faster than the kit's tables, the extraction slower; the kit's flip-flop tables carry some wiring the schematic lacks) | `lib/seqcal.yaml`, `lib/REPORT.md`, `tests/test_seqcal.py` | 2026-12-16 |
 | sg13g2_dfrbp_1 kit_sch: setup and hold tables (same bench on the schematic) | within 10 ps | 55.1 ps (hold, D falling at 2.5074 ns, CLK 0.0186 ns; within 17 ps wherever the D transition is 1.263 ns or less, except hold at the fastest clock) | `lib/seqcal.yaml`, `lib/REPORT.md`, `tests/test_seqcal.py` | 2026-12-16 |
-| `ons_sdff_1` clk->Q_N / kit clk->Q, typ_1p20V_25C, worse edge (against `sg13g2_dfrbp_1` clk->Q, both Magic R+C extracted, 10 fF; `sdff_targets.clk_to_out_ratio_max`) | at most 0.65 | 0.876 (Q_N fall 0.196 ns against Q fall 0.224 ns; Q_N rise 0.584); the schematic alone gave 0.63 on that edge | `lib/sequential.yaml`, `lib/REPORT.md` (`python3 -m onslew.seqcmp`), `tests/test_seqcmp.py` | 2026-12-16 |
-| `ons_sdff_u_1` clk->Q_N / kit clk->Q, typ_1p20V_25C, worse edge (against `sg13g2_dfrbp_1` clk->Q, same bench; `sdff_targets.clk_to_out_ratio_max`) | at most 0.65 | 0.794 (Q_N fall 0.178 ns against 0.224 ns; rise 0.602) | `lib/sequential.yaml`, `lib/REPORT.md`, `tests/test_seqcmp.py` | 2026-12-16 |
+| `ons_sdff_1` clk->Q_N / kit clk->Q, typ_1p20V_25C, worst edge over worst edge (against `sg13g2_dfrbp_1`, both Magic R+C extracted, the same bench, 10 fF; `sdff_targets.clk_to_out_ratio_max`) | at most 0.65 | 0.833 (Q_N fall 0.1963 ns, the worse of ours, against Q rise 0.2355 ns, the worse of the kit's; edge by edge the ratios read 0.584 (rise) and 0.876 (fall)) | `lib/sequential.yaml`, `lib/REPORT.md`, `RELEASE.md` (`make seqcmp`), `tests/test_seqcmp.py`, `tests/test_seqcmp_independent.py` | 2026-12-16 |
+| `ons_sdff_1` clk->Q_N / kit clk->Q, slow_1p08V_125C, worst edge over worst edge (against `sg13g2_dfrbp_1`, both Magic R+C extracted, the same bench, 10 fF; `sdff_targets.clk_to_out_ratio_max`) | at most 0.65 | 0.834 (Q_N fall 0.3076 ns, the worse of ours, against Q rise 0.3688 ns, the worse of the kit's; edge by edge the ratios read 0.583 (rise) and 0.859 (fall)) | `lib/sequential.yaml`, `lib/REPORT.md`, `RELEASE.md` (`make seqcmp`), `tests/test_seqcmp.py`, `tests/test_seqcmp_independent.py` | 2026-12-17 |
+| `ons_sdff_u_1` clk->Q_N / kit clk->Q, typ_1p20V_25C, worst edge over worst edge (against `sg13g2_dfrbp_1`, both Magic R+C extracted, the same bench, 10 fF; `sdff_targets.clk_to_out_ratio_max`) | at most 0.65 | 0.755 (Q_N fall 0.1779 ns, the worse of ours, against Q rise 0.2355 ns, the worse of the kit's; edge by edge the ratios read 0.602 (rise) and 0.794 (fall)) | `lib/sequential.yaml`, `lib/REPORT.md`, `RELEASE.md` (`make seqcmp`), `tests/test_seqcmp.py`, `tests/test_seqcmp_independent.py` | 2026-12-16 |
+| `ons_sdff_u_1` clk->Q_N / kit clk->Q, slow_1p08V_125C, worst edge over worst edge (against `sg13g2_dfrbp_1`, both Magic R+C extracted, the same bench, 10 fF; `sdff_targets.clk_to_out_ratio_max`) | at most 0.65 | 0.753 (Q_N fall 0.2777 ns, the worse of ours, against Q rise 0.3688 ns, the worse of the kit's; edge by edge the ratios read 0.604 (rise) and 0.775 (fall)) | `lib/sequential.yaml`, `lib/REPORT.md`, `RELEASE.md` (`make seqcmp`), `tests/test_seqcmp.py`, `tests/test_seqcmp_independent.py` | 2026-12-17 |
+| `ons_sdff_1` D->Q_N / kit D->Q, typ_1p20V_25C, worse D edge of each (setup + clk->out, Liberty) (ours from lib/onslew_typ_1p20V_25C.lib, the kit's from its sg13g2_stdcell_typ_1p20V_25C.lib; D and CLK transitions 0.15 ns, 6 fF; `sdff_targets.d_to_out_ratio_max`) | at most 0.6 | 0.874 (ours 0.3436 ns: D rising, setup 0.1015 + Q_N fall 0.2421; the kit's 0.3932 ns: D rising, setup 0.1345 + Q rise 0.2587) | `lib/REPORT.md` (`python3 -m onslew.reports.report`), `onslew/reports/seqreport.py`, `tests/test_seqreport.py` | 2026-12-17 |
+| `ons_sdff_1` D->Q_N / kit D->Q, slow_1p08V_125C, worse D edge of each (setup + clk->out, Liberty) (ours from lib/onslew_slow_1p08V_125C.lib, the kit's from its sg13g2_stdcell_slow_1p08V_125C.lib; D and CLK transitions 0.15 ns, 6 fF; `sdff_targets.d_to_out_ratio_max`) | at most 0.6 | 0.702 (ours 0.4199 ns: D rising, setup 0.0661 + Q_N fall 0.3537; the kit's 0.5980 ns: D rising, setup 0.2164 + Q rise 0.3815) | `lib/REPORT.md` (`python3 -m onslew.reports.report`), `onslew/reports/seqreport.py`, `tests/test_seqreport.py` | 2026-12-17 |
+| `ons_sdff_1` D->Q_N / kit D->Q, fast_1p32V_m40C, worse D edge of each (setup + clk->out, Liberty) (ours from lib/onslew_fast_1p32V_m40C.lib, the kit's from its sg13g2_stdcell_fast_1p32V_m40C.lib; D and CLK transitions 0.15 ns, 6 fF; `sdff_targets.d_to_out_ratio_max`) | at most 0.6 | 1.075 (ours 0.2902 ns: D rising, setup 0.1124 + Q_N fall 0.1778; the kit's 0.2700 ns: D rising, setup 0.0910 + Q rise 0.1790) | `lib/REPORT.md` (`python3 -m onslew.reports.report`), `onslew/reports/seqreport.py`, `tests/test_seqreport.py` | 2026-12-17 |
+| `ons_sdff_1` hold, typ_1p20V_25C, worse D edge (our Liberty) (D and CLK transitions 0.15 ns; `sdff_targets.hold_ns_max`) | at most 0.15 | 0.2416 (D falling; D rising 0.0521 ns) | `lib/REPORT.md`, `onslew/reports/seqreport.py`, `tests/test_seqreport.py` | 2026-12-17 |
+| `ons_sdff_1` CLK capacitance / kit CLK capacitance, same bench on both extractions (`sdff_targets.clk_cap_ratio_max`) | at most 2.0 | not measured: no run puts our register bench on the kit's extraction for its pin capacitance (`lib/seqcal.yaml` holds that bench's clk->out and constraint tables of it only). Ours 12.03 fF (our bench on our extraction, typ); the kit's Liberty, not the same bench, gives 2.80 fF (4.30 x) | `onslew/reports/seqreport.py` (verdicts), `tests/test_unmet.py` | 2026-12-17 |
+| `ons_sdff_u_1` D->Q_N / kit D->Q, typ_1p20V_25C, worse D edge of each (setup + clk->out, Liberty) (ours from lib/onslew_typ_1p20V_25C.lib, the kit's from its sg13g2_stdcell_typ_1p20V_25C.lib; D and CLK transitions 0.15 ns, 6 fF; `sdff_targets.d_to_out_ratio_max`) | at most 0.6 | 0.793 (ours 0.3120 ns: D rising, setup 0.0916 + Q_N fall 0.2204; the kit's 0.3932 ns: D rising, setup 0.1345 + Q rise 0.2587) | `lib/REPORT.md` (`python3 -m onslew.reports.report`), `onslew/reports/seqreport.py`, `tests/test_seqreport.py` | 2026-12-17 |
+| `ons_sdff_u_1` D->Q_N / kit D->Q, slow_1p08V_125C, worse D edge of each (setup + clk->out, Liberty) (ours from lib/onslew_slow_1p08V_125C.lib, the kit's from its sg13g2_stdcell_slow_1p08V_125C.lib; D and CLK transitions 0.15 ns, 6 fF; `sdff_targets.d_to_out_ratio_max`) | at most 0.6 | 0.648 (ours 0.3877 ns: D rising, setup 0.0663 + Q_N fall 0.3214; the kit's 0.5980 ns: D rising, setup 0.2164 + Q rise 0.3815) | `lib/REPORT.md` (`python3 -m onslew.reports.report`), `onslew/reports/seqreport.py`, `tests/test_seqreport.py` | 2026-12-17 |
+| `ons_sdff_u_1` D->Q_N / kit D->Q, fast_1p32V_m40C, worse D edge of each (setup + clk->out, Liberty) (ours from lib/onslew_fast_1p32V_m40C.lib, the kit's from its sg13g2_stdcell_fast_1p32V_m40C.lib; D and CLK transitions 0.15 ns, 6 fF; `sdff_targets.d_to_out_ratio_max`) | at most 0.6 | 1.002 (ours 0.2705 ns: D rising, setup 0.1110 + Q_N fall 0.1595; the kit's 0.2700 ns: D rising, setup 0.0910 + Q rise 0.1790) | `lib/REPORT.md` (`python3 -m onslew.reports.report`), `onslew/reports/seqreport.py`, `tests/test_seqreport.py` | 2026-12-17 |
+| `ons_sdff_u_1` hold, typ_1p20V_25C, worse D edge (our Liberty) (D and CLK transitions 0.15 ns; `sdff_targets.hold_ns_max`) | at most 0.15 | 0.211 (D falling; D rising 0.0973 ns) | `lib/REPORT.md`, `onslew/reports/seqreport.py`, `tests/test_seqreport.py` | 2026-12-17 |
+| `ons_sdff_u_1` CLK capacitance / kit CLK capacitance, same bench on both extractions (`sdff_targets.clk_cap_ratio_max`) | at most 2.0 | not measured: no run puts our register bench on the kit's extraction for its pin capacitance (`lib/seqcal.yaml` holds that bench's clk->out and constraint tables of it only). Ours 10.97 fF (our bench on our extraction, typ); the kit's Liberty, not the same bench, gives 2.80 fF (3.92 x) | `onslew/reports/seqreport.py` (verdicts), `tests/test_unmet.py` | 2026-12-17 |
 | ons_sdff_1 energy per cycle from the Liberty (D held) against a transient (lib/REPORT.md's figure, `onslew/seqreport.py`, typ, 500 MHz, 0.15 ns edges, 6 fF) | within 5 % (SPEC.yaml gates.arc_resim_vs_table) | 5.1 % (65.7 fJ from the Liberty against 69.3 fJ simulated; D toggling 4.7 %, ons_sdff_u_1 5.0 % and 4.5 %). The clock driver's charge over the full swing is 13-16 fF x VDD; the Liberty's CLK capacitance, the charge to the 50 % point, is 12.0 fF, and C_CLK V^2 is what a power tool counts | `lib/energy.yaml` (`make energy`, `onslew/energy.py`; `tests/test_seqreport.py` re-simulates it) | 2026-12-16 |
 | ons_dly2_1 delay per um2 at typ (table centre) against the kit's best (sg13g2_dlygate4sd3_1) | at least the kit's best delay per um2 (issue 8) | 0.03976 ns/um2 against 0.04084 (2.6 % short: 0.769 ns in 8 sites; four inverters need 7 sites at minimum length and a 7-site cell reached 0.53-0.67 ns in schematic sweeps; ons_dly4_1 and ons_dly4_2 meet it at 0.0627 and 0.05565) | `lib/REPORT.md` ("Delay cells beside the kit's", `onslew/dlyreport.py`), `tests/test_delaycells.py` | 2026-12-17 |
 

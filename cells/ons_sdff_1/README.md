@@ -99,12 +99,12 @@ clk->Q_N, bench `onslew/sim/clkq.py` (10 fF, the kit's first delay-table transit
 | fast_1p32V_m40C (informal) | 91.3 / 99.4 ps | 93.6 / 94.0 ps | 155.6 / 151.3 ps | |
 
 Ratio to the kit (ours on schematic, kit extracted), typ: ons_sdff_1 0.570 (rise) / 0.630
-(fall), worse edge against the kit's worse edge 0.599. The target (SPEC `sdff_targets`, 0.65,
-both extracted) leaves the layout 3 % on the fall edge (0.65 / 0.630). The kit's own layout adds
-12.5 % (rise) and 21 % (fall) to its schematic on this bench; as much on ours would put the fall
-edge of ons_sdff_1 at 0.71-0.76 of the kit's. **The target is likely missed after extraction**
-unless the layout keeps X, Y and Q_N short; the measured ratio of the extracted cells is what
-`onslew.reports.seqcmp` reports.
+(fall) edge by edge; SPEC's ratio (`sdff_targets.clk_to_out_ratio_max`, 0.65: the worse edge of
+ours over the worse edge of the kit's, both extracted) was 0.599 on the schematic, which left
+the layout 8.5 % (0.65 / 0.599). The kit's own layout adds 12.5 % (rise) and 21 % (fall) to its
+schematic on this bench. **The target is missed after extraction**: `onslew.reports.seqcmp`
+(`make seqcmp`, `lib/sequential.yaml` as committed in 057ab3e) gives 0.833 at typ and 0.834 at slow, ours'
+Q_N falling (196.3 ps typ) over the kit's Q rising (235.5 ps); UNMET.md holds the rows.
 
 Q_N never glitches: in every cycle where the model holds Q_N, Q_N stayed within 1.5 % of VDD of
 its rail (seqsim margin 0.485-0.495 VDD, all corners, both cells). The one place the circuit
