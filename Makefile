@@ -4,8 +4,8 @@ JOBS   ?= $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -gt 8 ] && n=8; echo 
 export PDK := ihp-sg13g2
 # One BLAS thread per process: every Python process of ours imports numpy (through gdstk), whose
 # BLAS would otherwise start a spinning thread per core (about 1 CPU-s a process on 8 cores).
+# (Not OMP_NUM_THREADS: nproc obeys it, and JOBS would be 1.)
 export OPENBLAS_NUM_THREADS ?= 1
-export OMP_NUM_THREADS ?= 1
 
 .PHONY: all install test check grade bench-grade lab-pictures rules spec unmet release lib lef block xor calibrate seqcmp bench wave energy doc clean
 all: install

@@ -70,7 +70,7 @@ def run_tests(copy, tests, timeout_s=None):
            if not k.startswith("PYTEST_") and k not in ("ONSLEW_BUILD", "ONSLEW_TEST_BUILD")}
     # one BLAS thread: the import of numpy would otherwise spin a thread per core (half the CPU)
     env.update(PYTHONDONTWRITEBYTECODE="1", PDK=os.environ.get("PDK", "ihp-sg13g2"),
-               OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1",
+               OPENBLAS_NUM_THREADS="1",
                ONSLEW_CASES=str(Path(os.environ.get("ONSLEW_CASES") or CASES)))
     p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider",
                         "-m", "kitfree", *tests], cwd=copy, env=env, capture_output=True, text=True)
