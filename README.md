@@ -521,6 +521,8 @@ and with what else runs, the counts do not):
 | 2 cores, issue 32 (5960fec, 1134 tests; the next row beside it for its first 23 min) | 66.5 min | 131.5 CPU-min | 19 | 5654 |
 | 6 cores (`taskset -c 2-7`), issue 32 (5960fec, 1134 tests; beside the row above) | 23.4 min | 136.8 CPU-min | 19 | 5669 |
 | 2 cores alone, issue 32 (575aae9, 1134 tests; nothing else running) | 69.3 min | 137.0 CPU-min | 19 | 5654 |
+| 8 cores, issue 33 (1c3ca3a, 1304 tests; load average up to 23) | 27.3 min | 169.0 CPU-min | 19 | 5683 |
+| 2 cores alone, issue 33 (1c3ca3a, 1304 tests; nothing else running) | 73.9 min | 141.2 CPU-min | 19 | 5660 |
 
 The first two 2-core rows ran side by side (cores 4-5 and 6-7) so that both met the same
 machine. The two rows of issue 32 ran on a day when the same work cost
@@ -534,7 +536,11 @@ alone, over SPEC.yaml `gates.ci_minutes_max` (60).** The same day `make bench-gr
 reference graded on one core, code issue 32 did not touch) took 77.5 s against the 33 s
 written above, so the machine, not the tests, made most of the difference; at 60 minutes on 2
 cores there is no room left on such a day. UNMET.md cannot hold this row yet (its figures come
-from committed verdicts, and CI's time is none). The ngspice sessions (one `ngspice -p` per work item, the circuit altered between runs)
+from committed verdicts, and CI's time is none). **Not met at issue 33 either: 73.9 minutes on 2 cores alone**
+(`.ci/run` on a clean clone of 1c3ca3a, empty HOME, CI=true, `taskset -c 0,1`). The Liberty
+regenerated took 78.4 CPU-min of it, and `make bench-grade` took 50.4 s the same evening. What
+issue 33 adds (the run's per-file table): the min/max mutants 141 CPU-s, the independent
+clock-to-output bench 15 CPU-s, the new kitfree tests under 1 CPU-s. The ngspice sessions (one `ngspice -p` per work item, the circuit altered between runs)
 cut the CPU by a quarter but were taken out: a run on an altered circuit gave a Liberty figure
 that differed in its sixth digit from one run of `make` to the next, even after `reset`. What is
 left of issue 19 and stays: tool-run counts and CPU per stage, file and test; one DRC run over a
