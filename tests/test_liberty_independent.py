@@ -86,6 +86,7 @@ from onslew.tools.runs import run_dir
 from onslew.pdk.spec import gate, spec
 from onslew.sim.spice import TSTEP_MAX, header, meas, ngspice
 from onslew.pdk.spec import CORNERS
+from indepwave import crossings, value_at   # the independent benches' waveform readings
 
 
 LIB_DIR = Path(os.environ.get("ONSLEW_INDEP_LIB") or ROOT / "lib")
@@ -259,25 +260,6 @@ def integral(t, y, ta, tb):
         f = lambda x: y[k - 1] + (y[k] - y[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1])  # noqa: E731
         s += (f(a) + f(b)) / 2 * (b - a)
     return s
-
-
-def value_at(t, y, at):
-    for k in range(1, len(t)):
-        if t[k] >= at:
-            if t[k] == t[k - 1]:
-                return y[k]
-            return y[k - 1] + (y[k] - y[k - 1]) * (at - t[k - 1]) / (t[k] - t[k - 1])
-    return y[-1]
-
-
-def crossings(t, y, level):
-    """[(t, 'rise'|'fall')] of every crossing of level."""
-    out = []
-    for k in range(1, len(t)):
-        a, b = y[k - 1] - level, y[k] - level
-        if (a < 0 <= b) or (a >= 0 > b):
-            out.append((t[k - 1] + (t[k] - t[k - 1]) * (-a) / (b - a), "rise" if b >= 0 else "fall"))
-    return out
 
 
 def first_crossing(t, y, level, edge, after):

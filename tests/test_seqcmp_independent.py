@@ -72,6 +72,7 @@ from onslew.sim.spice import OPTIONS, TSTEP_MAX, header, ngspice
 from onslew.sim.waves import read_wrdata
 from onslew.tools.extract import extract_top
 from onslew.tools.runs import run_dir
+from indepwave import crossings, value_at   # the independent benches' waveform readings
 
 TARGETS = spec()["sdff_targets"]
 CMP_CORNERS = list(TARGETS["clk_to_out_corners"])
@@ -151,25 +152,6 @@ def kit_netlist(kit):
 # ---------------------------------------------------------------- the bench
 def pwl(pts):
     return "PWL(" + " ".join(f"{t:.6f}n {v:.6g}" for t, v in pts) + ")"
-
-
-def crossings(t, y, level):
-    """[(t, 'rise'|'fall')] of every crossing of level (linear between samples)."""
-    out = []
-    for k in range(1, len(t)):
-        a, b = y[k - 1] - level, y[k] - level
-        if (a < 0 <= b) or (a >= 0 > b):
-            out.append((t[k - 1] + (t[k] - t[k - 1]) * (-a) / (b - a), "rise" if b >= 0 else "fall"))
-    return out
-
-
-def value_at(t, y, at):
-    for k in range(1, len(t)):
-        if t[k] >= at:
-            if t[k] == t[k - 1]:
-                return y[k]
-            return y[k - 1] + (y[k] - y[k - 1]) * (at - t[k - 1]) / (t[k] - t[k - 1])
-    return y[-1]
 
 
 def nodes(pin_order, k, clock, data, output, ties, open_outputs):
