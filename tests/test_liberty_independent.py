@@ -43,7 +43,7 @@ What is checked, where, and at which point (every cell of a kind, from onslew.li
     tests/test_views_liberty.py's;
   - sequential cells: clk->output (4 tables) at a point inside the table on no index,
     against the bilinear interpolation, at every corner; setup (rise and fall constraint) at
-    CONSTRAINT_POINT, typical corner; hold at CONSTRAINT_POINT at every corner (the SDFF's
+    CONSTRAINT_POINT and hold at CONSTRAINT_POINT, both at every corner (the SDFF's
     critical constraint; SPEC.yaml checks hold at fast and typ); min_pulse_width high and
     low at MPW_POINT; CLK max_transition (and D's, the library default); CLK and D pin
     capacitance over the edges the definition names (every table transition); leakage of
@@ -1129,15 +1129,16 @@ def check_constraints(cell, netlist, corner, kind):
           f"not caught (within tolerance): {loose}")
 
 
+@pytest.mark.parametrize("corner", CORNER_NAMES)
 @pytest.mark.parametrize("cell", cells_or_none(SEQ))
-def test_sequential_setup(spice, cell):
-    """Setup (rise_constraint: D rising, fall_constraint: D falling) at one table point,
-    typical corner: direct transients with D changing just outside the tabulated value (+ tol:
+def test_sequential_setup(spice, cell, corner):
+    """Setup (rise_constraint: D rising, fall_constraint: D falling) at one table point, every
+    corner (SPEC.yaml sdff_targets' D to output reads setup at each): direct transients with D changing just outside the tabulated value (+ tol:
     the register must take the new value with clk->output at most 10 % over our reference)
     and just inside it (- tol: it must fail that). tol = the gate's (max(5 % of the value,
     2 ps)): a pass is exactly "the limit of our bench is within tol of the table"."""
     assert cell, "no sequential cell in the library"
-    check_constraints(cell, str(spice[cell]), TYP, "setup")
+    check_constraints(cell, str(spice[cell]), corner, "setup")
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)

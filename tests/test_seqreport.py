@@ -199,3 +199,22 @@ def test_verdicts_judge_each_corner_and_hold_just_past_the_limit():
                 else:
                     assert fig.startswith("CLK capacitance") and not met and got == "not measured"
             assert {f.split(", ")[1] for _, f, _, _, _ in vs if f.startswith("D->")} == set(t["d_to_out_corners"])
+
+
+@pytest.mark.kitfree
+def test_verdicts_refuse_a_missing_corner_or_another_kit_cell(monkeypatch):
+    """A corner of d_to_out_corners the data does not hold, and a register compared with another
+    cell than SPEC's compare_with, are errors, never verdicts."""
+    from onslew.pdk.spec import CORNERS, spec
+    t = spec()["sdff_targets"]
+    data = _data({c: 0.1 for c in CORNERS}, {c: 0.5 for c in CORNERS}, {c: 0.0 for c in CORNERS})
+    for by_corner in data.values():
+        del by_corner[t["d_to_out_corners"][-1]]
+    with pytest.raises(ValueError, match=t["d_to_out_corners"][-1]):
+        seqreport.verdicts(data)
+    real = seqreport.desc
+    monkeypatch.setattr(seqreport, "desc", lambda c: {**real(c), "compare_with": {
+        **real(c)["compare_with"], "cell": "nokit_dff"}})
+    with pytest.raises(ValueError, match="compare_with"):
+        seqreport.verdicts(_data({c: 0.1 for c in CORNERS}, {c: 0.5 for c in CORNERS},
+                                 {c: 0.0 for c in CORNERS}))

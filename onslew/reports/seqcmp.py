@@ -11,8 +11,9 @@ spec/SPEC.yaml `sdff_targets` is read there (onslew.pdk.spec), never typed.
 
 Bench (onslew.sim.clkq.clk_to_q): the kit's first delay-table input transition on CLK and D,
 SPEC.yaml sdff_targets.load_ff on the output, our Q_N against the kit cell's
-`compare_with.output` with its other inputs held as `compare_with.ties` say. Ours is extracted between two tap cells (onslew.tools.extract.extract),
-the kit cell alone (it holds its own ties; onslew.tools.extract.extract_top), pins of the kit's CDL.
+`compare_with.output` with its other inputs held as `compare_with.ties` say. Ours is extracted
+between two tap cells (onslew.tools.extract.extract), the kit cell alone (it holds its own
+ties; onslew.tools.extract.extract_top), pins of the kit's CDL.
 """
 import sys
 from pathlib import Path

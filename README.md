@@ -391,7 +391,9 @@ test there, saying `nokit`.
   that hold it or with the reason no worst, least or greatest value judged, reported or written
   comes of it (a bench's schedule, a clamp, a worker count); each held one is swapped (min for
   max) in a copy of the repository (`tests/minmax.py`) and its tests must fail there, and pass
-  on the unmutated copy. `python3 tests/minmax.py SITE TEST...` runs one by hand.
+  on the unmutated copy; planted lists (a call left out, one gone, an entry with both or
+  neither of tests and a reason) fail the listing check, and a site swapped under tests that
+  never reach it passes. `python3 tests/minmax.py SITE TEST...` runs one site.
 - `tests/test_drc.py`: the abutment array is DRC clean and holds what its docstring says; a
   cell left out, a row not mirrored, or a long tapless run is caught.
 - `tests/test_views_liberty.py`: every Liberty file regenerated and compared with the committed
@@ -433,7 +435,7 @@ test there, saying `nokit`.
   own (no code shared with the characteriser; inputs built from `lib/driver_waveform.yaml`):
   input capacitance and ranges, leakage per state, internal power, area; the registers'
   clk->Q_N off the grid, setup and hold by direct transients just inside and outside the
-  tabulated value, min_pulse_width, the CLK max_transition, CLK and D capacitance, CLK passive
+  tabulated value (both at every corner: the D-to-output verdicts read setup at each), min_pulse_width, the CLK max_transition, CLK and D capacitance, CLK passive
   power. Every check fails on copies off by a factor of 2, 1 % past its tolerance either way,
   with rise and fall, setup and hold, or a range's min and max swapped.
 - `tests/test_seqchar.py`: the register characteriser's own parts (bisection, pass/fail
