@@ -4,7 +4,9 @@ One test per criterion of labs/<lab>/lab.yaml, each failing with the grader's me
 (onslew/pipeline/grade.py); the report (report.md, report.xml, pictures) lands in the submission's run
 folder under ONSLEW_BUILD (default build/), and its path ends the run. Without --gds the lab's
 reference (of each of its cells) is graded (CI: full marks). Exit status: pytest's 0 (every criterion passes) and 1 (one
-fails); 2 for a bad submission and 3 for a missing kit or tool (`nokit`), as onslew.pipeline.grade says.
+fails); 2 for a bad submission and 3 for a missing kit or tool (`nokit`: every program the lab's
+criteria run is looked for on PATH before anything is graded, a missing one named), as
+onslew.pipeline.grade says.
 """
 import pytest
 

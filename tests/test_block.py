@@ -14,9 +14,19 @@ corners, the gate-level and the transistor-level simulation, the picture), then 
   - the SDF's cell delays 1.5 x: the gate-level code leaves the timing's prediction (the
     annotation is in effect)
   - swapped port labels: LVS; a LEF with a pin off its site: the router reports violations
+  - timing that decides nothing (the case c-sta-undecided: its OpenSTA log, and its SDC without
+    the clock through OpenSTA at every corner): FAIL at each corner; a leaf clock buffer
+    disabled, START's input delay or T3's output delay taken out, at one corner: that corner
+    fails, the others pass; a false path and a disabled arc: the spec test names the command;
+    kitfree, planted logs of one corner (INF, a garbled or missing slack or section, each kind
+    of check_setup finding, a supply port that is not one, a warning of OpenSTA's) fail that
+    corner alone
 Cost: one block run (about 90 s of CPU: PnR 12 s, DRC, LVS, 5 ngspice runs of the slice), one
-more DRC, four more LVS, three more PnR runs (determinism, bad LEF)."""
+more DRC, four more LVS, three more PnR runs (determinism, bad LEF), 14 more OpenSTA runs (about
+0.2 s each)."""
+import math
 import re
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -24,7 +34,7 @@ import pytest
 from onslew.library.cells import names
 from onslew.library.netlist import pininfo
 from onslew.pdk import liberty as L
-from onslew.pdk.spec import CORNERS, spec
+from onslew.pdk.spec import case_dir, CORNERS, spec
 from onslew.pipeline import block as B
 from onslew.pipeline import blocksim, blocksta, tdc
 from onslew.pipeline.blockpic import def_placement
@@ -306,10 +316,181 @@ def test_sta_verdict_at_zero_slack(check):
     """A corner's STA verdict: slack 0 passes, 1 fs under fails, on each corner SPEC.yaml checks
     for it; a design-limit violator fails."""
     for c in (blocksta.setup_corners() if check == "setup" else blocksta.hold_corners()):
-        s = {"corner": c, "setup_slack": 1.0, "hold_slack": 1.0, "violators": ""}
+        s = {"corner": c, "setup_slack": 1.0, "hold_slack": 1.0, "violators": "", "undecided": []}
         assert blocksta.verdict({**s, f"{check}_slack": 0.0})[0]
         assert not blocksta.verdict({**s, f"{check}_slack": -1e-6})[0]
         assert not blocksta.verdict({**s, "violators": "max slew 1 violation"})[0]
+
+
+# ---------------------------------------------------------------- timing that decides nothing
+SUPPLIES = ["VDD", "VSS"]
+GOOD_PORTS = ["CLK input 1", "START input 1", "T3 output 1", "VSS bidirect 0", "VDD bidirect 0"]
+GOOD_CHECKS = {"input ports missing set_input_delay": ["VDD", "VSS"],
+               "output ports missing set_output_delay": ["VDD", "VSS"],
+               "unconstrained endpoints": ["VDD", "VSS"]}
+
+
+def _sta_log(smax="4.757648", smin="8.026971", ports=None, checks=None, extra="",
+             drop=(), check_lines=()):
+    """A log of blocksta.STA_TCL's form (as OpenSTA 3.1.0 prints it for the routed block, its
+    supply ports VDD and VSS named by check_setup), with what a test changes."""
+    ports = GOOD_PORTS if ports is None else ports
+    checks = GOOD_CHECKS if checks is None else checks
+    sec = {"SLACK": ([f"worst slack max {smax}"] if smax is not None else [])
+                    + ([f"worst slack min {smin}"] if smin is not None else []),
+           "VIOLATORS": [], "PORTS": list(ports),
+           "CHECK_SETUP": [ln for k, v in checks.items()
+                           for ln in [f"Warning: There are {len(v)} {k}."] + [f"  {x}" for x in v]]
+                          + list(check_lines)}
+    out = ["OpenSTA 3.1.0 GITDIR-NOT Copyright (c) 2026, Parallax Software, Inc.", extra]
+    for k, lines in sec.items():
+        if k in drop:
+            continue
+        out += [f"ONS_{k}", *lines] + ([] if k == "SLACK" else [f"ONS_END_{k}"])
+    return "\n".join(out) + "\n"
+
+
+def _one(ports=None, checks=None, **kw):
+    return _sta_log(ports=ports, checks=checks, **kw)
+
+
+# each way a corner's log can leave timing undecided: (name, log)
+UNDECIDED = {
+    "setup slack INF": _one(smax="INF"),
+    "hold slack INF": _one(smin="INF"),
+    "setup slack -INF": _one(smax="-INF"),
+    "setup slack garbled": _one(smax="4.75x"),
+    "hold slack missing": _one(smin=None),
+    "setup slack twice": _one(extra="worst slack max 1.0"),
+    "no port section": _one(drop=("PORTS",)),
+    "no check_setup section": _one(drop=("CHECK_SETUP",)),
+    "no violators section": _one(drop=("VIOLATORS",)),
+    "unread check_setup line": _one(check_lines=["There are 2 paths."]),
+    "unread port line": _one(ports=GOOD_PORTS + ["T4 output"]),
+    "unclocked register": _one(checks={**GOOD_CHECKS, "unclocked register/latch pins": ["u_reg3/CLK"]}),
+    "unconstrained register endpoint": _one(checks={**GOOD_CHECKS, "unconstrained endpoints": ["VDD", "VSS", "u_reg3/D"]}),
+    "output without delay": _one(checks={**GOOD_CHECKS, "output ports missing set_output_delay": ["T3", "VDD", "VSS"]}),
+    "input without delay": _one(checks={**GOOD_CHECKS, "input ports missing set_input_delay": ["START", "VDD", "VSS"]}),
+    "a loop": _one(checks={**GOOD_CHECKS, "combinational loops in the design": ["u1/A -> u1/Y"]}),
+    "a warning without items": _one(checks={**GOOD_CHECKS, "generated clocks that are not connected to a clock source": []}),
+    "VDD an output": _one(ports=[p.replace("VDD bidirect", "VDD output") for p in GOOD_PORTS]),
+    "VSS with a timing pin": _one(ports=[p.replace("VSS bidirect 0", "VSS bidirect 1") for p in GOOD_PORTS]),
+    "VDD not a port": _one(ports=[p for p in GOOD_PORTS if not p.startswith("VDD")]),
+    "a warning outside": _one(extra="Warning 450: sta.tcl line 1, virtual clock CLK can not be propagated."),
+    "an error outside": _one(extra="Error 100: sta.tcl line 1, unsupported object type Port."),
+    "no paths found": _one(extra="No paths found."),
+}
+
+
+@pytest.mark.kitfree
+def test_sta_log_of_the_block_passes_every_corner():
+    """The planted logs' base (the form of the routed block's log): PASS at every corner."""
+    for c in CORNERS:
+        s = blocksta.parse(_sta_log(), c, SUPPLIES)
+        assert s["undecided"] == [] and blocksta.verdict(s)[0], (c, s)
+
+
+@pytest.mark.kitfree
+@pytest.mark.parametrize("bad_corner", list(CORNERS))
+@pytest.mark.parametrize("fault", list(UNDECIDED))
+def test_sta_undecided_fails_its_corner_alone(fault, bad_corner):
+    """One corner's log leaves the timing undecided (INF, a missing or garbled slack or section, an
+    unclocked register, an unconstrained endpoint, a port without its delay, a supply port that
+    is not one, a warning of OpenSTA's, "No paths found"), the others are the good log: that
+    corner alone FAILs, whether it checks setup, hold or both."""
+    got = {}
+    for c in CORNERS:
+        s = blocksta.parse(UNDECIDED[fault] if c == bad_corner else _sta_log(), c, SUPPLIES)
+        got[c] = blocksta.verdict(s)[0]
+        if c == bad_corner:
+            assert s["undecided"], (fault, s)
+    assert got == {c: c != bad_corner for c in CORNERS}, (fault, got)
+
+
+@pytest.mark.kitfree
+def test_case_sta_undecided_log():
+    """The case c-sta-undecided: OpenSTA's log of the block with the clock taken out of the SDC
+    (worst slack INF both ways), read as the log of each corner: FAIL at every corner."""
+    text = (case_dir("c-sta-undecided") / "sta_noclock_slow.log").read_text()
+    assert "worst slack max INF" in text
+    for c in CORNERS:
+        s = blocksta.parse(text, c, SUPPLIES)
+        ok, checks = blocksta.verdict(s)
+        assert not ok and checks, (c, s)
+        assert any("INF" in u for u in s["undecided"]), s["undecided"]
+
+
+def _sdc_variant(sdc, kind, verilog):
+    """The block's SDC text damaged one way, leaving part of the block untimed: one leaf buffer of
+    the clock tree disabled (the first of the routed netlist's `clkbuf_*__f_*`: its registers
+    unclocked), START's input delay or T3's output delay taken out."""
+    if kind == "leaf clock buffer disabled":
+        leaves = sorted(re.findall(r"^\s*\S+ (clkbuf_\S+__f_\S+) \(", Path(verilog).read_text(), re.M))
+        assert leaves, "no leaf buffer of the clock tree in the routed netlist"
+        return (sdc + f"set_disable_timing -from A -to X [get_cells {leaves[0]}]\n",
+                "unclocked register")
+    if kind == "START without input delay":
+        new, k = re.subn(r"^set_input_delay .*\n", "", sdc, flags=re.M)
+        assert k == 1
+        return new, "input ports missing set_input_delay: START"
+    if kind == "T3 without output delay":
+        new, k = re.subn(r"^set_output_delay .*get_ports T3\]\n", "", sdc, flags=re.M)
+        assert k == 1
+        return new, "unconstrained endpoints: T3"
+    raise ValueError(kind)
+
+
+@SIGNED
+def test_case_sta_undecided_sdc(signed_off):
+    """The case c-sta-undecided: its SDC (the block's without the clock and the constraints that
+    name it) through OpenSTA on the routed block at every corner: FAIL at each (undecided, INF);
+    the block's own SDC passes each (the sign-off's run)."""
+    _, res, _ = signed_off
+    d = res["dir"]
+    sdc = case_dir("c-sta-undecided") / "noclock.sdc"
+    for c in CORNERS:
+        assert blocksta.verdict(res["sta"][c])[0], (c, res["sta"][c])
+        s = blocksta.sta(d, c, res["pnr"]["v"], res["rcx"][c]["spef"], sdc, tag=f"sta_noclock_{c}")
+        assert not blocksta.verdict(s)[0], (c, s)
+        assert any("INF" in u for u in s["undecided"]), s["undecided"]
+        assert any("unclocked" in u for u in s["undecided"]), s["undecided"]
+
+
+@SIGNED
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("kind", ["leaf clock buffer disabled", "START without input delay",
+                                  "T3 without output delay"])
+def test_sta_untimed_part_fails_its_corner(signed_off, kind, corner):
+    """A part of the block left untimed at one corner (4 registers unclocked; START's paths
+    unconstrained; one output unconstrained), where the worst slacks stay numbers: that corner
+    FAILs naming what check_setup found; the other corners (the sign-off's) pass. The SDC's
+    extra command is named by the spec test too."""
+    _, res, _ = signed_off
+    d = res["dir"]
+    text, says = _sdc_variant(res["pnr"]["sdc"].read_text(), kind, res["pnr"]["v"])
+    tag = f"sta_untimed_{re.sub(r'[^A-Za-z0-9]+', '_', kind)}_{corner}"
+    sdc = d / f"{tag}_in.sdc"
+    sdc.write_text(text)
+    s = blocksta.sta(d, corner, res["pnr"]["v"], res["rcx"][corner]["spef"], sdc, tag=tag)
+    assert all(math.isfinite(s[k]) for k in ("setup_slack", "hold_slack")) or "START" in kind, s
+    assert not blocksta.verdict(s)[0] and any(says in u for u in s["undecided"]), s["undecided"]
+    assert all(blocksta.verdict(res["sta"][c])[0] for c in CORNERS if c != corner)
+    if kind == "leaf clock buffer disabled":
+        bad = blocksta.problems(res["used"], s["readback"], *_period_outputs())
+        assert any("set_disable_timing" in b for b in bad), bad
+
+
+@SIGNED
+def test_spec_test_fails_on_a_false_path(signed_off):
+    """A false path to one register's D (OpenSTA counts the endpoint as constrained): the spec
+    test names the command SPEC.yaml's block_sdc does not give."""
+    _, res, _ = signed_off
+    d = res["dir"]
+    sdc = d / "false_path.sdc"
+    sdc.write_text(res["pnr"]["sdc"].read_text() + "set_false_path -to [get_pins u_reg3/D]\n")
+    s = blocksta.sta(d, TYP, res["pnr"]["v"], res["rcx"][TYP]["spef"], sdc, tag="sta_false_path")
+    bad = blocksta.problems(res["used"], s["readback"], *_period_outputs())
+    assert len(bad) == 1 and "set_false_path" in bad[0], bad
 
 
 @pytest.mark.kitfree

@@ -2,7 +2,15 @@
 before any step; an input with clashing names and another database unit still passes; a supply
 short in a filler fails LVS. (Every cell's own layout passing, and the faults each cell.yaml
 plants, are test_cells.) The cells are picked by kind, never by name. Damaged copies are written
-at test time from the built GDS into this worker's build folder."""
+at test time from the built GDS into this worker's build folder.
+
+A missing program: each one of the checker's needed_tools taken off PATH in turn
+(tests/pathwithout.py) is exit 3 naming it, no verdict line (about 2 CPU-s each); one gone
+after the look (check_many with the look passed and the steps before stood in for, clk2q
+called directly) is NoKit, never a FAIL. The two runs that pass and fail above count their tool
+runs apart: the programs of those runs are exactly needed_tools of their cell (an inverter: all
+five; a filler: klayout and magic, it simulates nothing)."""
+import os
 import subprocess
 import sys
 
@@ -10,12 +18,17 @@ import klayout.db as db
 import pytest
 
 from onslew import BUILD, ROOT
-from onslew.library.cells import chain_cell, fillers, names, tap
+from onslew.library.cells import chain_cell, fillers, kind, names, tap
+from onslew.pdk.kit import NoKit
+from onslew.pipeline import check as C
 from onslew.pipeline.check import verdicts
-from onslew.library.netlist import pininfo
+from onslew.library.netlist import cdl_path, pininfo
 from onslew.pdk.rules import layer
 from onslew.pdk.spec import CORNERS
 from onslew.pdk.template import T
+from onslew.tools.runs import programs, tally_counts
+
+from pathwithout import path_without, tallied
 
 CELL = chain_cell()          # the cell the input checks use (the smallest inverter)
 PINS = pininfo(CELL)
@@ -24,10 +37,15 @@ OUT = next(p for p, k in PINS.items() if k == "O")
 STEPS = ["DRC", "LVS", "EXTRACT"] + ["FUNC"] * len(CORNERS)
 
 
-def cli(cell, gds):
+def cli(cell, gds, env=None):
     p = subprocess.run([sys.executable, "-m", "onslew.pipeline.check", cell, str(gds)], cwd=ROOT,
-                       capture_output=True, text=True)
+                       capture_output=True, text=True, env=env)
     return p.returncode, p.stdout, p.stderr
+
+
+def ran(tally):
+    """The programs of the tool runs of a tally file."""
+    return sorted({q for k in tally_counts(tally) for q in programs(k)})
 
 
 def case_dir():
@@ -81,8 +99,10 @@ def test_clashing_names_and_other_dbu_pass(gds):
     c.insert(db.DCellInstArray(sub.cell_index(), db.DTrans(0, 0)))
     p = case_dir() / "check_clash.gds"
     ly.write(str(p))
-    rc, out, err = cli(CELL, p)
+    with tallied(case_dir() / "check_clash.tally") as t:
+        rc, out, err = cli(CELL, p)
     _assert_all_pass(rc, out, err, CELL)
+    assert ran(t) == C.needed_tools([CELL]), tally_counts(t)
 
 
 def test_supply_short_in_a_filler_fails_lvs(gds):
@@ -92,10 +112,12 @@ def test_supply_short_in_a_filler_fails_lvs(gds):
         c = ly.cell(fill)
         x = T.W / 2
         c.shapes(li(ly, "Metal1.drawing")).insert(db.DBox(x - T.pin_w / 2, 0, x + T.pin_w / 2, T.H))
-    rc, out, err = cli(fill, edited(gds[fill], "check_fill_short.gds", short))
+    with tallied(case_dir() / "check_fill_short.tally") as t:
+        rc, out, err = cli(fill, edited(gds[fill], "check_fill_short.gds", short))
     assert rc == 1, out + err
     v = dict((s, r) for s, r, _ in verdicts(out, fill))
     assert v["LVS"] == "FAIL" and v["DRC"] == "PASS", out
+    assert ran(t) == C.needed_tools([fill]), tally_counts(t)
 
 
 # -- bad inputs: exit 2 before any step ------------------------------------------------------
@@ -177,3 +199,42 @@ def test_no_outline(gds):
     p = edited(gds[CELL], "check_nobnd.gds",
                lambda ly: ly.cell(CELL).shapes(li(ly, "prBoundary.boundary")).clear())
     _input_error(CELL, p, "no cell outline")
+
+
+# -- a missing program: exit 3 before any step, named; one gone mid-run is not a verdict -------
+
+@pytest.mark.parametrize("prog", C.needed_tools([CELL]))
+def test_missing_tool_exits_3(gds, prog, tmp_path):
+    """Looked for before any step: no verdict line, no run folder."""
+    rc, out, err = cli(CELL, gds[CELL], env={**os.environ, "PATH": path_without(prog, tmp_path),
+                                             "ONSLEW_BUILD": str(tmp_path / "build")})
+    assert rc == 3, out + err
+    assert f"check: nokit: the program `{prog}` is not on PATH" in err, err
+    assert verdicts(out, CELL) == [] and "PASS" not in out + err and "FAIL" not in out + err, out + err
+    assert not (tmp_path / "build" / "check").exists(), "the checker made a run folder"
+
+
+# a step, the program it starts first, the steps before it (stood in for: no tool runs)
+MID_RUN = [("DRC", "klayout", {}), ("LVS", "klayout", {"drc": {}}),
+           ("EXTRACT", "magic", {"drc": {}, "lvs": (True, BUILD)}),
+           ("FUNC", "iverilog", {"drc": {}, "lvs": (True, BUILD), "extract": cdl_path(CELL)})]
+
+
+@pytest.mark.parametrize("step, prog, before", MID_RUN, ids=[m[0] for m in MID_RUN])
+def test_tool_gone_mid_run_is_nokit(gds, step, prog, before, tmp_path, monkeypatch, capsys):
+    """check_many past its look at PATH, `prog` off PATH when `step` starts it: NoKit naming it,
+    no verdict line of that step."""
+    monkeypatch.setattr(C, "needed_tools", lambda cells: [])
+    for name, value in before.items():
+        monkeypatch.setattr(C, name, lambda *a, value=value, **k: value)
+    monkeypatch.setenv("PATH", path_without(prog, tmp_path))
+    with pytest.raises(NoKit, match=f"the program `{prog}` is not on PATH"):
+        C.check_many([(CELL, gds[CELL])])
+    assert step not in [s for s, _, _ in verdicts(capsys.readouterr().out, CELL)]
+
+
+def test_tool_gone_in_clk2q_is_nokit(tmp_path, monkeypatch):
+    seq = next(c for c in names() if kind(c) == "sequential")
+    monkeypatch.setenv("PATH", path_without("ngspice", tmp_path))
+    with pytest.raises(NoKit, match="the program `ngspice` is not on PATH"):
+        C.clk2q(C.Report(seq), seq, cdl_path(seq), "nokit_clk2q")

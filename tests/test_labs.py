@@ -7,8 +7,9 @@ submissions and a missing kit that stop before any tool runs. (The reference's f
 through the lab's own pytest grader: labs/<lab>/test_lab_<lab>.py, which CI collects.)
 
 (a) lab.yaml is valid and HANDOUT.md states its criteria table verbatim (onslew.pipeline.grade.
-    criteria_table) and shows every picture it names; the starter builds the reference's frame
-    and pins and nothing else.
+    criteria_table), names the programs the grader runs (onslew.pipeline.lab.needed_tools) and
+    shows every picture it names; the starter builds the reference's frame and pins and nothing
+    else.
 (b) Every planted fault of lab.yaml (scripts in tests/cases/labs/<lab>/, made from the reference
     by the project's damage functions) fails the criterion it owns, with a message that names
     the problem (`says`); the reference, graded in the same run, gets full marks, and its
@@ -22,6 +23,15 @@ through the lab's own pytest grader: labs/<lab>/test_lab_<lab>.py, which CI coll
 (e) Two gradings of files of the same name at the same time, by `make grade` in one checkout (a
     copy of this one) with ONSLEW_BUILD elsewhere, give the verdicts of the serial run, and write
     nothing into the source tree.
+(f) A missing program is exit 3, never a graded FAIL (the case c-tool-exit): each lab's
+    reference graded with one program of the lab's needed_tools taken off PATH
+    (tests/pathwithout.py), each in turn, exits 3 naming it, with no line of points, PASS or
+    FAIL and no run folder, through onslew.pipeline.grade (and for lab 1 the pytest grader and
+    `make grade`, `Error 3`); the grader looks before anything runs (22 cases, about 2 CPU-s each).
+    The programs the graded reference and faults of (b) ran (their tool runs counted apart,
+    onslew.tools.runs.programs of each kind) are exactly needed_tools; a program gone after the
+    look (grade_cells, labset.grade_sets and each criterion's handler called directly) is
+    NoKit, never a verdict.
 """
 import os
 import re
@@ -36,7 +46,12 @@ import pytest
 from onslew import ROOT
 from onslew.pipeline import grade as G
 from onslew.pipeline import lab as LAB
-from onslew.pdk.spec import brief_items
+from onslew.pipeline import labset
+from onslew.pdk.kit import NoKit
+from onslew.pdk.spec import brief_items, case_dir
+from onslew.tools.runs import programs, tally_counts
+
+from pathwithout import path_without, tallied
 
 LABS = LAB.labs()
 FAULTS = [(lab, k) for lab in LABS for k, _ in enumerate(LAB.read_lab(lab).get("faults") or [])]
@@ -75,6 +90,9 @@ def test_lab_yaml_and_handout(lab):
     text = (d / "HANDOUT.md").read_text()
     table = "\n".join(LAB.criteria_table(doc))
     assert table in text, f"labs/{lab}/HANDOUT.md does not state the criteria of lab.yaml as:\n{table}"
+    progs = [f"`{p}`" for p in LAB.needed_tools(doc)]
+    runs = "The grader runs " + (", ".join(progs[:-1]) + " and " if len(progs) > 1 else "") + progs[-1] + ","
+    assert runs in " ".join(text.split()), f"labs/{lab}/HANDOUT.md does not say: {runs}"
     pics = re.findall(r"!\[[^\]]*\]\(([^)\s]+)\)", text)
     assert pics, "the handout shows no picture"
     for p in pics:
@@ -139,7 +157,8 @@ def lab_param(lab, case=None):
 def graded(tmp_path_factory):
     """graded[lab] = {('reference', cell or top) | fault index: Result}: the lab's reference (of
     each of its cells) and planted faults graded in one run of onslew.pipeline.grade (one kit DRC
-    run for all of them), made once per worker on first use."""
+    run for all of them), made once per worker on first use; graded[lab]['_tally'] = {run kind:
+    runs} of that grading (tests/pathwithout.tallied; CI's own tally still counts them)."""
     class Lazy(dict):
         def __missing__(self, lab):
             d = tmp_path_factory.mktemp(f"lab_{lab}")
@@ -150,9 +169,14 @@ def graded(tmp_path_factory):
                 if lab_ == lab:
                     f = fault_doc(lab, k)
                     files[k] = make_fault(lab, k, refs[top or f["cell"]], d / f"{Path(f['script']).stem}.gds")
-            res = G.grade_many(lab, list(files.values()), progress=False)
+            doc = LAB.read_lab(lab)
+            for f in files.values():      # graded afresh (a lab's grader may have run here): all counted
+                G._GRADED.pop(G._key(lab, doc, f), None)
+            with tallied(d / "tally") as t:
+                res = G.grade_many(lab, list(files.values()), progress=False)
             self[lab] = dict(zip(files, res))
             self[lab]["_files"] = files
+            self[lab]["_tally"] = tally_counts(t)
             return self[lab]
     return _GRADED.setdefault("labs", Lazy())
 
@@ -415,3 +439,117 @@ def test_two_gradings_at_once(graded, lab, tmp_path):
         assert runs and all(r.startswith(str(tmp_path / "build")) for r in runs), out[-2000:]
     a, b = (re.findall(r"report (\S+report\.md)", o)[0] for o in outs.values())
     assert Path(a).parent != Path(b).parent
+
+
+# ---------------------------------------------------------------- (f)
+CASE_LAB = "sdff"          # the case c-tool-exit: lab 1, also through its pytest grader and make
+TOOL_CASES = [(lab, prog, way) for lab in LABS for prog in LAB.needed_tools(LAB.read_lab(lab))
+              for way in (("cli", "pytest", "make") if lab == CASE_LAB else ("cli",))]
+
+
+def _graded_lines(out):
+    """The lines of out that give points or a verdict."""
+    return [ln for ln in out.splitlines() if re.search(r"points|PASS|FAIL", ln)]
+
+
+@pytest.mark.kitfree
+def test_needed_tools_cover_every_kind():
+    """Every criterion kind says what it runs (a kind without an entry could not be looked for);
+    lab 1 is a lab (the case's)."""
+    assert set(LAB.PROGRAMS) == set(LAB.KINDS), sorted(set(LAB.PROGRAMS) ^ set(LAB.KINDS))
+    assert CASE_LAB in LABS, LABS
+
+
+@pytest.mark.parametrize("lab, prog, way", TOOL_CASES or [(None, None, None)],
+                         ids=[f"{lab}-{prog}-{way}" for lab, prog, way in TOOL_CASES] or None)
+def test_missing_tool_exits_3(lab, prog, way, tmp_path):
+    """The case c-tool-exit: the lab's reference graded with `prog` off PATH: exit 3, the
+    program named, nothing graded (no points, no PASS, no FAIL, no run folder)."""
+    assert (case_dir("c-tool-exit") / "README.md").is_file()
+    assert lab, "no lab"
+    doc = LAB.read_lab(lab)
+    gds = LAB.write_lab_gds(lab, tmp_path / "gds")["reference"][doc["top"] or doc["cell"]]
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    env.update(PATH=path_without(prog, tmp_path), PYTHONDONTWRITEBYTECODE="1")
+    if way != "make":              # make's install stamp is the worker's build folder's (pip once)
+        env["ONSLEW_BUILD"] = str(tmp_path / "build")
+    runs = Path(env["ONSLEW_BUILD"]) / "grade"
+    before = sorted(runs.iterdir()) if runs.is_dir() else []
+    says = f"nokit: the program `{prog}` is not on PATH"
+    if way == "cli":
+        p = _grade_cli(lab, gds, env=env)
+    elif way == "pytest":
+        p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "no:xdist",
+                            f"labs/{lab}", f"--gds={gds}"], cwd=ROOT, capture_output=True, text=True, env=env)
+    else:
+        p = subprocess.run(["make", "--no-print-directory", "grade", f"LAB={lab}", f"GDS={gds}",
+                            f"PYTHON={sys.executable}"], cwd=ROOT, capture_output=True, text=True, env=env)
+    out = p.stdout + p.stderr
+    if way == "make":
+        assert p.returncode == 2 and "Error 3" in out, out
+    else:
+        assert p.returncode == 3, out
+    assert says in out and not _graded_lines(out), out
+    assert (sorted(runs.iterdir()) if runs.is_dir() else []) == before, "the grader made a run folder"
+
+
+@pytest.mark.parametrize("lab", [lab_param(lab) for lab in LABS] or [None])
+def test_needed_tools_are_what_grading_runs(graded, lab):
+    """The programs of every tool run of (b)'s grading of the lab's reference and faults, counted
+    apart, are exactly the lab's needed_tools: none that grading runs goes unlooked-for, none
+    is asked for that it does not run."""
+    tally = graded[lab]["_tally"]
+    ran = sorted({p for kind in tally for p in programs(kind)})
+    assert ran == LAB.needed_tools(LAB.read_lab(lab)), tally
+
+
+def _sub_doc(doc, kinds):
+    """doc with its pins criterion and the first criterion of each kind of kinds."""
+    return dict(doc, criteria=[c for c in doc["criteria"] if c["kind"] == "pins"]
+                + [next(c for c in doc["criteria"] if c["kind"] == k) for k in kinds])
+
+
+@pytest.mark.parametrize("kind, prog", [("func", "magic"), ("drc", "klayout"), ("lvs", "klayout")])
+def test_tool_gone_mid_run_is_nokit(kind, prog, tmp_path, monkeypatch):
+    """grade_cells (no look first) on lab 1's reference, pins and one criterion, the program it
+    starts off PATH: NoKit naming it, not a verdict. No tool runs."""
+    doc = LAB.read_lab(CASE_LAB)
+    ref = LAB.write_lab_gds(CASE_LAB, tmp_path)["reference"][doc["cell"]]
+    monkeypatch.setenv("PATH", path_without(prog, tmp_path))
+    with pytest.raises(NoKit, match=f"the program `{prog}` is not on PATH"):
+        G.grade_cells(_sub_doc(doc, [kind]), [ref])
+
+
+# each criterion that runs a bench on the extraction, with the program its bench starts first
+BENCH_CASES = [(next(lab for lab in LABS if any(c["kind"] == k for c in LAB.read_lab(lab)["criteria"])), k, prog)
+               for k, prog in (("func", "iverilog"), ("setup", "ngspice"), ("hold", "ngspice"),
+                               ("delay", "ngspice"))]
+
+
+@pytest.mark.parametrize("lab, kind, prog", BENCH_CASES)
+def test_tool_gone_in_a_bench_is_nokit(lab, kind, prog, tmp_path, monkeypatch):
+    """Each bench criterion's handler (grade_criterion, the extraction given: the cell's hand CDL),
+    its bench's first program off PATH: NoKit naming it. No tool runs."""
+    from onslew.library.netlist import cdl_path
+    assert prog in LAB.PROGRAMS[kind]
+    doc = LAB.read_lab(lab)
+    c = next(c for c in doc["criteria"] if c["kind"] == kind)
+    s = {"wgds": "x", "name": f"nokit_{kind}", "spice": cdl_path(doc["cell"])}
+    monkeypatch.setenv("PATH", path_without(prog, tmp_path))
+    with pytest.raises(NoKit, match=f"the program `{prog}` is not on PATH"):
+        G.grade_criterion(c, doc, G.Result(lab, doc["cell"], "x", tmp_path), s, None)
+
+
+SET_LABS = [lab for lab in LABS if LAB.read_lab(lab)["top"]]
+
+
+@pytest.mark.parametrize("kind, prog", [("array", "klayout"), ("block", "openroad")])
+def test_tool_gone_in_a_set_is_nokit(kind, prog, tmp_path, monkeypatch):
+    """labset.grade_sets (no look first) on a set lab's reference, pins and the array or the
+    block, the program it starts off PATH: NoKit naming it, not a verdict."""
+    assert SET_LABS, "no lab of a set"
+    doc = LAB.read_lab(SET_LABS[0])
+    ref = LAB.write_lab_gds(SET_LABS[0], tmp_path)["reference"][doc["top"]]
+    monkeypatch.setenv("PATH", path_without(prog, tmp_path))
+    with pytest.raises(NoKit, match=f"the program `{prog}` is not on PATH"):
+        labset.grade_sets(_sub_doc(doc, [kind]), [ref], G.grade_cells, lambda msg: None)

@@ -114,10 +114,10 @@ def _sdc_spec():
 
 
 def _readback(s, period):
-    from onslew.pipeline.blocksta import START
+    from onslew.pipeline.blocksta import SDC_COMMANDS, START
     sdc, lim = s["block_sdc"], s["liberty"]
     der = float(sdc["timing_derate_pct"]) / 100.0
-    return {"period": [period], "clock_uncertainty": [float(sdc["clock_uncertainty_ns"])],
+    return {"commands": sorted(SDC_COMMANDS), "period": [period], "clock_uncertainty": [float(sdc["clock_uncertainty_ns"])],
             "clock_transition": [float(sdc["clock_transition_ns"])],
             "derate_early": [1 - der], "derate_late": [1 + der],
             "max_transition": [float(lim["max_transition_ns"])],

@@ -1,5 +1,6 @@
 """Where the kit is. A missing or unknown kit is an error that says `nokit`, and so is a PDK
-variable that names any kit but KIT_NAME (unset or empty PDK is KIT_NAME)."""
+variable that names any kit but KIT_NAME (unset or empty PDK is KIT_NAME), and a program that is
+not on PATH (tool, tools: named)."""
 import os
 import shutil
 from pathlib import Path
@@ -60,10 +61,17 @@ def kit_path(rel):
 
 def tool(name):
     """A program on PATH, or a clear error."""
-    p = shutil.which(name)
-    if not p:
-        raise NoKit(f"nokit: the program `{name}` is not on PATH")
-    return p
+    return tools([name])[name]
+
+
+def tools(names):
+    """{name: path} of every program of `names` on PATH; one NoKit naming every missing one
+    (a grader looks for all it will run before anything is graded)."""
+    found = {n: shutil.which(n) for n in names}
+    missing = [n for n, p in found.items() if not p]
+    if missing:
+        raise NoKit("nokit: " + "; ".join(f"the program `{n}` is not on PATH" for n in missing))
+    return found
 
 
 def env():

@@ -14,8 +14,11 @@ Steps, one verdict line each on stdout (exit 1 when any fails, 3 when the kit or
           cells' hand CDL; the verdict is read from the log
   STA     OpenRCX parasitics at every corner with the RC rules SPEC.yaml pairs with it
           (flow/rcx.tcl), OpenSTA per corner (onslew.pipeline.blocksta): setup at SPEC.yaml's
-          setup corners, hold at its hold corners, no violation; worst slacks printed; the SDC
-          and settings OpenSTA used equal SPEC.yaml
+          setup corners, hold at its hold corners, no violation; worst slacks printed; a corner
+          that times nothing or leaves something untimed (INF slack; an unclocked register, an
+          unconstrained endpoint, a port without its delay in check_setup; any warning of
+          OpenSTA's) fails as undecided; the SDC and settings OpenSTA used equal SPEC.yaml (no
+          command it does not give)
   SIM     Icarus on the routed netlist with OpenSTA's SDF at typ: the thermometer code for
           several START-to-CLK delays, against the code the timing predicts (within one tap);
           ngspice on a slice of the first taps (onslew.pipeline.blocksim)
@@ -256,7 +259,8 @@ def block(name="block", tap_dist=18, say=print, steps=STEPS):
             good, checks = blocksta.verdict(s)
             verdict("STA", good, f"{c} (RC {Path(res['rcx'][c]['rcx_rules']).name}): worst setup slack "
                     f"{s['setup_slack']:.3f} ns, worst hold slack {s['hold_slack']:.3f} ns; checked: "
-                    f"{', '.join(checks) or 'none'}{'; limits: ' + s['violators'] if s['violators'] else ''}")
+                    f"{', '.join(checks) or 'none'}{'; limits: ' + s['violators'] if s['violators'] else ''}"
+                    f"{'; undecided: ' + '; '.join(s['undecided']) if s['undecided'] else ''}")
         used = {c: {**res["sta"][c]["used"], "rcx_rules": res["rcx"][c]["rcx_rules"]} for c in CORNERS}
         res["used"] = used
         bad = sorted({b for c in CORNERS for b in blocksta.problems(

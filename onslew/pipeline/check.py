@@ -13,7 +13,11 @@ so that LVS has something to compare (onslew.layout.arrays.lvs_row). Then, step 
            printed beside the library's own layout's (lib/sequential.yaml)
 One verdict line per step on stdout; progress on stderr. Later steps still run after a failed
 one where they can. Exit 0 when every step passes, 1 when one fails, 2 for a bad input (before
-any step), 3 when the kit or a tool is missing. The input file is only read.
+any step), 3 when the kit or a program is missing: every program the steps run (needed_tools:
+klayout, which the kit's DRC and LVS scripts start; magic; for any cell but a physical one
+ngspice, iverilog and vvp) is looked for on PATH before any step, and a missing one is named
+(no verdict line); one that vanishes mid-run is exit 3 too, never a FAIL. A program that runs
+and fails is the step's FAIL. The input file is only read.
 
     python3 -m onslew.pipeline.check CELL GDS [CELL GDS ...]
 
@@ -36,7 +40,7 @@ from onslew.layout.arrays import file_gallery, lvs_row, row_markers
 from onslew.library.build import build
 from onslew.library.cells import CellError, desc, kind, kind as cell_kind, names
 from onslew.library.netlist import cdl_path, pins
-from onslew.pdk.kit import kit_root, NoKit
+from onslew.pdk.kit import kit_root, NoKit, tools
 from onslew.pdk.rules import layer
 from onslew.pdk.spec import CORNERS
 from onslew.pdk.template import T
@@ -274,6 +278,18 @@ def wrapper_cdl(cell, top, out):
 # -- the steps -------------------------------------------------------------------------------
 
 STEPS = ("DRC", "LVS", "EXTRACT", "FUNC", "CLK2Q")
+# The programs the steps run: the kit's DRC and LVS scripts start klayout (onslew.tools.runs.PROGRAMS),
+# EXTRACT is Magic's; FUNC runs the extraction in ngspice and the cell's Verilog model in Icarus,
+# CLK2Q in ngspice: nothing to simulate in a physical cell.
+TOOLS = ("klayout", "magic")
+SIM_TOOLS = ("ngspice", "iverilog", "vvp")
+
+
+def needed_tools(cells):
+    """The programs checking `cells` runs, sorted (a name that is no library cell adds none: it is
+    a bad input, exit 2)."""
+    known = set(names())
+    return sorted(set(TOOLS) | {p for c in cells if c in known and kind(c) != "physical" for p in SIM_TOOLS})
 
 
 def steps_for(cell):
@@ -360,6 +376,8 @@ def _drc_all(subs):
             for rule, _ in ms:
                 out[k][rule] = out[k].get(rule, 0) + 1
         return out
+    except NoKit:
+        raise                                # a program gone mid-run: exit 3, never a FAIL
     except (RuntimeError, OSError, ValueError) as e:
         return {k: f"error: {e}" for k in subs}
 
@@ -371,6 +389,7 @@ def check_many(pairs):
     line `=== check k/n: CELL GDS`. Returns 0 when every step of every submission passes, else 1."""
 
     kit_root()                               # NoKit -> 3
+    tools(needed_tools([cell for cell, _ in pairs]))     # NoKit naming each missing one -> 3
     names, subs = set(), {}
     for k, (cell, gds) in enumerate(pairs):
         validate(cell, gds)
@@ -409,6 +428,8 @@ def check_many(pairs):
             cdl = wrapper_cdl(cell, top, d / f"{top}.cdl")
             ok, ld = lvs(wgds, cdl, top, name=name)
             rep.verdict("LVS", ok, ("netlists match" if ok else "netlists differ") + f" (see {ld})")
+        except NoKit:
+            raise
         except (RuntimeError, OSError) as e:
             rep.verdict("LVS", False, f"error: {e}")
 
@@ -417,6 +438,8 @@ def check_many(pairs):
         try:
             spice = extract(wgds, cell, top=top, name=name, row=[n or cell for n in row_for(cell)])
             rep.verdict("EXTRACT", True, str(spice))
+        except NoKit:
+            raise
         except (RuntimeError, OSError) as e:
             rep.verdict("EXTRACT", False, f"error: {e}")
 
@@ -428,6 +451,8 @@ def check_many(pairs):
             try:
                 r = simulate(cell, spice, corner, name=f"{name}_{corner}")
                 rep.verdict("FUNC", r.ok, f"{corner}: {r.summary()}")
+            except NoKit:
+                raise
             except (RuntimeError, OSError, ValueError) as e:
                 rep.verdict("FUNC", False, f"{corner}: error: {e}")
 
@@ -476,6 +501,8 @@ def clk2q(rep, cell, spice, name):
                 o = ref["corners"][corner]["ours"]
                 txt += f"  (reference layout: rise {o['rise']:.4f}, fall {o['fall']:.4f})"
             rep.verdict("CLK2Q", True, txt)
+        except NoKit:
+            raise
         except (RuntimeError, OSError, ValueError) as e:
             rep.verdict("CLK2Q", False, f"{corner}: error: {e}")
 

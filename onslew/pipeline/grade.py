@@ -22,9 +22,13 @@ plainly: two top cells, the cell wrapped in another top, no such cell, ...). The
   setup, hold   measured on the extraction at a corner (onslew.char.seqcons's bisection, both D
          edges, at the stated D and CLK transitions): at most the stated limit
 Each submission gets its own run folder under onslew.BUILD (ONSLEW_BUILD; the grader writes
-nowhere else): report.md, report.xml (JUnit), pictures. Exit status: 0 every criterion passes,
-1 one fails, 2 a bad submission, 3 a missing kit or tool (`nokit`). Several files are graded
-in one run, their DRC in one kit DRC run.
+nowhere else): report.md, report.xml (JUnit), pictures. Several files are graded in one run,
+their DRC in one kit DRC run.
+
+Exit status: 0 every criterion passes, 1 one fails, 2 a bad submission, 3 a missing kit or tool
+(`nokit`): every program the lab's criteria run (onslew.pipeline.lab.needed_tools: klayout, which
+the kit's DRC and LVS scripts start, magic, ngspice, iverilog, vvp, openroad) is looked for on
+PATH before anything is graded, and a missing one is named; no criterion gets points or a FAIL.
 """
 import argparse
 import hashlib
@@ -46,16 +50,17 @@ from onslew.library.cells import kind as kind_of
 from onslew.library.netlist import pininfo
 from onslew.pdk import liberty
 from onslew.pdk.conventions import conventions
-from onslew.pdk.kit import kit_path, kit_root, NoKit
+from onslew.pdk.kit import kit_root, NoKit, tools
 from onslew.pdk.spec import gate
 from onslew.pipeline.check import (check_outline, gallery_drc, InputError, one_top, pin_problems,
     read_layout, row_for, run_name, wrap, wrapper_cdl)
 from onslew.pipeline import labset
-from onslew.pipeline.lab import EXIT, LabError, read_lab, Result, total_points, Verdict, write_lab_gds
+from onslew.pipeline.lab import EXIT, LabError, needed_tools, read_lab, Result, total_points, Verdict, write_lab_gds
 from onslew.sim.bykind import simulate
 from onslew.sim.waves import read_wrdata
 from onslew.tools.extract import extract
-from onslew.tools.runs import run, run_dir, ToolError
+from onslew.tools.lvs import extract_net
+from onslew.tools.runs import run_dir
 from onslew.views.libwriter import lib_path
 
 
@@ -192,19 +197,6 @@ def _pin_names(nl):
     return {p.name() for p in top.each_pin()}
 
 
-def extract_lvs(wgds, cdl, top, name):
-    """The kit's LVS run for its extraction only (--net_only); the extracted netlist's path."""
-    d = run_dir("lvs", name)
-    script = kit_path("libs.tech/klayout/tech/lvs/run_lvs.py")
-    rc, text = run([sys.executable, str(script), f"--layout={Path(wgds).resolve()}",
-                    f"--netlist={Path(cdl).resolve()}", f"--topcell={top}", f"--run_dir={d}",
-                    "--net_only"], d, "lvs.log")
-    out = d / f"{top}_extracted.cir"
-    if not out.exists():
-        raise ToolError(f"the kit's LVS extracted nothing from {wgds} (exit {rc}); see {d}")
-    return out
-
-
 # -- pictures ---------------------------------------------------------------------------------
 
 def marker_picture(wgds, top, markers, out):
@@ -256,6 +248,7 @@ def grade_many(lab, files, progress=True):
     has graded already (by content) is not graded again."""
     kit_root()                                # NoKit -> 3, before anything
     doc = read_lab(lab)
+    tools(needed_tools(doc))                  # every program the criteria run, or NoKit naming each
 
     def say(msg):
         if progress:
@@ -331,6 +324,8 @@ def _drc(wrapped):
     (onslew.pipeline.check.gallery_drc)."""
     try:
         return gallery_drc([(k, s["wgds"], s["top"]) for k, s in wrapped.items()], "grade")
+    except NoKit:
+        raise                                 # a program gone mid-run: exit 3, never a FAIL
     except (RuntimeError, OSError, ValueError) as e:
         return {k: f"the kit's DRC did not run: {e}" for k in wrapped}
 
@@ -367,8 +362,10 @@ def grade_criterion(c, doc, r, s, drc_found):
     if kind == "lvs":
         try:
             cdl = wrapper_cdl(cell, s["top"], r.run_dir / f"{s['top']}.cdl")
-            ext = extract_lvs(s["wgds"], cdl, s["top"], s["name"])
+            ext = extract_net(s["wgds"], cdl, s["top"], s["name"])
             topo, probs = lvs_problems(ext, cdl, c["w_rel"], c["l_rel"])
+        except NoKit:
+            raise
         except (RuntimeError, OSError) as e:
             return Verdict(c["id"], c["what"], c["points"], False, f"LVS did not run: {e}")
         s["lvs_topology"] = topo
@@ -386,6 +383,8 @@ def grade_criterion(c, doc, r, s, drc_found):
     if kind == "func":
         try:
             sim = simulate(cell, spice, c["corner"], name=f"{s['name']}_{c['corner']}")
+        except NoKit:
+            raise
         except (RuntimeError, OSError, ValueError) as e:
             return Verdict(c["id"], c["what"], c["points"], False, f"the simulation did not run: {e}")
         if sim.ok:
@@ -439,6 +438,8 @@ def _spice(s, cell):
         try:
             s["spice"] = extract(s["wgds"], cell, top=s["top"], name=s["name"],
                                  row=[n or cell for n in row_for(cell)])
+        except NoKit:
+            raise
         except (RuntimeError, OSError) as e:
             m = re.search(r"holds the devices (\{.*?\}), its hand CDL (\{.*?\})", str(e))
             s["spice"] = (f"the layout's transistors {m.group(1)} are not the reference's {m.group(2)} "
@@ -461,6 +462,8 @@ def _constraint(s, cell, c, kind):
         try:
             item = seqcons.run_constraint(dut, c["corner"], conv, f"{s['name']}_{kind}", kind,
                                           c["d_index"], c["clk_index"], e)
+        except NoKit:
+            raise
         except (RuntimeError, OSError, ValueError) as err:
             return f"the {kind} bench did not run: {err}"
         val = item["value"]["value"]
@@ -487,6 +490,8 @@ def _delay(s, cell, c):
             try:
                 _, r = run_point((cell, str(s["spice"]), corner, i, j, conv["index_1"][i],
                                   conv["index_2"][j], conv, {"tag": f"{s['name']}_delay"}))
+            except NoKit:
+                raise
             except (RuntimeError, OSError, ValueError) as e:
                 return f"the delay bench did not run at {corner} ({i}, {j}): {e}"
             for tab in ("cell_rise", "cell_fall"):
@@ -565,7 +570,8 @@ def bench(lab):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python3 -m onslew.pipeline.grade", description=__doc__.split("\n\n")[0])
+    ap = argparse.ArgumentParser(prog="python3 -m onslew.pipeline.grade", description=__doc__.split("\n\n")[0],
+                                 epilog=__doc__.split("\n\n")[-1])
     ap.add_argument("lab", help="a lab folder labs/<lab>/ with a lab.yaml")
     ap.add_argument("gds", nargs="*", help="submission(s): GDS files (only read)")
     ap.add_argument("--bench", action="store_true", help="time the grading of the lab's reference on one core")

@@ -25,6 +25,14 @@ STAMP = datetime.datetime(2026, 1, 1)      # the GDS files' timestamp: the same 
 KINDS = ("pins", "drc", "lvs", "func", "setup", "hold", "delay", "template", "array", "block")
 SET_KINDS = ("template", "array", "block")        # kinds that grade a set of cells (lab.yaml `top`)
 EXIT = {"pass": 0, "fail": 1, "bad": 2, "nokit": 3}
+# The programs each kind of criterion runs (onslew.pipeline.grade, onslew.pipeline.labset): the kit's
+# DRC and LVS scripts start klayout (onslew.tools.runs.PROGRAMS); func, setup, hold and delay run
+# on Magic's extraction in ngspice, func also the cell's Verilog model in Icarus (iverilog, vvp);
+# block places and routes with OpenROAD, then the kit's DRC and LVS. pins and template read the
+# layout in this process.
+PROGRAMS = {"pins": (), "template": (), "drc": ("klayout",), "lvs": ("klayout",), "array": ("klayout",),
+            "func": ("magic", "ngspice", "iverilog", "vvp"), "setup": ("magic", "ngspice"),
+            "hold": ("magic", "ngspice"), "delay": ("magic", "ngspice"), "block": ("openroad", "klayout")}
 
 
 class LabError(ValueError):
@@ -99,6 +107,12 @@ def read_lab(lab, path=None):
             raise LabError(f"{p}: fault {f['script']}: cell {f['cell']} is not one of the lab's {d['cells']}")
     d["path"] = p
     return d
+
+
+def needed_tools(doc):
+    """The programs grading doc's criteria runs, sorted: the grader looks for each on PATH before
+    anything is graded (a missing one is NoKit, exit 3, named)."""
+    return sorted({p for c in doc["criteria"] for p in PROGRAMS[c["kind"]]})
 
 
 def lab_cell(script):

@@ -5,8 +5,8 @@ from pathlib import Path
 import klayout.db  # noqa: F401 - binds the geometry types the report values return
 import klayout.rdb as rdb
 
-from onslew.pdk.kit import kit_path
-from onslew.tools.runs import run, run_dir, ToolError
+from onslew.pdk.kit import kit_path, tools
+from onslew.tools.runs import programs, run, run_dir, ToolError
 
 
 def count_markers(lyrdb):
@@ -54,6 +54,7 @@ def drc(gds, top, name=None, threads=1, mode=None, boxes=False):
     a cell between taps, 11 s against 17 s on the routed block (clean both ways): the hierarchy
     bookkeeping costs more than it saves on so few shapes.
     boxes: return every marker as [(rule, box um)] (marker_boxes) instead of the counts."""
+    tools(programs("drc"))            # the kit's script starts klayout: missing, NoKit names it
     gds = Path(gds).resolve()
     if mode is None:
         mode = "flat" if gds.stat().st_size <= FLAT_MAX_BYTES else "deep"

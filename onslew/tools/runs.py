@@ -35,6 +35,15 @@ def run_dir(kind, name):
 
 
 KINDS = {"run_drc.py": "drc", "run_lvs.py": "lvs"}
+# The programs a run of a kind starts beyond its own command: the kit's DRC and LVS scripts (run
+# by this Python) start `klayout` themselves (os.popen, check_call).
+PROGRAMS = {"drc": ("klayout",), "lvs": ("klayout",)}
+
+
+def programs(kind):
+    """The programs a run of `kind` (a tally's line) needs on PATH: PROGRAMS's, else the kind
+    itself (a program's name: ngspice, magic, iverilog, vvp, openroad, sta)."""
+    return PROGRAMS.get(kind, (kind,))
 
 
 def kind_of(cmd):

@@ -58,7 +58,9 @@ every input vector for a combinational cell, each held 2 ns plus the cell's stat
 `liberty: window_ns` (a delay cell's own delay), the register bench for a sequential one, the
 DC test for a tie cell, nothing for a physical cell), prints a verdict per step, and exits non-zero on any failure (2 for bad
 input: not a GDS, not one top cell named CELL (a second top cell, or the cell placed inside
-another, is said plainly), missing pin labels, not a library cell). Every run has its own run
+another, is said plainly), missing pin labels, not a library cell). A missing program is exit 3
+before any step, named (`onslew.pipeline.check.needed_tools`: `klayout` and `magic`, and for any
+cell but a physical one `ngspice`, `iverilog` and `vvp`). Every run has its own run
 folder (`build/check/check_<cell>_<file stem>_<process>`), so that checks of files of the same
 name at the same time do not meet. Several pairs `python3 -m onslew.pipeline.check CELL GDS CELL GDS ...`
 check every one, their DRC in one kit DRC run over a gallery of them (each submission's lines
@@ -87,7 +89,14 @@ typ and slow, setup and hold at typ against stated limits), points, and a report
 behaviour is wrong) in a run folder of its own under `build/grade/`, or under
 `$ONSLEW_BUILD/grade/` with nothing written into the source tree. Exit status 0 pass, 1 a
 criterion fails, 2 a bad submission, 3 a missing kit or tool (`nokit`); `make` shows it as
-`Error N`. `make bench-grade LAB=<lab>` times the grading of the reference on one core
+`Error N`. Every program a lab's criteria run (`onslew.pipeline.lab.needed_tools`: labs 1 and 2
+`iverilog`, `klayout`, `magic`, `ngspice`, `vvp`; lab 3 `klayout`, `openroad`; `klayout` because
+the kit's DRC and LVS scripts start it) is looked for on PATH before anything is graded, by each
+way of grading: a missing one is exit 3 with a message naming it (``grade: nokit: the program
+`magic` is not on PATH``), no points and no PASS or FAIL line, and `make grade` shows `Error 3`;
+a program that vanishes during a run is exit 3 too. A program that is there but fails is that
+criterion's FAIL ("did not run"), as before: the grader cannot tell a tool's crash from one the
+student's layout caused. `make bench-grade LAB=<lab>` times the grading of the reference on one core
 (`onslew/pipeline/grade.py`; measured for lab 1: 33 s wall, 33 s CPU on one core of this
 8-core machine). `make` writes every lab's starter and reference GDS under `build/labs/<lab>/`;
 `make lab-pictures LAB=<lab>` redraws a handout's pictures.
@@ -218,8 +227,14 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
    Verilog and the cells' hand CDL). OpenRCX at each corner with the rules SPEC.yaml pairs
    with it (`flow/rcx.tcl`) and OpenSTA per corner: setup at slow and typ, hold at fast and
    typ, no violation (worst slacks printed; measured setup 4.76 ns at slow, hold 7.88 ns at
-   fast); what OpenSTA held of the SDC (its `write_sdc`), and which Liberty, SPEF and RC rules
-   each corner read, equal SPEC.yaml. It works: Icarus on the routed netlist with OpenSTA's SDF
+   fast). A corner whose timing decides nothing fails as undecided: a worst slack that is `INF`
+   (no path timed), missing or not a number; OpenSTA's `check_setup` naming an unclocked
+   register, an unconstrained endpoint, a port without its input or output delay or a loop
+   (the supply ports VDD and VSS aside: bidirectional, named as the Liberty's pg_pins, no
+   timing pin on their nets); any warning or error OpenSTA printed; a section of the report
+   missing. What OpenSTA held of the SDC (its `write_sdc`: every value, and no command the SDC
+   from SPEC.yaml does not give, such as a false path or a disabled arc), and which Liberty,
+   SPEF and RC rules each corner read, equal SPEC.yaml. It works: Icarus on the routed netlist with OpenSTA's SDF
    at typ gives, for START-to-CLK delays between every pair of taps' arrivals (the first five,
    then every third), the code the same timing predicts (within one tap; measured: equal); and
    ngspice on the first 4 taps (each cell its Magic R+C extraction, each wire its capacitance
@@ -453,6 +468,14 @@ test there, saying `nokit`.
   START (LVS through the CDL, and the gate-level simulation), swapped port labels (LVS), the
   SDC's clock uncertainty changed and run through OpenSTA (the spec test names it), every other
   SDC value and limit 1 % off either way and two corners' RC rules swapped (the spec test), a
+  false path to one register and a disabled clock-tree arc (the spec test names the command);
+  the case `c-sta-undecided` (`../shared/cases/`): its OpenSTA log (both slacks `INF`) read as
+  each corner's, and its SDC (no clock) run through OpenSTA at every corner: FAIL at each; one
+  corner at a time left partly untimed (a leaf clock buffer disabled: 4 registers unclocked;
+  START's input delay or T3's output delay taken out) fails that corner while the others pass;
+  kitfree, 23 planted logs of one corner (a slack `INF`, `-INF`, garbled, missing or twice; a
+  section missing; an unread line; each kind of `check_setup` finding; VDD not a supply port;
+  a warning, an error or "No paths found" elsewhere) fail that corner alone, at each corner; a
   tap the latch-up rule needs replaced by a filler of its width (DRC: LU.a; the tap is the one
   whose removal leaves a cell farthest, more than 20 um, from the other taps of its NWell),
   the SDF's cell delays 1.5 x (the gate-level code leaves the prediction: the annotation is in
@@ -476,11 +499,26 @@ test there, saying `nokit`.
   problem, limits checked 1 % either side, bad submissions exiting 2 and a wrong kit 3 (through
   `onslew.pipeline.grade`, the pytest grader and `make`), two gradings of files of the same name at once
   in a copy of the checkout giving the serial verdicts and writing nothing into its source tree.
+  A missing program is exit 3, never a FAIL (the case `c-tool-exit`): each lab's reference
+  graded with one program of its `needed_tools` taken off PATH (`tests/pathwithout.py`), each
+  in turn, exits 3 naming it with no points, PASS or FAIL line and no run folder, through
+  `onslew.pipeline.grade` (lab 1 also through its pytest grader and `make grade`, `Error 3`; 22
+  cases, 44 CPU-s); the programs of every tool run of the reference and faults' grading
+  (counted apart, and still added to CI's tally) are exactly `needed_tools`; a program gone
+  after the look (`grade_cells`, `labset.grade_sets`, each criterion's handler called
+  directly) raises NoKit, never a verdict. Each handout names its lab's programs.
   The planted faults of release 1: lab 1's seven; lab 2's a stage bypassed, a long-L device at
   minimum length, input and output swapped (LVS) and a spacing cut (DRC); lab 3's a rail 10 nm
   narrower, the NWell 50 nm off and a pin bar 0.1 um off its site centre (the template), and a
   tap without its NWell tie (the array's LU.a); each lab graded on a worker of its own. The
   delay lab's handout holds lib/REPORT.md's delay-cell table as it is now.
+- `tests/test_check.py`: the checker CLI: bad inputs exit 2 before any step with a plain
+  message; clashing cell names and another database unit still pass; a supply short in a filler
+  fails LVS; each program of the checker's `needed_tools` taken off PATH in turn exits 3 naming
+  it, with no verdict line and no run folder (5 cases, about 9 CPU-s), and one gone after the
+  look (DRC, LVS, EXTRACT, FUNC with the steps before stood in for; CLK2Q) raises NoKit, never
+  a FAIL; the passing inverter run and the failing filler run count their tool runs apart, and
+  their programs are exactly `needed_tools` of the cell.
 - `tests/test_netlists.py`: `lib/onslew.cdl`, `lib/onslew.spice` and `lib/onslew_pwr.v`
   (`onslew/views/netlists.py`, written by `make`) are what the sources give now; a copy with a
   device line dropped, an X line made an M line again, or a model's supply port dropped is

@@ -59,3 +59,14 @@ the set's cells routed by the block's flow on a LEF of them, then DRC and LVS); 
 
 Exit status of every grader: 0 every criterion passes, 1 one fails, 2 a bad submission (not one
 top cell named as the lab asks, no outline, not a GDS), 3 a missing kit or tool (`nokit`).
+Programs: each kind runs its own (`onslew.pipeline.lab.PROGRAMS`): `drc`, `lvs` and `array` run
+`klayout` (the kit's DRC and LVS scripts start it), `func` runs `magic` (the extraction),
+`ngspice`, `iverilog` and `vvp` (the cell's Verilog model), `setup`, `hold` and `delay` run
+`magic` and `ngspice`, `block` runs `openroad` and `klayout`; `pins` and `template` run none. A
+lab needs the union over its criteria (`onslew.pipeline.lab.needed_tools`: lab 1 and lab 2
+`iverilog`, `klayout`, `magic`, `ngspice`, `vvp`; lab 3 `klayout`, `openroad`), and every way of
+grading (`python3 -m onslew.pipeline.grade`, `pytest labs/<lab>`, `make grade`) looks for each on
+PATH before anything is graded: a missing one is exit 3 naming it (``nokit: the program `magic`
+is not on PATH``; `make` shows `Error 3`), never points or a FAIL, and one that vanishes during a
+run is exit 3 too. A program that is there but fails is the criterion's FAIL ("did not run").
+The handout of each lab names its programs (`tests/test_labs.py` holds it to `needed_tools`).

@@ -103,7 +103,11 @@ into the source tree). Many of you may grade at the same time in one checkout, f
 name too: every grading gets its own folder.
 
 Exit status: **0** every criterion passes, **1** a criterion fails, **2** a bad submission,
-**3** a missing kit or tool (the message says `nokit`). `make` itself exits 2 whenever the
+**3** a missing kit or tool (the message says `nokit`). The grader runs `iverilog`, `klayout`,
+`magic`, `ngspice` and `vvp`, all three ways (`python3 -m onslew.pipeline.grade sdff FILE`,
+`pytest`, `make grade`): it looks for each on your PATH before anything is graded, and a missing
+one is exit 3 naming it (``nokit: the program `magic` is not on PATH``), with no points and no
+FAIL; `make` then shows `Error 3`. `make` itself exits 2 whenever the
 grader does not exit 0; its last line names the grader's status (`make: *** [Makefile:...:
 grade] Error 1`).
 

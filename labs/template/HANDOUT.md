@@ -98,4 +98,8 @@ One line per criterion, then the points and the report's path: `report.md`, `rep
 into the source tree). Each cell's own report lies in a folder of its own beside it.
 
 Exit status: **0** every criterion passes, **1** a criterion fails, **2** a bad submission,
-**3** a missing kit or tool (the message says `nokit`).
+**3** a missing kit or tool (the message says `nokit`). The grader runs `klayout` and
+`openroad`, all three ways (`python3 -m onslew.pipeline.grade template FILE`, `pytest`,
+`make grade`): it looks for each on your PATH before anything is graded, and a missing one is
+exit 3 naming it (``nokit: the program `openroad` is not on PATH``), with no points and no FAIL;
+`make` shows `Error 3`.
