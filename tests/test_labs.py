@@ -1,6 +1,6 @@
 """Every lab of labs/ (labs/<lab>/lab.yaml, graded by onslew/pipeline/grade.py): the grader itself.
 
-Costs about 14 CPU-minutes (measured 859 s with three labs): each lab's planted faults and
+Costs about 25 CPU-minutes (1506 CPU-s with three labs in the 8-core .ci/run of 08344d7): each lab's planted faults and
 reference graded in one run (one kit DRC run for all of them), each lab on a worker of its own
 (xdist groups), two gradings at once in a copy of the source tree per lab, and a few bad
 submissions and a missing kit that stop before any tool runs. (The reference's full marks

@@ -324,7 +324,7 @@ Tests parametrize over the library (`onslew.library.cells`), never over typed ce
 `tests/test_library.py` scans `onslew/`, `flow/` and `tests/` for any cell folder's name and
 fails if it finds one (and shows on a planted file that the scan does fail).
 Tests that need no kit (schemas, parsers, the bisection and judging logic, the import graph:
-marked `kitfree`: 612 of 1304 by `pytest --collect-only -q -m kitfree` at issue 33) run without it: `pytest -m kitfree` passes with `PDK_ROOT`
+marked `kitfree`: 687 of 1438 by `pytest --collect-only -q -m kitfree` at issue 34, 08344d7) run without it: `pytest -m kitfree` passes with `PDK_ROOT`
 naming an empty folder (`tests/test_nokit.py` runs them so); the kit fixture fails every other
 test there, saying `nokit`.
 
@@ -481,7 +481,9 @@ test there, saying `nokit`.
   the SDF's cell delays 1.5 x (the gate-level code leaves the prediction: the annotation is in
   effect), gate-level codes one tap off (the transistor-level slice disagrees), a LEF pin off
   its site (the router reports violations); PnR twice gives the same DEF. The cases reading
-  the one block run share a worker (xdist group). Measured: 38 tests, 96 s wall, 172 s CPU.
+  the one block run share a worker (xdist group). Measured: 128 tests, 463 s wall, 342 s CPU in
+  the 8-core `.ci/run` of 08344d7 (its per-file table; the file's wall there is summed over
+  its tests, which wait on the one block run).
 - `tests/test_seqreport.py`: `lib/energy.yaml` (`make energy`: a transient of each extracted
   SDFF at 500 MHz, `onslew/reports/energy.py`, no code shared with the Liberty's figures) is what the
   bench gives now; the energy per cycle that `lib/REPORT.md` derives from our Liberty is held
@@ -563,6 +565,7 @@ and with what else runs, the counts do not):
 | 2 cores alone, issue 32 (575aae9, 1134 tests; nothing else running) | 69.3 min | 137.0 CPU-min | 19 | 5654 |
 | 8 cores, issue 33 (1c3ca3a, 1304 tests; load average up to 23) | 27.3 min | 169.0 CPU-min | 19 | 5683 |
 | 2 cores alone, issue 33 (1c3ca3a, 1304 tests; nothing else running) | 73.9 min | 141.2 CPU-min | 19 | 5660 |
+| 8 cores, issue 34 (08344d7, 1438 tests) | 22.0 min | 168.1 CPU-min | 19 | 5699 |
 
 The first two 2-core rows ran side by side (cores 4-5 and 6-7) so that both met the same
 machine. The two rows of issue 32 ran on a day when the same work cost
