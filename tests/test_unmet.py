@@ -12,6 +12,9 @@ planted folders: an empty labs/<id>/, a lab without a lab.yaml, a lab whose grad
 collect, a `brief:` tag on a fault of an unbuilt lab or of a cell folder that is not a library
 cell - none counts; the complete planted lab and the tagged cell do.
 CI's print: both tables and the counts line, from the file.
+CI's time on 2 cores (README.md "What CI costs", the last 2-cores-alone row) against
+gates.ci_minutes_max: at, just inside and just past the limit; two rows in both orders (the
+later counts); no row (not measured) and a garbled row (an error).
 """
 import shutil
 import subprocess
@@ -237,3 +240,43 @@ def test_ci_prints_both_tables_and_counts():
     assert sum(l.startswith("| ") for l in lines) == n_fig + n_item + 2
     ci = (ROOT / ".ci" / "run").read_text()
     assert "python3 -m onslew.pipeline.unmet --print" in ci
+
+
+# ---------------------------------------------------------------- CI's time on 2 cores
+def _ci_table(*rows):
+    head = "**What CI costs**\n\n| | wall | CPU | kit DRC runs | ngspice runs |\n|---|---|---|---|---|\n"
+    return head + "".join(f"| {name} | {wall} min | {cpu} CPU-min | 19 | 5660 |\n" for name, wall, cpu in rows)
+
+
+@pytest.mark.kitfree
+@pytest.mark.parametrize("wall, met", [("60.0", True), ("59.9", True), ("60.1", False), ("73.9", False)])
+def test_ci_time_against_the_limit(wall, met):
+    """The last 2-cores-alone row against gates.ci_minutes_max (60): at the limit and 0.1 min
+    inside are met, 0.1 min past is not; rows of other core counts do not count."""
+    text = _ci_table(("2 cores alone, issue 1 (abc1234, 10 tests)", wall, "99.0"),
+                     ("8 cores, issue 1 (abc1234, 10 tests)", "10.0", "99.0"))
+    [(fig, limit, got, ok)] = unmet.ci_verdicts(text, 60.0)
+    assert (ok, limit) == (met, 60.0) and got.startswith(f"{wall} min (issue 1 (abc1234"), got
+
+
+@pytest.mark.kitfree
+@pytest.mark.parametrize("order", ["slow last", "fast last"])
+def test_ci_time_is_the_last_run_not_the_least_or_greatest(order):
+    """Two 2-cores-alone rows, 55.0 and 65.0 min, in both orders: the verdict is the later row's
+    (rows are added as runs are made), neither the least nor the greatest."""
+    rows = [("2 cores alone, issue 1 (aaa1111)", "55.0", "99.0"), ("2 cores alone, issue 2 (bbb2222)", "65.0", "99.0")]
+    if order == "fast last":
+        rows.reverse()
+    [(_, _, got, ok)] = unmet.ci_verdicts(_ci_table(*rows), 60.0)
+    assert got.startswith(rows[-1][1]) and ok == (float(rows[-1][1]) <= 60.0), (order, got)
+
+
+@pytest.mark.kitfree
+def test_ci_time_missing_or_garbled():
+    """No 2-cores-alone row: not measured, not met; such a row that cannot be read: an error."""
+    [(_, _, got, ok)] = unmet.ci_verdicts(_ci_table(("8 cores, issue 1", "10.0", "50.0")), 60.0)
+    assert got == "not measured" and ok is False
+    with pytest.raises(ValueError, match="cannot read the CI row"):
+        unmet.ci_verdicts(_ci_table(("2 cores alone, issue 1", "about 70", "99.0")), 60.0)
+    [(_, limit, _, _)] = unmet.ci_verdicts()
+    assert limit == float(unmet.spec()["gates"]["ci_minutes_max"])

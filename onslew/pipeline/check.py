@@ -44,6 +44,7 @@ from onslew.pdk.kit import kit_root, NoKit, tools
 from onslew.pdk.rules import layer
 from onslew.pdk.spec import CORNERS
 from onslew.pdk.template import T
+from onslew.pipeline.lab import PROGRAMS
 from onslew.reports.seqcmp import load_f, read
 from onslew.sim.bykind import simulate
 from onslew.sim.clkq import clk_to_q
@@ -278,18 +279,19 @@ def wrapper_cdl(cell, top, out):
 # -- the steps -------------------------------------------------------------------------------
 
 STEPS = ("DRC", "LVS", "EXTRACT", "FUNC", "CLK2Q")
-# The programs the steps run: the kit's DRC and LVS scripts start klayout (onslew.tools.runs.PROGRAMS),
-# EXTRACT is Magic's; FUNC runs the extraction in ngspice and the cell's Verilog model in Icarus,
-# CLK2Q in ngspice: nothing to simulate in a physical cell.
-TOOLS = ("klayout", "magic")
-SIM_TOOLS = ("ngspice", "iverilog", "vvp")
+# The programs the steps run, from the lab criteria's table (onslew.pipeline.lab.PROGRAMS): DRC
+# and LVS as the criteria drc and lvs (the kit's scripts start klayout); EXTRACT, FUNC and CLK2Q
+# as the criterion func (Magic's extraction, ngspice, the Verilog model in Icarus); a physical
+# cell is extracted and not simulated.
 
 
 def needed_tools(cells):
     """The programs checking `cells` runs, sorted (a name that is no library cell adds none: it is
     a bad input, exit 2)."""
     known = set(names())
-    return sorted(set(TOOLS) | {p for c in cells if c in known and kind(c) != "physical" for p in SIM_TOOLS})
+    sim = any(c in known and kind(c) != "physical" for c in cells)
+    return sorted({p for k in (("drc", "lvs", "func") if sim else ("drc", "lvs")) for p in PROGRAMS[k]}
+                  | {"magic"})
 
 
 def steps_for(cell):

@@ -15,6 +15,8 @@ first column and gives the measured value, as worded here, in its third.
                   (SPEC sdff_targets), and CLK capacitance (not measured yet)
     delay cells   the Liberty files: delay per um^2 against the kit's best (onslew.reports.dlyreport)
     energy        lib/energy.yaml: REPORT.md's energy per cycle against a transient (onslew.reports.energy)
+    ci            README.md's "What CI costs": the last 2-cores-alone run against SPEC.yaml
+                  gates.ci_minutes_max (ci_verdicts)
 
 Items (table "Not built yet", written by `python3 -m onslew.pipeline.unmet --write`): one row per item
 of the brief that is not built. Built is decided here, never typed:
@@ -48,7 +50,7 @@ import yaml
 from onslew import ROOT
 from onslew.library.cells import CellError, LIB
 from onslew.pdk.kit import NoKit
-from onslew.pdk.spec import brief_items
+from onslew.pdk.spec import brief_items, spec
 from onslew.pipeline import block
 from onslew.reports import dlyreport, energy, seqcal, seqcmp, seqreport
 from onslew.reports.calreport import cal_verdicts, read_calibration
@@ -106,8 +108,34 @@ def _energy():
             for fig, val, met in energy.verdicts()]
 
 
+CI_FIGURE = "`.ci/run` on a clean clone, 2 cores alone (`taskset -c 0,1`, nothing else running): wall time"
+CI_ROW = re.compile(r"^\| 2 cores alone, (.*?) \| ([0-9.]+) min \| ([0-9.]+) CPU-min \|")
+
+
+def ci_verdicts(text=None, limit=None):
+    """[(figure, target minutes, measured, met)] of CI's time on 2 cores alone: the last row of
+    README's "What CI costs" table that begins `| 2 cores alone, ` (rows are added in the order
+    they are run) against SPEC.yaml gates.ci_minutes_max. No such row is "not measured", never
+    met; such a row that cannot be read is an error."""
+    text = (ROOT / "README.md").read_text() if text is None else text
+    limit = float(spec()["gates"]["ci_minutes_max"]) if limit is None else limit
+    rows = [ln for ln in text.splitlines() if ln.startswith("| 2 cores alone, ")]
+    if not rows:
+        return [(CI_FIGURE, limit, "not measured", False)]
+    m = CI_ROW.match(rows[-1])
+    if not m:
+        raise ValueError(f"README.md: cannot read the CI row {rows[-1]!r}")
+    got = float(m.group(2))
+    return [(CI_FIGURE, limit, f"{m.group(2)} min ({m.group(1)}; {m.group(3)} CPU-min)", got <= limit)]
+
+
+def _ci():
+    return [Verdict(fig, f"at most {target:g} min (SPEC.yaml gates.ci_minutes_max)", got, met, "ci")
+            for fig, target, got, met in ci_verdicts()]
+
+
 SOURCES = {"calibration": _calibration, "seqcal": _seqcal, "seqcmp": _seqcmp,
-           "seqreport": _seqreport, "delay cells": _delay, "energy": _energy}
+           "seqreport": _seqreport, "delay cells": _delay, "energy": _energy, "ci": _ci}
 
 
 def verdicts(sources=None):

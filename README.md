@@ -567,6 +567,10 @@ and with what else runs, the counts do not):
 | 2 cores alone, issue 33 (1c3ca3a, 1304 tests; nothing else running) | 73.9 min | 141.2 CPU-min | 19 | 5660 |
 | 8 cores, issue 34 (08344d7, 1438 tests) | 22.0 min | 168.1 CPU-min | 19 | 5699 |
 
+The last 2-cores-alone row is judged against SPEC.yaml `gates.ci_minutes_max` and, while over
+it, is a row of UNMET.md (`onslew.pipeline.unmet.ci_verdicts`); a new such row is added here
+with its commit each time that run is made.
+
 The first two 2-core rows ran side by side (cores 4-5 and 6-7) so that both met the same
 machine. The two rows of issue 32 ran on a day when the same work cost
 about 1.8 times the CPU: `make` on a clean tree (HEAD a8249d9 with `make spec`) printed 842 s
