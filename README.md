@@ -566,6 +566,7 @@ and with what else runs, the counts do not):
 | 8 cores, issue 33 (1c3ca3a, 1304 tests; load average up to 23) | 27.3 min | 169.0 CPU-min | 19 | 5683 |
 | 2 cores alone, issue 33 (1c3ca3a, 1304 tests; nothing else running) | 73.9 min | 141.2 CPU-min | 19 | 5660 |
 | 8 cores, issue 34 (08344d7, 1438 tests) | 22.0 min | 168.1 CPU-min | 19 | 5699 |
+| 2 cores alone, issue 34 (4b05a0b, 1445 tests; nothing else running) | 65.9 min | 130.5 CPU-min | 19 | 5670 |
 
 The last 2-cores-alone row is judged against SPEC.yaml `gates.ci_minutes_max` and, while over
 it, is a row of UNMET.md (`onslew.pipeline.unmet.ci_verdicts`); a new such row is added here

@@ -39,7 +39,7 @@ meets it.
 | `ons_sdff_u_1` CLK capacitance / kit CLK capacitance, same bench on both extractions (`sdff_targets.clk_cap_ratio_max`) | at most 2.0 | not measured: no run puts our register bench on the kit's extraction for its pin capacitance (`lib/seqcal.yaml` holds that bench's clk->out and constraint tables of it only). Ours 10.97 fF (our bench on our extraction, typ); the kit's Liberty, not the same bench, gives 2.80 fF (3.92 x) | `onslew/reports/seqreport.py` (verdicts), `tests/test_unmet.py` | 2026-12-17 |
 | ons_sdff_1 energy per cycle from the Liberty (D held) against a transient (lib/REPORT.md's figure, `onslew/seqreport.py`, typ, 500 MHz, 0.15 ns edges, 6 fF) | within 5 % (SPEC.yaml gates.arc_resim_vs_table) | 5.1 % (65.7 fJ from the Liberty against 69.3 fJ simulated; D toggling 4.7 %, ons_sdff_u_1 5.0 % and 4.5 %). The clock driver's charge over the full swing is 13-16 fF x VDD; the Liberty's CLK capacitance, the charge to the 50 % point, is 12.0 fF, and C_CLK V^2 is what a power tool counts | `lib/energy.yaml` (`make energy`, `onslew/energy.py`; `tests/test_seqreport.py` re-simulates it) | 2026-12-16 |
 | ons_dly2_1 delay per um2 at typ (table centre) against the kit's best (sg13g2_dlygate4sd3_1) | at least the kit's best delay per um2 (issue 8) | 0.03976 ns/um2 against 0.04084 (2.6 % short: 0.769 ns in 8 sites; four inverters need 7 sites at minimum length and a 7-site cell reached 0.53-0.67 ns in schematic sweeps; ons_dly4_1 and ons_dly4_2 meet it at 0.0627 and 0.05565) | `lib/REPORT.md` ("Delay cells beside the kit's", `onslew/dlyreport.py`), `tests/test_delaycells.py` | 2026-12-17 |
-| `.ci/run` on a clean clone, 2 cores alone (`taskset -c 0,1`, nothing else running): wall time | at most 60 min (SPEC.yaml gates.ci_minutes_max) | 73.9 min (issue 33 (1c3ca3a, 1304 tests; nothing else running); 141.2 CPU-min). The Liberty regenerated in the test suite (`test_committed_liberty_reproduced`) took 78.4 CPU-min of it | README.md "What CI costs" (`onslew.pipeline.unmet.ci_verdicts`), `tests/test_unmet.py` | 2026-12-17 |
+| `.ci/run` on a clean clone, 2 cores alone (`taskset -c 0,1`, nothing else running): wall time | at most 60 min (SPEC.yaml gates.ci_minutes_max) | 65.9 min (issue 34 (4b05a0b, 1445 tests; nothing else running); 130.5 CPU-min). The Liberty regenerated in the test suite (`test_committed_liberty_reproduced`) took 74.6 CPU-min of it; issue 33's run (1c3ca3a) took 73.9 min | README.md "What CI costs" (`onslew.pipeline.unmet.ci_verdicts`), `tests/test_unmet.py` | 2026-12-18 |
 
 ## Not built yet
 
