@@ -6,7 +6,7 @@ reference graded in one run (one kit DRC run for all of them), each lab on a wor
 submissions and a missing kit that stop before any tool runs. (The reference's full marks
 through the lab's own pytest grader: labs/<lab>/test_lab_<lab>.py, which CI collects.)
 
-(a) lab.yaml is valid and HANDOUT.md states its criteria table verbatim (onslew.pipeline.grade.
+(a) lab.yaml is valid and HANDOUT.md states its criteria table verbatim (onslew.pipeline.lab.
     criteria_table), names the programs the grader runs (onslew.pipeline.lab.needed_tools) and
     shows every picture it names; the starter builds the reference's frame and pins and nothing
     else.

@@ -52,7 +52,8 @@ kit's two edges measured here lie within twice the tolerance of each other, prin
 leaves the pairing to the kitfree tests on unequal edges (tests/test_seqcmp.py,
 tests/test_release.py); min over edges it must reject everywhere.
 
-Cost (measured alone, one worker, 2 cells x 2 corners): 22.5 s CPU, 23 s wall: 6 transients
+Cost (2 cells x 2 corners): 12.2 s CPU by `python3 -m pytest -p no:cacheprovider
+tests/test_seqcmp_independent.py` alone, one worker, on a clean clone of 4a904ab: 6 transients
 (our two cells at two corners, ~2 s each; the kit cell at two corners, ~3.5 s each, shared by
 both cells), the kit cell's extraction (one per session), and the `spice` fixture's build and
 extraction of our cells (shared with other tests in a full run).

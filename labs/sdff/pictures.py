@@ -104,7 +104,7 @@ def schematic(out):
         d += elm.Wire("-|").at(o6.out).to((x2 - 0.6, yn.center[1]))
         d += elm.Label().at((0, -6.0)).label("W/L in um (ons_sdff_1.cdl). The semidynamic flip-flop of "
                                              "Klass et al. 1999 (Fig. 3): S = NAND(CKD, X) shuts the "
-                                             "evaluation off once X has fallen (conditional shutoff).",
+                                             "evaluation off only while X is high (conditional shutoff).",
                                              loc="right", fontsize=9)
         d.save(str(out), dpi=90)
     return out

@@ -40,8 +40,9 @@ def render():
     ours = [c for c in names() if c in r1]
     lab_list = [lab for lab in labs() if lab in r1]
     L = ["# Onslew, release 1", "",
-         "Written by `python3 -m onslew.pipeline.release --write` from the committed files; a test fails",
-         "while this file differs from what that command writes. `make release` tags the commit "
+         "Written by `python3 -m onslew.pipeline.release --write` from the committed files and the kit's",
+         "Liberty files; `tests/test_release.py` fails while this file differs from what that command writes",
+         "(`test_release_md_is_current`). `make release` tags the commit "
          f"`{TAG}` only when `UNMET.md` holds no row, and refuses otherwise, naming the rows.", "",
          "## The cells", "", "| cell | kind | what | reproduce |", "|---|---|---|---|"]
     for c in ours:

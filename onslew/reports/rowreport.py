@@ -139,7 +139,7 @@ def row_cells_section(lib_dir=None, figs=None):
     lines += ["", f"The height buys speed (delay at typ more than {100 * SPEED_SAME:g} % under the kit's) in: "
               + (", ".join(buys) or "none") + ".",
               "It costs area (more than the kit's) in: " + (", ".join(costs) or "none") + ".",
-              "It saves area (wide devices in one finger, or two cells in one) in: "
+              "It saves area (wider fingers, so fewer of them, or two cells in one) in: "
               + (", ".join(saves) or "none") + ".", ""]
     return lines
 

@@ -30,13 +30,16 @@ from onslew.library.netlist import subckt_pins
 from onslew.pdk import liberty as L
 from onslew.pdk.conventions import conventions, kit_lib
 from onslew.pdk.kit import KIT_CDL, KIT_GDS, kit_path, KIT_SPICE
+from onslew.pdk.spec import spec
 from onslew.tools.extract import extract_top
 
 FULL_CORNER = "typ_1p20V_25C"
 KINDS = ("clkq", "constraints")
 SEQCAL_FILE = ROOT / "lib" / "seqcal.yaml"
 DUTS = ("kit_ext", "kit_sch")
-TARGET = {"clkq_rel": 0.03, "constraint_abs_ns": 0.010}     # issue 6
+# SPEC.yaml calibration_targets: clk->out tables as table_rel, setup and hold as constraint_abs_ns
+TARGET = {"clkq_rel": float(spec()["calibration_targets"]["table_rel"]),
+          "constraint_abs_ns": float(spec()["calibration_targets"]["constraint_abs_ns"])}
 CLKQ_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 

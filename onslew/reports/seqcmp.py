@@ -62,8 +62,8 @@ def measure(cell, corners=tuple(CORNERS)):
     kit_pins = subckt_pins(kit_path(KIT_CDL), kit)
     kit_nl = extract_top(kit_path(KIT_GDS), kit, kit_pins, name=f"seqcmp_{kit}")
     d = desc(cell)
-    load = load_f()
-    doc = {"cell": cell, "kit": kit, "kit_output": cw["output"], "load_pf": load * 1e12,
+    load = load_f()       # 10 fF x 1e12 is 0.010000000000000002: written rounded to 1e-9 pF
+    doc = {"cell": cell, "kit": kit, "kit_output": cw["output"], "load_pf": round(load * 1e12, 9),
            "corners": {}}
     for c in corners:
         o = clk_to_q(ours_nl, cell, pins(cell), c, d["clock"], d["data"], d["output"],

@@ -39,10 +39,10 @@ import re
 from onslew.library.cells import compared, desc
 from onslew.pdk import liberty as L
 from onslew.pdk.conventions import kit_lib
-from onslew.pdk.spec import CORNERS, spec
+from onslew.pdk.spec import CORNERS, gate, spec
 from onslew.views.libwriter import lib_path
 
-ENERGY_MHZ = 500       # issue 6: energy per cycle at 500 MHz
+ENERGY_MHZ = spec()["energy"]["clock_mhz"]     # SPEC.yaml energy.clock_mhz (500)
 
 
 # ---------------------------------------------------------------- `when` expressions
@@ -278,12 +278,17 @@ def render(lib_dir=None):
                   f"CLK and D transition {slew:g} ns and {load * 1000:g} fF on the output "
                   "(SPEC.yaml `block_sdc`: clock_transition_ns, output_load_ff), tables interpolated. "
                   "How each figure is made: `onslew/reports/seqreport.py`. **we lose**: ours is worse. "
-                  "Ours are characterised on our extracted layout; the kit's Liberty follows its "
-                  "schematic (the register bench on the kit flip-flop, below: its extracted layout "
-                  "reads slower than its own tables), so the comparison leans the kit's way. "
-                  "The energy figures are what a power tool makes of the Liberty; "
-                  "`tests/test_seqreport.py` sets ours beside a transient of the extracted "
-                  "register (UNMET.md lists those more than 5 % off).", ""]
+                  "Ours are characterised on our extracted layout; the kit's Liberty is nearer its "
+                  "schematic than its extracted layout (the register bench on the kit flip-flop, "
+                  "below: on its extracted layout clock to output reads slower than its own tables), "
+                  "so the comparison leans the kit's way. The energy figures are worked out here "
+                  "from the Liberty (internal power, the pins' charge, leakage); no power tool is "
+                  "run. `tests/test_seqreport.py` simulates a transient of the extracted register "
+                  "and holds lib/energy.yaml to it (`test_energy_per_cycle_against_a_transient`); "
+                  "those of ours more than "
+                  f"{100 * gate('arc_resim_vs_table')['rel']:g} % off it (SPEC.yaml "
+                  "gates.arc_resim_vs_table) are rows of UNMET.md (`test_energy_verdicts`; the rows: "
+                  "`tests/test_unmet.py::test_unmet_md_is_right`).", ""]
         for corner, (o, k) in by_corner.items():
             lines += [f"## {cell} at {corner}", "",
                       f"| figure | unit | {cell} | {kc} | ours / kit | |", "|---|---|---|---|---|---|"]

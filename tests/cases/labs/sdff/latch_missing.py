@@ -1,5 +1,5 @@
 """A deliberate test fault, planted in a copy of a lab reference for the grader's tests. The output latch missing: the feedback inverter INV6 (MNFB/MPFB) no longer hears Q_N (its
-gate wire is cut at the mark QN_feedback_cut), so nothing holds Y while the clock is high."""
+gate wire is cut at the mark QN_feedback_cut), so nothing holds Y while the clock is low."""
 import sys
 from pathlib import Path
 

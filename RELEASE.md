@@ -1,7 +1,8 @@
 # Onslew, release 1
 
-Written by `python3 -m onslew.pipeline.release --write` from the committed files; a test fails
-while this file differs from what that command writes. `make release` tags the commit `v1.0` only when `UNMET.md` holds no row, and refuses otherwise, naming the rows.
+Written by `python3 -m onslew.pipeline.release --write` from the committed files and the kit's
+Liberty files; `tests/test_release.py` fails while this file differs from what that command writes
+(`test_release_md_is_current`). `make release` tags the commit `v1.0` only when `UNMET.md` holds no row, and refuses otherwise, naming the rows.
 
 ## The cells
 

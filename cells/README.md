@@ -3,7 +3,8 @@
 Everything the pipe does to a cell (build, DRC between taps, LVS, extraction, simulation against
 the Verilog model, views, `make check`, XOR, the abutment array) it does from what
 `cells/<cell>/` holds. A folder with a `cell.yaml` is a library cell; nothing in `onslew/`,
-`flow/` or `tests/` names a particular cell.
+`flow/` or `tests/` names a particular cell (a test scans them for every cell folder's name:
+tests/test_library.py, `test_no_cell_is_named_outside_its_folder`).
 
 | file | what |
 |---|---|
@@ -25,13 +26,15 @@ output, the `timing_sense` of every arc). Inputs and output come from `*.PININFO
 Optional `balance: {within_pct: 10}`: a cell sized for equal edges (a clock-tree buffer): at the
 table centre of its typ Liberty (onslew.views.verilog.POINT) cell_rise and cell_fall, and
 rise_transition and fall_transition, differ by at most this much of their mean
-(tests/test_balance.py).
+(tests/test_balance.py, `test_balanced_at_the_table_centre`; the check itself just inside and
+just past a 10 % limit: `test_gate_just_past_on_each_side`).
 Optional `liberty: {window_ns: 6}`: the characterisation waits this much longer after each
 input edge (a delay cell's own delay; a window too short is an error, never a figure).
 Optional `delay_cell: true`: a delay cell. Its extracted delay is re-simulated at three points
-of its table at typ and slow against the committed Liberty (tests/test_delaycells.py), and
-REPORT.md sets it beside the kit cells of its compare_with `cell` and `family` (a list of kit
-cells; onslew/reports/dlyreport.py, lib/delay_cells.png).
+(a corner of its table, the centre, an off-grid point) at typ and slow by the independent arc
+bench and held to the committed Liberty (tests/test_delaycells.py,
+`test_delay_matches_liberty`), and REPORT.md sets it beside the kit cells of its compare_with
+`cell` and `family` (a list of kit cells; onslew/reports/dlyreport.py, lib/delay_cells.png).
 
 **physical** (no signal pins): `role: tap | filler`, `lef_class` (`CORE WELLTAP`, `CORE
 SPACER`), `liberty: {footprint, attrs}`. The cell of role `tap` is the one every tapless cell
@@ -66,17 +69,18 @@ this one. For a sequential cell also `output` (the kit cell's pin compared with 
 `ties` (`{pin: VDD|VSS}` for the kit cell's other inputs). A tie cell may name a list of kit
 cells (`cell: [sg13g2_tiehi, sg13g2_tielo]`: its outputs stand for theirs together). A
 combinational cell with `calibrate: true` is the pair the bench is calibrated on
-(lib/calibration.yaml). Combinational, tie and filler cells with a compare_with are in
-REPORT.md's "Row cells beside the kit's" (typ and slow).
+(lib/calibration.yaml). Combinational (but the delay cells, which have their own section,
+"Delay cells beside the kit's"), tie and filler cells with a compare_with are in REPORT.md's
+"Row cells beside the kit's" (typ and slow; onslew/reports/rowreport.py).
 
 **damage**: the faults planted in copies of this cell and the steps that must catch each one
-(`caught_by`; tests/test_cells.py, test_damage_is_caught, runs each). Each `what` is a function
+(`caught_by`; tests/test_cells.py, `test_damage_is_caught`, runs each). Each `what` is a function
 of `onslew.library.damage`; the other keys are its arguments, but `brief`. What a fault damages decides
 the steps that can catch it:
 
 | target | faults | steps |
 |---|---|---|
-| the cell's layout (a copy of its GDS) | `m1_spacing_cut`, `remove_poly_contact`, `swap_labels`, `remove_contact`, `cut_net`, `rail_gap`, `gate_at_min_length`, `bridge` | `drc`, `lvs`, `sim`, `check` (the checker), `lef` (onslew.views.lef refuses to write the damaged cell's MACRO), `delay` (the arc bench at the table centre against the committed Liberty) |
+| the cell's layout (a copy of its GDS) | `m1_spacing_cut`, `remove_poly_contact`, `swap_labels`, `remove_contact`, `cut_net`, `rail_gap`, `gate_at_min_length`, `bridge`, `rail_narrower`, `nwell_moved`, `pin_off_site`, `tap_without_ntap` (the last four planted by lab 3's faults, in no cell.yaml) | `drc`, `lvs`, `sim`, `check` (the checker), `lef` (onslew.views.lef refuses to write the damaged cell's MACRO), `delay` (the arc bench at the table centre against the committed Liberty) |
 | its hand CDL (a copy) | `cdl_like` | `lvs`, `sim` |
 | lib/onslew.lef (a copy) | `lef_pin_moved` (`pin`: its first RECT one site width to the right) | `pins`: the independent LEF-vs-GDS check (tests/lefcheck.py) |
 | the committed Liberty of the first corner (a copy) | `liberty_delay_halved` (`table`, e.g. `cell_fall`: every entry of the cell's first such group halved) | `arc`: the independent arc bench (tests/arcbench.py) on the cell's extraction at its off-grid point |

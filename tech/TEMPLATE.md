@@ -5,8 +5,11 @@ The figures are not typed anywhere: `onslew/pdk/template.py` computes them (clas
 few choices in `tech/template.yaml` and the kit's rule values in `tech/rules.yaml`
 (`onslew.pdk.rules.R`, by the kit's rule name). The table below is written by
 `python3 tech/make_template_doc.py` from `T`; for each row the script also recomputes the
-figure from the rules it names and refuses to write a row that disagrees, and
-`tests/test_template.py` regenerates the table and compares it with this file.
+figure from the rules it names and refuses to write a row that disagrees
+(`tests/test_template.py`, `test_figures_table_refuses_a_figure_its_rule_does_not_give`), and
+`test_figures_table_matches_T` regenerates the table and compares it with the block between the
+figures markers of this file. No test reads the rest of this file, and no test holds
+`template.png` to what the script draws (`test_picture_is_a_png` checks that it is a PNG).
 
 ![two rows of the template](template.png)
 
@@ -87,7 +90,9 @@ bound every non-rail Metal1 shape).
 
 **Pins.** Signal pins are vertical Metal1 bars centred on site centres x = 0.24 + 0.48 k,
 at least `pin_w` wide (a Via1 and its Metal1 enclosure). The router reaches them from the Metal2
-track above (KIT-FACTS: 0.05 um off centre still routed, 0.10 um off left spacing faults).
+track above. A bar 0.10 um off its site centre leaves the router with violations
+(`tests/test_block.py`, `test_route_violations_are_reported`); how far off a bar may be and
+still route, no test shows.
 
 **Wells and implants.** NWell starts at `y_nw`, half way between track lines 5 and 6, and ends
 at `nw_top`, above the VDD rail, so that it encloses an ntap strip under the rail; in a
@@ -114,10 +119,12 @@ same squares; contacts off the site centres overlapped there into bars (CntB.a1,
 NWell reaches `nw_ext` beyond the cell edges, at least NW.e, so a tap at a row end keeps its
 ntap enclosed. The kit's latch-up rules LU.a and
 LU.b (distance from P+/N+ Activ to the nearest ntap/ptap; values at the end of the figures
-block) apply: a tapless cell alone fails them (KIT-FACTS). In a row, taps every 18 um or closer (`tapcell -distance 18`)
-kept every point within 20 um in the kit DRC, counting the taps of the neighbouring row across
-a shared rail (measured, KIT-FACTS). Tests check tapless cells between two `ons_tap`
-(`onslew.layout.arrays.between_taps`).
+block) apply: a tapless cell alone fails them (no test here runs a cell alone). The block of
+`make` places `ons_tap` with `tapcell -distance 18` (`flow/block.tcl`); its kit DRC finds no
+marker, and a tap that the latch-up rule needs, replaced by a filler, brings an LU marker
+(`tests/test_block.py`: `test_block_signoff`, `test_drc_catches_a_needed_tap_removed`).
+`tests/test_cells.py` checks every tapless cell between two `ons_tap`, as
+`onslew.layout.arrays.between_taps` places them: kit DRC (`test_drc`) and kit LVS (`test_lvs`).
 
 **The tap strip that the 5.04 um row pays for.** The tap strips sit entirely in room the
 template keeps free in every cell: a ptap strip under VSS needs Activ to `tap_act_h` and pSD to
@@ -128,9 +135,12 @@ a cell is that cell plus the two strips, with nothing moved and the row not grow
 is the height every cell, tapped or not, keeps free under the NMOS band (`n_lo` above the VSS
 rail centre) and above the PMOS band (`p_hi` .. H).
 
-Verified, as far as this goes, on one cell: `ons_inv_1_tapped` is `ons_inv_1` plus
+Checked on one cell only: `ons_inv_1_tapped` is `ons_inv_1` plus
 `tap_strip(0, "ptap")` and `tap_strip(H, "ntap")` (`tech/make_template_doc.py`,
-`tapped_inverter`). Results of `python3 tech/make_template_doc.py --check`:
+`tapped_inverter`). Results of `python3 tech/make_template_doc.py --check`, first written at
+3070cb5 and run again in a clean clone of 4a904ab (the same three results, the figures block
+and `template.png` unchanged; 32 s wall). Of the three, a test repeats only the tapped
+inverter's DRC (below):
 
 <!-- checks:begin (tech/make_template_doc.py --check) -->
 - Kit DRC (full rule set, `--no_density`) of the two-row demo: 0 markers.
@@ -138,15 +148,16 @@ Verified, as far as this goes, on one cell: `ons_inv_1_tapped` is `ons_inv_1` pl
 - Kit LVS of the tapped inverter against `cells/ons_inv_1/ons_inv_1.cdl`: match.
 <!-- checks:end -->
 
-`tests/test_template.py::test_tapped_inverter_fits_the_row_drc` repeats the DRC of the tapped
-inverter and shows that the clearance is used: the same cell with the ptap pSD grown by half the
-gap toward the NMOS gets pSD.d and pSD.j markers. Not verified: a tapped variant of
-cells other than `ons_inv_1`, and rows built only of tapped cells in the flow.
+`tests/test_template.py::test_tapped_inverter_fits_the_row_drc` repeats the kit DRC of the tapped
+inverter (no marker) and shows that the clearance is used: the same cell with the ptap pSD grown
+by half the gap toward the NMOS gets DRC markers (the test does not check which rules). Not
+checked: a tapped variant of cells other than `ons_inv_1`, and rows built only of tapped cells
+in the flow.
 
 ## Regenerating
 
-    python3 tech/make_template_doc.py          # figures block + template.png (under a second)
-    python3 tech/make_template_doc.py --check  # also kit DRC/LVS of the demo (about 35 s)
+    python3 tech/make_template_doc.py          # figures block + template.png
+    python3 tech/make_template_doc.py --check  # also kit DRC of the demo, kit DRC and LVS of the tapped inverter
 
 The demo GDS goes to `build/template_doc/`; only `tech/TEMPLATE.md` and `tech/template.png`
 are written in the source tree.

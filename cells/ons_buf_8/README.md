@@ -12,18 +12,24 @@ The kit's `sg13g2_buf_8` has N 2.22 / P 3.36 um in stage 1 and N 5.92 / P 8.96 u
 
 ## Sizing
 
+The sweeps and comparisons in this section are bench runs made while the cell was sized (issue
+7, written at b82530d); the calls were not committed, so no command gives them again. Where a
+committed file holds a figure, the text says which.
+
 - Stage 2: five PMOS fingers of 1.94 um (the PMOS band); four (7.76 um) leave the rise
   transition 16-22 % slower than the fall in schematic runs. The NMOS fingers are set for equal
   output transitions: 1.05 um (5.25 um in all, 7.1x `ons_inv_1`'s 0.74 um; at 1.185 um, 8x,
   the rise transition is 6-7 % slower than the fall).
-- Stage 1: two fingers. With one finger (N 1.15 / P 1.94 um, the cell until issue 7) stage 1
-  drove a fanout of 5.1 in gate width and made the cell 1.38x slower than the kit's
-  `sg13g2_buf_8` at the table centre; with two the fanout is (5.25 + 9.70) / (2.20 + 3.88) = 2.5.
+- Stage 1: two fingers. With one finger (N 1.15 / P 1.94 um, the first drawing, never
+  committed) stage 1 drove a fanout of 5.1 in gate width and made the cell 1.38x slower than the
+  kit's `sg13g2_buf_8` at the table centre; with two the fanout is (5.25 + 9.70) / (2.20 + 3.88)
+  = 2.5.
   Its P/N ratio sets the input switching point and so the delay balance.
 - Figures at the table centre of the kit's delay template (input transition 0.3294 ns, load
-  0.0648 pF), measured with `onslew.char.comb.run_point` (the Liberty bench) on the Magic R+C
+  0.0648 pF), from `onslew.char.comb.run_point` (the Liberty bench) on the Magic R+C
   extraction of the cell between taps. Delay = mean of cell_rise and cell_fall; imbalance =
-  (rise - fall) / mean.
+  (rise - fall) / mean. The bold row is the committed Liberty (lib/onslew_<corner>.lib, written
+  by `make`; C_in is its `capacitance`, a mean over the table); the other rows are sizing runs.
 
   Sweep, extracted (um per finger; stage 2 PMOS 5 x 1.94 in every row; 9 sites except the first):
 
@@ -35,7 +41,7 @@ The kit's `sg13g2_buf_8` has N 2.22 / P 3.36 um in stage 1 and N 5.92 / P 8.96 u
   | | | fast | 0.1387 | +3.9 % | 0.0400 / 0.0383 | +4.3 % | 11.07 |
   | **2 x 1.10 / 1.94** | **1.05** | **typ** | **0.1919** | **-1.1 %** | **0.0534 / 0.0515** | **+3.5 %** | **10.31** |
   | | | **slow** | **0.2646** | **-2.1 %** | **0.0759 / 0.0750** | **+1.2 %** | **9.68** |
-  | | | **fast** | **0.1382** | **+2.9 %** | **0.0398 / 0.0388** | **+2.7 %** | **11.06** |
+  | | | **fast** | **0.1382** | **+2.9 %** | **0.0398 / 0.0388** | **+2.7 %** | **11.07** |
   | 2 x 1.10 / 1.94 | 1.00 | typ | 0.1915 | -2.2 % | 0.0531 / 0.0525 | +1.1 % | 10.31 |
   | | | slow | 0.2643 | -3.2 % | 0.0756 / 0.0770 | -1.9 % | 9.69 |
   | | | fast | 0.1378 | +1.9 % | 0.0397 / 0.0394 | +0.8 % | 11.07 |
@@ -54,8 +60,10 @@ The kit's `sg13g2_buf_8` has N 2.22 / P 3.36 um in stage 1 and N 5.92 / P 8.96 u
 - Beside the kit's cell: its Liberty, interpolated at the table centre (its load indices are
   0.001 and 0.1872 pF around 0.0648 pF), says 0.1837 ns: ours is 1.045x. At the kit's own
   index loads 0.1872 and 0.312 pF (same input transition) ours is 0.2334 and 0.2732 ns, the
-  kit's Liberty 0.2344 and 0.2739 ns. On the same bench and the same Magic extraction the kit's
-  cell reads 0.2051 ns at the table centre (ours 0.94x). Input capacitance 10.3 fF (the kit's
+  kit's Liberty 0.2344 and 0.2739 ns (0.2334 is our Liberty interpolated, as lib/REPORT.md
+  reads it; 0.2732 is a bench run, past our table's largest load, 0.3 pF). On the same bench
+  and the same Magic extraction the kit's cell reads 0.2051 ns at the table centre (ours
+  0.94x). Input capacitance 10.3 fF (the kit's
   Liberty 8.57 fF; the kit cell's extraction on our bench 9.7 fF).
 
 ## Width: 9 sites
@@ -82,6 +90,9 @@ meets the stage-2 NMOS (1.05); 8 sites are 3.84 um, so 9 sites (4.32 um, 0.92x t
 ## Damage
 
 - `A_poly_contact`: the one poly contact of input A (under the A bar). Removed, A is a bare
-  Metal1 bar and stage 1's gates float: LVS fails, and the checker's FUNC fails too.
+  Metal1 bar and stage 1's gates float: LVS fails, and so does the simulation of the damaged
+  extraction at typ, the bench the checker's FUNC step runs (cell.yaml `caught_by: [lvs, sim]`;
+  tests/test_cells.py, `test_damage_is_caught`).
 - `net1_poly_contact`: the one poly contact that joins net1 to the output stage's gates. Removed,
-  the five output fingers' gates float: LVS fails, FUNC too.
+  the five output fingers' gates float: LVS fails, and the simulation too (the same entry form
+  and test).

@@ -13,11 +13,17 @@ stacks); only the lengths and S2's PMOS width differ. Devices and sizes: `ons_dl
 
 ## Figures (Magic R+C extraction between taps, `onslew.char.comb.run_point`, table centre 0.3294 ns / 0.0648 pF)
 
+The table is the committed Liberty at its table centre (lib/onslew_<corner>.lib, written by
+`make`); C_in is its rise_capacitance / fall_capacitance, each a mean over the table's 49
+points. The other figures of this section (the kit cells on our bench, schematics, sweeps) are
+bench runs made while the cell was designed (issue 8, written at a9d2dbe); those calls were not
+committed, so no command gives them again.
+
 | corner | cell_rise | cell_fall | mean | rise - fall | rise_tr | fall_tr | C_in (rise / fall input) |
 |---|---|---|---|---|---|---|---|
-| typ | 0.7713 | 0.7676 | 0.7694 ns | +0.5 % | 0.2776 | 0.2163 | 1.90 / 1.94 fF |
+| typ | 0.7713 | 0.7676 | 0.7694 ns | +0.5 % | 0.2776 | 0.2163 | 1.91 / 1.94 fF |
 | slow | 1.1672 | 1.1880 | 1.1776 ns | -1.8 % | 0.4300 | 0.3561 | 1.84 / 1.87 fF |
-| fast | 0.5245 | 0.5331 | 0.5288 ns | -1.6 % | 0.1790 | 0.1492 | 2.00 / 2.02 fF |
+| fast | 0.5245 | 0.5331 | 0.5288 ns | -1.6 % | 0.1790 | 0.1492 | 2.01 / 2.02 fF |
 
 - 1.99x the kit's `sg13g2_dlygate4sd1_1` (Liberty, typ: 0.3834 / 0.3913 ns).
 - Delay per area at typ: 0.7694 / 19.35 = 0.040 ns/um^2: the kit's best, `sg13g2_dlygate4sd3_1`,
@@ -29,9 +35,14 @@ stacks); only the lengths and S2's PMOS width differ. Devices and sizes: `ons_dl
   (3.36 um) leave about 0.44 um of S2 + S3 length. Schematic sweeps at 0.50-0.56 um (more than
   fits) gave at most 0.53-0.67 ns (S2 0.30 or 0.15 um wide, the length split any way; the
   extraction adds about 10 %); 8 sites leave 0.92 um (0.82 um used).
-- Output transitions are ons_inv_1's (its table centre: 0.3127 / 0.2600 ns).
+- S4 is ons_inv_1's output inverter, so the output transitions are near ons_inv_1's: 0.2776 /
+  0.2163 ns here, 0.3127 / 0.2600 ns for ons_inv_1 (typ Liberty, table centre).
 
 ## Delay of each stage (typ, table centre; 50 % of each node after 50 % of the previous)
+
+Node crossings read on the same bench while the cell was designed (written at a9d2dbe; the
+calls were not committed). Each row's stages add up to the Liberty's cell_rise / cell_fall
+above within 2 ps, at typ and at slow.
 
 | input edge | S1 | S2 | S3 | S4 | sum |
 |---|---|---|---|---|---|

@@ -12,11 +12,17 @@ Four inverters, the two inner ones long-L. 10 sites (4.80 x 5.04 um = 24.19 um^2
 
 ## Figures (Magic R+C extraction between taps, `onslew.char.comb.run_point`, table centre 0.3294 ns / 0.0648 pF)
 
+The table is the committed Liberty at its table centre (lib/onslew_<corner>.lib, written by
+`make`); C_in is its rise_capacitance / fall_capacitance, each a mean over the table's 49
+points. The other figures of this README (the kit cells on our bench, schematics, sweeps, the
+FUNC readings, the damaged copies) are bench runs made while the cell was designed (issue 8,
+written at a9d2dbe); those calls were not committed, so no command gives them again.
+
 | corner | cell_rise | cell_fall | mean | rise - fall | rise_tr | fall_tr | C_in (rise / fall input) |
 |---|---|---|---|---|---|---|---|
 | typ | 1.4789 | 1.5546 | 1.5168 ns | -5.0 % | 0.2958 | 0.2559 | 1.87 / 1.91 fF |
-| slow | 2.2544 | 2.5024 | 2.3784 ns | -10.4 % | 0.4641 | 0.4221 | 1.81 / 1.84 fF |
-| fast | 1.0283 | 1.0767 | 1.0525 ns | -4.6 % | 0.1914 | 0.1769 | 1.94 / 1.98 fF |
+| slow | 2.2544 | 2.5067 | 2.3805 ns | -10.6 % | 0.4641 | 0.4221 | 1.81 / 1.84 fF |
+| fast | 1.0283 | 1.0767 | 1.0525 ns | -4.6 % | 0.1914 | 0.1769 | 1.96 / 1.98 fF |
 
 - 3.92x the kit's `sg13g2_dlygate4sd1_1` (Liberty, typ: 0.3834 / 0.3913 ns), 2.1 % under 4x.
 - Delay per area at typ: 1.5168 / 24.19 = 0.063 ns/um^2; the kit's `sg13g2_dlygate4sd3_1`
@@ -26,9 +32,14 @@ Four inverters, the two inner ones long-L. 10 sites (4.80 x 5.04 um = 24.19 um^2
   reads 1.3771 / 1.4401 ns and 0.90 fF: the extraction adds 8 % delay and 1.0 fF of input
   capacitance (S1's gate column runs 3.5 um across the channel of the 5.04 um row; the pin bar
   and its pad).
-- Output transitions are ons_inv_1's (its table centre: 0.3127 / 0.2600 ns).
+- S4 is ons_inv_1's output inverter, so the output transitions are near ons_inv_1's: 0.2958 /
+  0.2559 ns here, 0.3127 / 0.2600 ns for ons_inv_1 (typ Liberty, table centre).
 
 ## Delay of each stage (typ, table centre; 50 % of each node after 50 % of the previous)
+
+Node crossings read on the same bench while the cell was designed (written at a9d2dbe; the
+calls were not committed). Each row's stages add up to the Liberty's cell_rise / cell_fall
+above within 3 ps, at typ and at slow.
 
 | input edge | S1 | S2 | S3 | S4 | sum |
 |---|---|---|---|---|---|
@@ -94,19 +105,26 @@ n3 (a wire to a pad Gat.b right of S3's poly) run at the middle of S3's channel.
 | `long_gate` | GatPoly.drawing | 1.015, 0.48 .. 1.915, 0.78 | S2's NMOS channel (MN1, L 0.90 um, the Activ's 0.30 um height) |
 | `bypass` | Metal1.drawing | 1.595, 0.94 .. 2.025, 1.10 | the gap between the low n1 contact on S2 and the n2 strap (S2's input to S3's input) |
 
-Each damaged copy was made with gdstk (box cut out of Metal1; poly in the box replaced by a
-Gat.a1 strip at its centre, full height; box filled with Metal1) and checked with the kit LVS in
-the LVS row (undamaged twin: match):
+Each damaged copy is made by the function its cell.yaml entry names (`onslew.library.damage`:
+`cut_net` cuts the box out of Metal1; `gate_at_min_length` replaces the poly in the box by a
+Gat.a1 strip at its centre, full height; `bridge` fills the box with Metal1). A test runs each
+step of each entry's `caught_by` on the damaged copy (tests/test_cells.py,
+`test_damage_is_caught`; the undamaged twins pass `test_lvs`, `test_sim` and, for the delay,
+tests/test_delaycells.py's `test_delay_matches_liberty`). The checker's verdicts and the delays
+below are from the runs made when the faults were designed (a9d2dbe); no test holds them:
 
 - `stage_cut`: LVS no match (S4's gates float). Checker: DRC PASS, LVS FAIL, FUNC FAIL at all
-  three corners. Entry: `{what: cut_net, mark: stage_cut, caught_by: [lvs, sim, check]}`.
+  three corners. Entry: `{what: cut_net, mark: stage_cut, caught_by: [lvs, sim]}` (the test:
+  LVS fails, and the simulation of the damaged extraction fails at typ).
 - `long_gate`: LVS no match; the lvsdb pairs layout device L=0.130 W=0.300 with MN1 L=0.900
   W=0.300 (MatchWithWarning: the parameters differ); the log only says the netlists do not
   match. FUNC PASS at all corners; at the table centre 1.403 / 1.068 ns (against 1.479 /
   1.555). The poly the fault leaves outside the box (S2's end cap and its column) now ends on
   the Activ edge: the checker's DRC reports Gat.d 4. Entry: `{what: gate_at_min_length, mark:
-  long_gate, caught_by: [lvs, delay]}`.
+  long_gate, caught_by: [lvs, delay]}` (the test: LVS fails, and the arc bench at the table
+  centre, typ, is off the committed Liberty by more than SPEC.yaml's arc_resim_vs_table).
 - `bypass`: LVS no match (n1 and n2 one net). One stage skipped is an odd number of
   inversions: S1 (0.30 / 0.13) overdrives S2, and X = !A; checker: DRC PASS, LVS FAIL, FUNC
   FAIL at all corners. An even skip (n1 to n3) has no such box: n2's strap lies between.
-  Entry: `{what: bridge, mark: bypass, caught_by: [lvs, sim, check]}`.
+  Entry: `{what: bridge, mark: bypass, caught_by: [lvs, delay]}` (the test: LVS fails, and the
+  arc bench at the table centre finds no arc the Liberty states, X following !A).

@@ -13,15 +13,21 @@ ons_inv_1's inverter. 11 sites (5.28 x 5.04 um = 26.61 um^2). Same layout code a
 
 ## Figures (Magic R+C extraction between taps, `onslew.char.comb.run_point`, table centre 0.3294 ns / 0.0648 pF)
 
+The table is the committed Liberty at its table centre (lib/onslew_<corner>.lib, written by
+`make`); C_in is its rise_capacitance / fall_capacitance, each a mean over the table's 49
+points. The kit cell's extracted figure and the FUNC readings below are bench runs made while
+the cell was designed (issue 8, written at a9d2dbe); those calls were not committed, so no
+command gives them again.
+
 | corner | cell_rise | cell_fall | mean | rise - fall | rise_tr | fall_tr | C_in (rise / fall input) |
 |---|---|---|---|---|---|---|---|
-| typ | 1.4273 | 1.5332 | 1.4803 ns | -7.2 % | 0.1720 | 0.1740 | 1.87 / 1.91 fF |
-| slow | 2.1730 | 2.4228 | 2.2979 ns | -10.9 % | 0.2750 | 0.2853 | 1.81 / 1.85 fF |
-| fast | 0.9963 | 1.0633 | 1.0298 ns | -6.5 % | 0.1120 | 0.1206 | 1.94 / 1.98 fF |
+| typ | 1.4273 | 1.5346 | 1.4810 ns | -7.2 % | 0.1720 | 0.1740 | 1.87 / 1.91 fF |
+| slow | 2.1730 | 2.4669 | 2.3199 ns | -12.7 % | 0.2750 | 0.2853 | 1.81 / 1.84 fF |
+| fast | 0.9963 | 1.0633 | 1.0298 ns | -6.5 % | 0.1120 | 0.1206 | 1.96 / 1.98 fF |
 
-- Against ons_dly4_1 (1.5168 ns typ, 2.3784 ns slow): -2.4 % at typ, -3.4 % at slow. The
+- Against ons_dly4_1 (1.5168 ns typ, 2.3805 ns slow): -2.4 % at typ, -2.5 % at slow. The
   output transitions are 0.58x / 0.68x ons_dly4_1's (0.2958 / 0.2559 ns).
-- Delay per area at typ: 1.4803 / 26.61 = 0.056 ns/um^2 (the kit's `sg13g2_dlygate4sd3_1`:
+- Delay per area at typ: 1.4810 / 26.61 = 0.056 ns/um^2 (the kit's `sg13g2_dlygate4sd3_1`:
   0.041 by its Liberty, 0.045 extracted on our bench).
 - With the same inner stages, S3 drives twice S4's gates and S4 drives the load twice as fast:
   the two nearly cancel. S2 0.90 um / S3 0.82 um (rather than 0.86 / 0.86) keep the checker's
@@ -32,10 +38,14 @@ ons_inv_1's inverter. 11 sites (5.28 x 5.04 um = 26.61 um^2). Same layout code a
 
 ## Delay of each stage (typ, table centre; 50 % of each node after 50 % of the previous)
 
+Node crossings read on the same bench while the cell was designed (written at a9d2dbe; the
+calls were not committed). Each row's stages add up to the Liberty's cell_rise / cell_fall
+above within 3 ps, at typ and at slow.
+
 | input edge | S1 | S2 | S3 | S4 | sum |
 |---|---|---|---|---|---|
 | rise (n1 falls, n2 rises, n3 falls, X rises) | 0.194 | 0.929 | 0.109 | 0.196 | 1.427 |
-| fall (n1 rises, n2 falls, n3 rises, X falls) | 0.295 | 0.556 | 0.463 | 0.221 | 1.533 |
+| fall (n1 rises, n2 falls, n3 rises, X falls) | 0.295 | 0.556 | 0.463 | 0.221 | 1.535 |
 
 (slow: rise 0.262, 1.355, 0.233, 0.325; fall 0.386, 0.940, 0.773, 0.368 ns.) Against ons_dly4_1,
 S3 is 0.05 ns slower on each edge (twice the gates to charge) and S4 0.07-0.09 ns faster.

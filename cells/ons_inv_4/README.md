@@ -1,8 +1,9 @@
 # ons_inv_4: inverter, 4x drive, 5 sites
 
 Y = !A with four times the drive of `ons_inv_1` (WN 0.74 um, WP 1.12 um): NMOS total 2.96 um,
-PMOS total 4.48 um, minimum length. Drawn with `onslew.layout.columns`; devices and sizes are in
-`ons_inv_4.cdl` (one M line per finger; LVS merges the parallel fingers).
+PMOS total 4.48 um, minimum length (on the 5 nm grid the CDL has 2.955 and 4.485 um, below).
+Drawn with `onslew.layout.columns`; devices and sizes are in `ons_inv_4.cdl` (one M line per
+finger; LVS merges the parallel fingers).
 
 ## Fingers and width
 
@@ -33,19 +34,28 @@ node stay out of the channel). The Y pin bar is on site 3, over the right Y node
 `MN0_source_contacts` (Cont.drawing) holds the three contacts of the left NMOS end node
 (MN0's source; no other finger uses it). Removed (`remove_contact`), MN0's source floats and the
 kit LVS extracts two NMOS devices (1.97 um to VSS, 0.985 um with a floating source) where the
-schematic has one of 2.955 um: netlists differ; the checker's LVS step fails (its FUNC steps
-still pass: the other two fingers still pull Y down).
+schematic has one of 2.955 um: netlists differ, and LVS fails (cell.yaml `caught_by: [lvs]`;
+tests/test_cells.py, `test_damage_is_caught`). The device sizes, and the checker's FUNC steps
+still passing (the other two fingers still pull Y down), are from the run made when the fault
+was designed (b82530d); no test holds them.
 
-## Measured (typ, Magic R+C between taps, table centre 0.3294 ns / 0.0648 pF)
+## At the table centre (typ, Magic R+C between taps, 0.3294 ns / 0.0648 pF)
 
-cell_rise 0.181 ns, cell_fall 0.171 ns, rise_transition 0.141 ns, fall_transition 0.122 ns;
-input charge-to-50 % capacitance about 12.8 fF at that point.
+cell_rise 0.181 ns, cell_fall 0.171 ns, rise_transition 0.141 ns, fall_transition 0.122 ns: the
+committed typ Liberty (lib/onslew_typ_1p20V_25C.lib, written by `make`). Input charge-to-50 %
+capacitance 12.9 fF (the Liberty's `capacitance`, a mean over the table; about 12.8 fF at the
+centre point in the design runs of b82530d, not committed).
 
 ## Beside the kit's `sg13g2_inv_4` (issue 7)
 
-`lib/REPORT.md` reads ours 1.12x slower than the kit's inv_4 at the table centre (0.1760 vs
-0.1577 ns). The layout is not the cause: at the kit's own index loads the two agree. Figures
-(typ, input transition 0.3294 ns, mean of cell_rise and cell_fall, `onslew.char.comb.run_point`):
+At our table centre ours reads 1.12x the kit's inv_4 (0.1760 ns, our Liberty, against 0.1577
+ns, the kit's Liberty interpolated at 0.0648 pF). The layout is not the cause: at the kit's own
+index loads the two agree. So `lib/REPORT.md` compares the row cells at the kit cell's next load
+index above our centre (0.0936 pF here), where ours is 1.003x at typ (0.2079 against 0.2073 ns,
+ours interpolated in our Liberty). Figures (typ, input transition 0.3294 ns, mean of cell_rise
+and cell_fall, `onslew.char.comb.run_point`; ours extracted at 0.001 and 0.0648 pF is the
+committed Liberty, the last column the kit's Liberty; the other figures are bench runs made
+while the cell was designed, issue 7, written at b82530d, not committed):
 
 | load (pF) | ours, extracted | ours, hand CDL | kit cell, extracted (same Magic flow) | kit cell, its schematic | kit's Liberty |
 |---|---|---|---|---|---|
@@ -62,8 +72,8 @@ ns (1.03x the kit's Liberty figure). At the kit's index loads 0.0936 and 0.156 p
 within 0.8 % of the kit's Liberty, and faster than the kit cell's own extraction on our bench.
 
 What the layout costs (extracted vs hand CDL, +1.8 %), from the extracted netlist with parts
-removed: all wiring capacitance 0.0032 ns, all wiring resistance 0.0009 ns (Magic's resistances
-are at most 17 ohm; the gate poly is fed from the channel at the inner end of every finger).
-Removing both would leave 0.1719-0.1728 ns, still 1.09x the interpolated 0.1577 ns, so no layout
-change inside 5 sites (both-end poly contacts, wider straps, more contacts) can close that gap;
-the layout is left as it was.
+removed (bench runs of b82530d, not committed): all wiring capacitance 0.0032 ns, all wiring
+resistance 0.0009 ns (Magic's resistances are at most 17 ohm; the gate poly is fed from the
+channel at the inner end of every finger). Removing both would leave 0.1719-0.1728 ns, still
+1.09x the interpolated 0.1577 ns, so no layout change inside 5 sites (both-end poly contacts,
+wider straps, more contacts) can close that gap; the layout is left as it was.

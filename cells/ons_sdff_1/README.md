@@ -15,12 +15,22 @@ sizing choice needs.
 
 Topology, device names and nets are fixed (the layout is drawn to them): see the header of
 `ons_sdff_1.cdl`. Everything is sg13_lv, 1.2 V, one finger; W 0.30-1.20 um (NMOS) and
-0.30-1.50 um (PMOS); L 0.13 um except the four weak devices (L at most 0.50 um).
-`tests/test_seqsim.py` checks all of this on the CDL, with planted CDLs just past each limit.
+0.30-1.50 um (PMOS); L 0.13 um except the four weak devices (L at most 0.50 um). These limits
+are the design's own choice, and both committed CDLs keep to them. No test holds them: the test
+that checked them on the CDL, with planted CDLs just past each limit, was removed in 93be242
+(tests may not name cells). What holds the devices is LVS against the hand CDL: the kit's LVS
+matches each cell's layout, its devices and their W and L, to its CDL (tests/test_cells.py,
+`test_lvs`), and lab 1's LVS criterion holds a student's layout to `ons_sdff_1.cdl`, each W
+within 25 % and each L within 1 % of the reference device's (`labs/sdff/lab.yaml`; the limits
+either side: tests/test_labs.py, `test_limits_either_side`).
 
 ## Sizing (ons_sdff_1)
 
-Sized on the schematic (the hand CDL, M lines as X lines), ngspice 45, the kit's models.
+Sized on the schematic (the hand CDL, M lines as X lines), ngspice-45, the kit's models. The
+figures of this section, of the pulse path and of the schematic results below are from that
+sizing study, written at bde2be0 (MPPRE was 0.42 um then): its scripts were scratch files in
+`build/sdff_design/`, not committed, so no command gives them again. Where a figure is of the
+extraction, it says so and where it comes from.
 Criteria, in this order: correct at typ and slow (and fast, informally); the precharge beats the
 keeper and the second stage beats the latch's feedback; the pulse path skewed as the paper
 says; clk->Q_N as short as the limits allow; Q_N never glitches.
@@ -31,7 +41,7 @@ says; clk->Q_N as short as the limits allow; Q_N never glitches.
 | MN2 / MP2 (INV2, CKB->CKD) | 0.30 / 1.20 | 0.13 | skewed for CKD rising, same reason |
 | MN3A / MN3B (NAND pull-down) | 0.80 / 0.50 | 0.13 | skewed for S falling, the shutoff edge. MN3A (gate CKD) is wide at no cost; MN3B's gate is on X, so it is held to 0.50: the paper's "small speed penalty for increased loading on node X" (section III). 0.30 would buy 3.5 ps clk->Q_N for a 14 ps longer window (below) |
 | MP3A / MP3B (NAND pull-up) | 0.30 / 0.30 | 0.13 | minimum: the S-rising reset edge is slow on purpose, and MP3B loads X |
-| MPPRE | 0.80 | 0.13 | precharges X in the low phase against MNK4 until INV3 flips the keeper. Sized first at 0.42 on the schematic (static fight: X reaches 0.65 VDD typ, 0.73 slow with MNK4 fully on; INV3 trips at 0.48 VDD); but the fight is slow, and on the layout's extraction at the slow corner X was still at 0.57 VDD at the end of a 0.5 ns low phase, so a 0 after a 1 was taken as a 1 (`seqsim`, 5 of 14 cycles wrong). At 0.80 X is back at 0.98 VDD by then; clk->Q_N fall costs 6 ps (0.190 to 0.196 ns, extracted, typ) |
+| MPPRE | 0.80 | 0.13 | precharges X in the low phase against MNK4 until INV3 flips the keeper. Sized first at 0.42 on the schematic (static fight: X reaches 0.65 VDD typ, 0.73 slow with MNK4 fully on; INV3 trips at 0.48 VDD); but the fight is slow, and on the layout's extraction at the slow corner X was still at 0.57 VDD at the end of a 0.5 ns low phase, so a 0 after a 1 was taken as a 1 (5 of 14 cycles wrong, in the seqsim bench on the extraction at slow, the step `make` runs, with the hand CDL of bde2be0; the run itself was not committed, and 93be242 made MPPRE 0.80). At 0.80 X is back at 0.98 VDD by then; clk->Q_N fall costs 6 ps (0.190 to 0.196 ns, extracted, typ: 0.196 is `lib/sequential.yaml` of `make seqcmp` as committed in 93be242; the 0.190 run was not committed) |
 | MNEVD / MNEVC / MNEVS | 1.20 each | 0.13 | the evaluation stack sets the first third of clk->Q_N: widest allowed. Their gates are on D, CLK and S, not on X |
 | MNK3 / MPK3 (INV3, X->XB) | 0.30 / 0.30 | 0.13 | minimum: every gate on X slows X. Wider (MPK3 0.5-1.0, to switch the keeper sooner) cost 2.6-9 ps |
 | MNK4 / MPK4 (INV4, weak keeper) | 0.30 / 0.30 | 0.50 / 0.50 | as weak as the limits allow: MPK4 fights the stack (the stack still pulls X to 0.03 VDD against it), MNK4 fights MPPRE (above). The keeper costs 11 ps of clk->Q_N fall (without INV4: 129.7 ps) |
@@ -40,9 +50,10 @@ says; clk->Q_N as short as the limits allow; Q_N never glitches.
 | MNO / MPO (INV5, drives Q_N) | 1.20 / 1.00 | 0.13 | the output inverter into 10 fF; MNO widest (Q_N falling ends the slower path), MPO 1.0 balances the two edges (1.5: rise 122.8 ps, fall 146.4 ps; 0.8: rise 144.5, fall 138.9) |
 | MNFB / MPFB (INV6, weak feedback) | 0.30 / 0.30 | 0.50 / 0.30 | as weak as useful: MPY holds Y at 0.92 VDD against MNFB, the second stage at 0.05 VDD against MPFB (INV5 trips at 0.475 VDD). Every shorter L was slower (the fight costs more than the gate area on Q_N); MPFB at L 0.3 is the best of 0.13-0.5 for the worse edge. INV6 still costs 24-33 ps (without it: fall 117.6, rise 101.5 ps) |
 
-Total width: NMOS 9.8 um, PMOS 6.3 um (ons_sdff_u_1: 8.9 / 6.1). Clock pin load: the gates of
-MN1, MP1, MPPRE, MNEVC, MNYC (3.9 um), about twice the kit's sg13g2_dfrbp_1 clock inverter
-(1.86 um): MNEVC and MNYC are wide for speed. D drives MNEVD alone (1.2 um).
+Total width (the sums of the CDLs' W): NMOS 9.8 um, PMOS 6.3 um (ons_sdff_u_1: 8.6 / 5.8).
+Clock pin load: the gates of MN1, MP1, MPPRE, MNEVC, MNYC (4.3 um; ons_sdff_u_1 4.2 um), 2.3x
+the kit's sg13g2_dfrbp_1 clock inverter (MN2 0.74 + MP2 1.12 = 1.86 um): MNEVC and MNYC are
+wide for speed. D drives MNEVD alone (1.2 um).
 
 The search: coordinate descent and seeded random steps over the widths on clk->Q_N (typ,
 10 fF, worse edge), scripts in `build/sdff_design/` (scratch, not committed). A last pass of
@@ -54,8 +65,8 @@ the worse edge at best 0.4 % shorter (MPPRE 0.35, less precharge margin), except
 ## The pulse path: skew and window (ons_sdff_1 against ons_sdff_u_1)
 
 The window is the time from CLK rising to S falling (the shutoff transistor MNEVS turning off);
-for SDFF it sets the hold time (seed 004). Measured on the schematic from CLK 50 % to S 50 %
-with D = 0 (S falls):
+for SDFF it sets the hold time (the handbook chapter above, its text beside Fig. 10.74). On the schematic (the sizing study, above), from
+CLK 50 % to S 50 % with D = 0 (S falls):
 
 | | typ | slow | fast |
 |---|---|---|---|
@@ -79,18 +90,26 @@ unconditional cell is a little faster on Q_N falling (133.6 against 141.1 ps typ
 A strongly skewed INV1 switches early on a slow clock: the window closes before the clock has
 turned MNEVC on. `ons_sdff_1` captured correctly for clock transitions (20-80 %) up to 0.6 ns
 (typ), 1.0 ns (slow), 0.4 ns (fast), and failed to capture a 1 beyond; `ons_sdff_u_1` up to 1.2
-ns at every corner (the largest tried). **The Liberty of ons_sdff_1 must limit the CLK
-transition** (0.4 ns covers all three corners; the block's clock transition is 0.15 ns).
+ns at every corner (the largest tried). **The Liberty of ons_sdff_1 therefore limits the CLK
+transition**: the characterisation finds the largest clock transition at which the register
+takes both values (onslew/char/seqbench.py), and the committed Liberty files give CLK
+max_transition 0.669 ns (typ), 1.10 ns (slow), 0.376 ns (fast), on the extraction
+(ons_sdff_u_1: 1.95, 2.51, 1.31 ns). The block's clock transition is 0.15 ns (SPEC.yaml
+block_sdc).
 
 ## Results (schematic; the layout adds parasitics)
 
-Measured with MPPRE at 0.42 um (before the change above). The extracted figures of both cells,
+The schematic figures are from the sizing study at bde2be0, with MPPRE at 0.42 um (before the
+change above). The extracted figures of both cells,
 beside the kit's, are in `../../lib/REPORT.md` (`python3 -m onslew.reports.seqcmp`), and the missed
 ratio target is a row of `../../UNMET.md`.
 
 clk->Q_N, bench `onslew/sim/clkq.py` (10 fF, the kit's first delay-table transition on CLK and D,
 50 % to 50 %). The kit's sg13g2_dfrbp_1 clk->Q on the same bench, Magic R+C extracted alone
-(`onslew.tools.extract.extract_top`, RESET_B tied to VDD), and on its schematic:
+(`onslew.tools.extract.extract_top`, RESET_B tied to VDD), and on its schematic. The
+dfrbp_1 extracted column is the kit's rows of `lib/sequential.yaml` (`make seqcmp`; typ and
+slow the same since 93be242, fast since 3fc0ced); the other columns are from the sizing study,
+not committed:
 
 | corner | ons_sdff_1 rise / fall | ons_sdff_u_1 rise / fall | dfrbp_1 extracted rise / fall | dfrbp_1 schematic rise / fall |
 |---|---|---|---|---|
@@ -107,14 +126,20 @@ schematic on this bench. **The target is missed after extraction**: `onslew.repo
 Q_N falling (196.3 ps typ) over the kit's Q rising (235.5 ps); UNMET.md holds the rows.
 
 Q_N never glitches: in every cycle where the model holds Q_N, Q_N stayed within 1.5 % of VDD of
-its rail (seqsim margin 0.485-0.495 VDD, all corners, both cells). The one place the circuit
+its rail (seqsim margin 0.485-0.495 VDD, all corners, both cells, in the sizing study). A test
+holds a looser bound on the schematic: no glitch and a margin above 0.4 VDD, at every corner,
+both cells (tests/test_seqsim.py, `test_sdff_passes`); on the extraction the same bench runs at
+every corner with no glitch allowed (tests/test_cells.py, `test_sim`). The one place the circuit
 pulls the wrong way is Y at the edge of a 1 after a 1 (MNYX-MNYC until X falls): Y dips to 0.69
 VDD typ, 0.85 slow, 0.67 fast (ons_sdff_u_1: 0.72, 0.78, 0.70) against INV5's trip at 0.475 VDD,
 and for about 50 ps, which 10 fF on Q_N rides out. D rising while the clock is high after a 0
 was taken (after the window) shares X's charge with n1/n2: X dips to 0.71 VDD at worst (slow),
 the keeper restores it. The bench's glitch check was proved on a clock-to-Q_N coupling
 capacitor: 20 fF kept a margin of 0.06 VDD at typ, 30 fF glitched on every edge and still
-sampled right.
+sampled right (sizing study). A test keeps the 30 fF case, at typ, on both cells: every sample
+right, and the crossing count fails naming a glitch (tests/test_seqsim.py,
+`test_glitch_caught_by_glitch_check_not_by_sampling`); that it glitches on every edge, and the
+20 fF margin, no test holds.
 
 ## The benches
 
@@ -122,14 +147,17 @@ sampled right.
   falling edge, in the low phase, and while the clock is high after the window), Q_N sampled
   before each next edge against the Verilog model in Icarus, and the 50 % crossings of Q_N over
   the whole run counted against the model's changes (an extra one is a glitch, reported with
-  its time). About 3.5 s per run.
+  its time). On the schematic a run takes 2.3-2.9 s (measured at 4a904ab by `python3 -m pytest
+  -p no:cacheprovider tests/test_seqsim.py -k test_sdff_passes --durations=0`, one process: the
+  six runs of `test_sdff_passes`, both cells at three corners).
 - `onslew/sim/clkq.py`: clk->output, rise and fall, on any netlist (our CDL, our extraction, a kit
   cell extracted alone), pins by name.
 - Both add `.option chgtol=1e-16` and end the transient with `stop when` before ngspice's final
-  step: with 2 ps maximum step, ngspice 45 aborted with "Timestep too small" on a quiet stretch
-  of the SDFF schematic (at a clock corner, 8 of 8 time-shifted copies) and at tstop on the
+  step: with 2 ps maximum step, ngspice-45 aborted with "Timestep too small" on a quiet stretch
+  of the SDFF schematic (at a clock corner, in each time-shifted copy tried) and at tstop on the
   kit's extracted flip-flop (the step history decides). 1 ps maximum step also cured the first,
-  at twice the run time.
+  at a longer run time. (Seen while the benches were written, bde2be0; those runs were not
+  committed.)
 
 ## The Verilog models
 

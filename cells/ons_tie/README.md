@@ -1,6 +1,11 @@
 # ons_tie: tie-high and tie-low in one cell
 
-HI = 1, LO = 0, no inputs. 4 sites (1.92 x 5.04 um). Four devices, no gate on a supply net.
+HI = 1, LO = 0, no inputs. 4 sites (1.92 x 5.04 um). Four devices, no gate on a supply net
+(tests/test_tie.py, `test_no_gate_on_a_supply`).
+
+The voltages, currents and times below are ngspice runs made while the cell was designed
+(issue 7, written at b82530d): the sweeps, the runs on the pair (never committed) and the
+transients were not committed, so no command gives them again.
 
 ## Circuit, and why not the cross-coupled pair alone
 
@@ -66,5 +71,9 @@ stated 3 uA:
 
 The margin is the weaker output's 1 % current divided by 3 uA. The worst corner is slow, where
 HI reaches 1 % at 7.23 uA. The stated current is `current_ua: 3`, the round figure at least 2x
-below that. The hand CDL simulated as a schematic gives limits 0.5 to 2.7 % higher than these (HI
-7.27 uA, LO 12.46 uA at slow), and the same voltages at 3 uA to within 0.1 mV.
+below that. The stated test itself is held at every corner on the extraction: both outputs
+within 1 % of VDD of their rails at 3 uA (tests/test_cells.py, `test_sim`); and at typ, that the
+bench really loads the outputs and that 1.5x the current at which the weaker output reaches 1 %
+(a linear estimate) fails (tests/test_tie.py, `test_load_is_applied`). The hand CDL simulated as
+a schematic gives limits 0.5 to 2.7 % higher than these (HI 7.27 uA, LO 12.46 uA at slow), and
+the same voltages at 3 uA to within 0.1 mV.

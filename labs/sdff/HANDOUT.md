@@ -1,7 +1,8 @@
 # Lab 1: the semidynamic flip-flop
 
-Draw `ons_sdff_1`, the semidynamic flip-flop (SDFF) of Klass et al., JSSC 1999 (the paper:
-`../shared/seeds/`, Fig. 3 and section III), in Onslew's 12-track row, so that it passes the
+Draw `ons_sdff_1`, the semidynamic flip-flop (SDFF) of F. Klass et al., "A New Family of
+Semidynamic and Dynamic Flip-Flops with Embedded Logic for High-Performance Processors", IEEE
+JSSC, May 1999 (Fig. 3 and section III), in Onslew's 12-track row, so that it passes the
 kit's DRC and works after extraction. The grader tells you, criterion by criterion and in
 words you can act on, what is right and what is not.
 
@@ -14,18 +15,21 @@ A positive-edge register with an inverted output: at each rising edge of CLK, Q_
 - **Pulse generator**: INV1 and INV2 delay CLK into CKD; the NAND of CKD and X makes S. For a
   short while after CLK rises, CLK and S are both high: that is the sampling window.
 - **First stage** (precharged): while CLK is low, MPPRE precharges X. When CLK rises, the stack
-  MNEVD (D), MNEVC (CLK), MNEVS (S) discharges X if D is 1. The NAND then pulls S low, which
-  shuts the stack off for the rest of the high phase: conditional shutoff (if D is 0, X stays
-  high and S falls anyway when CKD arrives). INV3/INV4 keep X where it is (weak, long L).
+  MNEVD (D), MNEVC (CLK), MNEVS (S) discharges X if D is 1; the NAND then holds S high (X is
+  low), so the stack is not shut off, and X stays low. If D is 0, X stays high, and when CKD
+  rises the NAND pulls S low: MNEVS shuts the stack off for the rest of the high phase, so a
+  later rise of D cannot discharge X. That is conditional shutoff: S falls only while X is
+  high. INV3 and the weak INV4 (long L) keep X where it is.
 - **Second stage**: MPY pulls Y up when X falls; MNYX and MNYC pull Y down when CLK is high and
   X stays high.
 - **Static output latch**: INV5 drives Q_N from Y; the weak INV6 feeds Q_N back to Y so that Y
-  holds while CLK is high and X no longer decides.
+  holds while CLK is low (X precharged high: MPY and MNYC are both off, and nothing else
+  drives Y).
 
 The hand-written netlist is `cells/ons_sdff_1/ons_sdff_1.cdl`; the sizing reasons are in
 `cells/ons_sdff_1/README.md`.
 
-Latching a 1 and a 0 (the reference layout, extracted, typical corner):
+Latching a 0, a 1 and a 0 (the reference layout, extracted, typical corner):
 
 ![CLK, D, X, S, Y and Q_N of the reference latching a 0, a 1 and a 0](pictures/waveforms.png)
 
@@ -111,4 +115,5 @@ FAIL; `make` then shows `Error 3`. `make` itself exits 2 whenever the
 grader does not exit 0; its last line names the grader's status (`make: *** [Makefile:...:
 grade] Error 1`).
 
-Grading the reference took 33 s on one core (`make bench-grade` measures it).
+Grading the reference took 33 s wall and 33 s CPU on one core at commit 5f62dee
+(`make bench-grade LAB=sdff` measures it); it takes longer on a busier machine.

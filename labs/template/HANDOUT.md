@@ -23,9 +23,10 @@ Each cell's devices and their W and L are in its hand-written netlist,
 
 ## The template
 
-Every cell of the library sits in one row (`tech/TEMPLATE.md`; every figure there comes from
-the kit's rules): site `ons12t`, 0.48 x 5.04 um, 12 Metal1 tracks. A cell that keeps the
-template abuts any other, on either side and in mirrored rows, and the router reaches its pins.
+Every cell of the library sits in one row (`tech/TEMPLATE.md`; every figure there is computed
+from a few choices of ours in `tech/template.yaml` and the kit's rules): site `ons12t`, 0.48 x
+5.04 um, 12 Metal1 tracks. A cell that keeps the template abuts any other, on either side and
+in mirrored rows, and the router reaches its pins.
 
 ![The row template: rails, Metal1 and Metal2 tracks, NWell and pSD, the device bands](pictures/template.png)
 
