@@ -7,8 +7,9 @@ Klass et al. 1999 with conditional and unconditional shutoff (design notes:
 [`cells/ons_sdff_1/README.md`](cells/ons_sdff_1/README.md); beside the kit's `sg13g2_dfrbp_1` in
 [`lib/REPORT.md`](lib/REPORT.md)).
 
-The cells (each folder `cells/<cell>/` says its sizing and width; `lib/REPORT.md` sets each
-beside the kit's nearest cell):
+The cells (each folder `cells/<cell>/` gives its sizing in its hand CDL and its width in
+`layout.py`, and seven of them explain their choices in a README; `lib/REPORT.md` sets each
+cell that names a kit peer beside that cell):
 
 | cell | kind | what | sites |
 |---|---|---|---|
@@ -162,9 +163,12 @@ below), and shows each rule failing on a planted module (`test_planted_arrow_aga
 
 ## What `make` does
 
-`make` in a clean clone of 4a904ab on 8 cores: 86 of 86 steps pass, 606 s wall, 3769 s CPU (62.8
-CPU-min); runs: drc 15, iverilog 28, lvs 14, magic 29, ngspice 4772, openroad 4, sta 5, vvp 28
-(its closing line).
+`make` in a clean clone of c216992 on this 8-core machine with nothing else running: 86 of 86
+steps pass, 559 s wall, 3673 s CPU (61.2 CPU-min); runs: drc 15, iverilog 28, lvs 14, magic 29,
+ngspice 4772, openroad 4, sta 5, vvp 28 (its closing line; `git status` clean after it: every
+committed view reproduced). At 4a904ab, with other work beside it, the same counts took 606 s
+wall, 62.8 CPU-min. The wall and CPU vary from day to day on this machine (see "What CI
+costs"); the counts do not.
 
 The library is every folder `cells/<cell>/` that holds a `cell.yaml` (`onslew/library/cells.py`); nothing
 in `onslew/`, `flow/` or `tests/` names a cell, so adding a cell is adding a folder. Every step
@@ -235,11 +239,11 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
    derates, START's input delay, the outputs' delay and load, max transition and capacitance).
    Plain OpenROAD on the kit's tech LEF and our site: floorplan, `tapcell -distance 18`, PDN,
    placement, CTS from the clock-tree buffers, fillers, global and detailed route, zero
-   violations, every cell placed (`make` at 4a904ab: 322 instances of 13 cells, 5 clock-tree buffers,
-   core 60.48 um, OpenROAD 5.8 s). The merged GDS through kit DRC and kit LVS (against a CDL made from the routed
+   violations, every cell placed (`make` at c216992: 322 instances of 13 cells, 5 clock-tree buffers,
+   core 60.48 um, OpenROAD 5.3 s). The merged GDS through kit DRC and kit LVS (against a CDL made from the routed
    Verilog and the cells' hand CDL). OpenRCX at each corner with the rules SPEC.yaml pairs
    with it (`flow/rcx.tcl`) and OpenSTA per corner: setup at slow and typ, hold at fast and
-   typ, no violation (worst slacks printed; `make` at 4a904ab: setup 4.758 ns at slow, hold 7.879 ns
+   typ, no violation (worst slacks printed; `make` at c216992: setup 4.758 ns at slow, hold 7.879 ns
    at fast). A corner whose timing decides nothing fails as undecided: a worst slack that is `INF`
    (no path timed), missing or not a number; OpenSTA's `check_setup` naming an unclocked
    register, an unconstrained endpoint, a port without its input or output delay or a loop
@@ -249,7 +253,7 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
    from SPEC.yaml does not give, such as a false path or a disabled arc), and which Liberty,
    SPEF and RC rules each corner read, equal SPEC.yaml. It works: Icarus on the routed netlist with OpenSTA's SDF
    at typ gives, for START-to-CLK delays between every pair of taps' arrivals (the first five,
-   then every third), the code the same timing predicts (within one tap; `make` at 4a904ab: equal at all 11 delays); and
+   then every third), the code the same timing predicts (within one tap; `make` at c216992: equal at all 11 delays); and
    ngspice on the first 4 taps (each cell its Magic R+C extraction, each wire its capacitance
    from the routed SPEF) gives the gate-level code for the delays within them. A picture,
    [`lib/block.png`](lib/block.png) (about 200 kB, committed; `make` draws it anew): the routed
@@ -755,7 +759,7 @@ tests of `tests/test_rules.py` with no kit).
   of these docs that says a test checks something was read against the test's code and reworded
   or named; a test renamed or removed, a figure without its commit and a file that is gone are
   what the rules catch from now on. `python3 tests/docrules.py [FILE.md ...]` prints each
-  problem.
+  problem. No kit; 3.1 s of CPU in the 8-core `.ci/run` of c216992 (its table of time per file).
 - Also: a LEF pin moved off its shape (`tests/test_lef.py`: `test_check_catches_moved_pin`), a
   Liberty delay halved (`tests/test_views_liberty.py`: `test_arc_check_catches_halved_delay`), a
   kit cell renamed and flipped (XOR; `tests/test_xor.py`: `test_renamed_kit_copy_is_found`), the
@@ -789,6 +793,7 @@ machine; CPU times here vary from day to day and with what else runs, the counts
 | 2 cores alone, issue 33 (1c3ca3a, 1304 tests; nothing else running) | 73.9 min | 141.2 CPU-min | 19 | 5660 |
 | 8 cores, issue 34 (08344d7, 1438 tests) | 22.0 min | 168.1 CPU-min | 19 | 5699 |
 | 2 cores alone, issue 34 (4b05a0b, 1445 tests; nothing else running) | 65.9 min | 130.5 CPU-min | 19 | 5670 |
+| 8 cores, issue 35 (c216992, 1503 tests; nothing else running) | 14.7 min | 115.5 CPU-min | 19 | 5698 |
 
 The last 2-cores-alone row is judged against SPEC.yaml `gates.ci_minutes_max` and, while over
 it, is a row of UNMET.md (`onslew.pipeline.unmet.ci_verdicts`; `tests/test_unmet.py` holds the
