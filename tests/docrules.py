@@ -112,6 +112,7 @@ def blocks(text):
         if s.startswith("#"):
             close()
             out.append((n, "heading", s, ""))
+            last_para = ""                       # a table under a heading takes nothing from above it
             continue
         if s.startswith("|"):
             if cur and cur[1] != "row":
@@ -175,7 +176,8 @@ def _ticks(text):
 
 def problems(path, text=None, root=ROOT, tests=None):
     """[message] of one doc: each rule's finding with file and line."""
-    rel = Path(path).relative_to(root).as_posix() if Path(path).is_absolute() else str(path)
+    p = Path(path)
+    rel = p.relative_to(root).as_posix() if p.is_absolute() and p.is_relative_to(root) else str(path)
     if text is None:
         text = Path(path).read_bytes().decode("utf-8")          # not UTF-8: an error, not a pass
     tests = test_functions(root) if tests is None else tests

@@ -120,6 +120,8 @@ def test_a_table_row_takes_its_command_from_the_paragraph_above():
     table = f"| run | wall |\n|---|---|\n| 8 cores ({GOOD}) | 22.0 min |\n"
     assert _problems("On clean clones, `.ci/run`:\n\n" + table) == []
     assert any("without the command" in p for p in _problems("On clean clones:\n\n" + table))
+    assert any("without the command" in p                     # not from above a heading
+               for p in _problems("On clean clones, `.ci/run`:\n\n## Costs\n\n" + table))
     assert any("without the commit" in p
                for p in _problems("By `.ci/run`:\n\n| run | wall |\n|---|---|\n| 8 cores | 22.0 min |\n"))
 
