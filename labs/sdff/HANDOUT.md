@@ -115,5 +115,5 @@ FAIL; `make` then shows `Error 3`. `make` itself exits 2 whenever the
 grader does not exit 0; its last line names the grader's status (`make: *** [Makefile:...:
 grade] Error 1`).
 
-Grading the reference took 33 s wall and 33 s CPU on one core at commit 5f62dee
-(`make bench-grade LAB=sdff` measures it); it takes longer on a busier machine.
+Grading the reference took 44.5 s wall and 44.2 s CPU on one core at commit 4a904ab
+(`make bench-grade LAB=sdff` measures it; 33 s at 5f62dee); it takes longer on a busier machine.
