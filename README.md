@@ -522,8 +522,8 @@ tests of `tests/test_rules.py` with no kit).
   related_pin, timing_type and when, and also compared by position; the whole library at every
   corner; a committed copy with one delay halved, or 1.01 x the tolerance off either way, is
   caught; OpenSTA reads the regenerated files without a warning:
-  `test_committed_liberty_reproduced`, the longest test: 74.6 of the 130.5 CPU-min of `.ci/run`
-  on 2 cores at 4b05a0b); the case `../shared/cases/c-libgate/` on the regenerated typ file
+  `test_committed_liberty_reproduced`, the longest test: 48.1 of the 85.1 CPU-min of `.ci/run`
+  on 2 cores alone at f0d491a, 74.6 of 130.5 at 4b05a0b); the case `../shared/cases/c-libgate/` on the regenerated typ file
   (each of its edits of a fresh copy of the committed file fails, naming cell, pin and
   attribute; the unedited copy passes; read there on every run: `test_libgate_case`); each
   combinational cell's arc re-simulated off the table grid at every corner
@@ -794,6 +794,7 @@ machine; CPU times here vary from day to day and with what else runs, the counts
 | 8 cores, issue 34 (08344d7, 1438 tests) | 22.0 min | 168.1 CPU-min | 19 | 5699 |
 | 2 cores alone, issue 34 (4b05a0b, 1445 tests; nothing else running) | 65.9 min | 130.5 CPU-min | 19 | 5670 |
 | 8 cores, issue 35 (c216992, 1503 tests; nothing else running) | 14.7 min | 115.5 CPU-min | 19 | 5698 |
+| 2 cores alone, issue 35 (f0d491a, 1503 tests; nothing else running) | 42.8 min | 85.1 CPU-min | 19 | 5670 |
 
 The last 2-cores-alone row is judged against SPEC.yaml `gates.ci_minutes_max` and, while over
 it, is a row of UNMET.md (`onslew.pipeline.unmet.ci_verdicts`; `tests/test_unmet.py` holds the
@@ -827,6 +828,14 @@ left of issue 19 and stays: tool-run counts and CPU per stage, file and test; on
 gallery where there were many (the checker's several submissions, the drc faults, the template
 cases); one checker run for every cell and damaged copy; the longest tests first. The Liberty
 regenerated at every corner (`tests/test_views_liberty.py`: `test_committed_liberty_reproduced`)
-is most of the rest: 74.6 of the 130.5 CPU-min of the last 2-cores-alone row (4b05a0b), its
+is most of the rest: 48.1 of the 85.1 CPU-min of the 2-cores-alone row of f0d491a (74.6 of
+130.5 at 4b05a0b; its table of time per file), its
 transients at the 2 ps maximum step that the tables need (`onslew.sim.spice.TSTEP_MAX`; a 10 ps
 step, tried at issue 8 and not committed, moved the buffer's transitions too far).
+**Met at issue 35: 42.8 minutes on 2 cores alone** (`.ci/run` on a clean clone of f0d491a,
+empty HOME, CI=true, `taskset -c 0,1`; 1503 tests, 85.1 CPU-min), so UNMET.md holds no row
+for it now. The tests did not get cheaper: the same tool runs cost less CPU that day (`make`
+at c216992 took 61.2 CPU-min for its 4772 ngspice runs, 90.0 on issue 32's day; CI on 8
+cores took 115.5 CPU-min at c216992 against 168.1 at 08344d7, with 65 more tests). On
+a day like those of issues 32 to 34 the same tests took 65.9 to 73.9 minutes, over the 60;
+the next 2-cores-alone row decides again.

@@ -42,7 +42,6 @@ meets it.
 | `ons_sdff_u_1` CLK capacitance / kit CLK capacitance, same bench on both extractions (`sdff_targets.clk_cap_ratio_max`) | at most 2.0 | not measured: no run puts our register bench on the kit's extraction for its pin capacitance (`lib/seqcal.yaml` holds that bench's clk->out and constraint tables of it only). Ours 10.97 fF (our bench on our extraction, typ); the kit's Liberty, not the same bench, gives 2.80 fF (3.92 x) | `onslew/reports/seqreport.py` (verdicts; never met: `tests/test_seqreport.py::test_verdicts_judge_each_corner_and_hold_just_past_the_limit`); this row: `tests/test_unmet.py::test_unmet_md_is_right` | 2026-12-17 |
 | ons_sdff_1 energy per cycle from the Liberty (D held) against a transient (lib/REPORT.md's figure, `onslew/reports/seqreport.py`, typ, 500 MHz, 0.15 ns edges, 6 fF) | within 5 % (SPEC.yaml gates.arc_resim_vs_table) | 5.1 % (65.7 fJ from the Liberty against 69.3 fJ simulated; D toggling 4.7 %, ons_sdff_u_1 5.0 % held and 4.5 % toggling). The Liberty side counts the clock pin as C_CLK V^2 (`onslew/reports/seqreport.py`), C_CLK = 12.0 fF, the charge to the 50 % point; the transient counts the clock driver's charge over the full swing | `lib/energy.yaml` (`make energy`, `onslew/reports/energy.py`; `tests/test_seqreport.py` re-simulates it: `test_energy_per_cycle_against_a_transient`, the verdict `test_energy_verdicts`); this row: `tests/test_unmet.py::test_unmet_md_is_right` | 2026-12-16 |
 | ons_dly2_1 delay per um2 at typ (table centre) against the kit's best (sg13g2_dlygate4sd3_1) | at least the kit's best delay per um2 (issue 8) | 0.03976 ns/um2 against 0.04084 (2.6 % short: 0.769 ns in 8 sites; ons_dly4_1 and ons_dly4_2 meet it at 0.0627 and 0.05565) | `lib/REPORT.md` ("Delay cells beside the kit's", `onslew/reports/dlyreport.py`); `tests/test_delaycells.py` re-simulates the delay against the Liberty (`test_delay_matches_liberty`), holds the section to the Liberty (`test_report_section_holds_the_liberty_figures`) and the goal at 0.99 and 1.01 x the kit's best (`test_goal_gate_just_past`); this row: `tests/test_unmet.py::test_unmet_md_is_right` | 2026-12-17 |
-| `.ci/run` on a clean clone, 2 cores alone (`taskset -c 0,1`, nothing else running): wall time | at most 60 min (SPEC.yaml gates.ci_minutes_max) | 65.9 min (issue 34 (4b05a0b, 1445 tests; nothing else running); 130.5 CPU-min). The Liberty regenerated in the test suite (`test_committed_liberty_reproduced`) took 74.6 CPU-min of it; issue 33's run (1c3ca3a) took 73.9 min | README.md "What CI costs" (`onslew.pipeline.unmet.ci_verdicts`); `tests/test_unmet.py`: the limit (`test_ci_time_against_the_limit`), this row (`test_unmet_md_is_right`) | 2026-12-18 |
 
 ## Not built yet
 
