@@ -182,53 +182,43 @@ def problems(path, text=None, root=ROOT, tests=None):
         text = Path(path).read_bytes().decode("utf-8")          # not UTF-8: an error, not a pass
     tests = test_functions(root) if tests is None else tests
     every = set().union(*tests.values())
-    found, want = [], []
+    out, figs_at = [], []       # figs_at: (where, what, hashes, has a command) of each figure block
     for line, kind, body, context in blocks(text):
         where = f"{rel}:{line}"
-        ticks = _ticks(body)
         named = set()
-        for t in ticks:
-            m = NODE.match(t.strip())
+        for t in _ticks(body):
+            m = NODE.match(t)
             if not m:
                 continue
             f, name = m.groups()
             if f and name not in tests.get(f, set()):
-                found.append(f"{where}: `{t}` is not a test function of {f}")
+                out.append(f"{where}: `{t}` is not a test function of {f}")
             elif not f and name not in every:
-                found.append(f"{where}: `{name}` is no test function of tests/ or labs/")
+                out.append(f"{where}: `{name}` is no test function of tests/ or labs/")
             named.add((f, name))
         for f in sorted(set(TEST_FILE.findall(body))):
             if f not in tests:
-                found.append(f"{where}: names {f}, which does not exist")
-                continue
-            if not any(n in tests[f] and (g in (None, f)) for g, n in named):
-                found.append(f"{where}: names {f} but no test function of it (`test_...`)")
-        if not TEST_FILE.search(body) and CLAIM.search(body) and not named:
-            found.append(f"{where}: says a test does something ({CLAIM.search(body).group(0)!r}) "
-                         f"but names no test function")
+                out.append(f"{where}: names {f}, which does not exist")
+            elif not any(n in tests[f] and g in (None, f) for g, n in named):
+                out.append(f"{where}: names {f} but no test function of it (`test_...`)")
+        claim = CLAIM.search(body)
+        if claim and not named and not TEST_FILE.search(body):
+            out.append(f"{where}: says a test does something ({claim.group(0)!r}) but names no test function")
         figs = [(k, m.group(0)) for k, rx in FIGURE for m in rx.finditer(body)]
         if figs and rel not in GENERATED:
             hs = [h for h in HASH.findall(body) if re.search(r"[a-f]", h) and re.search(r"\d", h)]
-            want.extend(hs)
             cmds = _commands(body) or (_commands(context) if kind == "row" else [])
-            what = ", ".join(f"{k} {v!r}" for k, v in figs[:3])
-            found.append((where, what, hs, bool(cmds)))
-    known = commits(want, root)
-    out = []
-    for f in found:
-        if isinstance(f, str):
-            out.append(f)
-            continue
-        where, what, hs, has_cmd = f
-        good = [h for h in hs if known.get(h)]
-        bad = [h for h in hs if not known.get(h)]
+            figs_at.append((where, ", ".join(f"{k} {v!r}" for k, v in figs[:3]), hs, bool(cmds)))
+    known = commits([h for _, _, hs, _ in figs_at for h in hs], root)
+    for where, what, hs, has_cmd in figs_at:
+        bad = [h for h in hs if not known[h]]
         if bad:
             out.append(f"{where}: {', '.join(bad)} is no commit of this repository ({what})")
-        if not good:
+        if len(bad) == len(hs):
             out.append(f"{where}: a figure of a run without the commit it was measured at ({what})")
         if not has_cmd:
             out.append(f"{where}: a figure of a run without the command that gives it ({what})")
-    return out
+    return sorted(out, key=lambda m: int(m.split(":")[1]))
 
 
 def main(argv):

@@ -6,18 +6,17 @@ function exists, and a generated doc is held to its generator by a named test.
 The three statements the issue found (tests/cases/docs/issue35.md) fail the rules, each on its
 own line; written as the issue wants (issue35_mended.md) they pass. Each rule, each kind of
 figure and each kind of name is planted on both sides; an unreadable doc, no doc, no test file
-and no git are errors, never a pass. No kit; about 2 s of CPU (git cat-file, ast of the tests)."""
+and no git are errors, never a pass. No kit; 3.1 s of CPU in the 8-core `.ci/run` of c216992
+(git cat-file, the ast of the test files)."""
 import os
 import subprocess
 import sys
 
 import pytest
 
+import docrules
 from onslew import ROOT
 from pathwithout import path_without
-
-sys.path.insert(0, str(ROOT / "tests"))
-import docrules  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "docs"
 DOCS = docrules.docs()
