@@ -2,7 +2,8 @@
 off from what its folder holds, and every planted fault of its cell.yaml caught.
 
 Per cell (the steps of `make`):
-  test_sources        layout.py, <cell>.cdl, <cell>.v exist; the CDL's pins fit the kind
+  test_sources        layout.py, <cell>.cdl, <cell>.v exist; the CDL's pins fit the kind and
+                      are listed in the Verilog model's order (onslew.library.netlist.ports)
   test_drc            kit DRC, one run over the gallery: the tap alone, every other cell between
                       two taps; 0 markers in each cell's row, M1.b markers in a planted row
   test_lvs            kit LVS in onslew.layout.arrays.lvs_row (between taps; a cell without devices
@@ -17,7 +18,12 @@ damaged copy (onslew.library.damage.apply: of the cell's GDS, of its hand CDL, o
 lib/onslew.lef, the Liberty of the first corner) fails that step:
   drc    markers (the damaged cell between taps; the tap alone), every such damaged copy in
          one DRC run over a gallery of them (damage_drc), each row's markers its own
-  lvs    no match (the damaged cell in its LVS row; or the hand layout against the damaged CDL)
+  lvs    no match (the damaged cell in its LVS row; or the hand layout against the damaged CDL,
+         the row instantiating the cell by position in its Verilog model's order,
+         onslew.library.netlist.ports). A CDL fault caught by LVS alone (caught_by [lvs]: a W or L
+         just past the LVS tolerance, two ports swapped) also leaves the rest of the same layout's
+         sign-off that reads a CDL passing against the copy: the pin labels of the checker
+         (onslew.pipeline.check.pin_problems) and the extraction's device count
   sim    the damaged cell's extraction (or the damaged CDL made simulatable,
          onslew.library.netlist.cdl_to_spice) fails the kind's simulation at typ
   check  the checker on the damaged cell's GDS reports every step, FAIL, and fails the
@@ -38,6 +44,10 @@ lib/onslew.lef, the Liberty of the first corner) fails that step:
 The undamaged twin of each entry passes the same step with the same code: test_drc, test_lvs,
 test_sim[typ], test_check of that cell above, and test_sim_cdl (the hand CDL simulated, for
 every cell with signal pins) for a CDL fault caught by sim. That is what shows the fault, not the bench, is what fails.
+The twin of a W or L just past the LVS tolerance is also a copy just inside it: every device's
+W and L 0.9 of the tolerance off, which LVS matches (test_lvs_inside_tolerance); 1.1 of it, on the
+chain cell either way, does not (test_lvs_just_past_tolerance). Every cell with devices plants
+both BRIEF faults of LVS (test_lvs_faults_on_every_cell_with_devices).
 """
 import shutil
 import subprocess
@@ -47,6 +57,7 @@ import pytest
 
 from onslew import BUILD, ROOT
 from onslew.library.cells import damage, desc, kind, names, tap
+from onslew.library.netlist import has_devices
 from onslew.pipeline.check import STEP_OF, steps_for, verdicts
 from onslew.pdk.spec import CORNERS
 
@@ -94,11 +105,12 @@ def run_sim(cell, spice, corner, name):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_sources(cell):
-    from onslew.library.netlist import cdl_path, pininfo
+    from onslew.library.netlist import cdl_path, pininfo, port_order_problems
     from onslew.views.verilog import model_path
     from onslew.library.loader import folder
     assert (folder(cell) / "layout.py").exists(), f"{cell}: no layout.py in {folder(cell)}"
     cdl_path(cell), model_path(cell)            # clear errors when missing
+    assert port_order_problems(cell) == []      # .SUBCKT and *.PININFO in the Verilog model's order
     d, pins = desc(cell), pininfo(cell)
     ins = [p for p, k in pins.items() if k == "I"]
     outs = [p for p, k in pins.items() if k == "O"]
@@ -165,6 +177,93 @@ def test_lvs(lvs_case, cell):
     gds, cdl, top = lvs_case[cell]
     ok, d = run_lvs(gds, cdl, top, f"t_{top}")
     assert ok, f"LVS mismatch, see {d}"
+
+
+DEVICES = [c for c in CELLS if has_devices(c)] or [None]
+# BRIEF's two faults that LVS alone must catch, and what each cell with devices plants of them:
+# cdl_past_tolerance for W and for L, above and below; cdl_ports_swapped
+LVS_FAULTS = {"ci_device_past_tolerance": "cdl_past_tolerance", "ci_subckt_ports_swapped": "cdl_ports_swapped"}
+WANT_SIZES = {("w", 1), ("w", -1), ("l", 1), ("l", -1)}
+
+
+def lvs_fault_gaps(entries):
+    """[what is missing] of BRIEF's LVS-only faults among a cell's damage entries: a
+    cdl_past_tolerance entry (brief ci_device_past_tolerance) for each of W and L on each side,
+    a cdl_ports_swapped entry (brief ci_subckt_ports_swapped), each caught by LVS alone."""
+    out = []
+    for e in entries:
+        if e.get("brief") in LVS_FAULTS and (e["what"] != LVS_FAULTS[e["brief"]] or e["caught_by"] != ["lvs"]):
+            out.append(f"{e['what']} {e['args']} says brief {e['brief']} but is not a "
+                       f"{LVS_FAULTS[e['brief']]} caught by LVS alone (caught_by {e['caught_by']})")
+    mine = [e for e in entries if e.get("brief") in LVS_FAULTS and e["what"] == LVS_FAULTS[e["brief"]]]
+    sizes = {(e["args"]["param"], e["args"]["side"]) for e in mine if e["what"] == "cdl_past_tolerance"}
+    out += [f"no cdl_past_tolerance of {p.upper()} {'above' if s > 0 else 'below'} the hand value"
+            for p, s in sorted(WANT_SIZES - sizes)]
+    if not any(e["what"] == "cdl_ports_swapped" for e in mine):
+        out.append("no cdl_ports_swapped")
+    return out
+
+
+@pytest.mark.kitfree
+@pytest.mark.parametrize("cell", DEVICES)
+def test_lvs_faults_on_every_cell_with_devices(cell):
+    """Every cell with devices plants BRIEF's ci_device_past_tolerance (W and L, each side) and
+    ci_subckt_ports_swapped in its cell.yaml, each caught by LVS alone (test_damage_is_caught
+    runs them)."""
+    assert cell, "no cell of the library has devices"
+    assert lvs_fault_gaps(damage(cell)) == [], f"{cell}: cells/{cell}/cell.yaml"
+
+
+@pytest.mark.kitfree
+def test_lvs_fault_gaps_are_found():
+    """The list check above fails when one planted entry is removed or caught by more than LVS."""
+    full = [{"what": "cdl_past_tolerance", "args": {"device": "M", "param": p, "side": s},
+             "caught_by": ["lvs"], "brief": "ci_device_past_tolerance"} for p, s in sorted(WANT_SIZES)]
+    full.append({"what": "cdl_ports_swapped", "args": {"ports": ["A", "Y"]}, "caught_by": ["lvs"],
+                 "brief": "ci_subckt_ports_swapped"})
+    assert lvs_fault_gaps(full) == []
+    for k in range(len(full)):
+        assert len(lvs_fault_gaps(full[:k] + full[k + 1:])) == 1, k
+    assert lvs_fault_gaps([dict(e, caught_by=["lvs", "sim"]) if e["what"] == "cdl_ports_swapped" else e
+                           for e in full]) != []
+    assert lvs_fault_gaps([dict(e, brief=None) for e in full]) == \
+        [f"no cdl_past_tolerance of {p.upper()} {'above' if s > 0 else 'below'} the hand value"
+         for p, s in sorted(WANT_SIZES)] + ["no cdl_ports_swapped"]
+
+
+def _sized_lvs(lvs_case, cell, share, side, tag):
+    from onslew.layout.arrays import lvs_row
+    from onslew.library.damage import inside_tolerance
+    from onslew.library.netlist import cdl_path, row_cdl
+    gds, _, top = lvs_case[cell]
+    d = case_dir(f"{tag}_{cell}")
+    copy = inside_tolerance(cdl_path(cell), d / f"{cell}.cdl", cell, share=share, side=side)
+    assert copy.read_text() != cdl_path(cell).read_text()
+    return run_lvs(gds, row_cdl(cell, lvs_row(cell), top, d / f"{top}.cdl", cell_cdl=copy), top, f"t_{tag}_{cell}")
+
+
+@pytest.mark.parametrize("cell", DEVICES)
+def test_lvs_inside_tolerance(lvs_case, cell):
+    """The twin of the ci_device_past_tolerance entries: a copy of the hand CDL with every
+    device's W 0.9 of the kit LVS's tolerance above the hand value and its L 0.9 of it below
+    (onslew.library.damage.inside_tolerance) matches the library's own layout."""
+    assert cell, "no cell of the library has devices"
+    ok, d = _sized_lvs(lvs_case, cell, 0.9, 1, "inside")
+    assert ok, f"LVS failed a CDL just inside its tolerance: {d}"
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_lvs_just_past_tolerance(lvs_case, side):
+    """The tolerance onslew.pdk.lvstol states is the kit LVS's, tightly: on the chain cell, every W
+    1.1 of it off one way and every L the other way fails, where 0.9 of it passes (side 1:
+    test_lvs_inside_tolerance; side -1 here)."""
+    from onslew.library.cells import chain_cell
+    cell = chain_cell()
+    ok, d = _sized_lvs(lvs_case, cell, 1.1, side, f"past{side}")
+    assert not ok, f"LVS matched every W and L 1.1 x its tolerance off: {d}"
+    if side == -1:
+        ok, d = _sized_lvs(lvs_case, cell, 0.9, side, "inside-1")
+        assert ok, f"LVS failed a CDL just inside its tolerance (W below, L above): {d}"
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
@@ -291,6 +390,8 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
             cdl = row_cdl(cell, lvs_row(cell), top, d / f"{top}.cdl", cell_cdl=bad_cdl)
             ok, rd = run_lvs(gds, cdl, top, tag)
             assert not ok, f"LVS matched the layout with a damaged CDL ({e}): {rd}"
+            if e["caught_by"] == ["lvs"]:
+                assert lvs_alone(cell, gds, bad_cdl, spice) == [], e
         elif step == "sim":
             r = run_sim(cell, cdl_to_spice(bad_cdl, d / f"{cell}.spice"), TYP, tag)
             assert not r.ok, f"the simulation passed a damaged CDL ({e}): {r.summary()}"
@@ -381,6 +482,24 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
             f"the delay of a layout with {e} matches the Liberty: {sim}"
     else:
         raise AssertionError(f"unknown step {step}")
+
+
+def lvs_alone(cell, gds, cdl, spice):
+    """[what fails] of the same layout's sign-off, but LVS, where it reads a CDL, against the
+    copy `cdl`: the checker's pin labels (each port of the copy labelled on the cell's Metal1)
+    and the extraction (spice[cell], Magic R+C of the library's layout: as many devices of each
+    model as the copy holds). DRC reads no CDL: the layout is the one test_drc passes."""
+    import klayout.db as db
+    from onslew.library.netlist import subckt_pins
+    from onslew.pipeline.check import pin_problems
+    from onslew.tools.extract import device_counts
+    ly = db.Layout()
+    ly.read(str(gds))
+    out = pin_problems(ly, cell, subckt_pins(cdl, cell))
+    want, got = device_counts(cdl, r"^M"), device_counts(spice[cell], r"^X")
+    if want != got:
+        out.append(f"the extraction holds {got}, the copy {want}")
+    return out
 
 
 def test_damage_list_is_not_empty():

@@ -87,3 +87,94 @@ def test_pwr_models_compile_with_supply_pins(tmp_path):
     q = subprocess.run([tool("iverilog"), "-o", str(tmp_path / "sim2"), str(tmp_path / "top.v"),
                         str(ROOT / "lib" / "onslew.v")], capture_output=True, text=True)
     assert q.returncode != 0, "the plain models take the supply pins too: no need for onslew_pwr.v"
+
+
+# -- port order: the order a user instantiates a cell by position -----------------------------------
+
+def _orders(cdl, pwr, lef):
+    """{cell: (lib/onslew.cdl .SUBCKT ports, lib/onslew_pwr.v module ports, lib/onslew.lef PINs)},
+    each read from its own text."""
+    sub = {m.group(1): m.group(2).split() for m in re.finditer(r"^\.SUBCKT (\S+) (.*)$", cdl, re.M | re.I)}
+    mod = {m.group(1): [p.strip() for p in m.group(2).split(",")]
+           for m in re.finditer(r"^module (\w+) \(([^)]*)\);", pwr, re.M)}
+    pins = {}
+    for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1$", lef, re.M | re.S):
+        pins[m.group(1)] = re.findall(r"^  PIN (\S+)$", m.group(2), re.M)
+    return {c: (sub.get(c), mod.get(c), pins.get(c)) for c in view_order()}
+
+
+def _lef():
+    return (ROOT / "lib" / "onslew.lef").read_text()
+
+
+def order_problems(orders):
+    return [f"{c}: CDL {a}, Verilog {b}, LEF {p}" for c, (a, b, p) in orders.items()
+            if not a or a != b or a != p]
+
+
+@pytest.mark.kitfree
+def test_port_orders_equal_in_cdl_verilog_and_lef():
+    """Each cell's .SUBCKT line in lib/onslew.cdl lists its ports in the order of its module in
+    lib/onslew_pwr.v and of its PINs in lib/onslew.lef (a user of any of them instantiates it by
+    position); a copy of lib/onslew.cdl with two ports of one cell swapped fails the same check
+    on that cell alone."""
+    c = _committed()
+    assert order_problems(_orders(c["onslew.cdl"], c["onslew_pwr.v"], _lef())) == []
+    cell = chain_cell()
+    line = re.search(rf"^\.SUBCKT {cell} (\S+) (\S+) ", c["onslew.cdl"], re.M)
+    bad = c["onslew.cdl"].replace(line.group(0), f".SUBCKT {cell} {line.group(2)} {line.group(1)} ", 1)
+    found = order_problems(_orders(bad, c["onslew_pwr.v"], _lef()))
+    assert len(found) == 1 and found[0].startswith(f"{cell}:"), found
+
+
+def _swapped_copy(tmp_path, cell):
+    from onslew.library.damage import cdl_ports_swapped
+    from onslew.library.netlist import cdl_path, ports
+    return cdl_ports_swapped(cdl_path(cell), tmp_path / f"{cell}.cdl", cell, ports(cell)[:2])
+
+
+@pytest.mark.kitfree
+def test_a_cdl_with_ports_swapped_is_refused(tmp_path, monkeypatch):
+    """lib/onslew.cdl is not written, and the cell gets no LEF MACRO, while a hand CDL lists its
+    ports in another order than its Verilog model; the message names the cell and both orders.
+    The same for a *.PININFO line in another order."""
+    from onslew.library import netlist as NL
+    from onslew.views import lef
+    cell = chain_cell()
+    hand = NL.cdl_path(cell)
+    for bad in (_swapped_copy(tmp_path, cell), tmp_path / "pininfo.cdl"):
+        if bad.name == "pininfo.cdl":
+            text = hand.read_text()
+            m = re.search(r"^\*\.PININFO (\S+) (\S+) ", text, re.M)
+            bad.write_text(text.replace(m.group(0), f"*.PININFO {m.group(2)} {m.group(1)} "))
+        monkeypatch.setattr(NL, "cdl_path", lambda c, bad=bad: bad if c == cell else hand.parent.parent / c / f"{c}.cdl")
+        found = NL.port_order_problems(cell)
+        assert len(found) == 1 and cell in found[0] and " ".join(NL.ports(cell)) in found[0], found
+        with pytest.raises(ValueError, match=re.escape(cell)):
+            N.cdl_text()
+        with pytest.raises(ValueError, match="Verilog model and LEF order"):
+            lef.macro(cell, None, 0)
+
+
+@pytest.mark.kitfree
+def test_lvs_rows_instantiate_by_the_verilog_order(tmp_path, monkeypatch):
+    """The LVS rows of make and of the tests (onslew.library.netlist.row_cdl) and of the checker
+    (onslew.pipeline.check.wrapper_cdl) instantiate the cell in its Verilog model's port order,
+    whatever the order of its CDL's .SUBCKT line: a CDL with two ports swapped then connects the
+    row's nets to the wrong pins, and the kit's LVS fails it (test_cells, test_lvsports)."""
+    from onslew.layout.arrays import lvs_row
+    from onslew.library import netlist as NL
+    from onslew.pipeline import check
+    cell = chain_cell()
+    order = NL.ports(cell)
+    bad = _swapped_copy(tmp_path, cell)
+    assert NL.subckt_pins(bad, cell) != order
+    text = NL.row_cdl(cell, lvs_row(cell), "top", tmp_path / "row.cdl", cell_cdl=bad).read_text()
+    assert f".SUBCKT {cell} {' '.join(NL.subckt_pins(bad, cell))}" in text
+    assert re.search(rf"^X\d+ {' '.join(order)} {cell}$", text, re.M), text
+    assert f".SUBCKT top {' '.join(order)}" in text
+    hand = NL.cdl_path(cell)
+    monkeypatch.setattr(check, "cdl_path", lambda c: bad if c == cell else hand.parent.parent / c / f"{c}.cdl")
+    text = check.wrapper_cdl(cell, "top", tmp_path / "wrap.cdl").read_text()
+    assert f".SUBCKT {cell} {' '.join(NL.subckt_pins(bad, cell))}" in text
+    assert re.search(rf"^X\d+ {' '.join(order)} {cell}$", text, re.M), text

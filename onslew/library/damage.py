@@ -23,6 +23,11 @@ A mark is a named box the cell's layout.py records with CellBuilder.mark(name, l
 the cell's coordinates.
 CDL faults write a copy of the hand CDL:
     cdl_like(device, like)     `device` takes the W and L of `like`
+    cdl_past_tolerance(device, param, side)
+                               `param` (w or l) of `device` the first grid step past the kit LVS's
+                               tolerance, above (side 1) or below (-1); its twin inside_tolerance
+                               (every device's W and L 0.9 of the tolerance off) must match
+    cdl_ports_swapped(ports)   the two ports exchanged on the .SUBCKT line (devices unchanged)
 View faults write a copy of a committed view, lib/onslew.lef or the Liberty of the first corner
 of onslew.pdk.spec.CORNERS (onslew.views.libwriter.lib_path), the cell's part of it damaged:
     lef_pin_moved(pin)         (lef) the first RECT of PIN `pin` of MACRO `cell` moved right by
@@ -40,7 +45,8 @@ from pathlib import Path
 import gdstk
 
 from onslew.library.loader import load
-from onslew.library.netlist import subckt_body
+from onslew.library.netlist import size_um, subckt_body
+from onslew.pdk import lvstol
 from onslew.pdk.rules import grid, layer, R, snap
 from onslew.pdk.template import T
 
@@ -390,6 +396,88 @@ def cdl_like(cdl, out, cell, device, like):
     lines[idx[device]] = new
     Path(out).write_text("\n".join(lines) + "\n")
     return out
+
+
+def _device_line(lines, cdl, cell, device):
+    idx = [k for k, line in subckt_body(lines, cell) if line.split()[0] == device]
+    if not idx:
+        raise ValueError(f"{cdl}: subcircuit {cell} has no device line {device}")
+    return idx[0]
+
+
+def _set_size(line, param, um):
+    """The device line with its `param`= (w or l) written as `um` micrometres, in nm."""
+    new, n = re.subn(rf"(?i)(?<=\s){param}=\S+", f"{param}={um * 1000:.6f}n".replace(".000000n", ".00n"),
+                     line)
+    if n != 1:
+        raise ValueError(f"a device line states {n} {param}= (want one): {line.strip()}")
+    return new
+
+
+def _size(line, param, cdl):
+    m = re.search(rf"(?i)(?<=\s){param}=(\S+)", line)
+    if not m:
+        raise ValueError(f"{cdl}: no {param}= on {line.strip()}")
+    return size_um(m.group(1))
+
+
+@cdl_fault
+def cdl_past_tolerance(cdl, out, cell, device, param, side):
+    """A copy of the CDL in which `param` (w or l) of device line `device` of subcircuit `cell`
+    lies the first grid step past the kit LVS's tolerance (onslew.pdk.lvstol.past_tolerance):
+    above the hand value for side +1, below it for -1. Nothing else changes. (Its twin, a copy
+    just inside the tolerance: inside_tolerance.)"""
+    if param not in ("w", "l"):
+        raise ValueError(f"param is w or l, got {param!r}")
+    lines = Path(cdl).read_text().splitlines()
+    k = _device_line(lines, cdl, cell, device)
+    v = lvstol.past_tolerance(_size(lines[k], param, cdl), side)
+    if v <= 0:
+        raise ValueError(f"{cdl}: {device} {param} one grid step lower is {v} um: no device")
+    lines[k] = _set_size(lines[k], param, v)
+    Path(out).write_text("\n".join(lines) + "\n")
+    return out
+
+
+def inside_tolerance(cdl, out, cell, share=0.9, side=1):
+    """The twin of cdl_past_tolerance: a copy of the CDL in which every device line of subcircuit
+    `cell` has its W `share` of the kit LVS's tolerance above the hand value and its L that share
+    below it (side 1; side -1: W below, L above; onslew.pdk.lvstol.inside_tolerance), written in
+    nm. The kit's LVS must still match it at share 0.9, and no longer at 1.1."""
+    lines = Path(cdl).read_text().splitlines()
+    n = 0
+    for k, line in subckt_body(lines, cell):
+        if line.strip()[:1].upper() != "M":
+            continue
+        for param, sign in (("w", side), ("l", -side)):
+            line = _set_size(line, param, lvstol.inside_tolerance(_size(line, param, cdl), sign, share=share))
+        lines[k], n = line, n + 1
+    if not n:
+        raise ValueError(f"{cdl}: subcircuit {cell} has no device line")
+    Path(out).write_text("\n".join(lines) + "\n")
+    return out
+
+
+@cdl_fault
+def cdl_ports_swapped(cdl, out, cell, ports):
+    """A copy of the CDL in which the two `ports` exchange places on the `.SUBCKT cell` line; the
+    device lines and the *.PININFO line stay. A user who instantiates the cell by position (in
+    the order of its Verilog model and LEF) connects each of the two nets to the other's pin."""
+    if len(ports) != 2 or ports[0] == ports[1]:
+        raise ValueError(f"ports names two different ports, got {ports!r}")
+    lines = Path(cdl).read_text().splitlines()
+    for k, line in enumerate(lines):
+        t = line.split()
+        if len(t) > 1 and t[0].upper() == ".SUBCKT" and t[1] == cell:
+            missing = [q for q in ports if q not in t[2:]]
+            if missing:
+                raise ValueError(f"{cdl}: .SUBCKT {cell} has no port {missing[0]} (ports: {' '.join(t[2:])})")
+            i, j = t.index(ports[0]), t.index(ports[1])
+            t[i], t[j] = t[j], t[i]
+            lines[k] = " ".join(t)
+            Path(out).write_text("\n".join(lines) + "\n")
+            return out
+    raise ValueError(f"{cdl} has no .SUBCKT {cell}")
 
 
 # -- view faults -------------------------------------------------------------------------------

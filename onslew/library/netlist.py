@@ -18,9 +18,62 @@ def cdl_path(cell):
     return cell_file(cell, "cdl", "CDL")
 
 
+SUPPLIES = ("VDD", "VSS")
+
+
 def pins(cell):
     """Pin names of the cell's .SUBCKT line in its hand CDL, in order."""
     return subckt_pins(cdl_path(cell), cell)
+
+
+def model_ports(path, name):
+    """The ports of `module name (...)` in a Verilog file, in order (comments skipped)."""
+    text = re.sub(r"/\*.*?\*/|//[^\n]*", " ", Path(path).read_text(), flags=re.S)
+    m = re.search(rf"\bmodule\s+{re.escape(name)}\s*\(([^)]*)\)\s*;", text)
+    if not m:
+        raise ValueError(f"{path} has no `module {name} (...);`")
+    return [p.strip() for p in m.group(1).split(",") if p.strip()]
+
+
+def ports(cell):
+    """The cell's ports in the order a user instantiates it by position: the ports of its Verilog
+    model (cells/<cell>/<cell>.v), then VDD and VSS: the order of lib/onslew_pwr.v's module and of
+    the PINs of lib/onslew.lef. Every netlist of ours that instantiates a cell by position (the
+    LVS rows, the extraction's wrapper, the benches) uses it; the hand CDL's .SUBCKT and
+    *.PININFO lines must read the same (port_order_problems), and a CDL whose ports are swapped
+    then fails LVS."""
+    model = model_ports(cell_file(cell, "v", "Verilog model"), cell)
+    if any(p in SUPPLIES for p in model):
+        raise ValueError(f"{cell}: its Verilog model has a supply port ({model}): the models carry none")
+    return model + list(SUPPLIES)
+
+
+def port_order_problems(cell, cdl=None):
+    """[message] where the port order of a CDL of the cell (default its hand CDL) is not
+    ports(cell): its .SUBCKT line, its *.PININFO line."""
+    cdl = Path(cdl or cdl_path(cell))
+    want = ports(cell)
+    out = []
+    got = subckt_pins(cdl, cell)
+    if got != want:
+        out.append(f"{cdl}: .SUBCKT {cell} {' '.join(got)}, but the Verilog model and LEF order is "
+                   f"{' '.join(want)}: a user who instantiates {cell} by position connects the wrong nets")
+    info = list(read_pininfo(cdl))
+    if info != want:
+        out.append(f"{cdl}: *.PININFO of {cell} lists {' '.join(info)}, but the Verilog model and LEF order is "
+                   f"{' '.join(want)}")
+    return out
+
+
+def port_dirs(cell):
+    """{port: 'I'|'O'|'B'} in the order of ports(cell), directions from the hand CDL's *.PININFO:
+    the pins a bench instantiates the cell's netlist with, by position."""
+    info = pininfo(cell)
+    order = ports(cell)
+    if sorted(info) != sorted(order):
+        raise ValueError(f"{cdl_path(cell)}: *.PININFO names {' '.join(info)}, the Verilog model and "
+                         f"supplies {' '.join(order)}")
+    return {p: info[p] for p in order}
 
 
 def subckt_pins(path, name):
@@ -34,18 +87,20 @@ def subckt_pins(path, name):
 
 def row_cdl(cell, row, top, out, cell_cdl=None):
     """CDL of the row `row` (cell names left to right, None for `cell`), subcircuit `top` with
-    the pins of `cell`, the cells' own CDL included (for `cell`: cell_cdl when given, e.g. a
-    damaged copy). The signal pins of the other cells in the row get nets of their own (they
+    the ports of `cell`, the cells' own CDL included (for `cell`: cell_cdl when given, e.g. a
+    damaged copy). Every cell is instantiated by position in its ports() order, as a user of
+    lib/onslew.cdl instantiates it, never in the order of the CDL's own .SUBCKT line: a CDL
+    whose ports are swapped then fails LVS. The signal pins of the other cells in the row get nets of their own (they
     connect to nothing but their supplies)."""
     text = Path(cell_cdl or cdl_path(cell)).read_text() + "\n"
     for n in sorted({n for n in row if n and n != cell}):
         text += cdl_path(n).read_text() + "\n"
-    text += f".SUBCKT {top} {' '.join(pins(cell))}\n"
+    text += f".SUBCKT {top} {' '.join(ports(cell))}\n"
     for i, n in enumerate(row):
         if n is None:
-            text += f"X{i} {' '.join(pins(cell))} {cell}\n"
+            text += f"X{i} {' '.join(ports(cell))} {cell}\n"
         else:
-            conn = [p if p in ("VDD", "VSS") else f"{p.lower()}_{i}" for p in pins(n)]
+            conn = [p if p in SUPPLIES else f"{p.lower()}_{i}" for p in ports(n)]
             text += f"X{i} {' '.join(conn)} {n}\n"
     out.write_text(text + ".ENDS\n")
     return out
@@ -95,7 +150,8 @@ class Device:
         return "nmos" in self.model
 
 
-def _um(v):
+def size_um(v):
+    """A CDL size (1.2u, 300.00n, 0.3e-6) in um."""
     m = re.fullmatch(r"([0-9.]+)\s*([unp]?)", v.strip().lower())
     if not m:
         raise ValueError(f"cannot read the size {v!r}")
@@ -112,7 +168,7 @@ def devices(cdl, cell):
             kv = dict(x.split("=", 1) for x in f[6:] if "=" in x)
             if kv.get("ng", "1") != "1" or kv.get("m", "1") != "1":
                 raise ValueError(f"{cdl}: {f[0]}: only single devices (m=1 ng=1) are drawn")
-            out[f[0]] = Device(f[0], f[1], f[2], f[3], f[4], f[5], _um(kv["w"]), _um(kv["l"]))
+            out[f[0]] = Device(f[0], f[1], f[2], f[3], f[4], f[5], size_um(kv["w"]), size_um(kv["l"]))
     if not out:
         raise ValueError(f"{cdl} has no device lines in .SUBCKT {cell}")
     return out
@@ -130,15 +186,20 @@ def cdl_to_spice(cdl, out):
 
 def pininfo(cell):
     """{pin: 'I'|'O'|'B'} from the `*.PININFO` line of the cell's hand CDL, in pin order."""
-    text = cdl_path(cell).read_text()
+    return read_pininfo(cdl_path(cell))
+
+
+def read_pininfo(path):
+    """{pin: 'I'|'O'|'B'} from the `*.PININFO` line of a CDL, in its order."""
+    text = Path(path).read_text()
     m = re.search(r"^\*\.PININFO\s+(.*)$", text, re.M | re.I)
     if not m:
-        raise ValueError(f"{cdl_path(cell)} has no *.PININFO line")
+        raise ValueError(f"{path} has no *.PININFO line")
     out = {}
     for tok in m.group(1).split():
         pin, _, d = tok.partition(":")
         d = d.upper()
         if d not in ("I", "O", "B"):
-            raise ValueError(f"{cdl_path(cell)}: pin {pin} has direction {d!r} (want I, O or B)")
+            raise ValueError(f"{path}: pin {pin} has direction {d!r} (want I, O or B)")
         out[pin] = d
     return out

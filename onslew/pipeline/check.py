@@ -39,7 +39,7 @@ from onslew import BUILD
 from onslew.layout.arrays import file_gallery, lvs_row, row_markers
 from onslew.library.build import build
 from onslew.library.cells import CellError, desc, kind, kind as cell_kind, names
-from onslew.library.netlist import cdl_path, pins
+from onslew.library.netlist import SUPPLIES, cdl_path, pins, ports
 from onslew.pdk.kit import kit_root, NoKit, tools
 from onslew.pdk.rules import layer
 from onslew.pdk.spec import CORNERS
@@ -141,10 +141,10 @@ def check_outline(ly, cell, gds):
                          f"{T.W} um sites")
 
 
-def pin_problems(ly, cell):
-    """[message] for the pins of the cell's CDL: each labelled on Metal1.text in the cell itself,
-    over a Metal1 shape of the cell (drawing or pin); a label only inside a subcell, or a text
-    of the pin's name on another layer, is named."""
+def pin_problems(ly, cell, names=None):
+    """[message] for the pins of the cell's CDL (or `names`, e.g. those of a copy of it): each
+    labelled on Metal1.text in the cell itself, over a Metal1 shape of the cell (drawing or pin);
+    a label only inside a subcell, or a text of the pin's name on another layer, is named."""
     c = ly.cell(cell)
     lt = tuple(layer("Metal1.text"))
     metal = db.Region(c.begin_shapes_rec(ly.layer(*layer("Metal1.drawing"))))
@@ -157,7 +157,7 @@ def pin_problems(ly, cell):
     labels = sorted(n for n, v in texts.items() if any(ld == lt for ld, _ in v))
     um = lambda pt: f"({pt.x * ly.dbu:.3f}, {pt.y * ly.dbu:.3f})"  # noqa: E731
     out = []
-    for p in pins(cell):
+    for p in (pins(cell) if names is None else names):
         on = [pt for ld, pt in texts.get(p, []) if ld == lt]
         if not on:
             other = [(ld, pt) for ld, pt in texts.get(p, []) if ld != lt]
@@ -257,7 +257,8 @@ def wrap(cell, src, d):
 def wrapper_cdl(cell, top, out):
     """CDL of top, the row of row_for. When the cell under check is one of ours in that row (the
     tap between taps), our copies carry another name and no schematic: LVS flattens them into
-    the top."""
+    the top. Each cell is instantiated by position in its ports() order (its Verilog model's, as
+    onslew.library.netlist.row_cdl does), not in its CDL's own .SUBCKT order."""
     row = row_for(cell)
     text = cdl_path(cell).read_text() + "\n"
     for n in sorted({n for n in row if n and n != cell}):
@@ -265,13 +266,13 @@ def wrapper_cdl(cell, top, out):
     body = ""
     for i, n in enumerate(row):
         if n is None:
-            body += f"X{i} {' '.join(pins(cell))} {cell}\n"
+            body += f"X{i} {' '.join(ports(cell))} {cell}\n"
         elif n == cell:
             body += f"* {REF_PREFIX}{n}: no devices, no schematic\n"
         else:
-            conn = [p if p in ("VDD", "VSS") else f"{p.lower()}_{i}" for p in pins(n)]
+            conn = [p if p in SUPPLIES else f"{p.lower()}_{i}" for p in ports(n)]
             body += f"X{i} {' '.join(conn)} {n}\n"
-    text += f".SUBCKT {top} {' '.join(pins(cell))}\n" + body + ".ENDS\n"
+    text += f".SUBCKT {top} {' '.join(ports(cell))}\n" + body + ".ENDS\n"
     out.write_text(text)
     return out
 

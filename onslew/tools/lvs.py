@@ -1,5 +1,7 @@
 """The kit's LVS (run_lvs.py). Its exit status says nothing: the verdict is read from the log.
-The script starts `klayout` itself: a missing one is NoKit, named, before any run."""
+The script starts `klayout` itself: a missing one is NoKit, named, before any run.
+How far apart a MOS W or L of the layout and of the schematic may lie and still match:
+onslew.pdk.lvstol."""
 import re
 import sys
 from pathlib import Path

@@ -1,8 +1,10 @@
 """The LEF view of the library, written from the built cells' GDS.
 
 SITE from onslew.pdk.template.T; one MACRO per cell of the library, in onslew.library.cells.view_order();
-CLASS is the cell.yaml's `lef_class` for a physical cell, CORE for the others. PIN directions
-come from the *.PININFO line of the hand CDL; PORT rectangles are the cell's Metal1.pin shapes
+CLASS is the cell.yaml's `lef_class` for a physical cell, CORE for the others. PINs and their
+directions come from the *.PININFO line of the hand CDL, in its order, which must be the order of
+the cell's Verilog model, then VDD VSS (onslew.library.netlist.port_order_problems; else the cell
+gets no LEF); PORT rectangles are the cell's Metal1.pin shapes
 (each carrying its net's Metal1.text label); the VDD and VSS rails must each be one rectangle
 across the cell (check_rails: SHAPE ABUTMENT), else the cell gets no LEF; OBS is every other Metal1 shape (merged) and
 everything on Metal2.
@@ -18,7 +20,7 @@ import klayout.db as db
 from onslew import ROOT
 from onslew.library.build import build
 from onslew.library.cells import desc, view_order
-from onslew.library.netlist import pininfo
+from onslew.library.netlist import pininfo, port_order_problems
 from onslew.pdk.rules import layer
 from onslew.pdk.template import T
 
@@ -99,6 +101,9 @@ def lef_class(cell):
 
 
 def macro(cell, gds, w):
+    bad = port_order_problems(cell)
+    if bad:
+        raise ValueError(f"{cell}: {bad[0]}")
     sh = shapes(gds, cell)
     check_rails(cell, sh["pins"], w)
     if None in sh["pins"]:

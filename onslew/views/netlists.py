@@ -2,7 +2,8 @@
 test holds the committed copies current):
 
     lib/onslew.cdl     the hand-written CDL of every cell (cells/<cell>/<cell>.cdl), in the views'
-                       order: the netlist LVS compares a block with
+                       order: the netlist LVS compares a block with; each .SUBCKT lists its ports
+                       in the order of the cell's Verilog model and LEF, or nothing is written
     lib/onslew.spice   the same with the M lines made X lines (the kit's ngspice models are
                        subcircuits): every cell simulatable as its schematic, with the kit's
                        .lib cornerMOSlv.lib section
@@ -20,16 +21,22 @@ from pathlib import Path
 
 from onslew import ROOT
 from onslew.library.cells import view_order
-from onslew.library.netlist import cdl_path
+from onslew.library.netlist import cdl_path, port_order_problems
 
 SUPPLIES = ("VDD", "VSS")
 FILES = ("onslew.cdl", "onslew.spice", "onslew_pwr.v")
 
 
 def cdl_text():
+    """lib/onslew.cdl. A cell whose hand CDL lists its ports in another order than its Verilog
+    model and LEF (onslew.library.netlist.port_order_problems) is refused: a user instantiates
+    a subcircuit of lib/onslew.cdl by position."""
     parts = ["* onslew.cdl: the hand-written CDL of every Onslew cell (cells/<cell>/<cell>.cdl),",
              "* gathered by `python3 -m onslew.views.netlists`; devices sg13_lv_nmos / sg13_lv_pmos.", ""]
     for cell in view_order():
+        bad = port_order_problems(cell)
+        if bad:
+            raise ValueError(f"lib/onslew.cdl not written: {bad[0]}")
         parts.append(cdl_path(cell).read_text().rstrip() + "\n")
     return "\n".join(parts)
 

@@ -151,7 +151,7 @@ below), and shows each rule failing on a planted module (`test_planted_arrow_aga
 
 | package | may import | what |
 |---|---|---|
-| `onslew.pdk` | nothing but `onslew` (ROOT, BUILD) | the kit and our readings of it: `kit` (paths, tools, the kit's environment; `nokit`), `spec` (`spec/SPEC.yaml`, `spec/BRIEF.yaml`, the corner table `CORNERS`), `rules` (`tech/rules.yaml`), `template` (the row template `T`), `liberty` (the Liberty reader, the gate's entry-by-entry comparison `compare` and the one number format `fmt`), `conventions` (the kit Liberty's units, thresholds and table indices; the design limits) |
+| `onslew.pdk` | nothing but `onslew` (ROOT, BUILD) | the kit and our readings of it: `kit` (paths, tools, the kit's environment; `nokit`), `spec` (`spec/SPEC.yaml`, `spec/BRIEF.yaml`, the corner table `CORNERS`), `rules` (`tech/rules.yaml`), `template` (the row template `T`), `liberty` (the Liberty reader, the gate's entry-by-entry comparison `compare` and the one number format `fmt`), `conventions` (the kit Liberty's units, thresholds and table indices; the design limits), `lvstol` (the kit LVS's tolerance on a MOS W or L, read from its deck) |
 | `onslew.library` | `pdk` | the cells: `loader` (where the cells are, a cell's `layout.py` loaded), `damage` (planted faults), `cells` (`cell.yaml` read and checked), `netlist` (the hand CDL: pins, devices, the one `.SUBCKT` walk), `build` (every cell's GDS), `functions` (what each cell is to the Liberty) |
 | `onslew.layout` | `pdk`, `library` | drawing: `builder` (`CellBuilder`), `columns`, `delaychain` (the delay cells), `sdff` (both SDFFs), `arrays` (cells between taps, the abutment array, galleries), `picture` (PNG with the kit's colours), `rowcheck` (a cell against the row template) |
 | `onslew.tools` | `pdk`, `library`, `layout` | running the tools: `runs` (run folders, subprocesses, the tally of tool runs, `ToolError`), `drc` and `lvs` (the kit's decks), `extract` (Magic R+C), `icarus` (Icarus runs), `xor` (no kit copies) |
@@ -187,7 +187,9 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
      every cell (itself too) on both sides and every pair of cell edges facing somewhere, taps
      put in so that no tapless run is longer than 18 um - zero markers;
    - kit LVS of every cell against its hand CDL, between two taps (a cell without devices
-     between two combinational cells inside the taps, as the checker does);
+     between two combinational cells inside the taps, as the checker does); the row's netlist
+     instantiates each cell by position in its port order (below), never in the order of its
+     CDL's own `.SUBCKT` line, so a CDL whose ports are swapped fails here;
    - for every cell but the physical ones: Magic R+C extraction between taps, then
      ngspice on it against the hand-written Verilog model at every corner (`onslew/sim/bykind.py`:
      `onslew.sim.comb` for combinational cells, `onslew.sim.seq` for sequential ones,
@@ -202,7 +204,9 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
    its clk->Q delay, $setuphold/$width under `ONSLEW_SPECIFY_CHECKS` and a behavioural
    check that Icarus runs in their place); the whole-library netlists `lib/onslew.cdl` (every
    hand CDL), `lib/onslew.spice` (the same for ngspice) and `lib/onslew_pwr.v` (the models with
-   supply ports, for netlists written with their power pins; `onslew/views/netlists.py`);
+   supply ports, for netlists written with their power pins; `onslew/views/netlists.py`; a
+   hand CDL whose `.SUBCKT` or `*.PININFO` line lists the ports in another order than the
+   cell's port order is refused, naming the cell and both orders);
    `lib/REPORT.md` (every combinational cell with a
    `compare_with` beside that kit cell, the calibrated pair with its calibration from
    `lib/calibration.yaml`, the row cells' summary at typ and slow (area, delay, transition,
@@ -212,9 +216,21 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
    against load of our delay cells and the kit's at typ, from the Liberty files);
    `lib/onslew.lef` (every cell; CLASS from
    `lef_class` for physical cells; the LEF writer refuses a cell whose VDD or VSS rail is not
-   one shape across it). The LEF, the Verilog models and the netlists list the cells combinational, tap, fillers,
+   one shape across it, or whose hand CDL is not in the cell's port order). The LEF, the Verilog models and the netlists list the cells combinational, tap, fillers,
    sequential, then tie (`onslew.library.cells.view_order`); the Liberty files list them by name. These are committed: `git diff lib/` after `make` shows what changed. OpenSTA
    reads every Liberty file (`onslew/views/sta.py`).
+
+   **Port order.** A cell's port order is the order of its Verilog model's ports
+   (`cells/<cell>/<cell>.v`), then VDD and VSS (`onslew.library.netlist.ports`): the order of its
+   module in `lib/onslew_pwr.v` and of its PINs in `lib/onslew.lef`, the order a user
+   instantiates a subcircuit of `lib/onslew.cdl` in by position. The hand CDL's `.SUBCKT` and
+   `*.PININFO` lines must list the same (`port_order_problems`): the netlist and LEF writers
+   refuse one that does not, and every LVS row (of `make`, of the checker, of the tests)
+   instantiates the cell in that order, so the kit's LVS fails a CDL whose ports are swapped. Before
+   issue 36, the rows took the order from the CDL itself, and LVS passed such a copy: the
+   swapped ports matched themselves. The extraction's wrapper and the benches still take their
+   order from the hand CDL (its `.SUBCKT` line, or its `*.PININFO` line); they agree with the
+   port order because the hand CDL must.
 5. The sequential cells beside their kit flip-flop (`onslew/reports/seqcmp.py`, also `make seqcmp`):
    each SDFF extracted between taps and `sg13g2_dfrbp_1` extracted alone by the same Magic
    flow, clock to output on the same bench (`onslew/sim/clkq.py`: the kit's first delay-table
@@ -390,7 +406,8 @@ tests of `tests/test_rules.py` with no kit).
   `test_check`). Then every fault its `cell.yaml` plants (`damage:`, functions of
   `onslew/library/damage.py`: a Metal1 spacing cut, the poly contact under a pin removed, two labels
   swapped, a marked contact removed, a marked wire cut, a gap in a rail, a device given
-  another's W/L in a CDL copy, a LEF pin moved one site off its shape in a copy of
+  another's W/L in a CDL copy, a W or L just past the LVS tolerance or two ports swapped in a
+  CDL copy, a LEF pin moved one site off its shape in a copy of
   `lib/onslew.lef`, a delay table halved in a copy of the typ Liberty) fails each step of its
   `caught_by` (`test_damage_is_caught`): DRC markers, no LVS match, the kind's simulation failing
   at typ (on the damaged extraction, or on the damaged CDL), the checker exiting 1 with that step
@@ -407,7 +424,20 @@ tests of `tests/test_rules.py` with no kit).
   cut (LVS, simulation), a long-L device redrawn at the minimum length (`gate_at_min_length`:
   LVS, and the delay check), a stage bypassed by a Metal1 bridge (`bridge`: LVS and the delay
   check; the damaged cell inverts, so the bench may give no measurement of the Liberty's arc,
-  which the test takes as caught). The undamaged twin of each fault passes the same step on the
+  which the test takes as caught). BRIEF's two faults that LVS alone must catch are planted on
+  every cell with devices (`test_lvs_faults_on_every_cell_with_devices`; that check fails on
+  planted lists with one entry gone or caught by more than LVS: `test_lvs_fault_gaps_are_found`):
+  a copy of the hand CDL with one device's W, and one with another device's L, the first grid
+  step past the kit LVS's tolerance above and below the hand value (`cdl_past_tolerance`,
+  `brief: ci_device_past_tolerance`), and a copy with two ports swapped on its `.SUBCKT` line
+  (`cdl_ports_swapped`, `brief: ci_subckt_ports_swapped`). Each fails LVS against the library's
+  own layout, the row instantiating the cell in its Verilog model's order, and in the same case
+  the rest of that layout's sign-off that reads a CDL passes against the copy: the checker's pin
+  labels and the extraction's device count (`test_damage_is_caught`, `lvs_alone`); DRC reads no
+  CDL, and the same layout passes it in `test_drc`. The twin just inside the tolerance, every
+  device's W and L 0.9 of it off, matches on every cell with devices
+  (`test_lvs_inside_tolerance`); on the chain cell 1.1 of it, either way, fails and 0.9 the other
+  way matches (`test_lvs_just_past_tolerance`). The undamaged twin of each fault passes the same step on the
   cell itself: in this module for DRC, LVS, simulation and the checker (`test_drc`, `test_lvs`,
   `test_sim`, `test_sim_cdl` for a CDL fault, `test_check`), in the same case for the LEF writer
   and the LEF check (the undamaged cell, the committed LEF), in `tests/test_delaycells.py` for
@@ -444,10 +474,13 @@ tests of `tests/test_rules.py` with no kit).
   `test_nwell_moved_and_pin_off_site`, `test_gate_at_min_length`,
   `test_bridge_joins_the_two_bars`), on the library's tap (`test_tap_without_ntap`) or on small
   CDL, LEF and Liberty texts written in the test (`test_cdl_like`, `test_lef_pin_moved`,
+  `tests/test_lvstol.py::test_cdl_past_tolerance`, `tests/test_lvstol.py::test_inside_tolerance`,
+  `tests/test_lvstol.py::test_cdl_ports_swapped`,
   `test_liberty_delay_halved`); for `m1_spacing_cut` and `swap_labels` it holds only that one
   Metal1 shape is added and that the two labels trade places
   (`test_m1_spacing_cut_and_swap_labels`). Finding nothing to damage is shown to be an error for
-  nine of the 15 faults (`test_nothing_to_damage_is_an_error`, `test_cdl_like_errors`,
+  eleven of the 17 faults (`test_nothing_to_damage_is_an_error`, `test_cdl_like_errors`,
+  `tests/test_lvstol.py::test_cdl_past_tolerance_errors`, `tests/test_lvstol.py::test_cdl_ports_swapped`,
   `test_lef_pin_moved_finds_nothing`, `test_liberty_delay_halved_finds_nothing`,
   `test_gate_at_min_length_refuses_a_short_gate`, `test_tap_without_ntap`); for
   `m1_spacing_cut`, `rail_gap`, `rail_narrower`, `nwell_moved`, `pin_off_site` and `bridge` the
@@ -709,7 +742,31 @@ tests of `tests/test_rules.py` with no kit).
   M line again, or a model's supply port dropped is caught (`test_a_damaged_copy_is_stale`);
   the SPICE runs in ngspice (an inverter of it: `test_spice_runs_in_ngspice`), the power-pin
   models compile in Icarus with a netlist that connects the supplies (the plain ones do not:
-  `test_pwr_models_compile_with_supply_pins`).
+  `test_pwr_models_compile_with_supply_pins`). Each cell's ports lie in the same order in
+  `lib/onslew.cdl`, `lib/onslew_pwr.v` and `lib/onslew.lef`, each read by the test's own parser,
+  and a copy of `lib/onslew.cdl` with two ports of one cell swapped fails on that cell alone
+  (`test_port_orders_equal_in_cdl_verilog_and_lef`); a hand CDL with two ports swapped on its
+  `.SUBCKT` line, or on its `*.PININFO` line, is refused by the netlist and LEF writers
+  (`test_a_cdl_with_ports_swapped_is_refused`); the LVS rows of `make`, of the tests and of the
+  checker instantiate the cell in its Verilog model's order whatever the CDL's own order
+  (`test_lvs_rows_instantiate_by_the_verilog_order`).
+- `tests/test_lvstol.py`: the kit LVS's tolerance on a MOS W or L (`onslew.pdk.lvstol`): the
+  kit's deck sets none for a MOS device, so KLayout's compare decides, within 1e-6 of the mean
+  (KIT-FACTS); the klayout module's comparer matches 0.9 of that either way on W and on L and
+  not 1.1 (`test_klayout_compares_within_the_stated_relative_tolerance`); the kit's deck is read
+  and its tolerance statements are all of other devices
+  (`test_the_kits_deck_sets_none_for_a_mos_device`); planted decks that may set a MOS tolerance
+  (a `tolerance(...)` call, an EqualDeviceParameters outside a class, one in a MOS class) are an
+  error, never a silent 1e-6 (`test_a_deck_that_may_set_a_mos_tolerance_is_an_error`), a deck of
+  other devices' tolerances is read as none (`test_a_deck_without_a_mos_tolerance`), a missing
+  deck is an error (`test_no_deck_is_an_error`); one grid step past the tolerance, or as many
+  steps as it takes (`test_past_tolerance_is_the_first_grid_step_past_it`).
+- `tests/test_lvsports.py`: the case `c-lvs-ports` (`../shared/cases/`): each CDL copy in it (two
+  ports swapped; a W or L one grid step off), against the library's own layout of its cell in
+  its LVS row, instantiated in the cell's Verilog model's order, fails the kit's LVS, while the
+  checker's pin labels and the extraction's device count pass against it
+  (`test_copy_fails_lvs_alone`); the folder is there and holds copies (`test_case_is_there`).
+  The unchanged CDLs match in `tests/test_cells.py::test_lvs`.
 - `tests/test_release.py`: RELEASE.md is current (`test_release_md_is_current`); `make release`
   refuses, naming every row of UNMET.md (`test_make_release_refuses_naming_the_rows`); in a
   repository of its own with no row it tags v1.0, and refuses an existing tag

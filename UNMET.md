@@ -52,8 +52,6 @@ edited by hand. `tests/test_unmet.py` fails while this table is not what that co
 
 | id | kind | release | use case | what |
 |---|---|---|---|---|
-| ci_device_past_tolerance | fault | 1 |  | CI: one device's W or L in a copy just past the LVS setup's tolerance; LVS alone fails it (and a copy just inside the tolerance passes) |
-| ci_subckt_ports_swapped | fault | 1 |  | CI: two ports swapped in the subcircuit line of a copy of a cell's netlist, as a user instantiates it by position; LVS alone fails it |
 | ons_holdbuf_1 | cell | 2 | 4 | hold-fix buffer sized against the measured SDFF hold time |
 | ons_holdbuf_2 | cell | 2 | 4 | hold-fix buffer, larger |
 | ons_pdly2b_1 | cell | 2 | 5 | 2-bit tap-select programmable delay, asymmetric selects |

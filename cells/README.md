@@ -81,7 +81,7 @@ the steps that can catch it:
 | target | faults | steps |
 |---|---|---|
 | the cell's layout (a copy of its GDS) | `m1_spacing_cut`, `remove_poly_contact`, `swap_labels`, `remove_contact`, `cut_net`, `rail_gap`, `gate_at_min_length`, `bridge`, `rail_narrower`, `nwell_moved`, `pin_off_site`, `tap_without_ntap` (the last four planted by lab 3's faults, in no cell.yaml) | `drc`, `lvs`, `sim`, `check` (the checker), `lef` (onslew.views.lef refuses to write the damaged cell's MACRO), `delay` (the arc bench at the table centre against the committed Liberty) |
-| its hand CDL (a copy) | `cdl_like` | `lvs`, `sim` |
+| its hand CDL (a copy) | `cdl_like`; `cdl_past_tolerance` (`device`, `param` w or l, `side` 1 or -1: the first grid step past the kit LVS's tolerance, onslew.pdk.lvstol); `cdl_ports_swapped` (`ports`: two ports exchanged on the `.SUBCKT` line) | `lvs` (the cell instantiated in its Verilog model's port order), `sim` |
 | lib/onslew.lef (a copy) | `lef_pin_moved` (`pin`: its first RECT one site width to the right) | `pins`: the independent LEF-vs-GDS check (tests/lefcheck.py) |
 | the committed Liberty of the first corner (a copy) | `liberty_delay_halved` (`table`, e.g. `cell_fall`: every entry of the cell's first such group halved) | `arc`: the independent arc bench (tests/arcbench.py) on the cell's extraction at its off-grid point |
 
@@ -91,6 +91,11 @@ mark the cell's `layout.py` records with `CellBuilder.mark(name, layer, box)`.
 Optional `brief: <id>` on an entry: the fault of spec/BRIEF.yaml (an item of kind `fault`) that
 the entry builds; an id that is not a fault of the brief is an error. It is no argument of the
 fault; `onslew.library.cells.damage(cell)` keeps it as the entry's `brief` (None when absent).
+
+Every cell with devices carries BRIEF's two faults that LVS alone must catch, each with
+`caught_by: [lvs]` (tests/test_cells.py, `test_lvs_faults_on_every_cell_with_devices`): a
+`cdl_past_tolerance` entry with `brief: ci_device_past_tolerance` for W and for L, each with
+side 1 and -1, and a `cdl_ports_swapped` entry with `brief: ci_subckt_ports_swapped`.
 
 ```yaml
 damage:
