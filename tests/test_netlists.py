@@ -178,3 +178,44 @@ def test_lvs_rows_instantiate_by_the_verilog_order(tmp_path, monkeypatch):
     text = check.wrapper_cdl(cell, "top", tmp_path / "wrap.cdl").read_text()
     assert f".SUBCKT {cell} {' '.join(NL.subckt_pins(bad, cell))}" in text
     assert re.search(rf"^X\d+ {' '.join(order)} {cell}$", text, re.M), text
+
+
+@pytest.mark.kitfree
+def test_cli_refusal_is_a_clear_error(tmp_path, monkeypatch, capsys):
+    """`python3 -m onslew.views.netlists` on a hand CDL out of its port order: exit 1, one line
+    naming the cell, no traceback and no file written."""
+    from onslew.library import netlist as NL
+    cell = chain_cell()
+    hand = NL.cdl_path(cell)
+    bad = _swapped_copy(tmp_path, cell)
+    monkeypatch.setattr(NL, "cdl_path", lambda c: bad if c == cell else hand.parent.parent / c / f"{c}.cdl")
+    out = tmp_path / "lib"
+    assert N.main(["--out", str(out)]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("netlists: error: ") and cell in err and "Traceback" not in err, err
+    assert not out.exists() or not list(out.iterdir())
+
+
+@pytest.mark.kitfree
+def test_port_order_without_a_readable_model_is_an_error(tmp_path, monkeypatch):
+    """A Verilog model with no `module <cell> (...);` line, or one with a supply port, gives no
+    port order: an error naming the file, never an order taken from elsewhere."""
+    from onslew.library import netlist as NL
+    v = tmp_path / "x.v"
+    v.write_text("// module x (A, Y); in a comment only\nmodule y (A, Y);\nendmodule\n")
+    with pytest.raises(ValueError, match="has no `module x"):
+        NL.model_ports(v, "x")
+    v.write_text("module x (A, /* the input */ Y);\nendmodule\n")
+    assert NL.model_ports(v, "x") == ["A", "Y"]
+    cell = chain_cell()
+    real = NL.cell_file
+
+    def fake(c, ext, what):
+        if c == cell and ext == "v":
+            p = tmp_path / f"{cell}.v"
+            p.write_text(f"module {cell} (A, Y, VDD);\nendmodule\n")
+            return p
+        return real(c, ext, what)
+    monkeypatch.setattr(NL, "cell_file", fake)
+    with pytest.raises(ValueError, match="supply port"):
+        NL.ports(cell)

@@ -166,5 +166,9 @@ def write(out=None, built=None):
 
 
 if __name__ == "__main__":
-    p = write(sys.argv[1] if len(sys.argv) > 1 else None)
+    try:
+        p = write(sys.argv[1] if len(sys.argv) > 1 else None)
+    except ValueError as e:       # a cell the LEF cannot hold: nothing is written
+        print(f"lef: error: {e}", file=sys.stderr)
+        sys.exit(1)
     print(f"lef: {p}")

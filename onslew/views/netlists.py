@@ -89,8 +89,14 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m onslew.views.netlists", description=__doc__.split("\n")[0])
     ap.add_argument("--out", type=Path, default=None, help="folder (default lib/)")
     a = ap.parse_args(argv)
-    for p in write(a.out):
+    try:
+        paths = write(a.out)
+    except ValueError as e:       # a hand CDL out of its port order: nothing is written
+        print(f"netlists: error: {e}", file=sys.stderr)
+        return 1
+    for p in paths:
         print(f"netlists: {p}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -749,7 +749,10 @@ tests of `tests/test_rules.py` with no kit).
   `.SUBCKT` line, or on its `*.PININFO` line, is refused by the netlist and LEF writers
   (`test_a_cdl_with_ports_swapped_is_refused`); the LVS rows of `make`, of the tests and of the
   checker instantiate the cell in its Verilog model's order whatever the CDL's own order
-  (`test_lvs_rows_instantiate_by_the_verilog_order`).
+  (`test_lvs_rows_instantiate_by_the_verilog_order`); `python3 -m onslew.views.netlists` on such
+  a CDL exits 1 with one line naming the cell and writes nothing
+  (`test_cli_refusal_is_a_clear_error`); a model without its module line, or with a supply port,
+  gives no port order but an error (`test_port_order_without_a_readable_model_is_an_error`).
 - `tests/test_lvstol.py`: the kit LVS's tolerance on a MOS W or L (`onslew.pdk.lvstol`): the
   kit's deck sets none for a MOS device, so KLayout's compare decides, within 1e-6 of the mean
   (KIT-FACTS); the klayout module's comparer matches 0.9 of that either way on W and on L and
