@@ -855,6 +855,8 @@ machine; CPU times here vary from day to day and with what else runs, the counts
 | 2 cores alone, issue 34 (4b05a0b, 1445 tests; nothing else running) | 65.9 min | 130.5 CPU-min | 19 | 5670 |
 | 8 cores, issue 35 (c216992, 1503 tests; nothing else running) | 14.7 min | 115.5 CPU-min | 19 | 5698 |
 | 2 cores alone, issue 35 (f0d491a, 1503 tests; nothing else running) | 42.8 min | 85.1 CPU-min | 19 | 5670 |
+| 8 cores, issue 36 (9a47da5, 1598 tests; two checker runs beside it for about 2 minutes) | 14.1 min | 109.7 CPU-min | 19 | 5698 |
+| 2 cores alone, issue 36 (1eb0edb, 1600 tests; nothing else running) | 48.8 min | 97.2 CPU-min | 19 | 5678 |
 
 The last 2-cores-alone row is judged against SPEC.yaml `gates.ci_minutes_max` and, while over
 it, is a row of UNMET.md (`onslew.pipeline.unmet.ci_verdicts`; `tests/test_unmet.py` holds the
@@ -898,4 +900,9 @@ for it now. The tests did not get cheaper: the same tool runs cost less CPU that
 at c216992 took 61.2 CPU-min for its 4772 ngspice runs, 90.0 on issue 32's day; CI on 8
 cores took 115.5 CPU-min at c216992 against 168.1 at 08344d7, with 65 more tests). On
 a day like those of issues 32 to 34 the same tests took 65.9 to 73.9 minutes, over the 60;
-the next 2-cores-alone row decides again.
+the next 2-cores-alone row decides again. **Met at issue 36: 48.8 minutes on 2 cores alone**
+(`.ci/run` on a clean clone of 1eb0edb, as above; 1600 tests, 97.2 CPU-min, 162 kit LVS runs
+against 101 at ad72b7e). What issue 36 adds (`build/test/cpu_per_test.json` of that run): 334
+CPU-s, nearly all of it the 61 new kit LVS runs (the LVS-only faults of every cell with devices,
+their twins inside and just past the tolerance, the four copies of `c-lvs-ports`); the Liberty
+regenerated took 50.3 CPU-min of the run.
