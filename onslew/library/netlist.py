@@ -38,10 +38,10 @@ def model_ports(path, name):
 def ports(cell):
     """The cell's ports in the order a user instantiates it by position: the ports of its Verilog
     model (cells/<cell>/<cell>.v), then VDD and VSS: the order of lib/onslew_pwr.v's module and of
-    the PINs of lib/onslew.lef. Every netlist of ours that instantiates a cell by position (the
-    LVS rows, the extraction's wrapper, the benches) uses it; the hand CDL's .SUBCKT and
-    *.PININFO lines must read the same (port_order_problems), and a CDL whose ports are swapped
-    then fails LVS."""
+    the PINs of lib/onslew.lef. The LVS rows instantiate every cell in it (row_instance), so a
+    CDL whose ports are swapped fails LVS; the hand CDL's .SUBCKT and *.PININFO lines must read
+    the same (port_order_problems), and the extraction's wrapper and the benches, which take the
+    hand CDL's order, agree with it because they do."""
     model = model_ports(cell_file(cell, "v", "Verilog model"), cell)
     if any(p in SUPPLIES for p in model):
         raise ValueError(f"{cell}: its Verilog model has a supply port ({model}): the models carry none")
@@ -65,17 +65,6 @@ def port_order_problems(cell, cdl=None):
     return out
 
 
-def port_dirs(cell):
-    """{port: 'I'|'O'|'B'} in the order of ports(cell), directions from the hand CDL's *.PININFO:
-    the pins a bench instantiates the cell's netlist with, by position."""
-    info = pininfo(cell)
-    order = ports(cell)
-    if sorted(info) != sorted(order):
-        raise ValueError(f"{cdl_path(cell)}: *.PININFO names {' '.join(info)}, the Verilog model and "
-                         f"supplies {' '.join(order)}")
-    return {p: info[p] for p in order}
-
-
 def subckt_pins(path, name):
     """Pins of `.SUBCKT name ...` in a CDL / SPICE file, in order."""
     for line in Path(path).read_text().splitlines():
@@ -97,13 +86,18 @@ def row_cdl(cell, row, top, out, cell_cdl=None):
         text += cdl_path(n).read_text() + "\n"
     text += f".SUBCKT {top} {' '.join(ports(cell))}\n"
     for i, n in enumerate(row):
-        if n is None:
-            text += f"X{i} {' '.join(ports(cell))} {cell}\n"
-        else:
-            conn = [p if p in SUPPLIES else f"{p.lower()}_{i}" for p in ports(n)]
-            text += f"X{i} {' '.join(conn)} {n}\n"
+        text += row_instance(i, n, cell) + "\n"
     out.write_text(text + ".ENDS\n")
     return out
+
+
+def row_instance(i, n, cell):
+    """The X line of place i of an LVS row: `cell` (n None) on the row's ports, another cell n
+    with its signal pins on nets of their own; each by position in its ports() order."""
+    if n is None:
+        return f"X{i} {' '.join(ports(cell))} {cell}"
+    conn = [p if p in SUPPLIES else f"{p.lower()}_{i}" for p in ports(n)]
+    return f"X{i} {' '.join(conn)} {n}"
 
 
 def subckt_body(lines, name):

@@ -39,7 +39,7 @@ from onslew import BUILD
 from onslew.layout.arrays import file_gallery, lvs_row, row_markers
 from onslew.library.build import build
 from onslew.library.cells import CellError, desc, kind, kind as cell_kind, names
-from onslew.library.netlist import SUPPLIES, cdl_path, pins, ports
+from onslew.library.netlist import cdl_path, pins, ports, row_instance
 from onslew.pdk.kit import kit_root, NoKit, tools
 from onslew.pdk.rules import layer
 from onslew.pdk.spec import CORNERS
@@ -257,21 +257,18 @@ def wrap(cell, src, d):
 def wrapper_cdl(cell, top, out):
     """CDL of top, the row of row_for. When the cell under check is one of ours in that row (the
     tap between taps), our copies carry another name and no schematic: LVS flattens them into
-    the top. Each cell is instantiated by position in its ports() order (its Verilog model's, as
-    onslew.library.netlist.row_cdl does), not in its CDL's own .SUBCKT order."""
+    the top. Each cell is instantiated by position in its ports() order (its Verilog model's:
+    onslew.library.netlist.row_instance, as row_cdl), not in its CDL's own .SUBCKT order."""
     row = row_for(cell)
     text = cdl_path(cell).read_text() + "\n"
     for n in sorted({n for n in row if n and n != cell}):
         text += cdl_path(n).read_text() + "\n"
     body = ""
     for i, n in enumerate(row):
-        if n is None:
-            body += f"X{i} {' '.join(ports(cell))} {cell}\n"
-        elif n == cell:
+        if n == cell:
             body += f"* {REF_PREFIX}{n}: no devices, no schematic\n"
         else:
-            conn = [p if p in SUPPLIES else f"{p.lower()}_{i}" for p in ports(n)]
-            body += f"X{i} {' '.join(conn)} {n}\n"
+            body += row_instance(i, n, cell) + "\n"
     text += f".SUBCKT {top} {' '.join(ports(cell))}\n" + body + ".ENDS\n"
     out.write_text(text)
     return out
