@@ -231,15 +231,22 @@ def test_lvs_fault_gaps_are_found():
          for p, s in sorted(WANT_SIZES)] + ["no cdl_ports_swapped"]
 
 
-def _sized_lvs(lvs_case, cell, share, side, tag):
+def lvs_against(lvs_case, cell, cdl, d, tag):
+    """(ok, run folder) of the kit's LVS on the library's own layout of `cell` in its LVS row
+    against the CDL copy `cdl`, the row instantiating the cell in its Verilog model's order."""
     from onslew.layout.arrays import lvs_row
-    from onslew.library.damage import inside_tolerance
-    from onslew.library.netlist import cdl_path, row_cdl
+    from onslew.library.netlist import row_cdl
     gds, _, top = lvs_case[cell]
+    return run_lvs(gds, row_cdl(cell, lvs_row(cell), top, d / f"{top}.cdl", cell_cdl=cdl), top, tag)
+
+
+def _sized_lvs(lvs_case, cell, share, side, tag):
+    from onslew.library.damage import inside_tolerance
+    from onslew.library.netlist import cdl_path
     d = case_dir(f"{tag}_{cell}")
     copy = inside_tolerance(cdl_path(cell), d / f"{cell}.cdl", cell, share=share, side=side)
     assert copy.read_text() != cdl_path(cell).read_text()
-    return run_lvs(gds, row_cdl(cell, lvs_row(cell), top, d / f"{top}.cdl", cell_cdl=copy), top, f"t_{tag}_{cell}")
+    return lvs_against(lvs_case, cell, copy, d, f"t_{tag}_{cell}")
 
 
 @pytest.mark.parametrize("cell", DEVICES)
@@ -374,7 +381,7 @@ def _param(case):
 @pytest.mark.parametrize("case", [_param(x) for x in DAMAGE])
 def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
     from onslew.library.damage import apply
-    from onslew.library.netlist import cdl_path, cdl_to_spice, row_cdl
+    from onslew.library.netlist import cdl_path, cdl_to_spice
     assert case, "no cell.yaml plants a fault"
     cell, k, step = case
     e = damage(cell)[k]
@@ -385,13 +392,10 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
         bad_cdl = apply(cell, e, cdl_path(cell), d / f"{cell}.cdl")
         assert bad_cdl.read_text() != cdl_path(cell).read_text()
         if step == "lvs":
-            from onslew.layout.arrays import lvs_row
-            gds, _, top = lvs_case[cell]
-            cdl = row_cdl(cell, lvs_row(cell), top, d / f"{top}.cdl", cell_cdl=bad_cdl)
-            ok, rd = run_lvs(gds, cdl, top, tag)
+            ok, rd = lvs_against(lvs_case, cell, bad_cdl, d, tag)
             assert not ok, f"LVS matched the layout with a damaged CDL ({e}): {rd}"
             if e["caught_by"] == ["lvs"]:
-                assert lvs_alone(cell, gds, bad_cdl, spice) == [], e
+                assert lvs_alone(cell, lvs_case[cell][0], bad_cdl, spice) == [], e
         elif step == "sim":
             r = run_sim(cell, cdl_to_spice(bad_cdl, d / f"{cell}.spice"), TYP, tag)
             assert not r.ok, f"the simulation passed a damaged CDL ({e}): {r.summary()}"

@@ -42,18 +42,13 @@ def test_case_is_there():
 
 @pytest.mark.parametrize("copy", copies(), ids=lambda c: c[1].name if c else "none")
 def test_copy_fails_lvs_alone(lvs_case, spice, copy):
-    from test_cells import case_dir as run_folder, lvs_alone, run_lvs
-    from onslew.layout.arrays import lvs_row
-    from onslew.library.netlist import row_cdl
+    from test_cells import case_dir as run_folder, lvs_against, lvs_alone
     assert copy, f"no CDL copy of one library cell in {CASE} (or the case is missing)"
     cell, path = copy
     assert cell, f"{path}: its .SUBCKT lines name no single cell of the library"
     hand = cdl_path(cell)
     changed = (device_lines(path, cell) != device_lines(hand, cell)) or bool(port_order_problems(cell, path))
     assert changed, f"{path} differs from {hand} in neither a device line nor its port order"
-    gds, _, top = lvs_case[cell]
-    d = run_folder(f"lvsports_{path.stem}")
-    ok, rd = run_lvs(gds, row_cdl(cell, lvs_row(cell), top, d / f"{top}.cdl", cell_cdl=path), top,
-                     f"t_lvsports_{path.stem}")
+    ok, rd = lvs_against(lvs_case, cell, path, run_folder(f"lvsports_{path.stem}"), f"t_lvsports_{path.stem}")
     assert not ok, f"the kit's LVS matched {cell}'s layout against {path}: {rd}"
-    assert lvs_alone(cell, gds, path, spice) == []
+    assert lvs_alone(cell, lvs_case[cell][0], path, spice) == []
