@@ -21,8 +21,14 @@ corners, the gate-level and the transistor-level simulation, the picture), then 
     kitfree, planted logs of one corner (INF, a garbled or missing slack or section, each kind
     of check_setup finding, a supply port that is not one, a warning of OpenSTA's) fail that
     corner alone
+  - a negative slack at one corner: a copy of that corner's Liberty with the registers' setup
+    (or hold) constraint tables raised past the sign-off's worst slack, at each corner SPEC.yaml
+    checks setup (or hold) at: that corner fails on that slack, the others pass
+    (test_sta_raised_constraint_fails_its_corner); kitfree, a planted log of one corner with a
+    worst slack 1 fs under 0: that corner alone fails where SPEC.yaml checks that slack there,
+    every corner passes where it does not, and at 0 (test_sta_negative_slack_fails_its_corner_alone)
 Cost: one block run (about 90 s of CPU: PnR 12 s, DRC, LVS, 5 ngspice runs of the slice), one
-more DRC, four more LVS, three more PnR runs (determinism, bad LEF), 14 more OpenSTA runs (about
+more DRC, four more LVS, three more PnR runs (determinism, bad LEF), 18 more OpenSTA runs (about
 0.2 s each)."""
 import math
 import re
@@ -41,6 +47,8 @@ from onslew.pipeline.blockpic import def_placement
 from onslew.pdk.template import T
 from onslew.tools.lvs import lvs
 from onslew.tools.runs import run_dir
+from onslew.views.libwriter import lib_path
+from libedit import target
 
 TYP = next(iter(CORNERS))
 # the cases that read the one block run share a worker (one run, not one per worker)
@@ -407,6 +415,32 @@ def test_sta_undecided_fails_its_corner_alone(fault, bad_corner):
     assert got == {c: c != bad_corner for c in CORNERS}, (fault, got)
 
 
+# each (corner, check) of the verdict: whether SPEC.yaml checks that slack at that corner
+SLACK_TERMS = [(c, k, c in (blocksta.setup_corners() if k == "setup" else blocksta.hold_corners()))
+               for c in CORNERS for k in ("setup", "hold")]
+
+
+@pytest.mark.kitfree
+@pytest.mark.parametrize("bad_corner, check, checked", SLACK_TERMS)
+def test_sta_negative_slack_fails_its_corner_alone(bad_corner, check, checked):
+    """One corner's log with its worst `check` slack 1 fs under 0 (-0.000001 ns), the good log
+    at the others: where SPEC.yaml checks `check` at that corner, that corner alone FAILs;
+    where it does not (setup at a hold-only corner, hold at a setup-only corner), every corner
+    passes. The same log with that slack exactly 0 passes at every corner. Each log is read
+    whole (nothing undecided), so a FAIL is the slack's."""
+    arg = {"setup": "smax", "hold": "smin"}[check]
+    for slack, fails in (("-0.000001", checked), ("0.000000", False)):
+        got = {}
+        for c in CORNERS:
+            s = blocksta.parse(_sta_log(**{arg: slack}) if c == bad_corner else _sta_log(), c, SUPPLIES)
+            assert s["undecided"] == [] and s["violators"] == "", (c, s)
+            ok, checks = blocksta.verdict(s)
+            got[c] = ok
+            if c == bad_corner:
+                assert s[f"{check}_slack"] == float(slack) and (check in checks) == checked, (c, s, checks)
+        assert got == {c: not (fails and c == bad_corner) for c in CORNERS}, (slack, got)
+
+
 @pytest.mark.kitfree
 def test_case_sta_undecided_log():
     """The case c-sta-undecided: OpenSTA's log of the block with the clock taken out of the SDC
@@ -478,6 +512,63 @@ def test_sta_untimed_part_fails_its_corner(signed_off, kind, corner):
     if kind == "leaf clock buffer disabled":
         bad = blocksta.problems(res["used"], s["readback"], *_period_outputs())
         assert any("set_disable_timing" in b for b in bad), bad
+
+
+def _constraint_raised(text, by, ttype):
+    """The Liberty text with every number of the `ttype` (setup_rising, hold_rising) constraint
+    tables (rise and fall) of each register cell's data pin raised by `by` ns (each timing group
+    found with tests/libedit.py's target); the rest byte for byte."""
+    for cell, clock, data, _ in tdc.roles()["registers"]:
+        _, lo, hi = target(text, {"cell": cell, "pin": data, "timing_related_pin": clock,
+                                  "timing_type": ttype})
+        body, n = re.subn(r"values\s*\((.*?)\)\s*;",
+                          lambda m: re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?",
+                                           lambda v: f"{float(v.group()) + by:.9g}", m.group(0)),
+                          text[lo:hi], flags=re.S)
+        assert n == 2, f"{cell}/{data} {ttype}: {n} tables, rise and fall expected"
+        text = text[:lo] + body + text[hi:]
+    return text
+
+
+RAISE_MARGIN_NS = 0.05
+SLACK_CASES = [(c, "setup") for c in blocksta.setup_corners()] + [(c, "hold") for c in blocksta.hold_corners()]
+
+
+@SIGNED
+@pytest.mark.parametrize("corner, check", SLACK_CASES)
+def test_sta_raised_constraint_fails_its_corner(signed_off, corner, check):
+    """At each corner SPEC.yaml checks `check` at: OpenSTA on the routed block with a copy of
+    that corner's committed Liberty whose registers' `check` constraint tables (setup_rising or
+    hold_rising, rise and fall, every register cell of the block) are raised by the sign-off's
+    worst `check` slack at that corner plus 0.05 ns. The worst `check` slack must land at
+    -0.05 ns (within 10 fs: OpenSTA holds times in single precision, a few fs at the clock
+    period), moved by the raise alone, as it is only when a register's D ends the worst path (an
+    output port ending it would leave it elsewhere). That corner FAILs on that slack: negative
+    and finite, nothing undecided, no violator; its other slack is the sign-off's (within 1 fs)
+    and, where checked, not negative; every other corner's sign-off verdict passes."""
+    _, res, _ = signed_off
+    d = res["dir"]
+    good = res["sta"][corner]
+    other = {"setup": "hold", "hold": "setup"}[check]
+    by = good[f"{check}_slack"] + RAISE_MARGIN_NS
+    lib = lib_path(corner)
+    assert L.read(lib).attr("time_unit") == "1ns"
+    tag = f"sta_raised_{check}_{corner}"
+    bad_lib = d / f"{tag}.lib"
+    bad_lib.write_text(_constraint_raised(lib.read_text(), by, f"{check}_rising"))
+    s = blocksta.sta(d, corner, res["pnr"]["v"], res["rcx"][corner]["spef"], res["pnr"]["sdc"],
+                     lib=bad_lib, tag=tag)
+    print(f"{corner} {check}: sign-off setup {good['setup_slack']} hold {good['hold_slack']}; "
+          f"raised by {by:.6f}: setup {s['setup_slack']} hold {s['hold_slack']}")
+    ok, checks = blocksta.verdict(s)
+    assert not ok and check in checks, (ok, checks, s)
+    assert s["undecided"] == [] and s["violators"] == "", s
+    assert math.isfinite(s[f"{check}_slack"]) and s[f"{check}_slack"] < 0, s
+    assert s[f"{check}_slack"] == pytest.approx(good[f"{check}_slack"] - by, abs=1e-5), (s, good, by)
+    assert s[f"{other}_slack"] == pytest.approx(good[f"{other}_slack"], abs=1e-6), (s, good)
+    assert other not in checks or s[f"{other}_slack"] >= 0, s
+    assert all(blocksta.verdict(res["sta"][c])[0] for c in CORNERS if c != corner), \
+        {c: blocksta.verdict(res["sta"][c]) for c in CORNERS}
 
 
 @SIGNED

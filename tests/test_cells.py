@@ -15,7 +15,11 @@ Per cell (the steps of `make`):
                       one checker run, `checked`: its DRC is one kit DRC run over a gallery)
 Per damage entry of a cell.yaml and per step of its `caught_by` (test_damage_is_caught): the
 damaged copy (onslew.library.damage.apply: of the cell's GDS, of its hand CDL, or of a committed view:
-lib/onslew.lef, the Liberty of the first corner) fails that step:
+lib/onslew.lef, the Liberty of a corner) fails that step. A step run at every corner (sim, arc;
+the checker's FUNC lines) fails at the corners of the entry's `fails_at` (every corner unless
+it names some) and passes at the others: the planted cases where one corner fails while the
+others pass are entries with a fails_at of one corner (the cell.yaml files say which; a sim
+one, and an arc one at each corner: test_one_corner_cases_are_planted):
   drc    markers (the damaged cell between taps; the tap alone), every such damaged copy in
          one DRC run over a gallery of them (damage_drc), each row's markers its own
   lvs    no match (the damaged cell in its LVS row; or the hand layout against the damaged CDL,
@@ -25,24 +29,27 @@ lib/onslew.lef, the Liberty of the first corner) fails that step:
          sign-off that reads a CDL passing against the copy: the pin labels of the checker
          (onslew.pipeline.check.pin_problems) and the extraction's device count
   sim    the damaged cell's extraction (or the damaged CDL made simulatable,
-         onslew.library.netlist.cdl_to_spice) fails the kind's simulation at typ
+         onslew.library.netlist.cdl_to_spice) fails the kind's simulation at the corners of
+         fails_at and passes it at the others (assert_fails_at)
   check  the checker on the damaged cell's GDS reports every step, FAIL, and fails the
-         step of each other entry of caught_by (drc -> DRC, lvs -> LVS, sim -> FUNC); in the
-         one checker run of `checked`
+         step of each other entry of caught_by (drc -> DRC, lvs -> LVS, sim -> FUNC: its FUNC
+         line of each corner FAIL at fails_at alone); in the one checker run of `checked`
   lef    onslew.views.lef refuses to write the damaged cell's MACRO (the undamaged twin: test_lef)
   delay  the damaged cell's extraction, on the independent arc bench (tests/arcbench.py) at the
          table centre, typ, is off the committed Liberty by more than SPEC.yaml's
          arc_resim_vs_table (the undamaged twin: test_delaycells.py)
   pins   (a damaged lib/onslew.lef) the independent LEF-vs-GDS check (tests/lefcheck.py)
-         reports the damaged pin of the cell against its GDS; the committed LEF passes the same
-         check in the same case (and test_lef's test_lef_pins_match_gds for every cell)
-  arc    (a damaged Liberty of the first corner) the cell's Magic extraction on the independent
-         arc bench (tests/arcbench.py) at arcbench.OFF_GRID is off the damaged Liberty, in the
-         damaged table only, by more than SPEC.yaml's arc_resim_vs_table (the undamaged twin:
-         test_views_liberty's test_arc_resimulated_off_grid, the same bench on the committed
-         Liberty)
+         reports the damaged pin of the cell against its GDS, and no other pin; the committed
+         LEF passes the same check in the same case (and test_lef's test_lef_pins_match_gds
+         for every cell)
+  arc    (the Liberty of each corner of fails_at damaged) the cell's Magic extraction on the
+         independent arc bench (tests/arcbench.py) at arcbench.OFF_GRID, at every corner, is off
+         the damaged Liberty, in the damaged table only, by more than SPEC.yaml's
+         arc_resim_vs_table, and within it of the committed Liberty of each other corner (the
+         undamaged twin, in the same case; also test_views_liberty's
+         test_arc_resimulated_off_grid)
 The undamaged twin of each entry passes the same step with the same code: test_drc, test_lvs,
-test_sim[typ], test_check of that cell above, and test_sim_cdl (the hand CDL simulated, for
+test_sim (every corner), test_check of that cell above, and test_sim_cdl (the hand CDL simulated, for
 every cell with signal pins) for a CDL fault caught by sim. That is what shows the fault, not the bench, is what fails.
 The twin of a W or L just past the LVS tolerance is also a copy just inside it: every device's
 W and L 0.9 of the tolerance off, which LVS matches (test_lvs_inside_tolerance); 1.1 of it, on the
@@ -282,14 +289,15 @@ def test_sim(spice, cell, corner):
     r.raise_if_failed()
 
 
+@pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("cell", SIGNAL)
-def test_sim_cdl(cell):
-    """The hand CDL, made simulatable (onslew.library.netlist.cdl_to_spice), passes the model at typ:
-    the schematic is the model (and the twin of a CDL fault caught by sim)."""
+def test_sim_cdl(cell, corner):
+    """The hand CDL, made simulatable (onslew.library.netlist.cdl_to_spice), passes the model at
+    every corner: the schematic is the model (and the twin of a CDL fault caught by sim)."""
     assert cell, "no cell with signal pins in the library"
     from onslew.library.netlist import cdl_path, cdl_to_spice
-    d = case_dir(f"sim_cdl_{cell}")
-    r = run_sim(cell, cdl_to_spice(cdl_path(cell), d / f"{cell}.spice"), TYP, f"t_simcdl_{cell}")
+    d = case_dir(f"sim_cdl_{cell}_{corner}")
+    r = run_sim(cell, cdl_to_spice(cdl_path(cell), d / f"{cell}.spice"), corner, f"t_simcdl_{cell}_{corner}")
     assert r.ok, r.summary()
 
 
@@ -397,8 +405,7 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
             if e["caught_by"] == ["lvs"]:
                 assert lvs_alone(cell, lvs_case[cell][0], bad_cdl, spice) == [], e
         elif step == "sim":
-            r = run_sim(cell, cdl_to_spice(bad_cdl, d / f"{cell}.spice"), TYP, tag)
-            assert not r.ok, f"the simulation passed a damaged CDL ({e}): {r.summary()}"
+            assert_fails_at(cell, e, cdl_to_spice(bad_cdl, d / f"{cell}.spice"), tag)
         return
 
     if e["target"] == "lef":
@@ -409,8 +416,8 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
         bad = apply(cell, e, lef, d / lef.name).read_text()
         assert bad != lef.read_text()
         found = check_lef(bad, gds)
-        assert (cell, e["args"]["pin"]) in {(c, p) for c, p, _ in found}, \
-            f"the LEF check passed a LEF with {e}: {found}"
+        assert {(c, p) for c, p, _ in found} == {(cell, e["args"]["pin"])}, \
+            f"the LEF check on a LEF with {e} (want that pin alone reported): {found}"
         return
 
     if e["target"] == "liberty":
@@ -419,17 +426,18 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
         from onslew.pdk import liberty as L
         from onslew.views.libwriter import lib_path
         assert cell in LOGIC, f"{cell}: the arc bench drives combinational cells only ({e})"
-        corner = next(iter(CORNERS))
-        src = lib_path(corner)
-        bad = apply(cell, e, src, d / src.name)
-        assert bad.read_text() != src.read_text()
-        lib = L.read(bad)
-        sim = bench(cell, spice[cell], corner, *OFF_GRID, lib, tag=f"dmg_{k}")
-        found = problems(table_values(lib, cell, {"off-grid": OFF_GRID}),
-                         {("off-grid", n): v for n, v in sim.items()})
-        table = e["args"]["table"]
-        assert found, f"the arc bench {sim} agrees with a Liberty with {e}"
-        assert all(x.startswith(f"off-grid {table}:") for x in found), found
+        table, found = e["args"]["table"], {}
+        for corner in CORNERS:          # the Liberty of each corner of fails_at damaged, the others committed
+            src = lib_path(corner)
+            lib_file = apply(cell, e, src, d / src.name) if corner in e["fails_at"] else src
+            assert (lib_file.read_text() != src.read_text()) == (corner in e["fails_at"])
+            lib = L.read(lib_file)
+            sim = bench(cell, spice[cell], corner, *OFF_GRID, lib, tag=f"dmg_{k}")
+            found[corner] = problems(table_values(lib, cell, {"off-grid": OFF_GRID}),
+                                     {("off-grid", n): v for n, v in sim.items()})
+        assert [c for c in CORNERS if found[c]] == e["fails_at"], \
+            f"the arc bench, want a problem at {e['fails_at']} alone ({e}): {found}"
+        assert all(x.startswith(f"off-grid {table}:") for c in e["fails_at"] for x in found[c]), found
         return
 
     if step == "drc":
@@ -443,8 +451,7 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
     elif step == "sim":
         from onslew.tools.extract import extract
         bad = apply(cell, e, taps_gds[cell], d / "damaged.gds", f"{cell}_taps")
-        r = run_sim(cell, extract(bad, cell, name=tag), TYP, tag)
-        assert not r.ok, f"the simulation passed a layout with {e}: {r.summary()}"
+        assert_fails_at(cell, e, extract(bad, cell, name=tag), tag)
     elif step == "check":
         res, rc, err = request.getfixturevalue("checked")
         out, bad, before, _ = res[case]
@@ -456,6 +463,9 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
         failed = {s for s, r, _ in v if r == "FAIL"}
         want = {STEP_OF[s] for s in e["caught_by"] if s in STEP_OF}
         assert failed and want <= failed, f"want {sorted(want)} to FAIL: {out}"
+        if "FUNC" in want:     # one FUNC line a corner, in SPEC.yaml's order: FAIL at fails_at alone
+            func = [(x.split(":")[0], r) for s, r, x in v if s == "FUNC"]
+            assert func == [(c, "FAIL" if c in e["fails_at"] else "PASS") for c in CORNERS], out
         if "DRC" in want:      # the DRC verdict lists the rules it broke
             det = next(x for s, _, x in v if s == "DRC")
             assert not det.startswith("0 markers") and ":" in det, det
@@ -488,6 +498,15 @@ def test_damage_is_caught(cells, taps_gds, lvs_case, spice, request, case):
         raise AssertionError(f"unknown step {step}")
 
 
+def assert_fails_at(cell, e, netlist, tag):
+    """The kind's simulation of `netlist` at every corner of SPEC.yaml fails at the entry's
+    fails_at (every corner unless it names some) and passes at the others."""
+    res = {c: run_sim(cell, netlist, c, f"{tag}_{c}") for c in CORNERS}
+    failed = [c for c in CORNERS if not res[c].ok]
+    assert failed == e["fails_at"], f"with {e} the simulation fails at {failed}, want {e['fails_at']}: " + \
+        "; ".join(f"{c}: {r.summary()}" for c, r in res.items())
+
+
 def lvs_alone(cell, gds, cdl, spice):
     """[what fails] of the same layout's sign-off, but LVS, where it reads a CDL, against the
     copy `cdl`: the checker's pin labels (each port of the copy labelled on the cell's Metal1)
@@ -504,6 +523,29 @@ def lvs_alone(cell, gds, cdl, spice):
     if want != got:
         out.append(f"the extraction holds {got}, the copy {want}")
     return out
+
+
+def one_corner_gaps(entries):
+    """[what is missing] of the planted cases where one corner fails while the others pass, over
+    every cell's damage entries: a `sim` entry failing at one corner alone, and for `arc` an
+    entry failing at each corner alone (each corner's Liberty damaged in turn)."""
+    alone = {(s, e["fails_at"][0]) for e in entries for s in e["caught_by"] if len(e["fails_at"]) == 1}
+    out = [] if any(s == "sim" for s, _ in alone) else ["no sim entry fails at one corner alone"]
+    return out + [f"no arc entry fails at {c} alone" for c in CORNERS if ("arc", c) not in alone]
+
+
+@pytest.mark.kitfree
+def test_one_corner_cases_are_planted():
+    """The library plants the cases where one corner fails while the others pass (one_corner_gaps);
+    the check itself fails on a list with any of them removed or failing at every corner."""
+    entries = [e for c in CELLS for e in damage(c)]
+    assert one_corner_gaps(entries) == [], "plant them in a cells/<cell>/cell.yaml (fails_at)"
+    ones = [e for e in entries if len(e["fails_at"]) == 1 and {"sim", "arc"} & set(e["caught_by"])]
+    for e in ones:
+        for other in (None, dict(e, fails_at=list(CORNERS))):
+            rest = [x for x in entries if x is not e] + ([other] if other else [])
+            if not [x for x in rest if x["fails_at"] == e["fails_at"] and set(x["caught_by"]) & set(e["caught_by"])]:
+                assert one_corner_gaps(rest) != [], (e, other)
 
 
 def test_damage_list_is_not_empty():

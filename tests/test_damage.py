@@ -438,8 +438,23 @@ def test_liberty_delay_halved_finds_nothing(tmp_path, cell, table, says):
 def test_liberty_delay_halved_of_zeros_is_no_damage(tmp_path):
     src = tmp_path / "a.lib"
     src.write_text(liberty((NAME, ("0, 0.0", "0.000, 0"))))
-    with pytest.raises(ValueError, match="halving it is no damage"):
+    with pytest.raises(ValueError, match="scaling it is no damage"):
         D.apply(NAME, entry("liberty_delay_halved", table="cell_fall"), src, tmp_path / "b.lib")
+
+
+def test_liberty_delay_scaled(tmp_path):
+    """Doubled: every entry of the cell's first cell_fall group times 2, the rest as it was; a
+    factor of 1, 0, a negative one or not a number is an error, nothing written."""
+    src = tmp_path / "a.lib"
+    src.write_text(liberty(("other", FALL), (NAME, FALL)))
+    out = D.apply(NAME, entry("liberty_delay_scaled", table="cell_fall", factor=2), src, tmp_path / "b.lib")
+    assert _tables(out, "other") == _tables(src, "other")
+    before, after = _tables(src, NAME), _tables(out, NAME)
+    assert [(x[0], y[2][2]) for x, y in zip(before, after) if x != y] == [("A", [[1.0, 0.5], [2.0, 5.0]])]
+    for bad in (1, 0, -2, "2", True):
+        with pytest.raises(ValueError, match="factor must be a positive number other than 1"):
+            D.apply(NAME, entry("liberty_delay_scaled", table="cell_fall", factor=bad), src, tmp_path / "c.lib")
+        assert not (tmp_path / "c.lib").exists()
 
 
 def test_view_fault_takes_no_top(tmp_path):

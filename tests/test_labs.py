@@ -14,7 +14,19 @@ through the lab's own pytest grader: labs/<lab>/test_lab_<lab>.py, which CI coll
     by the project's damage functions) fails the criterion it owns, with a message that names
     the problem (`says`); the reference, graded in the same run, gets full marks, and its
     setup and hold equal the committed Liberty's entries at the same point (which
-    test_liberty_independent holds against a bench of its own).
+    test_liberty_independent holds against a bench of its own). In a lab of a set, where the
+    fault damages one cell (lab.yaml `cell`) of the reference's set, the verdicts that name
+    cells (the per-cell criteria pins, drc and lvs, and template) name that cell alone: the
+    set's other cells pass each of them, and the fault's own criterion, if it is one of them,
+    fails on that cell.
+    The set's verdict (onslew.pipeline.labset.grade_sets on the reference's set, kitfree, with
+    a stand-in for grade_cells that passes every cell but a planted one): with every cell
+    passing, every verdict passes; each per-cell criterion failed by one cell, each cell of the
+    set in turn, fails saying "1 of N" with that cell alone in its details, the other
+    criteria passing; one cell that cannot be graded makes the submission bad, naming that cell
+    alone; the template criterion fails, naming only the damaged cell in its details, on each
+    of lab.yaml's template faults and on each cell in turn with its VDD rail one grid step
+    narrower (onslew.library.damage.rail_narrower), the other criteria passing.
 (c) A limit is a limit: a setup or hold figure 1 % over the stated maximum fails, 1 % under it
     passes; an LVS size 1 % past the stated tolerance either way fails.
 (d) Bad submissions (two top cells, the cell wrapped in another top, another top cell, no
@@ -215,6 +227,99 @@ def test_fault_fails_its_criterion(graded, case):
     assert f'name="{v.id}"' in xml and "<failure" in xml
     if v.id == "drc":                 # the markers circled in a picture
         assert v.pictures and v.pictures[0].read_bytes()[:4] == b"\x89PNG"
+    doc = LAB.read_lab(lab)
+    if doc["top"]:                    # a set, one cell damaged: the others pass what names cells
+        for c in doc["criteria"]:
+            if c["kind"] not in labset.PER_CELL + ("template",):
+                continue
+            u = r.verdict(c["id"])
+            named = [d.split(": ", 1)[0] for d in u.details]
+            assert set(named) <= {f["cell"]}, (f["script"], u.id, u.details)
+            assert u.ok == (not named), (f["script"], u.id, u.message, u.details)
+            if u.id == v.id:
+                assert named and u.message.startswith(f"{len(named)} ") and f"{f['cell']}: " in u.message, \
+                    (f["script"], u.message)
+
+
+def _stand_in_grade_cells(lab, fail=None, bad=None):
+    """A stand-in for onslew.pipeline.grade.grade_cells (labset.grade_sets takes it as an
+    argument): every cell file passes every criterion it is given, but the cell and criterion
+    id `fail` fails, and the cell `bad` cannot be graded (Result.bad)."""
+    import gdstk
+
+    def grade_cells(sub_doc, files, say=None, tag=None):
+        out = []
+        for p in files:
+            (top,) = gdstk.read_gds(str(p)).top_level()
+            r = LAB.Result(lab, top.name, str(p))
+            if top.name == bad:
+                r.bad = f"planted: {top.name} cannot be graded"
+            for c in sub_doc["criteria"] if not r.bad else ():
+                ok = (top.name, c["id"]) != fail
+                r.verdicts.append(LAB.Verdict(c["id"], c["what"], c["points"], ok,
+                                              f"planted: {c['id']} of {top.name} {'passes' if ok else 'fails'}"))
+            out.append(r)
+        return out
+    return grade_cells
+
+
+@pytest.mark.parametrize("lab", [lab for lab in LABS if LAB.read_lab(lab)["top"]] or [None])
+@pytest.mark.kitfree
+def test_set_verdict_names_the_one_failing_cell(lab, tmp_path):
+    """labset.grade_sets on the reference's set, judging the per-cell criteria and the template
+    (no array, no block: no tool runs), grade_cells a stand-in: all cells passing, every verdict
+    passes; one cell failing a per-cell criterion, each cell and each such criterion in turn, or
+    one cell damaged off the template (lab.yaml's template faults; each cell's VDD rail one grid
+    step narrower), that verdict fails naming that cell alone, the others pass; one cell that
+    cannot be graded, the submission is bad naming it alone."""
+    from onslew.library.damage import rail_narrower
+    from onslew.pdk.rules import grid
+    assert lab, "no lab of a set"
+    doc = LAB.read_lab(lab)
+    judged = dict(doc, criteria=[c for c in doc["criteria"] if c["kind"] in labset.PER_CELL + ("template",)])
+    per_cell = [c for c in judged["criteria"] if c["kind"] in labset.PER_CELL]
+    tmpl = next(c for c in judged["criteria"] if c["kind"] == "template")
+    assert {c["kind"] for c in per_cell} == set(labset.PER_CELL), per_cell
+    ref = LAB.write_lab_gds(lab, tmp_path)["reference"][doc["top"]]
+    cells, n = doc["cells"], len(doc["cells"])
+
+    def graded(gds, fail=None, bad=None):
+        (r,) = labset.grade_sets(judged, [gds], _stand_in_grade_cells(lab, fail, bad), lambda msg: None)
+        return r
+
+    def alone(cell, text):
+        return f"{cell}: " in text and not any(f"{o}: " in text for o in cells if o != cell)
+
+    r = graded(ref)
+    assert r.status == 0 and r.earned() == LAB.total_points(judged), [(v.id, v.message) for v in r.verdicts]
+    assert [v.id for v in r.verdicts] == [c["id"] for c in judged["criteria"]]
+    assert all(f"all {n} cells" in v.message and not v.details for v in r.verdicts), r.verdicts
+    for c in per_cell:
+        for cell in cells:
+            r = graded(ref, fail=(cell, c["id"]))
+            v = r.verdict(c["id"])
+            why = f"{cell}: planted: {c['id']} of {cell} fails"
+            assert (r.bad, r.status, v.ok) == (None, 1, False), (cell, c["id"], r.bad, v.message)
+            assert v.message.startswith(f"1 of {n} cells fail") and alone(cell, v.message), v.message
+            assert v.details == [why], (cell, c["id"], v.details)
+            assert all(u.ok for u in r.verdicts if u.id != v.id), (cell, c["id"], r.verdicts)
+    for cell in cells:
+        r = graded(ref, bad=cell)
+        assert r.status == 2 and not r.verdicts and r.bad == f"{cell}: planted: {cell} cannot be graded", \
+            (cell, r.bad)
+    planted = [(f["cell"], make_fault(lab, k, ref, tmp_path / f"fault_{k}.gds"), f["says"])
+               for k, f in enumerate(doc.get("faults") or []) if f["criterion"] == tmpl["id"]]
+    assert planted, f"{lab} plants no fault of its {tmpl['id']} criterion"
+    planted += [(cell, rail_narrower(ref, tmp_path / f"rail_{cell}.gds", doc["top"], cell, "VDD", grid()),
+                 f"{cell}: rail: ") for cell in cells]
+    for cell, gds, says in planted:
+        r = graded(gds)
+        v = r.verdict(tmpl["id"])
+        assert (r.bad, r.status, v.ok) == (None, 1, False), (cell, gds, r.bad, v.message)
+        assert v.details and all(d.startswith(f"{cell}: ") and alone(cell, d) for d in v.details), v.details
+        assert v.message.startswith(f"{len(v.details)} ") and alone(cell, v.message), v.message
+        assert any(says in d for d in v.details), (says, v.details)
+        assert all(u.ok for u in r.verdicts if u.id != v.id), (cell, gds, r.verdicts)
 
 
 def liberty_constraint(lab, c):

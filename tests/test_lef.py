@@ -1,7 +1,12 @@
 """lib/onslew.lef: committed = regenerated, and every PIN agrees with the GDS.
 
 The check (tests/lefcheck.py) is independent of onslew.views.lef: its own LEF parser, and the GDS
-read with gdstk (onslew.views.lef reads it with klayout.db)."""
+read with gdstk (onslew.views.lef reads it with klayout.db). It is shown catching three faults
+planted in the fresh LEF of the whole library, each in one pin of one cell (CELL, the first
+combinational cell): its input's first RECT moved one site over; that RECT moved onto the
+output's bar (right metal, wrong net); the output's PIN taken out. For each, the damaged
+(cell, pin) is the only one reported: every other pin of that cell and every pin of every
+other cell passes."""
 import re
 
 import pytest
@@ -79,7 +84,7 @@ def test_check_catches_moved_pin(cells, fresh_lef):
     assert (CELL, IN) in {(c, p) for c, p, _ in bad}, bad
     whats = [w for c, p, w in bad if (c, p) == (CELL, IN)]
     assert any("not on its 8/2 shape" in w for w in whats) and any("not in the LEF" in w for w in whats)
-    assert {p for _, p, _ in bad} == {IN}, bad
+    assert {(c, p) for c, p, _ in bad} == {(CELL, IN)}, bad
 
 
 def _first_rect(text, cell, pin):
@@ -93,7 +98,13 @@ def test_check_catches_pin_on_other_net(cells, fresh_lef):
     dx = _first_rect(text, CELL, OUT)[0] - _first_rect(text, CELL, IN)[0]
     assert dx != 0
     bad_text = _move_first_rect(text, CELL, IN, dx)
-    assert (CELL, IN) in {(c, p) for c, p, _ in check_lef(bad_text, _gds(cells))}
+    x0, y0, x1, y1 = _first_rect(bad_text, CELL, IN)
+    ox0, oy0, ox1, oy1 = _first_rect(text, CELL, OUT)
+    assert ox0 <= x0 and x1 <= ox1 and oy0 <= y0 and y1 <= oy1, "the moved rect is not on the output's bar"
+    bad = check_lef(bad_text, _gds(cells))
+    assert {(c, p) for c, p, _ in bad} == {(CELL, IN)}, bad
+    whats = [w for _, _, w in bad]
+    assert any("not on its 8/2 shape" in w for w in whats), bad
 
 
 def test_check_catches_missing_pin(cells, fresh_lef):
@@ -102,4 +113,7 @@ def test_check_catches_missing_pin(cells, fresh_lef):
     a0 = rest.index(f"  PIN {OUT}\n")
     a1 = rest.index(f"  END {OUT}\n") + len(f"  END {OUT}\n")
     bad_text = head + f"MACRO {CELL}\n" + rest[:a0] + rest[a1:]
-    assert (CELL, OUT) in {(c, p) for c, p, _ in check_lef(bad_text, _gds(cells))}
+    assert f"  PIN {OUT}\n" not in bad_text.split(f"MACRO {CELL}\n")[1].split(f"END {CELL}\n")[0]
+    bad = check_lef(bad_text, _gds(cells))
+    assert {(c, p) for c, p, _ in bad} == {(CELL, OUT)}, bad
+    assert all("not in the LEF" in w for _, _, w in bad), bad

@@ -7,7 +7,7 @@ import yaml
 
 from onslew import ROOT
 from onslew.library.cells import CellError, Library, chain_cell, check_library, desc, names, tap
-from onslew.pdk.spec import brief_items
+from onslew.pdk.spec import brief_items, CORNERS
 
 pytestmark = pytest.mark.kitfree    # reads only the repository: runs without the kit
 
@@ -60,6 +60,7 @@ def test_good_planted_library(tmp_path):
 
 
 FAULT_IDS = [it["id"] for it in brief_items("fault")]
+CORNER0 = next(iter(CORNERS))
 OTHER_ID = brief_items("cell")[0]["id"]          # an item of the brief that is not a fault
 
 
@@ -74,6 +75,20 @@ def test_damage_entry_names_a_fault_of_the_brief(tmp_path):
     lib.check_library()
     e = lib.damage("t_inv")[0]
     assert e["brief"] == FAULT_IDS[-1] and e["args"] == {"pins": ["A", "Y"]}, e
+
+
+def test_damage_entry_fails_at(tmp_path):
+    """`fails_at` is kept as the entry's corners in SPEC.yaml's order and is no argument of the
+    fault function; without it, an entry fails at every corner."""
+    last, first = list(CORNERS)[-1], CORNER0
+
+    def edit(d):
+        d["t_inv"]["damage"].append({"what": "swap_labels", "pins": ["A", "Y"], "caught_by": ["lvs", "sim"],
+                                     "fails_at": [last, first]})
+    lib = library(tmp_path, edit)
+    plain, one = lib.damage("t_inv")
+    assert plain["fails_at"] == list(CORNERS)
+    assert one["fails_at"] == [first, last] and one["args"] == {"pins": ["A", "Y"]}, one
 
 
 def _brief(value):
@@ -126,6 +141,17 @@ BAD = {
                          "damage entry 1: `brief: no_such_fault` is not a fault of"),
     "brief of another kind": ("t_inv", _brief(OTHER_ID),
                               f"`brief: {OTHER_ID}` is not a fault of"),
+    "fails_at not a list": ("t_inv", _damage({"what": "swap_labels", "pins": ["A", "Y"], "caught_by": ["sim"],
+                                              "fails_at": CORNER0}), "`fails_at` must be a list of distinct corners"),
+    "fails_at empty": ("t_inv", _damage({"what": "swap_labels", "pins": ["A", "Y"], "caught_by": ["sim"],
+                                         "fails_at": []}), "`fails_at` must be a list of distinct corners"),
+    "fails_at twice": ("t_inv", _damage({"what": "swap_labels", "pins": ["A", "Y"], "caught_by": ["sim"],
+                                         "fails_at": [CORNER0, CORNER0]}), "`fails_at` must be a list of distinct"),
+    "fails_at unknown corner": ("t_inv", _damage({"what": "swap_labels", "pins": ["A", "Y"], "caught_by": ["sim"],
+                                                  "fails_at": ["nokit_1p20V_25C"]}), "`fails_at` must be a list"),
+    "fails_at without a per-corner step": ("t_inv", _damage({"what": "swap_labels", "pins": ["A", "Y"],
+                                                             "caught_by": ["lvs", "check"], "fails_at": [CORNER0]}),
+                                           "none of its steps ['lvs', 'check'] runs at every corner"),
     "brief outside the damage list": ("t_inv", _set("t_inv", "brief", FAULT_IDS[0]),
                                       "unknown key(s) brief"),
     "window_ns negative": ("t_inv", _set("t_inv", "liberty", {"footprint": "inv", "function": "!A",

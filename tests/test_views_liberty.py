@@ -2,15 +2,23 @@
 
 (a) every corner's Liberty file regenerated here agrees with the committed one, entry by entry
     (SPEC.yaml gates.committed_liberty_vs_regenerated, onslew.pdk.liberty.compare: text equal,
-    numbers within 1 %, times within 1 % or 0.5 ps); a committed copy with one delay halved,
-    or 1.01 x that tolerance off either way, is caught; the case ../shared/cases/c-libgate/ runs
+    numbers within 1 %, times within 1 % or 0.5 ps), all corners judged by one function,
+    gate_over_corners; for each corner in turn, through that same function, that corner's
+    committed file with one delay entry halved, or set 1.01 x the tolerance off the regenerated
+    value either way, and the other corners' committed files unchanged, fails at that corner
+    alone, naming that entry alone, and the entry 0.99 x the tolerance off either way passes
+    at every corner; the case ../shared/cases/c-libgate/ runs
     on the regenerated typ file (each of its edits of the committed file fails, naming cell, pin
     and attribute; the unedited copy passes). The gate's limits on every kind of entry, on
     small libraries: tests/test_libgate.py;
 (b) one arc per logic cell, re-simulated with a bench written here (not charlib's; its input
     built here from lib/driver_waveform.yaml, the library's stated input waveform) at a point
     off the table grid, agrees with the bilinear interpolation of the committed tables
-    (SPEC.yaml gates.arc_resim_vs_table); a halved table entry is caught;
+    (SPEC.yaml gates.arc_resim_vs_table), through arc_gate_over_corners; for each corner in
+    turn, through that same function and against the same benches of the first logic cell at
+    every corner, that corner's committed file with one entry of the table cell holding the
+    point halved, or doubled, and the other corners' committed files unchanged, fails at that
+    corner alone, on that table alone;
 (c) lib/onslew.v's specify delays equal the committed typ Liberty at the stated point, it
     matches a regeneration, Icarus compiles it and its simulated delays are those figures;
 (d) OpenSTA reads every Liberty file without a warning or an error (and reports a damaged one);
@@ -70,9 +78,18 @@ def liberty_mismatches(committed_path, regenerated_path):
     return L.compare(committed_path, regenerated_path, REGEN["rel"], REGEN["abs_ns"])
 
 
-def _halve_one_delay(text, cell=FIRST, table="cell_rise", row=3, col=2, to=None):
-    """The Liberty text with one entry of one delay table halved (or set to to(old));
-    returns (text, old value)."""
+def gate_over_corners(committed_files, regenerated_files):
+    """{corner: liberty_mismatches} of each corner's committed file against its regenerated one;
+    a corner in one map only is an error, not a pass."""
+    if set(committed_files) != set(regenerated_files):
+        raise ValueError(f"corners committed {sorted(committed_files)} "
+                         f"!= regenerated {sorted(regenerated_files)}")
+    return {c: liberty_mismatches(committed_files[c], regenerated_files[c]) for c in committed_files}
+
+
+def _edit_entry(text, cell=FIRST, table="cell_rise", row=3, col=2, to=None):
+    """The Liberty text with one entry of one delay table of a cell halved (or set to to(old));
+    returns (text, old value, the value as written)."""
     c0 = text.index(f"cell ({cell})")
     t0 = text.index(f"{table} (", c0)
     v0 = text.index("values (", t0)
@@ -82,43 +99,62 @@ def _halve_one_delay(text, cell=FIRST, table="cell_rise", row=3, col=2, to=None)
     old = float(nums[col])
     nums[col] = f"{(to or (lambda x: x / 2))(old):.6g}"
     a, b = v0 + m.start(1), v0 + m.end(1)
-    return text[:a] + ", ".join(nums) + text[b:], old
+    return text[:a] + ", ".join(nums) + text[b:], old, float(nums[col])
+
+
+def _planted(d, corner, name, text):
+    """{corner: path}: the committed files, but `corner`'s replaced by `text` (written to d)."""
+    f = d / f"{corner}_{name}.lib"
+    f.write_text(text)
+    return {c: (f if c == corner else committed(c)) for c in CORNER_NAMES}
 
 
 @REGENERATED
 def test_committed_liberty_reproduced(regenerated):
     """Every corner regenerated (once, on one pytest worker) and compared with the committed
-    files; a committed copy with one delay halved is caught; OpenSTA reads the regenerated files
-    quietly."""
+    files through gate_over_corners. Then, for each corner in turn, that corner's committed file
+    with one entry of FIRST's cell_rise table (values[3][2]) halved, set 1.01 x the gate's
+    tolerance above and below the regenerated value, and 0.99 x above and below, the other
+    corners' committed files unchanged, through the same gate_over_corners: each of the first
+    three fails at that corner alone, naming that entry alone, the 0.99 x twins pass at every
+    corner. OpenSTA reads the regenerated files quietly."""
+    assert sorted(regenerated) == sorted(CORNER_NAMES), regenerated
     for corner in CORNER_NAMES:
         figs = L.entries(L.read(committed(corner)))
         tables = [k for k in figs if "/values[" in k]
-        assert len(tables) >= 6 * 49 * len(LOGIC), "committed Liberty lacks its tables"
-        bad = liberty_mismatches(committed(corner), regenerated[corner])
+        assert len(tables) >= 6 * 49 * len(LOGIC), f"committed {corner} Liberty lacks its tables"
+    verdict = gate_over_corners({c: committed(c) for c in CORNER_NAMES}, regenerated)
+    assert list(verdict) == CORNER_NAMES
+    for corner, bad in verdict.items():
         assert bad == [], f"{corner}: {len(bad)} figures differ, first: {bad[:5]}"
 
-    # damage: one delay of the committed typ file halved
-    corner = "typ_1p20V_25C"
+    # planted: one corner's committed file with one entry off, the other corners' unchanged
     d = run_dir("test_views_liberty", "damaged_lib")
-    text, old = _halve_one_delay(committed(corner).read_text())
-    bad_lib = d / "halved.lib"
-    bad_lib.write_text(text)
-    bad = liberty_mismatches(bad_lib, regenerated[corner])
-    assert len(bad) == 1, bad
-    path, got, ref = bad[0]
     info = LOGIC[FIRST]
-    assert path == (f"{FIRST}/{info['output']}/timing(related_pin={info['inputs'][0]},"
-                    f"timing_type=combinational)/cell_rise/values[3][2]"), path
-    assert got == pytest.approx(old / 2, rel=1e-5) and ref == pytest.approx(old, rel=1e-2)
-    # damage: that entry 1.01 x the gate's tolerance off the regenerated value, either way
-    _, _, rows = L.table(L.read(regenerated[corner]).one("cell", FIRST).one("pin", info["output"])
-                         .one("timing").one("cell_rise"))
-    new = rows[3][2]
-    tol = max(REGEN["rel"] * abs(new), REGEN["abs_ns"])
-    for sign in (1, -1):
-        text, _ = _halve_one_delay(committed(corner).read_text(), to=lambda x: new + sign * 1.01 * tol)
-        bad_lib.write_text(text)
-        assert [b[0] for b in liberty_mismatches(bad_lib, regenerated[corner])] == [path], sign
+    path = (f"{FIRST}/{info['output']}/timing(related_pin={info['inputs'][0]},"
+            f"timing_type=combinational)/cell_rise/values[3][2]")
+    for corner in CORNER_NAMES:
+        base = committed(corner).read_text()
+        only = {c: ([path] if c == corner else []) for c in CORNER_NAMES}
+        text, old, _ = _edit_entry(base)
+        verdict = gate_over_corners(_planted(d, corner, "halved", text), regenerated)
+        assert {c: [m[0] for m in v] for c, v in verdict.items()} == only, (corner, "halved", verdict)
+        _, got, ref = verdict[corner][0]
+        assert got == pytest.approx(old / 2, rel=1e-5) and ref == pytest.approx(old, rel=1e-2)
+        # the entry f x the gate's tolerance off the regenerated value, either way
+        reg = L.read(regenerated[corner])
+        _, _, rows = L.table(reg.one("cell", FIRST).one("pin", info["output"])
+                             .one("timing").one("cell_rise"))
+        new = rows[3][2]
+        tol = max(REGEN["rel"] * abs(new), REGEN["abs_ns"] / L.time_unit_ns(reg))
+        for f in (1.01, 0.99):
+            for sign in (1, -1):
+                text, _, written = _edit_entry(base, to=lambda x: new + sign * f * tol)
+                assert (abs(written - new) > tol) == (f > 1), (corner, f, sign, written, new, tol)
+                verdict = gate_over_corners(_planted(d, corner, f"{f}_{sign}", text), regenerated)
+                want = only if f > 1 else {c: [] for c in CORNER_NAMES}
+                assert {c: [m[0] for m in v] for c, v in verdict.items()} == want, \
+                    (corner, f, sign, verdict)
 
     msgs, text = sta_messages(*regenerated.values(), name="sta_regen")
     assert msgs == [], text
@@ -157,6 +193,14 @@ def arc_mismatches(lib_file, cell, measured, point=OFF_GRID):
     return bad
 
 
+def arc_gate_over_corners(lib_files, cell, measured):
+    """{corner: arc_mismatches} of each corner's Liberty file against the bench of the cell at
+    that corner; a corner in one map only is an error, not a pass."""
+    if set(lib_files) != set(measured):
+        raise ValueError(f"corners of the files {sorted(lib_files)} != of the benches {sorted(measured)}")
+    return {c: arc_mismatches(lib_files[c], cell, measured[c]) for c in lib_files}
+
+
 @pytest.fixture(scope="module")
 def simulated(spice):
     """{(cell, corner): the bench at OFF_GRID}, each simulated when first asked for (pytest
@@ -175,18 +219,41 @@ def test_arc_resimulated_off_grid(simulated, cell, corner):
     assert cell, "no combinational cell in the library"
     sim = simulated[cell, corner]
     assert all(v > 0 for v in sim.values()), sim
-    bad = arc_mismatches(committed(corner), cell, sim)
+    bad = arc_gate_over_corners({corner: committed(corner)}, cell, {corner: sim})[corner]
     assert bad == [], f"{cell} {corner} at {OFF_GRID}: (table, interpolated, simulated) {bad}"
 
 
+def _segment(idx, x):
+    """(k, fraction) with idx[k] <= x <= idx[k + 1]: where x lies on a table index."""
+    k = next(k for k in range(len(idx) - 1) if idx[k] <= x <= idx[k + 1])
+    return k, (x - idx[k]) / (idx[k + 1] - idx[k])
+
+
 def test_arc_check_catches_halved_delay(simulated):
-    corner, cell = "typ_1p20V_25C", FIRST
+    """For each corner in turn, that corner's committed file with one cell_fall entry of FIRST
+    halved, then doubled (the corner of the table cell holding OFF_GRID with the largest
+    interpolation weight, read from that file's indices), the other corners' committed files
+    unchanged, through arc_gate_over_corners against the `simulated` fixture's bench of FIRST at
+    each corner (the benches test_arc_resimulated_off_grid judges; a bench not yet run on this
+    pytest worker is run once there): cell_fall fails at that corner alone."""
+    cell = FIRST
     d = run_dir("test_views_liberty", "damaged_arc")
-    # (2, 2) is a corner of the table cell that holds OFF_GRID
-    text, _ = _halve_one_delay(committed(corner).read_text(), cell, "cell_fall", 2, 2)
-    (d / "halved.lib").write_text(text)
-    bad = arc_mismatches(d / "halved.lib", cell, simulated[cell, corner])
-    assert [b[0] for b in bad] == ["cell_fall"], bad
+    sims = {c: simulated[cell, c] for c in CORNER_NAMES}
+    for corner in CORNER_NAMES:
+        base = committed(corner).read_text()
+        t = L.parse(base).one("cell", cell).one("pin", LOGIC[cell]["output"]).one("timing")
+        i1, i2, _ = L.table(t.one("cell_fall"))
+        (a, fa), (b, fb) = _segment(i1, OFF_GRID[0]), _segment(i2, OFF_GRID[1])
+        weight = {(a + i, b + j): (fa if i else 1 - fa) * (fb if j else 1 - fb)
+                  for i in (0, 1) for j in (0, 1)}
+        row, col = max(weight, key=weight.get)
+        for name, edit in (("halved", lambda x: x / 2), ("doubled", lambda x: 2 * x)):
+            text, old, written = _edit_entry(base, cell, "cell_fall", row, col, to=edit)
+            assert written == pytest.approx(edit(old), rel=1e-5)
+            verdict = arc_gate_over_corners(_planted(d, corner, name, text), cell, sims)
+            assert {c: [m[0] for m in v] for c, v in verdict.items()} == \
+                {c: (["cell_fall"] if c == corner else []) for c in CORNER_NAMES}, \
+                (corner, name, (row, col), verdict)
 
 
 # ---------------------------------------------------------------- (c)

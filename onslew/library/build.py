@@ -1,8 +1,15 @@
-"""Build every cell's GDS from its cells/<cell>/layout.py into build/gds/<cell>.gds."""
+"""Build every cell's GDS from its cells/<cell>/layout.py into build/gds/<cell>.gds.
+
+    build(cells, out)          {cell: (CellBuilder, gds)}, the first failure raised
+    build_each(cells, out)     the same, every cell tried: (built, {cell: exception})
+    drawn_from(cell, cdl, out) {cell: ..., tap: ...}: the cell's layout drawn by its generator
+                               from another CDL (onslew.library.loader.load), with the tap
+"""
 import sys
+from pathlib import Path
 
 from onslew import BUILD
-from onslew.library.cells import names
+from onslew.library.cells import names, tap
 from onslew.library.loader import load
 
 
@@ -30,6 +37,22 @@ def build_each(cells=None, out=None):
         b.library().write_gds(str(p))
         built[cell] = (b, p)
     return built, errors
+
+
+def drawn_from(cell, cdl, out):
+    """{cell: (CellBuilder, gds), tap: (CellBuilder, gds)}: `cell` as its generator draws it
+    from `cdl` (a copy of its hand CDL; a cell whose layout.py does not draw from a CDL is
+    onslew.library.loader.NotDrawnFromCdl), and the library's tap, both written into `out`
+    (a folder of the caller's, never build/gds: the library's own GDS stays as it is)."""
+    out = Path(out)
+    if out.resolve() == (BUILD / "gds").resolve():
+        raise ValueError(f"drawn_from writes into a folder of its own, not {out}")
+    built = build([tap()], out)
+    b = load(cell, cdl=cdl)
+    p = out / f"{cell}.gds"
+    b.library().write_gds(str(p))
+    built[cell] = (b, p)
+    return built
 
 
 if __name__ == "__main__":

@@ -11,8 +11,12 @@ Nothing else in the pipe names a cell: it asks this module (schema: cells/README
     signal_cells()       the cells with signal pins (combinational and sequential)
     view_order()         the order of the cells in lib/ views (LEF, Verilog)
     damage(cell)         the cell's planted faults (cell.yaml `damage:`), each a dict
-                         {what, caught_by, args, target, brief}: brief the id of the fault of
-                         spec/BRIEF.yaml the entry builds, None when it names none
+                         {what, caught_by, args, target, brief, fails_at}: brief the id of the
+                         fault of spec/BRIEF.yaml the entry builds, None when it names none;
+                         fails_at the corners (of SPEC.yaml, in its order) where a step that runs
+                         at every corner (PER_CORNER) must fail, every corner when not given: at
+                         the others it must pass (for a Liberty fault, the corners whose Liberty
+                         is damaged)
     window_ns(cell)      the cell's stated extra wait after an input edge (liberty: window_ns)
     chain_cell(widths)   the block's chain cell: the combinational cell whose Liberty function is
                          "!A", the smallest if several
@@ -27,11 +31,12 @@ import yaml
 
 from onslew.library import damage as D
 from onslew.library.loader import CELLS, load
-from onslew.pdk.spec import brief_items, brief_path
+from onslew.pdk.spec import brief_items, brief_path, CORNERS
 
 KINDS = ("combinational", "sequential", "tie", "physical")
 ROLES = ("tap", "filler")
 STEPS = ("drc", "lvs", "sim", "check", "lef", "delay", "pins", "arc")
+PER_CORNER = ("sim", "arc")  # the steps run at every corner: a damage entry's fails_at says where
 BRIEF_KIND = "fault"        # a damage entry's `brief:` names an item of this kind of spec/BRIEF.yaml
 COMMON = {"kind": str, "summary": str}
 OPTIONAL = {"compare_with": dict, "damage": list}
@@ -178,7 +183,16 @@ class Library:
                 raise CellError(f"{where}: `brief: {brief}` is not a {BRIEF_KIND} of {brief_path()}"
                                 + (f" (it is a {other[0]})" if other else "")
                                 + f"; its {BRIEF_KIND} ids: {', '.join(ids) or 'none'}")
-        args = {k: v for k, v in e.items() if k not in ("what", "caught_by", "brief")}
+        fails_at = e.get("fails_at", list(CORNERS))
+        if "fails_at" in e:
+            if not isinstance(fails_at, list) or not fails_at or len(set(fails_at)) != len(fails_at) \
+                    or not set(fails_at) <= set(CORNERS):
+                raise CellError(f"{where}: `fails_at` must be a list of distinct corners of SPEC.yaml "
+                                f"({', '.join(CORNERS)}), got {fails_at!r}")
+            if not set(steps) & set(PER_CORNER):
+                raise CellError(f"{where}: `fails_at` names corners, but none of its steps {steps} "
+                                f"runs at every corner ({', '.join(PER_CORNER)})")
+        args = {k: v for k, v in e.items() if k not in ("what", "caught_by", "brief", "fails_at")}
         params = list(inspect.signature(fn).parameters.values())[D.LEADING[target]:]
         need = [q.name for q in params if q.default is inspect.Parameter.empty]
         known = [q.name for q in params]
@@ -190,7 +204,7 @@ class Library:
                             + ("; " if missing and unknown else "")
                             + (f"unknown {unknown}" if unknown else ""))
         return {"what": what, "caught_by": list(steps), "args": args, "target": target,
-                "brief": brief}
+                "brief": brief, "fails_at": [c for c in CORNERS if c in fails_at]}
 
     # -- by kind and role ------------------------------------------------------------------
     def kind(self, cell):

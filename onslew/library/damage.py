@@ -19,6 +19,10 @@ taps; top is the file's top cell) and write a copy:
     nwell_moved(by)            the NWell `by` um lower than the template
     pin_off_site(pin, by)      the pin's bar and label `by` um right, off its site centre
     tap_without_ntap()         a tap's NWell tie (Activ in the NWell, its contacts) removed
+    redrawn_resized(device, param, um)
+                               the cell redrawn by its generator from a copy of its hand CDL
+                               with `param` (w or l) of `device` at `um` (a cell whose layout.py
+                               draws from its CDL: onslew.library.loader.load)
 A mark is a named box the cell's layout.py records with CellBuilder.mark(name, layer, box), in
 the cell's coordinates.
 CDL faults write a copy of the hand CDL:
@@ -28,12 +32,14 @@ CDL faults write a copy of the hand CDL:
                                tolerance, above (side 1) or below (-1); its twin inside_tolerance
                                (every device's W and L 0.9 of the tolerance off) must match
     cdl_ports_swapped(ports)   the two ports exchanged on the .SUBCKT line (devices unchanged)
-View faults write a copy of a committed view, lib/onslew.lef or the Liberty of the first corner
-of onslew.pdk.spec.CORNERS (onslew.views.libwriter.lib_path), the cell's part of it damaged:
+View faults write a copy of a committed view, lib/onslew.lef or the Liberty of a corner
+(onslew.views.libwriter.lib_path; the test damages the Liberty of each corner of the entry's
+fails_at, onslew.library.cells.damage), the cell's part of it damaged:
     lef_pin_moved(pin)         (lef) the first RECT of PIN `pin` of MACRO `cell` moved right by
                                one site width (onslew.pdk.template.T.W): off its Metal1 pin shape
     liberty_delay_halved(table)  (liberty) every entry of the cell's first `table` group (e.g.
                                cell_fall) halved
+    liberty_delay_scaled(table, factor)  (liberty) the same entries times `factor` (2: doubled)
 
     apply(cell, entry, src, out, top=None)   one entry of onslew.library.cells.damage(cell); src is a GDS
                                              (layout), the hand CDL (cdl) or the committed view
@@ -45,7 +51,7 @@ from pathlib import Path
 import gdstk
 
 from onslew.library.loader import load
-from onslew.library.netlist import size_um, subckt_body
+from onslew.library.netlist import cdl_path, size_um, subckt_body
 from onslew.pdk import lvstol
 from onslew.pdk.rules import grid, layer, R, snap
 from onslew.pdk.template import T
@@ -297,7 +303,27 @@ def bridge(gds, out, top, cell, mark):
     return _copy(gds, out, top, cell, edit)
 
 
-# -- CDL faults --------------------------------------------------------------------------------
+@layout_fault
+def redrawn_resized(gds, out, top, cell, device, param, um):
+    """The cell `cell` of the GDS replaced by the layout its generator draws from a copy of its
+    hand CDL (written beside out, .cdl) in which `param` (w or l) of device `device` is `um`; the
+    redrawn cell must keep the width, so that the row around it stays as it was."""
+    lines = cdl_path(cell).read_text().splitlines()
+    k = _device_line(lines, cdl_path(cell), cell, device)
+    if _size(lines[k], param, cdl_path(cell)) == um:
+        raise ValueError(f"{cell}: {device} {param} is {um} um already: no damage")
+    lines[k], cdl = _set_size(lines[k], param, um), Path(out).with_suffix(".cdl")
+    cdl.write_text("\n".join(lines) + "\n")
+    src = next(c for c in load(cell, cdl=cdl).library().cells if c.name == cell)
+
+    def edit(c):
+        if _width(c) != _width(src):
+            raise ValueError(f"{cell} redrawn with {device} {param}={um} um spans {_width(src)}, not "
+                             f"{_width(c)}: it does not fit the row")
+        c.remove(*c.polygons, *c.labels, *c.paths, *c.references)
+        c.add(*[q.copy() for q in src.polygons], *[q.copy() for q in src.labels])
+    return _copy(gds, out, top, cell, edit)
+
 
 @layout_fault
 def rail_narrower(gds, out, top, cell, rail, by):
@@ -376,6 +402,8 @@ def tap_without_ntap(gds, out, top, cell):
 
 _WL = re.compile(r"(?i)(?<=\s)([wl])=(\S+)")
 
+
+# -- CDL faults --------------------------------------------------------------------------------
 
 @cdl_fault
 def cdl_like(cdl, out, cell, device, like):
@@ -539,14 +567,20 @@ def _braces(text, start, path, what):
 def liberty_delay_halved(lib, out, cell, table):
     """A copy of the Liberty in which every entry of the first `table` group (e.g. cell_fall) of
     cell `cell` is halved (index_1 and index_2 stay); the rest of the text is kept as it is."""
+    return liberty_delay_scaled(lib, out, cell, table, 0.5)
+
+
+@liberty_fault
+def liberty_delay_scaled(lib, out, cell, table, factor):
+    """liberty_delay_halved with every entry times `factor` (positive, not 1) instead of 0.5."""
+    if isinstance(factor, bool) or not isinstance(factor, (int, float)) or factor <= 0 or factor == 1:
+        raise ValueError(f"liberty_delay_scaled: factor must be a positive number other than 1, got {factor!r}")
     text = Path(lib).read_text()
     m = re.compile(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', re.M).search(text)
-    if not m:
-        raise ValueError(f"{lib}: no cell ({cell})")
-    c0, c1 = _braces(text, m.start(), lib, f"cell ({cell})")
-    t = re.compile(rf"(?<![\w]){re.escape(table)}\s*\([^)]*\)\s*\{{").search(text, c0, c1)
+    c0, c1 = _braces(text, m.start(), lib, f"cell ({cell})") if m else (0, 0)
+    t = m and re.compile(rf"(?<![\w]){re.escape(table)}\s*\([^)]*\)\s*\{{").search(text, c0, c1)
     if not t:
-        raise ValueError(f"{lib}: cell ({cell}) has no {table} group")
+        raise ValueError(f"{lib}: cell ({cell}) has no {table} group" if m else f"{lib}: no cell ({cell})")
     t0, t1 = _braces(text, t.start(), lib, f"{cell} {table}")
     if "{" in text[t0 + 1:t1]:
         raise ValueError(f"{lib}: {cell} {table} holds groups: not a table")
@@ -558,11 +592,9 @@ def liberty_delay_halved(lib, out, cell, table):
     if not rows:
         raise ValueError(f"{lib}: {cell} {table} has empty values")
 
-    def half(row):
-        nums = [float(x) for x in row.group(1).replace(",", " ").split()]
-        return '"' + ", ".join(f"{x / 2:.6g}" for x in nums) + '"'
     if all(float(x) == 0 for r in rows for x in r.group(1).replace(",", " ").split()):
-        raise ValueError(f"{lib}: every entry of {cell} {table} is 0: halving it is no damage")
-    body = re.sub(r'"([^"]*)"', half, text[v.end():v1])
+        raise ValueError(f"{lib}: every entry of {cell} {table} is 0: scaling it is no damage")
+    body = re.sub(r'"([^"]*)"', lambda r: '"' + ", ".join(
+        f"{float(x) * factor:.6g}" for x in r.group(1).replace(",", " ").split()) + '"', text[v.end():v1])
     Path(out).write_text(text[:v.end()] + body + text[v1:])
     return out

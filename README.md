@@ -155,7 +155,7 @@ below), and shows each rule failing on a planted module (`test_planted_arrow_aga
 | `onslew.library` | `pdk` | the cells: `loader` (where the cells are, a cell's `layout.py` loaded), `damage` (planted faults), `cells` (`cell.yaml` read and checked), `netlist` (the hand CDL: pins, devices, the one `.SUBCKT` walk), `build` (every cell's GDS), `functions` (what each cell is to the Liberty) |
 | `onslew.layout` | `pdk`, `library` | drawing: `builder` (`CellBuilder`), `columns`, `delaychain` (the delay cells), `sdff` (both SDFFs), `arrays` (cells between taps, the abutment array, galleries), `picture` (PNG with the kit's colours), `rowcheck` (a cell against the row template) |
 | `onslew.tools` | `pdk`, `library`, `layout` | running the tools: `runs` (run folders, subprocesses, the tally of tool runs, `ToolError`), `drc` and `lvs` (the kit's decks), `extract` (Magic R+C), `icarus` (Icarus runs), `xor` (no kit copies) |
-| `onslew.sim` | `pdk`, `library`, `layout`, `tools` | ngspice: `spice` (decks, retries, `OPTIONS`), `waves` (PWL text, `wrdata`, crossings), `driver` (the bench input waveform), `comb`, `clkq`, `seq`, `tie` (the functional benches and clock to output), `bykind` (`simulate` by kind; one CLI over the corners) |
+| `onslew.sim` | `pdk`, `library`, `layout`, `tools` | ngspice: `spice` (decks, retries, `OPTIONS`), `waves` (PWL text, `wrdata`, crossings), `driver` (the bench input waveform), `comb`, `clkq`, `seq`, `tie` (the functional benches and clock to output), `bykind` (`simulate` by kind; one CLI over the corners, on a netlist or on the layout drawn from a CDL copy) |
 | `onslew.char` | `pdk`, `library`, `layout`, `tools`, `sim` | characterisation: `pool` (the process pool), `seqbench`, `seqjudge`, `seqclkq`, `seqcons`, `seq` (the registers, in the sections of the old `seqchar`), `comb` (the combinational and tie cells; every cell's work items) |
 | `onslew.views` | `pdk`, `library`, `layout`, `tools`, `sim`, `char` | what is written from it: `libwriter` (the one Liberty writer; `python3 -m onslew.views.libwriter` characterises and writes), `lef`, `verilog`, `netlists` (the whole-library netlists), `sta` (OpenSTA) |
 | `onslew.reports` | `pdk`, `library`, `layout`, `tools`, `sim`, `char`, `views` | `lib/REPORT.md` and the figures it renders: `dlyreport`, `seqreport`, `energy`, `seqcal`, `seqcmp`, `pairs`, `calreport`, `calibrate` (the simulations, out of the report), `rowreport`, `report` |
@@ -193,7 +193,12 @@ each PASS or FAIL (a cell whose `layout.py` or hand CDL is missing fails its ste
    - for every cell but the physical ones: Magic R+C extraction between taps, then
      ngspice on it against the hand-written Verilog model at every corner (`onslew/sim/bykind.py`:
      `onslew.sim.comb` for combinational cells, `onslew.sim.seq` for sequential ones,
-     `onslew.sim.tie`'s DC test for the tie cell).
+     `onslew.sim.tie`'s DC test for the tie cell). The same per-corner check by hand:
+     `python3 -m onslew.sim.bykind CELL SPICE [CORNER ...]` on a netlist, or
+     `python3 -m onslew.sim.bykind CELL --drawn-from COPY.cdl` on the layout that the cell's
+     generator draws from a copy of its hand CDL (the registers' layouts are drawn from their
+     CDL; any other cell is exit 2): one verdict line per corner, every corner run, exit 1
+     when one fails.
 4. The benches' input waveform (`onslew/sim/driver.py`: `lib/driver_waveform.yaml` from
    `tech/bench_driver.cdl`), then characterisation (`onslew/char/comb.py`, on `nproc`
    processes, progress on stderr) of the combinational cells, the sequential cells
@@ -401,19 +406,23 @@ tests of `tests/test_rules.py` with no kit).
   alone, others between taps: one run over a gallery of them, a row each, every marker
   attributed to its row, with a planted row that must and does fail: `test_drc`); kit LVS
   (`test_lvs`); for every cell with signal pins, extraction and simulation at every corner
-  (`test_sim`) and the hand CDL simulated against the model at typ (`test_sim_cdl`); and
+  (`test_sim`) and the hand CDL simulated against the model at every corner (`test_sim_cdl`); and
   `python3 -m onslew.pipeline.check` on a copy of its GDS (every step PASS, the file only read:
   `test_check`). Then every fault its `cell.yaml` plants (`damage:`, functions of
   `onslew/library/damage.py`: a Metal1 spacing cut, the poly contact under a pin removed, two labels
   swapped, a marked contact removed, a marked wire cut, a gap in a rail, a device given
   another's W/L in a CDL copy, a W or L just past the LVS tolerance or two ports swapped in a
-  CDL copy, a LEF pin moved one site off its shape in a copy of
-  `lib/onslew.lef`, a delay table halved in a copy of the typ Liberty) fails each step of its
-  `caught_by` (`test_damage_is_caught`): DRC markers, no LVS match, the kind's simulation failing
-  at typ (on the damaged extraction, or on the damaged CDL), the checker exiting 1 with that step
-  FAIL, the LEF writer refusing the cell, the independent LEF-against-GDS check
-  (`tests/lefcheck.py`) naming the pin, the independent arc bench (`tests/arcbench.py`) off the
-  damaged table; for `delay`, the damaged extraction on the independent arc bench at the table
+  CDL copy, the cell redrawn by its generator from a CDL copy with one device resized
+  (`redrawn_resized`), a LEF pin moved one site off its shape in a copy of
+  `lib/onslew.lef`, a delay table halved or doubled in a copy of one corner's Liberty) fails
+  each step of its `caught_by` (`test_damage_is_caught`): DRC markers, no LVS match, the kind's
+  simulation (on the damaged extraction, or on the damaged CDL) failing at the corners of the
+  entry's `fails_at` (every corner unless it names some) and passing at the others, the checker
+  exiting 1 with that step FAIL (its FUNC line of each corner FAIL at `fails_at` alone), the LEF
+  writer refusing the cell, the independent LEF-against-GDS check (`tests/lefcheck.py`) naming
+  that pin and no other, the independent arc bench (`tests/arcbench.py`) at every corner off the
+  damaged table at the corners whose Liberty is damaged and within the gate of the committed
+  Liberty at the others; for `delay`, the damaged extraction on the independent arc bench at the table
   centre, typ, either off the committed Liberty or giving no measurement of its arc. An entry
   that stands for a fault of the brief says so (`brief: ci_spacing_cut` ...). The row cells'
   faults: `ons_buf_8` with either stage's poly contact removed (LVS, simulation), `ons_tie`
@@ -424,7 +433,11 @@ tests of `tests/test_rules.py` with no kit).
   cut (LVS, simulation), a long-L device redrawn at the minimum length (`gate_at_min_length`:
   LVS, and the delay check), a stage bypassed by a Metal1 bridge (`bridge`: LVS and the delay
   check; the damaged cell inverts, so the bench may give no measurement of the Liberty's arc,
-  which the test takes as caught). BRIEF's two faults that LVS alone must catch are planted on
+  which the test takes as caught). One corner failing while the others pass: `ons_sdff_1` and
+  `ons_sdff_u_1` redrawn with MPPRE at 0.42 um (LVS, the checker, and the function check failing
+  at slow alone: X is not precharged in the low phase), and `ons_inv_1`'s Liberty damaged at
+  one corner each, typ (halved, BRIEF's `ci_liberty_halved`), slow (halved) and fast (doubled),
+  caught by the arc bench at that corner alone. BRIEF's two faults that LVS alone must catch are planted on
   every cell with devices (`test_lvs_faults_on_every_cell_with_devices`; that check fails on
   planted lists with one entry gone or caught by more than LVS: `test_lvs_fault_gaps_are_found`):
   a copy of the hand CDL with one device's W, and one with another device's L, the first grid
@@ -553,15 +566,17 @@ tests of `tests/test_rules.py` with no kit).
   transition and constraint tables, transition indices, `max_transition`, within 1 % or 0.5 ps,
   in the library's `time_unit`; timing, internal_power and leakage_power groups matched by
   related_pin, timing_type and when, and also compared by position; the whole library at every
-  corner; a committed copy with one delay halved, or 1.01 x the tolerance off either way, is
-  caught; OpenSTA reads the regenerated files without a warning:
+  corner (`gate_over_corners`); at each corner in turn, that corner's committed copy with one
+  delay halved, or 1.01 x the tolerance off either way, the other corners' files as committed,
+  fails at that corner alone naming that entry, and 0.99 x either way passes; OpenSTA reads the regenerated files without a warning:
   `test_committed_liberty_reproduced`, the longest test: 48.1 of the 85.1 CPU-min of `.ci/run`
   on 2 cores alone at f0d491a, 74.6 of 130.5 at 4b05a0b); the case `../shared/cases/c-libgate/` on the regenerated typ file
   (each of its edits of a fresh copy of the committed file fails, naming cell, pin and
   attribute; the unedited copy passes; read there on every run: `test_libgate_case`); each
   combinational cell's arc re-simulated off the table grid at every corner
-  (`test_arc_resimulated_off_grid`), a halved table entry caught
-  (`test_arc_check_catches_halved_delay`). Also `lib/onslew.v`'s specify delays equal the typ
+  (`test_arc_resimulated_off_grid`); at each corner in turn, one table entry of that corner's
+  copy halved, or doubled, is caught at that corner alone, the other corners' committed files
+  passing the same bench results (`test_arc_check_catches_halved_delay`). Also `lib/onslew.v`'s specify delays equal the typ
   Liberty, it regenerates identically, and Icarus compiles it, the chain cell showing its delays
   (`test_specify_equals_typ_liberty`, `test_specify_check_catches_damage`,
   `test_verilog_regenerates_identically`, `test_icarus_compiles_and_uses_specify`); OpenSTA reads
@@ -667,7 +682,15 @@ tests of `tests/test_rules.py` with no kit).
   register, an unconstrained endpoint, an input or an output without its delay, a loop or a
   `check_setup` warning with no items; VDD not a supply port; a warning, an error or "No paths
   found" elsewhere) fail that corner alone, at each corner
-  (`test_sta_undecided_fails_its_corner_alone`); a tap the latch-up rule needs replaced by a
+  (`test_sta_undecided_fails_its_corner_alone`); one corner's worst slack negative: OpenSTA on
+  the routed block with a copy of that corner's Liberty whose registers' setup (or hold)
+  constraint tables are raised by the sign-off's own worst slack there plus 0.05 ns, at each
+  corner SPEC.yaml checks setup (or hold) at, fails that corner on that slack (landing at
+  -0.05 ns, the other slack unchanged) while the other corners' sign-off runs pass
+  (`test_sta_raised_constraint_fails_its_corner`); kitfree, one corner's log with a worst slack
+  1 fs under 0 fails that corner alone where SPEC.yaml checks that slack there, every corner
+  passes where it does not, and at 0 (`test_sta_negative_slack_fails_its_corner_alone`); a tap
+  the latch-up rule needs replaced by a
   filler of its width (DRC: an `LU.` rule; the tap is the one whose removal leaves a cell
   farthest, more than 20 um, from the other taps of its NWell:
   `test_drc_catches_a_needed_tap_removed`), the SDF's cell delays 1.5 x (the gate-level code
@@ -698,7 +721,13 @@ tests of `tests/test_rules.py` with no kit).
   picture there: `test_lab_yaml_and_handout`), the starter is the reference's frame and pins
   only (`test_starter_is_the_frame`), the reference graded with full marks
   (`test_reference_full_marks`), every planted fault failing its own criterion with a message
-  that names the problem (`test_fault_fails_its_criterion`), limits checked 1 % either side
+  that names the problem (`test_fault_fails_its_criterion`; in the lab of a set, the verdicts
+  that name cells, pins, DRC, LVS and the template, name the damaged cell alone), one cell of a
+  set failing while the others pass (kitfree, `onslew.pipeline.labset.grade_sets` with a
+  stand-in for the per-cell grading: each per-cell criterion failed by each cell in turn says
+  "1 of 8" naming it alone, the other criteria passing; each cell off the template in turn, and
+  lab 3's template faults, name that cell alone; a cell that cannot be graded makes the
+  submission bad naming it: `test_set_verdict_names_the_one_failing_cell`), limits checked 1 % either side
   (`test_limits_either_side`, `test_delay_limit_either_side`), bad submissions exiting 2
   (through `onslew.pipeline.grade`, the pytest grader and `make`: `test_bad_submissions_exit_2`)
   and a wrong kit 3 (through `onslew.pipeline.grade` and `make`: `test_nokit_exits_3`), two
@@ -770,6 +799,16 @@ tests of `tests/test_rules.py` with no kit).
   checker's pin labels and the extraction's device count pass against it
   (`test_copy_fails_lvs_alone`); the folder is there and holds copies (`test_case_is_there`).
   The unchanged CDLs match in `tests/test_cells.py::test_lvs`.
+- `tests/test_slowonly.py`: the case `c-slow-only` (`../shared/cases/`): its CDL copy (a
+  register with one device resized) through the per-corner function check,
+  `python3 -m onslew.sim.bykind CELL --drawn-from COPY` (the layout the cell's generator draws
+  from the copy, between taps, Magic R+C extracted, then the kind's simulation at every corner),
+  gives each corner the verdict the case's README states, one corner failing while the others
+  pass (`test_slow_only_case`); the README states a verdict for every corner of SPEC.yaml, both
+  kinds (`test_case_states_a_verdict_for_every_corner`); the cell's own hand CDL through the same
+  command passes every corner (`test_hand_cdl_passes_every_corner`); an unknown cell or corner, a
+  missing file, no netlist, or a cell whose layout.py does not draw from a CDL is exit 2 with one
+  line (`test_bad_input_exits_2`).
 - `tests/test_release.py`: RELEASE.md is current (`test_release_md_is_current`); `make release`
   refuses, naming every row of UNMET.md (`test_make_release_refuses_naming_the_rows`); in a
   repository of its own with no row it tags v1.0, and refuses an existing tag
@@ -820,8 +859,11 @@ tests of `tests/test_rules.py` with no kit).
   or named; a test renamed or removed, a figure without its commit and a file that is gone are
   what the rules catch from now on. `python3 tests/docrules.py [FILE.md ...]` prints each
   problem. No kit; 3.1 s of CPU in the 8-core `.ci/run` of c216992 (its table of time per file).
-- Also: a LEF pin moved off its shape (`tests/test_lef.py`: `test_check_catches_moved_pin`), a
-  Liberty delay halved (`tests/test_views_liberty.py`: `test_arc_check_catches_halved_delay`), a
+- Also: a LEF pin moved off its shape, onto another net's bar or taken out, each the one pin
+  reported (`tests/test_lef.py`: `test_check_catches_moved_pin`,
+  `test_check_catches_pin_on_other_net`, `test_check_catches_missing_pin`), a
+  Liberty delay halved or doubled at one corner (`tests/test_views_liberty.py`:
+  `test_arc_check_catches_halved_delay`), a
   kit cell renamed and flipped (XOR; `tests/test_xor.py`: `test_renamed_kit_copy_is_found`), the
   routed block's damage (above), a damaged model or netlist in the combinational simulation
   (`tests/test_funcsim.py`: `test_damaged_model_fails`, `test_swapped_pins_netlist_fails`,

@@ -75,18 +75,25 @@ combinational cell with `calibrate: true` is the pair the bench is calibrated on
 
 **damage**: the faults planted in copies of this cell and the steps that must catch each one
 (`caught_by`; tests/test_cells.py, `test_damage_is_caught`, runs each). Each `what` is a function
-of `onslew.library.damage`; the other keys are its arguments, but `brief`. What a fault damages decides
+of `onslew.library.damage`; the other keys are its arguments, but `brief` and `fails_at`. What a fault damages decides
 the steps that can catch it:
 
 | target | faults | steps |
 |---|---|---|
-| the cell's layout (a copy of its GDS) | `m1_spacing_cut`, `remove_poly_contact`, `swap_labels`, `remove_contact`, `cut_net`, `rail_gap`, `gate_at_min_length`, `bridge`, `rail_narrower`, `nwell_moved`, `pin_off_site`, `tap_without_ntap` (the last four planted by lab 3's faults, in no cell.yaml) | `drc`, `lvs`, `sim`, `check` (the checker), `lef` (onslew.views.lef refuses to write the damaged cell's MACRO), `delay` (the arc bench at the table centre against the committed Liberty) |
+| the cell's layout (a copy of its GDS) | `m1_spacing_cut`, `remove_poly_contact`, `swap_labels`, `remove_contact`, `cut_net`, `rail_gap`, `gate_at_min_length`, `bridge`, `rail_narrower`, `nwell_moved`, `pin_off_site`, `tap_without_ntap` (these four planted by lab 3's faults, in no cell.yaml); `redrawn_resized` (`device`, `param` w or l, `um`: the cell redrawn by its generator from a copy of its hand CDL with that size, the same width; only a cell whose layout.py draws from its CDL) | `drc`, `lvs`, `sim`, `check` (the checker), `lef` (onslew.views.lef refuses to write the damaged cell's MACRO), `delay` (the arc bench at the table centre against the committed Liberty) |
 | its hand CDL (a copy) | `cdl_like`; `cdl_past_tolerance` (`device`, `param` w or l, `side` 1 or -1: the first grid step past the kit LVS's tolerance, onslew.pdk.lvstol); `cdl_ports_swapped` (`ports`: two ports exchanged on the `.SUBCKT` line) | `lvs` (the cell instantiated in its Verilog model's port order), `sim` |
 | lib/onslew.lef (a copy) | `lef_pin_moved` (`pin`: its first RECT one site width to the right) | `pins`: the independent LEF-vs-GDS check (tests/lefcheck.py) |
-| the committed Liberty of the first corner (a copy) | `liberty_delay_halved` (`table`, e.g. `cell_fall`: every entry of the cell's first such group halved) | `arc`: the independent arc bench (tests/arcbench.py) on the cell's extraction at its off-grid point |
+| the committed Liberty of each corner of `fails_at` (a copy each) | `liberty_delay_halved` (`table`, e.g. `cell_fall`: every entry of the cell's first such group halved); `liberty_delay_scaled` (`table`, `factor`: times that factor, positive, not 1) | `arc`: the independent arc bench (tests/arcbench.py) on the cell's extraction at its off-grid point, at every corner |
 
 Layout faults that need a place in the cell (`remove_contact`, `cut_net`) name a
 mark the cell's `layout.py` records with `CellBuilder.mark(name, layer, box)`.
+
+Optional `fails_at: [<corner>, ...]` on an entry: the corners of SPEC.yaml at which the steps
+run at every corner (`sim`, `arc`; and the checker's FUNC lines where `caught_by` holds `sim`
+and `check`) must fail; at the other corners they must pass (tests/test_cells.py,
+`test_damage_is_caught`). Without it, every corner. For a Liberty fault, the corners whose
+Liberty is damaged. A corner SPEC.yaml does not name, a repeated or empty list, or `fails_at`
+on an entry with no such step is an error (tests/test_library.py, `test_bad_description_names_its_file`).
 
 Optional `brief: <id>` on an entry: the fault of spec/BRIEF.yaml (an item of kind `fault`) that
 the entry builds; an id that is not a fault of the brief is an error. It is no argument of the
