@@ -899,6 +899,8 @@ machine; CPU times here vary from day to day and with what else runs, the counts
 | 2 cores alone, issue 35 (f0d491a, 1503 tests; nothing else running) | 42.8 min | 85.1 CPU-min | 19 | 5670 |
 | 8 cores, issue 36 (9a47da5, 1598 tests; two checker runs beside it for about 2 minutes) | 14.1 min | 109.7 CPU-min | 19 | 5698 |
 | 2 cores alone, issue 36 (1eb0edb, 1600 tests; nothing else running) | 48.8 min | 97.2 CPU-min | 19 | 5678 |
+| 8 cores, issue 37 (9b9107a, 1653 tests; two 12 s checks of mine beside it) | 17.4 min | 135.9 CPU-min | 19 | 5769 |
+| 2 cores alone, issue 37 (5bd517a, 1653 tests; nothing else running) | 45.0 min | 89.7 CPU-min | 19 | 5746 |
 
 The last 2-cores-alone row is judged against SPEC.yaml `gates.ci_minutes_max` and, while over
 it, is a row of UNMET.md (`onslew.pipeline.unmet.ci_verdicts`; `tests/test_unmet.py` holds the
@@ -947,4 +949,10 @@ the next 2-cores-alone row decides again. **Met at issue 36: 48.8 minutes on 2 c
 against 101 at ad72b7e). What issue 36 adds (`build/test/cpu_per_test.json` of that run): 334
 CPU-s, nearly all of it the 61 new kit LVS runs (the LVS-only faults of every cell with devices,
 their twins inside and just past the tolerance, the four copies of `c-lvs-ports`); the Liberty
-regenerated took 50.3 CPU-min of the run.
+regenerated took 50.3 CPU-min of the run. **Met at issue 37: 45.0 minutes on 2 cores alone** (`.ci/run` on a
+clean clone of 5bd517a, as above; 1653 tests, 89.7 CPU-min; the Liberty regenerated, `test_committed_liberty_reproduced`, 46.6 CPU-min
+of it). What issue 37's tests cost there (`build/test/cpu_per_test.json` of that run):
+`tests/test_slowonly.py` 24.8 CPU-s (`test_slow_only_case` and the rest), the `redrawn_resized` cases' LVS and simulation 28.2 (their
+checker steps are inside the one checker run, not apart), `test_sim_cdl` at three corners 37.9
+(one corner before), the other `sim` faults at three corners 48.0 (one corner before), the arc faults
+5.7, the new OpenSTA, lab-set and Liberty cases under 2 together.
