@@ -13,7 +13,8 @@ CDL passes at every corner (the layout drawn the same way, so the resized device
 is what fails). Bad input to the command (an unknown cell or corner, a missing file, a cell
 whose layout.py does not draw from a CDL) is exit 2 with a one-line error, before any run.
 
-Cost: two layouts drawn, two Magic extractions, six register simulations (about 25 CPU-s)."""
+Cost: two layouts drawn, two Magic extractions, six register simulations (24.8 CPU-s in the
+2-core .ci/run of 5bd517a, its cpu_per_test.json)."""
 import re
 import subprocess
 import sys

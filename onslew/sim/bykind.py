@@ -27,7 +27,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from onslew import BUILD
 from onslew.library.build import drawn_from
 from onslew.library.cells import CellError, kind, names
 from onslew.library.loader import NotDrawnFromCdl
@@ -37,7 +36,7 @@ from onslew.sim.comb import funcsim
 from onslew.sim.seq import seqsim
 from onslew.sim.tie import tiesim
 from onslew.tools.extract import between_taps_extracted
-from onslew.tools.runs import ToolError
+from onslew.tools.runs import run_dir, ToolError
 
 
 @dataclass
@@ -70,9 +69,9 @@ def simulate(cell, spice, corner, model=None, name=None):
 
 def drawn_netlist(cell, cdl):
     """The Magic R+C extraction of the layout that `cell`'s generator draws from `cdl`, between
-    two taps: run folder build/bykind/<cell>_<the CDL's stem>."""
+    two taps: run folder build/bykind/<cell>_<the CDL's stem> (an older one moved aside)."""
     name = f"{cell}_{re.sub(r'[^A-Za-z0-9_-]', '_', Path(cdl).stem)}"
-    d = BUILD / "bykind" / name
+    d = run_dir("bykind", name)
     built = drawn_from(cell, cdl, d / "gds")
     print(f"simulate {cell}: the layout drawn from {cdl}; Magic R+C extraction ...",
           file=sys.stderr, flush=True)

@@ -433,9 +433,10 @@ tests of `tests/test_rules.py` with no kit).
   cut (LVS, simulation), a long-L device redrawn at the minimum length (`gate_at_min_length`:
   LVS, and the delay check), a stage bypassed by a Metal1 bridge (`bridge`: LVS and the delay
   check; the damaged cell inverts, so the bench may give no measurement of the Liberty's arc,
-  which the test takes as caught). One corner failing while the others pass: `ons_sdff_1` and
+  which the test takes as caught). One corner failing while the others pass:
   `ons_sdff_u_1` redrawn with MPPRE at 0.42 um (LVS, the checker, and the function check failing
-  at slow alone: X is not precharged in the low phase), and `ons_inv_1`'s Liberty damaged at
+  at slow alone: X is not precharged in the low phase; `ons_sdff_1` at 0.42 um is the case
+  `c-slow-only`, `tests/test_slowonly.py`: `test_slow_only_case`), and `ons_inv_1`'s Liberty damaged at
   one corner each, typ (halved, BRIEF's `ci_liberty_halved`), slow (halved) and fast (doubled),
   caught by the arc bench at that corner alone. BRIEF's two faults that LVS alone must catch are planted on
   every cell with devices (`test_lvs_faults_on_every_cell_with_devices`; that check fails on

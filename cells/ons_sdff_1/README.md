@@ -41,7 +41,7 @@ says; clk->Q_N as short as the limits allow; Q_N never glitches.
 | MN2 / MP2 (INV2, CKB->CKD) | 0.30 / 1.20 | 0.13 | skewed for CKD rising, same reason |
 | MN3A / MN3B (NAND pull-down) | 0.80 / 0.50 | 0.13 | skewed for S falling, the shutoff edge. MN3A (gate CKD) is wide at no cost; MN3B's gate is on X, so it is held to 0.50: the paper's "small speed penalty for increased loading on node X" (section III). 0.30 would buy 3.5 ps clk->Q_N for a 14 ps longer window (below) |
 | MP3A / MP3B (NAND pull-up) | 0.30 / 0.30 | 0.13 | minimum: the S-rising reset edge is slow on purpose, and MP3B loads X |
-| MPPRE | 0.80 | 0.13 | precharges X in the low phase against MNK4 until INV3 flips the keeper. Sized first at 0.42 on the schematic (static fight: X reaches 0.65 VDD typ, 0.73 slow with MNK4 fully on; INV3 trips at 0.48 VDD); but the fight is slow, and on the layout's extraction at the slow corner X was still at 0.57 VDD at the end of a 0.5 ns low phase, so a 0 after a 1 was taken as a 1 (5 of 14 cycles wrong, in the seqsim bench on the extraction at slow, the step `make` runs, with the hand CDL of bde2be0; the run itself was not committed, and 93be242 made MPPRE 0.80; run again at 9b9107a, `python3 -m onslew.sim.bykind ons_sdff_1 --drawn-from ../shared/cases/c-slow-only/ons_sdff_1.mppre_w420.cdl`, the layout drawn from a copy at 0.42 and extracted: 5 of 14 cycles wrong at slow, all right at typ and fast; cell.yaml's `redrawn_resized` entry plants it, tests/test_cells.py, `test_damage_is_caught`). At 0.80 X is back at 0.98 VDD by then; clk->Q_N fall costs 6 ps (0.190 to 0.196 ns, extracted, typ: 0.196 is `lib/sequential.yaml` of `make seqcmp` as committed in 93be242; the 0.190 run was not committed) |
+| MPPRE | 0.80 | 0.13 | precharges X in the low phase against MNK4 until INV3 flips the keeper. Sized first at 0.42 on the schematic (static fight: X reaches 0.65 VDD typ, 0.73 slow with MNK4 fully on; INV3 trips at 0.48 VDD); but the fight is slow, and on the layout's extraction at the slow corner X was still at 0.57 VDD at the end of a 0.5 ns low phase, so a 0 after a 1 was taken as a 1 (5 of 14 cycles wrong, in the seqsim bench on the extraction at slow, the step `make` runs, with the hand CDL of bde2be0; the run itself was not committed, and 93be242 made MPPRE 0.80; run again at 9b9107a, `python3 -m onslew.sim.bykind ons_sdff_1 --drawn-from ../shared/cases/c-slow-only/ons_sdff_1.mppre_w420.cdl`, the layout drawn from a copy at 0.42 and extracted: 5 of 14 cycles wrong at slow, all right at typ and fast; that copy is the case `c-slow-only`, run on every landing by tests/test_slowonly.py, `test_slow_only_case`). At 0.80 X is back at 0.98 VDD by then; clk->Q_N fall costs 6 ps (0.190 to 0.196 ns, extracted, typ: 0.196 is `lib/sequential.yaml` of `make seqcmp` as committed in 93be242; the 0.190 run was not committed) |
 | MNEVD / MNEVC / MNEVS | 1.20 each | 0.13 | the evaluation stack sets the first third of clk->Q_N: widest allowed. Their gates are on D, CLK and S, not on X |
 | MNK3 / MPK3 (INV3, X->XB) | 0.30 / 0.30 | 0.13 | minimum: every gate on X slows X. Wider (MPK3 0.5-1.0, to switch the keeper sooner) cost 2.6-9 ps |
 | MNK4 / MPK4 (INV4, weak keeper) | 0.30 / 0.30 | 0.50 / 0.50 | as weak as the limits allow: MPK4 fights the stack (the stack still pulls X to 0.03 VDD against it), MNK4 fights MPPRE (above). The keeper costs 11 ps of clk->Q_N fall (without INV4: 129.7 ps) |
